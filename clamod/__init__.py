@@ -1,0 +1,1 @@
+"""clamod loop benches, measurements and logic mirrors."""
