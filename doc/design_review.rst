@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit work, by reviewers who had not written it, and a second set of cases came later from a reading of the plan and the specification. Each finding below was worked through with the plan's own numbers. The plan was then changed and no requirement was eased. The last column names the bench, run or test that covers the finding. Where that part is not built yet, the row says so, and the item stays on the pending list (``signoff/pending``) until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Each 2/3 cell takes its P bit about half a VCO period after mod1 (cell 1) or later (the others), so a word written at div_clk edge k sets the interval from k+1 to k+2. With a later alignment the PFD sees r(k+1) minus r(k) at N.F = 20.1 and sign-LMS runs to its lower bound. At ff a P update that races the sampling edge turns 17 to 22 into a division by 16.
+     - high
+     - P is registered on the falling edge of div_clk, at least 0.5 ns after every cell's measured sampling instant. The MASH, the DTC code, the LMS pairing and the model all carry the two-edge latency.
+     - Divider bench (``divider_sequence``, sampling instants and the P update instant printed at tt, ss and ff); the transistor loop rows ``lock_typical_frequency`` and ``lock_typical_phase``; the MASH known-answer test, which fails for an off-by-one latency.
+   * - R2
+     - mod1 is one VCO period wide. Retimed on the first edge after it, the flop has only the cell's clock-to-output as hold margin, and a 1 ns pulse dies in a DTC stage that adds 1.1 ns at ss.
+     - high
+     - mod1 is sampled on the VCO edge nearest its middle, div_clk is stretched to 3 to 5 ns, and no DTC stage adds more than 1.5 ns.
+     - Divider bench (retimer setup and hold margins and the div_clk width at every corner at 1.3 GHz); the DTC bench, driven by a div_clk-like pulse at every code.
+   * - R3
+     - At one corner the bands must span about 2.44:1, but a 4-bit bank at 10.5% span per band with 5% overlap covers only 1.95:1, so ``osc_low`` fails at ff or ``osc_high`` at ss.
+     - high
+     - Control window 0.4 to 1.3 V, at least 15% span per band through a degenerated V-to-I, first bank step at most 10%, bank ratio at least 2.4:1.
+     - Oscillator bench (``osc_low``, ``osc_high``, ``band_overlap`` at tt, ss and ff). The corner crossings run outside CI are not done yet.
+   * - R4
+     - A search that keeps the slowest band above the target can end a full step plus one count above it. At ss and N.F = 20.8 vctrl must then go below the window, and at ff and N.F = 18.0 band_fail rises on a valid channel.
+     - high
+     - A count of the neighbouring band after the four binary steps keeps the nearer band. band_fail is raised only beyond an end band's reach from vhold.
+     - Not built yet. The model's cold start over all 257 channels at every corner (``cold_start``) and logic bench cases at both channel ends will cover it.
+   * - R5
+     - Hold was applied only on entering SEARCH, 160 ns before the first count, while it needs up to 1 µs to park vctrl, so the search could end 61 MHz from the target.
+     - medium
+     - Hold is applied from the start of BIAS.
+     - Not built yet. The charge-pump bench measures the hold settling time; a logic bench cold start with hold at its 1 µs limit and the model's cold start will cover the sequence.
+   * - R6
+     - The kit's corners move an inverter DTC about 2.4:1, not 1.96:1, so a DTC sized for one end fails the other: 1.8 ns at ff clips the residue, or the gain at ss leaves the LMS range.
+     - medium
+     - Full scale at most 6 ns at ss, gain 36 to 130 codes a period with LMS bounds 32 and 160, and the 22 ps LSB at ss carried into the jitter budget.
+     - DTC bench (``dtc_range`` at tt, ss and ff). LMS convergence at ss and ff in the model (``spur``, ``dtc_gain_trimmed``) is not built yet.
+   * - R7
+     - The code multiply and the error-feedback add in one 10 ns div_clk period take 10.7 to 12.9 ns at the slow Liberty corner with the 5% derate.
+     - high
+     - The code is computed over two div_clk stages, the MASH runs one cycle further ahead and P is delayed to match.
+     - The MASH RTL and its bit-true comparison with the Python mirror in Icarus. The flow row ``flow_setup_slow`` is not built yet.
+   * - R8
+     - 2.5 µs of loop at 50 steps a VCO cycle cost 19 to 29 minutes a corner on top of a refit, past the 30 minutes allowed before the two-run form.
+     - medium
+     - A 1.5 µs run, static codes tied at the rails, a 0.1 µs slice timed first, and the two-run form kept ready with the behavioural stand-ins.
+     - The loop bench logs its MOSFET count, the slice estimate and its run time at every corner.
+   * - R9
+     - After N.F steps from 20.0 to 20.1 the lock detector stays in LOCKED, but the monitor's stored reads still hold cycles at the old frequency and flag 12.8 and then 6.4 counts after the loop has relocked.
+     - high
+     - The monitor's reads are cleared on an N.F write and compared only once four whole reads follow, and an N.F write returns to SEARCH. The second review below changes when the reads restart.
+     - Not built yet. ``monitor_quiet`` (model with cocotb, channel steps of 1/64 to 4 while locked) will cover it.
+   * - R10
+     - Charge-pump mismatch during the reset pulse, PFD skew and the bang-bang offset put the flop's threshold up to 25 ps from the loop's mean phase. Once the gain error is small every sign is alike and sign-LMS stops at 2.75% error, about -38 dBc. A flop whose sign carries nothing leaves the gain at reset with no flag.
+     - medium
+     - A second coefficient drives the bleed DAC from the early/late balance, cal_fail is raised when either coefficient sits at a bound for 1024 updates, and the residual gain error has a spur budget line.
+     - The bleed DAC is in the charge pump and preset in the loop run. The model's spur sweep with the fitted offsets (``spur``) and a logic bench case with a stuck sign are not built yet.
+
+Second review
+-------------
+
+These cases were found by reading the plan, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A band chosen at -40 °C with the target midway between two bands 10% apart sits up to 62 MHz from vhold's frequency, against 76 MHz of reach (60 MHz with vhold at 0.95 V). As the die warms to 125 °C the locked ring slows by more than what is left, vctrl leaves its window and the clock goes off frequency, because the sequencer searches again only on an N.F write. Every row searches afresh at its own temperature, so none of them shows it.
+     - high
+     - The reach budget must add the locked ring's drift over temperature and supply and the vhold tolerance; the band span and icode table follow from it.
+     - Not built yet. A model run locked at -40 °C and warmed to 125 °C will cover it, with the drift taken from the oscillator bench.
+   * - S2
+     - Reads cleared on entry to LOCKED leave the monitor blind: a 0.5% error 10 cycles after LOCKED is flagged after about 2550 cycles. After an N.F write at ss, four reads can include the band search (45 counts off in its first trial), so the sticky flag sets although the loop settled.
+     - high
+     - The reads are held cleared from an N.F write or enable until TRACK begins, and are not cleared on entry to LOCKED.
+     - Not built yet. ``monitor_detect`` with an error injected right after LOCKED and ``monitor_quiet`` with an N.F change will cover it.
+   * - S3
+     - P is registered on the falling edge of div_clk from MASH state that changes on the rising edge, and div_clk is high for only 3 to 5 ns. Constrained by its 10 ns period alone, timing analysis allows 5 ns for that path, so a 4.5 ns path at the slow corner passes while P takes an unfinished sum.
+     - high
+     - div_clk is constrained with its shortest high time (rising at 0 ns, falling at 3 ns), and the divider bench checks the pulse width at every corner against it.
+     - The divider bench prints the div_clk pulse width at tt, ss and ff. The flow constraint and ``flow_setup_slow`` are not built yet.
+   * - S4
+     - One search count is 12.5 MHz, so the 4-count band_fail limit is 50 MHz while the reach from vhold is 76 MHz. A band 0 that reaches 1101 MHz at 1.3 V passes ``osc_high`` but runs near 1025 MHz at vhold, so N.F = 22 raises band_fail although the loop could lock.
+     - medium
+     - The end bands at vhold must lie within 4 counts, less the count error, of 900 and 1100 MHz at every corner, or band_fail must use the measured reach.
+     - Not built yet. Cold start at N.F = 18 and 22 at each corner in the model will cover it.
