@@ -37,3 +37,53 @@ cp
 --
 
 The first bleed DAC gave +0.13% and -0.53% of Icp at tt instead of +-0.3%. The sign switch for sourcing was a PMOS whose source sat at about 0.8 V, below the PMOS threshold, so it starved the mirror. It is now an NMOS driven from an inverted bleed4. The scaled reference device also tracked Icp poorly across corners because a narrow mirror device in a different inversion level moves differently from the 5 um fingers it copies, so it is sized for at least 0.3% at ss and reads up to 0.5% at ff.
+
+cp
+--
+
+Scratch decks for the pump read the bleed DAC at 0.30 to 0.45% of Icp, but the same netlist under ``signoff sim`` gave 0.46 to 0.62%. The scratch decks ran without the ``set ngbehavior=hsa`` line that signoff puts in its ``.spiceinit``, and that mode changes how multi-finger devices are evaluated, so ratios between devices with different finger counts moved. Scratch runs now copy signoff's ``.spiceinit``, and the reference device was resized from runs made that way.
+
+cp
+--
+
+At the slow and cold crossing (ss, -40 C, 1.71 V) the net charge of a locked-like cycle reaches -14% of Icp times the pulse width at vctrl 1.2 V and -30% at 1.3 V, and hold from 1.8 V takes 1.2 us. Most of the error charge arrives during the 190 ps pulse, and a trial that lifted the dummy buffer's pair drains by 0.3 V cut the dummy offset at 1.3 V but left the charge unchanged, so the buffer is not the main cause. The suspected cause is the high PMOS threshold at -40 C: the up steering pair then conducts only within about 0.2 V of ground on its gates, which leaves a gap in each edge where neither switch carries the up current. Half-size charge-cancelling switches on vctrl made every corner worse and were dropped. This case is not mended and is listed as a miss.
+
+Loop bench
+----------
+
+The first loop on behavioural blocks kept a fractional error of about 2 ns peak, because every DTC code reached the edge after the one it was computed for. The stand-in DTC let the falling edge through at once, so fb fell in the same time step as div_clk and the logic loaded the code before its pipeline had moved. The stand-in now delays both edges by its ramp, as an inverter chain does, and the loop cancels the fraction. The transistor DTC must likewise let fb fall well after div_clk falls.
+
+Loop bench
+----------
+
+The first behavioural oscillator was a triangle with a hysteresis comparator. Its turn-around landed wherever the time step fell, so the frequency was 3% off its formula and moved from cycle to cycle. It was replaced by an amplitude-limited quadrature oscillator, which runs within 0.2% of its formula at 50 steps a cycle.
+
+Loop bench
+----------
+
+With transistor blocks in the deck the operating point failed to converge by gmin stepping, and ngspice fell back to its transient operating point, which ran for over 10 minutes. The behavioural blocks divided by v(vdd), which source stepping takes to zero. Their denominators are now held at 0.1 V or more, and source stepping converges in a few seconds.
+
+Loop bench
+----------
+
+The first run with the MASH logic started with a 4.7 ns phase error and vctrl at the rail. The reference had been aligned to the first fb edge, but the code pipeline leaves reset at code 0, so the next edges move later by about one VCO period once the codes arrive. Also, the first reference edge came 19 ns before the first fb edge, which gave a 19 ns up pulse. The bench now runs its timing slice with the reference taken from fb, aligns the reference to the last fb edge of the slice, and starts the reference at the edge paired with the first fb edge.
+
+DTC
+---
+
+The first chain, one small inverter between loaded nodes, bowed by 25 to 60 ps against its best line at tt. The node itself charged in proportion to its load, but the inverter after it switches later on a slow edge than a fast one in a way that grows less than linearly with the edge time, so bits that share or follow a node lost weight together. Three inverters now sit between loaded nodes (a large first one with almost no load, a small one, and a strong one that gives the load driver a sharp edge), every loaded node carries a fixed load of four unit caps, and the switch on-resistance (L = 0.3) adds a small opposite curvature. The bow fell to about 3 ps.
+
+DTC
+---
+
+Switches drawn with nf above 1 and 0.42 um fingers stopped the simulator with negative u0, Pclm or Dsub. The kit picks its model bin from the total width, and the narrow fingers then fall far outside that bin. Mixing nf = 1 and nf = 2 or 4 also left bit 5 short of its binary weight, because the drain area per unit cap differed. Every switch is now one finger, 0.42 um wide per unit cap, so each unit sees the same drain area and on-resistance.
+
+DTC
+---
+
+With mismatch on, bit 5 (alone on its node) came out about 2% short and INL rose from 3 to 7 ps at one seed, even with a four times larger load driver. The offset of the first inverter after a node moves the point where that node's ramp is sensed, which acts as a gain error of every bit on that node. Bits 7 and 6 average this over four nodes, but bit 5 and the low group each take one node's error. Doubling that inverter (12/6 um) reduced it. A longer gate (L = 0.35 to 0.5) would match better, but it slowed the inverter and brought back a 20 to 35 ps bow, so it was dropped.
+
+DTC
+---
+
+At ss the falling edge at code 255 left the DTC after the 12 ns transient ended, so the falling measure failed. The input pulse now starts at 0.3 ns instead of 1 ns.

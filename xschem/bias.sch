@@ -1,0 +1,214 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -960 0 0 {name=p1 lab=en}
+C {iopin.sym} -400 -920 0 0 {name=p2 lab=icp_ref}
+C {iopin.sym} -400 -880 0 0 {name=p3 lab=iota}
+C {iopin.sym} -400 -840 0 0 {name=p4 lab=ivco}
+C {opin.sym} -400 -800 0 0 {name=p5 lab=vhold}
+C {iopin.sym} -400 -760 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -720 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=nb}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=nb}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {strong inversion, least corner spread} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 300 0 0 0 {name=l5 lab=nb}
+C {lab_pin.sym} 340 -30 0 0 {name=l6 lab=pb}
+C {lab_pin.sym} 340 30 0 0 {name=l7 lab=src}
+C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
+T {K = 4} 360 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MP1 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 0 0 0 {name=l9 lab=pb}
+C {lab_pin.sym} 660 -30 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 660 30 0 0 {name=l11 lab=nb}
+C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vdd}
+T {long L for mirror balance} 680 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP2 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 940 0 0 0 {name=l13 lab=pb}
+C {lab_pin.sym} 980 -30 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 980 30 0 0 {name=l15 lab=pb}
+C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vdd}
+T {long L for mirror balance} 1000 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=RB W=1 L=91.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 -30 0 0 {name=l17 lab=src}
+C {lab_pin.sym} 1280 30 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 1260 0 0 0 {name=l19 lab=vss}
+T {sets 10 uA, falls as R rises} 1320 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPO W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 0 0 0 {name=l20 lab=pb}
+C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 1620 30 0 0 {name=l22 lab=no}
+C {lab_pin.sym} 1620 0 0 0 {name=l23 lab=vdd}
+T {copy of MP1, 10 uA} 1640 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MNO W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1900 0 0 0 {name=l24 lab=no}
+C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=no}
+C {lab_pin.sym} 1940 30 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 1940 0 0 0 {name=l27 lab=vss}
+T {wide, low Vdsat for compliance} 1960 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 0 0 0 {name=MOCP W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2220 0 0 0 {name=l28 lab=no}
+C {lab_pin.sym} 2260 -30 0 0 {name=l29 lab=icp_ref}
+C {lab_pin.sym} 2260 30 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 2260 0 0 0 {name=l31 lab=vss}
+T {copy of MNO, 10 uA} 2280 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MOOTA W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 220 0 0 {name=l32 lab=no}
+C {lab_pin.sym} 20 190 0 0 {name=l33 lab=iota}
+C {lab_pin.sym} 20 250 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 20 220 0 0 {name=l35 lab=vss}
+T {copy of MNO, 10 uA} 40 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=MOVCO W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 300 220 0 0 {name=l36 lab=no}
+C {lab_pin.sym} 340 190 0 0 {name=l37 lab=ivco}
+C {lab_pin.sym} 340 250 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 340 220 0 0 {name=l39 lab=vss}
+T {copy of MNO, 10 uA} 360 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 220 0 0 {name=MENP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 220 0 0 {name=l40 lab=en}
+C {lab_pin.sym} 660 190 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 660 250 0 0 {name=l42 lab=enb}
+C {lab_pin.sym} 660 220 0 0 {name=l43 lab=vdd}
+T {static control, minimum size} 680 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 220 0 0 {name=MENN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 940 220 0 0 {name=l44 lab=en}
+C {lab_pin.sym} 980 190 0 0 {name=l45 lab=enb}
+C {lab_pin.sym} 980 250 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 980 220 0 0 {name=l47 lab=vss}
+T {static control, minimum size} 1000 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 220 0 0 {name=MOFFN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1260 220 0 0 {name=l48 lab=enb}
+C {lab_pin.sym} 1300 190 0 0 {name=l49 lab=nb}
+C {lab_pin.sym} 1300 250 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 1300 220 0 0 {name=l51 lab=vss}
+T {clamps nb while disabled} 1320 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 220 0 0 {name=MOFFP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1580 220 0 0 {name=l52 lab=en}
+C {lab_pin.sym} 1620 190 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 1620 250 0 0 {name=l54 lab=pb}
+C {lab_pin.sym} 1620 220 0 0 {name=l55 lab=vdd}
+T {clamps pb while disabled} 1640 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 220 0 0 {name=MSCOPY W=16 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1900 220 0 0 {name=l56 lab=pb}
+C {lab_pin.sym} 1940 190 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1940 250 0 0 {name=l58 lab=st}
+C {lab_pin.sym} 1940 220 0 0 {name=l59 lab=vdd}
+T {twice the bias current} 1960 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 220 0 0 {name=MSPD W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2220 220 0 0 {name=l60 lab=en}
+C {lab_pin.sym} 2260 190 0 0 {name=l61 lab=st}
+C {lab_pin.sym} 2260 250 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 2260 220 0 0 {name=l63 lab=vss}
+T {weak pull-down, a few uA} 2280 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MSKICK W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 440 0 0 {name=l64 lab=st}
+C {lab_pin.sym} 20 410 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 20 470 0 0 {name=l66 lab=nb}
+C {lab_pin.sym} 20 440 0 0 {name=l67 lab=vdd}
+T {kicks current into nb} 40 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 440 0 0 {name=MSOFF W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 300 440 0 0 {name=l68 lab=en}
+C {lab_pin.sym} 340 410 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 340 470 0 0 {name=l70 lab=st}
+C {lab_pin.sym} 340 440 0 0 {name=l71 lab=vdd}
+T {parks start-up while disabled} 360 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 440 0 0 {name=RHT W=0.5 L=64 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 410 0 0 {name=l72 lab=vdd}
+C {lab_pin.sym} 640 470 0 0 {name=l73 lab=vhold}
+C {lab_pin.sym} 620 440 0 0 {name=l74 lab=vss}
+T {top of 0.47 vdd divider} 680 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=RHB W=0.5 L=56 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 410 0 0 {name=l75 lab=vhold}
+C {lab_pin.sym} 960 470 0 0 {name=l76 lab=hbot}
+C {lab_pin.sym} 940 440 0 0 {name=l77 lab=vss}
+T {bottom of divider} 1000 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=MHEN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1260 440 0 0 {name=l78 lab=en}
+C {lab_pin.sym} 1300 410 0 0 {name=l79 lab=hbot}
+C {lab_pin.sym} 1300 470 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 1300 440 0 0 {name=l81 lab=vss}
+T {wide so its drop is negligible} 1320 370 0 0 0.2 0.2 {}
+C {capa.sym} 1600 440 0 0 {name=Cwire_no m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1600 410 0 0 {name=l82 lab=no}
+C {lab_pin.sym} 1600 470 0 0 {name=l83 lab=vss}
+C {capa.sym} 1920 440 0 0 {name=Cwire_nb m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1920 410 0 0 {name=l84 lab=nb}
+C {lab_pin.sym} 1920 470 0 0 {name=l85 lab=vss}
+C {capa.sym} 2240 440 0 0 {name=Cwire_pb m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2240 410 0 0 {name=l86 lab=pb}
+C {lab_pin.sym} 2240 470 0 0 {name=l87 lab=vss}
+C {capa.sym} 0 660 0 0 {name=Cwire_src m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 630 0 0 {name=l88 lab=src}
+C {lab_pin.sym} 0 690 0 0 {name=l89 lab=vss}
+C {capa.sym} 320 660 0 0 {name=Cwire_st m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 630 0 0 {name=l90 lab=st}
+C {lab_pin.sym} 320 690 0 0 {name=l91 lab=vss}
+C {capa.sym} 640 660 0 0 {name=Cwire_enb m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 640 630 0 0 {name=l92 lab=enb}
+C {lab_pin.sym} 640 690 0 0 {name=l93 lab=vss}
+C {capa.sym} 960 660 0 0 {name=Cwire_vhold m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 960 630 0 0 {name=l94 lab=vhold}
+C {lab_pin.sym} 960 690 0 0 {name=l95 lab=vss}
+C {capa.sym} 1280 660 0 0 {name=Cwire_hbot m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1280 630 0 0 {name=l96 lab=hbot}
+C {lab_pin.sym} 1280 690 0 0 {name=l97 lab=vss}
