@@ -87,3 +87,43 @@ DTC
 ---
 
 At ss the falling edge at code 255 left the DTC after the 12 ns transient ended, so the falling measure failed. The input pulse now starts at 0.3 ns instead of 1 ns.
+
+vco
+---
+
+The first V-to-I stopped tuning above about 0.9 V. The diode-connected PMOS on ivco was 2 um by 1 um, and with the 10 uA floor plus the tuning current its source-gate drop reached 1.36 V, which left the drain of the vctrl transistor at 0.44 V and pushed it into triode, so the tuning current stalled near 20 uA. The diode is now 16 um by 0.5 um, which holds that drain near 0.7 V across the window.
+
+vco
+---
+
+With the V-to-I fixed, the bands still flattened over the top third of the window, worst at ss (1.7% from 1.0 to 1.3 V). The NMOS diode that biases the starving devices was the same size as each of them and carried the whole tuning current, so nbias rose to about 1.2 V and the PMOS mirror feeding it ran out of headroom. The starving devices are now 4.7 times the diode's width (and the PMOS side 4 times), with the mirror ratio cut to match, which keeps nbias low and the curves straight to 1.3 V.
+
+vco
+---
+
+Sized in scratch decks whose transistors had no junction areas, the ring came out 20% slower in the first signoff run, and at ss no band reached 1005 MHz. The kit symbols write ad, as, pd and ps, and the drain junctions of the 9 um PMOS and the starving devices added several fF to every ring node. Scratch sizing now runs on the xschem netlist of a generated schematic, and the fixed and tuning currents and the bank unit were raised to bring the bands back.
+
+pfd
+---
+
+The first PFD had both inputs of every inverting gate tied together, and at tt its up output came 18 ps later than dn for edges that crossed vdd/2 at the same time. ref comes from the kit inverter with a 160 ps rise while the fb stand-in rises in 77 ps, and the tied gates switch well above vdd/2, so the slower edge was seen later. The input gates now have one input tied high, which lowers their threshold and halves the load on ref, and the skew came down to about 8 ps. The rest is still the difference in input edges. With a kit inverter driving fb as well (fb carries 2 fF more wire), the skew is -4.4 ps at tt, -5.9 ps at ss and -2.9 ps at ff, so the slower input is seen later in both cases.
+
+pfd
+---
+
+A version that lined up upb with up by driving up from a slow three-stack gate with an extra gate load on it gave an up-minus-dn width that moved 1.9 ps for every picosecond of phase error at tt. upc carried about 30 fF, so it was still settling when the reset came, and the side that had risen last reset first. upc and dnc now drive one light gate each, which brought the slope to 1.2. The price is that upb lags up by one gate (see the bench's up_upb_skew_ps).
+
+bbpd
+----
+
+The first bang-bang flop compared d with vdd/2 from a resistor divider, clocked straight from ref. It called d early up to 121 ps after the clk edge at tt, because the kit inverter's slow edge and the latch's integration put the decision well after clk crossed vdd/2. Delaying d by four inverters cancelled this at tt but left +31 ps at ss and -29 ps at ff, since the latch and the inverters scale differently. The latch now compares d with clk itself, both through the same two-inverter buffer, and its tail turns on from a third inverter before the inputs ramp. The threshold then sits within 1.5 ps of zero at every corner.
+
+bbpd
+----
+
+With the NAND SR latch driven straight from the strong-arm outputs, the threshold moved by 2 to 3 ps with the previous decision. The latch input that sees a low output presents a different gate load than the one that sees a high output, and near balance that was enough to tip the strong-arm. Two inverters on each side now keep the latch state off the strong-arm outputs, and the two thresholds agree within 0.01 ps. They add about 50 ps to the clk-to-early delay.
+
+vco
+---
+
+The oscillator bench showed every band still creeping up by about 0.4% between the halves of a step's measuring window, long after vctrl and the bias nodes had settled. In the faster bands the bottom plates of the switched-off MIM units float, and the ring swing of about 1.4 V peak to peak takes them down to -0.5 V every cycle, so the switch drain junctions conduct and the plates' mean level moves over tens of nanoseconds. This case is not mended. A fix is a weak mid-rail bias on each bottom plate while its switch is off (a long PMOS to vdd gated by the band bit against a long, always-on NMOS to vss), at the cost of 24 more transistors. The bench prints the creep as settle_drift_pct.
