@@ -71,7 +71,7 @@ The first run with the MASH logic started with a 4.7 ns phase error and vctrl at
 DTC
 ---
 
-The first chain, one small inverter between loaded nodes, bowed by 25 to 60 ps against its best line at tt. The node itself charged in proportion to its load, but the inverter after it switches later on a slow edge than a fast one in a way that grows less than linearly with the edge time, so bits that share or follow a node lost weight together. Three inverters now sit between loaded nodes (a large first one with almost no load, a small one, and a strong one that gives the load driver a sharp edge), every loaded node carries a fixed load of four unit caps, and the switch on-resistance (L = 0.3) adds a small opposite curvature. The bow fell to about 3 ps.
+The first chain, one small inverter between loaded nodes, bowed by 25 to 60 ps against its best line at tt. The node itself charged in proportion to its load, but the inverter after it switches later on a slow edge than a fast one in a way that grows less than linearly with the edge time, so bits that share or follow a node lost weight together. Three inverters now sit between loaded nodes (a large first one with almost no load, a small one, and a strong one that gives the load driver a sharp edge), every loaded node carries a fixed load of four unit caps, and the switch on-resistance (L = 0.3) adds a small opposite curvature. INL at tt fell to 3.5 ps over all 256 codes.
 
 DTC
 ---
@@ -127,3 +127,8 @@ vco
 ---
 
 The oscillator bench showed every band still creeping up by about 0.4% between the halves of a step's measuring window, long after vctrl and the bias nodes had settled. In the faster bands the bottom plates of the switched-off MIM units float, and the ring swing of about 1.4 V peak to peak takes them down to -0.5 V every cycle, so the switch drain junctions conduct and the plates' mean level moves over tens of nanoseconds. This case is not mended. A fix is a weak mid-rail bias on each bottom plate while its switch is off (a long PMOS to vdd gated by the band bit against a long, always-on NMOS to vss), at the cost of 24 more transistors. The bench prints the creep as settle_drift_pct.
+
+DTC
+---
+
+Under ``signoff sim`` with five mismatch seeds, INL came out at 4.1, 8.1, 10.1, 10.9 and 12.4 ps against the 5 ps row, while the nominal tt run gives 3.5 ps. The errors sit at the carries between node groups (codes 32, 64, 128, 192) and reach 14 to 19 ps at code 32. Bit 5 is alone on stage 5 and bits 4 to 0 are alone on stage 6, so each of these groups takes the full gain error of its own stage (driver current and the trip point of the inverter that follows). This is not mended yet. A scratch variant spread bits 7 to 3 evenly over eight stages and kept bits 2 to 0 on a ninth, so that every large bit sees the same average stage gain. On 14 codes at seed 1 its carries moved by at most 1.7 ps from nominal, and its delay at code 0 rose by 0.6 ns at tt. Its nominal carries are still 3 to 7 ps long, so it needs its switch length and fixed load tuned before it can replace the six-stage chain.
