@@ -1,0 +1,139 @@
+* clamod pfd characterisation: reset pulse, up/dn skew and response near zero phase
+.include "$ROOT/spice/pfd.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+* Cycle 0 settles the state, cycle 1 is at zero phase, cycles 2 to 5 are at +5, -5, +50 and -50 ps.
+* A positive error means ref leads fb. cal removes the skew of the two input paths.
+.param cal=0
+.param e1=0 e2=5p e3=-5p e4=50p e5=-50p
+.param tr=100p
+
+* supply
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* reference: 1 kohm, 100 ps edges, kit inverter
+vrefsrc refsrc 0 pulse({vdd} 0 5n {tr} {tr} 9.9n 20n)
+rrefsrc refsrc refin 1k
+xrefinv refin vss vss vdd vdd ref sky130_fd_sc_hd__inv_1
+
+* feedback: two inverters standing in for the DTC output stage
+vfbsrc fbsrc 0 pwl(0 0
++ {5n+cal} 0 {5n+cal+tr} {vdd} {15n+cal} {vdd} {15n+cal+tr} 0
++ {25n+cal+e1} 0 {25n+cal+e1+tr} {vdd} {35n+cal+e1} {vdd} {35n+cal+e1+tr} 0
++ {45n+cal+e2} 0 {45n+cal+e2+tr} {vdd} {55n+cal+e2} {vdd} {55n+cal+e2+tr} 0
++ {65n+cal+e3} 0 {65n+cal+e3+tr} {vdd} {75n+cal+e3} {vdd} {75n+cal+e3+tr} 0
++ {85n+cal+e4} 0 {85n+cal+e4+tr} {vdd} {95n+cal+e4} {vdd} {95n+cal+e4+tr} 0
++ {105n+cal+e5} 0 {105n+cal+e5+tr} {vdd} {115n+cal+e5} {vdd} {115n+cal+e5+tr} 0)
+xfbn1 fbmid fbsrc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xfbp1 fbmid fbsrc vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xfbn2 fb fbmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbp2 fb fbmid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_fb fb vss 2f
+
+xdut ref fb up upb dn dnb vdd vss pfd
+
+* charge-pump switch gates, about 5 fF each
+xloadup vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadupb vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloaddn vss dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloaddnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_up up vss 1.5f
+cwire_upb upb vss 1.5f
+cwire_dn dn vss 1.5f
+cwire_dnb dnb vss 1.5f
+
+.tran 1p 122n 0 2p
+
+.control
+set num_threads=1
+set failed = 0
+
+* calibration run
+run
+let vh = v(vdd)[0]/2
+let tref = -1
+let tfb = -1
+meas tran tref when v(ref)=$&vh rise=1 td=2n
+meas tran tfb when v(fb)=$&vh rise=1 td=2n
+if tref < 0 | tfb < 0
+  set failed = 1
+end
+let skew = tfb - tref
+set calvalue = "$&skew"
+alterparam cal = -$calvalue
+reset
+
+* measurement run
+run
+let vh = v(vdd)[0]/2
+let phase = vector(6)
+let width = vector(6)
+let overlap = vector(6)
+let upskew = vector(6)
+let ufall = vector(6)
+let upbskew = vector(6)
+foreach k 1 2 3 4 5
+  let td = $k*20n + 2n
+  let tref = -1
+  let tfb = -1
+  let tupr = -1
+  let tupf = -1
+  let tdnr = -1
+  let tdnf = -1
+  let tupbf = -1
+  let tupbr = -1
+  meas tran tref when v(ref)=$&vh rise=1 td=$&td
+  meas tran tfb when v(fb)=$&vh rise=1 td=$&td
+  meas tran tupr when v(up)=$&vh rise=1 td=$&td
+  meas tran tupf when v(up)=$&vh fall=1 td=$&td
+  meas tran tdnr when v(dn)=$&vh rise=1 td=$&td
+  meas tran tdnf when v(dn)=$&vh fall=1 td=$&td
+  meas tran tupbf when v(upb)=$&vh fall=1 td=$&td
+  meas tran tupbr when v(upb)=$&vh rise=1 td=$&td
+  if tref < 0 | tfb < 0 | tupr < 0 | tupf < 0 | tdnr < 0 | tdnf < 0 | tupbf < 0 | tupbr < 0
+    set failed = 1
+  end
+  let phase[$k] = (tfb - tref)*1e12
+  let width[$k] = ((tupf - tupr) - (tdnf - tdnr))*1e12
+  let overlap[$k] = (min(tupf, tdnf) - max(tupr, tdnr))*1e12
+  let upskew[$k] = ((tupr - tref) - (tdnr - tfb))*1e12
+  let ufall[$k] = (tupf - tdnf)*1e12
+  let upbskew[$k] = max(abs(tupbf - tupr), abs(tupbr - tupf))*1e12
+end
+
+if $failed > 0
+  echo "pfd: a measure failed, no figures printed"
+  quit 1
+end
+
+let reset_pulse = overlap[1]
+let reset_min = vecmin(overlap[1,5])
+let updn_skew = max(abs(upskew[1]), abs(ufall[1]))
+let upb_skew = vecmax(upbskew[1,5])
+let p5 = width[2]
+let m5 = width[3]
+let p50 = width[4]
+let m50 = width[5]
+let ph5 = phase[2]
+let phm5 = phase[3]
+let ph50 = phase[4]
+let phm50 = phase[5]
+let balance = phm5 - m5*(ph5 - phm5)/(p5 - m5)
+let gain = (p50 - m50)/(ph50 - phm50)
+echo "reset_pulse_ps = $&reset_pulse"
+echo "reset_pulse_min_ps = $&reset_min"
+echo "updn_skew_ps = $&updn_skew"
+echo "updn_p5_ps = $&p5"
+echo "updn_m5_ps = $&m5"
+echo "updn_p50_ps = $&p50"
+echo "updn_m50_ps = $&m50"
+echo "phase_p5_ps = $&ph5"
+echo "phase_m5_ps = $&phm5"
+echo "phase_p50_ps = $&ph50"
+echo "phase_m50_ps = $&phm50"
+echo "updn_balance_ps = $&balance"
+echo "updn_gain = $&gain"
+echo "up_upb_skew_ps = $&upb_skew"
+.endc
+.end
