@@ -1,0 +1,294 @@
+"""ngspice decks for the closed loop: the whole loop on the kit, the MASH in d_cosim."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+REFERENCE_HZ = 50e6
+BLOCKS = ("bias", "pfd", "cp", "lpf", "vco", "divider", "retime_ff", "dtc", "bbpd", "mon_div16", "outbuf")
+HIERARCHY = ("pfd", "divider", "mon_div16")
+KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1")
+LOGIC_OUTPUTS = ("p0", "p1", "p2", "p3") + tuple(f"code{bit}" for bit in range(8))
+LOGIC_INPUTS = ("div_clk", "fb", "early")
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+@dataclass
+class LoopSetup:
+    nint: int = 20
+    frac: int = 6554
+    gain: int = 0
+    band: int = 8
+    icode: int = 4
+    bleed: int = 0
+    vctrl: float = 0.875
+    vdd: float = 1.8
+    first_edge: float = 10e-9
+    step_time: float = 100e-9
+    step_size: float = 300e-12
+    stop_time: float = 1.5e-6
+    max_step: float = 18e-12
+    edge_time: float = 100e-12
+    reset_release: float = 1e-9
+    park_reference: bool = False
+    saves: tuple = ("ref", "fb", "div_clk", "vctrl", "early", "clk_out", "xtop.vco_out")
+    codes_saved: bool = False
+    vco_kick: str = ""
+    pfd_idle: tuple = ()
+
+    @property
+    def ratio(self):
+        return self.nint + self.frac / 65536
+
+    @property
+    def target_hz(self):
+        return self.ratio * REFERENCE_HZ
+
+
+@dataclass
+class DeckFiles:
+    header: Path
+    cells: Path
+    kit_cells: Path
+    hierarchy: dict
+    top: Path
+    behavioural: list = field(default_factory=list)
+    vvp: Path = None
+
+
+# kit standard cells
+
+def extract_kit_cells(library, names, destination):
+    """Copy the named subcircuits out of the kit's standard-cell netlist."""
+    text = Path(library).read_text()
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*\n", text, re.M | re.S | re.I):
+        if match.group(1) in names:
+            found[match.group(1)] = match.group(0)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DeckError(f"kit cells not found in {library}: {', '.join(missing)}")
+    Path(destination).write_text("* kit standard cells at the logic interface\n"
+                                 + "\n".join(found[name] for name in names))
+
+
+def drop_subcircuits(source, names, destination):
+    """Copy a netlist without the named subcircuits, which behavioural stand-ins replace."""
+    text = Path(source).read_text()
+    kept = []
+    skipping = False
+    for line in text.splitlines(keepends=True):
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1] in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and fields and fields[0].lower() == ".ends":
+            skipping = False
+    Path(destination).write_text("".join(kept))
+
+
+# reference source
+
+def reference_pwl(setup):
+    """PWL for the source ahead of the kit inverter: its falling edges become rising edges at ref."""
+    period = 1 / REFERENCE_HZ
+    high = setup.vdd
+    ramp = setup.edge_time / 0.8
+    points = [(0.0, high)]
+    if setup.park_reference:
+        return points + [(setup.stop_time, high)]
+    count = int(setup.stop_time / period) + 2
+    for cycle in range(count):
+        fall = setup.first_edge + cycle * period
+        if fall >= setup.step_time:
+            fall -= setup.step_size
+        rise = fall + period / 2
+        points += [(fall - ramp / 2, high), (fall + ramp / 2, 0.0), (rise - ramp / 2, 0.0), (rise + ramp / 2, high)]
+    points = [(time, value) for time, value in points if time <= setup.stop_time]
+    return points
+
+
+def reference_edges(setup):
+    """Nominal rising-edge times at ref after the inverter, ignoring its delay."""
+    period = 1 / REFERENCE_HZ
+    count = int(setup.stop_time / period) + 2
+    edges = []
+    for cycle in range(count):
+        time = setup.first_edge + cycle * period
+        if time >= setup.step_time:
+            time -= setup.step_size
+        edges.append(time)
+    return edges
+
+
+def _pwl_text(points):
+    body = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+    lines = []
+    words = body.split(" ")
+    for start in range(0, len(words), 8):
+        lines.append("+ " + " ".join(words[start:start + 8]))
+    return "\n".join(lines)
+
+
+# the loop deck
+
+def _kick(prefix, node, vdd):
+    """Preset that starts the ring: an inner ring node of the oscillator at vdd, or its output low."""
+    if node:
+        return f"v({prefix}xvco.{node})={vdd}"
+    return f"v({prefix}vco_out)=0"
+
+
+def _bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def _tie(bit):
+    return "vdd" if bit else "0"
+
+
+def loop_deck(setup, files, title):
+    bands = _bits(setup.band, 4)
+    icodes = _bits(setup.icode, 4)
+    bleeds = _bits(setup.bleed, 5)
+    lines = [f"* {title}"]
+
+    lines.append("\n* models, corner and cells")
+    lines.append(f'.include "{files.header}"')
+    lines.append(f'.include "{files.cells}"')
+    lines.append(f'.include "{files.kit_cells}"')
+    for name in HIERARCHY:
+        if name in files.hierarchy:
+            lines.append(f'.include "{files.hierarchy[name]}"')
+    for path in files.behavioural:
+        lines.append(f'.include "{path}"')
+    lines.append(f'.include "{files.top}"')
+
+    lines.append("\n* supplies: the loop on vdd, the kit cells at the logic interface on vio")
+    lines.append("Vdd vdd 0 {vdd}")
+    lines.append("Vio vio 0 {vdd}")
+
+    lines.append("\n* reference, 1 kohm and 100 ps edges into a kit inverter")
+    lines.append("Vref refsrc 0 PWL(")
+    lines.append(_pwl_text(reference_pwl(setup)) + " )")
+    lines.append("Rref refsrc refin 1k")
+    lines.append("xrefinv refin 0 0 vio vio ref sky130_fd_sc_hd__inv_1")
+
+    lines.append("\n* loop")
+    static = (["vdd"] + [_tie(bit) for bit in bands] + [_tie(bit) for bit in icodes]
+              + [_tie(bit) for bit in bleeds] + ["0"])
+    ports = (["ref"] + static + list(LOGIC_OUTPUTS)
+             + ["div_clk", "fb", "early", "mon_clk", "clk_out", "vctrl", "vdd", "0"])
+    lines.append("xtop " + " ".join(ports[:21]))
+    lines.append("+ " + " ".join(ports[21:]) + " clamod_top")
+    lines.append("Cload clk_out 0 100f")
+    lines.append("Cmon mon_clk 0 2f")
+
+    lines.append("\n* analog into the logic, each through one kit buffer")
+    for name in LOGIC_INPUTS:
+        lines.append(f"xin_{name} {name} 0 0 vio vio {name}_l sky130_fd_sc_hd__buf_1")
+    lines.append("Cearly_l early_l 0 2f")
+    lines.append("Vrst rst 0 PWL(0 0 {0:.4e} 0 {1:.4e} {{vdd}})".format(setup.reset_release, setup.reset_release + 100e-12))
+    lines.append(".model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)")
+    lines.append("Ain [div_clk_l fb_l rst] [d_div d_dtc d_rst] logic_in")
+
+    lines.append("\n* MASH; d_cosim lists vector bits from the most significant down")
+    lines.append(f'.model mash d_cosim(simulation="ivlng" sim_args=["{files.vvp}"] delay=10p)')
+    outputs = [f"d_c{bit}" for bit in range(7, -1, -1)] + [f"d_p{bit}" for bit in range(3, -1, -1)]
+    lines.append("Amash [d_rst d_dtc d_div] [" + " ".join(outputs) + "] mash")
+
+    lines.append("\n* logic outputs, each through one kit buffer")
+    lines.append(".model logic_out dac_bridge(out_low=0 out_high={vdd} input_load=1f t_rise=50p t_fall=50p)")
+    digital = [f"d_p{bit}" for bit in range(4)] + [f"d_c{bit}" for bit in range(8)]
+    analog = [f"{name}_d" for name in LOGIC_OUTPUTS]
+    lines.append("Aout [" + " ".join(digital) + "] [" + " ".join(analog) + "] logic_out")
+    for name in LOGIC_OUTPUTS:
+        lines.append(f"xout_{name} {name}_d 0 0 vio vio {name} sky130_fd_sc_hd__buf_1")
+
+    lines.append("\n* preset")
+    presets = [f"v(vctrl)={setup.vctrl:.4f}", _kick("xtop.", setup.vco_kick, setup.vdd)]
+    presets += [f"v(xtop.xpfd.{node})={setup.vdd if high else 0}" for node, high in setup.pfd_idle]
+    lines.append(".ic " + " ".join(presets))
+
+    saves = list(setup.saves)
+    if setup.codes_saved:
+        saves += list(LOGIC_OUTPUTS)
+    lines.append("\n.options method=trap")
+    lines.append(".save " + " ".join(f"v({name})" for name in saves) + " i(vdd) i(vio)")
+    lines.append(f".tran 10p {setup.stop_time:.4e} 0 {setup.max_step:.4e}")
+    lines.append("\n.control")
+    lines.append("set num_threads=1")
+    lines.append("run")
+    lines.append("rusage time")
+    lines.append("write loop.raw " + " ".join(f"v({name})" for name in saves) + " i(vdd) i(vio)")
+    lines.append("quit")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# preset deck: oscillator with its real loads, and the DTC at both ends of its range
+
+def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, vco_kick=""):
+    """One ngspice run that steps the band and vctrl sources and writes a raw file for each step.
+
+    band_runs is a list of (label, band, vctrl). The divider counts 20 and the DTCs at codes 0
+    and 255 take the retimed div_clk, so every run also gives the DTC step.
+    """
+    lines = [f"* {title}"]
+    lines.append(f'.include "{files.header}"')
+    lines.append(f'.include "{files.cells}"')
+    lines.append(f'.include "{files.kit_cells}"')
+    for name in HIERARCHY:
+        if name in files.hierarchy:
+            lines.append(f'.include "{files.hierarchy[name]}"')
+    for path in files.behavioural:
+        lines.append(f'.include "{path}"')
+
+    lines.append("\nVdd vdd 0 {vdd}")
+    lines.append("Vvc vctrl 0 0.85")
+    for bit in range(4):
+        lines.append(f"Vb{bit} band{bit} 0 0")
+
+    lines.append("\n* oscillator and every load it has in the loop")
+    lines.append("xbias vdd icp_ref iota ivco vhold vdd 0 bias")
+    lines.append("* diode loads in place of the charge pump's bias inputs")
+    for pin in ("icp_ref", "iota"):
+        lines.append(f"xload_{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 "
+                     "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
+    lines.append("xvco vctrl band0 band1 band2 band3 vdd ivco vco_out vdd 0 vco")
+    lines.append("xdivider vco_out 0 0 vdd 0 mod1 vdd 0 divider")
+    lines.append("xretime mod1 vco_out div_clk vdd 0 retime_ff")
+    lines.append("xmon vco_out mon_clk vdd 0 mon_div16")
+    lines.append("xoutbuf vco_out clk_out vdd 0 outbuf")
+    lines.append("Cload clk_out 0 100f")
+    lines.append("Cmon mon_clk 0 2f")
+    lines.append("xin_div_clk div_clk 0 0 vdd vdd div_clk_l sky130_fd_sc_hd__buf_1")
+
+    lines.append("\n* DTC at both ends, each loaded by a kit buffer")
+    low = " ".join(["0"] * 8)
+    high = " ".join(["vdd"] * 8)
+    lines.append(f"xdtc_low div_clk {low} fb_low vdd 0 dtc")
+    lines.append(f"xdtc_high div_clk {high} fb_high vdd 0 dtc")
+    lines.append("xload_low fb_low 0 0 vdd vdd fb_low_l sky130_fd_sc_hd__buf_1")
+    lines.append("xload_high fb_high 0 0 vdd vdd fb_high_l sky130_fd_sc_hd__buf_1")
+
+    lines.append("\n.ic " + _kick("", vco_kick, vdd))
+    lines.append(".options method=trap")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    for label, band, vctrl in band_runs:
+        for bit in range(4):
+            lines.append(f"alter vb{bit} dc={vdd if (band >> bit) & 1 else 0}")
+        lines.append(f"alter vvc dc={vctrl:.4f}")
+        lines.append(f"tran 10p {run_time:.4e} 0 {max_step:.4e}")
+        lines.append(f"write preset_{label}.raw v(vco_out) v(div_clk) v(fb_low) v(fb_high)")
+        lines.append("destroy all")
+    lines.append("quit")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,213 @@
+from pathlib import Path
+
+import pytest
+
+from clamod import bench, loopdeck
+from clamod.bench import BenchError
+
+KIT = Path(bench.COMBINED)
+needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="the PDK is not installed here")
+
+
+# corner header
+
+@needs_kit
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_own_header_passes_its_check(tmp_path, corner):
+    header = tmp_path / "header.spice"
+    bench.write_header(corner, header)
+    values = bench.CORNERS[corner]
+    bench.check_header(header, corner, values["vdd"], values["temp"])
+
+
+@needs_kit
+def test_header_of_another_corner_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    bench.write_header("ss", header)
+    with pytest.raises(BenchError):
+        bench.check_header(header, "tt", 1.71, 125)
+
+
+@needs_kit
+def test_header_with_wrong_supply_or_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    bench.write_header("tt", header)
+    with pytest.raises(BenchError):
+        bench.check_header(header, "tt", 1.71, 25)
+    with pytest.raises(BenchError):
+        bench.check_header(header, "tt", 1.8, 125)
+
+
+def test_header_naming_a_missing_kit_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include /opt/nokit/models/corners/tt.spice\n.temp 25\n.param vdd=1.8\n")
+    with pytest.raises(BenchError):
+        bench.check_header(header, "tt", 1.8, 25)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench.check_header(tmp_path / "none.spice", "tt", 1.8, 25)
+
+
+def test_signoff_run_without_corner_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert bench.main(["loop"]) != 0
+    assert " = " not in capsys.readouterr().out
+
+
+# hierarchy scan
+
+CELLS = """
+.subckt inv a y vdd vss
+XM1 y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
+XM2 y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
+Cwire_y y vss 2f m=1
+.ends
+.subckt chain a y vdd vss
+x1 a b vdd vss inv
+x2 b y vdd vss inv
+.ends
+"""
+
+
+def scan(tmp_path, top_body, extra=""):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS + extra + f".subckt clamod_top a y vdd vss\n{top_body}\n.ends\n")
+    return bench.scan_hierarchy("clamod_top", bench.read_subcircuits([path]))
+
+
+def test_scan_counts_transistors(tmp_path):
+    problems, mosfets = scan(tmp_path, "x1 a m vdd vss chain\nx2 m y vdd vss inv")
+    assert problems == []
+    assert mosfets == 6
+
+
+@pytest.mark.parametrize("element", ["Bx y vss V = v(a)", "Ex y vss a vss 2", "Gx y vss a vss 1m",
+                                     "Fx y vss vx 1", "Hx y vss vx 1k", "Ax [a] [y] gate"])
+def test_scan_rejects_sources_and_xspice(tmp_path, element):
+    problems, _ = scan(tmp_path, "x1 a y vdd vss inv", extra=f".subckt bad a y vdd vss\n{element}\n.ends\n")
+    assert problems == []
+    problems, _ = scan(tmp_path, "x1 a y vdd vss bad", extra=f".subckt bad a y vdd vss\n{element}\n.ends\n")
+    assert len(problems) == 1
+
+
+def test_scan_rejects_multiplier_on_own_subcircuit(tmp_path):
+    problems, _ = scan(tmp_path, "x1 a y vdd vss inv m=2")
+    assert problems
+
+
+def test_scan_rejects_behavioural_stand_in(tmp_path):
+    stand_in = bench.ROOT / "benches" / "behavioural" / "outbuf.spice"
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt clamod_top a y vdd vss\nx1 a y vdd vss outbuf\n.ends\n")
+    subcircuits = bench.read_subcircuits([stand_in, top])
+    problems, _ = bench.scan_hierarchy("clamod_top", subcircuits)
+    assert problems and "behavioural" in problems[0]
+    problems, _ = bench.scan_hierarchy("clamod_top", subcircuits, allowed_files=[stand_in])
+    assert problems == []
+
+
+def test_scan_rejects_undefined_block(tmp_path):
+    problems, _ = scan(tmp_path, "x1 a y vdd vss vco")
+    assert problems
+
+
+def test_every_stand_in_keeps_its_ports():
+    ports = {
+        "bias": "en icp_ref iota ivco vhold vdd vss",
+        "pfd": "ref fb up upb dn dnb vdd vss",
+        "cp": "up upb dn dnb icode0 icode1 icode2 icode3 bleed0 bleed1 bleed2 bleed3 bleed4 hold vhold "
+              "icp_ref iota vctrl vdd vss",
+        "lpf": "vctrl vss",
+        "vco": "vctrl band0 band1 band2 band3 en ivco out vdd vss",
+        "divider": "clk p0 p1 p2 p3 mod1 vdd vss",
+        "retime_ff": "d clk q vdd vss",
+        "dtc": "in code0 code1 code2 code3 code4 code5 code6 code7 out vdd vss",
+        "bbpd": "clk d early vdd vss",
+        "mon_div16": "clk mon_clk vdd vss",
+        "outbuf": "in out vdd vss",
+    }
+    assert set(ports) == set(loopdeck.BLOCKS)
+    for name, pins in ports.items():
+        text = (bench.ROOT / "benches" / "behavioural" / f"{name}.spice").read_text()
+        assert f".subckt {name} {pins}\n" in text
+
+
+# reference and deck
+
+def test_reference_step_moves_later_edges_only():
+    setup = loopdeck.LoopSetup(first_edge=10e-9, step_time=100e-9, step_size=300e-12, stop_time=0.3e-6)
+    edges = loopdeck.reference_edges(setup)
+    assert edges[0] == pytest.approx(10e-9)
+    assert edges[4] - edges[3] == pytest.approx(20e-9)
+    assert edges[5] - edges[4] == pytest.approx(20e-9 - 300e-12)
+    assert edges[6] - edges[5] == pytest.approx(20e-9)
+
+
+def test_reference_source_falls_where_ref_must_rise():
+    setup = loopdeck.LoopSetup(first_edge=10e-9, step_time=1, stop_time=0.1e-6, vdd=1.8)
+    points = loopdeck.reference_pwl(setup)
+    assert points[0] == (0.0, 1.8)
+    middle = [(time, value) for time, value in points if 9.9e-9 < time < 10.1e-9]
+    assert middle[0][1] == 1.8 and middle[-1][1] == 0.0
+
+
+def test_deck_ties_codes_and_buffers_logic(tmp_path):
+    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
+                               hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
+    setup = loopdeck.LoopSetup(band=9, icode=4, bleed=17)
+    deck = loopdeck.loop_deck(setup, files, "test")
+    top_line = deck[deck.index("xtop "):deck.index(" clamod_top")].replace("\n+", "")
+    pins = top_line.split()[1:]
+    assert pins[1] == "vdd"                                       # en
+    assert pins[2:6] == ["vdd", "0", "0", "vdd"]                  # band 9, LSB first
+    assert pins[6:10] == ["0", "0", "vdd", "0"]                   # icode 4
+    assert pins[10:15] == ["vdd", "0", "0", "0", "vdd"]           # bleed 17
+    for name in loopdeck.LOGIC_OUTPUTS:
+        assert f"xout_{name} {name}_d 0 0 vio vio {name} sky130_fd_sc_hd__buf_1" in deck
+    for name in loopdeck.LOGIC_INPUTS:
+        assert f"xin_{name} {name} 0 0 vio vio {name}_l sky130_fd_sc_hd__buf_1" in deck
+    assert "Amash [d_rst d_dtc d_div]" in deck
+    assert "method=trap" in deck
+
+
+# presets
+
+class FakeRuns:
+    """Bands 50 MHz apart, band 0 fastest, 200 MHz/V; the DTC step is 12.5 ps."""
+
+    def __init__(self, *arguments):
+        self.dtc_steps = []
+        self.frequencies = {}
+        self.seconds = 0.0
+        self.asked = []
+
+    def frequency(self, band, vctrl=0.85, with_dtc=False):
+        self.asked.append(band)
+        if with_dtc:
+            self.dtc_steps = [12.5e-12, 12.4e-12, 12.6e-12]
+        value = 1.4e9 - 50e6 * band + 200e6 * (vctrl - 0.85)
+        self.frequencies[(band, round(vctrl, 4))] = value
+        return value
+
+
+@pytest.mark.parametrize("target, band, vctrl", [(1.005e9, 8, 0.875), (1.02e9, 8, 0.95),
+                                                  (1.03e9, 7, 0.75), (0.9e9, 10, 0.85)])
+def test_presets_pick_nearest_band_and_vctrl(monkeypatch, target, band, vctrl):
+    monkeypatch.setattr(bench, "PresetRuns", FakeRuns)
+    monkeypatch.setattr(loopdeck.LoopSetup, "target_hz", property(lambda self: target))
+    found_band, found_vctrl, step = bench.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8)
+    assert found_band == band
+    assert found_vctrl == pytest.approx(vctrl, abs=1e-6)
+    assert step == pytest.approx(12.5e-12)
+
+
+def test_presets_refuse_vctrl_outside_window(monkeypatch):
+    monkeypatch.setattr(bench, "PresetRuns", FakeRuns)
+    monkeypatch.setattr(loopdeck.LoopSetup, "target_hz", property(lambda self: 1.6e9))
+    with pytest.raises(BenchError):
+        bench.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8)
