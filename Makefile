@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl unit test signoff loop plots clean
+.PHONY: all netlists rtl unit test signoff loop loop-dtc-off plots clean
 
 all: netlists rtl
 
@@ -36,6 +36,19 @@ signoff: all
 	signoff run signoff/clamod.toml
 
 test: unit signoff
+
+# Transistor loop at tt, outside the sign-off, with its lock transient
+loop: all
+	$(PYTHON) -m clamod.bench loop --corner tt --out build/loop_tt --plot doc/plots/lock_transient.png
+
+# The same loop with the DTC code held at zero, to show the fractional error it cancels
+loop-dtc-off: all
+	$(PYTHON) -m clamod.bench loop --corner tt --dtc-off --out build/loop_tt_dtc_off
+
+# Tuning curves from the oscillator bench at tt
+plots: all
+	signoff sim signoff/clamod.toml oscillator --corner tt
+	$(PYTHON) benches/plot_tuning.py
 
 clean:
 	rm -rf build

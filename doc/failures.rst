@@ -132,3 +132,8 @@ DTC
 ---
 
 Under ``signoff sim`` with five mismatch seeds, INL came out at 4.1, 8.1, 10.1, 10.9 and 12.4 ps against the 5 ps row, while the nominal tt run gives 3.5 ps. The errors sit at the carries between node groups (codes 32, 64, 128, 192) and reach 14 to 19 ps at code 32. Bit 5 is alone on stage 5 and bits 4 to 0 are alone on stage 6, so each of these groups takes the full gain error of its own stage (driver current and the trip point of the inverter that follows). This is not mended yet. A scratch variant spread bits 7 to 3 evenly over eight stages and kept bits 2 to 0 on a ninth, so that every large bit sees the same average stage gain. On 14 codes at seed 1 its carries moved by at most 1.7 ps from nominal, and its delay at code 0 rose by 0.6 ns at tt. Its nominal carries are still 3 to 7 ps long, so it needs its switch length and fixed load tuned before it can replace the six-stage chain.
+
+vco
+---
+
+The floating bottom plates of the band bank are now mended. Each bank switch was moved to the ring side of its MIM, and the MIM's other plate now sits on vss. The device count did not change. An off unit's node now hangs between a quiet plate and an off switch, so it sits still (0.03 V for the unit, 0.12 V for the 8x cap at tt). The ring node sees only the switch's drain, which is driven. In a 300 ns scratch run at tt (band 4, vctrl 0.84 V) the frequency from 5 to 55 ns was within 0.013% of the last 50 ns, where the old bank in the same deck was 0.31% below it. We first tried a weak resistive path from each plate to a mid-rail instead. That fails with the kit's res_high_po model, which puts half of the poly-to-substrate capacitance (0.106 fF/um2) on each terminal, so every kohm at W=0.35 adds 0.018 fF at the plate. A 1 Mohm plate resistor took band 0 at 0.85 V from 1404 to 715 MHz, and 100 kohm still cost 16% and let the plates of band 4 walk, because the on plates loaded the mid-rail divider. The bench's settle_drift_pct now reads 0.32, 0.37 and 0.27% at tt, ss and ff. That residue shows the same pattern in every band, including those whose switches are all on, and it is largest right after each vctrl step. At a fixed vctrl it is gone after 5 ns, so it looks like the step response of the VCO's own bias chain (ivco, nbias, pbias) rather than anything in the bank.

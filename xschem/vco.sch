@@ -136,57 +136,59 @@ C {lab_pin.sym} 520 -20 0 0 {name=l54 lab=nen}
 C {lab_pin.sym} 520 -50 0 0 {name=l55 lab=vss}
 T {fixed share, 2x min L} 560 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=CB10 model=cap_mim_m3_1 W=1.15 L=1.15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -230 0 0 {name=l56 lab=n1}
-C {lab_pin.sym} 800 -170 0 0 {name=l57 lab=bank10}
+C {lab_pin.sym} 800 -230 0 0 {name=l56 lab=bank10}
+C {lab_pin.sym} 800 -170 0 0 {name=l57 lab=vss}
 T {1 unit of 3.4 fF} 830 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -50 0 0 {name=MS10 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 760 -50 0 0 {name=l58 lab=band0}
-C {lab_pin.sym} 800 -80 0 0 {name=l59 lab=bank10}
-C {lab_pin.sym} 800 -20 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 800 -80 0 0 {name=l59 lab=n1}
+C {lab_pin.sym} 800 -20 0 0 {name=l60 lab=bank10}
 C {lab_pin.sym} 800 -50 0 0 {name=l61 lab=vss}
 T {Ron well below stage delay} 840 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -200 0 0 {name=CB11 model=cap_mim_m3_1 W=1.15 L=2.45 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1050 -230 0 0 {name=l62 lab=n1}
-C {lab_pin.sym} 1050 -170 0 0 {name=l63 lab=bank11}
+C {lab_pin.sym} 1050 -230 0 0 {name=l62 lab=bank11}
+C {lab_pin.sym} 1050 -170 0 0 {name=l63 lab=vss}
 T {2 units of 3.4 fF} 1080 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1030 -50 0 0 {name=MS11 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1010 -50 0 0 {name=l64 lab=band1}
-C {lab_pin.sym} 1050 -80 0 0 {name=l65 lab=bank11}
-C {lab_pin.sym} 1050 -20 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 1050 -80 0 0 {name=l65 lab=n1}
+C {lab_pin.sym} 1050 -20 0 0 {name=l66 lab=bank11}
 C {lab_pin.sym} 1050 -50 0 0 {name=l67 lab=vss}
 T {Ron well below stage delay} 1090 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=CB12 model=cap_mim_m3_1 W=2.45 L=2.45 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -230 0 0 {name=l68 lab=n1}
-C {lab_pin.sym} 1300 -170 0 0 {name=l69 lab=bank12}
+C {lab_pin.sym} 1300 -230 0 0 {name=l68 lab=bank12}
+C {lab_pin.sym} 1300 -170 0 0 {name=l69 lab=vss}
 T {4 units of 3.4 fF} 1330 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 -50 0 0 {name=MS12 W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1260 -50 0 0 {name=l70 lab=band2}
-C {lab_pin.sym} 1300 -80 0 0 {name=l71 lab=bank12}
-C {lab_pin.sym} 1300 -20 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 1300 -80 0 0 {name=l71 lab=n1}
+C {lab_pin.sym} 1300 -20 0 0 {name=l72 lab=bank12}
 C {lab_pin.sym} 1300 -50 0 0 {name=l73 lab=vss}
 T {Ron well below stage delay} 1340 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 -200 0 0 {name=CB13 model=cap_mim_m3_1 W=2.45 L=5.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1550 -230 0 0 {name=l74 lab=n1}
-C {lab_pin.sym} 1550 -170 0 0 {name=l75 lab=bank13}
+C {lab_pin.sym} 1550 -230 0 0 {name=l74 lab=bank13}
+C {lab_pin.sym} 1550 -170 0 0 {name=l75 lab=vss}
 T {8 units of 3.4 fF} 1580 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1530 -50 0 0 {name=MS13 W=4.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1510 -50 0 0 {name=l76 lab=band3}
-C {lab_pin.sym} 1550 -80 0 0 {name=l77 lab=bank13}
-C {lab_pin.sym} 1550 -20 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1550 -80 0 0 {name=l77 lab=n1}
+C {lab_pin.sym} 1550 -20 0 0 {name=l78 lab=bank13}
 C {lab_pin.sym} 1550 -50 0 0 {name=l79 lab=vss}
 T {Ron well below stage delay} 1590 -70 0 0 0.2 0.2 {}
+T {Each switch sits between its ring node and its MIM, whose other plate is on vss. An off unit's
+node then barely moves, so its junction never rectifies the ring swing and the band holds still.} 800 -320 0 0 0.2 0.2 {}
 C {capa.sym} 1900 -200 0 0 {name=Cwire_n1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1900 -230 0 0 {name=l80 lab=n1}
 C {lab_pin.sym} 1900 -170 0 0 {name=l81 lab=vss}
@@ -245,55 +247,55 @@ C {lab_pin.sym} 520 480 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 520 450 0 0 {name=l105 lab=vss}
 T {fixed share, 2x min L} 560 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 300 0 0 {name=CB20 model=cap_mim_m3_1 W=1.15 L=1.15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=l106 lab=n2}
-C {lab_pin.sym} 800 330 0 0 {name=l107 lab=bank20}
+C {lab_pin.sym} 800 270 0 0 {name=l106 lab=bank20}
+C {lab_pin.sym} 800 330 0 0 {name=l107 lab=vss}
 T {1 unit of 3.4 fF} 830 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 450 0 0 {name=MS20 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 760 450 0 0 {name=l108 lab=band0}
-C {lab_pin.sym} 800 420 0 0 {name=l109 lab=bank20}
-C {lab_pin.sym} 800 480 0 0 {name=l110 lab=vss}
+C {lab_pin.sym} 800 420 0 0 {name=l109 lab=n2}
+C {lab_pin.sym} 800 480 0 0 {name=l110 lab=bank20}
 C {lab_pin.sym} 800 450 0 0 {name=l111 lab=vss}
 T {Ron well below stage delay} 840 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 300 0 0 {name=CB21 model=cap_mim_m3_1 W=1.15 L=2.45 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1050 270 0 0 {name=l112 lab=n2}
-C {lab_pin.sym} 1050 330 0 0 {name=l113 lab=bank21}
+C {lab_pin.sym} 1050 270 0 0 {name=l112 lab=bank21}
+C {lab_pin.sym} 1050 330 0 0 {name=l113 lab=vss}
 T {2 units of 3.4 fF} 1080 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1030 450 0 0 {name=MS21 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1010 450 0 0 {name=l114 lab=band1}
-C {lab_pin.sym} 1050 420 0 0 {name=l115 lab=bank21}
-C {lab_pin.sym} 1050 480 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 1050 420 0 0 {name=l115 lab=n2}
+C {lab_pin.sym} 1050 480 0 0 {name=l116 lab=bank21}
 C {lab_pin.sym} 1050 450 0 0 {name=l117 lab=vss}
 T {Ron well below stage delay} 1090 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CB22 model=cap_mim_m3_1 W=2.45 L=2.45 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 0 {name=l118 lab=n2}
-C {lab_pin.sym} 1300 330 0 0 {name=l119 lab=bank22}
+C {lab_pin.sym} 1300 270 0 0 {name=l118 lab=bank22}
+C {lab_pin.sym} 1300 330 0 0 {name=l119 lab=vss}
 T {4 units of 3.4 fF} 1330 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 450 0 0 {name=MS22 W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1260 450 0 0 {name=l120 lab=band2}
-C {lab_pin.sym} 1300 420 0 0 {name=l121 lab=bank22}
-C {lab_pin.sym} 1300 480 0 0 {name=l122 lab=vss}
+C {lab_pin.sym} 1300 420 0 0 {name=l121 lab=n2}
+C {lab_pin.sym} 1300 480 0 0 {name=l122 lab=bank22}
 C {lab_pin.sym} 1300 450 0 0 {name=l123 lab=vss}
 T {Ron well below stage delay} 1340 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 300 0 0 {name=CB23 model=cap_mim_m3_1 W=2.45 L=5.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1550 270 0 0 {name=l124 lab=n2}
-C {lab_pin.sym} 1550 330 0 0 {name=l125 lab=bank23}
+C {lab_pin.sym} 1550 270 0 0 {name=l124 lab=bank23}
+C {lab_pin.sym} 1550 330 0 0 {name=l125 lab=vss}
 T {8 units of 3.4 fF} 1580 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1530 450 0 0 {name=MS23 W=4.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1510 450 0 0 {name=l126 lab=band3}
-C {lab_pin.sym} 1550 420 0 0 {name=l127 lab=bank23}
-C {lab_pin.sym} 1550 480 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 1550 420 0 0 {name=l127 lab=n2}
+C {lab_pin.sym} 1550 480 0 0 {name=l128 lab=bank23}
 C {lab_pin.sym} 1550 450 0 0 {name=l129 lab=vss}
 T {Ron well below stage delay} 1590 430 0 0 0.2 0.2 {}
 C {capa.sym} 1900 300 0 0 {name=Cwire_n2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
@@ -354,55 +356,55 @@ C {lab_pin.sym} 520 980 0 0 {name=l154 lab=vss}
 C {lab_pin.sym} 520 950 0 0 {name=l155 lab=vss}
 T {fixed share, 2x min L} 560 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CB30 model=cap_mim_m3_1 W=1.15 L=1.15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l156 lab=n3}
-C {lab_pin.sym} 800 830 0 0 {name=l157 lab=bank30}
+C {lab_pin.sym} 800 770 0 0 {name=l156 lab=bank30}
+C {lab_pin.sym} 800 830 0 0 {name=l157 lab=vss}
 T {1 unit of 3.4 fF} 830 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 950 0 0 {name=MS30 W=0.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 760 950 0 0 {name=l158 lab=band0}
-C {lab_pin.sym} 800 920 0 0 {name=l159 lab=bank30}
-C {lab_pin.sym} 800 980 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 800 920 0 0 {name=l159 lab=n3}
+C {lab_pin.sym} 800 980 0 0 {name=l160 lab=bank30}
 C {lab_pin.sym} 800 950 0 0 {name=l161 lab=vss}
 T {Ron well below stage delay} 840 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 800 0 0 {name=CB31 model=cap_mim_m3_1 W=1.15 L=2.45 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1050 770 0 0 {name=l162 lab=n3}
-C {lab_pin.sym} 1050 830 0 0 {name=l163 lab=bank31}
+C {lab_pin.sym} 1050 770 0 0 {name=l162 lab=bank31}
+C {lab_pin.sym} 1050 830 0 0 {name=l163 lab=vss}
 T {2 units of 3.4 fF} 1080 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1030 950 0 0 {name=MS31 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1010 950 0 0 {name=l164 lab=band1}
-C {lab_pin.sym} 1050 920 0 0 {name=l165 lab=bank31}
-C {lab_pin.sym} 1050 980 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 1050 920 0 0 {name=l165 lab=n3}
+C {lab_pin.sym} 1050 980 0 0 {name=l166 lab=bank31}
 C {lab_pin.sym} 1050 950 0 0 {name=l167 lab=vss}
 T {Ron well below stage delay} 1090 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 800 0 0 {name=CB32 model=cap_mim_m3_1 W=2.45 L=2.45 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1300 770 0 0 {name=l168 lab=n3}
-C {lab_pin.sym} 1300 830 0 0 {name=l169 lab=bank32}
+C {lab_pin.sym} 1300 770 0 0 {name=l168 lab=bank32}
+C {lab_pin.sym} 1300 830 0 0 {name=l169 lab=vss}
 T {4 units of 3.4 fF} 1330 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 950 0 0 {name=MS32 W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1260 950 0 0 {name=l170 lab=band2}
-C {lab_pin.sym} 1300 920 0 0 {name=l171 lab=bank32}
-C {lab_pin.sym} 1300 980 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1300 920 0 0 {name=l171 lab=n3}
+C {lab_pin.sym} 1300 980 0 0 {name=l172 lab=bank32}
 C {lab_pin.sym} 1300 950 0 0 {name=l173 lab=vss}
 T {Ron well below stage delay} 1340 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 800 0 0 {name=CB33 model=cap_mim_m3_1 W=2.45 L=5.05 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1550 770 0 0 {name=l174 lab=n3}
-C {lab_pin.sym} 1550 830 0 0 {name=l175 lab=bank33}
+C {lab_pin.sym} 1550 770 0 0 {name=l174 lab=bank33}
+C {lab_pin.sym} 1550 830 0 0 {name=l175 lab=vss}
 T {8 units of 3.4 fF} 1580 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1530 950 0 0 {name=MS33 W=4.8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1510 950 0 0 {name=l176 lab=band3}
-C {lab_pin.sym} 1550 920 0 0 {name=l177 lab=bank33}
-C {lab_pin.sym} 1550 980 0 0 {name=l178 lab=vss}
+C {lab_pin.sym} 1550 920 0 0 {name=l177 lab=n3}
+C {lab_pin.sym} 1550 980 0 0 {name=l178 lab=bank33}
 C {lab_pin.sym} 1550 950 0 0 {name=l179 lab=vss}
 T {Ron well below stage delay} 1590 930 0 0 0.2 0.2 {}
 C {capa.sym} 1900 800 0 0 {name=Cwire_n3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
