@@ -39,6 +39,15 @@ VCO_KICK_NODE = "n1"
 PFD_IDLE = (("r1", False), ("upc", True), ("f2", False), ("dnc", True))
 RUN_BUDGET_MINUTES = 20
 
+# The same options as signoff's own deck runs: in HSPICE mode the kit's multi-finger devices
+# are read as they were when the blocks were characterised.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
 
 class BenchError(RuntimeError):
     pass
@@ -253,7 +262,8 @@ def measure(raw_path, setup, vdd):
 
     return {
         "frequency_hz": frequency,
-        "freq_error_ppm": waveform.frequency_error_ppm(frequency, setup.target_hz),
+        "freq_error_ppm": abs(waveform.frequency_error_ppm(frequency, setup.target_hz)),
+        "freq_offset_ppm": waveform.frequency_error_ppm(frequency, setup.target_hz),
         "phase_error_ps": abs(waveform.worst_abs(errors)) * 1e12,
         "phase_error_signed_ps": waveform.worst_abs(errors) * 1e12,
         "power_mw": analog_mw + interface_mw,
@@ -448,7 +458,7 @@ def loop_command(arguments):
         raise BenchError(f"no stand-in for {', '.join(unknown)}")
 
     directory, corner, vdd, header, netlist = prepare(arguments)
-    (directory / ".spiceinit").write_text("set num_threads=1\n")
+    (directory / ".spiceinit").write_text(SPICEINIT)
     log(f"corner {corner}, vdd {vdd} V, folder {directory}")
 
     # netlists: leaves without swapped cells, hierarchy, stand-ins
@@ -548,7 +558,7 @@ def loop_command(arguments):
         prefix += "behavioural_"
     if arguments.dtc_off:
         prefix += "dtc_off_"
-    for name in ("freq_error_ppm", "phase_error_ps", "power_mw"):
+    for name in ("freq_error_ppm", "freq_offset_ppm", "phase_error_ps", "power_mw"):
         print(f"{prefix}{name} = {result[name]:.4g}")
     return 0
 

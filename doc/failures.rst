@@ -137,3 +137,8 @@ vco
 ---
 
 The floating bottom plates of the band bank are now mended. Each bank switch was moved to the ring side of its MIM, and the MIM's other plate now sits on vss. The device count did not change. An off unit's node now hangs between a quiet plate and an off switch, so it sits still (0.03 V for the unit, 0.12 V for the 8x cap at tt). The ring node sees only the switch's drain, which is driven. In a 300 ns scratch run at tt (band 4, vctrl 0.84 V) the frequency from 5 to 55 ns was within 0.013% of the last 50 ns, where the old bank in the same deck was 0.31% below it. We first tried a weak resistive path from each plate to a mid-rail instead. That fails with the kit's res_high_po model, which puts half of the poly-to-substrate capacitance (0.106 fF/um2) on each terminal, so every kohm at W=0.35 adds 0.018 fF at the plate. A 1 Mohm plate resistor took band 0 at 0.85 V from 1404 to 715 MHz, and 100 kohm still cost 16% and let the plates of band 4 walk, because the on plates loaded the mid-rail divider. The bench's settle_drift_pct now reads 0.32, 0.37 and 0.27% at tt, ss and ff. That residue shows the same pattern in every band, including those whose switches are all on, and it is largest right after each vctrl step. At a fixed vctrl it is gone after 5 ns, so it looks like the step response of the VCO's own bias chain (ivco, nbias, pbias) rather than anything in the bank.
+
+DTC
+---
+
+Spreading bits 7 to 4 over five nodes (attempt 2 in ``doc/attempts/dtc_inl.rst``) cut the INL over the mismatch samples at tt to at most 6.75 ps, but the nominal INL at ss rose from 5.78 to 13.03 ps. Every node now takes its first few units at its lightest load, where the ramp is fastest and the switch on-resistance (L = 0.3) takes the largest share of each unit. At 125 C the switches are weaker, so the first step of bit 4 came out 0.65 LSB short. The old arrangement hid this because its top nodes stepped by 16 units at a time. Five fixed units a node reduced it only a little (12.32 ps). Switches at L = 0.25 nearly halved it in a scratch run but made the bow at tt worse, so it is left open as a trade between the two corners.
