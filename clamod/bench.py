@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -207,10 +208,15 @@ def count_kit_mosfets(subcircuits, deck_instances):
 # simulation
 
 def run_ngspice(deck, directory, label):
+    """Runs one deck and gives its CPU seconds, which a loaded machine does not stretch."""
     started = time.monotonic()
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdin=subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    elapsed = time.monotonic() - started
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    elapsed = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
+    if label == "loop":
+        log(f"loop run wall time {(time.monotonic() - started) / 60:.2f} min")
     (directory / f"{label}.log").write_text(result.stdout)
     fatal = [line for line in result.stdout.splitlines()
              if re.match(r"\s*(error|fatal)\b", line, re.I) and "ambiguous" not in line.lower()]
@@ -515,7 +521,7 @@ def loop_command(arguments):
     slice_seconds = run_ngspice(deck, directory, "slice")
     shutil.move(directory / "loop.raw", directory / "slice.raw")
     estimate = slice_seconds * setup.stop_time / SLICE_TIME
-    log(f"slice of {SLICE_TIME * 1e6:.1f} us took {slice_seconds:.1f} s; full run estimated at "
+    log(f"slice of {SLICE_TIME * 1e6:.1f} us took {slice_seconds:.1f} s of CPU; full run estimated at "
         f"{estimate / 60:.1f} min")
     data = waveform.read_raw(directory / "slice.raw")
     timebase = waveform.vector(data, "time")
@@ -538,7 +544,7 @@ def loop_command(arguments):
     deck = directory / "loop.sp"
     deck.write_text(loopdeck.loop_deck(setup, files, title))
     seconds = run_ngspice(deck, directory, "loop")
-    log(f"loop run took {seconds / 60:.2f} min"
+    log(f"loop run took {seconds / 60:.2f} min of CPU"
         + (f", over the budget of {RUN_BUDGET_MINUTES} min" if seconds / 60 > RUN_BUDGET_MINUTES else ""))
     result = measure(directory / "loop.raw", setup, vdd)
     log(f"mean frequency {result['frequency_hz'] / 1e6:.5f} MHz over the last 50 reference cycles, "
