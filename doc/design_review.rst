@@ -19,7 +19,7 @@ First review
      - Each 2/3 cell takes its P bit about half a VCO period after mod1 (cell 1) or later (the others), so a word written at div_clk edge k sets the interval from k+1 to k+2. With a later alignment the PFD sees r(k+1) minus r(k) at N.F = 20.1 and sign-LMS runs to its lower bound. At ff a P update that races the sampling edge turns 17 to 22 into a division by 16.
      - high
      - P is registered on the falling edge of div_clk, at least 0.5 ns after every cell's measured sampling instant. The MASH, the DTC code, the LMS pairing and the model all carry the two-edge latency.
-     - Divider bench (``divider_sequence``, sampling instants and the P update instant printed at tt, ss and ff); the transistor loop rows ``lock_typical_frequency`` and ``lock_typical_phase``; the MASH known-answer test, which fails for an off-by-one latency.
+     - Divider bench (``divider_sequence``, sampling instants and the P update instant printed at tt, ss and ff). It shows every cell sampling 0.7 to 2.9 ns before div_clk rises, cell 1 last, and P moving 3.3 ns after it, so the least margin is 4.0 ns. Also the transistor loop rows ``lock_typical_frequency`` and ``lock_typical_phase``, and the MASH known-answer test, which fails for an off-by-one latency.
    * - R2
      - mod1 is one VCO period wide. Retimed on the first edge after it, the flop has only the cell's clock-to-output as hold margin, and a 1 ns pulse dies in a DTC stage that adds 1.1 ns at ss.
      - high
@@ -84,7 +84,7 @@ These cases were found by reading the plan, without simulation.
      - A band chosen at -40 °C with the target midway between two bands 10% apart sits up to 62 MHz from vhold's frequency, against 76 MHz of reach (60 MHz with vhold at 0.95 V). As the die warms to 125 °C the locked ring slows by more than what is left, vctrl leaves its window and the clock goes off frequency, because the sequencer searches again only on an N.F write. Every row searches afresh at its own temperature, so none of them shows it.
      - high
      - The reach budget must add the locked ring's drift over temperature and supply and the vhold tolerance; the band span and icode table follow from it.
-     - Not built yet. A model run locked at -40 °C and warmed to 125 °C will cover it, with the drift taken from the oscillator bench.
+     - Not built yet. A scratch run of the oscillator alone (band 4 held at 0.85 V, tt models) moved from 1007.1 MHz at -40 °C to 997.2 MHz at 125 °C, about 1%, or 41 mV of vctrl at 239 MHz/V, which fits the 1.4% left in the case but not the case with vhold at 0.95 V. A model run locked at -40 °C and warmed to 125 °C will cover it, with the drift taken from the oscillator bench at each corner.
    * - S2
      - Reads cleared on entry to LOCKED leave the monitor blind: a 0.5% error 10 cycles after LOCKED is flagged after about 2550 cycles. After an N.F write at ss, four reads can include the band search (45 counts off in its first trial), so the sticky flag sets although the loop settled.
      - high
@@ -94,7 +94,7 @@ These cases were found by reading the plan, without simulation.
      - P is registered on the falling edge of div_clk from MASH state that changes on the rising edge, and div_clk is high for only 3 to 5 ns. Constrained by its 10 ns period alone, timing analysis allows 5 ns for that path, so a 4.5 ns path at the slow corner passes while P takes an unfinished sum.
      - high
      - div_clk is constrained with its shortest high time (rising at 0 ns, falling at 3 ns), and the divider bench checks the pulse width at every corner against it.
-     - The divider bench prints the div_clk pulse width at tt, ss and ff. The flow constraint and ``flow_setup_slow`` are not built yet.
+     - The divider bench prints the div_clk high time at tt, ss and ff (3.13 to 3.17 ns at 1.3 GHz, 3.69 to 3.73 ns at 1.1 GHz). The flow constraint and ``flow_setup_slow`` are not built yet.
    * - S4
      - One search count is 12.5 MHz, so the 4-count band_fail limit is 50 MHz while the reach from vhold is 76 MHz. A band 0 that reaches 1101 MHz at 1.3 V passes ``osc_high`` but runs near 1025 MHz at vhold, so N.F = 22 raises band_fail although the loop could lock.
      - medium

@@ -3,142 +3,88 @@ Design failures
 
 Each entry is a circuit or piece of logic that did not work the first time, with what caused it and what fixed it.
 
-clamod_mash
------------
+Oscillator
+----------
 
-The first Icarus run read x on p and code in every cycle, although the logic was right. The testbench declared ``rst_n`` with an initial value of 0, so it never fell and the asynchronous reset never fired. The testbench now starts ``rst_n`` unknown and drives it to 0 at 1 ns, which is an edge the reset sees. Benches of the other modules will need the same start.
+The first V-to-I stopped tuning above about 0.9 V. The diode-connected PMOS on ivco was 2 um by 1 um, and with the 10 uA floor plus the tuning current its source-gate drop reached 1.36 V, which left the drain of the vctrl transistor at 0.44 V and pushed it into triode, so the tuning current stalled near 20 uA. The diode is now 16 um by 0.5 um, which holds that drain near 0.7 V across the window.
 
-outbuf
-------
+With the V-to-I fixed, the bands still flattened over the top third of the window, worst at ss (1.7% from 1.0 to 1.3 V). The NMOS diode that biases the starving devices was the same size as each of them and carried the whole tuning current, so nbias rose to about 1.2 V and the PMOS mirror feeding it ran out of headroom. The starving devices are now 4.7 times the diode's width (and the PMOS side 4 times), with the mirror ratio cut to match, which keeps nbias low and the curves straight to 1.3 V.
 
-The first outbuf bench lost its fall time in a scratch run at ss, 125 C and 1.62 V. Both ends of the 10-90% measure started at a fixed 20 ns, and at that supply the output was already partway down at 20 ns, so the 10% point was found on that edge and the 90% point on the next one, which gave a negative time. The bench now starts the fall measure at the measured output rise and the rise measure at the measured output fall, so both ends always land on the same edge.
+Sized in scratch decks whose transistors had no junction areas, the ring came out 20% slower in the first signoff run, and at ss no band reached 1005 MHz. The kit symbols write ad, as, pd and ps, and the drain junctions of the 9 um PMOS and the starving devices added several fF to every ring node. Scratch sizing now runs on the xschem netlist of a generated schematic, and the fixed and tuning currents and the bank unit were raised to bring the bands back.
 
-divider
--------
+The oscillator bench showed every band still creeping up by about 0.4% between the halves of a step's measuring window, long after vctrl and the bias nodes had settled. In the faster bands the bottom plates of the switched-off MIM units float, and the ring swing of about 1.4 V peak to peak takes them down to -0.5 V every cycle, so the switch drain junctions conduct and the plates' mean level moves over tens of nanoseconds. A fix considered first was a weak mid-rail bias on each bottom plate while its switch is off (a long PMOS to vdd gated by the band bit against a long, always-on NMOS to vss), at the cost of 24 more transistors. The bench prints the creep as settle_drift_pct. It was mended later, as the next entry says.
+
+The floating bottom plates of the band bank are now mended. Each bank switch was moved to the ring side of its MIM, and the MIM's other plate now sits on vss. The device count did not change. An off unit's node now hangs between a quiet plate and an off switch, so it sits still (0.03 V for the unit, 0.12 V for the 8x cap at tt). The ring node sees only the switch's drain, which is driven. In a 300 ns scratch run at tt (band 4, vctrl 0.84 V) the frequency from 5 to 55 ns was within 0.013% of the last 50 ns, where the old bank in the same deck was 0.31% below it. We first tried a weak resistive path from each plate to a mid-rail instead. That fails with the kit's res_high_po model, which puts half of the poly-to-substrate capacitance (0.106 fF/um2) on each terminal, so every kohm at W=0.35 adds 0.018 fF at the plate. A 1 Mohm plate resistor took band 0 at 0.85 V from 1404 to 715 MHz, and 100 kohm still cost 16% and let the plates of band 4 walk, because the on plates loaded the mid-rail divider. The bench's settle_drift_pct now reads 0.32, 0.37 and 0.27% at tt, ss and ff. That residue shows the same pattern in every band, including those whose switches are all on, and it is largest right after each vctrl step. At a fixed vctrl it is gone after 5 ns, so it looks like the step response of the VCO's own bias chain (ivco, nbias, pbias) rather than anything in the bank.
+
+Divider and retiming flop
+-------------------------
 
 The first full divider bench at tt reported modulus 16 as not counted, although every interval it checked was right. The SR latch in ``retime_ff`` powers up set, so div_clk gives one runt pulse in the first 5 ns, and together with the three edges that the check skips this advanced the bench's word ring past both 16s at its start. The ring now opens with six words of 20, which only the start-up consumes. The loop bench will see the same runt edge at power-up, so the logic should be held in reset for the first few div_clk cycles.
-
-bias
-----
-
-The first start-up circuit left the beta multiplier stuck at 0.16 uA at ss and -40 C. Its sense transistor had its gate on nb, and at that corner nb never rose above the NMOS threshold, so the kick device stayed on and held pb and nb together at a second operating point. The start-up now senses a PMOS copy of the bias current against a weak pull-down and kicks current into nb from vdd, so the kick turns off only once the loop carries current. The bench is run at the crossings as well.
-
-cp
---
-
-In the first pump the replica amplifier compared its node with vctrl. With hold asserted the dummy node is tied to vctrl, so a rise in vbn pulled vctrl down through the main down source, which widened the amplifier's error and raised vbn further. vctrl ran down to 0.12 V in 50 ns. The amplifier now compares with the buffer's input (vctrl in normal operation, vhold in hold), which takes the main branch out of the replica loop.
-
-cp
---
-
-The first hold took 1.7 us to bring vctrl within 10 mV of vhold at tt. Only the n half of the dummy buffer works at 0.85 V, and with its 20 uA tail and a 1 kohm hold switch the output resistance came to about 2.7 kohm against the filter's 34 uA starting current. The buffer now gets an extra 160 uA tail and a wider n pair while hold is high, and the hold switch is a single 16 um NMOS, which brought the output resistance under 1 kohm.
-
-cp
---
-
-The first bleed DAC gave +0.13% and -0.53% of Icp at tt instead of +-0.3%. The sign switch for sourcing was a PMOS whose source sat at about 0.8 V, below the PMOS threshold, so it starved the mirror. It is now an NMOS driven from an inverted bleed4. The scaled reference device also tracked Icp poorly across corners because a narrow mirror device in a different inversion level moves differently from the 5 um fingers it copies, so it is sized for at least 0.3% at ss and reads up to 0.5% at ff.
-
-cp
---
-
-Scratch decks for the pump read the bleed DAC at 0.30 to 0.45% of Icp, but the same netlist under ``signoff sim`` gave 0.46 to 0.62%. The scratch decks ran without the ``set ngbehavior=hsa`` line that signoff puts in its ``.spiceinit``, and that mode changes how multi-finger devices are evaluated, so ratios between devices with different finger counts moved. Scratch runs now copy signoff's ``.spiceinit``, and the reference device was resized from runs made that way.
-
-cp
---
-
-At the slow and cold crossing (ss, -40 C, 1.71 V) the net charge of a locked-like cycle reaches -14% of Icp times the pulse width at vctrl 1.2 V and -30% at 1.3 V, and hold from 1.8 V takes 1.2 us. Most of the error charge arrives during the 190 ps pulse, and a trial that lifted the dummy buffer's pair drains by 0.3 V cut the dummy offset at 1.3 V but left the charge unchanged, so the buffer is not the main cause. The suspected cause is the high PMOS threshold at -40 C: the up steering pair then conducts only within about 0.2 V of ground on its gates, which leaves a gap in each edge where neither switch carries the up current. Half-size charge-cancelling switches on vctrl made every corner worse and were dropped. This case is not mended and is listed as a miss.
-
-Loop bench
-----------
-
-The first loop on behavioural blocks kept a fractional error of about 2 ns peak, because every DTC code reached the edge after the one it was computed for. The stand-in DTC let the falling edge through at once, so fb fell in the same time step as div_clk and the logic loaded the code before its pipeline had moved. The stand-in now delays both edges by its ramp, as an inverter chain does, and the loop cancels the fraction. The transistor DTC must likewise let fb fall well after div_clk falls.
-
-Loop bench
-----------
-
-The first behavioural oscillator was a triangle with a hysteresis comparator. Its turn-around landed wherever the time step fell, so the frequency was 3% off its formula and moved from cycle to cycle. It was replaced by an amplitude-limited quadrature oscillator, which runs within 0.2% of its formula at 50 steps a cycle.
-
-Loop bench
-----------
-
-With transistor blocks in the deck the operating point failed to converge by gmin stepping, and ngspice fell back to its transient operating point, which ran for over 10 minutes. The behavioural blocks divided by v(vdd), which source stepping takes to zero. Their denominators are now held at 0.1 V or more, and source stepping converges in a few seconds.
-
-Loop bench
-----------
-
-The first run with the MASH logic started with a 4.7 ns phase error and vctrl at the rail. The reference had been aligned to the first fb edge, but the code pipeline leaves reset at code 0, so the next edges move later by about one VCO period once the codes arrive. Also, the first reference edge came 19 ns before the first fb edge, which gave a 19 ns up pulse. The bench now runs its timing slice with the reference taken from fb, aligns the reference to the last fb edge of the slice, and starts the reference at the edge paired with the first fb edge.
 
 DTC
 ---
 
 The first chain, one small inverter between loaded nodes, bowed by 25 to 60 ps against its best line at tt. The node itself charged in proportion to its load, but the inverter after it switches later on a slow edge than a fast one in a way that grows less than linearly with the edge time, so bits that share or follow a node lost weight together. Three inverters now sit between loaded nodes (a large first one with almost no load, a small one, and a strong one that gives the load driver a sharp edge), every loaded node carries a fixed load of four unit caps, and the switch on-resistance (L = 0.3) adds a small opposite curvature. INL at tt fell to 3.5 ps over all 256 codes.
 
-DTC
----
-
 Switches drawn with nf above 1 and 0.42 um fingers stopped the simulator with negative u0, Pclm or Dsub. The kit picks its model bin from the total width, and the narrow fingers then fall far outside that bin. Mixing nf = 1 and nf = 2 or 4 also left bit 5 short of its binary weight, because the drain area per unit cap differed. Every switch is now one finger, 0.42 um wide per unit cap, so each unit sees the same drain area and on-resistance.
-
-DTC
----
 
 With mismatch on, bit 5 (alone on its node) came out about 2% short and INL rose from 3 to 7 ps at one seed, even with a four times larger load driver. The offset of the first inverter after a node moves the point where that node's ramp is sensed, which acts as a gain error of every bit on that node. Bits 7 and 6 average this over four nodes, but bit 5 and the low group each take one node's error. Doubling that inverter (12/6 um) reduced it. A longer gate (L = 0.35 to 0.5) would match better, but it slowed the inverter and brought back a 20 to 35 ps bow, so it was dropped.
 
-DTC
----
-
 At ss the falling edge at code 255 left the DTC after the 12 ns transient ended, so the falling measure failed. The input pulse now starts at 0.3 ns instead of 1 ns.
 
-vco
----
+Under ``signoff sim`` with five mismatch seeds, INL came out at 4.1, 8.1, 10.1, 10.9 and 12.4 ps against the 5 ps row, while the nominal tt run gives 3.5 ps. The errors sit at the carries between node groups (codes 32, 64, 128, 192) and reach 14 to 19 ps at code 32. Bit 5 is alone on stage 5 and bits 4 to 0 are alone on stage 6, so each of these groups takes the full gain error of its own stage (driver current and the trip point of the inverter that follows). A scratch variant spread bits 7 to 3 evenly over eight stages and kept bits 2 to 0 on a ninth, so that every large bit sees the same average stage gain. On 14 codes at seed 1 its carries moved by at most 1.7 ps from nominal, and its delay at code 0 rose by 0.6 ns at tt. Its nominal carries are still 3 to 7 ps long, so it needed its switch length and fixed load tuned. The five-node split in the next entry replaced the six-stage arrangement.
 
-The first V-to-I stopped tuning above about 0.9 V. The diode-connected PMOS on ivco was 2 um by 1 um, and with the 10 uA floor plus the tuning current its source-gate drop reached 1.36 V, which left the drain of the vctrl transistor at 0.44 V and pushed it into triode, so the tuning current stalled near 20 uA. The diode is now 16 um by 0.5 um, which holds that drain near 0.7 V across the window.
+Spreading bits 7 to 4 over five nodes (attempt 2 in ``doc/attempts/dtc_inl.rst``) cut the INL over the mismatch samples at tt to at most 6.75 ps, but the nominal INL at ss rose from 5.78 to 13.03 ps. Every node now takes its first few units at its lightest load, where the ramp is fastest and the switch on-resistance (L = 0.3) takes the largest share of each unit. At 125 C the switches are weaker, so the first step of bit 4 came out 0.65 LSB short. The old arrangement hid this because its top nodes stepped by 16 units at a time. Five fixed units a node reduced it only a little (12.32 ps). Switches at L = 0.25 nearly halved it in a scratch run but made the bow at tt worse, so it is left open as a trade between the two corners.
 
-vco
----
-
-With the V-to-I fixed, the bands still flattened over the top third of the window, worst at ss (1.7% from 1.0 to 1.3 V). The NMOS diode that biases the starving devices was the same size as each of them and carried the whole tuning current, so nbias rose to about 1.2 V and the PMOS mirror feeding it ran out of headroom. The starving devices are now 4.7 times the diode's width (and the PMOS side 4 times), with the mirror ratio cut to match, which keeps nbias low and the curves straight to 1.3 V.
-
-vco
----
-
-Sized in scratch decks whose transistors had no junction areas, the ring came out 20% slower in the first signoff run, and at ss no band reached 1005 MHz. The kit symbols write ad, as, pd and ps, and the drain junctions of the 9 um PMOS and the starving devices added several fF to every ring node. Scratch sizing now runs on the xschem netlist of a generated schematic, and the fixed and tuning currents and the bank unit were raised to bring the bands back.
-
-pfd
+PFD
 ---
 
 The first PFD had both inputs of every inverting gate tied together, and at tt its up output came 18 ps later than dn for edges that crossed vdd/2 at the same time. ref comes from the kit inverter with a 160 ps rise while the fb stand-in rises in 77 ps, and the tied gates switch well above vdd/2, so the slower edge was seen later. The input gates now have one input tied high, which lowers their threshold and halves the load on ref, and the skew came down to about 8 ps. The rest is still the difference in input edges. With a kit inverter driving fb as well (fb carries 2 fF more wire), the skew is -4.4 ps at tt, -5.9 ps at ss and -2.9 ps at ff, so the slower input is seen later in both cases.
 
-pfd
----
-
 A version that lined up upb with up by driving up from a slow three-stack gate with an extra gate load on it gave an up-minus-dn width that moved 1.9 ps for every picosecond of phase error at tt. upc carried about 30 fF, so it was still settling when the reset came, and the side that had risen last reset first. upc and dnc now drive one light gate each, which brought the slope to 1.2. The price is that upb lags up by one gate (see the bench's up_upb_skew_ps).
 
-bbpd
+Charge pump
+-----------
+
+In the first pump the replica amplifier compared its node with vctrl. With hold asserted the dummy node is tied to vctrl, so a rise in vbn pulled vctrl down through the main down source, which widened the amplifier's error and raised vbn further. vctrl ran down to 0.12 V in 50 ns. The amplifier now compares with the buffer's input (vctrl in normal operation, vhold in hold), which takes the main branch out of the replica loop.
+
+The first hold took 1.7 us to bring vctrl within 10 mV of vhold at tt. Only the n half of the dummy buffer works at 0.85 V, and with its 20 uA tail and a 1 kohm hold switch the output resistance came to about 2.7 kohm against the filter's 34 uA starting current. The buffer now gets an extra 160 uA tail and a wider n pair while hold is high, and the hold switch is a single 16 um NMOS, which brought the output resistance under 1 kohm.
+
+The first bleed DAC gave +0.13% and -0.53% of Icp at tt instead of +-0.3%. The sign switch for sourcing was a PMOS whose source sat at about 0.8 V, below the PMOS threshold, so it starved the mirror. It is now an NMOS driven from an inverted bleed4. The scaled reference device also tracked Icp poorly across corners because a narrow mirror device in a different inversion level moves differently from the 5 um fingers it copies, so it is sized for at least 0.3% at ss and reads up to 0.5% at ff.
+
+Scratch decks for the pump read the bleed DAC at 0.30 to 0.45% of Icp, but the same netlist under ``signoff sim`` gave 0.46 to 0.62%. The scratch decks ran without the ``set ngbehavior=hsa`` line that signoff puts in its ``.spiceinit``, and that mode changes how multi-finger devices are evaluated, so ratios between devices with different finger counts moved. Scratch runs now copy signoff's ``.spiceinit``, and the reference device was resized from runs made that way.
+
+At the slow and cold crossing (ss, -40 C, 1.71 V) the net charge of a locked-like cycle reaches -14% of Icp times the pulse width at vctrl 1.2 V and -30% at 1.3 V, and hold from 1.8 V takes 1.2 us. Most of the error charge arrives during the 190 ps pulse, and a trial that lifted the dummy buffer's pair drains by 0.3 V cut the dummy offset at 1.3 V but left the charge unchanged, so the buffer is not the main cause. The suspected cause is the high PMOS threshold at -40 C: the up steering pair then conducts only within about 0.2 V of ground on its gates, which leaves a gap in each edge where neither switch carries the up current. Half-size charge-cancelling switches on vctrl made every corner worse and were dropped. This case is not mended and is listed as a miss.
+
+Bias
 ----
+
+The first start-up circuit left the beta multiplier stuck at 0.16 uA at ss and -40 C. Its sense transistor had its gate on nb, and at that corner nb never rose above the NMOS threshold, so the kick device stayed on and held pb and nb together at a second operating point. The start-up now senses a PMOS copy of the bias current against a weak pull-down and kicks current into nb from vdd, so the kick turns off only once the loop carries current. The bench is run at the crossings as well.
+
+Bang-bang flop
+--------------
 
 The first bang-bang flop compared d with vdd/2 from a resistor divider, clocked straight from ref. It called d early up to 121 ps after the clk edge at tt, because the kit inverter's slow edge and the latch's integration put the decision well after clk crossed vdd/2. Delaying d by four inverters cancelled this at tt but left +31 ps at ss and -29 ps at ff, since the latch and the inverters scale differently. The latch now compares d with clk itself, both through the same two-inverter buffer, and its tail turns on from a third inverter before the inputs ramp. The threshold then sits within 1.5 ps of zero at every corner.
 
-bbpd
-----
-
 With the NAND SR latch driven straight from the strong-arm outputs, the threshold moved by 2 to 3 ps with the previous decision. The latch input that sees a low output presents a different gate load than the one that sees a high output, and near balance that was enough to tip the strong-arm. Two inverters on each side now keep the latch state off the strong-arm outputs, and the two thresholds agree within 0.01 ps. They add about 50 ps to the clk-to-early delay.
 
-vco
----
+Output buffer
+-------------
 
-The oscillator bench showed every band still creeping up by about 0.4% between the halves of a step's measuring window, long after vctrl and the bias nodes had settled. In the faster bands the bottom plates of the switched-off MIM units float, and the ring swing of about 1.4 V peak to peak takes them down to -0.5 V every cycle, so the switch drain junctions conduct and the plates' mean level moves over tens of nanoseconds. This case is not mended. A fix is a weak mid-rail bias on each bottom plate while its switch is off (a long PMOS to vdd gated by the band bit against a long, always-on NMOS to vss), at the cost of 24 more transistors. The bench prints the creep as settle_drift_pct.
+The first outbuf bench lost its fall time in a scratch run at ss, 125 C and 1.62 V. Both ends of the 10-90% measure started at a fixed 20 ns, and at that supply the output was already partway down at 20 ns, so the 10% point was found on that edge and the 90% point on the next one, which gave a negative time. The bench now starts the fall measure at the measured output rise and the rise measure at the measured output fall, so both ends always land on the same edge.
 
-DTC
----
+MASH logic
+----------
 
-Under ``signoff sim`` with five mismatch seeds, INL came out at 4.1, 8.1, 10.1, 10.9 and 12.4 ps against the 5 ps row, while the nominal tt run gives 3.5 ps. The errors sit at the carries between node groups (codes 32, 64, 128, 192) and reach 14 to 19 ps at code 32. Bit 5 is alone on stage 5 and bits 4 to 0 are alone on stage 6, so each of these groups takes the full gain error of its own stage (driver current and the trip point of the inverter that follows). This is not mended yet. A scratch variant spread bits 7 to 3 evenly over eight stages and kept bits 2 to 0 on a ninth, so that every large bit sees the same average stage gain. On 14 codes at seed 1 its carries moved by at most 1.7 ps from nominal, and its delay at code 0 rose by 0.6 ns at tt. Its nominal carries are still 3 to 7 ps long, so it needs its switch length and fixed load tuned before it can replace the six-stage chain.
+The first Icarus run read x on p and code in every cycle, although the logic was right. The testbench declared ``rst_n`` with an initial value of 0, so it never fell and the asynchronous reset never fired. The testbench now starts ``rst_n`` unknown and drives it to 0 at 1 ns, which is an edge the reset sees. Benches of the other modules will need the same start.
 
-vco
----
+Loop bench
+----------
 
-The floating bottom plates of the band bank are now mended. Each bank switch was moved to the ring side of its MIM, and the MIM's other plate now sits on vss. The device count did not change. An off unit's node now hangs between a quiet plate and an off switch, so it sits still (0.03 V for the unit, 0.12 V for the 8x cap at tt). The ring node sees only the switch's drain, which is driven. In a 300 ns scratch run at tt (band 4, vctrl 0.84 V) the frequency from 5 to 55 ns was within 0.013% of the last 50 ns, where the old bank in the same deck was 0.31% below it. We first tried a weak resistive path from each plate to a mid-rail instead. That fails with the kit's res_high_po model, which puts half of the poly-to-substrate capacitance (0.106 fF/um2) on each terminal, so every kohm at W=0.35 adds 0.018 fF at the plate. A 1 Mohm plate resistor took band 0 at 0.85 V from 1404 to 715 MHz, and 100 kohm still cost 16% and let the plates of band 4 walk, because the on plates loaded the mid-rail divider. The bench's settle_drift_pct now reads 0.32, 0.37 and 0.27% at tt, ss and ff. That residue shows the same pattern in every band, including those whose switches are all on, and it is largest right after each vctrl step. At a fixed vctrl it is gone after 5 ns, so it looks like the step response of the VCO's own bias chain (ivco, nbias, pbias) rather than anything in the bank.
+The first loop on behavioural blocks kept a fractional error of about 2 ns peak, because every DTC code reached the edge after the one it was computed for. The stand-in DTC let the falling edge through at once, so fb fell in the same time step as div_clk and the logic loaded the code before its pipeline had moved. The stand-in now delays both edges by its ramp, as an inverter chain does, and the loop cancels the fraction. The transistor DTC must likewise let fb fall well after div_clk falls.
 
-DTC
----
+The first behavioural oscillator was a triangle with a hysteresis comparator. Its turn-around landed wherever the time step fell, so the frequency was 3% off its formula and moved from cycle to cycle. It was replaced by an amplitude-limited quadrature oscillator, which runs within 0.2% of its formula at 50 steps a cycle.
 
-Spreading bits 7 to 4 over five nodes (attempt 2 in ``doc/attempts/dtc_inl.rst``) cut the INL over the mismatch samples at tt to at most 6.75 ps, but the nominal INL at ss rose from 5.78 to 13.03 ps. Every node now takes its first few units at its lightest load, where the ramp is fastest and the switch on-resistance (L = 0.3) takes the largest share of each unit. At 125 C the switches are weaker, so the first step of bit 4 came out 0.65 LSB short. The old arrangement hid this because its top nodes stepped by 16 units at a time. Five fixed units a node reduced it only a little (12.32 ps). Switches at L = 0.25 nearly halved it in a scratch run but made the bow at tt worse, so it is left open as a trade between the two corners.
+With transistor blocks in the deck the operating point failed to converge by gmin stepping, and ngspice fell back to its transient operating point, which ran for over 10 minutes. The behavioural blocks divided by v(vdd), which source stepping takes to zero. Their denominators are now held at 0.1 V or more, and source stepping converges in a few seconds.
+
+The first run with the MASH logic started with a 4.7 ns phase error and vctrl at the rail. The reference had been aligned to the first fb edge, but the code pipeline leaves reset at code 0, so the next edges move later by about one VCO period once the codes arrive. Also, the first reference edge came 19 ns before the first fb edge, which gave a 19 ns up pulse. The bench now runs its timing slice with the reference taken from fb, aligns the reference to the last fb edge of the slice, and starts the reference at the edge paired with the first fb edge.
