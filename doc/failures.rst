@@ -88,3 +88,5 @@ The first behavioural oscillator was a triangle with a hysteresis comparator. It
 With transistor blocks in the deck the operating point failed to converge by gmin stepping, and ngspice fell back to its transient operating point, which ran for over 10 minutes. The behavioural blocks divided by v(vdd), which source stepping takes to zero. Their denominators are now held at 0.1 V or more, and source stepping converges in a few seconds.
 
 The first run with the MASH logic started with a 4.7 ns phase error and vctrl at the rail. The reference had been aligned to the first fb edge, but the code pipeline leaves reset at code 0, so the next edges move later by about one VCO period once the codes arrive. Also, the first reference edge came 19 ns before the first fb edge, which gave a 19 ns up pulse. The bench now runs its timing slice with the reference taken from fb, aligns the reference to the last fb edge of the slice, and starts the reference at the edge paired with the first fb edge.
+
+With the DTC that spreads its bits over five nodes, the loop run at ss stopped at 964 ns with "time reversal in Icarus Shim VPI". ngspice had passed that time to the Icarus process behind d_cosim and then cut the analog step back, which the Icarus side cannot follow. The same run at ff never got through its 0.1 µs timing slice, because the operating point failed by gmin and source stepping and ngspice fell back to its slow transient operating point. Neither is mended. Both corners are open rows, and the fixes to try are a DC path for the dynamic nodes that only the presets define, and bridge timing that keeps the analog steps from crossing an event already sent to Icarus.

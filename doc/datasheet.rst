@@ -1,0 +1,322 @@
+clamod datasheet
+================
+
+clamod multiplies a 50 MHz reference to 900 to 1100 MHz for the command clock of a DRAM controller. It is a type II, third-order charge-pump loop around a three-stage current-starved ring, divided by four 2/3 cells under a MASH 1-1. An 8-bit DTC delays each retimed divided edge by the modulator's phase residue, so the PFD sees only what the DTC leaves of the fractional error.
+
+Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or the model. No block is drawn yet and the loop model is not built, so every figure here is from the schematic. Figures from ``signoff sim`` runs come from the same benches that ``signoff run`` judges in CI.
+
+Operation
+---------
+
+The reference passes a kit inverter and reaches the PFD and the bang-bang flop. The PFD steers the charge pump into the filter (25 kΩ in series with 18 pF, and about 0.2 pF on vctrl), and vctrl tunes the ring inside its band. The ring's buffered output clocks the divider, the retiming flop, the monitor divider and the output buffer. The divider's mod1 pulse is sampled on the falling VCO edge in its middle and stretched over four VCO periods into div_clk, which clocks the MASH and enters the DTC. The DTC output (fb) goes to the PFD and the flop and back to the logic, which loads the next DTC code on its falling edge.
+
+The word that the MASH registers on the falling edge after div_clk edge k sets the divider interval from edge k+1 to k+2, and the code for the edge that ends an interval carries the residue of every modulus up to and including that interval. The code is g·(residue + 1) with first-order error feedback on the dropped bits, where g is the DTC gain in codes per VCO period (unsigned 8.8).
+
+Ports of the loop top
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - 50 MHz reference, into a kit inverter
+   * - en
+     - in
+     - bias and oscillator enable
+   * - band0 to band3
+     - in
+     - oscillator band, 0 is the fastest
+   * - icode0 to icode3
+     - in
+     - pump current, Icp = 40 µA + 8 µA·icode
+   * - bleed0 to bleed4
+     - in
+     - bleed DAC, bleed4 the sign (1 sinks from vctrl), LSB 0.02% of Icp
+   * - hold
+     - in
+     - parks vctrl at vhold
+   * - p0 to p3
+     - in
+     - divider modulus, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0
+   * - code0 to code7
+     - in
+     - DTC code
+   * - div_clk
+     - out
+     - retimed divider output, 3 to 5 ns high
+   * - fb
+     - out
+     - DTC output, also the logic's dtc_clk
+   * - early
+     - out
+     - bang-bang sign, 1 when fb came first
+   * - mon_clk
+     - out
+     - oscillator divided by 16
+   * - clk_out
+     - out
+     - output clock into 100 fF
+   * - vctrl
+     - inout
+     - control voltage, brought out to preset and probe it
+
+Blocks
+------
+
+The block figures below come from ``signoff sim signoff/clamod.toml BENCH --corner C`` on the schematic netlists, except where a row names a scratch run. The oscillator, divider and DTC benches are the ones that ``signoff run`` judges; the others are characterisation benches with no row.
+
+Oscillator
+~~~~~~~~~~
+
+Three current-starved stages run from a degenerated V-to-I (an NMOS with 12 kΩ of res_high_po in its source) plus a 10 µA floor from ivco. Each stage's supply path is a starving device in parallel with a fixed device, so the ring is only lightly starved. A binary bank of MIM units (3.4 fF unit) sits on every ring node behind an NMOS switch, so an off unit's plate is held at vss by its MIM rather than left floating.
+
+.. list-table:: Oscillator bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - lowest frequency in the window (MHz)
+     - 528.4
+     - 411.8
+     - 742.1
+     - at most 900
+   * - highest frequency in the window (MHz)
+     - 1555.4
+     - 1193.9
+     - 2268.2
+     - at least 1100
+   * - least adjacent overlap (%)
+     - 8.20
+     - 10.39
+     - 6.75
+     - at least 5
+   * - first bank step (%)
+     - 8.98
+     - 8.23
+     - 9.52
+     - at most 10 (plan)
+   * - bank ratio
+     - 2.47
+     - 2.39
+     - 2.59
+     - at least 2.4 (plan)
+   * - power at 1 GHz (mW)
+     - 0.61
+     - 0.53
+     - 0.84
+     - 3 (plan)
+
+At tt, 1005 MHz lies in band 4 at about 0.81 V, where Kvco is about 250 MHz/V. The tuning curves at tt are in ``doc/plots/tuning.png`` (``make plots``).
+
+Divider and retiming flop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 2/3 cells follow the divide-by-2/3 cell and its cascade in "Circuit-level Design of Clock Frequency Divider (Lecture 57)". Cells 1 and 2 use TSPC latches and cells 3 and 4 static latches with clocked keepers. Each cell takes its P bit when its P latch closes, before div_clk rises. The retiming flop samples mod1 on the falling VCO edge in its middle and holds div_clk high for four VCO periods.
+
+.. list-table:: Divider bench at a 1.3 GHz input, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - moduli 16 to 31 miscounted
+     - 0
+     - 0
+     - 0
+   * - miscounted cycles in the 17 to 23 sequence
+     - 0
+     - 0
+     - 0
+   * - P sampling of cells 1, 2, 3, 4 against div_clk rising (ns)
+     - -0.73, -0.90, -1.51, -2.82
+     - -0.82, -0.94, -1.50, -2.74
+     - -0.67, -0.88, -1.52, -2.87
+   * - P update after div_clk rising, through the kit buffer (ns)
+     - 3.34
+     - 3.40
+     - 3.30
+   * - least margin from sampling to update (ns, at least 0.5)
+     - 4.07
+     - 4.21
+     - 3.97
+   * - retimer setup and hold margin (ps)
+     - 339, 332
+     - 299, 342
+     - 367, 326
+   * - div_clk high time at 1.3, 1.1, 0.9 GHz (ns)
+     - 3.15, 3.71, 4.52
+     - 3.17, 3.73, 4.54
+     - 3.13, 3.69, 4.50
+
+DTC
+~~~
+
+Six loaded nodes in an inverter chain carry groups of 1.5 µm by 1.5 µm MIM units, each unit switched at its bottom plate by an NMOS, and only nodes that rise with the input are loaded. Bits 7 to 4 are split evenly over the first five nodes and bits 3 to 0 sit on the sixth. A gain error of one node then scales every large bit alike, and the loop's LMS trims a pure gain error.
+
+.. list-table:: DTC bench, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - delay at code 0 and 255 (ns)
+     - 2.169, 5.889
+     - 2.812, 8.283
+     - 1.680, 4.212
+     -
+   * - range (ns)
+     - 3.720
+     - 5.470
+     - 2.532
+     - at least 2.3, at most 6 at ss (plan)
+   * - LSB (ps)
+     - 14.61
+     - 21.52
+     - 9.94
+     -
+   * - INL, nominal (ps)
+     - 4.32
+     - 12.32
+     - 1.97
+     - at most 5 at tt, every sample
+
+Over five mismatch samples at tt the INL was 6.43, 3.98, 5.24, 3.99 and 3.99 ps, so ``dtc_inl`` is not met. The first arrangement, which put bit 5 and bits 4 to 0 each on one node, gave 3.54 ps nominal but up to 12.43 ps over the samples. The attempts are kept in ``doc/attempts/dtc_inl.rst``.
+
+Phase detector, charge pump, filter and bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture 50)", built from symmetric two-branch gates and inverted at its inputs so that it acts on rising edges. The pump steers always-on sources between vctrl and a dummy node held at vctrl by a unity buffer, with a replica branch that trims the down source to match. The bias is a beta multiplier with res_high_po and a start-up circuit.
+
+.. list-table:: Characterisation benches, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Plan
+   * - PFD reset pulse (ps)
+     - 215.6
+     - 279.5
+     - 172.3
+     - 150 to 300
+   * - PFD up/dn skew (ps)
+     - 7.8
+     - 9.8
+     - 6.5
+     - at most 5
+   * - Icp at icode 5, up and down (µA)
+     - 77.6, 77.9
+     - 67.9, 68.7
+     - 89.6, 89.3
+     -
+   * - pump mismatch held on, 0.5 to 1.2 V (%)
+     - 0.44
+     - 1.30
+     - 0.59
+     - at most 5
+   * - pump net charge of a locked cycle, 0.5 to 1.2 V (%)
+     - 2.58
+     - 4.46
+     - 3.04
+     - at most 5
+   * - hold settling from 0 V and from 1.8 V (ns)
+     - 448, 452
+     - 660, 759
+     - 279, 220
+     - at most 1000
+   * - icp_ref (µA)
+     - 10.24
+     - 8.77
+     - 11.99
+     - 10 within 30%
+   * - vhold (V)
+     - 0.844
+     - 0.802
+     - 0.885
+     - 0.85 within 0.1
+   * - bias start-up (ns)
+     - 99
+     - 113
+     - 86
+     - at most 1000
+   * - bang-bang offset (ps)
+     - 0.52
+     - 0.40
+     - 1.11
+     - at most 5
+   * - bang-bang resolution of 1 ps (ns)
+     - 0.37
+     - 0.52
+     - 0.28
+     - at most 5
+   * - bang-bang clk to early (ps)
+     - 317
+     - 431
+     - 244
+     - at most 300
+
+Monitor divider and output buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The monitor divider is four TSPC divide-by-two stages. It divided correctly at 0.6, 1.0 and 1.6 GHz at tt, ss and ff. The output buffer is four tapered inverters into 100 fF, with a duty cycle of 49.9, 49.1 and 50.7% and edges of at most 115 ps at tt, ss and ff, and it takes 0.59 mW at 1 GHz at tt.
+
+Closed loop on transistors
+--------------------------
+
+The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) writes one deck with every analog block as transistors, from the xschem netlists and the SPICE hierarchy, and runs the MASH and DTC code logic in Icarus through d_cosim. Every logic output that moves reaches the analog through a sky130_fd_sc_hd buffer at transistor level, and the static codes are tied at the rails. The reference is a 50 MHz source through 1 kΩ with 100 ps edges into a kit inverter. Before the loop run the bench measures its own presets at the corner with short runs of the same blocks: the band nearest 1005 MHz at 0.85 V, the vctrl for 1005 MHz in that band, and the DTC step, from which it sets the DTC gain. It then runs 0.1 µs to time the deck, places the reference on the settled fb edge, steps the reference by 300 ps at about 125 ns and runs 1.5 µs in all.
+
+.. list-table:: Loop bench at N.F = 20.1, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, previous DTC
+     - tt, previous DTC, code held at 0
+     - ss, previous DTC
+     - ff, previous DTC
+     - Limit
+   * - frequency error over the last 50 reference cycles (ppm)
+     - 6.1
+     - 15.1
+     - 44.9
+     - 58.1
+     - 279.3
+     - at most 100
+   * - largest phase error at the PFD over the last 20 cycles (ps)
+     - 73.3
+     - 71.6
+     - 909.9
+     - 107.2
+     - 47.6
+     - at most 100
+   * - supply power with outbuf into 100 fF (mW)
+     - 2.48
+     - 2.48
+     - 2.40
+     - 2.19
+     - 2.95
+     - at most 20 at tt
+   * - preset band, vctrl (V), DTC gain (codes a period)
+     - 4, 0.812, 69.2
+     - 4, 0.812, 69.2
+     - 4, 0.812, 0
+     - 1, 0.917, 46.9
+     - 10, 0.909, 101.9
+     -
+
+The first column is the committed design in ``signoff run`` on a clean clone (``make test``). The other columns ran with the previous DTC, which put bit 5 and bits 4 to 0 each on one node: ``signoff sim signoff/clamod.toml loop --corner tt``, then ``python3 -m clamod.bench loop --corner C`` with ``--dtc-off`` for the third column (what ``make loop-dtc-off`` runs). With the committed DTC the ss run stops at 964 ns on a d_cosim time reversal and the ff run does not get through its operating point in the bench's time, so neither gives a figure (``doc/attempts/lock_corners.rst``). With the DTC code held at zero the fractional error reaches the PFD whole, and the phase error rises from 71.6 to 909.9 ps.
+
+At tt the loop settles within about 0.3 µs of the step (``doc/plots/lock_transient.png``). What is left is a static offset with fb about 55 ps early, with the fractional residue of about 20 ps peak to peak on top. With the previous DTC the offset at ss was about 100 ps, which missed ``lock_phase`` by 7 ps, and at ff the phase error was still settling when the run ended, which missed ``lock_frequency``. Its cause is not found yet, and the bleed DAC, preset to zero here, spans only 60 ps. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
+
+The deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run at tt took 26.2 minutes of CPU in ``signoff run``, with the other benches running beside it, against a plan of 20 minutes.

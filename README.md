@@ -1,0 +1,52 @@
+# clamod
+
+clamod is a fractional-N clock PLL on SKY130 that makes the 900 to 1100 MHz command clock of a DRAM controller from a 50 MHz reference. A three-stage current-starved ring with a 4-bit MIM band bank runs inside a third-order charge-pump loop. A chain of four 2/3 cells, dithered by a MASH 1-1 between moduli 17 and 23, divides the ring down to the reference. An 8-bit digital-to-time converter (DTC) delays every divided edge by the modulator's phase residue, so the phase detector sees almost none of the fractional error. A sampling bang-bang flop gives the sign of what is left, for a sign-LMS trim of the DTC gain in the logic.
+
+```
+ref ─► inv ─┬─────────────────────► PFD ─► CP ─► vctrl ─► VCO ─┬─► outbuf ─► clk_out (100 fF)
+            │                        ▲ fb        │ LPF          ├─► mon_div16 ─► mon_clk ─► logic
+            └─► BB flop ◄── fb ──────┤           ▲ hold, icode  └─► 2/3 x4 ─ mod1 ─► retime_ff ─► div_clk
+                  │ early          DTC ◄── code ─┤                      ▲ p[3:0]                   │
+                  ▼                 ▲ div_clk    │                      │                          │
+                logic ──────────────┴────────────┴─────── MASH, DTC code (div_clk) ◄───────────────┘
+```
+
+Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE in `spice/`, the logic is SystemVerilog in `rtl/`, and the benches are ngspice decks in `benches/` or Python command benches in the `clamod` package.
+
+## Results
+
+Every figure below is from the schematic netlists, because no block is drawn yet and the loop model is not built. They come from `signoff run signoff/clamod.toml` as `make test` runs it, on a clean clone of the commit that added this table. The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
+
+| Row | Figure | Limit | Bench |
+|---|---|---|---|
+| lock_typical_frequency | 6.1 ppm at tt | at most 100 ppm | loop |
+| lock_typical_phase | 73.3 ps at tt | at most 100 ps | loop |
+| power | 2.48 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
+| lock_frequency, lock_phase | met at tt; no figure at ss (the run stops on a d_cosim time reversal) or ff (the operating point stalls), so both are open | at most 100 ppm, 100 ps | loop |
+| osc_low | 528, 412, 742 MHz at tt, ss, ff | at most 900 MHz | oscillator |
+| osc_high | 1555, 1194, 2268 MHz | at least 1100 MHz | oscillator |
+| band_overlap | 8.2, 10.4, 6.7% | at least 5% | oscillator |
+| divider_moduli | 0 miscounted at ss | 0 | divider |
+| divider_sequence | 0 miscounted at tt, ss, ff | 0 | divider |
+| dtc_range | 3.72, 5.47, 2.53 ns | at least 2.3 ns | dtc |
+| dtc_inl | 6.43, 3.98, 5.24, 3.99, 3.99 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
+
+The DTC is what sets this loop apart. With its code held at zero (`make loop-dtc-off`, run with the previous DTC), the tt loop shows 910 ps of phase error at the PFD over the last 20 reference cycles, against 71.6 ps from the same bench and DTC with the code running. That comparison is recorded and gates nothing. The loop deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run at tt took 26.2 minutes of CPU in the CI run above, on a machine busy with the other benches.
+
+The lock transient at tt (`signoff sim signoff/clamod.toml loop --corner tt`, with the previous DTC):
+
+![lock transient](doc/plots/lock_transient.png)
+
+## Tools
+
+The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
+
+## Commands
+
+Run the transistor loop at the typical corner and draw the lock transient:
+
+    make loop
+
+Build everything from source and run the tests and the sign-off (this is what CI runs):
+
+    make test
