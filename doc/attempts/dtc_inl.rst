@@ -10,7 +10,7 @@ In all attempts, figures marked "scratch" come from ``benches/dtc.sp`` run with 
 Attempt 1: eight equal nodes
 ----------------------------
 
-The previous designer spread bits 7 to 3 evenly over eight nodes and put bits 2 to 0 on a ninth, in a scratch run only. On 14 codes at seed 1 the group boundaries moved at most 1.7 ps from their nominal values, so the mismatch term was nearly gone. The nominal boundaries were 3 to 7 ps off the line, and the trial was not run at the other corners or samples. With the committed stage and switch style it needs nine stages and 43 switches, about 120 MOSFETs against the 70 of the committed DTC, which the loop deck's budget of 700 cannot take. It was not adopted.
+A first trial spread bits 7 to 3 evenly over eight nodes and put bits 2 to 0 on a ninth, in a scratch run only. On 14 codes at seed 1 the group boundaries moved at most 1.7 ps from their nominal values, so the mismatch term was nearly gone. The nominal boundaries were 3 to 7 ps off the line, and the trial was not run at the other corners or samples. With the committed stage and switch style it needs nine stages and 43 switches, about 120 MOSFETs against the 70 of the committed DTC, which the loop deck's budget of 700 cannot take. It was not adopted.
 
 Attempt 2: one fifth of bits 7 to 4 on each of five nodes
 ---------------------------------------------------------

@@ -18,6 +18,6 @@ The remaining error at both corners is mostly a static offset with fb early (abo
 Attempt 3: the DTC with its bits spread over five nodes
 -------------------------------------------------------
 
-The DTC that spreads bits 7 to 4 evenly over five nodes (for ``dtc_inl``) went into the deck next, and the loop ran in ``signoff run`` on a clean clone. At ss the loop run stopped at 964 ns with "time reversal in Icarus Shim VPI": ngspice cut back a time step after it had already passed that time to the Icarus process behind d_cosim, which cannot go back. At ff the operating point failed by gmin and source stepping, ngspice fell back to its transient operating point, and the 0.1 µs timing slice had not ended after more than 20 minutes, so the run was stopped by the bench's time-out. The previous DTC at ff had also needed the transient operating point, but got through the slice in 147 s. At tt the same deck met both rows in that run, at 6.1 ppm and 73.3 ps.
+The DTC that spreads bits 7 to 4 evenly over five nodes (for ``dtc_inl``) went into the deck next, and the loop ran in ``signoff run`` on a clean clone. At ss the loop run stopped at 964 ns with "time reversal in Icarus Shim VPI": ngspice cut back a time step after it had already passed that time to the Icarus process behind d_cosim, which cannot go back. At ff the operating point failed by gmin and source stepping, ngspice fell back to its transient operating point, and the 0.1 µs timing slice had not ended when signoff gave up on the run at the bench's limit of 50 minutes. The previous DTC at ff had also needed the transient operating point, but got through the slice in 147 s. At tt the same deck met both rows in that run, at 6.1 ppm and 73.3 ps.
 
 Neither stop is a lock failure, but neither run gives a figure, so both rows stay open at ss and ff. The next steps are a DC path that makes the operating point converge at ff (the DTC and divider hold dynamic nodes that only a preset defines), and bridge timing in the deck that keeps ngspice from cutting a step back across an event sent to Icarus.
