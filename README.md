@@ -15,7 +15,7 @@ Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE
 
 ## Results
 
-Every figure below is from the schematic netlists, because no block is drawn yet and the loop model is not built. They come from `signoff run signoff/clamod.toml` as `make test` runs it, on a clean clone of the commit that added this table. The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
+Every figure below is from the schematic netlists, because no block is drawn yet and the loop model is not built. They come from `signoff run signoff/clamod.toml` as `make test` runs it, on a clean clone of commit 4cfcd8c with an empty HOME. The commits after it changed only documents and the open-items list. The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Row | Figure | Limit | Bench |
 |---|---|---|---|
