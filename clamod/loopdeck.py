@@ -151,6 +151,14 @@ def _tie(bit):
     return "vdd" if bit else "0"
 
 
+def _includes(files):
+    """Models, corner, cells and hierarchy, in the order ngspice needs them."""
+    lines = [f'.include "{path}"' for path in (files.header, files.cells, files.kit_cells)]
+    lines += [f'.include "{files.hierarchy[name]}"' for name in HIERARCHY if name in files.hierarchy]
+    lines += [f'.include "{path}"' for path in files.behavioural]
+    return lines
+
+
 def loop_deck(setup, files, title):
     bands = _bits(setup.band, 4)
     icodes = _bits(setup.icode, 4)
@@ -158,14 +166,7 @@ def loop_deck(setup, files, title):
     lines = [f"* {title}"]
 
     lines.append("\n* models, corner and cells")
-    lines.append(f'.include "{files.header}"')
-    lines.append(f'.include "{files.cells}"')
-    lines.append(f'.include "{files.kit_cells}"')
-    for name in HIERARCHY:
-        if name in files.hierarchy:
-            lines.append(f'.include "{files.hierarchy[name]}"')
-    for path in files.behavioural:
-        lines.append(f'.include "{path}"')
+    lines.extend(_includes(files))
     lines.append(f'.include "{files.top}"')
 
     lines.append("\n* supplies: the loop on vdd, the kit cells at the logic interface on vio")
@@ -240,14 +241,7 @@ def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, v
     and 255 take the retimed div_clk, so every run also gives the DTC step.
     """
     lines = [f"* {title}"]
-    lines.append(f'.include "{files.header}"')
-    lines.append(f'.include "{files.cells}"')
-    lines.append(f'.include "{files.kit_cells}"')
-    for name in HIERARCHY:
-        if name in files.hierarchy:
-            lines.append(f'.include "{files.hierarchy[name]}"')
-    for path in files.behavioural:
-        lines.append(f'.include "{path}"')
+    lines.extend(_includes(files))
 
     lines.append("\nVdd vdd 0 {vdd}")
     lines.append("Vvc vctrl 0 0.85")
