@@ -6,10 +6,19 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+LAYOUTS := $(patsubst %,build/layout/%.mag,div23_tspc div23_cmos retime_ff)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES := build/python-packages.stamp
 
-.PHONY: all netlists rtl unit test signoff loop loop-dtc-off plots clean
+.PHONY: all netlists layout rtl unit test signoff loop loop-dtc-off plots clean
 
-all: netlists rtl
+# Python packages of the benches, plots and tests
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+all: netlists layout rtl
 
 # xschem netlists of the leaf cells
 netlists: $(NETLISTS)
@@ -20,6 +29,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.ends' $@ || { echo "xschem wrote no complete subcircuit for $<"; rm -f $@; exit 1; }
 
+# Magic layout of the divider cells and the retiming flop, drawn from their netlists
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/frontend.py build/xschem/%.spice
+	$(PYTHON) layout/frontend.py $*
+
 # RTL compiles in Icarus as it will in the loop deck
 rtl: build/rtl/clamod_mash.vvp
 
@@ -27,28 +42,29 @@ build/rtl/clamod_mash.vvp: rtl/clamod_mash.sv rtl/clamod_mash_cosim.v
 	@mkdir -p build/rtl
 	iverilog -g2012 -D CLAMOD_NINT=20 -D CLAMOD_FRAC=6554 -D CLAMOD_GAIN=0 -o $@ rtl/clamod_mash_cosim.v rtl/clamod_mash.sv
 
-unit: all
+unit: all $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-# Open items first, so that the verdict stays the last line
-signoff: all
+# Open items first, then every configuration, each ending on its verdict
+signoff: all $(PACKAGES)
 	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
-	signoff run signoff/clamod.toml
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
 # Transistor loop at tt, outside the sign-off, with its lock transient
-loop: all
+loop: all $(PACKAGES)
 	$(PYTHON) -m clamod.bench loop --corner tt --out build/loop_tt --plot doc/plots/lock_transient.png
 
 # The same loop with the DTC code held at zero, to show the fractional error it cancels
-loop-dtc-off: all
+loop-dtc-off: all $(PACKAGES)
 	$(PYTHON) -m clamod.bench loop --corner tt --dtc-off --out build/loop_tt_dtc_off
 
-# Tuning curves from the oscillator bench at tt
-plots: all
+# Tuning curves from the oscillator bench at tt, and the front-end layout
+plots: all $(PACKAGES)
 	signoff sim signoff/clamod.toml oscillator --corner tt
 	$(PYTHON) benches/plot_tuning.py
+	$(PYTHON) layout/plot.py
 
 clean:
 	rm -rf build

@@ -461,33 +461,3 @@ C {lab_pin.sym} 300 1920 0 0 {name=l197 lab=qn2}
 C {lab_pin.sym} 340 1890 0 0 {name=l198 lab=ln2_fd}
 C {lab_pin.sym} 340 1950 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 340 1920 0 0 {name=l200 lab=vss}
-C {capa.sym} 0 2440 0 0 {name=Cwire_clkb m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 2410 0 0 {name=l201 lab=clkb}
-C {lab_pin.sym} 0 2470 0 0 {name=l202 lab=vss}
-C {capa.sym} 200 2440 0 0 {name=Cwire_lp1_s m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 2410 0 0 {name=l203 lab=lp1_s}
-C {lab_pin.sym} 200 2470 0 0 {name=l204 lab=vss}
-C {capa.sym} 400 2440 0 0 {name=Cwire_qp1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 2410 0 0 {name=l205 lab=qp1}
-C {lab_pin.sym} 400 2470 0 0 {name=l206 lab=vss}
-C {capa.sym} 600 2440 0 0 {name=Cwire_ln1_s m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 2410 0 0 {name=l207 lab=ln1_s}
-C {lab_pin.sym} 600 2470 0 0 {name=l208 lab=vss}
-C {capa.sym} 800 2440 0 0 {name=Cwire_qn1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 2410 0 0 {name=l209 lab=qn1}
-C {lab_pin.sym} 800 2470 0 0 {name=l210 lab=vss}
-C {capa.sym} 1000 2440 0 0 {name=Cwire_lp2_s m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 2410 0 0 {name=l211 lab=lp2_s}
-C {lab_pin.sym} 1000 2470 0 0 {name=l212 lab=vss}
-C {capa.sym} 1200 2440 0 0 {name=Cwire_qn2b m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 2410 0 0 {name=l213 lab=qn2b}
-C {lab_pin.sym} 1200 2470 0 0 {name=l214 lab=vss}
-C {capa.sym} 1400 2440 0 0 {name=Cwire_qn2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 2410 0 0 {name=l215 lab=qn2}
-C {lab_pin.sym} 1400 2470 0 0 {name=l216 lab=vss}
-C {capa.sym} 1600 2440 0 0 {name=Cwire_out m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 2410 0 0 {name=l217 lab=out}
-C {lab_pin.sym} 1600 2470 0 0 {name=l218 lab=vss}
-C {capa.sym} 1800 2440 0 0 {name=Cwire_mod_out m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 2410 0 0 {name=l219 lab=mod_out}
-C {lab_pin.sym} 1800 2470 0 0 {name=l220 lab=vss}

@@ -317,33 +317,3 @@ C {lab_pin.sym} 300 1280 0 0 {name=l133 lab=qn2}
 C {lab_pin.sym} 340 1250 0 0 {name=l134 lab=qn2b}
 C {lab_pin.sym} 340 1310 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 340 1280 0 0 {name=l136 lab=vss}
-C {capa.sym} 0 1800 0 0 {name=Cwire_lp1_x m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1770 0 0 {name=l137 lab=lp1_x}
-C {lab_pin.sym} 0 1830 0 0 {name=l138 lab=vss}
-C {capa.sym} 200 1800 0 0 {name=Cwire_qp1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1770 0 0 {name=l139 lab=qp1}
-C {lab_pin.sym} 200 1830 0 0 {name=l140 lab=vss}
-C {capa.sym} 400 1800 0 0 {name=Cwire_ln1_x m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1770 0 0 {name=l141 lab=ln1_x}
-C {lab_pin.sym} 400 1830 0 0 {name=l142 lab=vss}
-C {capa.sym} 600 1800 0 0 {name=Cwire_qn1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1770 0 0 {name=l143 lab=qn1}
-C {lab_pin.sym} 600 1830 0 0 {name=l144 lab=vss}
-C {capa.sym} 800 1800 0 0 {name=Cwire_lp2_x m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1770 0 0 {name=l145 lab=lp2_x}
-C {lab_pin.sym} 800 1830 0 0 {name=l146 lab=vss}
-C {capa.sym} 1000 1800 0 0 {name=Cwire_ln2_x m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 1770 0 0 {name=l147 lab=ln2_x}
-C {lab_pin.sym} 1000 1830 0 0 {name=l148 lab=vss}
-C {capa.sym} 1200 1800 0 0 {name=Cwire_qn2 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1770 0 0 {name=l149 lab=qn2}
-C {lab_pin.sym} 1200 1830 0 0 {name=l150 lab=vss}
-C {capa.sym} 1400 1800 0 0 {name=Cwire_qn2b m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 1770 0 0 {name=l151 lab=qn2b}
-C {lab_pin.sym} 1400 1830 0 0 {name=l152 lab=vss}
-C {capa.sym} 1600 1800 0 0 {name=Cwire_out m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 1770 0 0 {name=l153 lab=out}
-C {lab_pin.sym} 1600 1830 0 0 {name=l154 lab=vss}
-C {capa.sym} 1800 1800 0 0 {name=Cwire_mod_out m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1770 0 0 {name=l155 lab=mod_out}
-C {lab_pin.sym} 1800 1830 0 0 {name=l156 lab=vss}

@@ -603,30 +603,3 @@ C {lab_pin.sym} 300 2560 0 0 {name=l261 lab=hold_n}
 C {lab_pin.sym} 340 2530 0 0 {name=l262 lab=q}
 C {lab_pin.sym} 340 2590 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 340 2560 0 0 {name=l264 lab=vss}
-C {capa.sym} 0 3080 0 0 {name=Cwire_clkb m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 3050 0 0 {name=l265 lab=clkb}
-C {lab_pin.sym} 0 3110 0 0 {name=l266 lab=vss}
-C {capa.sym} 200 3080 0 0 {name=Cwire_sample_n m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 3050 0 0 {name=l267 lab=sample_n}
-C {lab_pin.sym} 200 3110 0 0 {name=l268 lab=vss}
-C {capa.sym} 400 3080 0 0 {name=Cwire_set m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 3050 0 0 {name=l269 lab=set}
-C {lab_pin.sym} 400 3110 0 0 {name=l270 lab=vss}
-C {capa.sym} 600 3080 0 0 {name=Cwire_tap2_n m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 3050 0 0 {name=l271 lab=tap2_n}
-C {lab_pin.sym} 600 3110 0 0 {name=l272 lab=vss}
-C {capa.sym} 800 3080 0 0 {name=Cwire_tap3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 3050 0 0 {name=l273 lab=tap3}
-C {lab_pin.sym} 800 3110 0 0 {name=l274 lab=vss}
-C {capa.sym} 1000 3080 0 0 {name=Cwire_tap4_n m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1000 3050 0 0 {name=l275 lab=tap4_n}
-C {lab_pin.sym} 1000 3110 0 0 {name=l276 lab=vss}
-C {capa.sym} 1200 3080 0 0 {name=Cwire_reset m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 3050 0 0 {name=l277 lab=reset}
-C {lab_pin.sym} 1200 3110 0 0 {name=l278 lab=vss}
-C {capa.sym} 1400 3080 0 0 {name=Cwire_hold_n m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 3050 0 0 {name=l279 lab=hold_n}
-C {lab_pin.sym} 1400 3110 0 0 {name=l280 lab=vss}
-C {capa.sym} 1600 3080 0 0 {name=Cwire_hold m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1600 3050 0 0 {name=l281 lab=hold}
-C {lab_pin.sym} 1600 3110 0 0 {name=l282 lab=vss}

@@ -1,0 +1,472 @@
+"""Magic layout of the divider: the TSPC and static 2/3 cells and the retiming flop."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Grid and rules, in nm
+COLUMN = 460            # contact, gate and stub pitch
+TRACK = 460             # met2 track pitch in the channel
+CONTACT = 170           # licon and mcon
+DIFF_END = 145          # diffusion past the last contact centre (licon.5 with margin)
+CONTACT_PITCH = 340
+CONTACT_MARGIN = 60     # contact to diffusion edge along the width
+ENDCAP = 130            # poly past diffusion (poly.8)
+GATE_PAD_OFFSET = 350   # gate contact centre from the diffusion edge (licon.14)
+STUB = 260              # met1 stubs are as wide as a via1, so a via never needs a pad
+VIA = 260
+VIA_SURROUND = 30
+RAIL = 480
+TAP = 410
+DIFF_TO_TAP = 300
+WELL_ENCLOSURE = 200
+SUPPLIES = ("vdd", "vss")
+
+# Floorplan: device order in the p and n rows, stage by stage
+FLOORPLAN = {
+    "div23_tspc": (
+        ["M2", "M1", "M6", "M10", "M9", "M12", "M13", "M15", "M17", "M18", "M22",
+         "M27", "M26", "M25", "M33", "M30", "M31"],
+        ["M3", "M4", "M5", "M8", "M7", "M11", "M14", "M16", "M21", "M20", "M19",
+         "M23", "M24", "M29", "M28", "M32", "M34"],
+    ),
+    "retime_ff": (
+        ["M1", "M4", "M3", "M6", "M9", "M13", "M12", "M15", "M18", "M22", "M21", "M24", "M27",
+         "M31", "M30", "M33", "M36", "M40", "M39", "M42", "M45", "M49", "M48", "M51", "M54",
+         "M58", "M57", "M61", "M62", "M65"],
+        ["M2", "M5", "M7", "M8", "M10", "M11", "M14", "M16", "M17", "M19", "M20", "M23",
+         "M25", "M26", "M28", "M29", "M32", "M34", "M35", "M37", "M38", "M41", "M43", "M44",
+         "M46", "M47", "M50", "M52", "M53", "M55", "M56", "M59", "M60", "M63", "M64", "M66"],
+    ),
+    "div23_cmos": (
+        ["M4", "M3", "M1", "M5", "M12", "M11", "M9", "M15", "M16", "M22", "M21", "M19",
+         "M25", "M27", "M28", "M29", "M36", "M35", "M33", "M40", "M39", "M41", "M48", "M47", "M45"],
+        ["M6", "M7", "M8", "M14", "M13", "M2", "M10", "M17", "M18", "M24", "M23", "M20", "M26",
+         "M30", "M31", "M32", "M38", "M37", "M34", "M46", "M42", "M43", "M44", "M50", "M49"],
+    ),
+}
+
+# Ports on met2 tracks, in the schematic's order
+PORTS = {
+    "div23_tspc": ["clk", "p", "mod_in", "mod_out", "out", "vdd", "vss"],
+    "retime_ff": ["d", "clk", "q", "vdd", "vss"],
+    "div23_cmos": ["clk", "p", "mod_in", "mod_out", "out", "vdd", "vss"],
+}
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width: int
+    length: int
+
+
+@dataclass
+class Terminal:
+    net: str
+    row: str
+    column: int
+    gate: bool
+
+
+@dataclass
+class Row:
+    kind: str
+    devices: list
+    columns: dict = field(default_factory=dict)      # column -> net of a diffusion contact
+    widths: dict = field(default_factory=dict)       # column -> largest width touching it
+    gates: list = field(default_factory=list)        # (column, device)
+    islands: list = field(default_factory=list)      # (first column, last column, device list)
+    offset: int = 0
+
+
+def read_devices(netlist, cell):
+    """Transistors of one subcircuit in an xschem netlist, joined continuation lines."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    inside = False
+    devices = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].upper().startswith("XM"):
+            continue
+        drain, gate, source, _body, model = words[1:6]
+        sizes = dict(re.findall(r"\b([WLwl])=([0-9.]+)", line))
+        sizes = {key.upper(): value for key, value in sizes.items()}
+        if "nf=1" not in line:
+            raise LayoutError(f"{words[0]} in {cell} is not a single finger")
+        kind = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}.get(model)
+        if kind is None:
+            raise LayoutError(f"{words[0]} in {cell} is a {model}, which this script does not draw")
+        devices[words[0][1:]] = Device(words[0][1:], kind, drain, gate, source,
+                                       round(float(sizes["W"]) * 1000), round(float(sizes["L"]) * 1000))
+    if not devices:
+        raise LayoutError(f"no transistors of {cell} in {netlist}")
+    return devices
+
+
+def orient(devices):
+    """Flip each device so that the most neighbours share a diffusion contact."""
+    ends = [((d.source, d.drain), (d.drain, d.source)) for d in devices]
+    best = [(0, [0]), (0, [1])]
+    for index in range(1, len(devices)):
+        step = []
+        for flip in (0, 1):
+            left = ends[index][flip][0]
+            options = [(score + (ends[index - 1][path[-1]][1] == left), path + [flip])
+                       for score, path in best]
+            step.append(max(options, key=lambda option: option[0]))
+        best = step
+    return max(best, key=lambda option: option[0])[1]
+
+
+def place_row(kind, devices):
+    row = Row(kind, devices)
+    flips = orient(devices)
+    column = 0
+    previous = None
+    start = 0
+    members = []
+    for device, flip in zip(devices, flips):
+        left, right = (device.source, device.drain) if flip == 0 else (device.drain, device.source)
+        if previous is not None and previous != left:
+            row.islands.append((start, column, members))
+            column += 2
+            start, members = column, []
+        if previous is None:
+            start = column
+        row.columns[column] = left
+        row.columns[column + 2] = right
+        for col in (column, column + 2):
+            row.widths[col] = max(row.widths.get(col, 0), device.width)
+        row.gates.append((column + 1, device))
+        members.append(device)
+        column += 2
+        previous = right
+    row.islands.append((start, column, members))
+    return row
+
+
+def terminals(row):
+    """Contacts that need a stub to the channel: gates, and shared nodes used elsewhere."""
+    uses = {}
+    for column, net in row.columns.items():
+        uses.setdefault(net, []).append(column)
+    result = []
+    for column, device in row.gates:
+        result.append(Terminal(device.gate, row.kind, column, True))
+    for column, net in row.columns.items():
+        if net in SUPPLIES:
+            continue
+        result.append(Terminal(net, row.kind, column, False))
+    return result
+
+
+def local_nets(rows):
+    """Nets that are only a shared diffusion between two devices in series."""
+    count = {}
+    for row in rows:
+        for column, device in row.gates:
+            count.setdefault(device.gate, set()).add((row.kind, "g", column))
+        for column, net in row.columns.items():
+            count.setdefault(net, set()).add((row.kind, "d", column))
+    return {net for net, places in count.items()
+            if len(places) == 1 and next(iter(places))[1] == "d" and net not in SUPPLIES}
+
+
+def assign_tracks(stubs):
+    """Left-edge channel routing with the p row above: a p stub's track must lie above
+    an n stub's track in the same column."""
+    span = {}
+    for stub in stubs:
+        low, high = span.get(stub.net, (stub.column, stub.column))
+        span[stub.net] = (min(low, stub.column), max(high, stub.column))
+    above = {net: set() for net in span}
+    by_column = {}
+    for stub in stubs:
+        by_column.setdefault(stub.column, {}).setdefault(stub.row, set()).add(stub.net)
+    for column, rows in by_column.items():
+        for upper in rows.get("p", ()):
+            for lower in rows.get("n", ()):
+                if upper != lower:
+                    above[lower].add(upper)
+    tracks = {}
+    level = 0
+    while len(tracks) < len(span):
+        ready = sorted((net for net in span if net not in tracks
+                        and all(upper in tracks for upper in above[net])),
+                       key=lambda net: span[net])
+        if not ready:
+            stuck = sorted(net for net in span if net not in tracks)
+            raise LayoutError("channel has a cycle of vertical constraints among " + ", ".join(stuck))
+        last = None
+        for net in ready:
+            if last is None or span[net][0] > last:
+                tracks[net] = level
+                last = span[net][1]
+        level += 1
+    return tracks, span, level
+
+
+class Drawing:
+    """Boxes and labels in nm, written as a Magic script."""
+
+    def __init__(self):
+        self.lines = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty {layer} box {x0} {y0} {x1} {y1}")
+        for value in (x0, y0, x1, y1):
+            if value % 5:
+                raise LayoutError(f"{layer} box off the 5 nm grid: {x0} {y0} {x1} {y1}")
+        self.lines.append(f"box {x0 / 1000:.3f}um {y0 / 1000:.3f}um {x1 / 1000:.3f}um {y1 / 1000:.3f}um")
+        self.lines.append(f"paint {layer}")
+
+    def square(self, layer, x, y, size):
+        half = size // 2
+        self.box(layer, x - half, y - half, x - half + size, y - half + size)
+
+    def label(self, text, layer, x0, y0, x1, y1, port=None):
+        self.lines.append(f"box {x0 / 1000:.3f}um {y0 / 1000:.3f}um {x1 / 1000:.3f}um {y1 / 1000:.3f}um")
+        self.lines.append(f"label {text} c {layer}")
+        if port is not None:
+            self.lines.append(f"port make {port}")
+
+
+def contact_rows(width):
+    count = max(1, (width - 2 * CONTACT_MARGIN - CONTACT) // CONTACT_PITCH + 1)
+    first = (width - (count - 1) * CONTACT_PITCH) // 2
+    first -= first % 5
+    return [first + index * CONTACT_PITCH for index in range(count)]
+
+
+def draw_cell(cell, devices):
+    p_order, n_order = FLOORPLAN[cell]
+    listed = set(p_order) | set(n_order)
+    if listed != set(devices) or len(listed) != len(p_order) + len(n_order):
+        raise LayoutError(f"the floorplan of {cell} does not list each transistor once: "
+                          f"missing {sorted(set(devices) - listed)}, unknown {sorted(listed - set(devices))}")
+    for name in p_order:
+        if devices[name].kind != "p":
+            raise LayoutError(f"{name} sits in the p row of {cell} but is an nfet")
+    for name in n_order:
+        if devices[name].kind != "n":
+            raise LayoutError(f"{name} sits in the n row of {cell} but is a pfet")
+    rows = {"p": place_row("p", [devices[name] for name in p_order]),
+            "n": place_row("n", [devices[name] for name in n_order])}
+    local = local_nets(rows.values())
+
+    # shift of one row against the other with the fewest tracks
+    best = None
+    for shift in sorted(range(-12, 13), key=abs):
+        rows["p"].offset, rows["n"].offset = max(0, -shift), max(0, shift)
+        stubs = [Terminal(t.net, t.row, t.column + rows[t.row].offset, t.gate)
+                 for row in rows.values() for t in terminals(row) if t.net not in local]
+        try:
+            tracks, span, levels = assign_tracks(stubs)
+        except LayoutError:
+            continue
+        if best is None or levels < best[0]:
+            best = (levels, shift, stubs, tracks, span)
+    if best is None:
+        raise LayoutError(f"no shift between the rows routes {cell} without a constraint cycle")
+    levels, shift, stubs, tracks, span = best
+    rows["p"].offset, rows["n"].offset = max(0, -shift), max(0, shift)
+    return geometry(cell, rows, local, stubs, tracks, span, levels)
+
+
+def geometry(cell, rows, local, stubs, tracks, span, levels):
+    drawing = Drawing()
+    p_row, n_row = rows["p"], rows["n"]
+    wide_n = max(d.width for d in n_row.devices)
+    wide_p = max(d.width for d in p_row.devices)
+    x_of = lambda row, column: (column + row.offset) * COLUMN
+
+    # vertical plan from the bottom
+    vss_y = RAIL // 2
+    n_bottom = vss_y + TAP // 2 + DIFF_TO_TAP
+    n_top = n_bottom + wide_n
+    n_pad = n_top + GATE_PAD_OFFSET
+    track_low = n_pad + 400
+    track_y = {level: track_low + (levels - 1 - level) * TRACK for level in range(levels)}
+    p_pad = track_low + (levels - 1) * TRACK + 400
+    p_bottom = p_pad + GATE_PAD_OFFSET
+    p_top = p_bottom + wide_p
+    vdd_y = p_top + DIFF_TO_TAP + TAP // 2
+
+    columns = [x_of(row, c) for row in rows.values() for c in row.columns]
+    left = min(columns) - 600
+    right = max(columns) + 600
+    left -= left % 5
+    right += (5 - right % 5) % 5
+
+    # rails and taps
+    for y, tap, cut in ((vss_y, "psubdiff", "psubdiffcont"), (vdd_y, "nsubdiff", "nsubdiffcont")):
+        drawing.box(tap, left + 100, y - TAP // 2, right - 100, y - TAP // 2 + TAP)
+        drawing.box("locali", left + 100, y - 85, right - 100, y + 85)
+        drawing.box("metal1", left, y - RAIL // 2, right, y + RAIL // 2)
+        x = left + 100 + 120 + 85
+        while x + 85 + 120 <= right - 100:
+            drawing.square(cut, x, y, CONTACT)
+            drawing.square("viali", x, y, CONTACT)
+            x += COLUMN
+    drawing.box("nwell", left - 100, p_bottom - WELL_ENCLOSURE, right + 100, vdd_y + TAP // 2 + 200)
+
+    # devices
+    for row in (p_row, n_row):
+        p = row.kind == "p"
+        edge = p_bottom if p else n_top
+        sign = 1 if p else -1
+        diffusion = "pdiff" if p else "ndiff"
+        contact = "pdiffc" if p else "ndiffc"
+        for first, last, members in row.islands:
+            column = first
+            for device in members:
+                x_left, x_right = x_of(row, column), x_of(row, column + 2)
+                y0, y1 = sorted((edge, edge + sign * device.width))
+                drawing.box(diffusion, x_left - DIFF_END, y0, x_right + DIFF_END, y1)
+                column += 2
+        for column, device in row.gates:
+            x = x_of(row, column)
+            half = device.length // 2
+            pad = edge - sign * GATE_PAD_OFFSET
+            far = edge + sign * (device.width + ENDCAP)
+            y0, y1 = sorted((pad, far))
+            drawing.box("poly", x - half, y0, x + half, y1)
+            drawing.box("poly", x - 135, pad - 165, x + 135, pad + 165)
+            drawing.square("polycont", x, pad, CONTACT)
+            drawing.box("locali", x - 85, pad - 165, x + 85, pad + 165)
+            drawing.square("viali", x, pad, CONTACT)
+        for column, net in row.columns.items():
+            if net in local:
+                continue
+            x = x_of(row, column)
+            width = row.widths[column]
+            centres = [edge + sign * offset for offset in contact_rows(width)]
+            for y in centres:
+                drawing.square(contact, x, y, CONTACT)
+            low, high = min(centres) - 165, max(centres) + 165
+            if net in SUPPLIES:
+                rail = vdd_y if net == "vdd" else vss_y
+                low, high = min(low, rail), max(high, rail)
+            elif high - low < 330:
+                low, high = (low, low + 330) if p else (high - 330, high)
+            drawing.box("locali", x - 85, low, x + 85, high)
+            if net not in SUPPLIES:
+                near = min(centres) if p else max(centres)
+                drawing.square("viali", x, near, CONTACT)
+
+    # stubs and tracks
+    for stub in stubs:
+        x = stub.column * COLUMN
+        row = rows[stub.row]
+        p = stub.row == "p"
+        edge = p_bottom if p else n_top
+        if stub.gate:
+            start = edge + (-GATE_PAD_OFFSET if p else GATE_PAD_OFFSET)
+        else:
+            width = row.widths[stub.column - row.offset]
+            centres = [edge + (offset if p else -offset) for offset in contact_rows(width)]
+            start = min(centres) if p else max(centres)
+        y = track_y[tracks[stub.net]]
+        if p:
+            drawing.box("metal1", x - STUB // 2, y - VIA // 2 - VIA_SURROUND, x + STUB // 2, start + 145)
+        else:
+            drawing.box("metal1", x - STUB // 2, start - 145, x + STUB // 2, y + VIA // 2 + VIA_SURROUND)
+        drawing.square("via1", x, y, VIA)
+    for net, level in tracks.items():
+        low, high = span[net]
+        y = track_y[level]
+        x0 = low * COLUMN - VIA // 2 - VIA_SURROUND
+        x1 = high * COLUMN + VIA // 2 + VIA_SURROUND
+        drawing.box("metal2", x0, y - VIA // 2, x1, y + VIA // 2)
+
+    # labels: ports in the schematic's order, inner nets for probes
+    ports = PORTS[cell]
+    for net, level in tracks.items():
+        low, _ = span[net]
+        y = track_y[level]
+        x = low * COLUMN
+        index = ports.index(net) + 1 if net in ports else None
+        drawing.label(net, "metal2", x, y, x, y, index)
+    for net, y in (("vdd", vdd_y), ("vss", vss_y)):
+        drawing.label(net, "metal1", left + 200, y, left + 200, y, ports.index(net) + 1)
+    missing = [net for net in ports if net not in tracks and net not in SUPPLIES]
+    if missing:
+        raise LayoutError(f"ports of {cell} with no track: {', '.join(missing)}")
+    summary = (f"{cell}: {len(p_row.devices) + len(n_row.devices)} transistors, "
+               f"{levels} tracks, rows shifted {n_row.offset - p_row.offset} columns, "
+               f"{(right - left) / 1000:.2f} x {(vdd_y + RAIL // 2) / 1000:.2f} um")
+    return drawing, summary
+
+
+def magic_script(cell, drawing, directory):
+    head = ["drc off", "snap internal", f"load {cell} -force"]
+    tail = ["select top cell", f"save {directory / cell}.mag",
+            f"gds write {directory / cell}.gds",
+            "drc style drc(full)", "drc on", "select top cell", "drc check", "drc catchup",
+            "set count [drc list count total]",
+            "puts \"DRC_COUNT $count\"",
+            "foreach {why boxes} [drc listall why] { puts \"DRC_WHY $why [llength $boxes]\" }",
+            "quit -noprompt"]
+    return "\n".join(head + drawing.lines + tail) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlists", default=str(ROOT / "build" / "xschem"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    parser.add_argument("cells", nargs="*", default=list(FLOORPLAN))
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    rc = pdk / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    failed = False
+    for cell in arguments.cells:
+        devices = read_devices(Path(arguments.netlists) / f"{cell}.spice", cell)
+        drawing, summary = draw_cell(cell, devices)
+        script = out / f"{cell}.tcl"
+        for old in (out / f"{cell}.mag", out / f"{cell}.gds"):
+            old.unlink(missing_ok=True)
+        script.write_text(magic_script(cell, drawing, out))
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                                cwd=out, capture_output=True, text=True, timeout=600)
+        (out / f"{cell}.log").write_text(result.stdout + result.stderr)
+        count = re.search(r"DRC_COUNT (\d+)", result.stdout)
+        if result.returncode != 0 or count is None or not (out / f"{cell}.mag").is_file():
+            print(f"{cell}: magic failed, see {out / cell}.log")
+            failed = True
+            continue
+        print(f"{summary}, {count.group(1)} Magic DRC errors")
+        for line in result.stdout.splitlines():
+            if line.startswith("DRC_WHY"):
+                print("  " + line[8:])
+        failed |= int(count.group(1)) != 0
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
