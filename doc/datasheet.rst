@@ -156,6 +156,45 @@ The 2/3 cells follow the divide-by-2/3 cell and its cascade in "Circuit-level De
      - 3.17, 3.73, 4.54
      - 3.13, 3.69, 4.50
 
+Divider layout
+~~~~~~~~~~~~~~
+
+The two 2/3 cell types and the retiming flop are drawn in Magic by ``layout/frontend.py`` (``make layout``), which reads each cell's xschem netlist and a floorplan that lists the PMOS devices of the upper row and the NMOS devices of the lower row in order. Every device is one finger. Neighbours in a row are flipped so that they share a diffusion wherever they share a node, and a node that only joins two devices in series gets no contact. Each gate and each remaining signal contact drops a met1 stub into a channel of met2 tracks between the rows. The tracks are packed by the left-edge method, with the rule that a stub from the upper row lands above any stub from the lower row in the same column, and the script shifts one row against the other to find the fewest tracks. The supplies are met1 rails over continuous tap rows. The cells are extracted with capacitance only, and both configurations simulate the extracted netlists, so the loop deck and the divider bench no longer see the schematic's estimated wire loads.
+
+Cells 3 and 4 (``div23_cmos``) were drawn as well, although only the front end had to be, because ``signoff run`` holds the extracted divider row only where every cell of the divider bench is laid out.
+
+.. list-table:: Divider layouts, from ``signoff run signoff/frontend.toml``
+   :header-rows: 1
+
+   * - Cell
+     - Transistors
+     - Tracks
+     - Area (µm²)
+     - Extracted wiring (fF)
+     - Estimated wire load of the schematic (fF)
+   * - div23_tspc
+     - 34
+     - 7
+     - 236
+     - 46.1
+     - 12
+   * - div23_cmos
+     - 50
+     - 9
+     - 288
+     - 62.0
+     - 12
+   * - retime_ff
+     - 66
+     - 10
+     - 610
+     - 93.6
+     - 14
+
+The extracted wiring is four to seven times what the schematics carried. The clocks take the most: clkb in the retiming flop spans the whole 45 µm cell and carries 22.8 fF, and clk in each TSPC cell carries 9.7 fF. At ss the extracted divider still counts every modulus from 16 to 31 at 1.3 GHz (the specification's row, met in ``signoff run signoff/frontend.toml``). Against the schematic run at ss, the retimer's setup margin fell from 299 to 262 ps (34% of a period), its hold margin stayed at 345 ps, div_clk now rises 597 ps after the sampling clock edge instead of 426 ps, and the divider and retimer take 0.79 mW instead of 0.50 mW.
+
+.. image:: plots/divider_layout.png
+
 DTC
 ~~~
 

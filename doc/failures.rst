@@ -21,6 +21,15 @@ Divider and retiming flop
 
 The first full divider bench at tt reported modulus 16 as not counted, although every interval it checked was right. The SR latch in ``retime_ff`` powers up set, so div_clk gives one runt pulse in the first 5 ns, and together with the three edges that the check skips this advanced the bench's word ring past both 16s at its start. The ring now opens with six words of 20, which only the start-up consumes. The loop bench will see the same runt edge at power-up, so the logic should be held in reset for the first few div_clk cycles.
 
+Divider layout
+--------------
+
+The first run of the layout script left 224 errors in Magic's rule check of div23_tspc. The li1 strips over the diffusion contacts ended flush with the last contact at one end, where li1 must pass a contact by 0.08 µm in one direction, and the n-tap row sat 0.1 µm inside the n-well edge against 0.18 µm. The strips now pass their end contacts by 0.08 µm at both ends and the well reaches 0.2 µm past the tap row.
+
+The next run reported 147 errors in a cell that had just come out clean. Magic's load command had read the previous run's file, and the script painted the new cell over the old one. The script now deletes a cell's files before Magic starts.
+
+The retiming flop's first floorplan could not be routed. The script then shifted only the lower row, by 0 to 5 columns, and every one of those shifts left a cycle in the channel's vertical constraints, each running through clkb, which has a stub in almost every stage of the flop. The script now tries shifts of either row by up to 12 columns, and shifting the upper row by six gives ten tracks.
+
 DTC
 ---
 

@@ -114,7 +114,7 @@ def read_devices(netlist, cell):
         drain, gate, source, _body, model = words[1:6]
         sizes = dict(re.findall(r"\b([WLwl])=([0-9.]+)", line))
         sizes = {key.upper(): value for key, value in sizes.items()}
-        if "nf=1" not in line:
+        if not re.search(r"\bnf=1\b", line):
             raise LayoutError(f"{words[0]} in {cell} is not a single finger")
         kind = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}.get(model)
         if kind is None:
@@ -169,10 +169,7 @@ def place_row(kind, devices):
 
 
 def terminals(row):
-    """Contacts that need a stub to the channel: gates, and shared nodes used elsewhere."""
-    uses = {}
-    for column, net in row.columns.items():
-        uses.setdefault(net, []).append(column)
+    """Gates and signal contacts of a row; the caller drops nets local to one diffusion."""
     result = []
     for column, device in row.gates:
         result.append(Terminal(device.gate, row.kind, column, True))
@@ -423,7 +420,7 @@ def geometry(cell, rows, local, stubs, tracks, span, levels):
 
 
 def magic_script(cell, drawing, directory):
-    head = ["drc off", "snap internal", f"load {cell} -force"]
+    head = ["drc off", f"load {cell} -force"]
     tail = ["select top cell", f"save {directory / cell}.mag",
             f"gds write {directory / cell}.gds",
             "drc style drc(full)", "drc on", "select top cell", "drc check", "drc catchup",
@@ -453,7 +450,7 @@ def main(argv=None):
             old.unlink(missing_ok=True)
         script.write_text(magic_script(cell, drawing, out))
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                                cwd=out, capture_output=True, text=True, timeout=600)
+                                cwd=out, capture_output=True, text=True)
         (out / f"{cell}.log").write_text(result.stdout + result.stderr)
         count = re.search(r"DRC_COUNT (\d+)", result.stdout)
         if result.returncode != 0 or count is None or not (out / f"{cell}.mag").is_file():

@@ -1,4 +1,4 @@
-"""Draw the front-end layouts from their Magic files."""
+"""Draw the divider layouts from their Magic files."""
 
 import argparse
 import sys
@@ -67,15 +67,16 @@ def draw(axes, layers, title):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--layouts", default=str(ROOT / "build" / "layout"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "frontend_layout.png"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "divider_layout.png"))
     arguments = parser.parse_args()
 
-    cells = [("div23_tspc", "div23_tspc (cells 1 and 2)"), ("retime_ff", "retime_ff")]
-    figure, axes = plt.subplots(2, 1, figsize=(7.0, 5.0), dpi=110,
-                                gridspec_kw={"height_ratios": [1, 1.2]})
+    cells = [("div23_tspc", "div23_tspc (cells 1 and 2)"), ("div23_cmos", "div23_cmos (cells 3 and 4)"),
+             ("retime_ff", "retime_ff")]
+    figure, axes = plt.subplots(3, 1, figsize=(7.0, 7.0), dpi=100,
+                                gridspec_kw={"height_ratios": [1, 1, 1.4]})
     for axis, (cell, title) in zip(axes, cells):
         draw(axis, read_mag(Path(arguments.layouts) / f"{cell}.mag"), title)
-    figure.suptitle("Divider front end, Magic layout from layout/frontend.py", fontsize=9)
+    figure.suptitle("Divider cells and retiming flop, drawn by layout/frontend.py (p row on top)", fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.out)
     print(f"wrote {arguments.out}")
