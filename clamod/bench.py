@@ -1,10 +1,12 @@
 """Command benches of clamod; `loop` closes the transistor loop at one corner."""
 
 import argparse
+import ctypes
 import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -207,12 +209,23 @@ def count_kit_mosfets(subcircuits, deck_instances):
 
 # simulation
 
+PR_SET_PDEATHSIG = 1
+
+
+def end_with_parent():
+    """Asks the kernel to end this process when its parent goes."""
+    libc = ctypes.CDLL(None, use_errno=True)
+    if libc.prctl(PR_SET_PDEATHSIG, signal.SIGTERM, 0, 0, 0) != 0:
+        raise OSError(ctypes.get_errno(), "prctl(PR_SET_PDEATHSIG) failed")
+
+
 def run_ngspice(deck, directory, label):
     """Runs one deck and gives its CPU seconds, which a loaded machine does not stretch."""
     started = time.monotonic()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            preexec_fn=end_with_parent)
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     elapsed = (cpu_after.ru_utime - cpu_before.ru_utime) + (cpu_after.ru_stime - cpu_before.ru_stime)
     if label == "loop":
@@ -586,6 +599,9 @@ def main(argv=None):
     loop.add_argument("--dtc-lsb", type=float, help="DTC step in seconds at this corner")
     loop.add_argument("--align", type=float, default=0.0, help="extra delay of the reference in seconds")
     arguments = parser.parse_args(argv)
+
+    # signoff may give up on a run at its time limit; the bench and its ngspice go with it
+    end_with_parent()
     try:
         return loop_command(arguments)
     except (BenchError, DeckError, waveform.WaveformError, OSError) as error:

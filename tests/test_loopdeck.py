@@ -211,3 +211,39 @@ def test_presets_refuse_vctrl_outside_window(monkeypatch):
     monkeypatch.setattr(loopdeck.LoopSetup, "target_hz", property(lambda self: 1.6e9))
     with pytest.raises(BenchError):
         bench.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8)
+
+
+# a simulator ends with its bench
+
+def test_child_ends_when_its_parent_goes(tmp_path):
+    import os
+    import signal
+    import subprocess
+    import sys
+    import time
+
+    pid_file = tmp_path / "child.pid"
+    parent = subprocess.Popen([sys.executable, "-c",
+        "import subprocess, sys\n"
+        "from clamod import bench\n"
+        "child = subprocess.Popen(['sleep', '60'], preexec_fn=bench.end_with_parent)\n"
+        f"open({str(pid_file)!r}, 'w').write(str(child.pid))\n"
+        "child.wait()\n"], cwd=Path(__file__).resolve().parent.parent)
+    for _ in range(200):
+        if pid_file.is_file() and pid_file.read_text():
+            break
+        time.sleep(0.05)
+    child = int(pid_file.read_text())
+    os.kill(parent.pid, signal.SIGKILL)
+    parent.wait()
+    for _ in range(200):
+        try:
+            os.kill(child, 0)
+        except ProcessLookupError:
+            break
+        if open(f"/proc/{child}/stat").read().split()[2] == "Z":
+            break
+        time.sleep(0.05)
+    else:
+        os.kill(child, signal.SIGKILL)
+        raise AssertionError("the child outlived its parent")
