@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst %,build/layout/%.mag,div23_tspc div23_cmos retime_ff)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := build/python-packages.stamp
 
-.PHONY: all netlists layout rtl unit test signoff loop loop-dtc-off plots clean
+.PHONY: all netlists layout extracted rtl unit test signoff loop loop-dtc-off plots clean
 
 # Python packages of the benches, plots and tests
 $(PACKAGES): requirements.txt
@@ -35,6 +35,12 @@ layout: $(LAYOUTS)
 build/layout/%.mag: layout/frontend.py build/xschem/%.spice
 	$(PYTHON) layout/frontend.py $*
 
+# Extracted netlists of the drawn cells, for the loop runs outside the sign-off
+extracted: $(patsubst build/layout/%.mag,build/extracted/%.spice,$(LAYOUTS))
+
+build/extracted/%.spice: build/layout/%.mag build/xschem/%.spice
+	signoff extract signoff/clamod.toml $*
+
 # RTL compiles in Icarus as it will in the loop deck
 rtl: build/rtl/clamod_mash.vvp
 
@@ -53,14 +59,14 @@ signoff: all $(PACKAGES)
 test: unit signoff
 
 # Transistor loop at tt, outside the sign-off, with its lock transient
-loop: all $(PACKAGES)
+loop: all extracted $(PACKAGES)
 	$(PYTHON) -m clamod.bench loop --corner tt --out build/loop_tt --plot doc/plots/lock_transient.png
 
 # The same loop with the DTC code held at zero, to show the fractional error it cancels
-loop-dtc-off: all $(PACKAGES)
+loop-dtc-off: all extracted $(PACKAGES)
 	$(PYTHON) -m clamod.bench loop --corner tt --dtc-off --out build/loop_tt_dtc_off
 
-# Tuning curves from the oscillator bench at tt, and the front-end layout
+# Tuning curves from the oscillator bench at tt, and the divider layout
 plots: all $(PACKAGES)
 	signoff sim signoff/clamod.toml oscillator --corner tt
 	$(PYTHON) benches/plot_tuning.py

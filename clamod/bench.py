@@ -43,12 +43,16 @@ PFD_IDLE = (("r1", False), ("upc", True), ("f2", False), ("dnc", True))
 RUN_BUDGET_MINUTES = 20
 
 # The same options as signoff's own deck runs: in HSPICE mode the kit's multi-finger devices
-# are read as they were when the blocks were characterised.
+# are read as they were when the blocks were characterised. Where gmin and source stepping
+# both fail (seen at ff with the extracted divider), ngspice's transient operating point
+# would run 10 us with the ring live, so it is cut to 200 ns. 2 ns left the bias block still
+# starting, and the ring 5% slow, when the run began.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=10
 set ngbehavior=hsa
+optran 1 1 1 1n 200n 0
 """
 
 
@@ -433,6 +437,25 @@ def loop_cells():
     raise BenchError("signoff/clamod.toml has no loop bench")
 
 
+def drawn_cells():
+    """Cells that signoff/clamod.toml simulates from their layout."""
+    config = tomllib.loads((ROOT / "signoff" / "clamod.toml").read_text())
+    return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+
+
+def cell_netlist(cell, drawn):
+    """The netlist that signoff would simulate: extracted for a drawn cell, else xschem's."""
+    if cell in drawn:
+        path = ROOT / "build" / "extracted" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"{cell} is drawn but {path} is missing; run make extracted")
+    else:
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} is missing; run make netlists")
+    return path
+
+
 def prepare(arguments):
     """Work folder, corner and netlists, from signoff's variables or from the options."""
     inside_signoff = "SIGNOFF_DIR" in os.environ and arguments.out is None
@@ -460,12 +483,9 @@ def prepare(arguments):
         header = directory / "header.spice"
         write_header(corner, header)
         netlist = directory / "cells_all.spice"
-        pieces = []
-        for cell in loop_cells():
-            path = ROOT / "build" / "xschem" / f"{cell}.spice"
-            if path.is_file():
-                pieces.append(path.read_text())
-        netlist.write_text("* leaf cells from build/xschem\n" + "\n".join(pieces))
+        drawn = drawn_cells()
+        pieces = [cell_netlist(cell, drawn).read_text() for cell in loop_cells()]
+        netlist.write_text("* leaf cells, extracted where drawn\n" + "\n".join(pieces))
     check_header(header, process, vdd, temp)
     return directory, corner, vdd, header, netlist
 

@@ -3,7 +3,7 @@ clamod datasheet
 
 clamod multiplies a 50 MHz reference to 900 to 1100 MHz for the command clock of a DRAM controller. It is a type II, third-order charge-pump loop around a three-stage current-starved ring, divided by four 2/3 cells under a MASH 1-1. An 8-bit DTC delays each retimed divided edge by the modulator's phase residue, so the PFD sees only what the DTC leaves of the fractional error.
 
-Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or the model. No block is drawn yet and the loop model is not built, so every figure here is from the schematic. Figures from ``signoff sim`` runs come from the same benches that ``signoff run`` judges in CI.
+Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or the model. The divider's four 2/3 cells and the retiming flop are drawn, and every bench that holds them (the divider bench and the transistor loop) simulates their extracted netlists. Every other block is simulated from its schematic, and the loop model is not built yet. Figures from ``signoff sim`` runs come from the same benches that ``signoff run`` judges in CI.
 
 Operation
 ---------
@@ -67,7 +67,7 @@ Ports of the loop top
 Blocks
 ------
 
-The block figures below come from ``signoff sim signoff/clamod.toml BENCH --corner C`` on the schematic netlists, except where a row names a scratch run. The oscillator, divider and DTC benches are the ones that ``signoff run`` judges; the others are characterisation benches with no row.
+The block figures below come from ``signoff sim signoff/clamod.toml BENCH --corner C`` on the schematic netlists, except where a table names the extracted divider or a scratch run. The oscillator, divider and DTC benches are the ones that ``signoff run`` judges; the others are characterisation benches with no row.
 
 Oscillator
 ~~~~~~~~~~
@@ -120,7 +120,7 @@ Divider and retiming flop
 
 The 2/3 cells follow the divide-by-2/3 cell and its cascade in "Circuit-level Design of Clock Frequency Divider (Lecture 57)". Cells 1 and 2 use TSPC latches and cells 3 and 4 static latches with clocked keepers. Each cell takes its P bit when its P latch closes, before div_clk rises. The retiming flop samples mod1 on the falling VCO edge in its middle and holds div_clk high for four VCO periods.
 
-.. list-table:: Divider bench at a 1.3 GHz input, schematic
+.. list-table:: Divider bench at a 1.3 GHz input, extracted divider and retimer
    :header-rows: 1
 
    * - Figure
@@ -136,25 +136,35 @@ The 2/3 cells follow the divide-by-2/3 cell and its cascade in "Circuit-level De
      - 0
      - 0
    * - P sampling of cells 1, 2, 3, 4 against div_clk rising (ns)
-     - -0.73, -0.90, -1.51, -2.82
-     - -0.82, -0.94, -1.50, -2.74
-     - -0.67, -0.88, -1.52, -2.87
+     - -0.86, -0.93, -1.44, -2.52
+     - -0.99, -0.99, -1.41, -2.36
+     - -0.77, -0.90, -1.46, -2.63
    * - P update after div_clk rising, through the kit buffer (ns)
-     - 3.34
-     - 3.40
-     - 3.30
+     - 3.38
+     - 3.44
+     - 3.33
    * - least margin from sampling to update (ns, at least 0.5)
-     - 4.07
-     - 4.21
-     - 3.97
+     - 4.24
+     - 4.42
+     - 4.11
    * - retimer setup and hold margin (ps)
-     - 339, 332
-     - 299, 342
-     - 367, 326
+     - 320, 324
+     - 262, 345
+     - 357, 316
+   * - div_clk rise after the sampling VCO edge (ps)
+     - 470
+     - 596
+     - 376
    * - div_clk high time at 1.3, 1.1, 0.9 GHz (ns)
+     - 3.17, 3.74, 4.55
+     - 3.20, 3.77, 4.58
      - 3.15, 3.71, 4.52
-     - 3.17, 3.73, 4.54
-     - 3.13, 3.69, 4.50
+   * - divider and retimer power at 1.3 GHz (mW)
+     - 0.87
+     - 0.79
+     - 0.96
+
+These figures come from the divider bench under ``signoff run signoff/clamod.toml`` in the clean-clone run that the README names. The same bench on the schematics with their estimated wire loads (``signoff sim``, before the cells were drawn) gave setup and hold margins of 339 and 332 ps at tt, 299 and 342 ps at ss, and 367 and 326 ps at ff, and sampled cells 1 to 4 at -0.73, -0.90, -1.51 and -2.82 ns at tt.
 
 Divider layout
 ~~~~~~~~~~~~~~
@@ -191,7 +201,9 @@ Cells 3 and 4 (``div23_cmos``) were drawn as well, although only the front end h
      - 93.6
      - 14
 
-The extracted wiring is four to seven times what the schematics carried. The clocks take the most: clkb in the retiming flop spans the whole 45 µm cell and carries 22.8 fF, and clk in each TSPC cell carries 9.7 fF. At ss the extracted divider still counts every modulus from 16 to 31 at 1.3 GHz (the specification's row, met in ``signoff run signoff/frontend.toml``). Against the schematic run at ss, the retimer's setup margin fell from 299 to 262 ps (34% of a period), its hold margin stayed at 345 ps, div_clk now rises 597 ps after the sampling clock edge instead of 426 ps, and the divider and retimer take 0.79 mW instead of 0.50 mW.
+The extracted wiring is four to seven times what the schematics carried. The clocks take the most: clkb in the retiming flop spans the whole 45 µm cell and carries 22.8 fF, and clk in each TSPC cell carries 9.7 fF. At ss the extracted divider still counts every modulus from 16 to 31 at 1.3 GHz, which is the specification's row in ``signoff run signoff/frontend.toml``. Against the schematic run at ss, the retimer's setup margin fell from 299 to 262 ps (34% of a period), its hold margin stayed at 345 ps, div_clk now rises 596 ps after the sampling VCO edge instead of 426 ps, and the divider and retimer take 0.79 mW instead of 0.50 mW.
+
+The frontend configuration also plants a layout fault (``tests/faults/reversed_channel_constraint.patch``), which turns the channel's vertical constraint the wrong way round. Magic's rule check passes the result, and LVS finds the shorted ports.
 
 .. image:: plots/divider_layout.png
 

@@ -247,3 +247,19 @@ def test_child_ends_when_its_parent_goes(tmp_path):
     else:
         os.kill(child, signal.SIGKILL)
         raise AssertionError("the child outlived its parent")
+
+
+# netlists outside signoff
+
+def test_drawn_cells_are_the_ones_with_a_layout():
+    assert bench.drawn_cells() == {"div23_tspc", "div23_cmos", "retime_ff"}
+
+
+def test_drawn_cell_without_its_extraction_fails():
+    with pytest.raises(BenchError, match="make extracted"):
+        bench.cell_netlist("no_such_cell", {"no_such_cell"})
+
+
+def test_schematic_cell_without_its_netlist_fails():
+    with pytest.raises(BenchError, match="make netlists"):
+        bench.cell_netlist("no_such_cell", set())
