@@ -325,49 +325,52 @@ The monitor divider is four TSPC divide-by-two stages. It divided correctly at 0
 Closed loop on transistors
 --------------------------
 
-The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) writes one deck with every analog block as transistors, from the xschem netlists and the SPICE hierarchy, and runs the MASH and DTC code logic in Icarus through d_cosim. Every logic output that moves reaches the analog through a sky130_fd_sc_hd buffer at transistor level, and the static codes are tied at the rails. The reference is a 50 MHz source through 1 kΩ with 100 ps edges into a kit inverter. Before the loop run the bench measures its own presets at the corner with short runs of the same blocks: the band nearest 1005 MHz at 0.85 V, the vctrl for 1005 MHz in that band, and the DTC step, from which it sets the DTC gain. It then runs 0.1 µs to time the deck, places the reference on the settled fb edge, steps the reference by 300 ps at about 125 ns and runs 1.5 µs in all.
+The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) writes one deck with every analog block as transistors, from the xschem netlists (extracted where a cell is drawn) and the SPICE hierarchy, and runs the MASH and DTC code logic in Icarus through d_cosim. Every logic output that moves reaches the analog through a sky130_fd_sc_hd buffer at transistor level, and the static codes are tied at the rails. The reference is a 50 MHz source through 1 kΩ with 100 ps edges into a kit inverter. Before the loop run the bench measures its own presets at the corner with short runs of the same blocks: the band nearest 1005 MHz at 0.85 V, the vctrl for 1005 MHz in that band, and the DTC step, from which it sets the DTC gain. It then runs 0.1 µs to time the deck, places the reference on the settled fb edge, steps the reference by 300 ps at about 125 ns and runs 1.5 µs in all.
 
-.. list-table:: Loop bench at N.F = 20.1, schematic
+.. list-table:: Loop bench at N.F = 20.1, extracted divider and retimer
    :header-rows: 1
 
    * - Figure
      - tt
-     - tt, previous DTC
-     - tt, previous DTC, code held at 0
-     - ss, previous DTC
-     - ff, previous DTC
+     - ss
+     - ff
+     - tt, schematic divider
      - Limit
    * - frequency error over the last 50 reference cycles (ppm)
+     - 14.78
+     - 67.48
+     - 8.15
      - 6.1
-     - 15.1
-     - 44.9
-     - 58.1
-     - 279.3
      - at most 100
    * - largest phase error at the PFD over the last 20 cycles (ps)
+     - 88.4
+     - 113.0
+     - 65.8
      - 73.3
-     - 71.6
-     - 909.9
-     - 107.2
-     - 47.6
      - at most 100
+   * - mean phase error, fb early (ps)
+     - 57
+     - 82
+     - 45
+     - 56
+     -
    * - supply power with outbuf into 100 fF (mW)
+     - 2.79
+     - 2.47
+     - 3.30
      - 2.48
-     - 2.48
-     - 2.40
-     - 2.19
-     - 2.95
      - at most 20 at tt
    * - preset band, vctrl (V), DTC gain (codes a period)
      - 4, 0.812, 69.2
+     - 1, 0.917, 47.0
+     - 10, 0.908, 101.8
      - 4, 0.812, 69.2
-     - 4, 0.812, 0
-     - 1, 0.917, 46.9
-     - 10, 0.909, 101.9
      -
 
-The first column is the committed design in ``signoff run`` on a clean clone (``make test``). The other columns ran with the previous DTC, which put bit 5 and bits 4 to 0 each on one node: ``signoff sim signoff/clamod.toml loop --corner tt``, then ``python3 -m clamod.bench loop --corner C`` with ``--dtc-off`` for the third column (what ``make loop-dtc-off`` runs). With the committed DTC the ss run stops at 964 ns on a d_cosim time reversal and the ff run does not get through its operating point in the bench's time, so neither gives a figure (``doc/attempts/lock_corners.rst``). With the DTC code held at zero the fractional error reaches the PFD whole, and the phase error rises from 71.6 to 909.9 ps.
+The tt, ss and ff columns are the committed design in ``signoff run`` on a clean clone (``make test``), the ff one from the same bench under ``signoff sim`` once the transient operating point was bounded (``doc/attempts/lock_corners.rst``). The last column is the same design with the schematic divider and its estimated wire loads, from the clean-clone run of commit 4cfcd8c. ss misses ``lock_phase`` by 13 ps.
 
-At tt the loop settles within about 0.3 µs of the step (``doc/plots/lock_transient.png``). What is left is a static offset with fb about 55 ps early, with the fractional residue of about 20 ps peak to peak on top. With the previous DTC the offset at ss was about 100 ps, which missed ``lock_phase`` by 7 ps, and at ff the phase error was still settling when the run ended, which missed ``lock_frequency``. Its cause is not found yet, and the bleed DAC, preset to zero here, spans only 60 ps. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
+With the previous DTC, which put bit 5 and bits 4 to 0 each on one node, and the DTC code held at zero (``python3 -m clamod.bench loop --corner tt --dtc-off``, what ``make loop-dtc-off`` runs), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt.
 
-The deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run at tt took 26.2 minutes of CPU in ``signoff run``, with the other benches running beside it, against a plan of 20 minutes.
+At tt the loop settles within about 0.3 µs of the step (``doc/plots/lock_transient.png``, with the previous DTC and the schematic divider). What is left is a static offset with fb early, 45 to 82 ps over the corners, and the fractional residue on top. Its cause is not found yet, and the bleed DAC, preset to zero here, spans only 60 ps. About half of the residue grows with the DTC delay, at 2.8% of it at tt, because the DTC gain is preset from its end-point step and not trimmed. The extracted divider raised that share from 1.9% and the worst tt error from 73.3 to 88.4 ps. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
+
+The deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 25.2, 19.9 and 25.0 minutes of CPU at tt, ss and ff, against a plan of 20 minutes. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.

@@ -21,3 +21,14 @@ Attempt 3: the DTC with its bits spread over five nodes
 The DTC that spreads bits 7 to 4 evenly over five nodes (for ``dtc_inl``) went into the deck next, and the loop ran in ``signoff run`` on a clean clone. At ss the loop run stopped at 964 ns with "time reversal in Icarus Shim VPI": ngspice cut back a time step after it had already passed that time to the Icarus process behind d_cosim, which cannot go back. At ff the operating point failed by gmin and source stepping, ngspice fell back to its transient operating point, and the 0.1 µs timing slice had not ended when signoff gave up on the run at the bench's limit of 50 minutes. The previous DTC at ff had also needed the transient operating point, but got through the slice in 147 s. At tt the same deck met both rows in that run, at 6.1 ppm and 73.3 ps.
 
 Neither stop is a lock failure, but neither run gives a figure, so both rows stay open at ss and ff. The next steps are a DC path that makes the operating point converge at ff (the DTC and divider hold dynamic nodes that only a preset defines), and bridge timing in the deck that keeps ngspice from cutting a step back across an event sent to Icarus.
+
+Attempt 4: the extracted divider and a bounded transient operating point
+------------------------------------------------------------------------
+
+The divider cells and the retiming flop were drawn, and the loop deck took their extracted netlists. In the clean-clone ``signoff run`` of commit 7d23aaf the ss run got through its whole 1.5 µs with no time reversal and gave 67.48 ppm and 113.0 ps. The deck changed in its divider and retimer only, so the d_cosim event that had stopped the earlier run no longer fell where ngspice cut a step back; the bridge timing itself is unchanged, so this is not a fix of that hazard. At ff one preset run (band 10 at 0.95 V) failed gmin and source stepping and sat in ngspice's default 10 µs transient operating point until signoff gave up at 50 minutes. The same preset with the schematic divider converged by gmin stepping.
+
+The bench's ``.spiceinit`` now bounds the transient operating point (``optran 1 1 1 1n 200n 0``). A bound of 2 ns was tried first and left the bias block still starting, so that preset read 957 to 972 MHz instead of 1015 MHz and the bench stopped because the frequency did not rise with vctrl. With 200 ns the preset read 1015.1 MHz, as the schematic divider did. ``signoff sim signoff/clamod.toml loop --corner ff`` then ran the whole loop and gave 8.15 ppm and 65.8 ps. tt and ss need no transient operating point, so their runs are unchanged.
+
+So ``lock_frequency`` is met at every corner (14.78, 67.48 and 8.15 ppm at tt, ss and ff), and ``lock_phase`` at tt (88.4 ps) and ff (65.8 ps). At ss the phase error over the last 20 cycles is -82 ps on average, with fb early, and 58 ps peak to peak on top, so the worst is 113.0 ps.
+
+The extracted divider moved the tt phase error from 73.3 to 88.4 ps. Its mean stayed at -56 to -57 ps, and the spread grew from 34 to 51 ps peak to peak. Fitting each cycle's error against its DTC delay shows why: the error grows with the DTC delay by 1.9% of that delay with the schematic divider and by 2.8% with the extracted one, and what is left after the fit is 23 to 24 ps peak to peak in both. The DTC gain is preset from the step between codes 0 and 255 and is not trimmed, because the sign-LMS logic is not built yet. The part that grew is the one that the trim is meant to remove. We have not separated how much of it is DTC gain and how much is ring pulling by the divider, which also follows the modulus.

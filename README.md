@@ -11,35 +11,41 @@ ref ─► inv ─┬───────────────────�
                 logic ──────────────┴────────────┴─────── MASH, DTC code (div_clk) ◄───────────────┘
 ```
 
-Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE in `spice/`, the logic is SystemVerilog in `rtl/`, and the benches are ngspice decks in `benches/` or Python command benches in the `clamod` package.
+Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE in `spice/`, the logic is SystemVerilog in `rtl/`, and the benches are ngspice decks in `benches/` or Python command benches in the `clamod` package. The divider's 2/3 cells and the retiming flop are drawn in Magic by `layout/frontend.py` (`make layout`).
 
 ## Results
 
-Every figure below is from the schematic netlists, because no block is drawn yet and the loop model is not built. They come from `signoff run signoff/clamod.toml` as `make test` runs it, on a clean clone of commit 4cfcd8c with an empty HOME. The commits after it changed only documents and the open-items list. The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
+The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. The loop model is not built yet. The figures come from `make test` on a clean clone of commit COMMIT with an empty HOME, which runs `signoff run` on `signoff/clamod.toml` (kind models) and on `signoff/frontend.toml` (kind analog, the drawn divider). The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Row | Figure | Limit | Bench |
 |---|---|---|---|
-| lock_typical_frequency | 6.1 ppm at tt | at most 100 ppm | loop |
-| lock_typical_phase | 73.3 ps at tt | at most 100 ps | loop |
-| power | 2.48 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
-| lock_frequency, lock_phase | met at tt; no figure at ss (the run stops on a d_cosim time reversal) or ff (the operating point stalls), so both are open | at most 100 ppm, 100 ps | loop |
-| osc_low | 528, 412, 742 MHz at tt, ss, ff | at most 900 MHz | oscillator |
+| lock_typical_frequency | 14.8 ppm at tt | at most 100 ppm | loop |
+| lock_typical_phase | 88.4 ps at tt | at most 100 ps | loop |
+| lock_frequency | 14.8, 67.5, 8.1 ppm at tt, ss, ff | at most 100 ppm | loop |
+| lock_phase | 88.4, 113.0, 65.8 ps, so it is open at ss | at most 100 ps | loop |
+| power | 2.79 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
+| osc_low | 528, 412, 742 MHz | at most 900 MHz | oscillator |
 | osc_high | 1555, 1194, 2268 MHz | at least 1100 MHz | oscillator |
 | band_overlap | 8.2, 10.4, 6.7% | at least 5% | oscillator |
 | divider_moduli | 0 miscounted at ss | 0 | divider |
+| divider_moduli_extracted | 0 miscounted at ss, every cell extracted, with DRC and LVS clean | 0 | divider (frontend) |
 | divider_sequence | 0 miscounted at tt, ss, ff | 0 | divider |
 | dtc_range | 3.72, 5.47, 2.53 ns | at least 2.3 ns | dtc |
 | dtc_inl | 6.43, 3.98, 5.24, 3.99, 3.99 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
 
-The DTC is what sets this loop apart. With its code held at zero (`make loop-dtc-off`, run with the previous DTC), the tt loop shows 910 ps of phase error at the PFD over the last 20 reference cycles, against 71.6 ps from the same bench and DTC with the code running. That comparison is recorded and gates nothing. The loop deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run at tt took 26.2 minutes of CPU in the CI run above, on a machine busy with the other benches.
+The DTC is what sets this loop apart. With its code held at zero (`make loop-dtc-off`, run with the previous DTC and the schematic divider), the tt loop shows 910 ps of phase error at the PFD over the last 20 reference cycles, against 71.6 ps from the same bench and DTC with the code running. That comparison is recorded and gates nothing. The loop deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 25.2, 19.9 and 25.0 minutes of CPU at tt, ss and ff in the CI run above, on a machine busy with the other benches.
 
-The lock transient at tt (`signoff sim signoff/clamod.toml loop --corner tt`, with the previous DTC):
+The lock transient at tt (`signoff sim signoff/clamod.toml loop --corner tt`, with the previous DTC and the schematic divider):
 
 ![lock transient](doc/plots/lock_transient.png)
 
+The drawn divider cells (`make plots`):
+
+![divider layout](doc/plots/divider_layout.png)
+
 ## Tools
 
-The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`.
+The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells.
 
 ## Commands
 
