@@ -367,10 +367,10 @@ The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) wr
      - 4, 0.812, 69.2
      -
 
-The tt, ss and ff columns are the committed design in ``signoff run`` on a clean clone (``make test``), the ff one from the same bench under ``signoff sim`` once the transient operating point was bounded (``doc/attempts/lock_corners.rst``). The last column is the same design with the schematic divider and its estimated wire loads, from the clean-clone run of commit 4cfcd8c. ss misses ``lock_phase`` by 13 ps.
+The tt, ss and ff columns are the committed design in ``signoff run`` on a clean clone (``make test``, the commit that the README names). The last column is the same design with the schematic divider and its estimated wire loads, from the clean-clone run of commit 4cfcd8c. ss misses ``lock_phase`` by 13 ps.
 
 With the previous DTC, which put bit 5 and bits 4 to 0 each on one node, and the DTC code held at zero (``python3 -m clamod.bench loop --corner tt --dtc-off``, what ``make loop-dtc-off`` runs), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt.
 
 At tt the loop settles within about 0.3 µs of the step (``doc/plots/lock_transient.png``, with the previous DTC and the schematic divider). What is left is a static offset with fb early, 45 to 82 ps over the corners, and the fractional residue on top. Its cause is not found yet, and the bleed DAC, preset to zero here, spans only 60 ps. About half of the residue grows with the DTC delay, at 2.8% of it at tt, because the DTC gain is preset from its end-point step and not trimmed. The extracted divider raised that share from 1.9% and the worst tt error from 73.3 to 88.4 ps. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
 
-The deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 25.2, 19.9 and 25.0 minutes of CPU at tt, ss and ff, against a plan of 20 minutes. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.
+The deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 18.1, 14.1 and 23.8 minutes of CPU at tt, ss and ff in the clean-clone run, against a plan of 20 minutes. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.

@@ -27,7 +27,7 @@ Attempt 4: the extracted divider and a bounded transient operating point
 
 The divider cells and the retiming flop were drawn, and the loop deck took their extracted netlists. In the clean-clone ``signoff run`` of commit 7d23aaf the ss run got through its whole 1.5 µs with no time reversal and gave 67.48 ppm and 113.0 ps. The deck changed in its divider and retimer only, so the d_cosim event that had stopped the earlier run no longer fell where ngspice cut a step back; the bridge timing itself is unchanged, so this is not a fix of that hazard. At ff one preset run (band 10 at 0.95 V) failed gmin and source stepping and sat in ngspice's default 10 µs transient operating point until signoff gave up at 50 minutes. The same preset with the schematic divider converged by gmin stepping.
 
-The bench's ``.spiceinit`` now bounds the transient operating point (``optran 1 1 1 1n 200n 0``). A bound of 2 ns was tried first and left the bias block still starting, so that preset read 957 to 972 MHz instead of 1015 MHz and the bench stopped because the frequency did not rise with vctrl. With 200 ns the preset read 1015.1 MHz, as the schematic divider did. ``signoff sim signoff/clamod.toml loop --corner ff`` then ran the whole loop and gave 8.15 ppm and 65.8 ps. tt and ss need no transient operating point, so their runs are unchanged.
+The bench's ``.spiceinit`` now bounds the transient operating point (``optran 1 1 1 1n 200n 0``). A bound of 2 ns was tried first and left the bias block still starting, so that preset read 957 to 972 MHz instead of 1015 MHz and the bench stopped because the frequency did not rise with vctrl. With 200 ns the preset read 1015.1 MHz, as the schematic divider did. ``signoff sim signoff/clamod.toml loop --corner ff`` then ran the whole loop and gave 8.15 ppm and 65.8 ps, and the clean-clone ``signoff run`` of commit c028531 gave the same figures at all three corners. tt and ss need no transient operating point, so their runs did not change.
 
 So ``lock_frequency`` is met at every corner (14.78, 67.48 and 8.15 ppm at tt, ss and ff), and ``lock_phase`` at tt (88.4 ps) and ff (65.8 ps). At ss the phase error over the last 20 cycles is -82 ps on average, with fb early, and 58 ps peak to peak on top, so the worst is 113.0 ps.
 

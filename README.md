@@ -15,7 +15,7 @@ Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE
 
 ## Results
 
-The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. The loop model is not built yet. The figures come from `make test` on a clean clone of commit COMMIT with an empty HOME, which runs `signoff run` on `signoff/clamod.toml` (kind models) and on `signoff/frontend.toml` (kind analog, the drawn divider). The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
+The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. The loop model is not built yet. The figures come from `make test` on a clean clone of commit c028531 with an empty HOME, which runs `signoff run` on `signoff/clamod.toml` (kind models, verdict OPEN) and on `signoff/frontend.toml` (kind analog, the drawn divider, verdict PASS). The commits after it changed only documents. The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Row | Figure | Limit | Bench |
 |---|---|---|---|
@@ -33,7 +33,7 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 | dtc_range | 3.72, 5.47, 2.53 ns | at least 2.3 ns | dtc |
 | dtc_inl | 6.43, 3.98, 5.24, 3.99, 3.99 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
 
-The DTC is what sets this loop apart. With its code held at zero (`make loop-dtc-off`, run with the previous DTC and the schematic divider), the tt loop shows 910 ps of phase error at the PFD over the last 20 reference cycles, against 71.6 ps from the same bench and DTC with the code running. That comparison is recorded and gates nothing. The loop deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 25.2, 19.9 and 25.0 minutes of CPU at tt, ss and ff in the CI run above, on a machine busy with the other benches.
+The DTC is what sets this loop apart. With its code held at zero (`make loop-dtc-off`, run with the previous DTC and the schematic divider), the tt loop shows 910 ps of phase error at the PFD over the last 20 reference cycles, against 71.6 ps from the same bench and DTC with the code running. That comparison is recorded and gates nothing. The loop deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 18.1, 14.1 and 23.8 minutes of CPU at tt, ss and ff in the CI run above, with the other benches running beside it.
 
 The lock transient at tt (`signoff sim signoff/clamod.toml loop --corner tt`, with the previous DTC and the schematic divider):
 
