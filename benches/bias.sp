@@ -1,6 +1,9 @@
-* clamod bias: output currents, vhold, power and start-up from en
+* clamod bias: output currents, vhold, power, start-up and supply sensitivity
 
 .param tstep_en=100n
+* second copy: its supply holds 1.71, 1.80 and 1.89 V for 2 us each; .control reads
+* the last 0.4 us of each level (1.5-1.9, 3.5-3.9, 5.5-5.9 us) and tran runs to 6 us
+.param tsup1=2u tsup2=4u tsup_edge=10n
 
 * supply with ammeters on each consumer
 vdd vdd 0 {vdd}
@@ -29,10 +32,26 @@ xvh_sel vhold_sel 0 vhold 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 xvh_in 0 vhold_sel 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5
 cvh_wire vhold 0 10f
 
+* second copy with its own en inverters and loads, on a supply stepped after start-up
+vdd2 vdd2 0 pwl 0 1.71 {tsup1} 1.71 {tsup1+tsup_edge} 1.80 {tsup2} 1.80 {tsup2+tsup_edge} 1.89
+vmeas2_cp vdd2 vdd2_cp 0
+ren2 en_src en2_a 1k
+xen21p en2_b en2_a vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xen21n en2_b en2_a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xen22p en2 en2_b vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xen22n en2 en2_b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xdut2 en2 icp2 iota2 ivco2 vhold2 vdd2 0 bias
+xload2_cp icp2 icp2 vdd2_cp vdd2_cp sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
+xload2_ota iota2 iota2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=4 L=1
+xload2_vco ivco2 ivco2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=4 L=1
+xvh2_sel vhold2_sel 0 vhold2 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xvh2_in 0 vhold2_sel 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5
+cvh2_wire vhold2 0 10f
+
 .control
 set num_threads=1
 option method=trap
-tran 1n 3u
+tran 1n 6u
 
 let icp = i(vmeas_cp)
 let iot = i(vmeas_ota)
@@ -46,12 +65,17 @@ let vhold_v = big
 let power_mw = big
 let off_na = big
 let startup_ns = big
+let icp_171_ua = big
+let icp_180_ua = big
+let icp_189_ua = big
+let icp_supply_pct = big
 
 meas tran icp_end find icp at=2.9u
 meas tran iota_end find iot at=2.9u
 meas tran ivco_end find ivc at=2.9u
 meas tran vhold_end find v(vhold) at=2.9u
-meas tran itot_end find itot at=2.9u
+* power as a mean, because trap leaves a small ringing on the supply current
+meas tran itot_end avg itot from=2.5u to=2.9u
 meas tran vdd_end find v(vdd) at=2.9u
 meas tran icp_off find icp at=90n
 let icp_ua = icp_end*1e6
@@ -66,6 +90,37 @@ let err = abs(icp/icp_end - 1)
 meas tran t_settle when err=0.05 fall=last
 meas tran t_en when v(en)=0.9 rise=1
 let startup_ns = (t_settle - t_en)*1e9
+
+* supply sensitivity of the second copy: the mean of the last 0.4 us of each level,
+* taken only where the supply sits at that level and the current has settled
+* (peak to peak within 1% of the mean), else the figure is not printed
+let icp2 = i(vmeas2_cp)
+meas tran icp2_171 avg icp2 from=1.5u to=1.9u
+meas tran icp2_180 avg icp2 from=3.5u to=3.9u
+meas tran icp2_189 avg icp2 from=5.5u to=5.9u
+meas tran icp2_171_pp pp icp2 from=1.5u to=1.9u
+meas tran icp2_180_pp pp icp2 from=3.5u to=3.9u
+meas tran icp2_189_pp pp icp2 from=5.5u to=5.9u
+meas tran vdd2_171 avg v(vdd2) from=1.5u to=1.9u
+meas tran vdd2_180 avg v(vdd2) from=3.5u to=3.9u
+meas tran vdd2_189 avg v(vdd2) from=5.5u to=5.9u
+if (abs(vdd2_171 - 1.71) < 1m) & (icp2_171 > 0) & (icp2_171_pp < 0.01*icp2_171)
+  let icp_171_ua = icp2_171*1e6
+end
+if (abs(vdd2_180 - 1.80) < 1m) & (icp2_180 > 0) & (icp2_180_pp < 0.01*icp2_180)
+  let icp_180_ua = icp2_180*1e6
+end
+if (abs(vdd2_189 - 1.89) < 1m) & (icp2_189 > 0) & (icp2_189_pp < 0.01*icp2_189)
+  let icp_189_ua = icp2_189*1e6
+end
+if (icp_171_ua < 1e98) & (icp_180_ua < 1e98) & (icp_189_ua < 1e98)
+  let dev_lo = abs(icp_171_ua/icp_180_ua - 1)*100
+  let dev_hi = abs(icp_189_ua/icp_180_ua - 1)*100
+  let icp_supply_pct = dev_lo
+  if dev_hi > dev_lo
+    let icp_supply_pct = dev_hi
+  end
+end
 
 if icp_ua < 1e98
   echo "icp_ref_ua = $&icp_ua"
@@ -87,6 +142,18 @@ if off_na < 1e98
 end
 if startup_ns < 1e98
   echo "startup_ns = $&startup_ns"
+end
+if icp_171_ua < 1e98
+  echo "icp_171_ua = $&icp_171_ua"
+end
+if icp_180_ua < 1e98
+  echo "icp_180_ua = $&icp_180_ua"
+end
+if icp_189_ua < 1e98
+  echo "icp_189_ua = $&icp_189_ua"
+end
+if icp_supply_pct < 1e98
+  echo "icp_supply_pct = $&icp_supply_pct"
 end
 .endc
 .end

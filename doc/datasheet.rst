@@ -67,7 +67,7 @@ Ports of the loop top
 Blocks
 ------
 
-The block figures below come from ``signoff sim signoff/clamod.toml BENCH --corner C`` on the schematic netlists, except where a table names the extracted divider or a scratch run. The oscillator, divider and DTC benches are the ones that ``signoff run`` judges; the others are characterisation benches with no row.
+The block figures below come from ``signoff sim signoff/clamod.toml BENCH --corner C`` on the schematic netlists, except where a table names the extracted divider or a scratch run. The oscillator, divider, DTC, bias and output buffer benches hold rows in ``signoff run``, and the others are characterisation benches with no row yet.
 
 Oscillator
 ~~~~~~~~~~
@@ -164,7 +164,7 @@ The 2/3 cells follow the divide-by-2/3 cell and its cascade in "Circuit-level De
      - 0.79
      - 0.96
 
-These figures come from the divider bench under ``signoff run signoff/clamod.toml`` in the clean-clone run that the README names. The same bench on the schematics with their estimated wire loads (``signoff sim``, before the cells were drawn) gave setup and hold margins of 339 and 332 ps at tt, 299 and 342 ps at ss, and 367 and 326 ps at ff, and sampled cells 1 to 4 at -0.73, -0.90, -1.51 and -2.82 ns at tt.
+These figures come from the divider bench under ``signoff run signoff/clamod.toml`` in the clean-clone run that the README names. The divider layout section below sets them beside the schematic's.
 
 Divider layout
 ~~~~~~~~~~~~~~
@@ -201,7 +201,78 @@ Cells 3 and 4 (``div23_cmos``) were drawn as well, although only the front end h
      - 93.6
      - 14
 
-The extracted wiring is four to seven times what the schematics carried. The clocks take the most: clkb in the retiming flop spans the whole 45 µm cell and carries 22.8 fF, and clk in each TSPC cell carries 9.7 fF. At ss the extracted divider still counts every modulus from 16 to 31 at 1.3 GHz, which is the specification's row in ``signoff run signoff/frontend.toml``. Against the schematic run at ss, the retimer's setup margin fell from 299 to 262 ps (34% of a period), its hold margin stayed at 345 ps, div_clk now rises 596 ps after the sampling VCO edge instead of 426 ps, and the divider and retimer take 0.79 mW instead of 0.50 mW.
+The extracted wiring is four to seven times what the schematics carried. The clocks take the most: clkb in the retiming flop spans the whole 45 µm cell and carries 22.8 fF, and clk in each TSPC cell carries 9.7 fF. At ss the extracted divider still counts every modulus from 16 to 31 at 1.3 GHz, which is the specification's row in ``signoff run signoff/frontend.toml``.
+
+The table sets the divider bench on the schematic netlists beside the same bench on the extracted ones, at a 1.3 GHz input. The schematic columns come from ``signoff sim signoff/clamod.toml divider --corner C --schematic`` at commit bc55843, where the drawn cells have no estimated wire loads any more, and the extracted columns from ``signoff sim`` without ``--schematic`` at the same commit, which gave the same figures as the clean-clone run of commit c028531.
+
+.. list-table:: Divider bench at 1.3 GHz, schematic (sch) and extracted (ext)
+   :header-rows: 1
+
+   * - Figure
+     - tt sch
+     - tt ext
+     - ss sch
+     - ss ext
+     - ff sch
+     - ff ext
+   * - div_clk rise after the sampling VCO edge (ps)
+     - 309
+     - 470
+     - 390
+     - 596
+     - 250
+     - 376
+   * - retimer setup margin (ps)
+     - 346
+     - 320
+     - 310
+     - 262
+     - 370
+     - 357
+   * - retimer hold margin (ps)
+     - 334
+     - 324
+     - 343
+     - 345
+     - 329
+     - 316
+   * - P sampling of cell 1 against div_clk rising (ns)
+     - -0.70
+     - -0.86
+     - -0.78
+     - -0.99
+     - -0.65
+     - -0.77
+   * - P sampling of cell 4 against div_clk rising (ns)
+     - -2.86
+     - -2.52
+     - -2.80
+     - -2.36
+     - -2.90
+     - -2.63
+   * - least margin from sampling to P update (ns)
+     - 4.04
+     - 4.24
+     - 4.17
+     - 4.42
+     - 3.94
+     - 4.11
+   * - div_clk high time (ns)
+     - 3.14
+     - 3.17
+     - 3.16
+     - 3.20
+     - 3.13
+     - 3.15
+   * - divider and retimer power (mW)
+     - 0.49
+     - 0.87
+     - 0.46
+     - 0.79
+     - 0.53
+     - 0.96
+
+The wiring delays div_clk by 126 to 206 ps and costs the ss setup margin 48 ps, which still leaves 34% of a period against the 25% that the retimer must keep. Measured from div_clk, cell 1 samples 0.12 to 0.21 ns earlier and cell 4 0.27 to 0.44 ns later than on the schematic, and the least margin from sampling to the P update grows. The wiring raises the power by 72 to 81%. Before the cells were drawn the schematics carried estimated wire loads of 12 to 14 fF a cell, and with those the bench gave setup and hold margins of 339 and 332 ps at tt, 299 and 342 ps at ss, and 367 and 326 ps at ff.
 
 The frontend configuration also plants a layout fault (``tests/faults/reversed_channel_constraint.patch``), which turns the channel's vertical constraint the wrong way round. Magic's rule check passes the result, and LVS finds the shorted ports.
 
@@ -246,7 +317,7 @@ Over five mismatch samples at tt the INL was 6.43, 3.98, 5.24, 3.99 and 3.99 ps,
 Phase detector, charge pump, filter and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture 50)", built from symmetric two-branch gates and inverted at its inputs so that it acts on rising edges. The pump steers always-on sources between vctrl and a dummy node held at vctrl by a unity buffer, with a replica branch that trims the down source to match. The bias is a beta multiplier with res_high_po and a start-up circuit.
+The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture 50)", built from symmetric two-branch gates and inverted at its inputs so that it acts on rising edges. The pump steers always-on sources between vctrl and a dummy node held at vctrl by a unity buffer, with a replica branch that trims the down source to match. The bias current is the gate-source voltage of a long NMOS across a res_high_po resistor, held by a loop whose PMOS devices all have their drains a volt or less above ground, so a supply step moves them alike. A 1.15 pF MIM is the loop's dominant pole, and a start-up branch kicks it out of its zero-current state. Like a beta multiplier's, its current falls as the resistor rises, and the loop filter's resistor is of the same kind, so Icp·R moves less over the corners than either alone.
 
 .. list-table:: Characterisation benches, schematic
    :header-rows: 1
@@ -267,9 +338,9 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 6.5
      - at most 5
    * - Icp at icode 5, up and down (µA)
-     - 77.6, 77.9
-     - 67.9, 68.7
-     - 89.6, 89.3
+     - 77.5, 77.8
+     - 66.7, 67.5
+     - 89.7, 89.4
      -
    * - pump mismatch held on, 0.5 to 1.2 V (%)
      - 0.44
@@ -277,30 +348,40 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 0.59
      - at most 5
    * - pump net charge of a locked cycle, 0.5 to 1.2 V (%)
-     - 2.58
-     - 4.46
+     - 2.59
+     - 3.86
      - 3.04
      - at most 5
    * - hold settling from 0 V and from 1.8 V (ns)
      - 448, 452
-     - 660, 759
+     - 664, 764
      - 279, 220
      - at most 1000
    * - icp_ref (µA)
-     - 10.24
-     - 8.77
+     - 10.23
+     - 8.62
      - 11.99
      - 10 within 30%
+   * - icp_ref change over 1.71 to 1.89 V (%)
+     - 0.61
+     - 0.48
+     - 0.73
+     - at most 5
    * - vhold (V)
      - 0.844
      - 0.802
      - 0.885
-     - 0.85 within 0.1
+     - 0.85 within 0.05
    * - bias start-up (ns)
-     - 99
-     - 113
-     - 86
+     - 318
+     - 516
+     - 236
      - at most 1000
+   * - bias power (mW)
+     - 0.158
+     - 0.121
+     - 0.205
+     - about 0.2
    * - bang-bang offset (ps)
      - 0.52
      - 0.40
@@ -317,10 +398,53 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 244
      - at most 300
 
+The pump and bias rows were run with the present bias block, whose core is the Vgs/R loop, and the PFD and bang-bang rows in earlier runs of the same benches, which the bias block does not feed. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
+
 Monitor divider and output buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The monitor divider is four TSPC divide-by-two stages. It divided correctly at 0.6, 1.0 and 1.6 GHz at tt, ss and ff. The output buffer is four tapered inverters into 100 fF, with a duty cycle of 49.9, 49.1 and 50.7% and edges of at most 115 ps at tt, ss and ff, and it takes 0.59 mW at 1 GHz at tt.
+The monitor divider is four TSPC divide-by-two stages. It divided correctly at 0.6, 1.0 and 1.6 GHz at tt, ss and ff. The output buffer is four tapered inverters into 100 fF. The ring's own output is high for only 41 to 44% of a period, so the third stage has a weak pull-up (p/n 0.9), which delays the rise of its output and so the fall of clk_out. Its bench drives the buffer from the VCO cell with the real bias block on ivco and every block that sits on vco_out in the loop (the extracted divider at N = 20, the retiming flop and the monitor divider), with one copy near 900 MHz and one near 1100 MHz. Skewing the first stage instead spread the duty by 7.4 points over the corners and bands, against 4.5 to 4.9 for the third. We think the first stage's skew follows the ring's slow output edge, which changes most from corner to corner, but this was not checked.
+
+.. list-table:: Output buffer bench, schematic buffer on the loaded VCO
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - copies' VCO frequency (MHz)
+     - 900.9, 1102.9
+     - 894.9, 1092.5
+     - 908.1, 1107.8
+     -
+   * - VCO output duty (%)
+     - 41.9 to 42.3
+     - 43.3 to 43.9
+     - 41.0 to 41.3
+     -
+   * - clk_out duty (%)
+     - 48.5 to 50.4
+     - 50.1 to 52.2
+     - 47.5 to 49.3
+     - 45 to 55
+   * - clk_out rise and fall, 10 to 90% (ps)
+     - 97, 94
+     - 115, 123
+     - 83, 77
+     - at most 150
+   * - buffer power with its load, faster copy (mW)
+     - 0.63
+     - 0.57
+     - 0.69
+     -
+   * - input capacitance (fF)
+     - 1.67
+     - 1.68
+     - 1.70
+     -
+
+These figures come from ``signoff sim signoff/clamod.toml outbuf --corner C`` with the bias block and the buffer of commit NEXT_COMMIT. With the previous buffer the same bench read 41.1 to 41.9% at clk_out at every corner. The earlier bench, which drove the buffer from an ideal 50% pulse through two inverters, had read 49.9% at tt and hid this.
 
 Closed loop on transistors
 --------------------------

@@ -19,12 +19,12 @@ First review
      - Each 2/3 cell takes its P bit about half a VCO period after mod1 (cell 1) or later (the others), so a word written at div_clk edge k sets the interval from k+1 to k+2. With a later alignment the PFD sees r(k+1) minus r(k) at N.F = 20.1 and sign-LMS runs to its lower bound. At ff a P update that races the sampling edge turns 17 to 22 into a division by 16.
      - high
      - P is registered on the falling edge of div_clk, at least 0.5 ns after every cell's measured sampling instant. The MASH, the DTC code, the LMS pairing and the model all carry the two-edge latency.
-     - Divider bench (``divider_sequence``, sampling instants and the P update instant printed at tt, ss and ff). It shows every cell sampling 0.7 to 2.9 ns before div_clk rises, cell 1 last, and P moving 3.3 ns after it, so the least margin is 4.0 ns. Also the transistor loop rows ``lock_typical_frequency`` and ``lock_typical_phase``, and the MASH known-answer test, which fails for an off-by-one latency.
+     - Divider bench (``divider_sequence``, sampling instants and the P update instant printed at tt, ss and ff). On the extracted divider in the clean-clone run of commit c028531 every cell samples 0.77 to 2.63 ns before div_clk rises, cell 1 last, and P moves 3.33 to 3.44 ns after it, so the least margin is 4.11 ns. The own rows ``p_margin_after_sampling`` and ``p_margin_before_sampling`` hold it at 0.5 ns. Also the transistor loop rows ``lock_typical_frequency`` and ``lock_typical_phase``, and the MASH known-answer test, which fails for an off-by-one latency.
    * - R2
      - mod1 is one VCO period wide. Retimed on the first edge after it, the flop has only the cell's clock-to-output as hold margin, and a 1 ns pulse dies in a DTC stage that adds 1.1 ns at ss.
      - high
      - mod1 is sampled on the VCO edge nearest its middle, div_clk is stretched to 3 to 5 ns, and no DTC stage adds more than 1.5 ns.
-     - Divider bench (retimer setup and hold margins and the div_clk width at every corner at 1.3 GHz); the DTC bench, driven by a div_clk-like pulse at every code.
+     - Divider bench on the extracted divider and retimer, with own rows on the retimer's setup and hold margins (at least 25% of a period at 1.3 GHz, least 34% at ss) and the div_clk high time (3 to 5 ns) at every corner; the DTC bench, driven by a div_clk-like pulse at every code.
    * - R3
      - At one corner the bands must span about 2.44:1, but a 4-bit bank at 10.5% span per band with 5% overlap covers only 1.95:1, so ``osc_low`` fails at ff or ``osc_high`` at ss.
      - high
@@ -100,3 +100,101 @@ These cases were found by reading the plan, without simulation.
      - medium
      - The end bands at vhold must lie within 4 counts, less the count error, of 900 and 1100 MHz at every corner, or band_fail must use the measured reach.
      - Not built yet. Cold start at N.F = 18 and 22 at each corner in the model will cover it.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop was then simulated block by block at the corners and at the crossings of the specification's ranges, each finding on the block's own bench or a short chain of the real blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The PFD makes upb and dnb one gate after up and dn, 30 to 80 ps late, and the pump steers from upb on the up side and from dn on the down side. Chained with the real PFD, the pump's net charge a cycle is zero with fb 64 ps early at tt and 84 ps early at ss, which is the loop's static offset. The bleed DAC spans only about 60 ps.
+     - high
+     - The complements switch within 10 ps of their true signals, and the PFD and pump together balance within ±10 ps at every corner. The pump bench is driven from ``pfd.spice`` and prints the balance phase.
+     - Not built yet. The loop runs still show the offset (fb 45 to 82 ps early over the corners), and ``lock_phase`` is missed at ss.
+   * - R12
+     - The loop runs at ss and ff gave no figure. The d_cosim output delay (10 ps) is shorter than the largest step, so a cut-back step can land behind Icarus's time, and at ff ngspice fell back to its default 10 µs transient operating point with the ring running.
+     - high
+     - A d_cosim delay longer than the largest step, presets of every bistable node, a bounded transient operating point, and the two-run form past 30 minutes of CPU.
+     - Partly built. The transient operating point is bounded to 200 ns, and every corner's run now gives its figures: ``lock_frequency`` is met at tt, ss and ff and ``lock_phase`` at tt and ff. The d_cosim delay is still 10 ps, so the time-reversal hazard is not removed, only no longer met. The added presets and the two-run form are not built, and no corner has needed the latter (14 to 24 minutes of CPU).
+   * - R13
+     - The V-to-I is barely on at the bottom of the window. Kvco over 0.4 to 0.5 V is 14 to 37 MHz/V at ff and -40 °C against a peak of 203 to 490 MHz/V, so a lock there puts the crossover under 1.5 MHz.
+     - medium
+     - Kvco anywhere in the window at least 60% of its value at vhold, with the V-to-I on below 0.4 V.
+     - Not built yet. The least Kvco ratio in the oscillator bench, as an own row, will cover it.
+   * - R14
+     - An icode table scaled by 1/Kvco of the tt tuning curves gives 1.51 times the tt bandwidth at ff and N = 18, over the 4.5 MHz row.
+     - medium
+     - The table is filled from Kvco at each band's lock point, which comes out nearly flat.
+     - Not built yet (the register block). The model's bandwidth and phase margin over every band and channel will cover it.
+   * - R15
+     - At ss, 1.71 V and -40 °C only band 0 reaches 1100 MHz, and with the bias block's own ivco (7.0 µA) it has 0.3% to spare.
+     - medium
+     - The oscillator bench feeds ivco from the bias block, with 2% to spare at each end at the corners and crossings.
+     - Not built yet. The oscillator bench still sinks an ideal 10 µA from ivco, and the crossings have not been run.
+   * - R16
+     - The bias current moves 29% between 1.71 and 1.89 V (8.7, 10.2 and 11.8 µA at tt), and +35% at ff, 1.89 V and 125 °C, outside the ±30% budget.
+     - medium
+     - Long or cascoded mirrors, ±5% over the supply range.
+     - Bias bench, with own rows ``bias_supply`` (at most 5% over 1.71 to 1.89 V at the corner's process and temperature) and ``bias_current`` (10 µA within 30%) at tt, ss and ff. The core could not be cascoded, so it is now a Vgs/R loop (see the design failures). In ``signoff sim`` runs of the bias bench before this commit the supply figure was 0.61, 0.48 and 0.73% at tt, ss and ff, and icp_ref 10.23, 8.62 and 11.99 µA. At the crossings, run with ``--at`` outside CI, it was 0.75% and 9.59 µA at ss, -40 °C and 1.71 V, 0.47% and 10.72 µA at ff, 125 °C and 1.71 V, and 0.47% and 10.82 µA at ff, 125 °C and 1.89 V, where the old core gave +35%. The crossings are not in CI yet (``corner_crossings``).
+   * - R17
+     - The DTC's nominal INL doubles when hot: 3.5 ps at tt and 25 °C, 10.4 ps at tt and 125 °C, 12.3 ps at ss.
+     - medium
+     - Each corner's INL table is carried into the model's spur and jitter, and the DTC's hot linearity is improved.
+     - Not built yet. ``dtc_inl`` holds tt only.
+   * - R18
+     - clk_out into 100 fF runs at 41.8% duty at tt and 41.9% at ss with the real VCO driving it. The output buffer bench drove an ideal 50% pulse and read 49.9%.
+     - medium
+     - The output buffer bench is driven by the VCO cell, and the duty is corrected in the buffer.
+     - Output buffer bench, driven by the VCO cell with the bias block and every real load on vco_out, near 900 and 1100 MHz, with own rows ``output_duty_low`` and ``output_duty_high`` (45 to 55%) and the edge rows at tt, ss and ff. The third stage now has a weak pull-up. In ``signoff sim`` runs before this commit clk_out held 48.5 to 50.4% at tt, 50.1 to 52.2% at ss and 47.5 to 49.3% at ff, against 41.1 to 41.9% with the old buffer on the same bench.
+   * - R19
+     - Every lock figure and the power come from the loop bench's measure step, which has no known-answer test, and a zero or negative power passes the power row. Nothing holds the divider's retimer and P margins.
+     - medium
+     - A synthetic raw file with known errors and currents, a cut-short copy that must fail, and the margins as own rows.
+     - Partly built. The divider's margins are own rows in ``signoff/clamod.toml`` (``retimer_setup``, ``retimer_hold``, ``p_margin_after_sampling``, ``p_margin_before_sampling``, ``div_clk_width_min`` and ``div_clk_width_max``), met at tt, ss and ff on the extracted divider. The waveform functions that the measure step calls have known-answer tests and a cut-raw test. A test of the whole measure step and a check that the power is positive are not built yet.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - A Kvco floor of 60% of the vhold value lets the crossover fall to 1.14 MHz where the loop locks 0.25 V from vhold, and with no ceiling a Kvco 1.5 times the vhold value gives 6.45 MHz and 51.5° of sampled margin.
+     - high
+     - Kvco within 0.8 to 1.25 times its vhold value over the range a locked loop can occupy, 60% only outside it, and bandwidth and margin judged at both ends of that range.
+     - Not built yet. An own row on the oscillator bench's Kvco ratio and the model's bandwidth at both ends of each band's range will cover it.
+   * - R21
+     - Half a 10% step, one 12.5 MHz count and vhold's ±0.1 V need 8.75% of reach before any drift, but a band of 15% span reaches about 7.5% each way, so a channel can fall between bands with no band_fail.
+     - high
+     - The last two bands compared over 128 cycles, vhold within ±0.05 V, and each band reaching half its step, one count and 3% of drift from vhold each way.
+     - Not built yet. The model's cold start over every channel at every corner and the warm-up run from -40 to 125 °C will cover it.
+   * - R22
+     - The DTC's INL of 12.3 ps at ss and 10.4 ps at tt and 125 °C gives about -32 to -34 dBc, over the -35 dBc spur row before the other terms.
+     - high
+     - Nominal INL at most 5 ps at every corner and at 125 °C over the codes used there, against the line that the LMS fits.
+     - Not built yet. An own row on the DTC bench's INL over the used codes, and ``spur``, will cover it.
+   * - R23
+     - The ring, the static latches, the TSPC nodes and the MASH state are not preset, so the divider's count at t = 0 is arbitrary.
+     - medium
+     - The loop bench places the reference on the measured fb edges, and the model takes the phase step as applied in the deck.
+     - The loop bench places the reference on the fb edges of its timing slice. ``model_agreement`` is not built yet.
+   * - R24
+     - A gated count one count off makes band_fail fire on a channel that locks when an end band has 2% to spare.
+     - medium
+     - band_fail only when the counted miss exceeds a reach register by more than one count, with the register's reset value the smallest end-band reach over corners and crossings.
+     - Not built yet. Logic bench cases at both channel ends and the model's cold start at N.F = 18 and 22 will cover it.

@@ -70,6 +70,10 @@ Bias
 
 The first start-up circuit left the beta multiplier stuck at 0.16 uA at ss and -40 C. Its sense transistor had its gate on nb, and at that corner nb never rose above the NMOS threshold, so the kick device stayed on and held pb and nb together at a second operating point. The start-up now senses a PMOS copy of the bias current against a weak pull-down and kicks current into nb from vdd, so the kick turns off only once the loop carries current. The bench is run at the crossings as well.
 
+The beta multiplier moved its current 29% between 1.71 and 1.89 V at tt. At 1.8 V its nb node sat at 1.50 V and pb at 0.50 V, so the PMOS that fed nb had 0.30 V across it and the K = 4 NMOS 0.19 V, both in triode, and every supply step moved the balance of the core. There was no headroom to stack cascodes on it. A resized beta multiplier with saturated mirrors, run against an ideal 1:1 mirror to see what cascodes could at best give, still moved from -29% at ss and -40 C to +55% at ff and 125 C, because its current goes as 1/(µR²) and rises with temperature and with a low R. The core is now a Vgs/R loop. The current in RB is the gate-source voltage of a long NMOS (MN1) over RB, and the PMOS devices that feed RB and the outputs have their drains near 0.75 to 1.05 V above ground, so a supply step moves them all alike. The supply sensitivity fell from 12.6 to 16.6% to under 0.8% at the corners and crossings, and the corner spread to -14 to +20%.
+
+The first sizing of the Vgs/R loop (MN1 2/2 at 5 uA, no compensation) settled at DC but oscillated in the transient, with 57 dB of loop gain, a crossover near 180 MHz and no phase margin. MN1 now runs at about 2 uA, the NMOS that turns ng into pb (MN2) is 0.5 um wide, and a 1.15 pF MIM on ng is the dominant pole, for 43 to 52 dB of gain and 64 to 85 degrees of margin. A narrower MN1 (1/4) let the loop latch at a second point near 38 uA at ss and at ff and 125 C, where MN1 could not sink the current of the PMOS that feeds it. MN1 is now 0.5/4 with a 1/2 feed device, and DC runs forced to zero and to a high current return to the normal point at every corner and crossing, at 1.71 and 1.89 V. A 4 um start-up sense device kept the kick on at three conditions and raised the ff current by 30%, so it stayed at 16 um. With the ideal compensation capacitor replaced by the kit's MIM, the margin at ff with low capacitance fell to 56 degrees because RB's own capacitance loads the gate node. RB is now 0.5 um wide, which brought the margin to 64 degrees or more.
+
 Bang-bang flop
 --------------
 
@@ -81,6 +85,12 @@ Output buffer
 -------------
 
 The first outbuf bench lost its fall time in a scratch run at ss, 125 C and 1.62 V. Both ends of the 10-90% measure started at a fixed 20 ns, and at that supply the output was already partway down at 20 ns, so the 10% point was found on that edge and the 90% point on the next one, which gave a negative time. The bench now starts the fall measure at the measured output rise and the rise measure at the measured output fall, so both ends always land on the same edge.
+
+clk_out ran at 41.8% duty with the real VCO driving it, while the buffer's own bench read 49.9%. That bench drove the buffer from an ideal 50% pulse through two inverters, but the ring's output is high for only 41 to 44% of a period and the balanced buffer passed that on. The bench now drives the buffer from the VCO cell with all of its real loads, and the third stage carries a weak pull-up.
+
+Skew in the first stage was tried first. Swapping its sizes (0.42/0.9) overcorrected to 57 to 61% at ss, and a milder 0.42/0.42 left 45.9% at ff and 900 MHz, 0.9 points inside the limit, with 7.4 points of spread. Skewing the first two stages together swallowed clk_out's pulses at ss and 1.1 GHz. A weak NMOS in the third stage moved the duty the wrong way (33 to 37%), because that stage's output is inverted from clk_out. A skewed last stage gave only 4 to 8 points before its fall time passed 150 ps at ss. A PMOS of 2.5 µm in the third stage (p/n 0.9) gives 47.5 to 52.2% at every corner with the edges unchanged.
+
+The first run of the new bench at ff spent over 17 minutes of CPU in ngspice's default transient operating point after gmin and source stepping failed. The bench now bounds it to 200 ns with the ring held off by en, as the loop bench does.
 
 MASH logic
 ----------

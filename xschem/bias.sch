@@ -15,30 +15,30 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.5 L=4 nf=1 mult=1 model=nfe
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=nb}
-C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=nb}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=vr}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=ng}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {strong inversion, least corner spread} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {sets vr = Vgs at a fifth of the current; high Vov, least corner spread} 40 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 300 0 0 0 {name=l5 lab=nb}
+C {lab_pin.sym} 300 0 0 0 {name=l5 lab=ng}
 C {lab_pin.sym} 340 -30 0 0 {name=l6 lab=pb}
-C {lab_pin.sym} 340 30 0 0 {name=l7 lab=src}
+C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {K = 4} 360 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MP1 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {inverts ng into pb; narrow, low gm for the loop} 360 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MP1 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 620 0 0 0 {name=l9 lab=pb}
 C {lab_pin.sym} 660 -30 0 0 {name=l10 lab=vdd}
-C {lab_pin.sym} 660 30 0 0 {name=l11 lab=nb}
+C {lab_pin.sym} 660 30 0 0 {name=l11 lab=ng}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vdd}
-T {long L for mirror balance} 680 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP2 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {feeds MN1, about 2 uA; its error is divided down} 680 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP2 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -46,12 +46,12 @@ C {lab_pin.sym} 940 0 0 0 {name=l13 lab=pb}
 C {lab_pin.sym} 980 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=pb}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vdd}
-T {long L for mirror balance} 1000 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=RB W=1 L=91.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1280 -30 0 0 {name=l17 lab=src}
+T {diode of the mirror, half the bias current} 1000 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=RB W=0.5 L=136.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 -30 0 0 {name=l17 lab=vr}
 C {lab_pin.sym} 1280 30 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 1260 0 0 0 {name=l19 lab=vss}
-T {sets 10 uA, falls as R rises} 1320 -70 0 0 0.2 0.2 {}
+T {10 uA = Vgs(MN1) / RB} 1320 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPO W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -60,7 +60,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l20 lab=pb}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1620 30 0 0 {name=l22 lab=no}
 C {lab_pin.sym} 1620 0 0 0 {name=l23 lab=vdd}
-T {copy of MP1, 10 uA} 1640 -70 0 0 0.2 0.2 {}
+T {copy of MP3, 10 uA, drain near MP3's} 1640 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MNO W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -120,10 +120,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1260 220 0 0 {name=l48 lab=enb}
-C {lab_pin.sym} 1300 190 0 0 {name=l49 lab=nb}
+C {lab_pin.sym} 1300 190 0 0 {name=l49 lab=ng}
 C {lab_pin.sym} 1300 250 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 1300 220 0 0 {name=l51 lab=vss}
-T {clamps nb while disabled} 1320 150 0 0 0.2 0.2 {}
+T {clamps ng while disabled} 1320 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 220 0 0 {name=MOFFP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -157,9 +157,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -20 440 0 0 {name=l64 lab=st}
 C {lab_pin.sym} 20 410 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 20 470 0 0 {name=l66 lab=nb}
+C {lab_pin.sym} 20 470 0 0 {name=l66 lab=ng}
 C {lab_pin.sym} 20 440 0 0 {name=l67 lab=vdd}
-T {kicks current into nb} 40 370 0 0 0.2 0.2 {}
+T {kicks current into ng} 40 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 440 0 0 {name=MSOFF W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -191,14 +191,14 @@ T {wide so its drop is negligible} 1320 370 0 0 0.2 0.2 {}
 C {capa.sym} 1600 440 0 0 {name=Cwire_no m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 410 0 0 {name=l82 lab=no}
 C {lab_pin.sym} 1600 470 0 0 {name=l83 lab=vss}
-C {capa.sym} 1920 440 0 0 {name=Cwire_nb m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1920 410 0 0 {name=l84 lab=nb}
+C {capa.sym} 1920 440 0 0 {name=Cwire_ng m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1920 410 0 0 {name=l84 lab=ng}
 C {lab_pin.sym} 1920 470 0 0 {name=l85 lab=vss}
 C {capa.sym} 2240 440 0 0 {name=Cwire_pb m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2240 410 0 0 {name=l86 lab=pb}
 C {lab_pin.sym} 2240 470 0 0 {name=l87 lab=vss}
-C {capa.sym} 0 660 0 0 {name=Cwire_src m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 630 0 0 {name=l88 lab=src}
+C {capa.sym} 0 660 0 0 {name=Cwire_vr m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 630 0 0 {name=l88 lab=vr}
 C {lab_pin.sym} 0 690 0 0 {name=l89 lab=vss}
 C {capa.sym} 320 660 0 0 {name=Cwire_st m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 320 630 0 0 {name=l90 lab=st}
@@ -212,3 +212,16 @@ C {lab_pin.sym} 960 690 0 0 {name=l95 lab=vss}
 C {capa.sym} 1280 660 0 0 {name=Cwire_hbot m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1280 630 0 0 {name=l96 lab=hbot}
 C {lab_pin.sym} 1280 690 0 0 {name=l97 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MP3 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -20 880 0 0 {name=l98 lab=pb}
+C {lab_pin.sym} 20 850 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 20 910 0 0 {name=l100 lab=vr}
+C {lab_pin.sym} 20 880 0 0 {name=l101 lab=vdd}
+T {feeds RB, 10 uA; drain ground-referenced like MPO's} 40 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 880 0 0 {name=CC model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 320 850 0 0 {name=l102 lab=ng}
+C {lab_pin.sym} 320 910 0 0 {name=l103 lab=vss}
+T {dominant pole of the loop, about 1.15 pF} 350 830 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {p/n near 2.2 for duty} 40 -20 0 0 0.2 0.2 {}
+T {p/n near 2.2, balanced edges} 40 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 20 -30 0 0 {name=l6 lab=s1}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
@@ -39,16 +39,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M4 W=1.1 L=0.15 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {p/n near 2.2 for duty} 340 -20 0 0 0.2 0.2 {}
+T {p/n near 2.2, balanced edges} 340 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 0 0 0 {name=l13 lab=s1}
 C {lab_pin.sym} 320 -30 0 0 {name=l14 lab=s2}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M5 W=6.2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M5 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {taper about 2.6} 640 -120 0 0 0.2 0.2 {}
+T {weak pull-up: s3 rises late, which lengthens clk_out's short high phase} 640 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 -100 0 0 {name=l17 lab=s2}
 C {lab_pin.sym} 620 -130 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 620 -70 0 0 {name=l19 lab=s3}
@@ -57,7 +57,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 W=2.8 L=0.15 nf=2 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {p/n near 2.2 for duty} 640 -20 0 0 0.2 0.2 {}
+T {p/n 0.9, the duty correction; here it spreads least over corners} 640 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 0 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 620 -30 0 0 {name=l22 lab=s3}
 C {lab_pin.sym} 620 30 0 0 {name=l23 lab=vss}
@@ -75,7 +75,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M8 W=7.2 L=0.15 nf=4 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {p/n near 2.2 for duty} 940 -20 0 0 0.2 0.2 {}
+T {p/n near 2.2, balanced edges} 940 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 0 0 0 {name=l29 lab=s3}
 C {lab_pin.sym} 920 -30 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 920 30 0 0 {name=l31 lab=vss}
@@ -92,3 +92,7 @@ C {lab_pin.sym} 1600 -20 0 0 {name=l38 lab=vss}
 C {capa.sym} 1750 -50 0 0 {name=Cwire_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1750 -80 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 1750 -20 0 0 {name=l40 lab=vss}
+T {stage 1} 0 -200 0 0 0.3 0.3 {}
+T {stage 2} 300 -200 0 0 0.3 0.3 {}
+T {stage 3} 600 -200 0 0 0.3 0.3 {}
+T {stage 4} 900 -200 0 0 0.3 0.3 {}
