@@ -444,7 +444,7 @@ The monitor divider is four TSPC divide-by-two stages. It divided correctly at 0
      - 1.70
      -
 
-These figures come from ``signoff sim signoff/clamod.toml outbuf --corner C`` with the bias block and the buffer of commit NEXT_COMMIT. With the previous buffer the same bench read 41.1 to 41.9% at clk_out at every corner. The earlier bench, which drove the buffer from an ideal 50% pulse through two inverters, had read 49.9% at tt and hid this.
+These figures come from ``signoff sim signoff/clamod.toml outbuf --corner C`` with the bias block and the buffer of commit aabf0b7. With the previous buffer the same bench read 41.1 to 41.9% at clk_out at every corner. The earlier bench, which drove the buffer from an ideal 50% pulse through two inverters, had read 49.9% at tt and hid this.
 
 Closed loop on transistors
 --------------------------
