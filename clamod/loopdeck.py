@@ -33,7 +33,7 @@ class LoopSetup:
     max_step: float = 18e-12
     edge_time: float = 100e-12
     reset_release: float = 1e-9
-    park_reference: bool = False
+    follow_until: float = 0.0
     saves: tuple = ("ref", "fb", "div_clk", "vctrl", "early", "clk_out", "xtop.vco_out")
     codes_saved: bool = False
     vco_kick: str = ""
@@ -99,8 +99,6 @@ def reference_pwl(setup):
     high = setup.vdd
     ramp = setup.edge_time / 0.8
     points = [(0.0, high)]
-    if setup.park_reference:
-        return points + [(setup.stop_time, high)]
     count = int(setup.stop_time / period) + 2
     for cycle in range(count):
         fall = setup.first_edge + cycle * period
@@ -109,6 +107,8 @@ def reference_pwl(setup):
         rise = fall + period / 2
         points += [(fall - ramp / 2, high), (fall + ramp / 2, 0.0), (rise - ramp / 2, 0.0), (rise + ramp / 2, high)]
     points = [(time, value) for time, value in points if time <= setup.stop_time]
+    if len(points) == 1:
+        points.append((setup.stop_time, high))
     return points
 
 
@@ -174,9 +174,16 @@ def loop_deck(setup, files, title):
     lines.append("Vio vio 0 {vdd}")
 
     lines.append("\n* reference, 1 kohm and 100 ps edges into a kit inverter")
-    lines.append("Vref refsrc 0 PWL(")
+    lines.append("Vref refpwl 0 PWL(")
     lines.append(_pwl_text(reference_pwl(setup)) + " )")
     lines.append("Rref refsrc refin 1k")
+    # From 1 ns until follow_until the inverter's input follows fb instead, so that the PFD sees
+    # the divider's power-up cycles with no phase error. The slice and the loop run share this
+    # source, so their operating points and their runs up to follow_until are the same.
+    hand_over = max(setup.follow_until, 1.2e-9)
+    lines.append(f"Vfollow follow 0 PWL(0 0 1n 0 1.1n 1 {hand_over:.6e} 1 {hand_over + 0.1e-9:.6e} 0)"
+                 if setup.follow_until > 1.1e-9 else "Vfollow follow 0 0")
+    lines.append("Bref refsrc 0 V = v(follow) * (v(vdd) - v(fb)) + (1 - v(follow)) * v(refpwl)")
     lines.append("xrefinv refin 0 0 vio vio ref sky130_fd_sc_hd__inv_1")
 
     lines.append("\n* loop")

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from clamod import bench, loopdeck
@@ -263,3 +264,33 @@ def test_drawn_cell_without_its_extraction_fails():
 def test_schematic_cell_without_its_netlist_fails():
     with pytest.raises(BenchError, match="make netlists"):
         bench.cell_netlist("no_such_cell", set())
+
+
+def test_reference_follows_feedback_until_the_hand_over(tmp_path):
+    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
+                               hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
+    setup = loopdeck.LoopSetup(follow_until=40e-9, first_edge=45e-9, step_time=1, stop_time=0.2e-6)
+    deck = loopdeck.loop_deck(setup, files, "loop")
+    assert "Vfollow follow 0 PWL(0 0 1n 0 1.1n 1 4.000000e-08 1 4.010000e-08 0)" in deck
+    assert "Bref refsrc 0 V = v(follow) * (v(vdd) - v(fb)) + (1 - v(follow)) * v(refpwl)" in deck
+
+
+def test_slice_reference_never_hands_over(tmp_path):
+    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
+                               hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
+    setup = loopdeck.LoopSetup(follow_until=0.2e-6, first_edge=0.2e-6, stop_time=0.1e-6)
+    assert loopdeck.reference_pwl(setup) == [(0.0, setup.vdd), (0.1e-6, setup.vdd)]
+    assert "2.000000e-07 1 2.001000e-07 0" in loopdeck.loop_deck(setup, files, "slice")
+
+
+@pytest.mark.parametrize("edges, index", [
+    ([18.6e-9, 39.6e-9, 59.5e-9, 79.6e-9], 1),
+    ([5.93e-9, 10.02e-9, 23.61e-9, 44.80e-9, 65.74e-9], 3),
+])
+def test_first_regular_edge_skips_the_divider_start_up(edges, index):
+    assert bench.first_regular_edge(np.array(edges)) == index
+
+
+def test_first_regular_edge_fails_without_a_whole_cycle():
+    with pytest.raises(bench.BenchError):
+        bench.first_regular_edge(np.array([5e-9, 9e-9, 22e-9]))
