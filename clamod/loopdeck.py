@@ -177,12 +177,12 @@ def loop_deck(setup, files, title):
     lines.append("Vref refpwl 0 PWL(")
     lines.append(_pwl_text(reference_pwl(setup)) + " )")
     lines.append("Rref refsrc refin 1k")
-    # From 1 ns until follow_until the inverter's input follows fb instead, so that the PFD sees
-    # the divider's power-up cycles with no phase error. The slice and the loop run share this
-    # source, so their operating points and their runs up to follow_until are the same.
-    hand_over = max(setup.follow_until, 1.2e-9)
-    lines.append(f"Vfollow follow 0 PWL(0 0 1n 0 1.1n 1 {hand_over:.6e} 1 {hand_over + 0.1e-9:.6e} 0)"
-                 if setup.follow_until > 1.1e-9 else "Vfollow follow 0 0")
+    # Until follow_until the inverter's input follows fb instead, from the operating point on, so
+    # that the PFD sees ref one inverter after fb through the divider's power-up cycles and no
+    # edge where fb starts high. The slice and the loop run share this source, so their
+    # operating points and their runs up to follow_until are the same.
+    lines.append(f"Vfollow follow 0 PWL(0 1 {setup.follow_until:.6e} 1 {setup.follow_until + 0.1e-9:.6e} 0)"
+                 if setup.follow_until > 0 else "Vfollow follow 0 0")
     lines.append("Bref refsrc 0 V = v(follow) * (v(vdd) - v(fb)) + (1 - v(follow)) * v(refpwl)")
     lines.append("xrefinv refin 0 0 vio vio ref sky130_fd_sc_hd__inv_1")
 

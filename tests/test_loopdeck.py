@@ -271,7 +271,7 @@ def test_reference_follows_feedback_until_the_hand_over(tmp_path):
                                hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
     setup = loopdeck.LoopSetup(follow_until=40e-9, first_edge=45e-9, step_time=1, stop_time=0.2e-6)
     deck = loopdeck.loop_deck(setup, files, "loop")
-    assert "Vfollow follow 0 PWL(0 0 1n 0 1.1n 1 4.000000e-08 1 4.010000e-08 0)" in deck
+    assert "Vfollow follow 0 PWL(0 1 4.000000e-08 1 4.010000e-08 0)" in deck
     assert "Bref refsrc 0 V = v(follow) * (v(vdd) - v(fb)) + (1 - v(follow)) * v(refpwl)" in deck
 
 
