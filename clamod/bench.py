@@ -429,15 +429,14 @@ def measure_presets(directory, files, setup, vdd, band=None, vctrl=None, step=No
 
 # the loop bench
 
-def first_regular_edge(edges, tolerance=0.1):
-    """Index of the fb edge that ends the first whole reference cycle after which every cycle is whole."""
+def first_whole_cycle(edges, tolerance=0.1):
+    """Index of the fb edge after the divider's last short power-up cycle in the timing slice.
+
+    Only short cycles count, because vctrl falls in the slice once fb leads the parked reference."""
     if len(edges) < 2:
         raise BenchError(f"only {len(edges)} fb edges in the timing slice")
-    regular = np.abs(np.diff(edges) - REFERENCE_PERIOD) <= tolerance * REFERENCE_PERIOD
-    for index in range(len(regular)):
-        if np.all(regular[index:]):
-            return index + 1
-    raise BenchError("fb never ran at the reference period in the timing slice")
+    short = np.flatnonzero(np.diff(edges) < (1 - tolerance) * REFERENCE_PERIOD)
+    return int(short[-1]) + 1 if short.size else 0
 
 
 def loop_cells():
@@ -554,13 +553,12 @@ def loop_command(arguments):
         f" codes a period, maximum step {setup.max_step * 1e12:.1f} ps")
     files.vvp = compile_mash(arguments.rtl, directory, setup)
 
-    # Timing slice with the reference taken from fb, so that vctrl stays at its preset. Its
-    # operating point and its fb edges are those of the loop run while the PFD sees no error,
-    # which matters because the divider's latches power up in whatever state the operating
-    # point gives them and can send short cycles first.
+    # Timing slice with the reference parked. Its operating point and its run up to the first
+    # fb edge are those of the loop run, which matters because the divider's latches power up
+    # in whatever state the operating point gives them and can send short cycles first.
     title = f"clamod loop at {corner}, N.F = {setup.ratio:.4f}"
-    slice_setup = LoopSetup(**{**setup.__dict__, "stop_time": SLICE_TIME, "follow_until": 2 * SLICE_TIME,
-                               "first_edge": 2 * SLICE_TIME, "codes_saved": True})
+    slice_setup = LoopSetup(**{**setup.__dict__, "stop_time": SLICE_TIME, "park_reference": True,
+                               "codes_saved": True})
     deck = directory / "slice.sp"
     deck.write_text(loopdeck.loop_deck(slice_setup, files, title + ", timing slice"))
     slice_seconds = run_ngspice(deck, directory, "slice")
@@ -571,15 +569,19 @@ def loop_command(arguments):
     data = waveform.read_raw(directory / "slice.raw")
     timebase = waveform.vector(data, "time")
     edges = waveform.crossings(timebase, waveform.vector(data, "v(fb)"), vdd / 2, True, 0.2 * vdd)
-    settled = first_regular_edge(edges)
+    start = first_whole_cycle(edges)
+    before = np.searchsorted(timebase, edges[start] - 20e-12)
+    code = sum(int(waveform.vector(data, f"v(code{bit})")[before] > vdd / 2) << bit for bit in range(8))
 
-    # The reference follows fb through the start-up cycles and runs at its own period from the
-    # first fb edge that ends a whole reference cycle. It hands over while fb is low.
-    setup.first_edge = edges[settled] + arguments.align
-    setup.follow_until = edges[settled] - REFERENCE_PERIOD / 4
+    # The reference repeats the divider's short power-up cycles, if any, and runs at its own
+    # period from the edge that starts the first whole cycle. That edge can still leave with the
+    # reset code. Once the codes arrive every edge is delayed by gain * (residue + 1) codes, one
+    # VCO period more on average, so the reference is placed where that settled delay puts it.
+    setup.startup_edges = tuple(edges[:start])
+    setup.first_edge = edges[start] + (setup.gain / 256 - code) * step + arguments.align
     setup.step_time = setup.first_edge + 5.5 * REFERENCE_PERIOD
-    log(f"fb edges of the slice at {', '.join(f'{edge * 1e9:.3f}' for edge in edges)} ns; reference from fb "
-        f"until {setup.follow_until * 1e9:.3f} ns, then every {REFERENCE_PERIOD * 1e9:.0f} ns from "
+    log(f"fb edges of the slice at {', '.join(f'{edge * 1e9:.3f}' for edge in edges)} ns with code {code} at "
+        f"edge {start}; reference on the {start} edges before it, then every {REFERENCE_PERIOD * 1e9:.0f} ns from "
         f"{setup.first_edge * 1e9:.3f} ns, step of {setup.step_size * 1e12:.0f} ps at {setup.step_time * 1e9:.1f} ns")
 
     # the run

@@ -33,7 +33,8 @@ class LoopSetup:
     max_step: float = 18e-12
     edge_time: float = 100e-12
     reset_release: float = 1e-9
-    follow_until: float = 0.0
+    park_reference: bool = False
+    startup_edges: tuple = ()
     saves: tuple = ("ref", "fb", "div_clk", "vctrl", "early", "clk_out", "xtop.vco_out")
     codes_saved: bool = False
     vco_kick: str = ""
@@ -99,24 +100,27 @@ def reference_pwl(setup):
     high = setup.vdd
     ramp = setup.edge_time / 0.8
     points = [(0.0, high)]
-    count = int(setup.stop_time / period) + 2
-    for cycle in range(count):
-        fall = setup.first_edge + cycle * period
-        if fall >= setup.step_time:
-            fall -= setup.step_size
-        rise = fall + period / 2
+    if setup.park_reference:
+        return points + [(setup.stop_time, high)]
+    edges = reference_edges(setup)
+    for index, fall in enumerate(edges):
+        following = edges[index + 1] if index + 1 < len(edges) else fall + period
+        if following - fall < 4 * ramp:
+            raise DeckError(f"reference edges at {fall:.4e} and {following:.4e} s are too close for the source")
+        rise = fall + (period / 2 if following - fall > period / 2 + 2 * ramp else (following - fall) / 2)
         points += [(fall - ramp / 2, high), (fall + ramp / 2, 0.0), (rise - ramp / 2, 0.0), (rise + ramp / 2, high)]
     points = [(time, value) for time, value in points if time <= setup.stop_time]
-    if len(points) == 1:
-        points.append((setup.stop_time, high))
     return points
 
 
 def reference_edges(setup):
-    """Nominal rising-edge times at ref after the inverter, ignoring its delay."""
+    """Nominal rising-edge times at ref after the inverter, ignoring its delay.
+
+    The start-up edges come first. They repeat the fb edges of the timing slice while the
+    divider leaves its power-up state, so that the PFD sees no whole cycle of phase error."""
     period = 1 / REFERENCE_HZ
     count = int(setup.stop_time / period) + 2
-    edges = []
+    edges = [time for time in setup.startup_edges if time < setup.first_edge - period / 4]
     for cycle in range(count):
         time = setup.first_edge + cycle * period
         if time >= setup.step_time:
@@ -174,16 +178,9 @@ def loop_deck(setup, files, title):
     lines.append("Vio vio 0 {vdd}")
 
     lines.append("\n* reference, 1 kohm and 100 ps edges into a kit inverter")
-    lines.append("Vref refpwl 0 PWL(")
+    lines.append("Vref refsrc 0 PWL(")
     lines.append(_pwl_text(reference_pwl(setup)) + " )")
     lines.append("Rref refsrc refin 1k")
-    # Until follow_until the inverter's input follows fb instead, from the operating point on, so
-    # that the PFD sees ref one inverter after fb through the divider's power-up cycles and no
-    # edge where fb starts high. The slice and the loop run share this source, so their
-    # operating points and their runs up to follow_until are the same.
-    lines.append(f"Vfollow follow 0 PWL(0 1 {setup.follow_until:.6e} 1 {setup.follow_until + 0.1e-9:.6e} 0)"
-                 if setup.follow_until > 0 else "Vfollow follow 0 0")
-    lines.append("Bref refsrc 0 V = v(follow) * (v(vdd) - v(fb)) + (1 - v(follow)) * v(refpwl)")
     lines.append("xrefinv refin 0 0 vio vio ref sky130_fd_sc_hd__inv_1")
 
     lines.append("\n* loop")

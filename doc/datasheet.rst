@@ -449,7 +449,7 @@ These figures come from ``signoff sim signoff/clamod.toml outbuf --corner C`` wi
 Closed loop on transistors
 --------------------------
 
-The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) writes one deck with every analog block as transistors, from the xschem netlists (extracted where a cell is drawn) and the SPICE hierarchy, and runs the MASH and DTC code logic in Icarus through d_cosim. Every logic output that moves reaches the analog through a sky130_fd_sc_hd buffer at transistor level, and the static codes are tied at the rails. The reference is a 50 MHz source through 1 kΩ with 100 ps edges into a kit inverter. Before the loop run the bench measures its own presets at the corner with short runs of the same blocks: the band nearest 1005 MHz at 0.85 V, the vctrl for 1005 MHz in that band, and the DTC step, from which it sets the DTC gain. It then runs 0.1 µs with the reference taken from fb, to time the deck and to see the fb edges while the divider leaves its power-up state. In the loop run the reference repeats those start-up edges, runs at 20 ns from the first fb edge that ends a whole reference cycle, steps by 300 ps about 5.5 cycles later and runs 1.5 µs in all.
+The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) writes one deck with every analog block as transistors, from the xschem netlists (extracted where a cell is drawn) and the SPICE hierarchy, and runs the MASH and DTC code logic in Icarus through d_cosim. Every logic output that moves reaches the analog through a sky130_fd_sc_hd buffer at transistor level, and the static codes are tied at the rails. The reference is a 50 MHz source through 1 kΩ with 100 ps edges into a kit inverter. Before the loop run the bench measures its own presets at the corner with short runs of the same blocks: the band nearest 1005 MHz at 0.85 V, the vctrl for 1005 MHz in that band, and the DTC step, from which it sets the DTC gain. It then runs 0.1 µs with the reference parked, to time the deck and to see the fb edges while the divider leaves its power-up state. In the loop run the reference repeats any fb edge that ends a short power-up cycle, runs at 20 ns from the edge that starts the first whole cycle (placed where the settled DTC code puts it), steps by 300 ps about 5.5 cycles later and runs 1.5 µs in all.
 
 .. list-table:: Loop bench at N.F = 20.1, extracted divider and retimer
    :header-rows: 1

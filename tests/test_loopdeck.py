@@ -266,31 +266,33 @@ def test_schematic_cell_without_its_netlist_fails():
         bench.cell_netlist("no_such_cell", set())
 
 
-def test_reference_follows_feedback_until_the_hand_over(tmp_path):
-    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
-                               hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
-    setup = loopdeck.LoopSetup(follow_until=40e-9, first_edge=45e-9, step_time=1, stop_time=0.2e-6)
-    deck = loopdeck.loop_deck(setup, files, "loop")
-    assert "Vfollow follow 0 PWL(0 1 4.000000e-08 1 4.010000e-08 0)" in deck
-    assert "Bref refsrc 0 V = v(follow) * (v(vdd) - v(fb)) + (1 - v(follow)) * v(refpwl)" in deck
+def test_reference_repeats_startup_edges_then_runs_at_its_period():
+    setup = loopdeck.LoopSetup(startup_edges=(5.9e-9, 10.0e-9), first_edge=23.7e-9,
+                               step_time=1, stop_time=0.2e-6, vdd=1.8)
+    edges = loopdeck.reference_edges(setup)
+    assert edges[:3] == pytest.approx([5.9e-9, 10.0e-9, 23.7e-9])
+    assert edges[4] - edges[3] == pytest.approx(20e-9)
+    points = loopdeck.reference_pwl(setup)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    low = [time for time, value in points if value == 0.0]
+    assert min(low) == pytest.approx(5.9e-9, abs=0.1e-9)
 
 
-def test_slice_reference_never_hands_over(tmp_path):
-    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
-                               hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
-    setup = loopdeck.LoopSetup(follow_until=0.2e-6, first_edge=0.2e-6, stop_time=0.1e-6)
-    assert loopdeck.reference_pwl(setup) == [(0.0, setup.vdd), (0.1e-6, setup.vdd)]
-    assert "2.000000e-07 1 2.001000e-07 0" in loopdeck.loop_deck(setup, files, "slice")
+def test_reference_refuses_edges_closer_than_its_ramps():
+    setup = loopdeck.LoopSetup(startup_edges=(5.9e-9, 6.0e-9), first_edge=23.7e-9, step_time=1, stop_time=0.1e-6)
+    with pytest.raises(loopdeck.DeckError):
+        loopdeck.reference_pwl(setup)
 
 
 @pytest.mark.parametrize("edges, index", [
-    ([18.6e-9, 39.6e-9, 59.5e-9, 79.6e-9], 1),
-    ([5.93e-9, 10.02e-9, 23.61e-9, 44.80e-9, 65.74e-9], 3),
+    ([18.59e-9, 40.28e-9, 61.51e-9, 82.73e-9], 0),
+    ([5.932e-9, 10.023e-9, 23.719e-9, 45.188e-9, 66.652e-9], 2),
 ])
-def test_first_regular_edge_skips_the_divider_start_up(edges, index):
-    assert bench.first_regular_edge(np.array(edges)) == index
+def test_first_whole_cycle_skips_the_divider_start_up(edges, index):
+    assert bench.first_whole_cycle(np.array(edges)) == index
 
 
-def test_first_regular_edge_fails_without_a_whole_cycle():
+def test_first_whole_cycle_needs_two_edges():
     with pytest.raises(bench.BenchError):
-        bench.first_regular_edge(np.array([5e-9, 9e-9, 22e-9]))
+        bench.first_whole_cycle(np.array([5e-9]))
