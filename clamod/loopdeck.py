@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 REFERENCE_HZ = 50e6
+LOGIC_DELAY = 300e-12
 BLOCKS = ("bias", "pfd", "cp", "lpf", "vco", "divider", "retime_ff", "dtc", "bbpd", "mon_div16", "outbuf")
 HIERARCHY = ("pfd", "divider", "mon_div16")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1")
@@ -201,8 +202,12 @@ def loop_deck(setup, files, title):
     lines.append(".model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)")
     lines.append("Ain [div_clk_l fb_l rst] [d_div d_dtc d_rst] logic_in")
 
+    # The outputs change a kit flop's clock-to-output after their clock. A delay shorter than
+    # the largest time step let ngspice cut a step back behind Icarus's time at ss.
+    if LOGIC_DELAY <= setup.max_step:
+        raise DeckError(f"the d_cosim delay of {LOGIC_DELAY:g} s must exceed the largest step of {setup.max_step:g} s")
     lines.append("\n* MASH; d_cosim lists vector bits from the most significant down")
-    lines.append(f'.model mash d_cosim(simulation="ivlng" sim_args=["{files.vvp}"] delay=10p)')
+    lines.append(f'.model mash d_cosim(simulation="ivlng" sim_args=["{files.vvp}"] delay={LOGIC_DELAY * 1e12:.0f}p)')
     outputs = [f"d_c{bit}" for bit in range(7, -1, -1)] + [f"d_p{bit}" for bit in range(3, -1, -1)]
     lines.append("Amash [d_rst d_dtc d_div] [" + " ".join(outputs) + "] mash")
 

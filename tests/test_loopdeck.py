@@ -296,3 +296,12 @@ def test_first_whole_cycle_skips_the_divider_start_up(edges, index):
 def test_first_whole_cycle_needs_two_edges():
     with pytest.raises(bench.BenchError):
         bench.first_whole_cycle(np.array([5e-9]))
+
+
+def test_logic_delay_exceeds_the_largest_step(tmp_path):
+    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
+                               hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
+    deck = loopdeck.loop_deck(loopdeck.LoopSetup(stop_time=0.1e-6), files, "loop")
+    assert "delay=300p)" in deck
+    with pytest.raises(loopdeck.DeckError):
+        loopdeck.loop_deck(loopdeck.LoopSetup(stop_time=0.1e-6, max_step=400e-12), files, "loop")

@@ -32,3 +32,10 @@ The bench's ``.spiceinit`` now bounds the transient operating point (``optran 1 
 So ``lock_frequency`` is met at every corner (14.78, 67.48 and 8.15 ppm at tt, ss and ff), and ``lock_phase`` at tt (88.4 ps) and ff (65.8 ps). At ss the phase error over the last 20 cycles is -82 ps on average, with fb early, and 58 ps peak to peak on top, so the worst is 113.0 ps.
 
 The extracted divider moved the tt phase error from 73.3 to 88.4 ps. Its mean stayed at -56 to -57 ps, and the spread grew from 34 to 51 ps peak to peak. Fitting each cycle's error against its DTC delay shows why: the error grows with the DTC delay by 1.9% of that delay with the schematic divider and by 2.8% with the extracted one, and what is left after the fit is 23 to 24 ps peak to peak in both. The DTC gain is preset from the step between codes 0 and 255 and is not trimmed, because the sign-LMS logic is not built yet. The part that grew is the one that the trim is meant to remove. We have not separated how much of it is DTC gain and how much is ring pulling by the divider, which also follows the modulus.
+
+Attempt 5: the Vgs/R bias, the corrected output buffer and the divider's power-up cycles
+-----------------------------------------------------------------------------------------
+
+The bias block's core became a Vgs/R loop (finding R16) and the output buffer's third stage got a weak pull-up (R18). A run of ``python3 -m clamod.bench loop --corner C`` with the new bias and the old buffer gave 13.39 ppm and 73.15 ps at tt and 53.57 ppm and 104.8 ps at ss, but 282.1 ppm and 50.2 ps at ff. At ff the operating point now left the divider in a state that sends short cycles first (fb at 5.9, 10.0 and 23.7 ns, the second after a 1 ns runt on div_clk), and the bench placed the reference from the first fb edge alone. The PFD held dn through the whole second cycle, vctrl fell to 0.05 V, and the loop had not recovered from the charge this left on the 18 pF capacitor by the end of the run.
+
+Letting the reference follow fb through the start-up cycles, in the slice and in the loop run, made tt and ss worse in a clean-clone run (87.3 ppm and 115.9 ps at tt, 495.2 ppm and 223.6 ps at ss), because vctrl walked while the reference followed. That version was not kept. The bench now parks the reference in the slice as before and repeats the fb edges that end the slice's short power-up cycles, then runs the reference at its period from the edge that starts the first whole cycle. Where the slice shows no short cycle the reference is the same as before. Run outside signoff with this bench and the new buffer, tt gave 7.10 ppm and 83.6 ps and ff 10.36 ppm and 53.6 ps.
