@@ -461,40 +461,40 @@ The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) wr
      - tt, schematic divider
      - Limit
    * - frequency error over the last 50 reference cycles (ppm)
-     - 14.78
-     - 67.48
-     - 8.15
+     - 9.43
+     - 50.12
+     - 11.38
      - 6.1
      - at most 100
    * - largest phase error at the PFD over the last 20 cycles (ps)
-     - 88.4
-     - 113.0
-     - 65.8
+     - 83.8
+     - 102.5
+     - 54.2
      - 73.3
      - at most 100
    * - mean phase error, fb early (ps)
      - 57
-     - 82
-     - 45
+     - 81
+     - 42
      - 56
      -
    * - supply power with outbuf into 100 fF (mW)
-     - 2.79
-     - 2.47
-     - 3.30
+     - 2.76
+     - 2.44
+     - 3.26
      - 2.48
      - at most 20 at tt
    * - preset band, vctrl (V), DTC gain (codes a period)
-     - 4, 0.812, 69.2
-     - 1, 0.917, 47.0
+     - 4, 0.812, 69.3
+     - 1, 0.920, 47.0
      - 10, 0.908, 101.8
      - 4, 0.812, 69.2
      -
 
-The tt, ss and ff columns are the committed design in ``signoff run`` on a clean clone (``make test``, the commit that the README names). The last column is the same design with the schematic divider and its estimated wire loads, from the clean-clone run of commit 4cfcd8c. ss misses ``lock_phase`` by 13 ps.
+The tt, ss and ff columns are the committed design in ``signoff run`` on a clean clone (``make test``, the commit that the README names). The last column is the same design with the schematic divider and its estimated wire loads, from the clean-clone run of commit 4cfcd8c. ss misses ``lock_phase`` by 2.5 ps. The bias block, the output buffer and the loop bench's start-up handling changed since the clean-clone run of commit c028531, which gave 14.78, 67.48 and 8.15 ppm and 88.4, 113.0 and 65.8 ps.
 
 With the previous DTC, which put bit 5 and bits 4 to 0 each on one node, and the DTC code held at zero (``python3 -m clamod.bench loop --corner tt --dtc-off``, what ``make loop-dtc-off`` runs), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt.
 
-At tt the loop settles within about 0.3 µs of the step (``doc/plots/lock_transient.png``, with the previous DTC and the schematic divider). What is left is a static offset with fb early, 45 to 82 ps over the corners, and the fractional residue on top. Its cause is not found yet, and the bleed DAC, preset to zero here, spans only 60 ps. About half of the residue grows with the DTC delay, at 2.8% of it at tt, because the DTC gain is preset from its end-point step and not trimmed. The extracted divider raised that share from 1.9% and the worst tt error from 73.3 to 88.4 ps. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
+At tt the loop settles within about 0.3 µs of the step (``doc/plots/lock_transient.png``, with the previous DTC and the schematic divider). What is left is a static offset with fb early, 42 to 81 ps over the corners, and the fractional residue on top (27 to 45 ps peak to peak). Its cause is not found yet, and the bleed DAC, preset to zero here, spans only 60 ps. About half of the residue grows with the DTC delay, at 2.8% of it at tt, because the DTC gain is preset from its end-point step and not trimmed. The extracted divider raised that share from 1.9%. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
 
-The deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 18.1, 14.1 and 23.8 minutes of CPU at tt, ss and ff in the clean-clone run, against a plan of 20 minutes. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.
+The deck holds 648 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 21.9, 18.7 and 27.5 minutes of CPU at tt, ss and ff in the clean-clone run, against a plan of 20 minutes. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.

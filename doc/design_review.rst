@@ -124,7 +124,7 @@ The first loop was then simulated block by block at the corners and at the cross
      - The loop runs at ss and ff gave no figure. The d_cosim output delay (10 ps) is shorter than the largest step, so a cut-back step can land behind Icarus's time, and at ff ngspice fell back to its default 10 µs transient operating point with the ring running.
      - high
      - A d_cosim delay longer than the largest step, presets of every bistable node, a bounded transient operating point, and the two-run form past 30 minutes of CPU.
-     - Partly built. The transient operating point is bounded to 200 ns, and every corner's run now gives its figures: ``lock_frequency`` is met at tt, ss and ff and ``lock_phase`` at tt and ff. The d_cosim delay is still 10 ps, so the time-reversal hazard is not removed, only no longer met. The added presets and the two-run form are not built, and no corner has needed the latter (14 to 24 minutes of CPU).
+     - Partly built. The transient operating point is bounded to 200 ns, the d_cosim delay is 300 ps (the deck refuses one that is not longer than the largest step), and the bench repeats the divider's short power-up cycles in the reference. In the clean-clone run of commit 2590fd9 ``lock_frequency`` is met at tt, ss and ff and ``lock_phase`` at tt and ff. The added presets of the bistable nodes and the two-run form are not built, and no corner has needed the latter (19 to 28 minutes of CPU).
    * - R13
      - The V-to-I is barely on at the bottom of the window. Kvco over 0.4 to 0.5 V is 14 to 37 MHz/V at ff and -40 °C against a peak of 203 to 490 MHz/V, so a lock there puts the crossover under 1.5 MHz.
      - medium
@@ -144,7 +144,7 @@ The first loop was then simulated block by block at the corners and at the cross
      - The bias current moves 29% between 1.71 and 1.89 V (8.7, 10.2 and 11.8 µA at tt), and +35% at ff, 1.89 V and 125 °C, outside the ±30% budget.
      - medium
      - Long or cascoded mirrors, ±5% over the supply range.
-     - Bias bench, with own rows ``bias_supply`` (at most 5% over 1.71 to 1.89 V at the corner's process and temperature) and ``bias_current`` (10 µA within 30%) at tt, ss and ff. The core could not be cascoded, so it is now a Vgs/R loop (see the design failures). In ``signoff sim`` runs of the bias bench before this commit the supply figure was 0.61, 0.48 and 0.73% at tt, ss and ff, and icp_ref 10.23, 8.62 and 11.99 µA. At the crossings, run with ``--at`` outside CI, it was 0.75% and 9.59 µA at ss, -40 °C and 1.71 V, 0.47% and 10.72 µA at ff, 125 °C and 1.71 V, and 0.47% and 10.82 µA at ff, 125 °C and 1.89 V, where the old core gave +35%. The crossings are not in CI yet (``corner_crossings``).
+     - Bias bench, with own rows ``bias_supply`` (at most 5% over 1.71 to 1.89 V at the corner's process and temperature) and ``bias_current`` (10 µA within 30%) at tt, ss and ff. The core could not be cascoded, so it is now a Vgs/R loop (see the design failures). In the clean-clone run of commit 2590fd9 the supply figure was 0.61, 0.48 and 0.73% at tt, ss and ff, and icp_ref 10.23, 8.62 and 11.99 µA. At the crossings, run with ``--at`` outside CI, it was 0.75% and 9.59 µA at ss, -40 °C and 1.71 V, 0.47% and 10.72 µA at ff, 125 °C and 1.71 V, and 0.47% and 10.82 µA at ff, 125 °C and 1.89 V, where the old core gave +35%. The crossings are not in CI yet (``corner_crossings``).
    * - R17
      - The DTC's nominal INL doubles when hot: 3.5 ps at tt and 25 °C, 10.4 ps at tt and 125 °C, 12.3 ps at ss.
      - medium
@@ -154,7 +154,7 @@ The first loop was then simulated block by block at the corners and at the cross
      - clk_out into 100 fF runs at 41.8% duty at tt and 41.9% at ss with the real VCO driving it. The output buffer bench drove an ideal 50% pulse and read 49.9%.
      - medium
      - The output buffer bench is driven by the VCO cell, and the duty is corrected in the buffer.
-     - Output buffer bench, driven by the VCO cell with the bias block and every real load on vco_out, near 900 and 1100 MHz, with own rows ``output_duty_low`` and ``output_duty_high`` (45 to 55%) and the edge rows at tt, ss and ff. The third stage now has a weak pull-up. In ``signoff sim`` runs before this commit clk_out held 48.5 to 50.4% at tt, 50.1 to 52.2% at ss and 47.5 to 49.3% at ff, against 41.1 to 41.9% with the old buffer on the same bench.
+     - Output buffer bench, driven by the VCO cell with the bias block and every real load on vco_out, near 900 and 1100 MHz, with own rows ``output_duty_low`` and ``output_duty_high`` (45 to 55%) and the edge rows at tt, ss and ff. The third stage now has a weak pull-up. In the clean-clone run of commit 2590fd9 clk_out held 48.5 to 50.4% at tt, 50.1 to 52.2% at ss and 47.5 to 49.3% at ff, against 41.1 to 41.9% with the old buffer on the same bench.
    * - R19
      - Every lock figure and the power come from the loop bench's measure step, which has no known-answer test, and a zero or negative power passes the power row. Nothing holds the divider's retimer and P margins.
      - medium

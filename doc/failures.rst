@@ -108,6 +108,8 @@ With transistor blocks in the deck the operating point failed to converge by gmi
 
 The first run with the MASH logic started with a 4.7 ns phase error and vctrl at the rail. The reference had been aligned to the first fb edge, but the code pipeline leaves reset at code 0, so the next edges move later by about one VCO period once the codes arrive. Also, the first reference edge came 19 ns before the first fb edge, which gave a 19 ns up pulse. The bench now runs its timing slice with the reference taken from fb, aligns the reference to the last fb edge of the slice, and starts the reference at the edge paired with the first fb edge.
 
-With the Vgs/R bias block in the deck, the ff run missed ``lock_frequency`` at 282 ppm, where it had given 8 ppm. The bias was not at fault: it sat at its working point from the operating point on. The operating point now left the divider in a state that sent fb edges at 5.9 and 10.0 ns, the second from a 1 ns runt on div_clk, and the reference was placed from the first of them alone. The PFD then held dn from 10.0 ns to the next reference edge at 27.0 ns, vctrl fell to 0.05 V, and by our estimate about 85 mV landed on the 18 pF capacitor, which the loop had not worked off by the end of the 1.5 µs run. We first let the reference follow fb through the kit inverter for the start-up cycles, in the slice and in the loop run alike. That made things worse (tt 87 ppm and 116 ps, ss 495 ppm and 224 ps), because the pump's balance point sits tens of picoseconds away from aligned edges, so vctrl walked during the follow and the VCO ran up to 4% off when the reference took over. The slice again parks the reference, and the loop's reference now repeats the slice's fb edges that end short cycles (shorter than 90% of a reference period), then runs at its own period from the edge that starts the first whole cycle, corrected for the reset code as before. A slice with no short cycle gives the same reference as before.
+With the Vgs/R bias block in the deck, the ff run missed ``lock_frequency`` at 282 ppm, where it had given 8 ppm. The bias was not at fault: it sat at its working point from the operating point on. The operating point now left the divider in a state that sent fb edges at 5.9 and 10.0 ns, the second from a 1 ns runt on div_clk, and the reference was placed from the first of them alone. The PFD then held dn from 10.0 ns to the next reference edge at 27.0 ns, vctrl fell to 0.05 V, and by our estimate about 85 mV landed on the 18 pF capacitor, which the loop had not worked off by the end of the 1.5 µs run. We first let the reference follow fb through the kit inverter for the start-up cycles, in the slice and in the loop run alike. That made things worse (tt 87 ppm and 116 ps, ss 495 ppm and 224 ps). At tt the slice's fb cycles came out at 19.15 ns instead of about 19.9 ns, so vctrl had walked while the reference followed and the reference took over from a VCO running 4% fast. We expect the pump's balance point, tens of picoseconds away from aligned edges (finding R11), to be the reason, but did not check it, and the ss run was not analysed. The slice again parks the reference, and the loop's reference now repeats the slice's fb edges that end short cycles (shorter than 90% of a reference period), then runs at its own period from the edge that starts the first whole cycle, corrected for the reset code as before. A slice with no short cycle gives the same reference as before.
 
 With the DTC that spreads its bits over five nodes, the loop run at ss stopped at 964 ns with "time reversal in Icarus Shim VPI". ngspice had passed that time to the Icarus process behind d_cosim and then cut the analog step back, which the Icarus side cannot follow. The same run at ff never got through its 0.1 µs timing slice, because the operating point failed by gmin and source stepping and ngspice fell back to its slow transient operating point. Neither is mended. Both corners are open rows, and the fixes to try are a DC path for the dynamic nodes that only the presets define, and bridge timing that keeps the analog steps from crossing an event already sent to Icarus.
+
+The hazard came back at ss (352 and 752 ns) once the output buffer changed. The d_cosim instance now delays its outputs by 300 ps, a kit flop's clock-to-output and longer than the largest time step, and the loop deck refuses a delay that is not. The ss run then finished without the message.

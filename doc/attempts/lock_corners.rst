@@ -38,4 +38,7 @@ Attempt 5: the Vgs/R bias, the corrected output buffer and the divider's power-u
 
 The bias block's core became a Vgs/R loop (finding R16) and the output buffer's third stage got a weak pull-up (R18). A run of ``python3 -m clamod.bench loop --corner C`` with the new bias and the old buffer gave 13.39 ppm and 73.15 ps at tt and 53.57 ppm and 104.8 ps at ss, but 282.1 ppm and 50.2 ps at ff. At ff the operating point now left the divider in a state that sends short cycles first (fb at 5.9, 10.0 and 23.7 ns, the second after a 1 ns runt on div_clk), and the bench placed the reference from the first fb edge alone. The PFD held dn through the whole second cycle, vctrl fell to 0.05 V, and the loop had not recovered from the charge this left on the 18 pF capacitor by the end of the run.
 
-Letting the reference follow fb through the start-up cycles, in the slice and in the loop run, made tt and ss worse in a clean-clone run (87.3 ppm and 115.9 ps at tt, 495.2 ppm and 223.6 ps at ss), because vctrl walked while the reference followed. That version was not kept. The bench now parks the reference in the slice as before and repeats the fb edges that end the slice's short power-up cycles, then runs the reference at its period from the edge that starts the first whole cycle. Where the slice shows no short cycle the reference is the same as before. Run outside signoff with this bench and the new buffer, tt gave 7.10 ppm and 83.6 ps and ff 10.36 ppm and 53.6 ps.
+Letting the reference follow fb through the start-up cycles, in the slice and in the loop run, made tt and ss worse in a clean-clone run (87.3 ppm and 115.9 ps at tt, 495.2 ppm and 223.6 ps at ss). At tt the slice's fb cycles were 19.15 ns long instead of about 19.9 ns, so vctrl had walked while the reference followed. That version was not kept. The bench now parks the reference in the slice as before and repeats the fb edges that end the slice's short power-up cycles, then runs the reference at its period from the edge that starts the first whole cycle. Where the slice shows no short cycle the reference is the same as before. Run outside signoff with this bench and the new buffer, tt gave 7.10 ppm and 83.6 ps and ff 10.36 ppm and 53.6 ps.
+
+The first clean-clone run with this bench then stopped at ss on "time reversal in Icarus Shim VPI" at 352 and 752 ns, the hazard of attempt 3, which the changed output buffer had brought back. The d_cosim instance's output delay went from 10 ps to 300 ps, a kit flop's clock-to-output, which is longer than the largest time step (18.2 ps). In the clean-clone run of commit 2590fd9 the loop gave 9.43, 50.12 and 11.38 ppm and 83.8, 102.5 and 54.2 ps at tt, ss and ff. So ``lock_frequency`` is met at every corner and ``lock_phase`` at tt and ff. At ss the phase error over the last 20 cycles is -80.7 ps on average, with fb early, and 41.6 ps peak to peak on top.
+

@@ -15,15 +15,15 @@ Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE
 
 ## Results
 
-The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. The loop model is not built yet. The figures come from `make test` on a clean clone of commit c028531 with an empty HOME, which runs `signoff run` on `signoff/clamod.toml` (kind models, verdict OPEN) and on `signoff/frontend.toml` (kind analog, the drawn divider, verdict PASS). The commits after it changed only documents. The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
+The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. The loop model is not built yet. The figures come from `make test` on a clean clone of commit 2590fd9 with an empty HOME, which runs `signoff run` on `signoff/clamod.toml` (kind models, verdict OPEN) and on `signoff/frontend.toml` (kind analog, the drawn divider, verdict PASS). The commits after it changed only documents. The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
 
 | Row | Figure | Limit | Bench |
 |---|---|---|---|
-| lock_typical_frequency | 14.8 ppm at tt | at most 100 ppm | loop |
-| lock_typical_phase | 88.4 ps at tt | at most 100 ps | loop |
-| lock_frequency | 14.8, 67.5, 8.1 ppm at tt, ss, ff | at most 100 ppm | loop |
-| lock_phase | 88.4, 113.0, 65.8 ps, so it is open at ss | at most 100 ps | loop |
-| power | 2.79 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
+| lock_typical_frequency | 9.4 ppm at tt | at most 100 ppm | loop |
+| lock_typical_phase | 83.8 ps at tt | at most 100 ps | loop |
+| lock_frequency | 9.4, 50.1, 11.4 ppm at tt, ss, ff | at most 100 ppm | loop |
+| lock_phase | 83.8, 102.5, 54.2 ps, so it is open at ss | at most 100 ps | loop |
+| power | 2.76 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
 | osc_low | 528, 412, 742 MHz | at most 900 MHz | oscillator |
 | osc_high | 1555, 1194, 2268 MHz | at least 1100 MHz | oscillator |
 | band_overlap | 8.2, 10.4, 6.7% | at least 5% | oscillator |
@@ -33,7 +33,21 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 | dtc_range | 3.72, 5.47, 2.53 ns | at least 2.3 ns | dtc |
 | dtc_inl | 6.43, 3.98, 5.24, 3.99, 3.99 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
 
-The DTC is what sets this loop apart. With its code held at zero (`make loop-dtc-off`, run with the previous DTC and the schematic divider), the tt loop shows 910 ps of phase error at the PFD over the last 20 reference cycles, against 71.6 ps from the same bench and DTC with the code running. That comparison is recorded and gates nothing. The loop deck holds 647 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 18.1, 14.1 and 23.8 minutes of CPU at tt, ss and ff in the CI run above, with the other benches running beside it.
+The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`, judged in the same run at tt, ss and ff.
+
+| Row | Figure (least and greatest over the corners) | Limit | Bench |
+|---|---|---|---|
+| retimer_setup, retimer_hold | 34.1 to 46.4%, 41.1 to 44.8% of a period | at least 25% | divider |
+| p_margin_after_sampling, p_margin_before_sampling | 4.11 to 4.42 ns, 6.34 to 6.51 ns | at least 0.5 ns | divider |
+| div_clk_width_min, div_clk_width_max | 3.15 to 3.20 ns at 1.3 GHz, 4.52 to 4.58 ns at 900 MHz | 3 to 5 ns | divider |
+| bias_supply | 0.48 to 0.73% over 1.71 to 1.89 V | at most 5% | bias |
+| bias_current | 8.62 to 11.99 µA | 7 to 13 µA | bias |
+| bias_startup | 236 to 516 ns | at most 1000 ns | bias |
+| vhold_centre | 0.802 to 0.885 V | 0.8 to 0.9 V | bias |
+| output_duty_low, output_duty_high | 47.5 to 52.2% | 45 to 55% | outbuf |
+| output_rise, output_fall | at most 114.6 and 123.2 ps | at most 150 ps | outbuf |
+
+The DTC is what sets this loop apart. With its code held at zero (`make loop-dtc-off`, run with the previous DTC and the schematic divider), the tt loop shows 910 ps of phase error at the PFD over the last 20 reference cycles, against 71.6 ps from the same bench and DTC with the code running. That comparison is recorded and gates nothing. The loop deck holds 648 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 21.9, 18.7 and 27.5 minutes of CPU at tt, ss and ff in the CI run above, with the other benches running beside it.
 
 The lock transient at tt (`signoff sim signoff/clamod.toml loop --corner tt`, with the previous DTC and the schematic divider):
 
