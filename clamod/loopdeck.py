@@ -39,7 +39,7 @@ class LoopSetup:
     saves: tuple = ("ref", "fb", "div_clk", "vctrl", "early", "clk_out", "xtop.vco_out")
     codes_saved: bool = False
     vco_kick: str = ""
-    pfd_idle: tuple = ()
+    bistable: tuple = ()
 
     @property
     def ratio(self):
@@ -221,7 +221,7 @@ def loop_deck(setup, files, title):
 
     lines.append("\n* preset")
     presets = [f"v(vctrl)={setup.vctrl:.4f}", _kick("xtop.", setup.vco_kick, setup.vdd)]
-    presets += [f"v(xtop.xpfd.{node})={setup.vdd if high else 0}" for node, high in setup.pfd_idle]
+    presets += [f"v({node})={setup.vdd if high else 0}" for node, high in setup.bistable]
     lines.append(".ic " + " ".join(presets))
 
     saves = list(setup.saves)

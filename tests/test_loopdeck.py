@@ -3,52 +3,52 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clamod import bench, loopdeck
-from clamod.bench import BenchError
+from clamod import bench, corner, lockmeasure, loopdeck, netlist, presets
+from clamod.runs import BenchError
 
-KIT = Path(bench.COMBINED)
+KIT = Path(corner.COMBINED)
 needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="the PDK is not installed here")
 
 
 # corner header
 
 @needs_kit
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_own_header_passes_its_check(tmp_path, corner):
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_own_header_passes_its_check(tmp_path, name):
     header = tmp_path / "header.spice"
-    bench.write_header(corner, header)
-    values = bench.CORNERS[corner]
-    bench.check_header(header, corner, values["vdd"], values["temp"])
+    corner.write_header(name, header)
+    values = corner.CORNERS[name]
+    corner.check_header(header, name, values["vdd"], values["temp"])
 
 
 @needs_kit
 def test_header_of_another_corner_fails(tmp_path):
     header = tmp_path / "header.spice"
-    bench.write_header("ss", header)
+    corner.write_header("ss", header)
     with pytest.raises(BenchError):
-        bench.check_header(header, "tt", 1.71, 125)
+        corner.check_header(header, "tt", 1.71, 125)
 
 
 @needs_kit
 def test_header_with_wrong_supply_or_temperature_fails(tmp_path):
     header = tmp_path / "header.spice"
-    bench.write_header("tt", header)
+    corner.write_header("tt", header)
     with pytest.raises(BenchError):
-        bench.check_header(header, "tt", 1.71, 25)
+        corner.check_header(header, "tt", 1.71, 25)
     with pytest.raises(BenchError):
-        bench.check_header(header, "tt", 1.8, 125)
+        corner.check_header(header, "tt", 1.8, 125)
 
 
 def test_header_naming_a_missing_kit_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".include /opt/nokit/models/corners/tt.spice\n.temp 25\n.param vdd=1.8\n")
     with pytest.raises(BenchError):
-        bench.check_header(header, "tt", 1.8, 25)
+        corner.check_header(header, "tt", 1.8, 25)
 
 
 def test_missing_header_fails(tmp_path):
     with pytest.raises(BenchError):
-        bench.check_header(tmp_path / "none.spice", "tt", 1.8, 25)
+        corner.check_header(tmp_path / "none.spice", "tt", 1.8, 25)
 
 
 def test_signoff_run_without_corner_fails(tmp_path, monkeypatch, capsys):
@@ -78,7 +78,7 @@ x2 b y vdd vss inv
 def scan(tmp_path, top_body, extra=""):
     path = tmp_path / "cells.spice"
     path.write_text(CELLS + extra + f".subckt clamod_top a y vdd vss\n{top_body}\n.ends\n")
-    return bench.scan_hierarchy("clamod_top", bench.read_subcircuits([path]))
+    return netlist.scan_hierarchy("clamod_top", netlist.read_subcircuits([path]))
 
 
 def test_scan_counts_transistors(tmp_path):
@@ -102,13 +102,13 @@ def test_scan_rejects_multiplier_on_own_subcircuit(tmp_path):
 
 
 def test_scan_rejects_behavioural_stand_in(tmp_path):
-    stand_in = bench.ROOT / "benches" / "behavioural" / "outbuf.spice"
+    stand_in = netlist.ROOT / "benches" / "behavioural" / "outbuf.spice"
     top = tmp_path / "top.spice"
     top.write_text(".subckt clamod_top a y vdd vss\nx1 a y vdd vss outbuf\n.ends\n")
-    subcircuits = bench.read_subcircuits([stand_in, top])
-    problems, _ = bench.scan_hierarchy("clamod_top", subcircuits)
+    subcircuits = netlist.read_subcircuits([stand_in, top])
+    problems, _ = netlist.scan_hierarchy("clamod_top", subcircuits)
     assert problems and "behavioural" in problems[0]
-    problems, _ = bench.scan_hierarchy("clamod_top", subcircuits, allowed_files=[stand_in])
+    problems, _ = netlist.scan_hierarchy("clamod_top", subcircuits, allowed_files=[stand_in])
     assert problems == []
 
 
@@ -134,7 +134,7 @@ def test_every_stand_in_keeps_its_ports():
     }
     assert set(ports) == set(loopdeck.BLOCKS)
     for name, pins in ports.items():
-        text = (bench.ROOT / "benches" / "behavioural" / f"{name}.spice").read_text()
+        text = (netlist.ROOT / "benches" / "behavioural" / f"{name}.spice").read_text()
         assert f".subckt {name} {pins}\n" in text
 
 
@@ -199,19 +199,19 @@ class FakeRuns:
 @pytest.mark.parametrize("target, band, vctrl", [(1.005e9, 8, 0.875), (1.02e9, 8, 0.95),
                                                   (1.03e9, 7, 0.75), (0.9e9, 10, 0.85)])
 def test_presets_pick_nearest_band_and_vctrl(monkeypatch, target, band, vctrl):
-    monkeypatch.setattr(bench, "PresetRuns", FakeRuns)
+    monkeypatch.setattr(presets, "PresetRuns", FakeRuns)
     monkeypatch.setattr(loopdeck.LoopSetup, "target_hz", property(lambda self: target))
-    found_band, found_vctrl, step = bench.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8)
+    found_band, found_vctrl, step = presets.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8)
     assert found_band == band
     assert found_vctrl == pytest.approx(vctrl, abs=1e-6)
     assert step == pytest.approx(12.5e-12)
 
 
 def test_presets_refuse_vctrl_outside_window(monkeypatch):
-    monkeypatch.setattr(bench, "PresetRuns", FakeRuns)
+    monkeypatch.setattr(presets, "PresetRuns", FakeRuns)
     monkeypatch.setattr(loopdeck.LoopSetup, "target_hz", property(lambda self: 1.6e9))
     with pytest.raises(BenchError):
-        bench.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8)
+        presets.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8)
 
 
 # a simulator ends with its bench
@@ -226,8 +226,8 @@ def test_child_ends_when_its_parent_goes(tmp_path):
     pid_file = tmp_path / "child.pid"
     parent = subprocess.Popen([sys.executable, "-c",
         "import subprocess, sys\n"
-        "from clamod import bench\n"
-        "child = subprocess.Popen(['sleep', '60'], preexec_fn=bench.end_with_parent)\n"
+        "from clamod import runs\n"
+        "child = subprocess.Popen(['sleep', '60'], preexec_fn=runs.end_with_parent)\n"
         f"open({str(pid_file)!r}, 'w').write(str(child.pid))\n"
         "child.wait()\n"], cwd=Path(__file__).resolve().parent.parent)
     for _ in range(200):
@@ -253,17 +253,17 @@ def test_child_ends_when_its_parent_goes(tmp_path):
 # netlists outside signoff
 
 def test_drawn_cells_are_the_ones_with_a_layout():
-    assert bench.drawn_cells() == {"div23_tspc", "div23_cmos", "retime_ff"}
+    assert netlist.drawn_cells() == {"div23_tspc", "div23_cmos", "retime_ff"}
 
 
 def test_drawn_cell_without_its_extraction_fails():
     with pytest.raises(BenchError, match="make extracted"):
-        bench.cell_netlist("no_such_cell", {"no_such_cell"})
+        netlist.cell_netlist("no_such_cell", {"no_such_cell"})
 
 
 def test_schematic_cell_without_its_netlist_fails():
     with pytest.raises(BenchError, match="make netlists"):
-        bench.cell_netlist("no_such_cell", set())
+        netlist.cell_netlist("no_such_cell", set())
 
 
 def test_reference_repeats_startup_edges_then_runs_at_its_period():
@@ -290,12 +290,12 @@ def test_reference_refuses_edges_closer_than_its_ramps():
     ([5.932e-9, 10.023e-9, 23.719e-9, 45.188e-9, 66.652e-9], 2),
 ])
 def test_first_whole_cycle_skips_the_divider_start_up(edges, index):
-    assert bench.first_whole_cycle(np.array(edges)) == index
+    assert lockmeasure.first_whole_cycle(np.array(edges)) == index
 
 
 def test_first_whole_cycle_needs_two_edges():
-    with pytest.raises(bench.BenchError):
-        bench.first_whole_cycle(np.array([5e-9]))
+    with pytest.raises(BenchError):
+        lockmeasure.first_whole_cycle(np.array([5e-9]))
 
 
 def test_logic_delay_exceeds_the_largest_step(tmp_path):
@@ -305,3 +305,44 @@ def test_logic_delay_exceeds_the_largest_step(tmp_path):
     assert "delay=300p)" in deck
     with pytest.raises(loopdeck.DeckError):
         loopdeck.loop_deck(loopdeck.LoopSetup(stop_time=0.1e-6, max_step=400e-12), files, "loop")
+
+
+# presets of bistable nodes
+
+def preset_cells(plates=("s1_4", "s6_0")):
+    cells = {
+        "pfd": (Path("pfd.spice"), ["xr1 refn upc r1 vdd vss nand2_sym", "xf2 f1 f3 f2 vdd vss nand2_sym",
+                                    "xd f1 f2 rstd dnc vdd vss nand3_sym"]),
+        "retime_ff": (Path("r.spice"), ["XM58 hold_n hold sr_u vdd pfet", "XM62 hold hold_n sr_v vdd pfet"]),
+        "bbpd": (Path("b.spice"), ["XMSRP1 early setb vdd vdd pfet", "XMSRP3 earlyb resetb vdd vdd pfet"]),
+        "dtc": (Path("d.spice"), [f"XM{index} {plate} code vss vss nfet" for index, plate in enumerate(plates)]
+                + [f"XC{index} n1 {plate} cap_mim" for index, plate in enumerate(plates)]
+                + ["XM9 n1 in vss vss nfet"]),
+    }
+    return cells
+
+
+def test_presets_cover_every_bistable_block():
+    presets = dict(bench.bistable_presets(preset_cells(), []))
+    assert presets["xtop.xpfd.upc"] is True and presets["xtop.xpfd.r1"] is False
+    assert presets["xtop.xretime.hold"] is False and presets["xtop.xretime.hold_n"] is True
+    assert presets["xtop.xbbpd.early"] is False and presets["xtop.xbbpd.earlyb"] is True
+    assert presets["xtop.xdtc.s1_4"] is False and presets["xtop.xdtc.s6_0"] is False
+    assert "xtop.xdtc.n1" not in presets
+
+
+def test_presets_skip_stand_ins():
+    presets = dict(bench.bistable_presets(preset_cells(), ["dtc", "bbpd"]))
+    assert not any(node.startswith(("xtop.xdtc.", "xtop.xbbpd.")) for node in presets)
+
+
+def test_preset_of_a_missing_node_fails():
+    cells = preset_cells()
+    cells["retime_ff"] = (Path("r.spice"), ["XM58 q_n hold sr_u vdd pfet"])
+    with pytest.raises(BenchError, match="hold_n"):
+        bench.bistable_presets(cells, [])
+
+
+def test_dtc_without_plates_fails():
+    with pytest.raises(BenchError, match="plates"):
+        bench.bistable_presets(preset_cells(plates=()), [])

@@ -1,0 +1,90 @@
+"""Lock figures from the loop run's raw file, and its lock transient plot."""
+
+from pathlib import Path
+
+import numpy as np
+
+from clamod import loopdeck, waveform
+from clamod.runs import BenchError
+
+REFERENCE_PERIOD = 1 / loopdeck.REFERENCE_HZ
+
+
+def measure(raw_path, setup, vdd):
+    data = waveform.read_raw(raw_path)
+    timebase = waveform.vector(data, "time")
+    stop = timebase[-1]
+    if stop < setup.stop_time * 0.999:
+        raise BenchError(f"run ended at {stop:g} s, short of {setup.stop_time:g} s")
+    half = vdd / 2
+    hysteresis = 0.2 * vdd
+
+    vco = waveform.crossings(timebase, waveform.vector(data, "v(xtop.vco_out)"), half, True, hysteresis)
+    reference = waveform.crossings(timebase, waveform.vector(data, "v(ref)"), half, True, hysteresis)
+    feedback = waveform.crossings(timebase, waveform.vector(data, "v(fb)"), half, True, hysteresis)
+
+    frequency_window = (stop - 50 * REFERENCE_PERIOD, stop)
+    phase_window = (stop - 20 * REFERENCE_PERIOD, stop)
+    frequency = waveform.mean_frequency(vco, *frequency_window)
+    errors = waveform.phase_errors(reference, feedback, *phase_window)
+
+    supply = waveform.vector(data, "i(vdd)")
+    interface = waveform.vector(data, "i(vio)")
+    analog_mw = -waveform.mean_power(timebase, vdd, supply, *frequency_window) * 1e3
+    interface_mw = -waveform.mean_power(timebase, vdd, interface, *frequency_window) * 1e3
+    if analog_mw <= 0 or interface_mw < 0:
+        raise BenchError(f"supply power is not positive ({analog_mw:.4g} mW loop, {interface_mw:.4g} mW interface)")
+
+    return {
+        "frequency_hz": frequency,
+        "freq_error_ppm": abs(waveform.frequency_error_ppm(frequency, setup.target_hz)),
+        "freq_offset_ppm": waveform.frequency_error_ppm(frequency, setup.target_hz),
+        "phase_error_ps": abs(waveform.worst_abs(errors)) * 1e12,
+        "phase_error_signed_ps": waveform.worst_abs(errors) * 1e12,
+        "power_mw": analog_mw + interface_mw,
+        "analog_mw": analog_mw,
+        "interface_mw": interface_mw,
+        "timebase": timebase,
+        "vctrl": waveform.vector(data, "v(vctrl)"),
+        "reference_edges": reference,
+        "feedback_edges": feedback,
+    }
+
+
+def plot_lock(result, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    reference = result["reference_edges"]
+    feedback = result["feedback_edges"]
+    pairs = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))] if feedback.size else np.nan
+        if abs(nearest - edge) < REFERENCE_PERIOD / 4:
+            pairs.append((edge, nearest - edge))
+    pairs = np.array(pairs) if pairs else np.empty((0, 2))
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    upper.plot(result["timebase"] * 1e6, result["vctrl"], linewidth=0.8)
+    upper.set_ylabel("vctrl (V)")
+    upper.set_title(title, fontsize=8)
+    lower.plot(pairs[:, 0] * 1e6, pairs[:, 1] * 1e12, marker=".", linewidth=0.8)
+    lower.set_ylabel("t_fb - t_ref (ps)")
+    lower.set_xlabel("time (us)")
+    for axis in (upper, lower):
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def first_whole_cycle(edges, tolerance=0.1):
+    """Index of the fb edge after the divider's last short power-up cycle in the timing slice.
+
+    Only short cycles count, because vctrl falls in the slice once fb leads the parked reference."""
+    if len(edges) < 2:
+        raise BenchError(f"only {len(edges)} fb edges in the timing slice")
+    short = np.flatnonzero(np.diff(edges) < (1 - tolerance) * REFERENCE_PERIOD)
+    return int(short[-1]) + 1 if short.size else 0
