@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst %,build/layout/%.mag,div23_tspc div23_cmos retime_ff)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := build/python-packages.stamp
 
-.PHONY: all netlists layout extracted rtl unit test signoff loop loop-dtc-off plots clean
+.PHONY: all netlists layout extracted rtl unit test signoff loop loop-dtc-off plots crossings clean
 
 # Python packages of the benches, plots and tests
 $(PACKAGES): requirements.txt
@@ -71,6 +71,24 @@ plots: all $(PACKAGES)
 	signoff sim signoff/clamod.toml oscillator --corner tt
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) layout/plot.py
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# A failing bench does not stop the others; every run's figures and verdict land in one log.
+CROSSING_BENCHES := bias cp pfd bbpd outbuf mon_div16 oscillator divider dtc
+CROSSINGS := ss_cold:ss:temp=-40 ff_hot_low:ff:temp=125,vdd=1.71 ss_rc_low:ss_rc_low: ff_rc_high:ff_rc_high:
+
+crossings: all extracted $(PACKAGES)
+	@mkdir -p build/crossings; rm -f build/crossings/summary.log
+	@for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	  options=""; for setting in $$(echo $$at | tr ',' ' '); do options="$$options --at $$setting"; done; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$name ($$corner$$options)" | tee -a build/crossings/summary.log; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner $$options --samples 0 \
+	      --out build/crossings/$$bench-$$name >> build/crossings/summary.log 2>&1 \
+	      || echo "   $$bench at $$name FAILED (exit $$?)" | tee -a build/crossings/summary.log; \
+	  done; \
+	done
 
 clean:
 	rm -rf build
