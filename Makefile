@@ -92,3 +92,20 @@ crossings: all extracted $(PACKAGES)
 
 clean:
 	rm -rf build
+
+# Logic synthesis on sky130_fd_sc_hd at tt, failing on latches or unmapped cells
+.PHONY: synth
+
+LOGIC_RTL := $(addprefix rtl/,clamod_logic.sv clamod_regs.sv clamod_seq.sv clamod_monitor.sv clamod_lock.sv clamod_lms.sv clamod_mash.sv)
+LOGIC_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SYNTH_SCRIPT := read_liberty -lib $(LOGIC_LIBERTY); read_slang $(LOGIC_RTL) --top clamod_logic; hierarchy -check -top clamod_logic; \
+  synth -top clamod_logic -flatten; select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch* t:$$sr; \
+  dfflibmap -liberty $(LOGIC_LIBERTY) -dont_use *lpflow*; abc -liberty $(LOGIC_LIBERTY) -dont_use *lpflow*; opt_clean; \
+  select -assert-none t:$$*; check -assert; \
+  tee -o build/synth/stat.txt stat -liberty $(LOGIC_LIBERTY); write_verilog -noattr build/synth/clamod_logic.v
+
+# abc hangs where TMPDIR is long, so it is set here
+synth: $(LOGIC_RTL)
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
+	@grep -iE "cells|chip area" build/synth/stat.txt

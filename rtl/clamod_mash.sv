@@ -39,7 +39,8 @@ module clamod_mash (
     input  logic [15:0] frac,
     input  logic [15:0] gain,
     output logic [3:0]  p,
-    output logic [7:0]  code
+    output logic [7:0]  code,
+    output logic [16:0] residue
 );
 
     // MASH 1-1
@@ -57,8 +58,8 @@ module clamod_mash (
     logic [1:0] offset_delayed;
     logic [1:0] offset;
 
-    // E2[k] - E2[k-1] = E1[k] - carry2[k], so residue + 1 needs no subtractor
-    logic [16:0] residue;
+    // E2[k] - E2[k-1] = E1[k] - carry2[k], so residue + 1 needs no subtractor.
+    // The LMS reads it too, and pairs it with the early sign of edge k+3.
 
     // Code pipeline, 24 fraction bits
     logic [32:0] product;

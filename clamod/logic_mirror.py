@@ -1,0 +1,352 @@
+"""Bit-true mirrors of clamod_lms, clamod_seq, clamod_lock and clamod_monitor."""
+
+FRAC_BITS = 16
+NF_RESET = 20 << FRAC_BITS
+NF_LOW = 18 << FRAC_BITS
+NF_HIGH = 22 << FRAC_BITS
+
+OFF, BIAS, SEARCH, ACQUIRE, TRACK, LOCKED = range(6)
+STATE_NAMES = ["OFF", "BIAS", "SEARCH", "ACQUIRE", "TRACK", "LOCKED"]
+
+GAIN_RESET = 80 << 20
+GAIN_LOW = 32 << 20
+GAIN_HIGH = 160 << 20
+BLEED_LIMIT = 15 << 7
+RESIDUE_MEAN = 1 << FRAC_BITS
+BOUND_UPDATES = 1 << 10
+
+COUNT_MASK = 0xFFF
+
+
+def nf_word(nint, frac):
+    """The NF register word: nint in [20:16], frac in [15:0]."""
+    return (nint << FRAC_BITS) | frac
+
+
+def nf_in_range(word):
+    return NF_LOW <= (word & 0x1FFFFF) <= NF_HIGH
+
+
+def bleed_code(value):
+    """Sign-magnitude bleed word of the pump, bit 4 set for sinking."""
+    return (16 | -value) if value < 0 else value
+
+
+class Lms:
+    """Register state of clamod_lms; call div_rise once per div_clk edge."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.early_sample = 0
+        self.early_sync = 0
+        self.residue_delay = [RESIDUE_MEAN] * 5
+        self.run_meta = self.run_sync = 0
+        self.override_meta = self.override_sync = 0
+        self.override_meta_word = self.override_sync_word = self.override_last_word = 0
+        self.override_taken = GAIN_RESET >> 12
+        self.request_meta = self.request_sync = 0
+        self.gain_acc = GAIN_RESET
+        self.bleed_acc = 0
+        self.bound_updates = 0
+        self.snapshot_gain = GAIN_RESET >> 12
+        self.snapshot_bleed = 0
+        self.snapshot_ack = 0
+
+    @property
+    def gain(self):
+        return self.override_taken if self.override_sync else self.gain_acc >> 12
+
+    @property
+    def bleed_value(self):
+        """Bleed in DAC steps, -15 to 15."""
+        return (self.bleed_acc + 64) >> 7
+
+    @property
+    def bleed(self):
+        return bleed_code(self.bleed_value)
+
+    @property
+    def cal_fail(self):
+        return self.bound_updates >> 10
+
+    def div_rise(self, early, residue, run=1, override=0, override_gain=0, snapshot_request=0):
+        update = self.run_sync and not self.override_sync
+        offset = self.residue_delay[4] - RESIDUE_MEAN
+        gain_sum = self.gain_acc + offset if self.early_sync else self.gain_acc - offset
+        gain_next = min(max(gain_sum, GAIN_LOW), GAIN_HIGH)
+        bleed_sum = self.bleed_acc - 1 if self.early_sync else self.bleed_acc + 1
+        bleed_next = min(max(bleed_sum, -BLEED_LIMIT), BLEED_LIMIT)
+        at_bound = gain_next in (GAIN_LOW, GAIN_HIGH) or abs(bleed_next) == BLEED_LIMIT
+        gain, bleed = self.gain, self.bleed
+
+        self.early_sample, self.early_sync = early, self.early_sample
+        self.residue_delay = [residue] + self.residue_delay[:4]
+
+        self.run_meta, self.run_sync = run, self.run_meta
+        self.override_meta, self.override_sync = override, self.override_meta
+        if self.override_sync_word == self.override_last_word:
+            self.override_taken = self.override_sync_word
+        self.override_meta_word, self.override_sync_word, self.override_last_word = (
+            override_gain, self.override_meta_word, self.override_sync_word)
+
+        if update:
+            self.gain_acc, self.bleed_acc = gain_next, bleed_next
+            if not at_bound:
+                self.bound_updates = 0
+            elif self.bound_updates < BOUND_UPDATES:
+                self.bound_updates += 1
+
+        request_sync = self.request_sync
+        self.request_meta, self.request_sync = snapshot_request, self.request_meta
+        if request_sync != self.snapshot_ack:
+            self.snapshot_gain, self.snapshot_bleed = gain, bleed
+            self.snapshot_ack = request_sync
+
+
+class Seq:
+    """Register state of clamod_seq; call ref_rise once per ref_clk edge."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.state = OFF
+        self.timer = 0
+        self.step = 0
+        self.band = 8
+        self.start_sample = 0
+        self.use_override = 0
+        self.first_band = 0
+        self.first_miss = 0
+        self.band_fail = 0
+        self.bias_en = 0
+        self.hold = 1
+        self.mash_run = 0
+        self.tracking = 0
+        self.searching = 0
+
+    def ref_rise(self, enable, band_override, band_value, nf, nf_write, reach, mon_count, locked):
+        state, timer, step, band = self.state, self.timer, self.step, self.band
+
+        count = (mon_count - self.start_sample) & COUNT_MASK
+        count_done = timer == (135 if step >= 4 else 71)
+        fast_coarse = (count << 14) > nf
+        miss = (count << 13) - nf
+        reach_limit = (reach + 1) << 13
+        end_band_only = (band == 15 and miss > 0) or (band == 0 and miss <= 0)
+        if step == 4 or abs(miss) < abs(self.first_miss):
+            chosen_band, chosen_miss = band, miss
+        else:
+            chosen_band, chosen_miss = self.first_band, self.first_miss
+        beyond_reach = ((chosen_band == 0 and -chosen_miss > reach_limit)
+                        or (chosen_band == 15 and chosen_miss > reach_limit))
+
+        state_next = state
+        timer_next = (timer + 1) & 0xFF
+        step_next = step
+        band_next = band
+        start_next = self.start_sample
+        use_override_next = self.use_override
+        first_band_next, first_miss_next = self.first_band, self.first_miss
+        band_fail_next = 0
+
+        if not enable:
+            state_next, timer_next = OFF, 0
+        else:
+            if state == OFF:
+                state_next, timer_next = BIAS, 0
+            elif state == BIAS:
+                if timer == 63:
+                    state_next, timer_next = SEARCH, 0
+            elif state == SEARCH:
+                if self.use_override:
+                    if timer == 7:
+                        state_next, timer_next = ACQUIRE, 0
+                else:
+                    if timer == 7:
+                        start_next = mon_count
+                    if count_done:
+                        timer_next = 0
+                        step_next = (step + 1) & 7
+                        if step < 4:
+                            mask = 1 << (3 - (step & 3))
+                            band_next = band if fast_coarse else band & ~mask & 0xF
+                            if step != 3:
+                                band_next |= mask >> 1
+                        elif step == 4 and not end_band_only:
+                            first_band_next, first_miss_next = band, miss
+                            band_next = band + 1 if miss > 0 else band - 1
+                        else:
+                            band_next = chosen_band
+                            band_fail_next = int(beyond_reach)
+                            state_next = ACQUIRE
+            elif state == ACQUIRE:
+                if timer == 127:
+                    state_next, timer_next = TRACK, 0
+            elif state == TRACK:
+                if locked:
+                    state_next = LOCKED
+            elif state == LOCKED:
+                if not locked:
+                    state_next = TRACK
+            else:
+                state_next, timer_next = OFF, 0
+
+            if nf_write and state >= ACQUIRE:
+                state_next, timer_next = BIAS, 0
+
+            if state_next == SEARCH and state != SEARCH:
+                timer_next, step_next = 0, 0
+                use_override_next = band_override
+                band_next = band_value if band_override else 8
+
+        if state_next in (TRACK, LOCKED, OFF):
+            timer_next = 0
+
+        self.state, self.timer, self.step, self.band = state_next, timer_next, step_next, band_next
+        self.start_sample = start_next
+        self.use_override = use_override_next
+        self.first_band, self.first_miss = first_band_next, first_miss_next
+        self.band_fail = band_fail_next
+        self.bias_en = int(state_next != OFF)
+        self.hold = int(state_next <= SEARCH)
+        self.mash_run = int(state_next >= ACQUIRE)
+        self.tracking = int(state_next in (TRACK, LOCKED))
+        self.searching = int(state_next == SEARCH)
+
+
+class Lock:
+    """Register state of clamod_lock; call ref_rise once per ref_clk edge."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.near_reads = 0
+        self.far_read = 0
+        self.locked = 0
+        self.lock_lost = 0
+
+    def ref_rise(self, clear, nf, read_done, read_count):
+        if clear:
+            self.reset()
+            return
+        error = (read_count << 11) - nf
+        near = abs(error) <= 2 << 11
+        far = abs(error) > 8 << 11
+        self.lock_lost = 0
+        if not read_done:
+            return
+        if not self.locked:
+            self.near_reads = (self.near_reads + 1) & 3 if near else 0
+            if near and self.near_reads == 0:
+                self.locked = 1
+        else:
+            if far and self.far_read:
+                self.locked, self.lock_lost, self.far_read = 0, 1, 0
+            else:
+                self.far_read = int(far)
+
+
+class Monitor:
+    """Register state of clamod_monitor.
+
+    mon_rise advances the Gray counter; ref_rise is the reference edge.
+    """
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.mon_reset()
+        self.ref_reset()
+
+    def mon_reset(self):
+        self.binary_count = 0
+        self.gray_count = 0
+
+    def ref_reset(self):
+        self.gray_meta = self.gray_sync = 0
+        self.early_meta = self.early_sync = 0
+        self.read_timer = 0
+        self.last_sample = 0
+        self.reads = [0, 0, 0, 0]
+        self.balances = [0, 0, 0, 0]
+        self.balance = 0
+        self.valid_reads = 0
+        self.read_done = 0
+        self.error = 0
+
+    @staticmethod
+    def gray(value):
+        return value ^ (value >> 1)
+
+    @staticmethod
+    def binary(gray):
+        value = 0
+        while gray:
+            value ^= gray
+            gray >>= 1
+        return value
+
+    def mon_rise(self):
+        self.binary_count = (self.binary_count + 1) & COUNT_MASK
+        self.gray_count = self.gray(self.binary_count)
+
+    @property
+    def mon_count(self):
+        return self.binary(self.gray_sync)
+
+    @property
+    def read_count(self):
+        return self.reads[0]
+
+    @property
+    def window_count(self):
+        return sum(self.reads)
+
+    @property
+    def sign_balance(self):
+        return sum(self.balances) & 0xFFFF
+
+    @staticmethod
+    def window_target(nf):
+        return nf >> 9
+
+    def ref_rise(self, early, clear, nf):
+        mon_count = self.mon_count
+        read_now = self.read_timer == 511
+        new_read = (mon_count - self.last_sample) & COUNT_MASK
+        new_balance = self.balance + (1 if self.early_sync else -1)
+        new_window = new_read + sum(self.reads[:3])
+        window_error = (new_window << 9) - nf
+
+        self.gray_meta, self.gray_sync = self.gray_count, self.gray_meta
+        self.early_meta, self.early_sync = early, self.early_meta
+
+        if clear:
+            self.read_timer = 0
+            self.last_sample = mon_count
+            self.reads = [0, 0, 0, 0]
+            self.balances = [0, 0, 0, 0]
+            self.balance = 0
+            self.valid_reads = 0
+            self.read_done = 0
+            self.error = 0
+            return
+
+        self.read_timer = (self.read_timer + 1) & 0x1FF
+        self.read_done = int(read_now)
+        self.error = 0
+        if read_now:
+            self.last_sample = mon_count
+            self.reads = [new_read] + self.reads[:3]
+            self.balances = [new_balance] + self.balances[:3]
+            self.balance = 0
+            if self.valid_reads >= 3:
+                self.error = int(abs(window_error) > 4 << 9)
+            self.valid_reads = min(self.valid_reads + 1, 4)
+        else:
+            self.balance = new_balance

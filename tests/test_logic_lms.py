@@ -1,0 +1,103 @@
+"""LMS pairing and convergence: the MASH and LMS mirrors around an ideal edge model."""
+
+import random
+
+import pytest
+
+from clamod.logic_mirror import Lms
+from clamod.mash import Mash, nf_words
+
+BLEED_STEP_NS = 0.004
+
+
+def closed_loop(nf, true_gain, cycles, lms=None, offset_ns=0.0, jitter_ns=0.003, seed=1):
+    """Gain (codes a period) and bleed after each update, with the DTC's LSB set by true_gain.
+
+    Each divided edge is delayed by code x LSB, and a slow loop stands in for
+    the PLL, which balances the pump's charge. A sourcing bleed moves that
+    balance, and so fb, earlier by 4 ps a step. The BB flop calls early when
+    fb comes before ref less offset_ns.
+    """
+    rng = random.Random(seed)
+    nint, frac = nf_words(nf)
+    period = 20.0 / (nint + frac / 65536)
+    lsb = period / true_gain
+    mash = Mash(nint, frac, 0)
+    lms = lms or Lms()
+    time, ref_phase, early = 0.0, 0.0, 0
+    gains, bleeds = [], []
+    for edge in range(cycles):
+        fb = time + mash.code * lsb + rng.gauss(0.0, jitter_ns)
+        error = fb - (edge * 20.0 + ref_phase)
+        balance = error + lms.bleed_value * BLEED_STEP_NS
+        modulus = mash.modulus
+
+        mash.gain = lms.gain
+        residue = mash.residue
+        mash.div_rise()
+        lms.div_rise(early, residue)
+        mash.div_fall()
+        mash.dtc_fall()
+
+        early = int(error < offset_ns)
+        ref_phase += 0.02 * balance
+        time += modulus * period
+        gains.append(lms.gain / 256)
+        bleeds.append(lms.bleed_value)
+    return gains, bleeds, lms
+
+
+@pytest.mark.parametrize("nf", [20.1, 18 + 1 / 64, 21.9])
+@pytest.mark.parametrize("true_gain", [36.0, 60.0, 130.0])
+def test_gain_converges_within_a_few_thousand_updates(nf, true_gain):
+    gains, _, lms = closed_loop(nf, true_gain, 6000)
+    assert not lms.cal_fail
+    settled = [gain / true_gain - 1 for gain in gains[4000:]]
+    assert abs(sum(settled)) / len(settled) < 0.005
+    assert sum(abs(error) for error in settled) / len(settled) < 0.01
+
+
+# The same loop with the residue paired one edge early or late must not trim
+class PairedEarly(Lms):
+    def div_rise(self, early, residue, *words):
+        super().div_rise(early, residue, *words)
+        self.residue_delay[4] = self.residue_delay[3]
+
+
+class PairedLate(Lms):
+    def reset(self):
+        super().reset()
+        self.extra = 1 << 16
+
+    def div_rise(self, early, residue, *words):
+        extra = self.residue_delay[4]
+        super().div_rise(early, residue, *words)
+        self.residue_delay[4], self.extra = self.extra, extra
+
+
+@pytest.mark.parametrize("variant", [PairedEarly, PairedLate], ids=lambda variant: variant.__name__)
+def test_wrong_pairing_does_not_trim(variant):
+    gains, _, _ = closed_loop(20.1, 60.0, 6000, lms=variant())
+    assert max(abs(gain / 60.0 - 1) for gain in gains[4000:]) > 0.05
+
+
+def test_bleed_balances_the_bb_flop():
+    # fb 24 ps late of the BB threshold needs about six sourcing steps
+    _, bleeds, lms = closed_loop(20.1, 80.0, 6000, offset_ns=-0.024)
+    assert all(5 <= bleed <= 7 for bleed in bleeds[4000:])
+    assert lms.bleed >> 4 == 0
+    _, bleeds, lms = closed_loop(20.1, 80.0, 6000, offset_ns=0.024)
+    assert all(-7 <= bleed <= -5 for bleed in bleeds[4000:])
+    assert lms.bleed >> 4 == 1
+
+
+def test_stuck_sign_raises_cal_fail():
+    lms = Lms()
+    rng = random.Random(3)
+    for update in range(4000):
+        lms.div_rise(1, rng.randrange(1 << 17))
+        if lms.cal_fail:
+            break
+    # First update at edge 2, the bleed bound 1919 edges later, 1024 updates there
+    assert lms.cal_fail and update == 2 + 1919 + 1023
+    assert lms.bleed == 16 | 15

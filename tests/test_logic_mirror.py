@@ -1,0 +1,346 @@
+"""clamod_seq, clamod_lms, clamod_lock and clamod_monitor in Icarus against their Python mirrors."""
+
+import random
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from clamod.logic_mirror import (ACQUIRE, BIAS, LOCKED, OFF, SEARCH, TRACK, Lms, Lock, Monitor, Seq,
+                                 nf_word)
+from clamod.mash import nf_words
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+TESTS = ROOT / "tests"
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed, so this check cannot run")
+    return path
+
+
+def compile_testbench(folder, module):
+    image = folder / f"tb_{module}.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(TESTS / f"tb_{module}.sv"),
+                    str(RTL / f"{module}.sv")], check=True, capture_output=True, text=True)
+    return image
+
+
+@pytest.fixture(scope="module")
+def images(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("icarus")
+    return {module: compile_testbench(folder, module)
+            for module in ("clamod_seq", "clamod_lms", "clamod_lock", "clamod_monitor")}
+
+
+def run_testbench(image, lines, folder):
+    stimulus = folder / "stimulus.txt"
+    result = folder / "result.txt"
+    stimulus.write_text("".join(" ".join(str(int(field)) for field in line) + "\n" for line in lines))
+    run = subprocess.run([tool("vvp"), "-n", str(image), f"+stimulus={stimulus}", f"+result={result}"],
+                         capture_output=True, text=True, check=False)
+    assert run.returncode == 0 and "FATAL" not in run.stdout.upper(), run.stdout + run.stderr
+    rows = result.read_text().splitlines()
+    assert rows[-1] == f"done {len(lines)}", rows[-1:]
+    return [[known(field, f"cycle {index}") for field in row.split()]
+            for index, row in enumerate(rows[:-1], start=1)]
+
+
+def known(bits, label):
+    if re.fullmatch(r"[01]+", bits) is None:
+        raise AssertionError(f"{label}: output {bits} is not a known value")
+    return int(bits, 2)
+
+
+def compare(observed, expected, names):
+    assert len(observed) == len(expected)
+    for index, (got, want) in enumerate(zip(observed, expected), start=1):
+        if tuple(got) != tuple(want):
+            detail = ", ".join(f"{name} RTL {g} mirror {w}" for name, g, w in zip(names, got, want) if g != w)
+            raise AssertionError(f"cycle {index}: {detail}")
+
+
+def test_known_rejects_unknown():
+    with pytest.raises(AssertionError):
+        known("01x0", "test")
+    with pytest.raises(AssertionError):
+        known("z", "test")
+
+
+# Sequencer: closed around a band model in Python, replayed open loop in Icarus
+
+class Bands:
+    """mon_clk count of a ring whose band b runs at top / step**b, with a random phase."""
+
+    def __init__(self, rng, top_hz, step=1.1):
+        self.rng = rng
+        self.top_hz = top_hz
+        self.step = step
+        self.phase = rng.random()
+        self.count = rng.randrange(4096)
+
+    def advance(self, band, running):
+        if running:
+            self.phase += self.top_hz / self.step ** band / 16 / 50e6 * self.rng.uniform(0.999, 1.001)
+            whole = int(self.phase)
+            self.phase -= whole
+            self.count = (self.count + whole) & 0xFFF
+        return self.count
+
+
+def seq_stimulus(seed, cycles, top_hz, events=True):
+    rng = random.Random(seed)
+    seq = Seq()
+    bands = Bands(rng, top_hz)
+    nf = nf_word(*nf_words(rng.choice([18.0, 19.3, 20.1, 21.7, 22.0])))
+    enable, override, value, reach, locked = 1, 0, 0, 3, 0
+    lines, outputs = [], []
+    for cycle in range(cycles):
+        nf_write = 0
+        if events:
+            if rng.random() < 0.002:
+                enable ^= 1
+            if rng.random() < 0.002:
+                nf, nf_write = nf_word(*nf_words(rng.uniform(18.0, 22.0))), 1
+            if rng.random() < 0.001:
+                override, value = rng.randrange(2), rng.randrange(16)
+            if rng.random() < 0.001:
+                reach = rng.randrange(256)
+        if seq.state in (TRACK, LOCKED) and rng.random() < 0.01:
+            locked ^= 1
+        mon_count = bands.advance(seq.band, seq.bias_en)
+        line = (enable, override, value, nf, nf_write, reach, mon_count, locked)
+        seq.ref_rise(*line)
+        lines.append(line)
+        outputs.append((seq.state, seq.band, seq.bias_en, seq.hold, seq.mash_run, seq.tracking,
+                        seq.searching, seq.band_fail))
+    return lines, outputs
+
+
+SEQ_NAMES = ["state", "band", "bias_en", "hold", "mash_run", "tracking", "searching", "band_fail"]
+
+
+@pytest.mark.parametrize("seed, top_hz, events", [
+    (1, 1.6e9, True), (2, 1.3e9, True), (3, 1.6e9, False),
+    (4, 0.8e9, False), (5, 5.0e9, False), (6, 1.1e9, True)])
+def test_seq_matches_mirror(images, tmp_path, seed, top_hz, events):
+    lines, expected = seq_stimulus(seed, 6000, top_hz, events)
+    compare(run_testbench(images["clamod_seq"], lines, tmp_path), expected, SEQ_NAMES)
+
+
+def cold_start(nf, top_hz, reach=3, step=1.1, seed=0):
+    """Run the sequencer mirror from enable to ACQUIRE and return (band, band_fail, cycles)."""
+    rng = random.Random(seed)
+    seq = Seq()
+    bands = Bands(rng, top_hz, step)
+    word = nf_word(*nf_words(nf))
+    band_fail = 0
+    for cycle in range(2000):
+        seq.ref_rise(1, 0, 0, word, 0, reach, bands.advance(seq.band, seq.bias_en), 0)
+        band_fail |= seq.band_fail
+        if seq.state == ACQUIRE:
+            return seq.band, band_fail, cycle + 1
+    raise AssertionError("no ACQUIRE within 2000 cycles")
+
+
+@pytest.mark.parametrize("nf", [18.0, 19.0, 20.1, 21.3, 22.0])
+@pytest.mark.parametrize("seed", range(4))
+def test_search_keeps_the_nearer_band(nf, seed):
+    top_hz = 1.6e9
+    band, band_fail, cycles = cold_start(nf, top_hz, seed=seed)
+    frequencies = [top_hz / 1.1 ** index for index in range(16)]
+    target = nf * 50e6
+    misses = [abs(frequency - target) for frequency in frequencies]
+    # One 6.25 MHz count of the recount either way
+    assert misses[band] <= min(misses) + 2 * 6.25e6
+    assert not band_fail
+    assert cycles == 64 + 4 * 72 + 2 * 136 + 1
+
+
+@pytest.mark.parametrize("nf, top_hz, band_expected", [(22.0, 1.08e9, 0), (18.0, 0.9e9 * 1.1 ** 15 * 1.02, 15)])
+def test_band_fail_at_channel_ends(nf, top_hz, band_expected):
+    # The end band misses by about 20 MHz (3.2 counts) and 18 MHz (2.9 counts)
+    miss_counts = abs(top_hz / 1.1 ** band_expected - nf * 50e6) / 6.25e6
+    assert 2.5 < miss_counts < 3.5
+    band, band_fail, _ = cold_start(nf, top_hz, reach=3)
+    assert (band, band_fail) == (band_expected, 0)
+    band, band_fail, _ = cold_start(nf, top_hz, reach=1)
+    assert (band, band_fail) == (band_expected, 1)
+    band, band_fail, _ = cold_start(nf, top_hz, reach=0)
+    assert (band, band_fail) == (band_expected, 1)
+
+
+def test_seq_override_and_nf_write():
+    seq = Seq()
+    word = nf_word(20, 0)
+    for _ in range(65):
+        seq.ref_rise(1, 1, 11, word, 0, 3, 0, 0)
+    assert (seq.state, seq.band, seq.hold) == (SEARCH, 11, 1)
+    for _ in range(8):
+        seq.ref_rise(1, 1, 11, word, 0, 3, 0, 0)
+    assert (seq.state, seq.band, seq.hold, seq.mash_run) == (ACQUIRE, 11, 0, 1)
+    for _ in range(128):
+        seq.ref_rise(1, 1, 11, word, 0, 3, 0, 0)
+    assert seq.state == TRACK and seq.tracking
+    seq.ref_rise(1, 1, 5, word, 1, 3, 0, 1)
+    assert (seq.state, seq.hold, seq.mash_run, seq.tracking) == (BIAS, 1, 0, 0)
+    for _ in range(64):
+        seq.ref_rise(1, 1, 5, word, 0, 3, 0, 0)
+    assert (seq.state, seq.band) == (SEARCH, 5)
+    seq.ref_rise(0, 1, 5, word, 0, 3, 0, 0)
+    assert (seq.state, seq.bias_en) == (OFF, 0)
+
+
+# LMS
+
+def lms_stimulus(seed, cycles, stuck=3500):
+    """Random words, with the early sign stuck high for the first cycles."""
+    rng = random.Random(seed)
+    lms = Lms()
+    run, override, override_gain, request = 1, 0, rng.randrange(1 << 16), 0
+    early_bias = 1.0
+    lines, outputs = [], []
+    for cycle in range(cycles):
+        if cycle >= stuck:
+            if rng.random() < 0.001:
+                run ^= 1
+            if rng.random() < 0.001:
+                override ^= 1
+            if rng.random() < 0.001:
+                early_bias = rng.choice([0.0, 0.2, 0.5, 0.8, 1.0])
+        if rng.random() < 0.01:
+            override_gain = rng.randrange(1 << 16)
+        if rng.random() < 0.2:
+            request ^= 1
+        residue = rng.randrange(1 << 17)
+        line = (int(rng.random() < early_bias), residue, run, override, override_gain, request)
+        lms.div_rise(*line)
+        lines.append(line)
+        outputs.append((lms.gain, lms.bleed, lms.cal_fail, lms.snapshot_gain, lms.snapshot_bleed,
+                        lms.snapshot_ack))
+    return lines, outputs
+
+
+LMS_NAMES = ["gain", "bleed", "cal_fail", "snapshot_gain", "snapshot_bleed", "snapshot_ack"]
+
+
+@pytest.mark.parametrize("seed", [11, 12, 13])
+def test_lms_matches_mirror(images, tmp_path, seed):
+    lines, expected = lms_stimulus(seed, 12000)
+    assert any(output[2] for output in expected), "the stimulus never raises cal_fail"
+    compare(run_testbench(images["clamod_lms"], lines, tmp_path), expected, LMS_NAMES)
+
+
+# Lock detector
+
+def lock_stimulus(seed, cycles):
+    rng = random.Random(seed)
+    lock = Lock()
+    nf = nf_word(*nf_words(20.1))
+    lines, outputs = [], []
+    clear = 1
+    for cycle in range(cycles):
+        if rng.random() < 0.002:
+            clear ^= 1
+        if rng.random() < 0.001:
+            nf = nf_word(*nf_words(rng.uniform(18.0, 22.0)))
+        read_done = int(rng.random() < 0.25)
+        read_count = (nf >> 11) + rng.choice([0, 0, 0, 1, -1, 2, -2, 3, -3, 8, -8, 9, -9, 20, -300])
+        line = (clear, nf, read_done, read_count & 0xFFF)
+        lock.ref_rise(*line)
+        lines.append(line)
+        outputs.append((lock.locked, lock.lock_lost))
+    return lines, outputs
+
+
+def test_lock_matches_mirror(images, tmp_path):
+    lines, expected = lock_stimulus(21, 8000)
+    assert any(output[0] for output in expected) and any(output[1] for output in expected)
+    compare(run_testbench(images["clamod_lock"], lines, tmp_path), expected, ["locked", "lock_lost"])
+
+
+def test_lock_counts():
+    nf = nf_word(20, 0)
+    lock = Lock()
+    for count in [640, 642, 638, 641]:
+        assert not lock.locked
+        lock.ref_rise(0, nf, 1, count)
+    assert lock.locked
+    lock.ref_rise(0, nf, 1, 649)
+    lock.ref_rise(0, nf, 1, 640)
+    lock.ref_rise(0, nf, 1, 631)
+    assert lock.locked and not lock.lock_lost
+    lock.ref_rise(0, nf, 1, 631)
+    assert not lock.locked and lock.lock_lost
+    lock = Lock()
+    for count in [640, 643, 640, 640, 640]:
+        lock.ref_rise(0, nf, 1, count)
+    assert not lock.locked
+
+
+# Monitor
+
+def monitor_stimulus(seed, cycles, pulses=(1, 2, 3), error_ppm=0):
+    rng = random.Random(seed)
+    monitor = Monitor()
+    nf = nf_word(*nf_words(20.1))
+    clear = 1
+    lines, outputs = [], []
+    for cycle in range(cycles):
+        if rng.random() < 0.0005:
+            clear ^= 1
+        if rng.random() < 0.0003:
+            nf = nf_word(*nf_words(rng.uniform(18.0, 22.0)))
+        count = rng.choice(pulses)
+        line = (int(rng.random() < 0.6), clear, nf, count)
+        for _ in range(count):
+            monitor.mon_rise()
+        monitor.ref_rise(*line[:3])
+        lines.append(line)
+        outputs.append((monitor.mon_count, monitor.read_done, monitor.read_count, monitor.window_count,
+                        monitor.window_target(nf), monitor.sign_balance, monitor.error))
+    return lines, outputs
+
+
+MONITOR_NAMES = ["mon_count", "read_done", "read_count", "window_count", "window_target",
+                 "sign_balance", "error"]
+
+
+def test_monitor_matches_mirror(images, tmp_path):
+    lines, expected = monitor_stimulus(31, 12000)
+    assert any(output[6] for output in expected) and any(output[1] for output in expected)
+    compare(run_testbench(images["clamod_monitor"], lines, tmp_path), expected, MONITOR_NAMES)
+
+
+def run_monitor(mon_hz, nf, cycles, clear_cycles=3):
+    """Flag times of the monitor mirror with mon_clk at mon_hz, clear for the first cycles."""
+    monitor = Monitor()
+    word = nf_word(*nf_words(nf))
+    phase, flags = 0.0, []
+    for cycle in range(cycles):
+        phase += mon_hz / 50e6
+        while phase >= 1:
+            phase -= 1
+            monitor.mon_rise()
+        monitor.ref_rise(cycle % 3 == 0, cycle < clear_cycles, word)
+        if monitor.error:
+            flags.append(cycle)
+    return flags, monitor
+
+
+def test_monitor_quiet_when_locked_and_flags_half_percent():
+    for nf in (18.0, 20.1, 22.0):
+        flags, monitor = run_monitor(nf * 50e6 / 16, nf, 6000)
+        assert flags == []
+        assert abs(monitor.window_count - nf * 128) <= 1
+        # One early in three over 2048 cycles
+        balance = monitor.sign_balance - (1 << 16 if monitor.sign_balance >> 15 else 0)
+        assert -684 <= balance <= -681
+    # 0.5% at N.F = 18 shows about 11.5 counts in a whole window
+    flags, monitor = run_monitor(18.0 * 1.005 * 50e6 / 16, 18.0, 6000)
+    assert flags and flags[0] == 3 + 4 * 512 - 1
