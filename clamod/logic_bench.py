@@ -84,6 +84,15 @@ def main(argv=None):
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     print(f"reset_unknown_outputs = {len(unknown)}")
+
+    # The cases around the model import cocotb, which only this part needs
+    from clamod import logic_cases
+    try:
+        failures = logic_cases.report(RTL, out / "cocotb_loop")
+    except Exception as error:
+        print(f"logic bench could not run its cases: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
     return 0
 
 

@@ -12,6 +12,8 @@ GAIN_RESET = 80 << 20
 GAIN_LOW = 32 << 20
 GAIN_HIGH = 160 << 20
 BLEED_LIMIT = 15 << 7
+GAIN_NEAR = 1 << 20
+BLEED_NEAR = 1 << 7
 RESIDUE_MEAN = 1 << FRAC_BITS
 BOUND_UPDATES = 1 << 10
 
@@ -78,7 +80,8 @@ class Lms:
         gain_next = min(max(gain_sum, GAIN_LOW), GAIN_HIGH)
         bleed_sum = self.bleed_acc - 1 if self.early_sync else self.bleed_acc + 1
         bleed_next = min(max(bleed_sum, -BLEED_LIMIT), BLEED_LIMIT)
-        at_bound = gain_next in (GAIN_LOW, GAIN_HIGH) or abs(bleed_next) == BLEED_LIMIT
+        at_bound = (gain_next <= GAIN_LOW + GAIN_NEAR or gain_next >= GAIN_HIGH - GAIN_NEAR
+                    or abs(bleed_next) >= BLEED_LIMIT - BLEED_NEAR)
         gain, bleed = self.gain, self.bleed
 
         self.early_sample, self.early_sync = early, self.early_sample

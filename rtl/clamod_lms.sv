@@ -42,6 +42,12 @@ module clamod_lms (
 
     localparam logic [16:0] RESIDUE_MEAN = 17'h10000;
 
+    // A coefficient within a code a period, or a DAC step, of its bound counts
+    // as at it. A gain that the LMS drives into a bound dithers just inside it,
+    // which an exact compare would take for a release.
+    localparam logic [27:0]        GAIN_NEAR  = 28'd1 << 20;
+    localparam logic signed [12:0] BLEED_NEAR = 13'sd128;
+
     // We step the gain by (residue - 1) x 2^-20 codes a period a sign (mu),
     // 1/48 code on average and 1/16 at most, so it runs from its reset 80 to
     // 36 or 130 in about 2100 to 2400 updates, and a step is at most 0.17% of
@@ -96,8 +102,8 @@ module clamod_lms (
     assign bleed_next = (bleed_sum < BLEED_LOW) ? BLEED_LOW
                       : (bleed_sum > BLEED_HIGH) ? BLEED_HIGH : bleed_sum;
 
-    assign at_bound = gain_next == GAIN_LOW || gain_next == GAIN_HIGH
-                   || bleed_next == BLEED_LOW || bleed_next == BLEED_HIGH;
+    assign at_bound = gain_next <= GAIN_LOW + GAIN_NEAR || gain_next >= GAIN_HIGH - GAIN_NEAR
+                   || bleed_next <= BLEED_LOW + BLEED_NEAR || bleed_next >= BLEED_HIGH - BLEED_NEAR;
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -98,6 +98,23 @@ def test_stuck_sign_raises_cal_fail():
         lms.div_rise(1, rng.randrange(1 << 17))
         if lms.cal_fail:
             break
-    # First update at edge 2, the bleed bound 1919 edges later, 1024 updates there
-    assert lms.cal_fail and update == 2 + 1919 + 1023
+    # First update at edge 2, a DAC step from the bleed bound 1791 edges later, 1024 updates there
+    assert lms.cal_fail and update == 2 + 1791 + 1023
     assert lms.bleed == 16 | 15
+
+
+def test_gain_dithering_at_its_bound_raises_cal_fail():
+    """Signs that mostly pull the gain down leave it a little above 32 most of the time."""
+    lms = Lms()
+    rng = random.Random(5)
+    residues = [1 << 16] * 3
+    for update in range(40000):
+        residues.append(rng.randrange(1 << 17))
+        # the sign given now meets the residue given three edges ago
+        pulls_down = rng.random() < 0.7
+        early = (residues[-4] < 1 << 16) == pulls_down
+        lms.div_rise(int(early), residues[-1])
+        if lms.cal_fail:
+            break
+    assert lms.cal_fail
+    assert lms.gain < 33 << 8
