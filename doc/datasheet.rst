@@ -498,3 +498,99 @@ With the previous DTC, which put bit 5 and bits 4 to 0 each on one node, and the
 At tt the loop settles within about 0.3 µs of the step (``doc/plots/lock_transient.png``, with the previous DTC and the schematic divider). What is left is a static offset with fb early, 42 to 81 ps over the corners, and the fractional residue on top (27 to 45 ps peak to peak). Its cause is not found yet, and the bleed DAC, preset to zero here, spans only 60 ps. About half of the residue grows with the DTC delay, at 2.8% of it at tt, because the DTC gain is preset from its end-point step and not trimmed. The extracted divider raised that share from 1.9%. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
 
 The deck holds 648 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 21.9, 18.7 and 27.5 minutes of CPU at tt, ss and ff in the clean-clone run, against a plan of 20 minutes. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.
+
+Logic and registers
+-------------------
+
+The logic (``rtl/clamod_logic.sv``) holds the sequencer, the MASH and DTC code pipeline, the sign-LMS, the lock detector, the monitor and an APB3 register block. It runs on ref_clk, except the MASH and the LMS, which run on div_clk, and the monitor's counter, which runs on mon_clk. ``make synth`` maps it to sky130_fd_sc_hd at the tt Liberty with Yosys: 4652 cells, 755 of them flops, and about 45,900 µm² of cell area, with no latch.
+
+After enable the sequencer holds the pump on vhold for 64 reference cycles (BIAS), then searches the band (SEARCH). Each of four binary steps settles 8 cycles and counts mon_clk for 64 cycles against N.F × 4, and the band it ends on and its neighbour across the target are then counted again for 128 cycles against N.F × 8, and the nearer is kept. The whole search takes 752 cycles (15 µs). ACQUIRE releases hold and starts the MASH, TRACK starts the LMS 128 cycles later, and LOCKED follows the lock detector (four 512-cycle counts within ±2 of N.F × 32; two beyond ±8 lose lock and return to TRACK). band_fail is raised only when an end band's counted miss exceeds the REACH register by more than one count. An accepted N.F write while running goes back through BIAS to SEARCH, so that hold has its full time to park vctrl.
+
+The LMS steps the DTC gain by the residue's offset from its mean (exactly 1, since E2[k] − E2[k−1] telescopes) times the early sign, at 2^−20 codes a period a unit, and steps a bleed integrator by 1/128 of a DAC step a sign, towards the BB flop's balance. The gain is bounded to 32 and 160 codes a period and the bleed to ±15 steps. cal_fail is raised after 1024 updates in a row with either within a code a period or a DAC step of its bound. Each early sign is paired with the residue that its edge used, five div_clk stages back.
+
+The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every 512 cycles, and compares the sum of the last four reads with N.F × 128. It flags monitor_error beyond 4 counts. Its reads are held cleared from an N.F write or enable until TRACK begins, and it compares only once four reads lie wholly after that.
+
+.. list-table:: Registers (APB3, PCLK = ref_clk, no wait states; sticky flags are cleared by writing one)
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+   * - 0x00
+     - CTRL
+     - [0] enable, [1] band_override, [5:2] band_value, [6] lms_enable, [7] gain_override, [8] irq_enable
+     - 0x40
+     - RW
+   * - 0x04
+     - NF
+     - [20:16] nint, [15:0] frac
+     - 20.0
+     - RW, refused during SEARCH
+   * - 0x08
+     - STATUS
+     - [0] locked, [1] lock_lost, [2] band_fail, [3] cal_fail, [4] monitor_error, [5] bad_nf, [6] bad_band, [7] busy_write, [10:8] state (0 OFF, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 TRACK, 5 LOCKED)
+     - 0
+     - [7:1] W1C, others RO
+   * - 0x0C
+     - BAND
+     - [3:0] band in use
+     - 8
+     - RO
+   * - 0x10
+     - GAIN
+     - [15:0] gain in use, 8.8 codes a period; a write sets the override word
+     - 80.0
+     - RW, refused during SEARCH
+   * - 0x14
+     - BLEED
+     - [4:0] bleed in use, sign and magnitude, bit 4 sinks
+     - 0
+     - RO
+   * - 0x18
+     - REACH
+     - [7:0] end-band reach in 128-cycle counts (6.25 MHz each)
+     - REACH_RESET
+     - RW, refused during SEARCH
+   * - 0x1C
+     - ICODE_LO
+     - icode of bands 0 to 7, 4 bits each, band 0 in [3:0]
+     - ICODE_RESET
+     - RW, refused during SEARCH
+   * - 0x20
+     - ICODE_HI
+     - icode of bands 8 to 15
+     - ICODE_RESET
+     - RW, refused during SEARCH
+   * - 0x24
+     - MON_COUNT
+     - [15:0] sum of the last four 512-cycle reads
+     - 0
+     - RO
+   * - 0x28
+     - MON_TARGET
+     - [15:0] floor(N.F × 128)
+     - 2560
+     - RO
+   * - 0x2C
+     - SIGN_BALANCE
+     - [15:0] early minus late over the same reads, two's complement
+     - 0
+     - RO
+
+.. list-table:: Responses to bad register input
+   :header-rows: 1
+
+   * - Input
+     - Response
+   * - N.F below 18.0 or above 22.0
+     - not taken, bad_nf set, pslverr
+   * - a write to NF, GAIN, REACH or ICODE during SEARCH
+     - not taken, busy_write set, pslverr (an out-of-range N.F then sets busy_write only)
+   * - a change of band_override or band_value while running
+     - taken at the next SEARCH, bad_band set, no pslverr
+   * - a write to a read-only register
+     - ignored, pslverr
+   * - an unmapped or unaligned address
+     - reads 0, writes ignored, pslverr

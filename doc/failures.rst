@@ -113,3 +113,21 @@ With the Vgs/R bias block in the deck, the ff run missed ``lock_frequency`` at 2
 With the DTC that spreads its bits over five nodes, the loop run at ss stopped at 964 ns with "time reversal in Icarus Shim VPI". ngspice had passed that time to the Icarus process behind d_cosim and then cut the analog step back, which the Icarus side cannot follow. The same run at ff never got through its 0.1 µs timing slice, because the operating point failed by gmin and source stepping and ngspice fell back to its slow transient operating point. Neither is mended. Both corners are open rows, and the fixes to try are a DC path for the dynamic nodes that only the presets define, and bridge timing that keeps the analog steps from crossing an event already sent to Icarus.
 
 The hazard came back at ss (352 and 752 ns) once the output buffer changed. The d_cosim instance now delays its outputs by 300 ps, a kit flop's clock-to-output and longer than the largest time step, and the loop deck refuses a delay that is not. The ss run then finished without the message.
+
+Logic
+-----
+
+The register testbench first passed by chance. After an N.F write it waited only 100 cycles for ACQUIRE and then read BAND in the middle of the search, where band 4 happened to be both the search's current step and the expected result, and a time-out made no noise. It now waits up to 1000 cycles, and a time-out prints a line that fails the test.
+
+With rst_n low from time 0, Icarus saw no falling edge on it, so the flops of a domain whose clock had not started (mon_clk before bias_en) stayed unknown, and the band read X after the search. This is a simulation artefact, not a fault of the logic. The testbenches now start rst_n unknown and then drive it low, and the cocotb bench does the same.
+
+Yosys's ``check -assert`` reported 62 nets with no driver after mapping, because the cells' port directions were unknown. The synthesis script now reads the Liberty with ``read_liberty -lib`` first.
+
+The first cal_fail counted only updates in a row with a coefficient exactly at its bound. With the LMS sign planted the wrong way round, the gain sat at 32 for 20,000 cycles with no cal_fail, because each update that stepped it a fraction of a code inside the bound cleared the count. A coefficient within a code a period (gain) or a DAC step (bleed) of its bound now counts as at it.
+
+Run as ``python3 -m clamod.logic_cases``, the cocotb runner was handed the case module as ``__main__``, so no case ran and the bench exited 1. The module is now named ``clamod.logic_cases`` explicitly.
+
+Loop model
+----------
+
+The plan computes the sampled loop's phase margin as the continuous loop's less ω_c·T/2. For a charge pump with short pulses that overstates the loss. The exact impulse-invariant loop at the plan's values gives 71.8° at 3.0 MHz with 3.5 ns of loop delay, where the plan's estimate gives 63.6° and the continuous loop 74.2°, because only the proportional part of the pump's correction is held for half a period, not its integral. The model's ``sampled_loop`` uses the exact loop, and the edge model agrees with it to 0.04 ps on a 300 ps step. The plan's figures of 67° and 61° are conservative.
