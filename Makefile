@@ -74,7 +74,7 @@ plots: all $(PACKAGES)
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # A failing bench does not stop the others; every run's figures and verdict land in one log.
-CROSSING_BENCHES := bias cp pfd bbpd outbuf mon_div16 oscillator divider dtc
+CROSSING_BENCHES := bias cp pfd bbpd outbuf mon_div16 oscillator divider dtc dtc_timing
 CROSSINGS := ss_cold:ss:temp=-40 ff_hot_low:ff:temp=125,vdd=1.71 ss_rc_low:ss_rc_low: ff_rc_high:ff_rc_high:
 
 crossings: all extracted $(PACKAGES)
