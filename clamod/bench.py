@@ -1,6 +1,8 @@
-"""Command benches of clamod; `loop` closes the transistor loop at one corner."""
+"""Command benches of clamod: `blocks` fits the block tables and runs the model at one corner, `loop`
+closes the transistor loop there."""
 
 import argparse
+import json
 import re
 import shutil
 import sys
@@ -169,6 +171,75 @@ def loop_command(arguments):
     return 0
 
 
+def blocks_command(arguments):
+    import resource
+
+    from clamod import blocks
+
+    def python_seconds():
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        return usage.ru_utime + usage.ru_stime
+
+    directory, corner, vdd, header, netlist = prepare(arguments)
+    (directory / ".spiceinit").write_text(SPICEINIT)
+    temp = blocks.header_temperature(header)
+    log(f"corner {corner}, vdd {vdd} V, {temp:g} C, folder {directory}")
+
+    # block decks and the tables
+    started = python_seconds()
+    decks = blocks.deck_set(directory, header, netlist, vdd)
+    tables, extras = blocks.measure_blocks(decks, corner, temp)
+    tables, block_tables = blocks.settle_bleed(tables, extras, directory)
+    parts = {"decks (Python)": python_seconds() - started}
+    log("ngspice CPU " + ", ".join(f"{label} {seconds:.1f} s" for label, seconds in decks.seconds.items()))
+    log(f"DTC table misses the checked codes {extras['dtc_checks']} by up to "
+        f"{extras['dtc_table_error'] * 1e12:.2f} ps")
+    log(f"vctrl admittance misses the R, C1, C2 model by up to {extras['filter_model_miss'] * 100:.1f}% "
+        f"from 100 kHz to 25 MHz")
+
+    figures = {}
+
+    def timed(label, function, *args):
+        begin = python_seconds()
+        result = function(*args)
+        parts[label] = python_seconds() - begin
+        return result
+
+    loop = timed("loop figures", blocks.loop_figures, block_tables)
+    log(f"icode table {loop['icodes']}, {loop['cases']} band, channel and vctrl cases")
+    figures.update({name: loop[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")})
+    figures["device_area_um2"] = timed("area", blocks.area_figure, netlist)
+    settle, _ = timed("cold start", blocks.settle_figure, block_tables)
+    if settle is not None:
+        figures["settle_us"] = settle
+    figures.update(timed("DTC gain", blocks.dtc_gain_figures, block_tables))
+    figures.update(timed("drift", blocks.drift_figures, block_tables, extras["drift_curves"]))
+    figures.update(timed("monitor", blocks.monitor_figures, directory / "tables.json", directory))
+
+    # block figures, for the datasheet
+    lsb = block_tables.dtc_lsb
+    kvco = [blocks.fit.slope_at(tables["vco_vctrl"], curve, tables["vhold"]) for curve in tables["vco_freq"]]
+    log("Kvco at vhold by band " + ", ".join(f"{value / 1e6:.0f}" for value in kvco) + " MHz/V")
+    figures.update({
+        "kvco_hold_min_mhz_per_v": min(kvco) / 1e6, "kvco_hold_max_mhz_per_v": max(kvco) / 1e6,
+        "vhold_v": tables["vhold"], "icp_icode4_ua": block_tables.icp(4) * 1e6,
+        "bleed_lsb_na": tables["bleed_lsb"] * 1e9, "reset_pulse_ps": tables["reset_pulse"] * 1e12,
+        "pfd_skew_ps": tables["pfd_skew"] * 1e12, "bb_offset_ps": tables["bb_offset"] * 1e12,
+        "lpf_r_kohm": tables["lpf_r"] / 1e3, "lpf_c1_pf": tables["lpf_c1"] * 1e12,
+        "lpf_c2_pf": tables["lpf_c2"] * 1e12, "filter_model_miss_pct": extras["filter_model_miss"] * 100,
+        "dtc_lsb_ps": lsb * 1e12, "dtc_table_error_ps": extras["dtc_table_error"] * 1e12,
+        "retime_delay_ps": tables["retime_delay"] * 1e12,
+    })
+    (directory / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+
+    spice_seconds = sum(decks.seconds.values())
+    log("Python CPU " + ", ".join(f"{label} {seconds:.1f} s" for label, seconds in parts.items()))
+    log(f"CPU in all {(spice_seconds + python_seconds()) / 60:.2f} min, ngspice {spice_seconds / 60:.2f} min")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m clamod.bench")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -185,14 +256,23 @@ def main(argv=None):
     loop.add_argument("--vctrl", type=float)
     loop.add_argument("--dtc-lsb", type=float, help="DTC step in seconds at this corner")
     loop.add_argument("--align", type=float, default=0.0, help="extra delay of the reference in seconds")
+    blocks = commands.add_parser("blocks", help="block decks, fitted tables and model figures at one corner")
+    blocks.add_argument("--corner", help="corner outside signoff (tt, ss, ff)")
+    blocks.add_argument("--out", help="work folder outside signoff")
     arguments = parser.parse_args(argv)
 
     # signoff may give up on a run at its time limit; the bench and its ngspice go with it
     end_with_parent()
+    command = blocks_command if arguments.command == "blocks" else loop_command
     try:
-        return loop_command(arguments)
+        return command(arguments)
     except (BenchError, DeckError, waveform.WaveformError, OSError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"{arguments.command} bench failed: {error}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        if arguments.command != "blocks":
+            raise
+        print(f"blocks bench failed: {error}", file=sys.stderr)
         return 1
 
 
