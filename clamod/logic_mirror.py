@@ -16,6 +16,7 @@ GAIN_NEAR = 1 << 20
 BLEED_NEAR = 1 << 7
 RESIDUE_MEAN = 1 << FRAC_BITS
 BOUND_UPDATES = 1 << 10
+GEAR_UPDATES = (1 << 10) - 1
 
 COUNT_MASK = 0xFFF
 
@@ -52,6 +53,7 @@ class Lms:
         self.gain_acc = GAIN_RESET
         self.bleed_acc = 0
         self.bound_updates = 0
+        self.gear_updates = 0
         self.snapshot_gain = GAIN_RESET >> 12
         self.snapshot_bleed = 0
         self.snapshot_ack = 0
@@ -74,9 +76,11 @@ class Lms:
         return self.bound_updates >> 10
 
     def div_rise(self, early, residue, run=1, override=0, override_gain=0, snapshot_request=0):
-        update = self.run_sync and not self.override_sync
+        running = self.run_sync
+        update = running and not self.override_sync
         offset = self.residue_delay[4] - RESIDUE_MEAN
-        gain_sum = self.gain_acc + offset if self.early_sync else self.gain_acc - offset
+        step = offset << 3 if self.gear_updates != GEAR_UPDATES else offset
+        gain_sum = self.gain_acc + step if self.early_sync else self.gain_acc - step
         gain_next = min(max(gain_sum, GAIN_LOW), GAIN_HIGH)
         bleed_sum = self.bleed_acc - 1 if self.early_sync else self.bleed_acc + 1
         bleed_next = min(max(bleed_sum, -BLEED_LIMIT), BLEED_LIMIT)
@@ -93,6 +97,11 @@ class Lms:
             self.override_taken = self.override_sync_word
         self.override_meta_word, self.override_sync_word, self.override_last_word = (
             override_gain, self.override_meta_word, self.override_sync_word)
+
+        if not running:
+            self.gear_updates = 0
+        elif update and self.gear_updates != GEAR_UPDATES:
+            self.gear_updates += 1
 
         if update:
             self.gain_acc, self.bleed_acc = gain_next, bleed_next

@@ -49,9 +49,10 @@ module clamod_lms (
     localparam logic signed [12:0] BLEED_NEAR = 13'sd128;
 
     // We step the gain by (residue - 1) x 2^-20 codes a period a sign (mu),
-    // 1/48 code on average and 1/16 at most, so it runs from its reset 80 to
-    // 36 or 130 in about 2100 to 2400 updates, and a step is at most 0.17% of
-    // the lowest gain, far below the 1% residual. The bleed steps 1/128 of a
+    // 1/48 code on average and 1/16 at most, so a step is at most 0.17% of
+    // the lowest gain, far below the 1% residual. The first 1024 updates take
+    // eight times that, which brings the gain from its reset 80 most of the
+    // way to 36 or 130 within the cold start. The bleed steps 1/128 of a
     // DAC step a sign (nu), so a 25 ps offset (six steps of about 4 ps) is
     // taken out in about 800 updates.
 
@@ -79,6 +80,8 @@ module clamod_lms (
     logic [10:0]        bound_updates;
 
     logic signed [17:0] offset;
+    logic signed [20:0] step;
+    logic [9:0]         gear_updates;
     logic signed [29:0] gain_sum;
     logic [27:0]        gain_next;
     logic signed [12:0] bleed_sum;
@@ -89,9 +92,14 @@ module clamod_lms (
     assign update = run_sync && !override_sync;
     assign offset = $signed({1'b0, residue_delay[4]}) - $signed({1'b0, RESIDUE_MEAN});
 
+    // The first 1024 updates after the LMS starts take eight times the step,
+    // because the gain must travel from its reset 80 to between 36 and 130
+    // within the cold start's time, and the fine step then holds it.
+    assign step = gear_updates[9:0] != 10'h3FF ? {offset, 3'b000} : {{3{offset[17]}}, offset};
+
     // Early with a residue above its mean means the DTC gave too little delay
-    assign gain_sum = early_sync ? $signed({2'b00, gain_acc}) + $signed({{12{offset[17]}}, offset})
-                                 : $signed({2'b00, gain_acc}) - $signed({{12{offset[17]}}, offset});
+    assign gain_sum = early_sync ? $signed({2'b00, gain_acc}) + $signed({{9{step[20]}}, step})
+                                 : $signed({2'b00, gain_acc}) - $signed({{9{step[20]}}, step});
 
     assign gain_next = (gain_sum < $signed({2'b00, GAIN_LOW})) ? GAIN_LOW
                      : (gain_sum > $signed({2'b00, GAIN_HIGH})) ? GAIN_HIGH : gain_sum[27:0];
@@ -123,6 +131,7 @@ module clamod_lms (
             gain_acc           <= GAIN_RESET;
             bleed_acc          <= '0;
             bound_updates      <= '0;
+            gear_updates       <= '0;
             snapshot_gain      <= GAIN_RESET[27:12];
             snapshot_bleed     <= '0;
             snapshot_ack       <= 1'b0;
@@ -140,6 +149,11 @@ module clamod_lms (
             override_last_word <= override_sync_word;
             if (override_sync_word == override_last_word)
                 override_taken <= override_sync_word;
+
+            if (!run_sync)
+                gear_updates <= '0;
+            else if (update && gear_updates != 10'h3FF)
+                gear_updates <= gear_updates + 10'd1;
 
             if (update) begin
                 gain_acc  <= gain_next;
