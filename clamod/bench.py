@@ -14,7 +14,7 @@ from clamod.corner import PDK_ROOT, prepare
 from clamod.lockmeasure import REFERENCE_PERIOD, first_whole_cycle, measure, plot_lock
 from clamod.loopdeck import BLOCKS, HIERARCHY, LoopSetup, DeckFiles, DeckError
 from clamod.netlist import ROOT, count_kit_mosfets, read_subcircuits, scan_hierarchy
-from clamod.presets import measure_presets
+from clamod.presets import TUNING_POINTS, PresetRuns, measure_presets
 from clamod.runs import SPICEINIT, BenchError, compile_mash, end_with_parent, log, run_ngspice
 
 KIT_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -100,8 +100,9 @@ def loop_command(arguments):
     # would park it
     setup.vco_kick = "" if "vco" in behavioural else VCO_KICK_NODE
     setup.bistable = bistable_presets(subcircuits, behavioural)
+    runs = PresetRuns(directory, files, vdd, setup.max_step, setup.vco_kick)
     setup.band, setup.vctrl, step = measure_presets(directory, files, setup, vdd, arguments.band,
-                                                    arguments.vctrl, arguments.dtc_lsb)
+                                                    arguments.vctrl, arguments.dtc_lsb, runs)
     vco_period = 1 / setup.target_hz
     setup.gain = 0 if arguments.dtc_off else int(round(vco_period / step * 256))
     if setup.gain > 0xFFFF:
@@ -153,6 +154,12 @@ def loop_command(arguments):
         f"worst t_fb - t_ref {result['phase_error_signed_ps']:.1f} ps over the last 20, "
         f"power {result['analog_mw']:.3f} mW loop + {result['interface_mw']:.3f} mW interface cells")
 
+    # the model on the same step, from what the step needs at this corner
+    error, step_size = model_agreement(arguments, directory, corner, vdd, header, netlist, setup, runs, step, result)
+    log(f"phase step of {step_size * 1e12:.1f} ps measured at the PFD; the model's response differs by up to "
+        f"{error:.2f}% of it")
+    result["model_error_pct"] = error
+
     if arguments.plot:
         notes = []
         if behavioural:
@@ -166,9 +173,40 @@ def loop_command(arguments):
         prefix += "behavioural_"
     if arguments.dtc_off:
         prefix += "dtc_off_"
-    for name in ("freq_error_ppm", "freq_offset_ppm", "phase_error_ps", "power_mw"):
+    for name in ("freq_error_ppm", "freq_offset_ppm", "phase_error_ps", "power_mw", "model_error_pct"):
         print(f"{prefix}{name} = {result[name]:.4g}")
     return 0
+
+
+def model_agreement(arguments, directory, corner, vdd, header, netlist, setup, runs, step, result):
+    """model_error_pct: the model fitted here on the phase step as the deck applied it.
+
+    The pump and the filter come from the blocks bench's decks, and the band's curve, the DTC and
+    the retiming delay from the loop's own preset runs."""
+    from clamod import blocks, stepcompare
+
+    step_size, measured = stepcompare.step_response(result["reference_edges"], result["feedback_edges"],
+                                                    setup.step_time, setup.stop_time)
+    curve = [runs.frequency(setup.band, voltage) for voltage in TUNING_POINTS]
+    if not runs.dtc_bases or not runs.retime_delays:
+        runs.frequency(setup.band, with_dtc=True)
+    if not runs.dtc_bases or not runs.retime_delays:
+        raise BenchError("the preset runs gave no DTC or retiming delay for the model")
+    decks = blocks.deck_set(directory, header, netlist, vdd)
+    pump = blocks.measure_pump(decks)
+    lpf = blocks.measure_filter(decks)
+    tables = stepcompare.loop_tables(
+        corner, vdd, blocks.header_temperature(header), TUNING_POINTS, curve,
+        float(pump["icp_up"][setup.icode]), float(pump["icp_dn"][setup.icode]),
+        (lpf["lpf_r"], lpf["lpf_c1"], lpf["lpf_c2"]), pump["vhold"],
+        float(np.median(runs.dtc_bases)), step, float(np.median(runs.retime_delays)),
+        f"loop bench presets and the blocks bench's pump and filter decks at {corner}")
+    (directory / "step_tables.json").write_text(tables.to_json())
+    modelled = stepcompare.model_response(tables, setup.ratio, setup.band, setup.icode, setup.gain,
+                                          setup.vctrl, step_size, len(measured))
+    np.savetxt(directory / "step_response.txt", np.column_stack([measured, modelled]) * 1e12,
+               header="transistor_ps model_ps", fmt="%.3f")
+    return stepcompare.model_error_pct(measured, modelled, step_size), step_size
 
 
 def blocks_command(arguments):

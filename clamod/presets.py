@@ -6,6 +6,7 @@ from clamod import loopdeck, waveform
 from clamod.runs import BenchError, log, run_ngspice
 
 PRESET_VCTRL = 0.85
+TUNING_POINTS = (0.75, PRESET_VCTRL, 0.95)
 
 
 class PresetRuns:
@@ -19,6 +20,8 @@ class PresetRuns:
         self.max_step = max_step
         self.frequencies = {}
         self.dtc_steps = []
+        self.dtc_bases = []
+        self.retime_delays = []
         self.seconds = 0.0
 
     def frequency(self, band, vctrl=PRESET_VCTRL, with_dtc=False):
@@ -43,17 +46,23 @@ class PresetRuns:
         self.frequencies[key] = waveform.mean_frequency(edges("v(vco_out)"), 8e-9, timebase[-1])
         if with_dtc:
             low, high = edges("v(fb_low)"), edges("v(fb_high)")
+            vco = edges("v(vco_out)")
             for edge in edges("v(div_clk)"):
                 after_low, after_high = low[low > edge], high[high > edge]
                 if after_low.size and after_high.size:
                     self.dtc_steps.append((after_high[0] - after_low[0]) / 255)
+                    self.dtc_bases.append(after_low[0] - edge)
+                before = vco[vco < edge]
+                if before.size:
+                    self.retime_delays.append(edge - before[-1])
         return self.frequencies[key]
 
 
-def measure_presets(directory, files, setup, vdd, band=None, vctrl=None, step=None):
+def measure_presets(directory, files, setup, vdd, band=None, vctrl=None, step=None, runs=None):
     """Band nearest the target at 0.85 V (a binary search, as the sequencer does), vctrl for the
-    target in that band, and the DTC step, each unless given."""
-    runs = PresetRuns(directory, files, vdd, setup.max_step, setup.vco_kick)
+    target in that band, and the DTC step, each unless given. runs keeps what was measured."""
+    if runs is None:
+        runs = PresetRuns(directory, files, vdd, setup.max_step, setup.vco_kick)
     target = setup.target_hz
     if step is None:
         runs.frequency(8 if band is None else band, with_dtc=True)
@@ -83,7 +92,7 @@ def measure_presets(directory, files, setup, vdd, band=None, vctrl=None, step=No
 
     if vctrl is not None:
         return band, vctrl, step
-    points = sorted((voltage, runs.frequency(band, voltage)) for voltage in (0.75, PRESET_VCTRL, 0.95))
+    points = sorted((voltage, runs.frequency(band, voltage)) for voltage in TUNING_POINTS)
     voltages = np.array([voltage for voltage, _ in points])
     tuned = np.array([frequency for _, frequency in points])
     if np.any(np.diff(tuned) <= 0):

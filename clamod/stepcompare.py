@@ -5,17 +5,22 @@ import numpy as np
 from clamod import model, waveform
 from clamod.runs import BenchError
 
-# Cycles before the step that set the base line of each response
+# Cycles before the step that measure it, and cycles at the end that give the settled error
 BASE_CYCLES = 4
-# Cycles that the model runs in lock before its step
-MODEL_SETTLE_CYCLES = 20
+SETTLED_CYCLES = 20
+# Cycles that the model runs before its step. It starts on the lock vctrl with the code
+# pipeline in reset, so the first codes move fb by about a VCO period, which takes the loop
+# about 2 us to work off.
+MODEL_SETTLE_CYCLES = 200
 
 
 def step_response(reference_edges, feedback_edges, step_time, stop_time):
-    """Phase error t_fb - t_ref of each reference edge from the step on, less its value before.
+    """Phase error t_fb - t_ref of each reference edge from the step on, less its settled value.
 
-    Returns (step, response), where step is the jump of the error at the first reference edge
-    after step_time, measured against the mean of the BASE_CYCLES edges before it.
+    Returns (step, response). step is the jump of the error at the first reference edge after
+    step_time against the mean of the BASE_CYCLES edges before it. The response is taken from
+    the mean of the last SETTLED_CYCLES edges rather than from the edges before the step,
+    because the deck steps a few cycles after its start, before the loop has fully settled.
     """
     reference = np.asarray(reference_edges, dtype=float)
     first = int(np.searchsorted(reference, step_time))
@@ -23,12 +28,12 @@ def step_response(reference_edges, feedback_edges, step_time, stop_time):
         raise BenchError(f"the step at {step_time:g} s leaves too few reference edges on one side")
     start = reference[first - BASE_CYCLES] - 1e-12
     errors = waveform.phase_errors(reference, feedback_edges, start, stop_time)
-    base = float(np.mean(errors[:BASE_CYCLES]))
-    response = errors[BASE_CYCLES:] - base
-    step = float(response[0])
+    if errors.size < BASE_CYCLES + SETTLED_CYCLES + 10:
+        raise BenchError(f"only {errors.size - BASE_CYCLES} reference edges after the step")
+    step = float(errors[BASE_CYCLES] - np.mean(errors[:BASE_CYCLES]))
     if abs(step) < 1e-12:
         raise BenchError("the phase step left no mark on the phase error")
-    return step, response
+    return step, errors[BASE_CYCLES:] - np.mean(errors[-SETTLED_CYCLES:])
 
 
 def loop_tables(corner, vdd, temp, vctrl_points, band_curve, icp_up, icp_down, lpf, vhold,
@@ -49,16 +54,15 @@ def loop_tables(corner, vdd, temp, vctrl_points, band_curve, icp_up, icp_down, l
 
 
 def model_response(tables, nf, band, icode, gain, vctrl, step, cycles):
-    """The model's phase error after the same step, less its value before, cycle by cycle."""
+    """The model's phase error after the same step, less its settled value, cycle by cycle."""
     loop = model.LoopModel(tables, nf, band, icode, gain=gain, vctrl=vctrl)
-    records = loop.run(MODEL_SETTLE_CYCLES)
-    base = float(np.mean([record.phase_error for record in records[-BASE_CYCLES:]]))
+    loop.run(MODEL_SETTLE_CYCLES)
     # A later reference lowers t_fb - t_ref, so the reference moves by minus the error's jump
     loop.shift_reference(-step)
-    response = np.array([record.phase_error for record in loop.run(cycles)]) - base
-    if not np.all(np.isfinite(response)):
+    errors = np.array([record.phase_error for record in loop.run(cycles)])
+    if not np.all(np.isfinite(errors)):
         raise BenchError("the model lost an fb edge after the step")
-    return response
+    return errors - np.mean(errors[-SETTLED_CYCLES:])
 
 
 def model_error_pct(transistor, modelled, step):

@@ -15,16 +15,18 @@ def edges_with_errors(errors, first=20e-9):
 
 
 def test_step_and_response_from_edges():
-    errors = [10e-12, 12e-12, 8e-12, 10e-12, -290e-12, -200e-12, -120e-12, -50e-12, 0.0, 10e-12]
+    errors = [10e-12, 12e-12, 8e-12, 10e-12, -290e-12, -200e-12, -120e-12, -50e-12] + [5e-12] * 30
     reference, feedback = edges_with_errors(errors)
     step, response = stepcompare.step_response(reference, feedback, reference[4] - 1e-9, reference[-1] + 1e-9)
     assert step == pytest.approx(-300e-12)
-    assert response[1] == pytest.approx(-210e-12)
-    assert len(response) == 6
+    assert response[0] == pytest.approx(-295e-12)
+    assert response[1] == pytest.approx(-205e-12)
+    assert response[-1] == pytest.approx(0.0)
+    assert len(response) == 34
 
 
 def test_step_too_near_the_start_fails():
-    reference, feedback = edges_with_errors([0.0] * 10)
+    reference, feedback = edges_with_errors([0.0] * 40)
     with pytest.raises(BenchError):
         stepcompare.step_response(reference, feedback, reference[1] - 1e-9, reference[-1])
 
@@ -54,9 +56,10 @@ def test_model_follows_its_linear_loop_on_a_step():
     tables = nominal_loop_tables()
     frequency = 20.0 * 50e6
     vctrl = tables.lock_vctrl(4, frequency)
-    response = stepcompare.model_response(tables, 20.0, 4, 4, 0, vctrl, -300e-12, 60)
+    response = stepcompare.model_response(tables, 20.0, 4, 4, 0, vctrl, -300e-12, 150)
     linear = model.loop_gain(tables, 4, 20.0, vctrl, 4)
-    predicted = model.predicted_phase_step(linear, 300e-12, 60)
+    predicted = model.predicted_phase_step(linear, 300e-12, 150)
+    predicted -= predicted[-stepcompare.SETTLED_CYCLES:].mean()
     assert response[0] == pytest.approx(-300e-12, abs=2e-12)
     assert stepcompare.model_error_pct(response, predicted, -300e-12) < 3
 
@@ -67,3 +70,9 @@ def test_a_loop_with_twice_the_pump_current_is_told_apart():
     slow = stepcompare.model_response(tables, 20.0, 4, 4, 0, vctrl, -300e-12, 60)
     fast = stepcompare.model_response(nominal_loop_tables(2.0), 20.0, 4, 4, 0, vctrl, -300e-12, 60)
     assert stepcompare.model_error_pct(slow, fast, -300e-12) > 20
+
+
+def test_too_few_edges_after_the_step_fail():
+    reference, feedback = edges_with_errors([0.0] * 5 + [-300e-12] + [0.0] * 20)
+    with pytest.raises(BenchError, match="after the step"):
+        stepcompare.step_response(reference, feedback, reference[5] - 1e-9, reference[-1])
