@@ -1,6 +1,9 @@
-* clamod charge pump: Icp, up/down mismatch, locked-cycle charge, bleed and hold
+* clamod charge pump: Icp, up/down mismatch, locked-cycle charge, bleed, hold and balance with the PFD
+.include "$ROOT/spice/pfd.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-.param vpre=0.85 tper=20n thold=1
+.param vpre=0.85 tper=20n thold=1 pfd_on=0 tr=100p
+.param o1=-40p o2=-20p o3=0 o4=20p o5=40p
 .ic v(vctrl)={vpre} v(xlpf.mid)={vpre}
 
 vdd vdd 0 {vdd}
@@ -11,30 +14,79 @@ vmeas_ref icp_ref icp_ref_b 0
 vmeas_iota iota iota_b 0
 xvco_load ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1
 
+* The balance run drives the pump from the real PFD, every other run from the
+* pulse drivers below, each through 1 ohm links that the other side holds at
+* 1e12 ohm. Until the balance run the PFD and its input drivers sit unpowered
+* on vpfd, so that the DC sweeps need not solve its latches.
+.param vpfd_on={vdd*pfd_on} rlink={1+1e12*(1-pfd_on)} rdrive={1+1e12*pfd_on}
+vpfd vpfd 0 {vpfd_on}
+
+* ref: 1 kohm, 100 ps edges, kit inverter
+vrefsrc refsrc 0 pulse({vpfd_on} 0 5n {tr} {tr} 9.9n {tper})
+rrefsrc refsrc refin 1k
+xrefinv refin 0 0 vpfd vpfd ref sky130_fd_sc_hd__inv_1
+
+* fb: two inverters standing in for the DTC output stage, late by o1 to o5,
+* each held for three periods after one period at zero
+vfbsrc fbsrc 0 pwl(0 0
++ 5n 0 {5n+tr} {vpfd_on} 15n {vpfd_on} {15n+tr} 0
++ {25n+o1} 0 {25n+o1+tr} {vpfd_on} {35n+o1} {vpfd_on} {35n+o1+tr} 0
++ {45n+o1} 0 {45n+o1+tr} {vpfd_on} {55n+o1} {vpfd_on} {55n+o1+tr} 0
++ {65n+o1} 0 {65n+o1+tr} {vpfd_on} {75n+o1} {vpfd_on} {75n+o1+tr} 0
++ {85n+o2} 0 {85n+o2+tr} {vpfd_on} {95n+o2} {vpfd_on} {95n+o2+tr} 0
++ {105n+o2} 0 {105n+o2+tr} {vpfd_on} {115n+o2} {vpfd_on} {115n+o2+tr} 0
++ {125n+o2} 0 {125n+o2+tr} {vpfd_on} {135n+o2} {vpfd_on} {135n+o2+tr} 0
++ {145n+o3} 0 {145n+o3+tr} {vpfd_on} {155n+o3} {vpfd_on} {155n+o3+tr} 0
++ {165n+o3} 0 {165n+o3+tr} {vpfd_on} {175n+o3} {vpfd_on} {175n+o3+tr} 0
++ {185n+o3} 0 {185n+o3+tr} {vpfd_on} {195n+o3} {vpfd_on} {195n+o3+tr} 0
++ {205n+o4} 0 {205n+o4+tr} {vpfd_on} {215n+o4} {vpfd_on} {215n+o4+tr} 0
++ {225n+o4} 0 {225n+o4+tr} {vpfd_on} {235n+o4} {vpfd_on} {235n+o4+tr} 0
++ {245n+o4} 0 {245n+o4+tr} {vpfd_on} {255n+o4} {vpfd_on} {255n+o4+tr} 0
++ {265n+o5} 0 {265n+o5+tr} {vpfd_on} {275n+o5} {vpfd_on} {275n+o5+tr} 0
++ {285n+o5} 0 {285n+o5+tr} {vpfd_on} {295n+o5} {vpfd_on} {295n+o5+tr} 0
++ {305n+o5} 0 {305n+o5+tr} {vpfd_on} {315n+o5} {vpfd_on} {315n+o5+tr} 0)
+xfbn1 fbmid fbsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xfbp1 fbmid fbsrc vpfd vpfd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xfbn2 fb fbmid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfbp2 fb fbmid vpfd vpfd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_fb fb 0 2f
+
+xpfd ref fb pfd_up pfd_upb pfd_dn pfd_dnb vpfd 0 pfd
+.ic v(xpfd.r1)=0 v(xpfd.upc)={vpfd_on} v(xpfd.f1)=0 v(xpfd.dnc)={vpfd_on}
+rlink_up pfd_up up {rlink}
+rlink_upb pfd_upb upb {rlink}
+rlink_dn pfd_dn dn {rlink}
+rlink_dnb pfd_dnb dnb {rlink}
+
 * PFD outputs: pulse, DC offset for the held-on sweeps, 1 kohm, kit inverter
 vup_p up_a 0 pulse({vdd} 0 5n 50p 50p 150p {tper})
 vup_o up_in up_a 0
 rup up_in up_g 1k
-xup_p up up_g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-xup_n up up_g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xup_p up_drv up_g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xup_n up_drv up_g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 
 vupb_p upb_a 0 pulse(0 {vdd} 5n 50p 50p 150p {tper})
 vupb_o upb_in upb_a 0
 rupb upb_in upb_g 1k
-xupb_p upb upb_g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-xupb_n upb upb_g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xupb_p upb_drv upb_g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xupb_n upb_drv upb_g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 
 vdn_p dn_a 0 pulse({vdd} 0 5n 50p 50p 150p {tper})
 vdn_o dn_in dn_a 0
 rdn dn_in dn_g 1k
-xdn_p dn dn_g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-xdn_n dn dn_g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xdn_p dn_drv dn_g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xdn_n dn_drv dn_g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 
 vdnb_p dnb_a 0 pulse(0 {vdd} 5n 50p 50p 150p {tper})
 vdnb_o dnb_in dnb_a 0
 rdnb dnb_in dnb_g 1k
-xdnb_p dnb dnb_g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
-xdnb_n dnb dnb_g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xdnb_p dnb_drv dnb_g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xdnb_n dnb_drv dnb_g 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+
+rdrive_up up_drv up {rdrive}
+rdrive_upb upb_drv upb {rdrive}
+rdrive_dn dn_drv dn {rdrive}
+rdrive_dnb dnb_drv dnb {rdrive}
 
 * hold through two kit inverters
 vhold_p hold_a 0 pulse(0 {vdd} {thold} 100p 100p 1 2)
@@ -73,6 +125,8 @@ option method=trap
 op
 let vsupply = v(vdd)
 set vs = "$&vsupply"
+let vhold_op = v(vhold)
+set vho = "$&vhold_op"
 
 * held-on sweeps, four a code: up on, dn on, both on, both idle (dc1 to dc12)
 * A positive i(vforce) is current sourced by the pump.
@@ -396,5 +450,80 @@ foreach vtest 0 1.8
     echo "hold_settle_c1_ns_from_v$labs = $&settle_mid_ns"
   end
 end
+
+* balance of PFD and pump at icode 4, vctrl held at vhold
+* Each offset is measured at the PFD pins over the last two of its three periods.
+alterparam pfd_on=1
+alterparam vpre=$vho
+alterparam thold=1
+reset
+alter vic2 dc=$vs
+alter vforce dc=$vho
+tran 2p 325n 0 5p
+let vh = $vs/2
+let ipump = i(vforce) + i(vmeas_lpf)
+let qgroup = vector(5)
+let ogroup = vector(5)
+set failed = 0
+foreach g 0 1 2 3 4
+  let qg = 0
+  let og = 0
+  foreach j 1 2
+    let cycle = 3*$g + 1 + $j
+    let t0 = cycle*20n + 3n
+    let t1 = t0 + 20n
+    let tref = -1
+    let tfb = -1
+    let qk = 1
+    meas tran tref when v(ref)=$&vh rise=1 td=$&t0
+    meas tran tfb when v(fb)=$&vh rise=1 td=$&t0
+    meas tran qk integ ipump from=$&t0 to=$&t1
+    if tref < 0 | tfb < 0 | abs(qk) > 1e-12
+      set failed = 1
+    end
+    let qg = qg + qk/2
+    let og = og + (tfb - tref)/2
+  end
+  let qgroup[$g] = qg*1e15
+  let ogroup[$g] = og*1e12
+end
+if $failed > 0
+  echo "cp: a balance measure failed, no balance figures printed"
+  quit 1
+end
+
+* zero crossing of the net charge, linear between the two offsets around it
+set found = 0
+let qa = qgroup[0]
+let oa = ogroup[0]
+foreach g 1 2 3 4
+  let qb = qgroup[$g]
+  let ob = ogroup[$g]
+  if ($found = 0) & (qa <= 0) & (qb > 0)
+    let balance = oa - qa*(ob - oa)/(qb - qa)
+    set found = 1
+  end
+  let qa = qb
+  let oa = ob
+end
+if $found = 0
+  echo "cp: net charge does not change sign from -40 to +40 ps, no balance figure printed"
+  quit 1
+end
+let q_m40 = qgroup[0]
+let q_m20 = qgroup[1]
+let q_0 = qgroup[2]
+let q_p20 = qgroup[3]
+let q_p40 = qgroup[4]
+let o_m40 = ogroup[0]
+let o_p40 = ogroup[4]
+echo "balance_q_fc_m40 = $&q_m40"
+echo "balance_q_fc_m20 = $&q_m20"
+echo "balance_q_fc_0 = $&q_0"
+echo "balance_q_fc_p20 = $&q_p20"
+echo "balance_q_fc_p40 = $&q_p40"
+echo "balance_offset_m40_ps = $&o_m40"
+echo "balance_offset_p40_ps = $&o_p40"
+echo "balance_ps = $&balance"
 .endc
 .end

@@ -1,4 +1,4 @@
-* clamod pfd characterisation: reset pulse, up/dn skew and response near zero phase
+* clamod pfd characterisation: reset pulse, up/dn skew, complement skew and response near zero phase
 .include "$ROOT/spice/pfd.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -33,15 +33,11 @@ cwire_fb fb vss 2f
 
 xdut ref fb up upb dn dnb vdd vss pfd
 
-* charge-pump switch gates, about 5 fF each
-xloadup vdd up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadupb vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloaddn vss dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloaddnb vss dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_up up vss 1.5f
-cwire_upb upb vss 1.5f
-cwire_dn dn vss 1.5f
-cwire_dnb dnb vss 1.5f
+* the real pump at icode 4 as load, vctrl held at vhold
+xbias vdd icp_ref iota ivco vhold vdd vss bias
+xivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp up upb dn dnb vss vss vdd vss vss vss vss vss vss vss vhold icp_ref iota vctrl vdd vss cp
+evctrl vctrl vss vhold vss 1
 
 .tran 1p 122n 0 2p
 
@@ -49,8 +45,8 @@ cwire_dnb dnb vss 1.5f
 set num_threads=1
 set failed = 0
 
-* calibration run
-run
+* calibration run, first edges only
+tran 1p 10n 0 2p
 let vh = v(vdd)[0]/2
 let tref = -1
 let tfb = -1
@@ -73,6 +69,7 @@ let overlap = vector(6)
 let upskew = vector(6)
 let ufall = vector(6)
 let upbskew = vector(6)
+let dnbskew = vector(6)
 foreach k 1 2 3 4 5
   let td = $k*20n + 2n
   let tref = -1
@@ -83,6 +80,8 @@ foreach k 1 2 3 4 5
   let tdnf = -1
   let tupbf = -1
   let tupbr = -1
+  let tdnbf = -1
+  let tdnbr = -1
   meas tran tref when v(ref)=$&vh rise=1 td=$&td
   meas tran tfb when v(fb)=$&vh rise=1 td=$&td
   meas tran tupr when v(up)=$&vh rise=1 td=$&td
@@ -91,7 +90,9 @@ foreach k 1 2 3 4 5
   meas tran tdnf when v(dn)=$&vh fall=1 td=$&td
   meas tran tupbf when v(upb)=$&vh fall=1 td=$&td
   meas tran tupbr when v(upb)=$&vh rise=1 td=$&td
-  if tref < 0 | tfb < 0 | tupr < 0 | tupf < 0 | tdnr < 0 | tdnf < 0 | tupbf < 0 | tupbr < 0
+  meas tran tdnbf when v(dnb)=$&vh fall=1 td=$&td
+  meas tran tdnbr when v(dnb)=$&vh rise=1 td=$&td
+  if tref < 0 | tfb < 0 | tupr < 0 | tupf < 0 | tdnr < 0 | tdnf < 0 | tupbf < 0 | tupbr < 0 | tdnbf < 0 | tdnbr < 0
     set failed = 1
   end
   let phase[$k] = (tfb - tref)*1e12
@@ -100,6 +101,7 @@ foreach k 1 2 3 4 5
   let upskew[$k] = ((tupr - tref) - (tdnr - tfb))*1e12
   let ufall[$k] = (tupf - tdnf)*1e12
   let upbskew[$k] = max(abs(tupbf - tupr), abs(tupbr - tupf))*1e12
+  let dnbskew[$k] = max(abs(tdnbf - tdnr), abs(tdnbr - tdnf))*1e12
 end
 
 if $failed > 0
@@ -111,6 +113,7 @@ let reset_pulse = overlap[1]
 let reset_min = vecmin(overlap[1,5])
 let updn_skew = max(abs(upskew[1]), abs(ufall[1]))
 let upb_skew = vecmax(upbskew[1,5])
+let dnb_skew = vecmax(dnbskew[1,5])
 let p5 = width[2]
 let m5 = width[3]
 let p50 = width[4]
@@ -134,6 +137,7 @@ echo "phase_p50_ps = $&ph50"
 echo "phase_m50_ps = $&phm50"
 echo "updn_balance_ps = $&balance"
 echo "updn_gain = $&gain"
-echo "up_upb_skew_ps = $&upb_skew"
+echo "upb_skew_ps = $&upb_skew"
+echo "dnb_skew_ps = $&dnb_skew"
 .endc
 .end

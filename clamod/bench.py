@@ -30,7 +30,7 @@ VCO_KICK_NODE = "n1"
 # The NAND PFD's latches came out of it with up held once, which pumped vctrl to the rail
 # before the first fb edge. The DTC's switched plates float while their codes are low.
 BISTABLE = {
-    "pfd": (("xtop.xpfd.r1", False), ("xtop.xpfd.upc", True), ("xtop.xpfd.f2", False), ("xtop.xpfd.dnc", True)),
+    "pfd": (("xtop.xpfd.r1", False), ("xtop.xpfd.upc", True), ("xtop.xpfd.f1", False), ("xtop.xpfd.dnc", True)),
     "retime_ff": (("xtop.xretime.hold", False), ("xtop.xretime.hold_n", True)),
     "bbpd": (("xtop.xbbpd.early", False), ("xtop.xbbpd.earlyb", True)),
 }

@@ -311,7 +311,7 @@ def test_logic_delay_exceeds_the_largest_step(tmp_path):
 
 def preset_cells(plates=("s1_4", "s6_0")):
     cells = {
-        "pfd": (Path("pfd.spice"), ["xr1 refn upc r1 vdd vss nand2_sym", "xf2 f1 f3 f2 vdd vss nand2_sym",
+        "pfd": (Path("pfd.spice"), ["xr1 refn upc r1 vdd vss nand2_sym", "xf1 fbn dnc f1 vdd vss nand2_sym",
                                     "xd f1 f2 rstd dnc vdd vss nand3_sym"]),
         "retime_ff": (Path("r.spice"), ["XM58 hold_n hold sr_u vdd pfet", "XM62 hold hold_n sr_v vdd pfet"]),
         "bbpd": (Path("b.spice"), ["XMSRP1 early setb vdd vdd pfet", "XMSRP3 earlyb resetb vdd vdd pfet"]),
