@@ -16,7 +16,8 @@ GAIN_NEAR = 1 << 20
 BLEED_NEAR = 1 << 7
 RESIDUE_MEAN = 1 << FRAC_BITS
 BOUND_UPDATES = 1 << 10
-GEAR_UPDATES = (1 << 10) - 1
+GEAR_UPDATES = (1 << 7) - 1
+GEAR_SHIFT = 4
 
 COUNT_MASK = 0xFFF
 
@@ -79,7 +80,7 @@ class Lms:
         running = self.run_sync
         update = running and not self.override_sync
         offset = self.residue_delay[4] - RESIDUE_MEAN
-        step = offset << 3 if self.gear_updates != GEAR_UPDATES else offset
+        step = offset << GEAR_SHIFT if self.gear_updates != GEAR_UPDATES else offset
         gain_sum = self.gain_acc + step if self.early_sync else self.gain_acc - step
         gain_next = min(max(gain_sum, GAIN_LOW), GAIN_HIGH)
         bleed_sum = self.bleed_acc - 1 if self.early_sync else self.bleed_acc + 1

@@ -50,9 +50,8 @@ module clamod_lms (
 
     // We step the gain by (residue - 1) x 2^-20 codes a period a sign (mu),
     // 1/48 code on average and 1/16 at most, so a step is at most 0.17% of
-    // the lowest gain, far below the 1% residual. The first 1024 updates take
-    // eight times that, which brings the gain from its reset 80 most of the
-    // way to 36 or 130 within the cold start. The bleed steps 1/128 of a
+    // the lowest gain, far below the 1% residual. The first 127 updates take
+    // sixteen times that (see the gear below). The bleed steps 1/128 of a
     // DAC step a sign (nu), so a 25 ps offset (six steps of about 4 ps) is
     // taken out in about 800 updates.
 
@@ -80,8 +79,8 @@ module clamod_lms (
     logic [10:0]        bound_updates;
 
     logic signed [17:0] offset;
-    logic signed [20:0] step;
-    logic [9:0]         gear_updates;
+    logic signed [21:0] step;
+    logic [6:0]         gear_updates;
     logic signed [29:0] gain_sum;
     logic [27:0]        gain_next;
     logic signed [12:0] bleed_sum;
@@ -92,14 +91,15 @@ module clamod_lms (
     assign update = run_sync && !override_sync;
     assign offset = $signed({1'b0, residue_delay[4]}) - $signed({1'b0, RESIDUE_MEAN});
 
-    // The first 1024 updates after the LMS starts take eight times the step,
+    // The first 127 updates after the LMS starts take sixteen times the step,
     // because the gain must travel from its reset 80 to between 36 and 130
-    // within the cold start's time, and the fine step then holds it.
-    assign step = gear_updates[9:0] != 10'h3FF ? {offset, 3'b000} : {{3{offset[17]}}, offset};
+    // within the cold start's time. A longer or coarser gear left the gain too
+    // noisy to hold 100 ppm in the model's cold starts at ss.
+    assign step = gear_updates != 7'h7F ? {offset, 4'b0000} : {{4{offset[17]}}, offset};
 
     // Early with a residue above its mean means the DTC gave too little delay
-    assign gain_sum = early_sync ? $signed({2'b00, gain_acc}) + $signed({{9{step[20]}}, step})
-                                 : $signed({2'b00, gain_acc}) - $signed({{9{step[20]}}, step});
+    assign gain_sum = early_sync ? $signed({2'b00, gain_acc}) + $signed({{8{step[21]}}, step})
+                                 : $signed({2'b00, gain_acc}) - $signed({{8{step[21]}}, step});
 
     assign gain_next = (gain_sum < $signed({2'b00, GAIN_LOW})) ? GAIN_LOW
                      : (gain_sum > $signed({2'b00, GAIN_HIGH})) ? GAIN_HIGH : gain_sum[27:0];
@@ -152,8 +152,8 @@ module clamod_lms (
 
             if (!run_sync)
                 gear_updates <= '0;
-            else if (update && gear_updates != 10'h3FF)
-                gear_updates <= gear_updates + 10'd1;
+            else if (update && gear_updates != 7'h7F)
+                gear_updates <= gear_updates + 7'd1;
 
             if (update) begin
                 gain_acc  <= gain_next;
