@@ -104,6 +104,8 @@ def reference_pwl(setup):
     if setup.park_reference:
         return points + [(setup.stop_time, high)]
     edges = reference_edges(setup)
+    if edges and edges[0] - ramp < 0:
+        raise DeckError(f"the first reference edge at {edges[0]:.4e} s comes before its source can make it")
     for index, fall in enumerate(edges):
         following = edges[index + 1] if index + 1 < len(edges) else fall + period
         if following - fall < 4 * ramp:

@@ -346,3 +346,9 @@ def test_preset_of_a_missing_node_fails():
 def test_dtc_without_plates_fails():
     with pytest.raises(BenchError, match="plates"):
         bench.bistable_presets(preset_cells(plates=()), [])
+
+
+def test_reference_edge_at_the_very_start_fails():
+    setup = loopdeck.LoopSetup(first_edge=20e-12, step_time=200e-9)
+    with pytest.raises(loopdeck.DeckError, match="first reference edge"):
+        loopdeck.reference_pwl(setup)
