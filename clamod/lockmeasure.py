@@ -81,10 +81,19 @@ def plot_lock(result, path, title):
 
 
 def first_whole_cycle(edges, tolerance=0.1):
-    """Index of the fb edge after the divider's last short power-up cycle in the timing slice.
+    """Index of the fb edge that starts the first whole cycle in the timing slice.
 
-    Only short cycles count, because vctrl falls in the slice once fb leads the parked reference."""
+    The divider's power-up cycles are skipped: every cycle shorter than the reference period
+    by more than the tolerance, and every leading cycle that differs by more than that from the
+    median of the cycles after it (a power-up count can be long too). Later cycles are not held
+    to the reference period itself, because vctrl falls in the slice once fb leads the parked
+    reference, and the cycles grow as it does."""
     if len(edges) < 2:
         raise BenchError(f"only {len(edges)} fb edges in the timing slice")
-    short = np.flatnonzero(np.diff(edges) < (1 - tolerance) * REFERENCE_PERIOD)
-    return int(short[-1]) + 1 if short.size else 0
+    cycles = np.diff(edges)
+    short = np.flatnonzero(cycles < (1 - tolerance) * REFERENCE_PERIOD)
+    leading = 0
+    while leading < cycles.size - 1 and \
+            abs(cycles[leading] - np.median(cycles[leading + 1:])) > tolerance * REFERENCE_PERIOD:
+        leading += 1
+    return max(int(short[-1]) + 1 if short.size else 0, leading)

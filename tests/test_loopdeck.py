@@ -288,6 +288,8 @@ def test_reference_refuses_edges_closer_than_its_ramps():
 @pytest.mark.parametrize("edges, index", [
     ([18.59e-9, 40.28e-9, 61.51e-9, 82.73e-9], 0),
     ([5.932e-9, 10.023e-9, 23.719e-9, 45.188e-9, 66.652e-9], 2),
+    ([2.926e-9, 29.053e-9, 51.136e-9, 74.216e-9, 96.386e-9], 1),
+    ([1.740e-9, 5.990e-9, 10.182e-9, 23.988e-9, 45.463e-9, 66.928e-9, 88.406e-9], 3),
 ])
 def test_first_whole_cycle_skips_the_divider_start_up(edges, index):
     assert lockmeasure.first_whole_cycle(np.array(edges)) == index
