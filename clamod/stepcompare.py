@@ -17,10 +17,11 @@ MODEL_SETTLE_CYCLES = 200
 def step_response(reference_edges, feedback_edges, step_time, stop_time):
     """Phase error t_fb - t_ref of each reference edge from the step on, less its settled value.
 
-    Returns (step, response). step is the jump of the error at the first reference edge after
-    step_time against the mean of the BASE_CYCLES edges before it. The response is taken from
-    the mean of the last SETTLED_CYCLES edges rather than from the edges before the step,
-    because the deck steps a few cycles after its start, before the loop has fully settled.
+    Returns (step, response). step is the jump of the error that the reference's own move
+    makes at the first reference edge after step_time, read from the reference edges against
+    their period over the BASE_CYCLES before it. The response is taken from the mean of the last
+    SETTLED_CYCLES edges, because the deck steps a few cycles after its start, before the loop
+    has fully settled.
     """
     reference = np.asarray(reference_edges, dtype=float)
     first = int(np.searchsorted(reference, step_time))
@@ -30,7 +31,8 @@ def step_response(reference_edges, feedback_edges, step_time, stop_time):
     errors = waveform.phase_errors(reference, feedback_edges, start, stop_time)
     if errors.size < BASE_CYCLES + SETTLED_CYCLES + 10:
         raise BenchError(f"only {errors.size - BASE_CYCLES} reference edges after the step")
-    step = float(errors[BASE_CYCLES] - np.mean(errors[:BASE_CYCLES]))
+    period = np.median(np.diff(reference[first - BASE_CYCLES:first]))
+    step = -float(reference[first] - reference[first - 1] - period)
     if abs(step) < 1e-12:
         raise BenchError("the phase step left no mark on the phase error")
     return step, errors[BASE_CYCLES:] - np.mean(errors[-SETTLED_CYCLES:])

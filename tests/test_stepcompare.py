@@ -9,14 +9,17 @@ from clamod.runs import BenchError
 PERIOD = 20e-9
 
 
-def edges_with_errors(errors, first=20e-9):
+def edges_with_errors(errors, first=20e-9, step_at=None, step=0.0):
+    """Reference edges that move later by step from edge step_at on, and fb edges with the errors."""
     reference = first + PERIOD * np.arange(len(errors))
+    if step_at is not None:
+        reference[step_at:] += step
     return reference, reference + np.asarray(errors)
 
 
 def test_step_and_response_from_edges():
     errors = [10e-12, 12e-12, 8e-12, 10e-12, -290e-12, -200e-12, -120e-12, -50e-12] + [5e-12] * 30
-    reference, feedback = edges_with_errors(errors)
+    reference, feedback = edges_with_errors(errors, step_at=4, step=300e-12)
     step, response = stepcompare.step_response(reference, feedback, reference[4] - 1e-9, reference[-1] + 1e-9)
     assert step == pytest.approx(-300e-12)
     assert response[0] == pytest.approx(-295e-12)
@@ -73,6 +76,6 @@ def test_a_loop_with_twice_the_pump_current_is_told_apart():
 
 
 def test_too_few_edges_after_the_step_fail():
-    reference, feedback = edges_with_errors([0.0] * 5 + [-300e-12] + [0.0] * 20)
+    reference, feedback = edges_with_errors([0.0] * 5 + [-300e-12] + [0.0] * 20, step_at=5, step=300e-12)
     with pytest.raises(BenchError, match="after the step"):
         stepcompare.step_response(reference, feedback, reference[5] - 1e-9, reference[-1])
