@@ -1,172 +1,270 @@
-oscillator: tuning curves of the 16 vco bands across 0.4 to 1.3 V
+oscillator: tuning curves of the 16 vco bands across 0.4 to 1.3 V, fed by the bias block
 
-* vctrl staircase, 0.1 V a step, each step held 16 ns
-Vstair stair 0 PWL(0 0.4 1.55e-08 0.4 1.6e-08 0.5 3.15e-08 0.5 3.2e-08 0.6 4.75e-08 0.6 4.8e-08 0.7 6.35e-08 0.7 6.4e-08 0.8 7.95e-08 0.8 8e-08 0.9 9.55e-08 0.9 9.6e-08 1.0 1.115e-07 1.0 1.12e-07 1.1 1.275e-07 1.1 1.28e-07 1.2 1.435e-07 1.2 1.44e-07 1.3)
+* Every copy takes ivco from its own bias block, as in clamod_top, and vhold comes from band 0's.
+* Band 0 carries every block that sits on vco_out in the loop (as benches/outbuf.sp places them).
+* Those loads cost about 300 transistors a copy, so the other bands drive a 20 fF inverter, and a
+* twin of band 0 on that inverter shows how little the difference moves the ring (load_shift_pct).
+* Each VCO has its own supply, so its power is its own. Bias blocks and loads sit on vddb and vddl.
 
-* en rises at 2 ns so that every ring starts from its parked state
+.include "$ROOT/spice/divider.spice"
+.include "$ROOT/spice/mon_div16.spice"
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+* vctrl staircase, 0.1 V a step, each level held 12 ns. vctrl reaches each copy through 2 kohm
+* and the loop filter's 0.2 pF, so it has settled long before the post script's 5 ns are up.
+Vstair stair 0 PWL(0 0.4 1.4e-08 0.4 1.41e-08 0.5 2.6e-08 0.5 2.61e-08 0.6 3.8e-08 0.6 3.81e-08 0.7 5e-08 0.7 5.01e-08 0.8 6.2e-08 0.8 6.21e-08 0.9 7.4e-08 0.9 7.41e-08 1 8.6e-08 1 8.61e-08 1.1 9.8e-08 1.1 9.81e-08 1.2 1.1e-07 1.2 1.101e-07 1.3 1.22e-07 1.3)
+
+* en rises at 2 ns so that every ring starts from its parked state; the bias blocks run from the start
 Ven enp 0 PWL(0 0 2n 0 2.1n {vdd})
 Ren enp en 1k
+Vbias vddb 0 {vdd}
 Vload vddl 0 {vdd}
 
-* One vco per band, each on its own supply. vctrl reaches each through 5 kohm and 0.2 pF,
-* the loop filter's shunt capacitance with a smaller series R so that vctrl settles in 5 ns.
-* The 10 uA sinks on ivco stand in for the bias block. The load inverter on out is about
-* 20 fF, the clock inputs of divider cell 1, retime_ff, tspc_div2 and outbuf together.
+* band 0 with the real loads
 Vdd0 vdd0 0 {vdd}
-Rf0 stair vctrl0 5k
+Rf0 stair vctrl0 2k
 Cf0 vctrl0 0 0.2p
-Iivco0 ivco0 0 10u
+xbias0 vddb icp0 iota0 ivcob0 vhold0 vddb 0 bias
+xlcp0 icp0 icp0 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota0 iota0 iota0 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold0 vhold0 0 10f
+Vivco0 ivco0 ivcob0 0
 Xvco0 vctrl0 0 0 0 0 en ivco0 out0 vdd0 0 vco
-XLP0 load0 out0 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
-XLN0 load0 out0 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
-Cload0 load0 0 2f
+xdivider0 out0 0 0 vddl 0 mod1_0 vddl 0 divider
+xretime0 mod1_0 out0 div_clk0 vddl 0 retime_ff
+xmon0 out0 mon_clk0 vddl 0 mon_div16
+xdiv_l0 div_clk0 0 0 vddl vddl div_clk_l0 sky130_fd_sc_hd__buf_1
+cdiv_clk0 div_clk0 0 5f
+cdiv_l0 div_clk_l0 0 5f
+cmon0 mon_clk0 0 2f
+xoutbuf0 out0 clk_out0 vddl 0 outbuf
+cclk_out0 clk_out0 0 100f
 
 Vdd1 vdd1 0 {vdd}
-Rf1 stair vctrl1 5k
+Rf1 stair vctrl1 2k
 Cf1 vctrl1 0 0.2p
-Iivco1 ivco1 0 10u
+xbias1 vddb icp1 iota1 ivcob1 vhold1 vddb 0 bias
+xlcp1 icp1 icp1 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota1 iota1 iota1 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold1 vhold1 0 10f
+Vivco1 ivco1 ivcob1 0
 Xvco1 vctrl1 vdd1 0 0 0 en ivco1 out1 vdd1 0 vco
 XLP1 load1 out1 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN1 load1 out1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload1 load1 0 2f
 
 Vdd2 vdd2 0 {vdd}
-Rf2 stair vctrl2 5k
+Rf2 stair vctrl2 2k
 Cf2 vctrl2 0 0.2p
-Iivco2 ivco2 0 10u
+xbias2 vddb icp2 iota2 ivcob2 vhold2 vddb 0 bias
+xlcp2 icp2 icp2 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota2 iota2 iota2 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold2 vhold2 0 10f
+Vivco2 ivco2 ivcob2 0
 Xvco2 vctrl2 0 vdd2 0 0 en ivco2 out2 vdd2 0 vco
 XLP2 load2 out2 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN2 load2 out2 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload2 load2 0 2f
 
 Vdd3 vdd3 0 {vdd}
-Rf3 stair vctrl3 5k
+Rf3 stair vctrl3 2k
 Cf3 vctrl3 0 0.2p
-Iivco3 ivco3 0 10u
+xbias3 vddb icp3 iota3 ivcob3 vhold3 vddb 0 bias
+xlcp3 icp3 icp3 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota3 iota3 iota3 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold3 vhold3 0 10f
+Vivco3 ivco3 ivcob3 0
 Xvco3 vctrl3 vdd3 vdd3 0 0 en ivco3 out3 vdd3 0 vco
 XLP3 load3 out3 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN3 load3 out3 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload3 load3 0 2f
 
 Vdd4 vdd4 0 {vdd}
-Rf4 stair vctrl4 5k
+Rf4 stair vctrl4 2k
 Cf4 vctrl4 0 0.2p
-Iivco4 ivco4 0 10u
+xbias4 vddb icp4 iota4 ivcob4 vhold4 vddb 0 bias
+xlcp4 icp4 icp4 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota4 iota4 iota4 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold4 vhold4 0 10f
+Vivco4 ivco4 ivcob4 0
 Xvco4 vctrl4 0 0 vdd4 0 en ivco4 out4 vdd4 0 vco
 XLP4 load4 out4 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN4 load4 out4 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload4 load4 0 2f
 
 Vdd5 vdd5 0 {vdd}
-Rf5 stair vctrl5 5k
+Rf5 stair vctrl5 2k
 Cf5 vctrl5 0 0.2p
-Iivco5 ivco5 0 10u
+xbias5 vddb icp5 iota5 ivcob5 vhold5 vddb 0 bias
+xlcp5 icp5 icp5 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota5 iota5 iota5 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold5 vhold5 0 10f
+Vivco5 ivco5 ivcob5 0
 Xvco5 vctrl5 vdd5 0 vdd5 0 en ivco5 out5 vdd5 0 vco
 XLP5 load5 out5 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN5 load5 out5 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload5 load5 0 2f
 
 Vdd6 vdd6 0 {vdd}
-Rf6 stair vctrl6 5k
+Rf6 stair vctrl6 2k
 Cf6 vctrl6 0 0.2p
-Iivco6 ivco6 0 10u
+xbias6 vddb icp6 iota6 ivcob6 vhold6 vddb 0 bias
+xlcp6 icp6 icp6 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota6 iota6 iota6 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold6 vhold6 0 10f
+Vivco6 ivco6 ivcob6 0
 Xvco6 vctrl6 0 vdd6 vdd6 0 en ivco6 out6 vdd6 0 vco
 XLP6 load6 out6 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN6 load6 out6 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload6 load6 0 2f
 
 Vdd7 vdd7 0 {vdd}
-Rf7 stair vctrl7 5k
+Rf7 stair vctrl7 2k
 Cf7 vctrl7 0 0.2p
-Iivco7 ivco7 0 10u
+xbias7 vddb icp7 iota7 ivcob7 vhold7 vddb 0 bias
+xlcp7 icp7 icp7 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota7 iota7 iota7 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold7 vhold7 0 10f
+Vivco7 ivco7 ivcob7 0
 Xvco7 vctrl7 vdd7 vdd7 vdd7 0 en ivco7 out7 vdd7 0 vco
 XLP7 load7 out7 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN7 load7 out7 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload7 load7 0 2f
 
 Vdd8 vdd8 0 {vdd}
-Rf8 stair vctrl8 5k
+Rf8 stair vctrl8 2k
 Cf8 vctrl8 0 0.2p
-Iivco8 ivco8 0 10u
+xbias8 vddb icp8 iota8 ivcob8 vhold8 vddb 0 bias
+xlcp8 icp8 icp8 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota8 iota8 iota8 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold8 vhold8 0 10f
+Vivco8 ivco8 ivcob8 0
 Xvco8 vctrl8 0 0 0 vdd8 en ivco8 out8 vdd8 0 vco
 XLP8 load8 out8 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN8 load8 out8 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload8 load8 0 2f
 
 Vdd9 vdd9 0 {vdd}
-Rf9 stair vctrl9 5k
+Rf9 stair vctrl9 2k
 Cf9 vctrl9 0 0.2p
-Iivco9 ivco9 0 10u
+xbias9 vddb icp9 iota9 ivcob9 vhold9 vddb 0 bias
+xlcp9 icp9 icp9 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota9 iota9 iota9 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold9 vhold9 0 10f
+Vivco9 ivco9 ivcob9 0
 Xvco9 vctrl9 vdd9 0 0 vdd9 en ivco9 out9 vdd9 0 vco
 XLP9 load9 out9 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN9 load9 out9 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload9 load9 0 2f
 
 Vdd10 vdd10 0 {vdd}
-Rf10 stair vctrl10 5k
+Rf10 stair vctrl10 2k
 Cf10 vctrl10 0 0.2p
-Iivco10 ivco10 0 10u
+xbias10 vddb icp10 iota10 ivcob10 vhold10 vddb 0 bias
+xlcp10 icp10 icp10 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota10 iota10 iota10 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold10 vhold10 0 10f
+Vivco10 ivco10 ivcob10 0
 Xvco10 vctrl10 0 vdd10 0 vdd10 en ivco10 out10 vdd10 0 vco
 XLP10 load10 out10 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN10 load10 out10 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload10 load10 0 2f
 
 Vdd11 vdd11 0 {vdd}
-Rf11 stair vctrl11 5k
+Rf11 stair vctrl11 2k
 Cf11 vctrl11 0 0.2p
-Iivco11 ivco11 0 10u
+xbias11 vddb icp11 iota11 ivcob11 vhold11 vddb 0 bias
+xlcp11 icp11 icp11 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota11 iota11 iota11 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold11 vhold11 0 10f
+Vivco11 ivco11 ivcob11 0
 Xvco11 vctrl11 vdd11 vdd11 0 vdd11 en ivco11 out11 vdd11 0 vco
 XLP11 load11 out11 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN11 load11 out11 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload11 load11 0 2f
 
 Vdd12 vdd12 0 {vdd}
-Rf12 stair vctrl12 5k
+Rf12 stair vctrl12 2k
 Cf12 vctrl12 0 0.2p
-Iivco12 ivco12 0 10u
+xbias12 vddb icp12 iota12 ivcob12 vhold12 vddb 0 bias
+xlcp12 icp12 icp12 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota12 iota12 iota12 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold12 vhold12 0 10f
+Vivco12 ivco12 ivcob12 0
 Xvco12 vctrl12 0 0 vdd12 vdd12 en ivco12 out12 vdd12 0 vco
 XLP12 load12 out12 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN12 load12 out12 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload12 load12 0 2f
 
 Vdd13 vdd13 0 {vdd}
-Rf13 stair vctrl13 5k
+Rf13 stair vctrl13 2k
 Cf13 vctrl13 0 0.2p
-Iivco13 ivco13 0 10u
+xbias13 vddb icp13 iota13 ivcob13 vhold13 vddb 0 bias
+xlcp13 icp13 icp13 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota13 iota13 iota13 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold13 vhold13 0 10f
+Vivco13 ivco13 ivcob13 0
 Xvco13 vctrl13 vdd13 0 vdd13 vdd13 en ivco13 out13 vdd13 0 vco
 XLP13 load13 out13 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN13 load13 out13 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload13 load13 0 2f
 
 Vdd14 vdd14 0 {vdd}
-Rf14 stair vctrl14 5k
+Rf14 stair vctrl14 2k
 Cf14 vctrl14 0 0.2p
-Iivco14 ivco14 0 10u
+xbias14 vddb icp14 iota14 ivcob14 vhold14 vddb 0 bias
+xlcp14 icp14 icp14 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota14 iota14 iota14 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold14 vhold14 0 10f
+Vivco14 ivco14 ivcob14 0
 Xvco14 vctrl14 0 vdd14 vdd14 vdd14 en ivco14 out14 vdd14 0 vco
 XLP14 load14 out14 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN14 load14 out14 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload14 load14 0 2f
 
 Vdd15 vdd15 0 {vdd}
-Rf15 stair vctrl15 5k
+Rf15 stair vctrl15 2k
 Cf15 vctrl15 0 0.2p
-Iivco15 ivco15 0 10u
+xbias15 vddb icp15 iota15 ivcob15 vhold15 vddb 0 bias
+xlcp15 icp15 icp15 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlota15 iota15 iota15 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold15 vhold15 0 10f
+Vivco15 ivco15 ivcob15 0
 Xvco15 vctrl15 vdd15 vdd15 vdd15 vdd15 en ivco15 out15 vdd15 0 vco
 XLP15 load15 out15 vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
 XLN15 load15 out15 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
 Cload15 load15 0 2f
 
-* disabled vco, band 0 at the top of the window: out must stay low
+* twin of band 0 on the light load
+Vddlight vddlight 0 {vdd}
+xbiaslight vddb icplight iotalight ivcoblight vholdlight vddb 0 bias
+xlcplight icplight icplight vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlotalight iotalight iotalight vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvholdlight vholdlight 0 10f
+Vivcolight ivcolight ivcoblight 0
+Xvcolight vctrl0 0 0 0 0 en ivcolight outlight vddlight 0 vco
+XLPlight loadlight outlight vddl vddl sky130_fd_pr__pfet_01v8 W=7 L=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0.041 nrs=0.041
+XLNlight loadlight outlight 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083
+Cloadlight loadlight 0 2f
+
+* disabled vco and bias block, band 0 at the top of the window: out must stay low
 Vddoff vddoff 0 {vdd}
-Iivcooff ivcooff 0 10u
+xbiasoff 0 icpoff iotaoff ivcoboff vholdoff vddb 0 bias
+xlcpoff icpoff icpoff vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xlotaoff iotaoff iotaoff vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvholdoff vholdoff 0 10f
+Vivcooff ivcooff ivcoboff 0
 Xvcooff vctrl0 0 0 0 0 0 ivcooff outoff vddoff 0 vco
 
+.save v(stair) v(vctrl0) v(vdd0) v(vhold0) i(vivco0) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) i(vdd0) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6) i(vdd7) i(vdd8) i(vdd9) i(vdd10) i(vdd11) i(vdd12) i(vdd13) i(vdd14) i(vdd15) v(outlight) v(outoff)
+* 15 ps steps keep 50 a cycle up to 1.3 GHz
 .control
 set num_threads=1
 option method=trap
-tran 5p 1.6e-07 0 8p
+tran 5p 1.22e-07 0 15p
 set wr_singlescale
 set wr_vecnames
-wrdata tuning.txt v(stair) v(vctrl0) v(vdd0) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) i(vdd0) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6) i(vdd7) i(vdd8) i(vdd9) i(vdd10) i(vdd11) i(vdd12) i(vdd13) i(vdd14) i(vdd15) v(outoff)
+wrdata tuning.txt v(stair) v(vctrl0) v(vdd0) v(vhold0) i(vivco0) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) i(vdd0) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6) i(vdd7) i(vdd8) i(vdd9) i(vdd10) i(vdd11) i(vdd12) i(vdd13) i(vdd14) i(vdd15) v(outlight) v(outoff)
+rusage time
 .endc
 .end

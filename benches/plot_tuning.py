@@ -31,6 +31,8 @@ def main():
                   label=str(band) if band in (0, 5, 10, 15) else None)
     axes.axhspan(900, 1100, color="0.85", zorder=0)
     axes.axvline(tuning.HOLD_V, color="0.5", linestyle=":", linewidth=0.8)
+    for edge in tuning.WINDOW_V:
+        axes.axvline(edge, color="0.7", linewidth=0.6)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(f"vco tuning curves, {arguments.corner}", fontsize=10)

@@ -19,8 +19,8 @@ from clamod.runs import SPICEINIT, BenchError, compile_mash, end_with_parent, lo
 
 KIT_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# Icp = 40 uA + 8 uA * icode, about 75 uA at the first lock case
-ICODE = 4
+# The logic's reset icode table, 3 in every band (Icp = 40 uA + 8 uA * icode)
+ICODE = 3
 
 SLICE_TIME = 0.1e-6
 MOSFET_BUDGET = 700

@@ -7,6 +7,12 @@ import numpy as np
 BANDS = 16
 LOCK_MHZ = 1005.0
 HOLD_V = 0.85
+WINDOW_V = (0.4, 1.3)
+RANGE_MHZ = (900.0, 1100.0)
+COUNT_MHZ = 6.25
+DRIFT_PCT = 3.0
+SETTLE_S = 5e-9
+EN_S = 2e-9
 
 
 class TuningError(ValueError):
@@ -83,6 +89,16 @@ def plateaus(time, stair, settle):
     return steps
 
 
+def windows(time, stair, settle, enable=EN_S):
+    """Measuring windows of the staircase; the first starts settle after the rings are enabled."""
+    steps = plateaus(time, stair, settle)
+    start, stop, level = steps[0]
+    steps[0] = (max(start, enable + settle), stop, level)
+    if steps[0][1] <= steps[0][0]:
+        raise TuningError("the first step ends before the rings have settled")
+    return steps
+
+
 # curve figures
 
 def span_pct(curve):
@@ -139,6 +155,97 @@ def control_for(volts, curve, target):
     return None
 
 
+def value_at(volts, curve, point):
+    """Curve value at point, linearly interpolated between the measured levels."""
+    volts = np.asarray(volts, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    if not volts[0] <= point <= volts[-1]:
+        raise TuningError(f"{point} V lies outside the measured {volts[0]:.3f} to {volts[-1]:.3f} V")
+    return float(np.interp(point, volts, curve))
+
+
+def reach_pct(volts, curve, hold):
+    """Reach of one band from hold to the top and to the bottom of the run, as % of its hold frequency."""
+    centre = value_at(volts, curve, hold)
+    return 100.0 * (curve[-1] / centre - 1.0), 100.0 * (1.0 - curve[0] / centre)
+
+
+def needs_pct(volts, curves, hold, count_mhz=COUNT_MHZ, drift_pct=DRIFT_PCT):
+    """Reach that each band needs upward and downward from hold, as % of its hold frequency.
+
+    Half the step to the neighbour on that side, one search count and the drift allowance.
+    The end bands have no outer neighbour, so their outer need takes the inner step.
+    """
+    centres = [value_at(volts, curve, hold) for curve in curves]
+    if len(centres) < 2:
+        raise TuningError("the band step needs at least two bands")
+    if any(faster <= slower for faster, slower in zip(centres[:-1], centres[1:])):
+        raise TuningError("band frequencies at hold do not fall from band to band")
+    last = len(centres) - 1
+    result = []
+    for band, centre in enumerate(centres):
+        faster = centres[band - 1] - centre if band > 0 else centre - centres[1]
+        slower = centre - centres[band + 1] if band < last else centres[last - 1] - centre
+        fixed = 100.0 * count_mhz / centre + drift_pct
+        result.append((50.0 * faster / centre + fixed, 50.0 * slower / centre + fixed))
+    return result
+
+
+def occupied_range(volts, curve, hold, need_up, need_down):
+    """Control range that a locked loop can occupy in one band, clipped to the run."""
+    volts = np.asarray(volts, dtype=float)
+    centre = value_at(volts, curve, hold)
+    low = control_for(volts, curve, centre * (1.0 - need_down / 100.0))
+    high = control_for(volts, curve, centre * (1.0 + need_up / 100.0))
+    return (volts[0] if low is None else low), (volts[-1] if high is None else high)
+
+
+def kvco_ratios(volts, curve, hold, low=None, high=None):
+    """Least and largest slope between neighbouring levels over low to high, relative to the slope at hold.
+
+    Every interval that overlaps the range counts, so a range that ends inside an interval
+    is judged on the whole of it.
+    """
+    volts = np.asarray(volts, dtype=float)
+    curve = np.asarray(curve, dtype=float)
+    low = volts[0] if low is None else low
+    high = volts[-1] if high is None else high
+    reference = slope_at(volts, curve, hold)
+    if not reference > 0:
+        raise TuningError(f"Kvco at {hold:.3f} V is {reference:.4g}, not positive")
+    slopes = np.diff(curve) / np.diff(volts)
+    inside = (volts[1:] > low) & (volts[:-1] < high)
+    if not np.any(inside):
+        raise TuningError(f"no measured interval between {low:.3f} and {high:.3f} V")
+    return float(np.min(slopes[inside]) / reference), float(np.max(slopes[inside]) / reference)
+
+
+def bands_in_use(volts, curves, hold, needs, low_mhz=RANGE_MHZ[0], high_mhz=RANGE_MHZ[1]):
+    """Bands whose occupied frequencies, hold frequency less and plus its needs, touch the output range."""
+    used = []
+    for band, (curve, (need_up, need_down)) in enumerate(zip(curves, needs)):
+        centre = value_at(volts, curve, hold)
+        if centre * (1.0 + need_up / 100.0) >= low_mhz and centre * (1.0 - need_down / 100.0) <= high_mhz:
+            used.append(band)
+    if not used:
+        raise TuningError(f"no band serves {low_mhz} to {high_mhz} MHz from vhold")
+    return used
+
+
+def range_margins_pct(curves, low_mhz=RANGE_MHZ[0], high_mhz=RANGE_MHZ[1]):
+    """Room below the low end and above the high end of the output range, as % of each end."""
+    bottom = min(min(curve) for curve in curves)
+    top = max(max(curve) for curve in curves)
+    return 100.0 * (1.0 - bottom / low_mhz), 100.0 * (top / high_mhz - 1.0)
+
+
+def end_reach_counts(volts, curves, hold, count_mhz=COUNT_MHZ):
+    """Smaller of band 0's reach upward and the last band's reach downward from hold, in search counts."""
+    top = curves[0][-1] - value_at(volts, curves[0], hold)
+    bottom = value_at(volts, curves[-1], hold) - curves[-1][0]
+    return min(top, bottom) / count_mhz
+
+
 def pick_band(volts, curves, target=LOCK_MHZ, hold=HOLD_V):
     """Band whose control voltage for target lies nearest hold, with that voltage."""
     best = None
@@ -155,11 +262,11 @@ def pick_band(volts, curves, target=LOCK_MHZ, hold=HOLD_V):
 
 # bench post-processing
 
-def measure(data, settle=5e-9, bands=BANDS):
+def measure(data, settle=SETTLE_S, bands=BANDS):
     """Tuning table of the bench run: control volts, frequencies in MHz and supply power in mW."""
     time = data["time"]
     supply = float(np.mean(data["v(vdd0)"]))
-    steps = plateaus(time, data["v(stair)"], settle)
+    steps = windows(time, data["v(stair)"], settle)
     volts = []
     for start, stop, level in steps:
         applied = mean_over(time, data["v(vctrl0)"], start, stop)
@@ -172,27 +279,74 @@ def measure(data, settle=5e-9, bands=BANDS):
         out = data[f"v(out{band})"]
         current = data[f"i(vdd{band})"]
         for column, (start, stop, level) in enumerate(steps):
-            frequencies[band, column] = frequency(time, out, start, stop, 0.5 * supply, least_cycles=3) / 1e6
+            frequencies[band, column] = frequency(time, out, start, stop, 0.5 * supply, least_cycles=1) / 1e6
             power[band, column] = -1e3 * supply * mean_over(time, current, start, stop)
     return np.array(volts), frequencies, power
 
 
-def settle_drift_pct(data, settle=5e-9, band=0):
+def settle_drift_pct(data, settle=SETTLE_S, band=0):
     """Largest change of one band's frequency between the halves of a measuring window."""
     time = data["time"]
     out = data[f"v(out{band})"]
     level = 0.5 * float(np.mean(data["v(vdd0)"]))
     drift = 0.0
-    for start, stop, _ in plateaus(time, data["v(stair)"], settle):
+    for start, stop, _ in windows(time, data["v(stair)"], settle):
         middle = 0.5 * (start + stop)
-        early = frequency(time, out, start, middle, level, least_cycles=3)
-        late = frequency(time, out, middle, stop, level, least_cycles=3)
+        early = frequency(time, out, start, middle, level, least_cycles=2)
+        late = frequency(time, out, middle, stop, level, least_cycles=2)
         drift = max(drift, 100.0 * abs(late - early) / late)
     return drift
 
 
-def report(volts, frequencies, power):
+# bias block, loads and window
+
+def hold_level(data, window=WINDOW_V, steady=5e-3):
+    """vhold of the bias block over the levels, which must hold still inside the window."""
+    time = data["time"]
+    level = data["v(vhold0)"][time >= plateaus(time, data["v(stair)"], 0.0)[0][0]]
+    if not np.all(np.isfinite(level)) or np.ptp(level) > steady:
+        raise TuningError("vhold moves during the run")
+    hold = float(np.mean(level))
+    if not window[0] < hold < window[1]:
+        raise TuningError(f"vhold sits at {hold:.3f} V, outside the control window")
+    return hold
+
+
+def ivco_ua(data, settle=SETTLE_S):
+    """Mean current that the bias block sinks from the band 0 oscillator's ivco."""
+    time = data["time"]
+    steps = windows(time, data["v(stair)"], settle)
+    current = 1e6 * mean_over(time, data["i(vivco0)"], steps[0][0], steps[-1][1])
+    if not current > 1.0:
+        raise TuningError(f"the bias block sinks {current:.3g} uA from ivco: not running")
+    return current
+
+
+def load_shift_pct(data, settle=SETTLE_S):
+    """Largest frequency change that the real loads on band 0 make against the light load, over the levels."""
+    time = data["time"]
+    level = 0.5 * float(np.mean(data["v(vdd0)"]))
+    shift = 0.0
+    for start, stop, _ in windows(time, data["v(stair)"], settle):
+        loaded = frequency(time, data["v(out0)"], start, stop, level, least_cycles=2)
+        light = frequency(time, data["v(outlight)"], start, stop, level, least_cycles=2)
+        shift = max(shift, 100.0 * abs(loaded / light - 1.0))
+    return shift
+
+
+def covers_window(volts, window=WINDOW_V, tolerance=2e-3):
+    """Raise unless the measured levels run from the bottom to the top of the control window."""
+    if volts[0] > window[0] + tolerance or volts[-1] < window[1] - tolerance:
+        raise TuningError(f"levels {volts[0]:.3f} to {volts[-1]:.3f} V do not cover the "
+                          f"{window[0]} to {window[1]} V window")
+
+
+def report(volts, frequencies, power, hold=HOLD_V):
     """Figures of one corner as (name, value) pairs, the judged ones first."""
+    volts = np.asarray(volts, dtype=float)
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(frequencies))):
+        raise TuningError("the tuning table holds a value that is not a number")
+    covers_window(volts)
     curves = [list(row) for row in frequencies]
     centres = [0.5 * (min(row) + max(row)) for row in curves]
     figures = [
@@ -205,15 +359,42 @@ def report(volts, frequencies, power):
     ]
     for band, row in enumerate(curves):
         figures.append((f"kvco_band{band}_mhz_per_v", float(slope_at(volts, row, HOLD_V))))
+
+    # reach, its need and Kvco over the occupied range, from the bias block's vhold
+    needs = needs_pct(volts, curves, hold)
+    used = bands_in_use(volts, curves, hold, needs)
+    reaches = {band: reach_pct(volts, curves[band], hold) for band in used}
+    inner = [kvco_ratios(volts, curves[band], hold, *occupied_range(volts, curves[band], hold, *needs[band]))
+             for band in used]
+    floors = [kvco_ratios(volts, row, hold)[0] for row in curves]
+    margin_low, margin_high = range_margins_pct(curves)
+    figures += [
+        ("use_band_first", used[0]),
+        ("use_band_last", used[-1]),
+        ("reach_up_min_pct", min(reaches[band][0] for band in used)),
+        ("reach_down_min_pct", min(reaches[band][1] for band in used)),
+        ("reach_need_pct", max(max(needs[band]) for band in used)),
+        ("reach_margin_min_pct", min(min(reaches[band][0] - needs[band][0], reaches[band][1] - needs[band][1])
+                                     for band in used)),
+        ("kvco_ratio_min", min(low for low, _ in inner)),
+        ("kvco_ratio_max", max(high for _, high in inner)),
+        ("kvco_floor_ratio", min(floors)),
+        ("margin_low_pct", margin_low),
+        ("margin_high_pct", margin_high),
+        ("end_reach_counts_min", end_reach_counts(volts, curves, hold)),
+    ]
+    for band, row in enumerate(curves):
+        figures.append((f"kvco_lock_b{band}_mhz_per_v", float(slope_at(volts, row, hold))))
+
     # Lock point and power are informational, and a corner whose bands miss 1 GHz only loses them.
     try:
-        band, control = pick_band(volts, curves, LOCK_MHZ, HOLD_V)
+        band, control = pick_band(volts, curves, LOCK_MHZ, hold)
         figures += [
             ("lock_band", band),
             ("lock_vctrl_v", control),
             ("lock_kvco_mhz_per_v", float(slope_at(volts, curves[band], control))),
         ]
-        band, control = pick_band(volts, curves, 1000.0, HOLD_V)
+        band, control = pick_band(volts, curves, 1000.0, hold)
         figures.append(("power_1ghz_mw", float(np.interp(control, volts, power[band]))))
     except TuningError as error:
         print(f"oscillator post: {error}", file=sys.stderr)
@@ -249,18 +430,22 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         data = read_wrdata(os.path.join(folder, "tuning.txt"))
+        hold = hold_level(data)
         volts, frequencies, power = measure(data)
-        figures = report(volts, frequencies, power)
-        parked = float(np.max(data["v(outoff)"]))
-        drift = settle_drift_pct(data)
+        figures = report(volts, frequencies, power, hold)
+        figures += [
+            ("vhold_v", hold),
+            ("ivco_ua", ivco_ua(data)),
+            ("load_shift_pct", load_shift_pct(data)),
+            ("en_low_out_max_v", float(np.max(data["v(outoff)"]))),
+            ("settle_drift_pct", settle_drift_pct(data)),
+        ]
     except (TuningError, KeyError) as error:
         print(f"oscillator post: {error}", file=sys.stderr)
         return 1
     write_table(os.path.join(folder, "tuning.csv"), volts, frequencies, power)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    print(f"en_low_out_max_v = {parked:.4g}")
-    print(f"settle_drift_pct = {drift:.3g}")
     return 0
 
 

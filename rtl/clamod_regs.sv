@@ -7,7 +7,7 @@
 // unmapped address) leaves every register as it was and answers with pslverr.
 
 module clamod_regs #(
-    parameter logic [63:0] ICODE_RESET = {16{4'd4}},
+    parameter logic [63:0] ICODE_RESET = {16{4'd3}},
     parameter logic [7:0]  REACH_RESET = 8'd3
 ) (
     input  logic        ref_clk,

@@ -124,3 +124,158 @@ def test_settle_drift_of_stepped_sine():
     data = {"time": time, "v(stair)": stair, "v(vdd0)": np.full_like(time, 1.8),
             "v(out0)": 0.9 + 0.9 * np.sin(phase)}
     assert tuning.settle_drift_pct(data, settle=5e-9) == pytest.approx(100 * 0.02 / 1.02, rel=0.1)
+
+
+# reach, need and Kvco over the occupied range
+
+def line(volts, centre=1000.0, slope=250.0, hold=0.85):
+    return [centre + slope * (volt - hold) for volt in volts]
+
+
+WINDOW = [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
+
+
+def test_reach_of_straight_band():
+    up, down = tuning.reach_pct(WINDOW, line(WINDOW), 0.85)
+    assert up == pytest.approx(11.25)
+    assert down == pytest.approx(11.25)
+
+
+def test_needs_from_unequal_steps():
+    curves = [line(WINDOW, 1100.0), line(WINDOW, 1000.0), line(WINDOW, 950.0)]
+    needs = tuning.needs_pct(WINDOW, curves, 0.85)
+    fixed = 100 * 6.25 / 1000 + 3.0
+    assert needs[1] == pytest.approx((50 * 100 / 1000 + fixed, 50 * 50 / 1000 + fixed))
+    assert needs[0][0] == pytest.approx(50 * 100 / 1100 + 100 * 6.25 / 1100 + 3.0)
+    assert needs[2][1] == pytest.approx(50 * 50 / 950 + 100 * 6.25 / 950 + 3.0)
+
+
+def test_needs_refuse_bands_out_of_order():
+    with pytest.raises(tuning.TuningError):
+        tuning.needs_pct(WINDOW, [line(WINDOW, 1000.0), line(WINDOW, 1100.0)], 0.85)
+
+
+def test_occupied_range_of_straight_band():
+    low, high = tuning.occupied_range(WINDOW, line(WINDOW), 0.85, 10.0, 5.0)
+    assert low == pytest.approx(0.85 - 0.2)
+    assert high == pytest.approx(0.85 + 0.4)
+
+
+def test_occupied_range_clipped_to_run():
+    low, high = tuning.occupied_range(WINDOW, line(WINDOW), 0.85, 20.0, 20.0)
+    assert (low, high) == pytest.approx((0.4, 1.3))
+
+
+def bent(slopes, volts=WINDOW, start=900.0):
+    return list(start + np.concatenate(([0.0], np.cumsum(np.diff(volts) * np.array(slopes)))))
+
+
+def test_kvco_ratios_over_range_in_both_orders():
+    slopes = [100.0, 150.0, 200.0, 240.0, 250.0, 260.0, 300.0, 280.0, 120.0]
+    curve = bent(slopes)
+    assert tuning.kvco_ratios(WINDOW, curve, 0.85, 0.55, 1.05) == pytest.approx((150 / 250, 300 / 250))
+    assert tuning.kvco_ratios(WINDOW, curve, 0.85) == pytest.approx((100 / 250, 300 / 250))
+    mirrored = bent(slopes[::-1])
+    assert tuning.kvco_ratios(WINDOW, mirrored, 0.85, 0.65, 1.15) == pytest.approx((150 / 250, 300 / 250))
+
+
+def test_kvco_ratio_needs_positive_slope_at_hold():
+    flat = [1000.0] * len(WINDOW)
+    with pytest.raises(tuning.TuningError):
+        tuning.kvco_ratios(WINDOW, flat, 0.85)
+
+
+def test_range_margins_in_both_orders():
+    fast = [1000.0, 1122.0]
+    slow = [882.0, 990.0]
+    assert tuning.range_margins_pct([fast, slow]) == pytest.approx((2.0, 2.0))
+    assert tuning.range_margins_pct([[1050.0, 1133.0], [891.0, 1000.0]]) == pytest.approx((1.0, 3.0))
+
+
+def test_end_reach_counts_in_both_orders():
+    fast = line(WINDOW, 1100.0, 250.0)
+    slow = line(WINDOW, 800.0, 200.0)
+    assert tuning.end_reach_counts(WINDOW, [fast, slow], 0.85) == pytest.approx(200.0 * 0.45 / 6.25)
+    fast = line(WINDOW, 1100.0, 150.0)
+    assert tuning.end_reach_counts(WINDOW, [fast, slow], 0.85) == pytest.approx(150.0 * 0.45 / 6.25)
+
+
+def test_report_of_straight_bands():
+    volts = np.array(WINDOW)
+    frequencies = np.array([line(WINDOW, 1100.0), line(WINDOW, 1000.0), line(WINDOW, 900.0)])
+    figures = dict(tuning.report(volts, frequencies, np.ones_like(frequencies), 0.85))
+    assert figures["reach_up_min_pct"] == pytest.approx(250 * 0.45 / 11)
+    assert figures["kvco_ratio_min"] == pytest.approx(1.0)
+    assert figures["kvco_floor_ratio"] == pytest.approx(1.0)
+    assert figures["margin_low_pct"] == pytest.approx(100 * (1 - (900 - 250 * 0.45) / 900))
+    assert figures["kvco_lock_b1_mhz_per_v"] == pytest.approx(250.0)
+    assert figures["reach_need_pct"] == pytest.approx(50 * 100 / 900 + 100 * 6.25 / 900 + 3.0)
+
+
+def test_report_refuses_short_window_and_bad_numbers():
+    frequencies = np.array([line(WINDOW, 1100.0), line(WINDOW, 1000.0)])
+    with pytest.raises(tuning.TuningError):
+        tuning.report(np.array(WINDOW[1:]), frequencies[:, 1:], np.ones((2, 9)))
+    frequencies[1, 3] = np.nan
+    with pytest.raises(tuning.TuningError):
+        tuning.report(np.array(WINDOW), frequencies, np.ones((2, 10)))
+
+
+# bias block and loads
+
+def bench_data(vhold=0.84, shift=0.0):
+    time = np.linspace(0.0, 40e-9, 40001)
+    stair = np.where(time < 20e-9, 0.4, 0.5)
+    phase = 2 * np.pi * 1.0e9 * time
+    return {"time": time, "v(stair)": stair, "v(vdd0)": np.full_like(time, 1.8),
+            "v(vhold0)": np.full_like(time, vhold), "i(vivco0)": np.full_like(time, 8e-6),
+            "v(out0)": 0.9 + 0.9 * np.sin(phase * (1 + shift)), "v(outlight)": 0.9 + 0.9 * np.sin(phase)}
+
+
+def test_hold_level_and_ivco():
+    data = bench_data()
+    assert tuning.hold_level(data) == pytest.approx(0.84)
+    assert tuning.ivco_ua(data) == pytest.approx(8.0)
+    with pytest.raises(tuning.TuningError):
+        tuning.hold_level(bench_data(vhold=1.5))
+    data["v(vhold0)"][30000] = 0.9
+    with pytest.raises(tuning.TuningError):
+        tuning.hold_level(data)
+
+
+def test_ivco_refused_when_bias_is_off():
+    data = bench_data()
+    data["i(vivco0)"][:] = 1e-9
+    with pytest.raises(tuning.TuningError):
+        tuning.ivco_ua(data)
+
+
+def test_load_shift_of_known_offset():
+    assert tuning.load_shift_pct(bench_data(shift=0.001)) == pytest.approx(0.1, rel=0.05)
+    assert tuning.load_shift_pct(bench_data()) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_main_prints_nothing_without_a_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert tuning.main() == 1
+    (tmp_path / "tuning.txt").write_text("time v(stair)\n0 0.4\n1e-9 nan?\n")
+    assert tuning.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_bands_out_of_range_are_not_judged():
+    volts = np.array(WINDOW)
+    short = [2000.0 + 10.0 * (volt - 0.85) for volt in WINDOW]
+    frequencies = np.array([short, line(WINDOW, 1100.0), line(WINDOW, 1000.0), line(WINDOW, 900.0)])
+    needs = tuning.needs_pct(volts, list(frequencies), 0.85)
+    assert tuning.bands_in_use(volts, list(frequencies), 0.85, needs) == [1, 2, 3]
+    figures = dict(tuning.report(volts, frequencies, np.ones_like(frequencies), 0.85))
+    assert figures["use_band_first"] == 1
+    assert figures["reach_up_min_pct"] == pytest.approx(250 * 0.45 / 11)
+    assert figures["kvco_floor_ratio"] == pytest.approx(1.0)
+
+
+def test_no_band_in_use_raises():
+    curves = [line(WINDOW, 2000.0), line(WINDOW, 1800.0)]
+    with pytest.raises(tuning.TuningError):
+        tuning.bands_in_use(WINDOW, curves, 0.85, tuning.needs_pct(WINDOW, curves, 0.85))
