@@ -9,7 +9,7 @@
 // The icode table's reset is the blocks bench's table at tt, filled from Kvco at
 // each band's lock point (3 in every band). The reach register's reset is the
 // smallest end-band reach from vhold, in counts, that the oscillator bench found
-// over the corners and crossings (3.87 at ss, 1.71 V, -40 C).
+// over the corners and crossings (3.04 at ss, 1.71 V, -40 C).
 module clamod_logic #(
     parameter logic [63:0] ICODE_RESET = {16{4'd3}},
     parameter logic [7:0]  REACH_RESET = 8'd3
