@@ -16,6 +16,19 @@ The oscillator bench showed every band still creeping up by about 0.4% between t
 
 The floating bottom plates of the band bank are now mended. Each bank switch was moved to the ring side of its MIM, and the MIM's other plate now sits on vss. The device count did not change. An off unit's node now hangs between a quiet plate and an off switch, so it sits still (0.03 V for the unit, 0.12 V for the 8x cap at tt). The ring node sees only the switch's drain, which is driven. In a 300 ns scratch run at tt (band 4, vctrl 0.84 V) the frequency from 5 to 55 ns was within 0.013% of the last 50 ns, where the old bank in the same deck was 0.31% below it. We first tried a weak resistive path from each plate to a mid-rail instead. That fails with the kit's res_high_po model, which puts half of the poly-to-substrate capacitance (0.106 fF/um2) on each terminal, so every kohm at W=0.35 adds 0.018 fF at the plate. A 1 Mohm plate resistor took band 0 at 0.85 V from 1404 to 715 MHz, and 100 kohm still cost 16% and let the plates of band 4 walk, because the on plates loaded the mid-rail divider. The bench's settle_drift_pct now reads 0.32, 0.37 and 0.27% at tt, ss and ff. That residue shows the same pattern in every band, including those whose switches are all on, and it is largest right after each vctrl step. At a fixed vctrl it is gone after 5 ns, so it looks like the step response of the VCO's own bias chain (ivco, nbias, pbias) rather than anything in the bank.
 
+The oscillator bench first read each level 3 ns after a 0.05 V step, before the bias chain had settled, which scrambled the Kvco secants of the slow bands by 0.3 to 0.4%. It now steps 0.1 V and reads 5 ns after the step, and the first level waits 5 ns after en, because the rings were still starting and the first Kvco interval read 1.2 to 1.9 times its vhold value.
+
+A PMOS source follower that lifts vctrl into the V-to-I lagged each 12 ns level by tens of nanoseconds when only 1.3 µA pulled its output up into about 0.5 pF, which showed as a Kvco ratio of 0.27 to 0.39 at ss and −40 °C where a DC sweep gave 0.6 to 1.0. With about 10 µA and a smaller device behind it the ratio there rose to 0.85. That design is recorded with the oscillator attempts and was not taken in.
+
+Phase detector and pump
+-----------------------
+
+To make up the complement's extra inversion we first slowed the true path with one weak or heavily loaded gate. It narrowed short pulses at ss, so dnb came 24.5 ps early with fb 52 ps late, and one version lost the pulse altogether. Three- and four-input NANDs as the slow stage tracked the corners differently from the two-input gates (about 25 ps of width error at ss), and a weak cross-coupled latch on the pre-driver nodes loaded them unevenly (about 30 ps). The one-gate difference is now spread over the four stages of the true path as small dummy loads, all two-input NANDs.
+
+The first pump bench with the real PFD turned the pulse drivers of its other runs off by swapping their rails. The driver's source and drain then swapped too, it conducted, and the balance read −25.7 ps. The drivers now reach the pump through series links that the balance run opens.
+
+ngspice's ``.if`` fails in a deck that includes the kit's parameter files ("Undefined parameter [rrdl]"), although it works in a bare deck, so the pump bench could not leave the PFD out of its other runs that way.
+
 Divider and retiming flop
 -------------------------
 
@@ -113,6 +126,20 @@ With the Vgs/R bias block in the deck, the ff run missed ``lock_frequency`` at 2
 With the DTC that spreads its bits over five nodes, the loop run at ss stopped at 964 ns with "time reversal in Icarus Shim VPI". ngspice had passed that time to the Icarus process behind d_cosim and then cut the analog step back, which the Icarus side cannot follow. The same run at ff never got through its 0.1 µs timing slice, because the operating point failed by gmin and source stepping and ngspice fell back to its slow transient operating point. Neither is mended. Both corners are open rows, and the fixes to try are a DC path for the dynamic nodes that only the presets define, and bridge timing that keeps the analog steps from crossing an event already sent to Icarus.
 
 The hazard came back at ss (352 and 752 ns) once the output buffer changed. The d_cosim instance now delays its outputs by 300 ps, a kit flop's clock-to-output and longer than the largest time step, and the loop deck refuses a delay that is not. The ss run then finished without the message.
+
+Blocks bench
+------------
+
+Plain superposition of the DTC's eight bit weights missed the measured codes by 8.7 ps at tt and 36 ps at ss, because a bit's delay depends on the load already switched in on its node. The bench now measures the six low bits and both ends of each 64-code segment (19 codes in all) and scales the low-bit weights inside each segment, which misses its five check codes by 2.4, 8.4 and 1.2 ps at tt, ss and ff.
+
+With the gain's reset of 80 codes a period and the plain LMS step, the model's cold start took 47.3 µs at ss and 25.0 µs at ff, where the gain must reach 46.5 and 100. Eight times the step for the first 1024 updates gave 21.1 and 19.0 µs, and a coarser gear (16 or 32 times for 1024 updates) left the gain too noisy and took 36 µs at ss. Sixteen times for the first 127 updates gives 17.8, 18.5 and 17.9 µs at tt, ss and ff.
+
+The filter's admittance at vctrl does not fit R, C1 and C2 once the pump and the oscillator sit on the node: with hold off the pump adds about 16 µS at high frequency, and with the oscillator there is a resonance near 8 to 12 MHz. The tables carry the cell's own R, C1 and C2 plus the node's high-frequency capacitance, and the bench prints the miss. The cause is not confirmed.
+
+DTC code timing
+---------------
+
+The settle bench first compared each trial against a code held since power-up. Bits switched off leave their bottom plates floating at −31 to −59 mV, which added 2.97 ps to the code-0 delay, so no trial could pass. The reference now switches the same bits long before its edge, and the old code comes from presets on the register's latches at t = 0.
 
 Logic
 -----
