@@ -594,3 +594,83 @@ The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every
      - ignored, pslverr
    * - an unmapped or unaligned address
      - reads 0, writes ignored, pslverr
+
+Loop model and the blocks bench
+-------------------------------
+
+The model (``clamod/model.py``) advances the loop one reference cycle at a time. Between charge events vctrl follows the filter's exact response (R in series with C1, C2 across them), and the VCO phase is integrated over it from the tuning curve of the band in use. The divider counts VCO edges for the modulus that the MASH mirror gives, and fb leaves one retiming delay and one DTC delay (from the code's table) after the edge that ends the count. The PFD turns each edge pair into a pump pulse of Icp·Δt, with the reset pulse as equal up and down currents and the up/down mismatch on top, and the bleed flows all cycle. The BB flop reports fb early when it rose before the reference edge plus the flop's offset. The sampled loop's crossover and phase margin come from the exact impulse-invariant loop with the loop delay, which the edge model follows to 0.04 ps on a 300 ps step at the plan's values.
+
+The blocks bench (``python3 -m clamod.bench blocks``) runs the blocks' own short decks at its corner through the corner header and netlists that signoff gives it: the 16 rings, each on its own bias block, stepped through the window at the corner's temperature and at −40 and 125 °C; the pump by icode at vhold; the PFD and the BB flop driven by ref through its kit inverter and by fb from the DTC; the DTC driven by the retiming flop, at 19 codes from which the 256-code table is built; and vctrl's admittance. It fits the model's tables from them and prints the rows below. The icode table is filled from Kvco at each band's lock point so that Icp·Kvco/N stays near the plan's 75 µA · 200 MHz/V / 20; it comes out as 3 in every band at tt, 2 at ff, and 3 or 4 at ss. Bandwidth and margin are taken over every band and every channel from 18 to 22 in steps of 1/64 that the band can reach, at both ends of the band's occupied range. The cold start runs the sequencer and LMS mirrors with the edge model from enable over all 257 channels, each with a random phase of the monitor count, and reports the end of the first 50-cycle window after which the mean frequency stays within 100 ppm. The monitor rows run the RTL in cocotb around the model fitted at the corner.
+
+.. list-table:: Blocks bench (model fitted to the schematic and extracted blocks), ``signoff sim signoff/clamod.toml blocks --corner C`` at commit efcf364
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - least bandwidth (MHz)
+     - 0.50
+     - 1.01
+     - 0.29
+     - at least 1.5
+   * - greatest bandwidth (MHz)
+     - 3.35
+     - 4.03
+     - 2.89
+     - at most 4.5
+   * - least sampled phase margin (°)
+     - 53.4
+     - 71.0
+     - 31.0
+     - at least 55
+   * - monitor detection (reference cycles)
+     - 1216
+     - 1344
+     - 1344
+     - at most 2048
+   * - monitor flags over channel steps while locked
+     - 0
+     - 0
+     - 0
+     - 0
+   * - DTC gain error at the reset gain / after trim (%)
+     - 17.6 / 0.04
+     - 72.0 / 0.11
+     - −20.0 / −0.04
+     - reported
+   * - warm-up from −40 to 125 °C holds lock
+     - yes
+     - no
+     - yes
+     -
+   * - Icp at icode 4 (µA)
+     - 71.0
+     - 61.2
+     - 81.8
+     -
+   * - Kvco at vhold over the bands (MHz/V)
+     - 148 to 335
+     - 121 to 273
+     - 194 to 481
+     -
+   * - filter R (kΩ), C1 (pF), C2 with vctrl's own (pF)
+     - 25.0, 18.0, 0.129
+     - 29.9, 20.2, 0.143
+     - 21.0, 16.0, 0.116
+     -
+   * - reset pulse, PFD skew (dn − up), BB offset (ps)
+     - 202, −17.7, 13.5
+     - 254, −24.2, 17.3
+     - 163, −13.2, 11.2
+     -
+   * - DTC step, table error at the check codes (ps)
+     - 14.6, 2.4
+     - 21.5, 8.4
+     - 9.9, 1.2
+     -
+
+The summed device area of the analog blocks is 15,900 µm², of which 14,300 µm² is MIM. The least bandwidth and the tt and ff margins are missed where a band's occupied range reaches the bottom of the window, where the V-to-I is barely on (finding R13). The cold start of those runs used an earlier LMS gear and read 17.9, 21.1 and 19.0 µs. With the committed gear (sixteen times the step for the first 127 updates) the same cold-start function on the same fitted tables gave 17.8, 18.5 and 17.9 µs at tt, ss and ff (``blocks.settle_figure``, run on each corner's ``tables.json``). The blocks bench takes 5.8 to 7.0 minutes of CPU a corner, of which ngspice takes 4.9 to 6.1.
+
+The warm-up run fails at ss because the ring there speeds up by 6% (band 0) to 13% (band 8) from −40 to 125 °C at vhold, more than the 3% that the reach budget allows for drift. The vctrl admittance misses the R, C1, C2 model by up to 48 to 54% between 100 kHz and 25 MHz: with hold off the pump adds about 16 µS, and with the oscillator on the node there is a resonance near 8 to 12 MHz, whose cause is not confirmed. The model leaves both out.
