@@ -314,6 +314,8 @@ Six loaded nodes in an inverter chain carry groups of 1.5 µm by 1.5 µm MIM uni
 
 Over five mismatch samples at tt the INL was 6.43, 3.98, 5.24, 3.99 and 3.99 ps, so ``dtc_inl`` is not met. The first arrangement, which put bit 5 and bits 4 to 0 each on one node, gave 3.54 ps nominal but up to 12.43 ps over the samples. The attempts are kept in ``doc/attempts/dtc_inl.rst``.
 
+The code register loads on the falling edge of the DTC's own output, after both edges of a pulse have left it, and the next edge must not enter before the new code has settled. The DTC timing bench (``benches/dtc_timing.sp``) drives the DTC from the extracted retiming flop, clocked at 1.1 GHz, loads it as the loop does, and loads the code through kit flops (sky130_fd_sc_hd__dfrtn_1, the cell that synthesis uses) and the logic's kit buffers after a code-255 pulse. It measures the time until the last bit has settled at the DTC, and how early a bit may settle before an edge and leave that edge's delay within 1 ps of a static code. The least margin to the next edge at modulus 17 is 5.13, 2.18 and 7.20 ns at tt, ss and ff (own row ``dtc_code_settle``, at least 0.5 ns; ``signoff sim ... dtc_timing`` at commit 9e02a58). At ss the last bit settles 12.10 ns after div_clk rises, of which 10.75 ns is the DTC's delay at code 255 and its pulse, and it needs 1.18 ns more before the next edge passes unchanged. At the crossing of ss, 1.71 V and −40 °C the DTC bench and this bench gave no figure: from code 240 up the rising delay (9.3 ns at code 239) outgrows the falling delay by more than the 4 ns pulse, so the pulse dies in the chain. The loop only reaches such codes with a gain above 120 codes a period, which that corner's slow DTC does not give, but the case is listed as open.
+
 Phase detector, charge pump, filter and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -328,15 +330,25 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - ff
      - Plan
    * - PFD reset pulse (ps)
-     - 215.6
-     - 279.5
-     - 172.3
+     - 225.0
+     - 285.4
+     - 182.2
      - 150 to 300
    * - PFD up/dn skew (ps)
-     - 7.8
-     - 9.8
-     - 6.5
+     - 5.35
+     - 9.47
+     - 2.81
      - at most 5
+   * - upb after up, dnb after dn, worst edge (ps)
+     - 1.67, 4.1
+     - 3.8, 4.0
+     - 3.05, 4.9
+     - at most 10
+   * - PFD and pump balance, fb minus ref (ps)
+     - 1.9
+     - 4.5
+     - −0.4
+     - within ±10
    * - Icp at icode 5, up and down (µA)
      - 77.5, 77.8
      - 66.7, 67.5
@@ -348,9 +360,9 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 0.59
      - at most 5
    * - pump net charge of a locked cycle, 0.5 to 1.2 V (%)
-     - 2.59
-     - 3.86
-     - 3.04
+     - 1.83
+     - 3.45
+     - 1.49
      - at most 5
    * - hold settling from 0 V and from 1.8 V (ns)
      - 448, 452
@@ -398,7 +410,7 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 244
      - at most 300
 
-The pump and bias rows were run with the present bias block, whose core is the Vgs/R loop, and the PFD and bang-bang rows in earlier runs of the same benches, which the bias block does not feed. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
+Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The PFD and pump rows come from ``signoff sim signoff/clamod.toml pfd`` and ``cp`` at commit f65430d, the bias rows from the same benches with the present bias block, and the bang-bang rows from earlier runs of their bench, which neither change feeds. The up/dn skew is still 9.5 ps at ss, because ref and fb reach the PFD with different edge rates and the rising and falling skews differ by 8 to 12 ps, so one delay shift can't null both. The matched paths cost 156 MOSFETs, and the pump bench now takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
 
 Monitor divider and output buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
