@@ -74,44 +74,81 @@ Oscillator
 
 Three current-starved stages run from a degenerated V-to-I (an NMOS with 12 kΩ of res_high_po in its source) plus a 10 µA floor from ivco. Each stage's supply path is a starving device in parallel with a fixed device, so the ring is only lightly starved. A binary bank of MIM units (3.4 fF unit) sits on every ring node behind an NMOS switch, so an off unit's plate is held at vss by its MIM rather than left floating.
 
-.. list-table:: Oscillator bench, schematic
+.. list-table:: Oscillator bench, schematic, each ring on its own bias block (``signoff sim signoff/clamod.toml oscillator``, at commit a54943e; the crossings with ``--at``)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
+     - ss, 1.71 V, −40 °C
+     - ff, 1.71 V, 125 °C
      - Limit
    * - lowest frequency in the window (MHz)
-     - 528.4
-     - 411.8
-     - 742.1
+     - 529.4
+     - 408.5
+     - 749.1
+     - 367.8
+     - 628.9
      - at most 900
    * - highest frequency in the window (MHz)
-     - 1555.4
-     - 1193.9
-     - 2268.2
+     - 1554.7
+     - 1186.2
+     - 2273.6
+     - 1113.5
+     - 1710.2
      - at least 1100
    * - least adjacent overlap (%)
-     - 8.20
-     - 10.39
-     - 6.75
+     - 8.05
+     - 10.64
+     - 6.25
+     - 6.05
+     - 13.62
      - at least 5
-   * - first bank step (%)
-     - 8.98
-     - 8.23
-     - 9.52
-     - at most 10 (plan)
-   * - bank ratio
-     - 2.47
-     - 2.39
-     - 2.59
-     - at least 2.4 (plan)
-   * - power at 1 GHz (mW)
-     - 0.61
-     - 0.53
-     - 0.84
-     - 3 (plan)
+   * - margin below 900 and above 1100 MHz (%)
+     - 41.2, 41.3
+     - 54.6, 7.83
+     - 16.8, 106.7
+     - 59.1, 1.23
+     - 30.1, 55.5
+     - at least 2 (plan)
+   * - least reach margin from vhold (%)
+     - −0.77
+     - −0.47
+     - 0.12
+     - −3.66
+     - 1.58
+     - at least 0 (plan)
+   * - Kvco over the occupied range, least and greatest, against vhold
+     - 0.133, 1.036
+     - 0.308, 1.022
+     - 0.227, 1.056
+     - 0.064, 1.037
+     - 0.627, 1.023
+     - 0.8 to 1.25 (plan)
+   * - least Kvco in the window, against vhold
+     - 0.116
+     - 0.307
+     - 0.034
+     - 0.056
+     - 0.338
+     - at least 0.6 (plan)
+   * - smallest end-band reach from vhold (128-cycle counts)
+     - 6.01
+     - 5.05
+     - 8.13
+     - 3.04
+     - 8.79
+     -
+   * - vhold (V), ivco (µA)
+     - 0.844, 10.3
+     - 0.802, 8.65
+     - 0.885, 12.0
+     -
+     -
+     -
+
+The margins, reach and Kvco ratios are the plan's budgets, own rows of the oscillator bench, and most are missed: the V-to-I is an nfet_01v8 whose threshold leaves it barely on at the bottom of the window, so a band's reach below vhold ends early and its Kvco there falls to a few percent of its vhold value. Two-path V-to-Is from the allowed devices are recorded with their figures in the oscillator attempts; the best met range, overlap and reach at every corner and crossing but not the Kvco ratios, and was not taken in. The reach register's reset of 3 counts is the smallest end-band reach above (3.04 at ss, 1.71 V, −40 °C).
 
 At tt, 1005 MHz lies in band 4 at about 0.81 V, where Kvco is about 250 MHz/V. The tuning curves at tt are in ``doc/plots/tuning.png`` (``make plots``).
 
