@@ -64,7 +64,7 @@ def test_failed_cases_are_counted(tmp_path, capsys):
 
 @pytest.mark.parametrize("offset, steps", [(20e-12, -5.0), (-20e-12, 5.0)])
 def test_expected_bleed_sign_and_size(offset, steps):
-    assert logic_cases.expected_bleed(replace(nominal_tables(), bb_offset=offset)) == pytest.approx(steps)
+    assert logic_cases.expected_bleed(replace(nominal_tables(), bb_offset=offset), icode=4) == pytest.approx(steps)
 
 
 @pytest.mark.parametrize("nf, band, frequency", [(22.0, 0, 1.085e9), (18.0, 15, 0.915e9)])

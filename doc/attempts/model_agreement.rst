@@ -1,0 +1,13 @@
+Model against the transistor loop
+=================================
+
+The loop bench applies a 300 ps step to the reference 5.5 cycles after the loop deck's reference starts, measures the step from the reference edges of its own run, fits the model at the same corner from what the step needs (the pump by icode and vctrl's admittance from the blocks bench's decks, the band's curve, the DTC step and delay and the retiming delay from the loop's own preset runs), runs the model on the same step from lock, and prints ``model_error_pct``: the largest difference between the two phase-error responses, each taken from its settled value over the last 20 cycles, cycle by cycle over the run, as a share of the step. The limit is 20%.
+
+Attempt 1: the model from lock against the whole transistor response
+--------------------------------------------------------------------
+
+Runs of ``python3 -m clamod.bench loop --corner C`` with the matched PFD outputs, before the step was read from the reference edges (the step was then the jump of the phase error itself), gave 158.6% at tt (icode 4), 134 to 148% at ss and 57.2% at ff (icode 4). With the step read from the reference edges, ss gave 145.4% (icode 3).
+
+Two things make up the difference, and the bench does not separate them. First, the transistor loop has not settled from its start when the step comes: at ss the divider's first count is long and the phase error swings by ±450 ps for about a microsecond, which the model, started in lock, does not have. Second, where the start is quiet the transistor loop is slower than the model: at ff the transistor error after the step fell 357, 347, 262, 175, 169 ps over the first cycles where the model fell 294, 176, 91, 39, 7 ps. The blocks bench finds that vctrl's admittance with the pump and the oscillator on it does not fit R, C1 and C2 (about 16 µS more with hold off, and a resonance near 8 to 12 MHz), which the model leaves out, and we expect that to account for much of the slower response, but it has not been shown.
+
+The next attempts are to step later in the run, after the start has settled, which costs run time that ff cannot spare under 30 minutes, or to start the model from the deck's measured state at the step, and to fit the vctrl node with the pump's extra branch.
