@@ -500,53 +500,59 @@ Closed loop on transistors
 
 The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) writes one deck with every analog block as transistors, from the xschem netlists (extracted where a cell is drawn) and the SPICE hierarchy, and runs the MASH and DTC code logic in Icarus through d_cosim. Every logic output that moves reaches the analog through a sky130_fd_sc_hd buffer at transistor level, and the static codes are tied at the rails. The reference is a 50 MHz source through 1 kΩ with 100 ps edges into a kit inverter. Before the loop run the bench measures its own presets at the corner with short runs of the same blocks: the band nearest 1005 MHz at 0.85 V, the vctrl for 1005 MHz in that band, and the DTC step, from which it sets the DTC gain. It then runs 0.1 µs with the reference parked, to time the deck and to see the fb edges while the divider leaves its power-up state. In the loop run the reference repeats any fb edge that ends a short power-up cycle, runs at 20 ns from the edge that starts the first whole cycle (placed where the settled DTC code puts it), steps by 300 ps about 5.5 cycles later and runs 1.5 µs in all.
 
-.. list-table:: Loop bench at N.F = 20.1, extracted divider and retimer
+.. list-table:: Loop bench at N.F = 20.1, extracted divider and retimer, icode 3 (``python3 -m clamod.bench loop --corner C`` at commit a54943e)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
      - ff
-     - tt, schematic divider
      - Limit
    * - frequency error over the last 50 reference cycles (ppm)
-     - 9.43
-     - 50.12
-     - 11.38
-     - 6.1
+     - 12.7
+     - 236.2
+     - 24.2
      - at most 100
    * - largest phase error at the PFD over the last 20 cycles (ps)
-     - 83.8
-     - 102.5
-     - 54.2
-     - 73.3
+     - 25.5
+     - 73.4
+     - 19.1
      - at most 100
-   * - mean phase error, fb early (ps)
-     - 57
-     - 81
-     - 42
-     - 56
+   * - mean phase error over the last 20 cycles, fb late (ps)
+     - 5.8
+     - 20.7
+     - 4.4
      -
+   * - model against transistors on the step (%)
+     - 50.6
+     - 145.4
+     - 58.1
+     - at most 20
    * - supply power with outbuf into 100 fF (mW)
-     - 2.76
-     - 2.44
-     - 3.26
-     - 2.48
+     - 2.78
+     - 2.46
+     - 3.28
      - at most 20 at tt
    * - preset band, vctrl (V), DTC gain (codes a period)
      - 4, 0.812, 69.3
      - 1, 0.920, 47.0
      - 10, 0.908, 101.8
-     - 4, 0.812, 69.2
      -
+   * - CPU of the 1.5 µs run (min)
+     - 25.1
+     - 21.8
+     - 32.0
+     - 20 (plan), 30 before the two-run form
 
-The tt, ss and ff columns are the committed design in ``signoff run`` on a clean clone (``make test``, the commit that the README names). The last column is the same design with the schematic divider and its estimated wire loads, from the clean-clone run of commit 4cfcd8c. ss misses ``lock_phase`` by 2.5 ps. The bias block, the output buffer and the loop bench's start-up handling changed since the clean-clone run of commit c028531, which gave 14.78, 67.48 and 8.15 ppm and 88.4, 113.0 and 65.8 ps.
+With the PFD's matched outputs the static offset that earlier runs showed (fb 57, 81 and 42 ps early at tt, ss and ff in the clean-clone run of commit 2590fd9, with 83.8, 102.5 and 54.2 ps largest errors) is gone at tt and ff: the mean error over the last 20 cycles is 5.8 and 4.4 ps, and the largest 25.5 and 19.1 ps. The same runs with icode 4 gave 1.4 ppm and 27.9 ps at tt and 18.8 ppm and 18.9 ps at ff.
+
+At ss the loop does not settle within the run. With every bistable node preset, the divider's first count at ss is long (about 26 ns in the timing slice, where the parked reference also lets dn pull vctrl down, and 28 ns in the loop run), and the reference, placed from the slice, meets the second fb edge about 3 ns out. The loop then swings by up to ±450 ps with a period of about 8 reference cycles and is still 236 ppm off at the end. The same deck with the previous PFD behaves alike (270 ppm and 93 ps), so the start, not the PFD, is at fault there; the clean-clone run of commit 2590fd9, which preset only the PFD, met 50.1 ppm at ss. The ring-down is much slower than the model's, which fits the extra branch that the blocks bench finds on vctrl (see the loop model section). This is recorded as attempt 6 of the corner lock.
 
 With the previous DTC, which put bit 5 and bits 4 to 0 each on one node, and the DTC code held at zero (``python3 -m clamod.bench loop --corner tt --dtc-off``, what ``make loop-dtc-off`` runs), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt.
 
 At tt the loop settles within about 0.3 µs of the step (``doc/plots/lock_transient.png``, with the previous DTC and the schematic divider). What is left is a static offset with fb early, 42 to 81 ps over the corners, and the fractional residue on top (27 to 45 ps peak to peak). Its cause is not found yet, and the bleed DAC, preset to zero here, spans only 60 ps. About half of the residue grows with the DTC delay, at 2.8% of it at tt, because the DTC gain is preset from its end-point step and not trimmed. The extracted divider raised that share from 1.9%. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
 
-The deck holds 648 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 21.9, 18.7 and 27.5 minutes of CPU at tt, ss and ff in the clean-clone run, against a plan of 20 minutes. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.
+The deck holds 804 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 25.1, 21.8 and 32.0 minutes of CPU at tt, ss and ff in the runs above, with up to eight simulations sharing the machine, so ff is over the 30 minutes past which the specification asks for the two-run form, which is not built. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.
 
 Logic and registers
 -------------------

@@ -42,3 +42,12 @@ Letting the reference follow fb through the start-up cycles, in the slice and in
 
 The first clean-clone run with this bench then stopped at ss on "time reversal in Icarus Shim VPI" at 352 and 752 ns, the hazard of attempt 3, which the changed output buffer had brought back. The d_cosim instance's output delay went from 10 ps to 300 ps, a kit flop's clock-to-output, which is longer than the largest time step (18.2 ps). In the clean-clone run of commit 2590fd9 the loop gave 9.43, 50.12 and 11.38 ppm and 83.8, 102.5 and 54.2 ps at tt, ss and ff. So ``lock_frequency`` is met at every corner and ``lock_phase`` at tt and ff. At ss the phase error over the last 20 cycles is -80.7 ps on average, with fb early, and 41.6 ps peak to peak on top.
 
+
+Attempt 6: the PFD's matched outputs and every bistable node preset
+-------------------------------------------------------------------
+
+The PFD now makes each complement within 5 ps of its true signal, and the pump with the real PFD balances within 5 ps at every corner. The loop deck presets the retiming flop's and the BB flop's SR latches and the DTC's switched plates besides the PFD's latches, and the reference takes icode 3, the logic's reset table. Standalone runs (``python3 -m clamod.bench loop --corner C``) gave 12.7 ppm and 25.5 ps at tt and 24.2 ppm and 19.1 ps at ff, where the mean error over the last 20 cycles is now 5.8 and 4.4 ps. At ss the run ended 236 ppm off, with the phase error still swinging by up to ±100 ps.
+
+With these presets the divider's first count at ss is long: 26 ns in the timing slice and 28 ns in the loop run. A first version of the slice rule, which skipped only short power-up cycles, placed the reference on that first edge and met the second fb edge 3.6 ns out (277 ppm). Counting a long first cycle as power-up too placed it on the second edge, but that edge comes about 2 ns earlier in the loop run than in the slice, where the parked reference lets dn pull vctrl down after the first edge, so the reference met it about 3 ns out (236 ppm). The same deck with the previous PFD gave 270 ppm and 93 ps, so the PFD change is not the cause; the clean-clone run of commit 2590fd9, with only the PFD preset, met 50.1 ppm at ss.
+
+The loop then rings down over about a microsecond with a period near eight reference cycles, far slower than the model fitted at ss predicts. The next steps are a timing slice whose reference follows the first fb edge, so that the slice and the loop run see the same first cycle, and a look at the pump's extra branch on vctrl that the blocks bench found.

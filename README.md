@@ -15,41 +15,68 @@ Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE
 
 ## Results
 
-The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. The loop model is not built yet. The figures come from `make test` on a clean clone of commit 2590fd9 with an empty HOME, which runs `signoff run` on `signoff/clamod.toml` (kind models, verdict OPEN) and on `signoff/frontend.toml` (kind analog, the drawn divider, verdict PASS). The commits after it changed only documents. The loop bench closes the whole loop with every analog block as transistors and the MASH and DTC code logic in d_cosim. The datasheet (`doc/datasheet.rst`) has the block characterisation, and `signoff/pending` lists every row that is not met yet, with its reason.
+The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The figures below come from single runs of each bench at commits a54943e to f65430d (`signoff sim signoff/clamod.toml BENCH --corner C` for the deck and blocks benches, `python3 -m clamod.bench loop --corner C` for the loop), each named in the datasheet. `make test` runs all of them in `signoff run`, whose verdict is OPEN while `signoff/pending` lists a row; that file gives every row that is not met yet, with its reason.
 
-| Row | Figure | Limit | Bench |
+| Row | Figure at tt, ss, ff | Limit | Bench |
 |---|---|---|---|
-| lock_typical_frequency | 9.4 ppm at tt | at most 100 ppm | loop |
-| lock_typical_phase | 83.8 ps at tt | at most 100 ps | loop |
-| lock_frequency | 9.4, 50.1, 11.4 ppm at tt, ss, ff | at most 100 ppm | loop |
-| lock_phase | 83.8, 102.5, 54.2 ps, so it is open at ss | at most 100 ps | loop |
-| power | 2.76 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
-| osc_low | 528, 412, 742 MHz | at most 900 MHz | oscillator |
-| osc_high | 1555, 1194, 2268 MHz | at least 1100 MHz | oscillator |
-| band_overlap | 8.2, 10.4, 6.7% | at least 5% | oscillator |
-| divider_moduli | 0 miscounted at ss | 0 | divider |
-| divider_moduli_extracted | 0 miscounted at ss, every cell extracted, with DRC and LVS clean | 0 | divider (frontend) |
-| divider_sequence | 0 miscounted at tt, ss, ff | 0 | divider |
+| lock_frequency | 12.7, 236, 24.2 ppm, so it is open at ss | at most 100 ppm | loop |
+| lock_phase | 25.5, 73.4, 19.1 ps (ss still swinging at the end of the run) | at most 100 ps | loop |
+| power | 2.78 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
+| model_agreement | 50.6, 145, 58.1%, so it is open | at most 20% | loop, model |
+| bandwidth_low, bandwidth_high | 0.50 to 4.03 MHz, so the low row is open | 1.5 to 4.5 MHz | blocks, model |
+| phase_margin | 53.4, 71.0, 31.0°, so it is open at tt and ff | at least 55° | blocks, model |
+| cold_start | 17.8, 18.5, 17.9 µs | at most 20 µs | blocks, model |
+| monitor_detect, monitor_quiet | 1216 to 1344 cycles, 0 false flags | at most 2048, 0 | blocks, model and RTL |
+| logic_bench, logic_reset | 0 failed cases of 12, 0 unknown outputs | 0, 0 | logic |
+| osc_low, osc_high | 529, 409, 749 MHz; 1555, 1186, 2274 MHz | at most 900, at least 1100 MHz | oscillator |
+| band_overlap | 8.0, 10.6, 6.2% | at least 5% | oscillator |
+| divider_moduli, divider_sequence | 0 miscounted, extracted cells | 0 | divider |
 | dtc_range | 3.72, 5.47, 2.53 ns | at least 2.3 ns | dtc |
 | dtc_inl | 6.43, 3.98, 5.24, 3.99, 3.99 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
+| jitter, spur, flow rows | not built yet | | |
 
-The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`, judged in the same run at tt, ss and ff.
+The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`.
 
-| Row | Figure (least and greatest over the corners) | Limit | Bench |
+| Row | Figure (least and greatest over tt, ss, ff) | Limit | Bench |
 |---|---|---|---|
 | retimer_setup, retimer_hold | 34.1 to 46.4%, 41.1 to 44.8% of a period | at least 25% | divider |
 | p_margin_after_sampling, p_margin_before_sampling | 4.11 to 4.42 ns, 6.34 to 6.51 ns | at least 0.5 ns | divider |
 | div_clk_width_min, div_clk_width_max | 3.15 to 3.20 ns at 1.3 GHz, 4.52 to 4.58 ns at 900 MHz | 3 to 5 ns | divider |
-| bias_supply | 0.48 to 0.73% over 1.71 to 1.89 V | at most 5% | bias |
-| bias_current | 8.62 to 11.99 µA | 7 to 13 µA | bias |
-| bias_startup | 236 to 516 ns | at most 1000 ns | bias |
-| vhold_centre | 0.802 to 0.885 V | 0.8 to 0.9 V | bias |
+| dtc_code_settle | 2.18 to 7.20 ns | at least 0.5 ns | dtc_timing |
+| pfd_complement_up, pfd_complement_down | 1.7 to 3.8 ps, 4.0 to 4.9 ps | at most 10 ps | pfd |
+| pfd_updn_skew | 2.81 to 9.47 ps, open at ss | at most 5 ps | pfd |
+| pfd_reset_pulse_short, pfd_reset_pulse_long | 157 to 258 ps, 182 to 285 ps | 150 to 300 ps | pfd |
+| pump_balance | −0.4 to 4.5 ps | within ±10 ps | cp |
+| osc_margin_low, osc_margin_high | 16.8 to 54.6%, 7.8 to 106.7% | at least 2% | oscillator |
+| osc_reach | −0.77 to 0.12%, open | at least 0 | oscillator |
+| kvco_ratio_low, kvco_ratio_high | 0.133 to 0.308, open; 1.02 to 1.06 | 0.8 to 1.25 | oscillator |
+| kvco_floor | 0.034 to 0.307, open | at least 0.6 | oscillator |
+| bias_supply, bias_current | 0.48 to 0.73%, 8.62 to 11.99 µA | at most 5%, 7 to 13 µA | bias |
+| bias_startup, vhold_centre | 236 to 516 ns, 0.802 to 0.885 V | at most 1000 ns, 0.8 to 0.9 V | bias |
 | output_duty_low, output_duty_high | 47.5 to 52.2% | 45 to 55% | outbuf |
 | output_rise, output_fall | at most 114.6 and 123.2 ps | at most 150 ps | outbuf |
 
-The DTC is what sets this loop apart. With its code held at zero (`make loop-dtc-off`, run with the previous DTC and the schematic divider), the tt loop shows 910 ps of phase error at the PFD over the last 20 reference cycles, against 71.6 ps from the same bench and DTC with the code running. That comparison is recorded and gates nothing. The loop deck holds 648 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 21.9, 18.7 and 27.5 minutes of CPU at tt, ss and ff in the CI run above, with the other benches running beside it.
+Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, must be caught in the same run: the bias resistor drawn ten times wide (bias bench, `bias_current`), the filter resistor drawn half as wide (blocks bench, `bandwidth_high`, 6.76 MHz at tt), and the LMS pairing each sign with the residue one edge early (logic bench). The frontend configuration plants a layout fault of its own.
 
-The lock transient at tt (`signoff sim signoff/clamod.toml loop --corner tt`, with the previous DTC and the schematic divider):
+| Block | Schematic | Bench | Datasheet section |
+|---|---|---|---|
+| Bias | `xschem/bias.sch` | `benches/bias.sp` | Phase detector, charge pump, filter and bias |
+| PFD | `spice/pfd.spice` on `xschem/nand*_sym.sch` | `benches/pfd.sp` | same |
+| Charge pump | `xschem/cp.sch` | `benches/cp.sp` | same |
+| Loop filter | `xschem/lpf.sch` | blocks bench | Loop model and the blocks bench |
+| Oscillator | `xschem/vco.sch` | `benches/oscillator.sp` | Oscillator |
+| Divider | `spice/divider.spice` on `xschem/div23_*.sch` (drawn) | `benches/divider.sp` | Divider and retiming flop |
+| Retiming flop | `xschem/retime_ff.sch` (drawn) | `benches/divider.sp` | same |
+| DTC | `xschem/dtc.sch` | `benches/dtc.sp`, `benches/dtc_timing.sp` | DTC |
+| Bang-bang flop | `xschem/bbpd.sch` | `benches/bbpd.sp` | Phase detector, charge pump, filter and bias |
+| Monitor divider | `spice/mon_div16.spice` on `xschem/tspc_div2.sch` | `benches/mon_div16.sp` | Monitor divider and output buffer |
+| Output buffer | `xschem/outbuf.sch` | `benches/outbuf.sp` | same |
+| Logic | `rtl/clamod_logic.sv` and its modules | logic bench (`python3 -m clamod.logic_bench`) | Logic and registers |
+| Loop | `spice/clamod_top.spice` | loop and blocks benches (`python3 -m clamod.bench`) | Closed loop on transistors |
+
+The loop deck holds 804 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 25.1, 21.8 and 32.0 minutes of CPU at tt, ss and ff in the runs above, so ff is over the 30 minutes past which the specification asks for a two-run form, which is not built. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; its figures are in the datasheet.
+
+The lock transient at tt (an older run, with the previous DTC and the schematic divider):
 
 ![lock transient](doc/plots/lock_transient.png)
 
@@ -59,7 +86,7 @@ The drawn divider cells (`make plots`):
 
 ## Tools
 
-The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells.
+The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys (for `make synth`), the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (cocotb among them, for the logic bench). `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells.
 
 ## Commands
 
