@@ -50,4 +50,6 @@ The PFD now makes each complement within 5 ps of its true signal, and the pump w
 
 With these presets the divider's first count at ss is long: 26 ns in the timing slice and 28 ns in the loop run. A first version of the slice rule, which skipped only short power-up cycles, placed the reference on that first edge and met the second fb edge 3.6 ns out (277 ppm). Counting a long first cycle as power-up too placed it on the second edge, but that edge comes about 2 ns earlier in the loop run than in the slice, where the parked reference lets dn pull vctrl down after the first edge, so the reference met it about 3 ns out (236 ppm). The same deck with the previous PFD gave 270 ppm and 93 ps, so the PFD change is not the cause; the clean-clone run of commit 2590fd9, with only the PFD preset, met 50.1 ppm at ss.
 
+Two more ss runs left out the new presets of the retiming flop, the BB flop and the DTC plates (keeping the PFD's, now on f1, the mirror of r1, where the earlier deck had preset f2). Their timing slices opened with fb cycles of 17.7 ns, all counted as power-up, so the reference only started at 83 and 97 ns, and both runs, one with the matched PFD and one with the previous PFD, lost an fb edge pairing and gave no figure. So the start at ss is fragile with or without the new presets, and the run that met 50.1 ppm before differed from these in the PFD preset and icode 4 as well.
+
 The loop then rings down over about a microsecond with a period near eight reference cycles, far slower than the model fitted at ss predicts. The next steps are a timing slice whose reference follows the first fb edge, so that the slice and the loop run see the same first cycle, and a look at the pump's extra branch on vctrl that the blocks bench found.
