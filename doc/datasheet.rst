@@ -3,7 +3,7 @@ clamod datasheet
 
 clamod multiplies a 50 MHz reference to 900 to 1100 MHz for the command clock of a DRAM controller. It is a type II, third-order charge-pump loop around a three-stage current-starved ring, divided by four 2/3 cells under a MASH 1-1. An 8-bit DTC delays each retimed divided edge by the modulator's phase residue, so the PFD sees only what the DTC leaves of the fractional error.
 
-Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or the model. The divider's four 2/3 cells and the retiming flop are drawn, and every bench that holds them (the divider bench and the transistor loop) simulates their extracted netlists. Every other block is simulated from its schematic, and the loop model is not built yet. Figures from ``signoff sim`` runs come from the same benches that ``signoff run`` judges in CI.
+Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or the model. The divider's four 2/3 cells and the retiming flop are drawn, and every bench that holds them (the divider bench and the transistor loop) simulates their extracted netlists. Every other block is simulated from its schematic. The loop model is fitted at each corner by the blocks bench from the blocks' own decks, and its figures say so. Figures from ``signoff sim`` runs come from the same benches that ``signoff run`` judges in CI.
 
 Operation
 ---------
