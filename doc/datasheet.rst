@@ -550,7 +550,7 @@ At ss the loop does not settle within the run. With every bistable node preset, 
 
 With the previous DTC, which put bit 5 and bits 4 to 0 each on one node, and the DTC code held at zero (``python3 -m clamod.bench loop --corner tt --dtc-off``, what ``make loop-dtc-off`` runs), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt.
 
-At tt the loop settles within about 0.3 µs of the step (``doc/plots/lock_transient.png``, with the previous DTC and the schematic divider). What is left is a static offset with fb early, 42 to 81 ps over the corners, and the fractional residue on top (27 to 45 ps peak to peak). Its cause is not found yet, and the bleed DAC, preset to zero here, spans only 60 ps. About half of the residue grows with the DTC delay, at 2.8% of it at tt, because the DTC gain is preset from its end-point step and not trimmed. The extracted divider raised that share from 1.9%. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
+What is left at tt and ff is the fractional residue (48 and 28 ps peak to peak over the last 20 cycles), which grows with the DTC's delay because the loop bench presets the DTC gain from its end-point step and does not trim it. The lock transient in ``doc/plots/lock_transient.png`` is an older run, with the previous DTC and the schematic divider. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
 
 The deck holds 804 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 25.1, 21.8 and 32.0 minutes of CPU at tt, ss and ff in the runs above, with up to eight simulations sharing the machine, so ff is over the 30 minutes past which the specification asks for the two-run form, which is not built. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.
 
