@@ -10,14 +10,12 @@ import sys
 import numpy as np
 
 from clamod import loopdeck, waveform
-from clamod.corner import PDK_ROOT, prepare
+from clamod.corner import KIT_LIBRARY, prepare
 from clamod.lockmeasure import REFERENCE_PERIOD, first_whole_cycle, measure, plot_lock
 from clamod.loopdeck import BLOCKS, HIERARCHY, LoopSetup, DeckFiles, DeckError
 from clamod.netlist import ROOT, count_kit_mosfets, read_subcircuits, scan_hierarchy
 from clamod.presets import TUNING_POINTS, PresetRuns, measure_presets
 from clamod.runs import SPICEINIT, BenchError, compile_mash, end_with_parent, log, run_ngspice
-
-KIT_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # The logic's reset icode table, 3 in every band (Icp = 40 uA + 8 uA * icode)
 ICODE = 3

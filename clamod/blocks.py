@@ -7,15 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from clamod import fit, loopdeck, waveform
-from clamod.corner import PDK_ROOT
-from clamod.netlist import ROOT
+from clamod import fit, logic_mirror, loopdeck, mash, model, waveform
+from clamod.corner import KIT_LIBRARY
+from clamod.model import BANDS, WINDOW
+from clamod.netlist import ROOT, read_subcircuits
 from clamod.runs import BenchError, log, run_ngspice
 
-KIT_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1")
-BANDS = 16
-WINDOW = (0.4, 1.3)
 
 # vctrl points of the tuning curves, denser across the range a locked loop occupies
 VCO_POINTS = (0.4, 0.55, 0.7, 0.775, 0.85, 0.925, 1.0, 1.15, 1.3)
@@ -427,8 +425,8 @@ def measure_filter(decks):
         raise BenchError("vctrl holds less capacitance than the filter cell alone")
     c2 += extra
     band = (frequency >= FILTER_LOOP_BAND[0]) & (frequency <= FILTER_LOOP_BAND[1])
-    model = fit.filter_admittance(frequency[band], resistance, c1, c2)
-    miss = float(np.max(np.abs(model - whole[band]) / np.abs(whole[band])))
+    fitted = fit.filter_admittance(frequency[band], resistance, c1, c2)
+    miss = float(np.max(np.abs(fitted - whole[band]) / np.abs(whole[band])))
     return {"lpf_r": resistance, "lpf_c1": c1, "lpf_c2": c2, "filter_residual": residual,
             "vctrl_extra_c": float(extra), "filter_model_miss": miss}
 
@@ -486,7 +484,6 @@ def dtc_deck(decks, title, plates):
 
 
 def dtc_plates(netlist):
-    from clamod.netlist import read_subcircuits
     subcircuits = read_subcircuits([netlist])
     if "dtc" not in subcircuits:
         raise BenchError("the netlist holds no dtc cell")
@@ -764,14 +761,12 @@ DRIFT_LOCK_CYCLES = 400
 
 
 def model_tables(tables):
-    from clamod import model
     return model.BlockTables.from_json(json.dumps(tables))
 
 
 def settle_bleed(tables, extras, directory):
     """The bleed DAC is mirrored from the pump's own current, so its step follows icode. The
     tables hold one step, taken at the median icode of the table, and are written again."""
-    from clamod import model
     icodes = model.icode_table(model_tables(tables))
     icode = int(np.median(icodes))
     tables = dict(tables, bleed_lsb=extras["bleed_lsb_by_icode"][icode])
@@ -782,7 +777,6 @@ def settle_bleed(tables, extras, directory):
 def loop_figures(block_tables):
     """Crossover and sampled phase margin over every band and every channel the band can reach,
     at both ends of the band's occupied range, with icode from the table."""
-    from clamod import model
     icodes = model.icode_table(block_tables)
     crossovers, margins, cases = [], [], 0
     worst = {}
@@ -813,7 +807,6 @@ def loop_figures(block_tables):
 
 
 def area_figure(netlist):
-    from clamod.netlist import read_subcircuits
     paths = [netlist] + [ROOT / "spice" / f"{name}.spice" for name in ("pfd", "divider", "mon_div16",
                                                                         "clamod_top")]
     counted = fit.device_area("clamod_top", read_subcircuits(paths))
@@ -832,7 +825,6 @@ def _ideal_gain(block_tables, nf):
 
 def dtc_gain_figures(block_tables, nf=DTC_GAIN_NF):
     """Gain error at the LMS reset gain, and after the LMS mirror trims it in the model."""
-    from clamod import logic_mirror, model
     ideal = _ideal_gain(block_tables, nf)
     reset_gain = (logic_mirror.GAIN_RESET >> 12) / 256
     untrimmed = (reset_gain / ideal - 1) * 100
@@ -885,7 +877,6 @@ def drift_figures(block_tables, drift_curves):
         f"{worst_high[3]}), down to {worst_low[1]:.3f} V (N.F {worst_low[2]:.5f}, band {worst_low[3]})")
 
     # the worst channel in the edge model: locked cold, then the hot curves take over
-    from clamod import model
     _, _, nf, band = max(needed, key=lambda item: abs(item[1] - block_tables.vhold))
     icode = model.icode_table(cold)[band]
     loop = model.LoopModel(cold, nf, band, icode, gain=_gain_word(cold, nf), mash_enabled=True)
@@ -913,7 +904,6 @@ def cold_start(block_tables, nf, icodes, count_phase, reach=None, cycles=SETTLE_
     stays within 100 ppm, with the sequencer, monitor, lock and LMS mirrors around the edge model.
     50 cycles is the loop bench's frequency window, and it spans the fractional pattern. None when
     the loop never settles inside the run."""
-    from clamod import logic_mirror, mash, model
     nint, frac = mash.nf_words(nf)
     word = logic_mirror.nf_word(nint, frac)
     reach = REACH_RESET if reach is None else reach
@@ -961,7 +951,6 @@ REACH_RESET = 3
 
 def settle_figure(block_tables, channels=CHANNELS, seed=SETTLE_SEED):
     """Longest cold start over every channel, each with its own random count phase."""
-    from clamod import model
     icodes = model.icode_table(block_tables)
     generator = np.random.default_rng(seed)
     worst = (0.0, None)
@@ -986,7 +975,7 @@ def settle_figure(block_tables, channels=CHANNELS, seed=SETTLE_SEED):
 
 def monitor_figures(tables_path, directory):
     """The monitor's detection and quiet figures from the RTL in cocotb around the model."""
-    from clamod import logic_cases, model
+    from clamod import logic_cases
     tables = model.BlockTables.from_json(Path(tables_path).read_text())
     try:
         figures = logic_cases.monitor_figures(tables, work_dir=Path(directory) / "monitor")

@@ -9,6 +9,7 @@ from clamod.runs import BenchError
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+KIT_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 CORNERS = {
     "tt": {"vdd": 1.8, "temp": 25, "rescap": "res_typical__cap_typical", "res": "nom", "cap": "nom"},

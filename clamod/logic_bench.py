@@ -87,13 +87,7 @@ def main(argv=None):
 
     # The cases around the model import cocotb, which only this part needs
     from clamod import logic_cases
-    try:
-        failures = logic_cases.report(RTL, out / "cocotb_loop")
-    except Exception as error:
-        print(f"logic bench could not run its cases: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    print(f"failures = {failures}")
-    return 0
+    return logic_cases.print_failures(RTL, out / "cocotb_loop")
 
 
 if __name__ == "__main__":

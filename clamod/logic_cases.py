@@ -519,10 +519,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     cases = tuple(arguments.case) if arguments.case else LOGIC_CASES
+    return print_failures(arguments.rtl, arguments.work, cases)
+
+
+def print_failures(rtl_dir=None, work_dir=None, cases=LOGIC_CASES):
+    """Run the cases and print `failures`; 1 when they could not run."""
     try:
-        failures = report(arguments.rtl, arguments.work, cases)
+        failures = report(rtl_dir, work_dir, cases)
     except Exception as error:
-        print(f"logic bench could not run: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"logic bench could not run its cases: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     print(f"failures = {failures}")
     return 0
