@@ -152,9 +152,13 @@ Yosys's ``check -assert`` reported 62 nets with no driver after mapping, because
 
 The first cal_fail counted only updates in a row with a coefficient exactly at its bound. With the LMS sign planted the wrong way round, the gain sat at 32 for 20,000 cycles with no cal_fail, because each update that stepped it a fraction of a code inside the bound cleared the count. A coefficient within a code a period (gain) or a DAC step (bleed) of its bound now counts as at it.
 
+``python3 -m clamod.logic_bench --out`` with a relative folder failed, because vvp runs inside the folder and was handed a path relative to the project. The image path is now made absolute, and a test covers a relative folder.
+
 Run as ``python3 -m clamod.logic_cases``, the cocotb runner was handed the case module as ``__main__``, so no case ran and the bench exited 1. The module is now named ``clamod.logic_cases`` explicitly.
 
 Loop model
 ----------
 
 The plan computes the sampled loop's phase margin as the continuous loop's less ω_c·T/2. For a charge pump with short pulses that overstates the loss. The exact impulse-invariant loop at the plan's values gives 71.8° at 3.0 MHz with 3.5 ns of loop delay, where the plan's estimate gives 63.6° and the continuous loop 74.2°, because only the proportional part of the pump's correction is held for half a period, not its integral. The model's ``sampled_loop`` uses the exact loop, and the edge model agrees with it to 0.04 ps on a 300 ps step. The plan's figures of 67° and 61° are conservative.
+
+Once the retiming flop, the BB flop and the DTC plates were preset as well, the ss timing slice opened with a 26 ns divider count. The slice rule counted only short cycles as power-up, so the reference was placed on the first edge and met the second 3.6 ns out, and the loop ended 277 ppm off. Counting a long first cycle as power-up too placed the reference on the second edge, but that edge comes about 2 ns earlier in the loop run than in the slice, where the parked reference lets dn pull vctrl down after the first edge, so the loop still ended 236 ppm off. This is not mended; ``lock_frequency`` at ss is open (attempt 6 of the corner lock).
