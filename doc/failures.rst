@@ -127,6 +127,8 @@ With the DTC that spreads its bits over five nodes, the loop run at ss stopped a
 
 The hazard came back at ss (352 and 752 ns) once the output buffer changed. The d_cosim instance now delays its outputs by 300 ps, a kit flop's clock-to-output and longer than the largest time step, and the loop deck refuses a delay that is not. The ss run then finished without the message.
 
+Once the retiming flop, the BB flop and the DTC plates were preset as well, the ss timing slice opened with a 26 ns divider count. The slice rule counted only short cycles as power-up, so the reference was placed on the first edge and met the second 3.6 ns out, and the loop ended 277 ppm off. Counting a long first cycle as power-up too placed the reference on the second edge, but that edge comes about 2 ns earlier in the loop run than in the slice, where the parked reference lets dn pull vctrl down after the first edge, so the loop still ended 236 ppm off. This is not mended; ``lock_frequency`` at ss is open (attempt 6 of the corner lock).
+
 Blocks bench
 ------------
 
@@ -160,5 +162,3 @@ Loop model
 ----------
 
 The plan computes the sampled loop's phase margin as the continuous loop's less ω_c·T/2. For a charge pump with short pulses that overstates the loss. The exact impulse-invariant loop at the plan's values gives 71.8° at 3.0 MHz with 3.5 ns of loop delay, where the plan's estimate gives 63.6° and the continuous loop 74.2°, because only the proportional part of the pump's correction is held for half a period, not its integral. The model's ``sampled_loop`` uses the exact loop, and the edge model agrees with it to 0.04 ps on a 300 ps step. The plan's figures of 67° and 61° are conservative.
-
-Once the retiming flop, the BB flop and the DTC plates were preset as well, the ss timing slice opened with a 26 ns divider count. The slice rule counted only short cycles as power-up, so the reference was placed on the first edge and met the second 3.6 ns out, and the loop ended 277 ppm off. Counting a long first cycle as power-up too placed the reference on the second edge, but that edge comes about 2 ns earlier in the loop run than in the slice, where the parked reference lets dn pull vctrl down after the first edge, so the loop still ended 236 ppm off. This is not mended; ``lock_frequency`` at ss is open (attempt 6 of the corner lock).
