@@ -20,15 +20,6 @@ The oscillator bench first read each level 3 ns after a 0.05 V step, before the 
 
 A PMOS source follower that lifts vctrl into the V-to-I lagged each 12 ns level by tens of nanoseconds when only 1.3 µA pulled its output up into about 0.5 pF, which showed as a Kvco ratio of 0.27 to 0.39 at ss and −40 °C where a DC sweep gave 0.6 to 1.0. With about 10 µA and a smaller device behind it the ratio there rose to 0.85. That design is recorded with the oscillator attempts and was not taken in.
 
-Phase detector and pump
------------------------
-
-To make up the complement's extra inversion we first slowed the true path with one weak or heavily loaded gate. It narrowed short pulses at ss, so dnb came 24.5 ps early with fb 52 ps late, and one version lost the pulse altogether. Three- and four-input NANDs as the slow stage tracked the corners differently from the two-input gates (about 25 ps of width error at ss), and a weak cross-coupled latch on the pre-driver nodes loaded them unevenly (about 30 ps). The one-gate difference is now spread over the four stages of the true path as small dummy loads, all two-input NANDs.
-
-The first pump bench with the real PFD turned the pulse drivers of its other runs off by swapping their rails. The driver's source and drain then swapped too, it conducted, and the balance read −25.7 ps. The drivers now reach the pump through series links that the balance run opens.
-
-ngspice's ``.if`` fails in a deck that includes the kit's parameter files ("Undefined parameter [rrdl]"), although it works in a bare deck, so the pump bench could not leave the PFD out of its other runs that way.
-
 Divider and retiming flop
 -------------------------
 
@@ -65,6 +56,10 @@ The first PFD had both inputs of every inverting gate tied together, and at tt i
 
 A version that lined up upb with up by driving up from a slow three-stack gate with an extra gate load on it gave an up-minus-dn width that moved 1.9 ps for every picosecond of phase error at tt. upc carried about 30 fF, so it was still settling when the reset came, and the side that had risen last reset first. upc and dnc now drive one light gate each, which brought the slope to 1.2. The price is that upb lags up by one gate (see the bench's up_upb_skew_ps).
 
+To make up the complement's extra inversion we first slowed the true path with one weak or heavily loaded gate. It narrowed short pulses at ss, so dnb came 24.5 ps early with fb 52 ps late, and one version lost the pulse altogether. Three- and four-input NANDs as the slow stage tracked the corners differently from the two-input gates (about 25 ps of width error at ss), and a weak cross-coupled latch on the pre-driver nodes loaded them unevenly (about 30 ps). The one-gate difference is now spread over the four stages of the true path as small dummy loads, all two-input NANDs.
+
+ngspice's ``.if`` fails in a deck that includes the kit's parameter files ("Undefined parameter [rrdl]"), although it works in a bare deck, so the pump bench could not leave the PFD out of its other runs that way.
+
 Charge pump
 -----------
 
@@ -77,6 +72,8 @@ The first bleed DAC gave +0.13% and -0.53% of Icp at tt instead of +-0.3%. The s
 Scratch decks for the pump read the bleed DAC at 0.30 to 0.45% of Icp, but the same netlist under ``signoff sim`` gave 0.46 to 0.62%. The scratch decks ran without the ``set ngbehavior=hsa`` line that signoff puts in its ``.spiceinit``, and that mode changes how multi-finger devices are evaluated, so ratios between devices with different finger counts moved. Scratch runs now copy signoff's ``.spiceinit``, and the reference device was resized from runs made that way.
 
 At the slow and cold crossing (ss, -40 C, 1.71 V) the net charge of a locked-like cycle reaches -14% of Icp times the pulse width at vctrl 1.2 V and -30% at 1.3 V, and hold from 1.8 V takes 1.2 us. Most of the error charge arrives during the 190 ps pulse, and a trial that lifted the dummy buffer's pair drains by 0.3 V cut the dummy offset at 1.3 V but left the charge unchanged, so the buffer is not the main cause. The suspected cause is the high PMOS threshold at -40 C: the up steering pair then conducts only within about 0.2 V of ground on its gates, which leaves a gap in each edge where neither switch carries the up current. Half-size charge-cancelling switches on vctrl made every corner worse and were dropped. This case is not mended and is listed as a miss.
+
+The first pump bench with the real PFD turned the pulse drivers of its other runs off by swapping their rails. The driver's source and drain then swapped too, it conducted, and the balance read −25.7 ps. The drivers now reach the pump through series links that the balance run opens.
 
 Bias
 ----
