@@ -20,7 +20,8 @@ xen1n en_b en_a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 xen2p en en_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 xen2n en en_b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 
-xdut en icp_ref iota ivco vhold vdd_core 0 bias
+xdut en icp_ref iota ivco itrk vhold vref vdd_core 0 bias
+xitrk_load itrk itrk vdd_core vdd_core sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * consumer diodes: charge pump reference, OTA reference, oscillator reference
 xload_cp icp_ref icp_ref vdd_cp vdd_cp sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
@@ -40,7 +41,8 @@ xen21p en2_b en2_a vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=2 L=0.15
 xen21n en2_b en2_a 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 xen22p en2 en2_b vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=2 L=0.15
 xen22n en2 en2_b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
-xdut2 en2 icp2 iota2 ivco2 vhold2 vdd2 0 bias
+xdut2 en2 icp2 iota2 ivco2 itrk2 vhold2 vref2 vdd2 0 bias
+xitrk2_load itrk2 itrk2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xload2_cp icp2 icp2 vdd2_cp vdd2_cp sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
 xload2_ota iota2 iota2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=4 L=1
 xload2_vco ivco2 ivco2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 W=4 L=1

@@ -9,7 +9,8 @@
 vdd vdd 0 {vdd}
 
 * bias block feeds the pump through ammeters
-xbias vdd icp_ref_b iota_b ivco vhold vdd 0 bias
+xbias vdd icp_ref_b iota_b ivco itrk vhold vref vdd 0 bias
+xitrk_load itrk itrk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 vmeas_ref icp_ref icp_ref_b 0
 vmeas_iota iota iota_b 0
 xvco_load ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1

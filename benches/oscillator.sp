@@ -24,7 +24,8 @@ Vload vddl 0 {vdd}
 Vdd0 vdd0 0 {vdd}
 Rf0 stair vctrl0 2k
 Cf0 vctrl0 0 0.2p
-xbias0 vddb icp0 iota0 ivcob0 vhold0 vddb 0 bias
+xbias0 vddb icp0 iota0 ivcob0 itrkb0 vhold0 vref0 vddb 0 bias
+xitrkb0_load itrkb0 itrkb0 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp0 icp0 icp0 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota0 iota0 iota0 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold0 vhold0 0 10f
@@ -43,7 +44,8 @@ cclk_out0 clk_out0 0 100f
 Vdd1 vdd1 0 {vdd}
 Rf1 stair vctrl1 2k
 Cf1 vctrl1 0 0.2p
-xbias1 vddb icp1 iota1 ivcob1 vhold1 vddb 0 bias
+xbias1 vddb icp1 iota1 ivcob1 itrkb1 vhold1 vref1 vddb 0 bias
+xitrkb1_load itrkb1 itrkb1 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp1 icp1 icp1 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota1 iota1 iota1 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold1 vhold1 0 10f
@@ -56,7 +58,8 @@ Cload1 load1 0 2f
 Vdd2 vdd2 0 {vdd}
 Rf2 stair vctrl2 2k
 Cf2 vctrl2 0 0.2p
-xbias2 vddb icp2 iota2 ivcob2 vhold2 vddb 0 bias
+xbias2 vddb icp2 iota2 ivcob2 itrkb2 vhold2 vref2 vddb 0 bias
+xitrkb2_load itrkb2 itrkb2 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp2 icp2 icp2 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota2 iota2 iota2 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold2 vhold2 0 10f
@@ -69,7 +72,8 @@ Cload2 load2 0 2f
 Vdd3 vdd3 0 {vdd}
 Rf3 stair vctrl3 2k
 Cf3 vctrl3 0 0.2p
-xbias3 vddb icp3 iota3 ivcob3 vhold3 vddb 0 bias
+xbias3 vddb icp3 iota3 ivcob3 itrkb3 vhold3 vref3 vddb 0 bias
+xitrkb3_load itrkb3 itrkb3 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp3 icp3 icp3 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota3 iota3 iota3 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold3 vhold3 0 10f
@@ -82,7 +86,8 @@ Cload3 load3 0 2f
 Vdd4 vdd4 0 {vdd}
 Rf4 stair vctrl4 2k
 Cf4 vctrl4 0 0.2p
-xbias4 vddb icp4 iota4 ivcob4 vhold4 vddb 0 bias
+xbias4 vddb icp4 iota4 ivcob4 itrkb4 vhold4 vref4 vddb 0 bias
+xitrkb4_load itrkb4 itrkb4 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp4 icp4 icp4 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota4 iota4 iota4 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold4 vhold4 0 10f
@@ -95,7 +100,8 @@ Cload4 load4 0 2f
 Vdd5 vdd5 0 {vdd}
 Rf5 stair vctrl5 2k
 Cf5 vctrl5 0 0.2p
-xbias5 vddb icp5 iota5 ivcob5 vhold5 vddb 0 bias
+xbias5 vddb icp5 iota5 ivcob5 itrkb5 vhold5 vref5 vddb 0 bias
+xitrkb5_load itrkb5 itrkb5 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp5 icp5 icp5 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota5 iota5 iota5 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold5 vhold5 0 10f
@@ -108,7 +114,8 @@ Cload5 load5 0 2f
 Vdd6 vdd6 0 {vdd}
 Rf6 stair vctrl6 2k
 Cf6 vctrl6 0 0.2p
-xbias6 vddb icp6 iota6 ivcob6 vhold6 vddb 0 bias
+xbias6 vddb icp6 iota6 ivcob6 itrkb6 vhold6 vref6 vddb 0 bias
+xitrkb6_load itrkb6 itrkb6 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp6 icp6 icp6 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota6 iota6 iota6 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold6 vhold6 0 10f
@@ -121,7 +128,8 @@ Cload6 load6 0 2f
 Vdd7 vdd7 0 {vdd}
 Rf7 stair vctrl7 2k
 Cf7 vctrl7 0 0.2p
-xbias7 vddb icp7 iota7 ivcob7 vhold7 vddb 0 bias
+xbias7 vddb icp7 iota7 ivcob7 itrkb7 vhold7 vref7 vddb 0 bias
+xitrkb7_load itrkb7 itrkb7 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp7 icp7 icp7 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota7 iota7 iota7 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold7 vhold7 0 10f
@@ -134,7 +142,8 @@ Cload7 load7 0 2f
 Vdd8 vdd8 0 {vdd}
 Rf8 stair vctrl8 2k
 Cf8 vctrl8 0 0.2p
-xbias8 vddb icp8 iota8 ivcob8 vhold8 vddb 0 bias
+xbias8 vddb icp8 iota8 ivcob8 itrkb8 vhold8 vref8 vddb 0 bias
+xitrkb8_load itrkb8 itrkb8 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp8 icp8 icp8 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota8 iota8 iota8 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold8 vhold8 0 10f
@@ -147,7 +156,8 @@ Cload8 load8 0 2f
 Vdd9 vdd9 0 {vdd}
 Rf9 stair vctrl9 2k
 Cf9 vctrl9 0 0.2p
-xbias9 vddb icp9 iota9 ivcob9 vhold9 vddb 0 bias
+xbias9 vddb icp9 iota9 ivcob9 itrkb9 vhold9 vref9 vddb 0 bias
+xitrkb9_load itrkb9 itrkb9 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp9 icp9 icp9 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota9 iota9 iota9 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold9 vhold9 0 10f
@@ -160,7 +170,8 @@ Cload9 load9 0 2f
 Vdd10 vdd10 0 {vdd}
 Rf10 stair vctrl10 2k
 Cf10 vctrl10 0 0.2p
-xbias10 vddb icp10 iota10 ivcob10 vhold10 vddb 0 bias
+xbias10 vddb icp10 iota10 ivcob10 itrkb10 vhold10 vref10 vddb 0 bias
+xitrkb10_load itrkb10 itrkb10 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp10 icp10 icp10 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota10 iota10 iota10 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold10 vhold10 0 10f
@@ -173,7 +184,8 @@ Cload10 load10 0 2f
 Vdd11 vdd11 0 {vdd}
 Rf11 stair vctrl11 2k
 Cf11 vctrl11 0 0.2p
-xbias11 vddb icp11 iota11 ivcob11 vhold11 vddb 0 bias
+xbias11 vddb icp11 iota11 ivcob11 itrkb11 vhold11 vref11 vddb 0 bias
+xitrkb11_load itrkb11 itrkb11 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp11 icp11 icp11 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota11 iota11 iota11 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold11 vhold11 0 10f
@@ -186,7 +198,8 @@ Cload11 load11 0 2f
 Vdd12 vdd12 0 {vdd}
 Rf12 stair vctrl12 2k
 Cf12 vctrl12 0 0.2p
-xbias12 vddb icp12 iota12 ivcob12 vhold12 vddb 0 bias
+xbias12 vddb icp12 iota12 ivcob12 itrkb12 vhold12 vref12 vddb 0 bias
+xitrkb12_load itrkb12 itrkb12 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp12 icp12 icp12 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota12 iota12 iota12 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold12 vhold12 0 10f
@@ -199,7 +212,8 @@ Cload12 load12 0 2f
 Vdd13 vdd13 0 {vdd}
 Rf13 stair vctrl13 2k
 Cf13 vctrl13 0 0.2p
-xbias13 vddb icp13 iota13 ivcob13 vhold13 vddb 0 bias
+xbias13 vddb icp13 iota13 ivcob13 itrkb13 vhold13 vref13 vddb 0 bias
+xitrkb13_load itrkb13 itrkb13 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp13 icp13 icp13 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota13 iota13 iota13 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold13 vhold13 0 10f
@@ -212,7 +226,8 @@ Cload13 load13 0 2f
 Vdd14 vdd14 0 {vdd}
 Rf14 stair vctrl14 2k
 Cf14 vctrl14 0 0.2p
-xbias14 vddb icp14 iota14 ivcob14 vhold14 vddb 0 bias
+xbias14 vddb icp14 iota14 ivcob14 itrkb14 vhold14 vref14 vddb 0 bias
+xitrkb14_load itrkb14 itrkb14 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp14 icp14 icp14 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota14 iota14 iota14 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold14 vhold14 0 10f
@@ -225,7 +240,8 @@ Cload14 load14 0 2f
 Vdd15 vdd15 0 {vdd}
 Rf15 stair vctrl15 2k
 Cf15 vctrl15 0 0.2p
-xbias15 vddb icp15 iota15 ivcob15 vhold15 vddb 0 bias
+xbias15 vddb icp15 iota15 ivcob15 itrkb15 vhold15 vref15 vddb 0 bias
+xitrkb15_load itrkb15 itrkb15 vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcp15 icp15 icp15 vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlota15 iota15 iota15 vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold15 vhold15 0 10f
@@ -237,7 +253,8 @@ Cload15 load15 0 2f
 
 * twin of band 0 on the light load
 Vddlight vddlight 0 {vdd}
-xbiaslight vddb icplight iotalight ivcoblight vholdlight vddb 0 bias
+xbiaslight vddb icplight iotalight ivcoblight itrkblight vholdlight vreflight vddb 0 bias
+xitrkblight_load itrkblight itrkblight vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcplight icplight icplight vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlotalight iotalight iotalight vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvholdlight vholdlight 0 10f
@@ -249,7 +266,8 @@ Cloadlight loadlight 0 2f
 
 * disabled vco and bias block, band 0 at the top of the window: out must stay low
 Vddoff vddoff 0 {vdd}
-xbiasoff 0 icpoff iotaoff ivcoboff vholdoff vddb 0 bias
+xbiasoff 0 icpoff iotaoff ivcoboff itrkboff vholdoff vrefoff vddb 0 bias
+xitrkboff_load itrkboff itrkboff vddb vddb sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xlcpoff icpoff icpoff vddb vddb sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xlotaoff iotaoff iotaoff vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvholdoff vholdoff 0 10f

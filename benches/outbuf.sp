@@ -19,7 +19,8 @@ outbuf: duty, edges and power into 100 fF, driven by the loaded VCO near 900 and
 * The oscillator and every block on vco_out but the output buffer
 .subckt vco_loaded vc_src b0 b1 b2 b3 en vco_out vdd vss
 * bias block; the charge pump's and the OTA's reference inputs as diode loads (benches/bias.sp)
-xbias vdd icp_ref iota ivco vhold vdd vss bias
+xbias vdd icp_ref iota ivco itrk vhold vref vdd vss bias
+xitrk_load itrk itrk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xload_cp icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 xload_ota iota iota vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
 cvhold vhold vss 10f

@@ -34,7 +34,8 @@ cwire_fb fb vss 2f
 xdut ref fb up upb dn dnb vdd vss pfd
 
 * the real pump at icode 4 as load, vctrl held at vhold
-xbias vdd icp_ref iota ivco vhold vdd vss bias
+xbias vdd icp_ref iota ivco itrk vhold vref vdd vss bias
+xitrk_load itrk itrk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcp up upb dn dnb vss vss vdd vss vss vss vss vss vss vss vhold icp_ref iota vctrl vdd vss cp
 evctrl vctrl vss vhold vss 1

@@ -138,8 +138,8 @@ def vco_deck(decks, title, runs):
     for band in range(BANDS):
         pins = " ".join("vdd" if bit else "0" for bit in _bits(band, 4))
         lines.append(f"\n* band {band}")
-        lines.append(f"xbias{band} vdd icp_ref{band} iota{band} ivco{band} vhold{band} vdd 0 bias")
-        for pin in ("icp_ref", "iota"):
+        lines.append(f"xbias{band} vdd icp_ref{band} iota{band} ivco{band} itrk{band} vhold{band} vref{band} vdd 0 bias")
+        for pin in ("icp_ref", "iota", "itrk"):
             lines.append(f"xload_{pin}{band} {pin}{band} {pin}{band} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 "
                          "nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
         lines.append(f"xvco{band} vctrl {pins} en ivco{band} out{band} vdd 0 vco")
@@ -194,7 +194,9 @@ def pump_deck(decks, title):
     vdd = decks.vdd
     lines = [f"* {title}"] + decks.includes()
     lines.append("\nVdd vdd 0 {vdd}")
-    lines.append("xbias vdd icp_ref iota ivco vhold vdd 0 bias")
+    lines.append("xbias vdd icp_ref iota ivco itrk vhold vref vdd 0 bias")
+    lines.append("xitrk_load itrk itrk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 "
+                 "pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
     lines.append("xivco_load ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 "
                  "pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0")
     for pin in ("up", "upb", "dn", "dnb"):
@@ -293,7 +295,9 @@ def pfd_deck(decks, title, dtc_base):
     lines.append("xbbpd ref fb early vdd 0 bbpd")
     lines.append("\n* pfd into the pump at vhold")
     lines.append("xpfd ref fb up upb dn dnb vdd 0 pfd")
-    lines.append("xbias vdd icp_ref iota ivco vhold vdd 0 bias")
+    lines.append("xbias vdd icp_ref iota ivco itrk vhold vref vdd 0 bias")
+    lines.append("xitrk_load itrk itrk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 "
+                 "pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
     lines.append("xivco_load ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 "
                  "pd=32.58 ps=32.58 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0")
     lines.append("xcp up upb dn dnb 0 0 vdd 0 0 0 0 0 0 0 vhold icp_ref iota vctrl vdd 0 cp")
@@ -371,11 +375,13 @@ def filter_deck(decks, title):
     lines.append("xlpf_alone vctrl_alone 0 lpf")
     lines.append("Valone vctrl_alone 0 dc 0.85 ac 1")
     lines.append("\n* vctrl as the loop has it: filter, idle pump and the oscillator's input")
-    lines.append("xbias vdd icp_ref iota ivco vhold vdd 0 bias")
+    lines.append("xbias vdd icp_ref iota ivco itrk vhold vref vdd 0 bias")
+    lines.append("xitrk_load itrk itrk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 "
+                 "pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
     lines.append("xcp 0 vdd 0 vdd 0 0 vdd 0 0 0 0 0 0 0 vhold icp_ref iota vctrl vdd 0 cp")
     lines.append("xlpf vctrl 0 lpf")
-    lines.append("xbias_vco vdd icp_ref_v iota_v ivco_v vhold_v vdd 0 bias")
-    for pin in ("icp_ref_v", "iota_v"):
+    lines.append("xbias_vco vdd icp_ref_v iota_v ivco_v itrk_v vhold_v vref_v vdd 0 bias")
+    for pin in ("icp_ref_v", "iota_v", "itrk_v"):
         lines.append(f"xload_{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 "
                      "nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
     lines.append("xvco vctrl 0 0 0 vdd vdd ivco_v vco_out vdd 0 vco")

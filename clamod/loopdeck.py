@@ -260,9 +260,9 @@ def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, v
         lines.append(f"Vb{bit} band{bit} 0 0")
 
     lines.append("\n* oscillator and every load it has in the loop")
-    lines.append("xbias vdd icp_ref iota ivco vhold vdd 0 bias")
+    lines.append("xbias vdd icp_ref iota ivco itrk vhold vref vdd 0 bias")
     lines.append("* diode loads in place of the charge pump's bias inputs")
-    for pin in ("icp_ref", "iota"):
+    for pin in ("icp_ref", "iota", "itrk"):
         lines.append(f"xload_{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 "
                      "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
     lines.append("xvco vctrl band0 band1 band2 band3 vdd ivco vco_out vdd 0 vco")

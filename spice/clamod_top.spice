@@ -5,7 +5,7 @@
 + div_clk fb early mon_clk clk_out vctrl vdd vss
 
 * bias
-xbias en icp_ref iota ivco vhold vdd vss bias
+xbias en icp_ref iota ivco itrk vhold vref vdd vss bias
 
 * phase detector and charge pump
 xpfd ref fb up upb dn dnb vdd vss pfd

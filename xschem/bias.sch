@@ -8,9 +8,11 @@ C {ipin.sym} -400 -960 0 0 {name=p1 lab=en}
 C {iopin.sym} -400 -920 0 0 {name=p2 lab=icp_ref}
 C {iopin.sym} -400 -880 0 0 {name=p3 lab=iota}
 C {iopin.sym} -400 -840 0 0 {name=p4 lab=ivco}
-C {opin.sym} -400 -800 0 0 {name=p5 lab=vhold}
-C {iopin.sym} -400 -760 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 -720 0 0 {name=p7 lab=vss}
+C {iopin.sym} -400 -800 0 0 {name=p8 lab=itrk}
+C {opin.sym} -400 -760 0 0 {name=p5 lab=vhold}
+C {opin.sym} -400 -720 0 0 {name=p9 lab=vref}
+C {iopin.sym} -400 -680 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -640 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,11 +176,25 @@ C {lab_pin.sym} 640 410 0 0 {name=l72 lab=vdd}
 C {lab_pin.sym} 640 470 0 0 {name=l73 lab=vhold}
 C {lab_pin.sym} 620 440 0 0 {name=l74 lab=vss}
 T {top of 0.47 vdd divider} 680 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=RHB W=0.5 L=56 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 960 410 0 0 {name=l75 lab=vhold}
+C {sky130_fd_pr/res_high_po.sym} 960 440 0 0 {name=RHB W=0.5 L=48 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 410 0 0 {name=l75 lab=vref}
 C {lab_pin.sym} 960 470 0 0 {name=l76 lab=hbot}
 C {lab_pin.sym} 940 440 0 0 {name=l77 lab=vss}
-T {bottom of divider} 1000 370 0 0 0.2 0.2 {}
+T {bottom of divider, vref at 0.40 vdd} 1000 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 1100 0 0 {name=RHM W=0.5 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 1070 0 0 {name=l104 lab=vhold}
+C {lab_pin.sym} 960 1130 0 0 {name=l105 lab=vref}
+C {lab_pin.sym} 940 1100 0 0 {name=l106 lab=vss}
+T {vhold to vref tap} 1000 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1100 0 0 {name=MOTRK W=0.42 L=2.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 300 1100 0 0 {name=l107 lab=no}
+C {lab_pin.sym} 340 1070 0 0 {name=l108 lab=itrk}
+C {lab_pin.sym} 340 1130 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 340 1100 0 0 {name=l110 lab=vss}
+T {copy of MNO at about a tenth, for track} 360 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=MHEN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
