@@ -61,7 +61,9 @@ MONITOR_ERROR = 1 << 4
 BAD_NF = 1 << 5
 BAD_BAND = 1 << 6
 BUSY_WRITE = 1 << 7
-STICKY_FLAGS = 0xFE
+TRACK_END = 1 << 11
+TRACK_END_LEVEL = 1 << 12
+STICKY_FLAGS = 0x8FE
 
 OFF, BIAS, SEARCH, ACQUIRE, TRACK, LOCKED = range(6)
 STATE_NAMES = ("OFF", "BIAS", "SEARCH", "ACQUIRE", "TRACK", "LOCKED")
@@ -81,7 +83,7 @@ def nf_word(nf):
 
 
 def state_of(status):
-    return (status >> 8) & 0xF
+    return (status >> 8) & 0x7
 
 
 def ctrl_word(enable=True, band_override=False, band_value=0, lms_enable=True,
@@ -283,6 +285,7 @@ class CycleState:
     early: bool
     locked: bool
     irq: bool
+    track_end: bool
 
 
 class LoopBench:
@@ -290,7 +293,8 @@ class LoopBench:
 
     The logic's outputs band, hold, bias_en, icode, bleed, p and code set the
     model, and the model's edges drive ref_clk, div_clk, dtc_clk, mon_clk and
-    early at their times. Cases talk to the logic through apb and wait on
+    early at their times. track_end follows the model's tracking path, taken
+    at each reference edge. Cases talk to the logic through apb and wait on
     reference cycles with cycles().
     """
 
@@ -309,6 +313,7 @@ class LoopBench:
         self._early = False
         self._locked = False
         self._irq = False
+        self._track_end = False
         self._in_read_only = False
         self._to_model = queue.SimpleQueue()
         self._to_bench = queue.SimpleQueue()
@@ -331,7 +336,7 @@ class LoopBench:
     async def start(self):
         dut = self.dut
         self._steps_per_second = get_sim_steps(1, "sec")
-        for name in ("ref_clk", "div_clk", "dtc_clk", "mon_clk", "early"):
+        for name in ("ref_clk", "div_clk", "dtc_clk", "mon_clk", "early", "track_end"):
             getattr(dut, name).value = 0
         self.apb.idle()
         dut.rst_n.value = 0
@@ -433,7 +438,7 @@ class LoopBench:
                     record = model.last
                     self.history.append(CycleState(record.cycle, model.time, model.vco_cycles,
                                                    record.vctrl, model._band, model._hold, self._early,
-                                                   self._locked, self._irq))
+                                                   self._locked, self._irq, self._track_end))
                     await self._advance_to(value)
                     self._to_model.put(GO)
                     continue
@@ -445,8 +450,10 @@ class LoopBench:
                     continue
 
                 early = model.early_at(value) if self.early_stuck is None else self.early_stuck
+                track_end = bool(getattr(model, "track_end", False))
                 dut.ref_clk.value = 1
                 self._schedule(value + EARLY_SETTLE, "early", int(early))
+                self._schedule(value + EARLY_SETTLE, "track_end", int(track_end))
                 self._schedule(value + REFERENCE_PERIOD / 2, "ref_clk", 0)
                 await ReadOnly()
                 self._in_read_only = True
@@ -455,6 +462,7 @@ class LoopBench:
                 model.hold = bool(_word(dut.hold, "hold"))
                 model.vco_enabled = bool(_word(dut.bias_en, "bias_en"))
                 self._early = bool(early)
+                self._track_end = track_end
                 self._locked = bool(_word(dut.locked, "locked"))
                 self._irq = bool(_word(dut.irq, "irq"))
                 self._to_model.put(None)

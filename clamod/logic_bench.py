@@ -15,7 +15,8 @@ TESTS = ROOT / "tests"
 LOGIC_SOURCES = ["clamod_logic.sv", "clamod_regs.sv", "clamod_seq.sv", "clamod_monitor.sv",
                  "clamod_lock.sv", "clamod_lms.sv", "clamod_mash.sv"]
 RESET_TESTBENCH = "tb_clamod_logic_reset.sv"
-RESET_CHECKS = ["inputs_0_in_reset", "inputs_0_after_reset", "inputs_1_in_reset", "inputs_1_after_reset"]
+RESET_CHECKS = ["inputs_0_in_reset", "inputs_0_after_reset", "inputs_1_in_reset", "inputs_1_after_reset",
+                "status_read"]
 
 
 class BenchError(RuntimeError):

@@ -48,9 +48,12 @@ END_BAND_MISS_REACHABLE = 15e6
 END_BAND_MISS_UNREACHABLE = 100e6
 
 
+FLAG_NAMES = {1: "lock_lost", 2: "band_fail", 3: "cal_fail", 4: "monitor_error", 5: "bad_nf",
+              6: "bad_band", 7: "busy_write", 11: "track_end"}
+
+
 def flag_names(status):
-    names = ("lock_lost", "band_fail", "cal_fail", "monitor_error", "bad_nf", "bad_band", "busy_write")
-    return ", ".join(name for bit, name in enumerate(names, 1) if status >> bit & 1) or "none"
+    return ", ".join(name for bit, name in FLAG_NAMES.items() if status >> bit & 1) or "none"
 
 
 def require(condition, reason):
@@ -82,7 +85,7 @@ async def watch_flags(bench, cycles, flags=STICKY_FLAGS, poll=128):
         status = await bench.status()
         found = status & flags
         if found:
-            for bit in range(1, 8):
+            for bit in FLAG_NAMES:
                 if found >> bit & 1:
                     seen[bit] = seen.get(bit, 0) + 1
             await bench.clear_flags(found)

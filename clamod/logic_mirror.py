@@ -1,4 +1,4 @@
-"""Bit-true mirrors of clamod_lms, clamod_seq, clamod_lock and clamod_monitor."""
+"""Bit-true mirrors of clamod_lms, clamod_seq, clamod_lock, clamod_monitor and the status flags of clamod_regs."""
 
 FRAC_BITS = 16
 NF_RESET = 20 << FRAC_BITS
@@ -363,3 +363,79 @@ class Monitor:
             self.valid_reads = min(self.valid_reads + 1, 4)
         else:
             self.balance = new_balance
+
+
+# Register words and status bits of clamod_regs
+
+CTRL, NF, STATUS, BAND, GAIN, BLEED, REACH, ICODE_LO, ICODE_HI, MON_COUNT, MON_TARGET, SIGN_BALANCE = range(12)
+READ_ONLY = (BAND, BLEED, MON_COUNT, MON_TARGET, SIGN_BALANCE)
+PROTECTED = (NF, ICODE_LO, ICODE_HI, REACH, GAIN)
+
+LOCKED_BIT = 0
+FLAG_BITS = {"lock_lost": 1, "band_fail": 2, "cal_fail": 3, "monitor_error": 4, "bad_nf": 5,
+             "bad_band": 6, "busy_write": 7, "track_end": 11}
+STATE_SHIFT = 8
+TRACK_END_LEVEL_BIT = 12
+TRACK_END_STATES = (ACQUIRE, TRACK, LOCKED)
+
+
+class Status:
+    """Status flags, irq and pslverr of clamod_regs; call ref_rise once per ref_clk edge.
+
+    access(write, address, data, state, searching) is the write check ahead of
+    the edge, and word(state, locked) the STATUS word read after it.
+    """
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.flags = dict.fromkeys(FLAG_BITS, 0)
+        self.cal_fail_meta = self.cal_fail_sync = 0
+        self.track_end_meta = self.track_end_sync = 0
+        self.irq_enable = 0
+        self.irq = 0
+        self.band_override = 0
+        self.band_value = 0
+
+    @staticmethod
+    def access(write, address, data, searching):
+        """(taken, busy, bad_value, pslverr) of one APB access phase."""
+        index = address >> 2
+        mapped = address & 3 == 0 and index <= SIGN_BALANCE
+        busy = write and mapped and index in PROTECTED and searching
+        bad_value = write and mapped and index == NF and not searching and not nf_in_range(data)
+        taken = write and mapped and index not in READ_ONLY and not busy and not bad_value
+        pslverr = write and (not mapped or index in READ_ONLY or busy or bad_value)
+        return taken, busy, bad_value, pslverr
+
+    def track_end_live(self, state):
+        return int(bool(self.track_end_sync) and state in TRACK_END_STATES)
+
+    def ref_rise(self, write, address, data, state, searching, lock_lost=0, band_fail=0, cal_fail=0,
+                 monitor_error=0, track_end=0):
+        taken, busy, bad_value, _ = self.access(write, address, data, searching)
+        index = address >> 2
+        clear = data if taken and index == STATUS else 0
+        band_change = (taken and index == CTRL and state != OFF and data & 1
+                       and (data >> 1) & 0x1F != (self.band_value << 1 | self.band_override))
+        sets = {"lock_lost": lock_lost, "band_fail": band_fail, "cal_fail": self.cal_fail_sync,
+                "monitor_error": monitor_error, "bad_nf": bad_value, "bad_band": band_change,
+                "busy_write": busy, "track_end": self.track_end_live(state)}
+
+        self.irq = int(bool(self.irq_enable) and any(self.flags.values()))
+        self.flags = {name: int(bool(value and not clear >> FLAG_BITS[name] & 1) or bool(sets[name]))
+                      for name, value in self.flags.items()}
+        if taken and index == CTRL:
+            self.band_override = data >> 1 & 1
+            self.band_value = data >> 2 & 0xF
+            self.irq_enable = data >> 8 & 1
+        self.cal_fail_meta, self.cal_fail_sync = cal_fail, self.cal_fail_meta
+        self.track_end_meta, self.track_end_sync = track_end, self.track_end_meta
+
+    def word(self, state, locked):
+        value = locked << LOCKED_BIT | (state & 7) << STATE_SHIFT
+        value |= self.track_end_live(state) << TRACK_END_LEVEL_BIT
+        for name, bit in FLAG_BITS.items():
+            value |= self.flags[name] << bit
+        return value

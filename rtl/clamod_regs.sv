@@ -2,9 +2,10 @@
 
 // APB3 register block. It holds control, N.F, the reach register and the
 // per-band icode table, and collects the status flags, which are sticky and
-// cleared by writing one except locked and the state. A write that is not
-// taken (N.F out of range, a protected register during SEARCH, a read-only or
-// unmapped address) leaves every register as it was and answers with pslverr.
+// cleared by writing one except locked, the state and the live track_end
+// level. A write that is not taken (N.F out of range, a protected register
+// during SEARCH, a read-only or unmapped address) leaves every register as it
+// was and answers with pslverr.
 
 module clamod_regs #(
     parameter logic [63:0] ICODE_RESET = {16{4'd3}},
@@ -45,6 +46,7 @@ module clamod_regs #(
     input  logic        band_fail,
     input  logic        cal_fail,
     input  logic        monitor_error,
+    input  logic        track_end,
     input  logic [15:0] window_count,
     input  logic [15:0] window_target,
     input  logic [15:0] sign_balance,
@@ -68,6 +70,10 @@ module clamod_regs #(
     localparam logic [5:0] MON_COUNT    = 6'h9;
     localparam logic [5:0] MON_TARGET   = 6'hA;
     localparam logic [5:0] SIGN_BALANCE = 6'hB;
+
+    localparam logic [2:0] ACQUIRE_STATE = 3'd3;
+    localparam logic [2:0] TRACK_STATE   = 3'd4;
+    localparam logic [2:0] LOCKED_STATE  = 3'd5;
 
     localparam logic [20:0] NF_RESET   = 21'd20 << 16;
     localparam logic [15:0] GAIN_RESET = 16'd80 << 8;
@@ -109,6 +115,18 @@ module clamod_regs #(
     logic cal_fail_meta;
     logic cal_fail_sync;
 
+    // track_end comes from the tracking cell's comparator, asynchronous to
+    // ref_clk. We ignore it while hold is on (OFF, BIAS, SEARCH), because an
+    // N.F write restarts from BIAS with the tracking voltage wherever the lock
+    // left it, and in OFF the cell has no bias.
+    logic track_end_meta;
+    logic track_end_sync;
+    logic tracking_free;
+    logic track_end_live;
+
+    assign tracking_free  = state == ACQUIRE_STATE || state == TRACK_STATE || state == LOCKED_STATE;
+    assign track_end_live = track_end_sync && tracking_free;
+
     logic snapshot_ack_meta;
     logic snapshot_ack_sync;
     logic [15:0] gain_in_use;
@@ -122,11 +140,14 @@ module clamod_regs #(
     logic bad_nf_flag;
     logic bad_band_flag;
     logic busy_write_flag;
+    logic track_end_flag;
     logic irq_enable;
     logic [6:0] clear_flags;
+    logic       clear_track_end;
     logic       band_change;
 
-    assign clear_flags = (taken && index == STATUS) ? pwdata[7:1] : 7'd0;
+    assign clear_flags     = (taken && index == STATUS) ? pwdata[7:1] : 7'd0;
+    assign clear_track_end = taken && index == STATUS && pwdata[11];
     assign band_change = taken && index == CTRL && state != 3'd0 && pwdata[0]
                       && pwdata[5:1] != {band_value, band_override};
 
@@ -152,9 +173,12 @@ module clamod_regs #(
             bad_nf_flag        <= 1'b0;
             bad_band_flag      <= 1'b0;
             busy_write_flag    <= 1'b0;
+            track_end_flag     <= 1'b0;
             irq                <= 1'b0;
             cal_fail_meta      <= 1'b0;
             cal_fail_sync      <= 1'b0;
+            track_end_meta     <= 1'b0;
+            track_end_sync     <= 1'b0;
             snapshot_ack_meta  <= 1'b0;
             snapshot_ack_sync  <= 1'b0;
             snapshot_request   <= 1'b0;
@@ -184,6 +208,8 @@ module clamod_regs #(
 
             cal_fail_meta <= cal_fail;
             cal_fail_sync <= cal_fail_meta;
+            track_end_meta <= track_end;
+            track_end_sync <= track_end_meta;
 
             lock_lost_flag     <= (lock_lost_flag     && !clear_flags[0]) || lock_lost;
             band_fail_flag     <= (band_fail_flag     && !clear_flags[1]) || band_fail;
@@ -192,10 +218,11 @@ module clamod_regs #(
             bad_nf_flag        <= (bad_nf_flag        && !clear_flags[4]) || bad_value;
             bad_band_flag      <= (bad_band_flag      && !clear_flags[5]) || band_change;
             busy_write_flag    <= (busy_write_flag    && !clear_flags[6]) || busy;
+            track_end_flag     <= (track_end_flag     && !clear_track_end) || track_end_live;
 
             irq <= irq_enable && (lock_lost_flag || band_fail_flag || cal_fail_flag
                                   || monitor_error_flag || bad_nf_flag || bad_band_flag
-                                  || busy_write_flag);
+                                  || busy_write_flag || track_end_flag);
 
             // Snapshot handshake: take the words once they answer the request
             snapshot_ack_meta <= snapshot_ack;
@@ -216,9 +243,10 @@ module clamod_regs #(
             CTRL:         read_word = {23'd0, irq_enable, gain_override, lms_enable, band_value,
                                        band_override, enable};
             NF:           read_word = {11'd0, nf};
-            STATUS:       read_word = {20'd0, 1'b0, state, busy_write_flag, bad_band_flag,
-                                       bad_nf_flag, monitor_error_flag, cal_fail_flag,
-                                       band_fail_flag, lock_lost_flag, locked};
+            STATUS:       read_word = {19'd0, track_end_live, track_end_flag, state,
+                                       busy_write_flag, bad_band_flag, bad_nf_flag,
+                                       monitor_error_flag, cal_fail_flag, band_fail_flag,
+                                       lock_lost_flag, locked};
             BAND:         read_word = {28'd0, band};
             GAIN:         read_word = {16'd0, gain_in_use};
             BLEED:        read_word = {27'd0, bleed_in_use};

@@ -13,6 +13,7 @@ module tb_clamod_logic_regs;
     logic [7:0]  paddr = '0;
     logic [31:0] pwdata = '0;
     logic        early = 1'b0;
+    logic        track_end = 1'b0;
 
     logic [31:0] prdata;
     logic        pready;
@@ -122,13 +123,16 @@ module tb_clamod_logic_regs;
         show_read("icode_lo_written", 8'h1C);
 
         // Start and write during SEARCH
+        // track_end is high from enable into SEARCH, where hold masks it
         show_write("enable", 8'h00, 32'h0000_0041);
+        track_end = 1'b1;
         wait_state(2, 200);
         show_read("status_search", 8'h08);
         show_write("nf_in_search", 8'h04, 32'h0013_0000);
         show_write("gain_in_search", 8'h10, 32'h0000_3000);
         show_write("band_in_search", 8'h00, 32'h0000_0043);
         show_read("status_busy", 8'h08);
+        track_end = 1'b0;
         show_read("nf_after_search_write", 8'h04);
 
         // Search result
@@ -148,6 +152,24 @@ module tb_clamod_logic_regs;
         show_write("status_clear_all", 8'h08, 32'h0000_00FE);
         repeat (2) @(posedge ref_clk);
         $display("irq_off %0d 0", irq);
+
+        // Tracking path at an end while TRACK: a clear while the level is
+        // still high leaves the flag set
+        track_end = 1'b1;
+        repeat (4) @(posedge ref_clk);
+        show_read("status_track_end", 8'h08);
+        $display("irq_track_end %0d 0", irq);
+        show_write("track_end_clear_high", 8'h08, 32'h0000_0800);
+        show_read("status_track_end_held", 8'h08);
+        track_end = 1'b0;
+        repeat (4) @(posedge ref_clk);
+        show_read("status_track_end_low", 8'h08);
+        show_write("track_end_clear_other", 8'h08, 32'h0000_00FE);
+        show_read("status_track_end_kept", 8'h08);
+        show_write("track_end_clear", 8'h08, 32'h0000_0800);
+        repeat (2) @(posedge ref_clk);
+        show_read("status_track_end_cleared", 8'h08);
+        $display("irq_track_end_off %0d 0", irq);
 
         // An N.F write returns to SEARCH through BIAS
         show_write("nf_while_running", 8'h04, 32'h0015_0000);

@@ -12,6 +12,7 @@ module tb_clamod_logic_reset;
     logic [7:0]  paddr;
     logic [31:0] pwdata;
     logic        early;
+    logic        track_end;
 
     logic [31:0] prdata;
     logic        pready;
@@ -39,12 +40,13 @@ module tb_clamod_logic_reset;
     always #5.5ns mon_clk = !mon_clk;
 
     task automatic drive(input logic level);
-        psel    = level;
-        penable = level;
-        pwrite  = level;
-        paddr   = {8{level}};
-        pwdata  = {32{level}};
-        early   = level;
+        psel      = level;
+        penable   = level;
+        pwrite    = level;
+        paddr     = {8{level}};
+        pwdata    = {32{level}};
+        early     = level;
+        track_end = level;
     endtask
 
     task automatic report(input string label, input string name, input logic [31:0] value,
@@ -70,8 +72,9 @@ module tb_clamod_logic_reset;
     endtask
 
     // Inputs at 0, then at 1, each through a reset of 10 reference cycles,
-    // checked at its end and 40 cycles after its release. rst_n starts
-    // unknown so that its fall is an edge.
+    // checked at its end and 40 cycles after its release, then a read of
+    // STATUS with the flag inputs still at 1. rst_n starts unknown so that
+    // its fall is an edge.
     initial begin
         drive(1'b0);
         #3ns rst_n = 1'b0;
@@ -84,6 +87,11 @@ module tb_clamod_logic_reset;
         #200ns check("inputs_1_in_reset");
         rst_n = 1'b1;
         #800ns check("inputs_1_after_reset");
+
+        pwrite  = 1'b0;
+        penable = 1'b0;
+        paddr   = 8'h08;
+        #40ns check("status_read");
         $finish;
     end
 

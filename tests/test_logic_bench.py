@@ -37,6 +37,20 @@ def test_reset_test_catches_an_unreset_register(tmp_path):
     assert logic_bench.reset_test(out, rtl=rtl) == ["irq"]
 
 
+def test_reset_test_catches_an_unreset_status_flag(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(logic_bench.RTL, rtl)
+    regs = rtl / "clamod_regs.sv"
+    text = regs.read_text()
+    line = "            track_end_flag     <= 1'b0;\n"
+    assert text.count(line) == 1
+    regs.write_text("// Deliberate test bug: track_end_flag is left out of the reset.\n"
+                    + text.replace(line, ""))
+    out = tmp_path / "out"
+    out.mkdir()
+    assert logic_bench.reset_test(out, rtl=rtl) == ["prdata"]
+
+
 def test_missing_source_cannot_run(tmp_path, capsys):
     rtl = tmp_path / "rtl"
     shutil.copytree(logic_bench.RTL, rtl)

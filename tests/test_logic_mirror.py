@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from clamod.logic_mirror import (ACQUIRE, BIAS, LOCKED, OFF, SEARCH, TRACK, Lms, Lock, Monitor, Seq,
-                                 nf_word)
+from clamod.logic_mirror import (ACQUIRE, BIAS, FLAG_BITS, LOCKED, OFF, SEARCH, TRACK, TRACK_END_LEVEL_BIT,
+                                 Lms, Lock, Monitor, Seq, Status, nf_word)
 from clamod.mash import nf_words
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,7 +35,7 @@ def compile_testbench(folder, module):
 def images(tmp_path_factory):
     folder = tmp_path_factory.mktemp("icarus")
     return {module: compile_testbench(folder, module)
-            for module in ("clamod_seq", "clamod_lms", "clamod_lock", "clamod_monitor")}
+            for module in ("clamod_seq", "clamod_lms", "clamod_lock", "clamod_monitor", "clamod_regs")}
 
 
 def run_testbench(image, lines, folder):
@@ -344,3 +344,120 @@ def test_monitor_quiet_when_locked_and_flags_half_percent():
     # 0.5% at N.F = 18 shows about 11.5 counts in a whole window
     flags, monitor = run_monitor(18.0 * 1.005 * 50e6 / 16, 18.0, 6000)
     assert flags and flags[0] == 3 + 4 * 512 - 1
+
+
+# Status flags of the register block
+
+TRACK_END_FLAG = 1 << FLAG_BITS["track_end"]
+TRACK_END_LEVEL = 1 << TRACK_END_LEVEL_BIT
+
+
+def random_write(rng):
+    """(address, data) of an APB write: clears, control, N.F in and out of range, protected and bad addresses."""
+    kind = rng.random()
+    if kind < 0.35:
+        return 0x08, rng.choice([0xFFFFFFFF, 0x8FE, 0x800, 0xFE, 1 << rng.randrange(32), rng.randrange(1 << 32)])
+    if kind < 0.55:
+        return 0x00, rng.randrange(1 << 10)
+    if kind < 0.75:
+        nint = rng.choice([17, 18, 20, 21, 22, 23, 31])
+        return 0x04, nint << 16 | rng.choice([0, 0, 1, rng.randrange(1 << 16)])
+    return rng.choice([0x10, 0x18, 0x1C, 0x0C, 0x14, 0x30, 0xFC, 0x06]), rng.randrange(1 << 32)
+
+
+def status_stimulus(seed, cycles):
+    """Random flag inputs, states and writes, with track_end as levels and one-cycle glitches."""
+    rng = random.Random(seed)
+    status = Status()
+    state, locked, cal_fail, track_end = OFF, 0, 0, 0
+    lines, outputs = [], []
+    for cycle in range(cycles):
+        if rng.random() < 0.01:
+            state = rng.randrange(8)
+        if state in (TRACK, LOCKED) and rng.random() < 0.02:
+            locked ^= 1
+        if rng.random() < 0.003:
+            cal_fail ^= 1
+        if rng.random() < 0.02:
+            track_end ^= 1
+        glitch = int(rng.random() < 0.005)
+        write = int(rng.random() < 0.08)
+        address, data = random_write(rng) if write else (rng.randrange(256), rng.randrange(1 << 32))
+        searching = int(state == SEARCH)
+        line = (write, address, data, state, searching, locked, int(rng.random() < 0.002),
+                int(rng.random() < 0.002), cal_fail, int(rng.random() < 0.002), track_end ^ glitch)
+        _, _, _, pslverr = status.access(write, address, data, searching)
+        status.ref_rise(write, address, data, state, searching, *line[6:])
+        lines.append(line)
+        outputs.append((int(pslverr), status.word(state, locked), status.irq))
+    return lines, outputs
+
+
+@pytest.mark.parametrize("seed", [41, 42])
+def test_status_matches_mirror(images, tmp_path, seed):
+    lines, expected = status_stimulus(seed, 12000)
+    words = [output[1] for output in expected]
+    assert any(word & TRACK_END_FLAG for word in words) and any(word & TRACK_END_LEVEL for word in words)
+    assert any(output[0] for output in expected) and any(output[2] for output in expected)
+    compare(run_testbench(images["clamod_regs"], lines, tmp_path), expected, ["pslverr", "status", "irq"])
+
+
+def run_status(track_end, states, clears=()):
+    """STATUS words of the mirror with track_end held, one state a cycle, STATUS cleared at the given cycles."""
+    status = Status()
+    status.ref_rise(1, 0x00, 1 << 8, OFF, 0)
+    words = []
+    for cycle, state in enumerate(states):
+        clear = cycle in clears
+        status.ref_rise(int(clear), 0x08, TRACK_END_FLAG, state, int(state == SEARCH), track_end=track_end)
+        words.append((status.word(state, 0), status.irq))
+    return words
+
+
+def test_track_end_masked_while_hold_parks_it():
+    states = [OFF] * 8 + [BIAS] * 64 + [SEARCH] * 100
+    assert run_status(1, states) == [(state << 8, 0) for state in states]
+
+
+def test_track_end_sets_after_two_flops_and_raises_irq():
+    # The synchroniser already holds the level when hold drops, so the flag sets on the first edge
+    words = run_status(1, [SEARCH] * 4 + [ACQUIRE] * 3)
+    assert words[3] == (SEARCH << 8, 0)
+    assert words[4] == (ACQUIRE << 8 | TRACK_END_LEVEL | TRACK_END_FLAG, 0)
+    assert words[5][1] == 1
+    # From a low synchroniser the level needs two edges and the flag a third
+    words = run_status(1, [TRACK] * 5, clears=(2, 3, 4))
+    assert words[0] == (TRACK << 8, 0)
+    assert words[1] == (TRACK << 8 | TRACK_END_LEVEL, 0)
+    # Set wins over the clear while the level stays high
+    assert words[2] == (TRACK << 8 | TRACK_END_LEVEL | TRACK_END_FLAG, 0)
+    assert words[3] == words[4] == (TRACK << 8 | TRACK_END_LEVEL | TRACK_END_FLAG, 1)
+
+
+def test_track_end_clears_on_a_write_of_one_once_low():
+    status = Status()
+    for _ in range(4):
+        status.ref_rise(0, 0, 0, LOCKED, 0, track_end=1)
+    assert status.word(LOCKED, 1) == LOCKED << 8 | 1 | TRACK_END_LEVEL | TRACK_END_FLAG
+    for _ in range(3):
+        status.ref_rise(0, 0, 0, LOCKED, 0, track_end=0)
+    assert status.word(LOCKED, 1) == LOCKED << 8 | 1 | TRACK_END_FLAG
+    status.ref_rise(1, 0x08, 0xFE, LOCKED, 0)
+    assert status.word(LOCKED, 1) == LOCKED << 8 | 1 | TRACK_END_FLAG
+    status.ref_rise(1, 0x08, TRACK_END_FLAG, LOCKED, 0)
+    assert status.word(LOCKED, 1) == LOCKED << 8 | 1
+
+
+def test_status_mirror_sees_an_ungated_track_end(tmp_path):
+    regs = (RTL / "clamod_regs.sv").read_text()
+    gate = "assign track_end_live = track_end_sync && tracking_free;"
+    assert regs.count(gate) == 1
+    planted = tmp_path / "clamod_regs.sv"
+    planted.write_text("// Deliberate test bug: track_end counts while hold is on.\n"
+                       + regs.replace(gate, "assign track_end_live = track_end_sync;"))
+    image = tmp_path / "tb_clamod_regs.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(TESTS / "tb_clamod_regs.sv"),
+                    str(planted)], check=True, capture_output=True, text=True)
+    lines, expected = status_stimulus(41, 12000)
+    with pytest.raises(AssertionError, match="status RTL"):
+        compare(run_testbench(image, lines, tmp_path), expected, ["pslverr", "status", "irq"])

@@ -53,6 +53,17 @@ EXPECTED = {
     "irq_on": (1, 0),
     "status_clear_all": (0, 0),
     "irq_off": (0, 0),
+    # track_end: sticky flag at bit 11, live level at bit 12, both masked in SEARCH above
+    "status_track_end": (1 << 12 | 1 << 11 | 4 << 8, 0),
+    "irq_track_end": (1, 0),
+    "track_end_clear_high": (0, 0),
+    "status_track_end_held": (1 << 12 | 1 << 11 | 4 << 8, 0),
+    "status_track_end_low": (1 << 11 | 4 << 8, 0),
+    "track_end_clear_other": (0, 0),
+    "status_track_end_kept": (1 << 11 | 4 << 8, 0),
+    "track_end_clear": (0, 0),
+    "status_track_end_cleared": (4 << 8, 0),
+    "irq_track_end_off": (0, 0),
     "nf_while_running": (0, 0),
     "status_research": (1 << 8, 0),
     # 1093 MHz in band 4 is nearer 1.05 GHz than 993 MHz in band 5
