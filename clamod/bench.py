@@ -198,7 +198,8 @@ def model_agreement(arguments, directory, corner, vdd, header, netlist, setup, r
         float(pump["icp_up"][setup.icode]), float(pump["icp_dn"][setup.icode]),
         (lpf["lpf_r"], lpf["lpf_c1"], lpf["lpf_c2"]), pump["vhold"],
         float(np.median(runs.dtc_bases)), step, float(np.median(runs.retime_delays)),
-        f"loop bench presets and the blocks bench's pump and filter decks at {corner}")
+        blocks.measure_tracking(decks),
+        f"loop bench presets and the blocks bench's pump, filter and tracking decks at {corner}")
     (directory / "step_tables.json").write_text(tables.to_json())
     modelled = stepcompare.model_response(tables, setup.ratio, setup.band, setup.icode, setup.gain,
                                           setup.vctrl, step_size, len(measured))

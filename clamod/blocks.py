@@ -683,6 +683,13 @@ def _temp_label(temp):
     return f"m{-temp}" if temp < 0 else f"{temp}"
 
 
+# tracking path
+
+def measure_tracking(decks):
+    """The model's track_* fields from the track cell and the ring at vtrack offsets."""
+    raise BenchError("the tracking path has no deck in the blocks bench yet")
+
+
 # tables
 
 MON_DIVIDE = 16
@@ -721,6 +728,7 @@ def measure_blocks(decks, corner, temp):
         "retime_delay": dtc["retime_delay"],
         "bb_offset": bb["bb_offset"],
         "mon_divide": MON_DIVIDE,
+        **measure_tracking(decks),
         "source": source_text(decks),
     }
     extras = {

@@ -46,6 +46,15 @@ RESET_PULSE = 200e-12
 VHOLD = 0.85
 WINDOW = (0.4, 1.3)
 
+# Nominal tracking path: +-23% of frequency over vtrack = vhold +- 0.3 V, about
+# 100 us in the loop, parked in 0.15 us, flagged 0.27 V from vhold
+TRACK_OFFSETS = (-0.4, -0.3, -0.15, 0.0, 0.15, 0.3, 0.4)
+TRACK_RATIOS = (0.76, 0.77, 0.885, 1.0, 1.115, 1.23, 1.24)
+TRACK_TIME_CONSTANT = 100e-6
+TRACK_SLEW = 1.0e3
+TRACK_PARK = 0.15e-6
+TRACK_END = 0.27
+
 # Loop behaviour the tables do not hold
 HOLD_TIME_CONSTANT = 0.3e-6
 DIV_CLK_HIGH_CYCLES = 4
@@ -143,6 +152,12 @@ class BlockTables:
     retime_delay: float
     bb_offset: float
     mon_divide: int
+    track_offset: list
+    track_ratio: list
+    track_rate: float
+    track_slew: float
+    track_park: float
+    track_end: float
     source: str
 
     def __post_init__(self):
@@ -174,6 +189,24 @@ class BlockTables:
         if isinstance(self.mon_divide, bool) or not isinstance(self.mon_divide, int) \
                 or self.mon_divide < 1:
             raise TableError(f"mon_divide must be a whole number above zero, got {self.mon_divide!r}")
+        self._check_tracking()
+
+    def _check_tracking(self):
+        if not isinstance(self.track_offset, (list, tuple)) or len(self.track_offset) < 2:
+            raise TableError("track_offset must hold two points or more")
+        self.track_offset = _numbers("track_offset", self.track_offset, len(self.track_offset))
+        if any(b <= a for a, b in zip(self.track_offset, self.track_offset[1:])):
+            raise TableError("track_offset must rise strictly")
+        if not self.track_offset[0] < 0 < self.track_offset[-1]:
+            raise TableError("track_offset must span vhold")
+        self.track_ratio = _numbers("track_ratio", self.track_ratio, len(self.track_offset), 0.0)
+        if min(self.track_ratio) <= 0 or any(b < a for a, b in zip(self.track_ratio, self.track_ratio[1:])) \
+                or self.track_ratio[-1] <= self.track_ratio[0]:
+            raise TableError("track_ratio must rise with vtrack from above zero")
+        for name in ("track_rate", "track_slew", "track_park", "track_end"):
+            setattr(self, name, _number(name, getattr(self, name), 0.0))
+            if getattr(self, name) == 0:
+                raise TableError(f"{name} must be above zero")
 
     def _check_oscillator(self):
         if not isinstance(self.vco_vctrl, (list, tuple)) or len(self.vco_vctrl) < 2:
@@ -221,6 +254,24 @@ class BlockTables:
 
     def lock_vctrl(self, band, frequency):
         return invert(self.vco_vctrl, self.vco_freq[band], frequency)
+
+    # Tracking path
+
+    def track_factor(self, vtrack):
+        """Frequency at vtrack over the frequency at mid-range (vtrack = vhold), flat past the table."""
+        offset = min(max(vtrack - self.vhold, self.track_offset[0]), self.track_offset[-1])
+        return (interpolate(self.track_offset, self.track_ratio, offset)
+                / interpolate(self.track_offset, self.track_ratio, 0.0))
+
+    def track_limits(self):
+        """Lowest and highest vtrack that the cell reaches."""
+        return self.vhold + self.track_offset[0], self.vhold + self.track_offset[-1]
+
+    def track_for(self, factor):
+        """vtrack that gives factor, clipped to the table."""
+        ratio = factor * interpolate(self.track_offset, self.track_ratio, 0.0)
+        ratio = min(max(ratio, self.track_ratio[0]), self.track_ratio[-1])
+        return self.vhold + invert(self.track_offset, self.track_ratio, ratio)
 
     def reach_need(self, band):
         """Fractional (down, up) reach a locked band needs from vhold.
@@ -282,7 +333,19 @@ def nominal_tables():
         lpf_r=LPF_R, lpf_c1=LPF_C1, lpf_c2=LPF_C2, vhold=VHOLD, window=list(WINDOW),
         dtc_delay=[DTC_OFFSET + DTC_LSB * code for code in range(DTC_CODES)],
         retime_delay=RETIME_DELAY, bb_offset=0.0, mon_divide=MON_DIVIDE,
-        source="nominal values of the plan")
+        track_offset=list(TRACK_OFFSETS), track_ratio=list(TRACK_RATIOS),
+        track_rate=nominal_track_rate(), track_slew=TRACK_SLEW, track_park=TRACK_PARK,
+        track_end=TRACK_END, source="nominal values of the plan")
+
+
+def nominal_track_rate():
+    """dvtrack/dt per volt of vctrl - vhold that gives the plan's time constant in the loop.
+
+    With the main loop holding the frequency, vctrl - vhold = -(k_t / K)·(vtrack - v0), so
+    tau = K / (rate·k_t), K = Kvco/f and k_t = d ln f / d vtrack at mid-range.
+    """
+    slope = (TRACK_RATIOS[4] - TRACK_RATIOS[2]) / (TRACK_OFFSETS[4] - TRACK_OFFSETS[2])
+    return KVCO_OVER_FREQUENCY / (TRACK_TIME_CONSTANT * slope)
 
 
 # icode table
@@ -347,9 +410,11 @@ class LoopGain:
         return np.where(t > 0, self.gain * self.period * ramp, 0.0)
 
 
-def loop_gain(tables, band, nf, vctrl, icode, delay=None, reference_frequency=REFERENCE_FREQUENCY):
+def loop_gain(tables, band, nf, vctrl, icode, delay=None, reference_frequency=REFERENCE_FREQUENCY,
+              factor=1.0):
+    """factor is the tracking path's scale on the whole ring, which scales Kvco with it."""
     n = float(nf)
-    kvco = tables.kvco(band, vctrl)
+    kvco = tables.kvco(band, vctrl) * factor
     c_total = tables.lpf_c1 + tables.lpf_c2
     c_series = tables.lpf_c1 * tables.lpf_c2 / c_total
     if delay is None:
@@ -377,7 +442,7 @@ def crossover_and_margin(response, nyquist):
 
 
 def sampled_loop(tables, band, nf, vctrl, icode, delay=None, reference_frequency=REFERENCE_FREQUENCY,
-                 method="impulse"):
+                 method="impulse", factor=1.0):
     """Crossover (Hz) and phase margin (deg) of the sampled loop.
 
     method "impulse" is the exact impulse-invariant loop, which the edge model
@@ -385,7 +450,7 @@ def sampled_loop(tables, band, nf, vctrl, icode, delay=None, reference_frequency
     exp(-s·T/2), which gives about 8° less at 3 MHz. delay defaults to the
     retiming plus the DTC delay at its mean code.
     """
-    loop = loop_gain(tables, band, nf, vctrl, icode, delay, reference_frequency)
+    loop = loop_gain(tables, band, nf, vctrl, icode, delay, reference_frequency, factor)
     responses = {"impulse": loop.sampled, "half_period": loop.half_period}
     if method not in responses:
         raise ValueError(f"method must be one of {sorted(responses)}, got {method!r}")
@@ -471,10 +536,13 @@ class LoopModel:
     registers on div_clk and take effect at the next divider edge, after the
     MASH has sampled the old gain, as in the logic. With mash_enabled off the
     MASH is held in reset, so the divider counts nint and the code stays 0.
+
+    The tracking voltage vtrack scales the whole ring. It integrates the step's
+    mean vctrl - vhold at the end of every step, and hold parks it at vhold.
     """
 
     def __init__(self, tables, nf, band, icode, gain=0, bleed=0, vctrl=None, hold=False,
-                 mash_enabled=True, vco_enabled=True, mon_count=0.0):
+                 mash_enabled=True, vco_enabled=True, mon_count=0.0, vtrack=None):
         self.tables = tables
         self.period = 1 / REFERENCE_FREQUENCY
         self._c_total = tables.lpf_c1 + tables.lpf_c2
@@ -494,8 +562,9 @@ class LoopModel:
         self._bleed_current = tables.bleed_current(self._bleed)
         self.mash = Mash(*nf_words(nf), gain)
 
+        self.vtrack = tables.vhold if vtrack is None else float(vtrack)
         if vctrl is None:
-            vctrl = tables.lock_vctrl(band, nf * REFERENCE_FREQUENCY)
+            vctrl = tables.lock_vctrl(band, nf * REFERENCE_FREQUENCY / tables.track_factor(self.vtrack))
         self.v1 = self.v2 = float(vctrl)
 
         self.time = 0.0
@@ -586,14 +655,40 @@ class LoopModel:
     def _vco_frequency(self, vctrl):
         if not self._vco_enabled:
             return 0.0
-        return self.tables.vco_frequency(self._band, vctrl)
+        return self.tables.vco_frequency(self._band, vctrl) * self._track_factor
 
     def _secant_kvco(self, v_start, v_end, f_start):
         if not self._vco_enabled:
             return 0.0
         if abs(v_end - v_start) < VCTRL_RESOLUTION:
-            return self.tables.kvco(self._band, v_start)
+            return self.tables.kvco(self._band, v_start) * self._track_factor
         return (self._vco_frequency(v_end) - f_start) / (v_end - v_start)
+
+    # Tracking path
+
+    @property
+    def vtrack(self):
+        return self._vtrack
+
+    @vtrack.setter
+    def vtrack(self, value):
+        self._vtrack = float(value)
+        self._track_factor = self.tables.track_factor(self._vtrack)
+
+    @property
+    def track_end(self):
+        """The cell's end-of-range flag."""
+        return abs(self._vtrack - self.tables.vhold) >= self.tables.track_end
+
+    def _advance_tracking(self, vctrl, duration):
+        tables = self.tables
+        if self._hold:
+            vtrack = tables.vhold + (self._vtrack - tables.vhold) * math.exp(-duration / tables.track_park)
+        else:
+            rate = min(max(tables.track_rate * (vctrl - tables.vhold), -tables.track_slew), tables.track_slew)
+            low, high = tables.track_limits()
+            vtrack = min(max(self._vtrack + rate * duration, low), high)
+        self.vtrack = vtrack
 
     # Filter
 
@@ -791,6 +886,8 @@ class LoopModel:
                 break
 
         self.last = self._record(ref_time, fb_edges, mon_edges, start)
+        if self._vco_enabled:
+            self._advance_tracking(self.last.vctrl, self.time - start[0])
         self.cycle += 1
         return self.last
 

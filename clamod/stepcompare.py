@@ -39,11 +39,12 @@ def step_response(reference_edges, feedback_edges, step_time, stop_time):
 
 
 def loop_tables(corner, vdd, temp, vctrl_points, band_curve, icp_up, icp_down, lpf, vhold,
-                dtc_base, dtc_step, retime_delay, source):
+                dtc_base, dtc_step, retime_delay, tracking, source):
     """BlockTables holding only what the step needs.
 
     The preset band's measured curve stands for every band, because the step never leaves it,
-    and the one measured icode's currents stand for every icode.
+    and the one measured icode's currents stand for every icode. tracking holds the model's
+    track_* fields.
     """
     return model.BlockTables(
         corner=corner, vdd=vdd, temp=float(temp),
@@ -52,7 +53,11 @@ def loop_tables(corner, vdd, temp, vctrl_points, band_curve, icp_up, icp_down, l
         bleed_lsb=0.0, reset_pulse=0.0, pfd_skew=0.0,
         lpf_r=lpf[0], lpf_c1=lpf[1], lpf_c2=lpf[2], vhold=vhold, window=list(model.WINDOW),
         dtc_delay=[dtc_base + dtc_step * code for code in range(model.DTC_CODES)],
-        retime_delay=retime_delay, bb_offset=0.0, mon_divide=model.MON_DIVIDE, source=source)
+        retime_delay=retime_delay, bb_offset=0.0, mon_divide=model.MON_DIVIDE,
+        **{name: tracking[name] for name in TRACKING_FIELDS}, source=source)
+
+
+TRACKING_FIELDS = ("track_offset", "track_ratio", "track_rate", "track_slew", "track_park", "track_end")
 
 
 def model_response(tables, nf, band, icode, gain, vctrl, step, cycles):

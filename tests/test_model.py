@@ -43,6 +43,10 @@ GARBLED = {
     "unknown key": garbled(extra=1),
     "nan": TABLES.to_json().replace('"lpf_r": 25000.0', '"lpf_r": NaN'),
     "missing key": TABLES.to_json().replace('"lpf_r": 25000.0,', ''),
+    "tracking not spanning vhold": garbled(track_offset=[0.1, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5]),
+    "tracking ratio falling": garbled(track_ratio=TABLES.track_ratio[::-1]),
+    "short tracking ratio": garbled(track_ratio=TABLES.track_ratio[:-1]),
+    "zero tracking rate": garbled(track_rate=0.0),
     "not an object": "[]",
     "cut short": TABLES.to_json()[:1000],
 }
@@ -190,6 +194,53 @@ def test_hold_parks_vctrl():
     record = loop_model.run(60)[-1]
     end = record.ref_time + model.REFERENCE_FREQUENCY ** -1 / 2
     assert loop_model.v2 == pytest.approx(TABLES.vhold * (1 - math.exp(-end / model.HOLD_TIME_CONSTANT)))
+
+
+def test_tracking_factor():
+    assert TABLES.track_factor(TABLES.vhold) == pytest.approx(1.0)
+    assert TABLES.track_factor(TABLES.vhold + 0.3) == pytest.approx(1.23)
+    assert TABLES.track_factor(TABLES.vhold - 0.15) == pytest.approx(0.885)
+    assert TABLES.track_factor(TABLES.vhold + 1.0) == pytest.approx(1.24)
+    assert TABLES.track_for(1.115) == pytest.approx(TABLES.vhold + 0.15)
+    assert TABLES.track_limits() == pytest.approx((TABLES.vhold - 0.4, TABLES.vhold + 0.4))
+
+
+def test_tracking_brings_vctrl_back_to_vhold():
+    # A ring 5% fast locks 0.25 V below vhold, and the tracking path takes the 5% over. Rate and
+    # slew are raised tenfold so the 10 us time constant settles inside the run.
+    fast = replace(TABLES, vco_freq=[[1.05 * f for f in curve] for curve in TABLES.vco_freq],
+                   track_rate=10 * TABLES.track_rate, track_slew=10 * TABLES.track_slew)
+    loop_model = LoopModel(fast, 20.0, BAND, ICODE)
+    assert loop_model.v2 == pytest.approx(TABLES.vhold - 0.05 / 1.05 / 0.2, abs=1e-3)
+    records = loop_model.run(4000)
+    assert records[-1].vctrl == pytest.approx(TABLES.vhold, abs=5e-3)
+    assert loop_model.vtrack == pytest.approx(fast.track_for(1 / 1.05), abs=2e-3)
+    frequency = np.mean([record.vco_frequency for record in records[-50:]])
+    assert frequency == pytest.approx(1e9, rel=100e-6)
+    assert not loop_model.track_end
+
+
+def test_tracking_direction_and_slew():
+    loop_model = LoopModel(TABLES, 20.0, BAND, ICODE)
+    start = loop_model.vtrack
+    loop_model._advance_tracking(TABLES.vhold + 0.01, 1e-6)
+    assert loop_model.vtrack - start == pytest.approx(TABLES.track_rate * 0.01 * 1e-6)
+    loop_model._advance_tracking(TABLES.vhold - 0.5, 1e-6)
+    assert loop_model.vtrack - start == pytest.approx(TABLES.track_rate * 0.01 * 1e-6 - TABLES.track_slew * 1e-6)
+
+
+def test_hold_parks_vtrack_and_the_flag():
+    loop_model = LoopModel(TABLES, 20.0, BAND, ICODE, vtrack=TABLES.vhold + 0.35)
+    assert loop_model.track_end
+    loop_model.vtrack = TABLES.vhold - 0.28
+    assert loop_model.track_end
+    loop_model.vtrack = TABLES.vhold - 0.26
+    assert not loop_model.track_end
+    loop_model.vtrack = TABLES.vhold + 0.3
+    loop_model.hold = True
+    loop_model.run(50)
+    assert abs(loop_model.vtrack - TABLES.vhold) < 1e-3
+    assert not loop_model.track_end
 
 
 def test_registers_take_effect_on_their_clocks():

@@ -52,7 +52,8 @@ def nominal_loop_tables(pump_scale=1.0):
         "tt", 1.8, 25, nominal.vco_vctrl, nominal.vco_freq[4], nominal.icp_up[4] * pump_scale,
         nominal.icp_dn[4] * pump_scale,
         (nominal.lpf_r, nominal.lpf_c1, nominal.lpf_c2), nominal.vhold, nominal.dtc_delay[0],
-        nominal.dtc_lsb, nominal.retime_delay, "test")
+        nominal.dtc_lsb, nominal.retime_delay,
+        {name: getattr(nominal, name) for name in stepcompare.TRACKING_FIELDS}, "test")
 
 
 def test_model_follows_its_linear_loop_on_a_step():
