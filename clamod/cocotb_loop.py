@@ -147,8 +147,11 @@ class RtlLoop(LoopModel):
     cycles, with every tuning curve scaled alike, so the loop stays as it was
     while the output frequency (and mon_clk) moves by that fraction.
     tuning_scale multiplies the tuning curves alone, a frequency kick that the
-    loop must take out. Both take effect at the next divider edge, whose
-    reference cycle is kept in change_cycle.
+    loop must take out. vtrack_preset moves the tracking voltage and scales
+    the tuning curves by the inverse of its factor, so the ring stands where
+    it was, as after a drift that the tracking path has already taken up.
+    Each takes effect at the next divider edge, whose reference cycle is kept
+    in change_cycle.
     """
 
     def __init__(self, tables, nf, band=8, icode=4, vctrl=0.0, hold=True, vco_enabled=False, **options):
@@ -158,7 +161,9 @@ class RtlLoop(LoopModel):
         self.base_tables = tables
         self.frequency_error = 0.0
         self.tuning_scale = 1.0
-        self._in_use = (0.0, 1.0)
+        self.vtrack_preset = None
+        self._track_compensation = 1.0
+        self._in_use = (0.0, 1.0, 1.0)
         self.change_cycle = None
         self.sync = None
         self.mon_edges = []
@@ -185,9 +190,15 @@ class RtlLoop(LoopModel):
     def _divider_edge(self):
         self._take_mon_edges()
         p, code, bleed = self.sync(DIVIDER_EDGE, self.time)
-        if (self.frequency_error, self.tuning_scale) != self._in_use:
-            self._in_use = (self.frequency_error, self.tuning_scale)
-            scale = (1 + self.frequency_error) * self.tuning_scale
+        if self.vtrack_preset is not None:
+            factor = self.base_tables.track_factor
+            self._track_compensation *= factor(self.vtrack) / factor(self.vtrack_preset)
+            self.vtrack = self.vtrack_preset
+            self.vtrack_preset = None
+        wanted = (self.frequency_error, self.tuning_scale, self._track_compensation)
+        if wanted != self._in_use:
+            self._in_use = wanted
+            scale = (1 + self.frequency_error) * self.tuning_scale * self._track_compensation
             self.tables = scaled_tables(self.base_tables, scale) if scale != 1 else self.base_tables
             self.change_cycle = self.cycle
         self.mash.code = code
@@ -450,7 +461,7 @@ class LoopBench:
                     continue
 
                 early = model.early_at(value) if self.early_stuck is None else self.early_stuck
-                track_end = bool(getattr(model, "track_end", False))
+                track_end = bool(model.track_end)
                 dut.ref_clk.value = 1
                 self._schedule(value + EARLY_SETTLE, "early", int(early))
                 self._schedule(value + EARLY_SETTLE, "track_end", int(track_end))

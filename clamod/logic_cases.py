@@ -7,8 +7,8 @@ import sys
 from clamod.cocotb_loop import (
     ACQUIRE, BAD_BAND, BAD_NF, BAND, BAND_FAIL, BLEED, BUSY_WRITE, CAL_FAIL, CTRL, GAIN, ICODE_LO,
     LOCK_LOST, LOCKED, MON_COUNT, MON_TARGET, MONITOR_ERROR, NF, REACH, REFERENCE_PERIOD, SEARCH,
-    STATE_NAMES, STICKY_FLAGS, TRACK, CaseFailure, LoopBench, ctrl_word, nf_word, run_cases,
-    scaled_tables, state_of)
+    STATE_NAMES, STICKY_FLAGS, TRACK, TRACK_END, TRACK_END_LEVEL, CaseFailure, LoopBench, ctrl_word,
+    nf_word, run_cases, scaled_tables, state_of)
 from clamod.model import REFERENCE_FREQUENCY, nominal_tables
 
 # Budgets of the plan
@@ -46,6 +46,13 @@ CHANNEL_STEPS = {
 # 6.25 MHz (4 at reset): 2.4 counts short must pass and 16 counts short must fail.
 END_BAND_MISS_REACHABLE = 15e6
 END_BAND_MISS_UNREACHABLE = 100e6
+
+# The tracking path is preset this far inside the cell's flag level, and the
+# ring then drifts so that it needs as much beyond it. The path settles with a
+# time constant near 100 us (5000 cycles), so it crosses the flag level after
+# about 3500 cycles.
+TRACK_MARGIN = 0.02
+TRACK_END_LIMIT = 12000
 
 
 FLAG_NAMES = {1: "lock_lost", 2: "band_fail", 3: "cal_fail", 4: "monitor_error", 5: "bad_nf",
@@ -112,6 +119,7 @@ async def cold_start(dut, tables):
         count, target = await bench.apb.read(MON_COUNT), await bench.apb.read(MON_TARGET)
         status = await bench.status()
         require(not status & STICKY_FLAGS, f"flags raised on the way: {flag_names(status)}")
+        require(not status & TRACK_END_LEVEL, "track_end is high on the locked loop")
         require(abs(count - COLD_START_CHANNEL * 128) <= LOCKED_WINDOW_SPREAD,
                 f"the monitor window reads {count} on the locked loop (MON_TARGET {target}, "
                 f"N.F x 128 = {COLD_START_CHANNEL * 128:.1f})")
@@ -122,7 +130,8 @@ async def cold_start(dut, tables):
         locked_time = (bench.cycle - bench.enable_cycle) * REFERENCE_PERIOD
         reason = (f"within 100 ppm {settle_time * 1e6:.2f} us after enable, "
                   f"LOCKED at {locked_time * 1e6:.1f} us, band {bench.history[-1].band}, "
-                  f"monitor window {count} against {target}")
+                  f"monitor window {count} against {target}, "
+                  f"vtrack {bench.model.vtrack - tables.vhold:+.3f} V from vhold, no flag")
         return settle_time <= COLD_START_LIMIT, reason
 
 
@@ -381,10 +390,69 @@ async def bad_register_input(dut, tables):
     return True, "every refused write answered with pslverr and its flag, and changed nothing"
 
 
+async def _track_end_run(dut, tables, sign):
+    """Locked at N.F = 20.1, the tracking path near one end, then a drift that runs it past."""
+    async with LoopBench(dut, tables, nf=COLD_START_CHANNEL, vctrl=tables.vhold) as bench:
+        await lock(bench, COLD_START_CHANNEL, irq_enable=True)
+        await bench.clear_flags()
+        preset = sign * (tables.track_end - TRACK_MARGIN)
+        target = sign * (tables.track_end + TRACK_MARGIN)
+        bench.model.vtrack_preset = tables.vhold + preset
+        preset_cycle = bench.cycle
+        await bench.cycles(READ)
+        status = await bench.status()
+        require(state_of(status) == LOCKED and not status & (STICKY_FLAGS | TRACK_END_LEVEL)
+                and not bench.history[-1].irq,
+                f"with vtrack preset {preset:+.3f} V from vhold: state "
+                f"{STATE_NAMES[state_of(status)]}, flags {flag_names(status)}")
+
+        # The ring drifts by as much as the tracking path must take up to reach target
+        drift = tables.track_factor(tables.vhold + preset) / tables.track_factor(tables.vhold + target)
+        bench.model.tuning_scale = drift
+        drifted = bench.cycle
+        flagged = None
+        while flagged is None and bench.cycle - drifted < TRACK_END_LIMIT:
+            await bench.cycles(128)
+            status = await bench.status()
+            if status & TRACK_END:
+                flagged = bench.cycle
+        require(flagged is not None,
+                f"no track_end within {TRACK_END_LIMIT} cycles of a {drift - 1:+.2%} drift, "
+                f"vtrack at {bench.model.vtrack - tables.vhold:+.3f} V from vhold, "
+                f"model flag {int(bench.model.track_end)}, flags {flag_names(status)}")
+
+        raised = await _wait_irq(bench, drifted, TRACK_END_LIMIT)
+        model_flag = next((state.cycle for state in bench.history[drifted:] if state.track_end), None)
+        stayed = all(state.locked for state in bench.history[preset_cycle:])
+        error = settled_frequency_error(bench, COLD_START_CHANNEL)
+        status = await bench.status()
+        vtrack = bench.model.vtrack - tables.vhold
+        vctrl = bench.history[-1].vctrl - tables.vhold
+        reason = (f"vtrack preset {preset:+.3f} V, ring drift {drift - 1:+.2%} for {target:+.3f} V: "
+                  f"model flag after {model_flag - drifted if model_flag is not None else 'never'}, "
+                  f"track_end read after {flagged - drifted}, irq after "
+                  f"{raised - drifted if raised is not None else 'never'} cycles; vtrack "
+                  f"{vtrack:+.3f} V, vctrl {vctrl:+.3f} V from vhold, "
+                  f"frequency {error * 1e6:+.1f} ppm, {'LOCKED throughout' if stayed else 'lock dropped'}, "
+                  f"flags {flag_names(status)}")
+        passed = (raised is not None and stayed and state_of(status) == LOCKED
+                  and status & STICKY_FLAGS == TRACK_END and abs(error) <= FREQUENCY_TOLERANCE)
+        return passed, reason
+
+
+async def track_end_upper(dut, tables):
+    return await _track_end_run(dut, tables, 1)
+
+
+async def track_end_lower(dut, tables):
+    return await _track_end_run(dut, tables, -1)
+
+
 LOGIC_CASES = (
     "cold_start", "channel_step_1_64", "channel_step_1_4", "channel_step_1", "channel_step_4",
     "lms_convergence", "lms_with_bb_offset", "lock_loss_and_return", "band_fail_low_end",
-    "band_fail_high_end", "cal_fail_stuck_early", "bad_register_input",
+    "band_fail_high_end", "cal_fail_stuck_early", "bad_register_input", "track_end_upper",
+    "track_end_lower",
 )
 
 

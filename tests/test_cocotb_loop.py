@@ -5,7 +5,8 @@ from types import SimpleNamespace
 import pytest
 
 from clamod import logic_cases
-from clamod.cocotb_loop import mean_frequency, settle_cycle
+from clamod.cocotb_loop import (DIVIDER_EDGE, LOCKED, STICKY_FLAGS, TRACK_END, TRACK_END_LEVEL, RtlLoop,
+                                mean_frequency, settle_cycle, state_of)
 from clamod.model import nominal_tables
 
 REFERENCE_PERIOD = 20e-9
@@ -74,3 +75,29 @@ def test_end_band_tables(nf, band, frequency):
     assert scaled.vco_frequency(band, scaled.vhold) == pytest.approx(frequency, rel=1e-9)
     ratio = scaled.vco_frequency(7, 1.0) / tables.vco_frequency(7, 1.0)
     assert ratio == pytest.approx(frequency / tables.vco_frequency(band, tables.vhold), rel=1e-9)
+
+
+def test_status_fields():
+    word = TRACK_END_LEVEL | TRACK_END | LOCKED << 8 | 1
+    assert state_of(word) == LOCKED
+    assert word & STICKY_FLAGS == TRACK_END
+    assert logic_cases.flag_names(word) == "track_end"
+    assert logic_cases.flag_names(0x8FE) == ("lock_lost, band_fail, cal_fail, monitor_error, bad_nf, "
+                                             "bad_band, busy_write, track_end")
+
+
+@pytest.mark.parametrize("offset", [0.29, -0.29])
+def test_vtrack_preset_keeps_the_ring_where_it_was(offset):
+    tables = nominal_tables()
+    model = RtlLoop(tables, 20.0, band=4, icode=3, vctrl=None, hold=False, vco_enabled=True)
+    model.sync = lambda kind, when: (4, 0, 0) if kind == DIVIDER_EDGE else None
+    for _ in range(20):
+        model.step()
+    before, vctrl = model._vco_frequency(model.v2), model.v2
+    assert not model.track_end
+    model.vtrack_preset = tables.vhold + offset
+    model.step()
+    assert model.change_cycle == 20 and model.track_end
+    assert model.vtrack == pytest.approx(tables.vhold + offset, abs=1e-6)
+    assert model._vco_frequency(model.v2) == pytest.approx(before, rel=1e-9)
+    assert model.v2 == pytest.approx(vctrl, abs=1e-6)
