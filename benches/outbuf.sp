@@ -27,7 +27,8 @@ cvhold vhold vss 10f
 * vctrl through the loop filter's shunt path: 0.2 pF behind 5 kohm, so it settles in 5 ns
 rf vc_src vctrl 5k
 cf vctrl vss 0.2p
-xvco vctrl b0 b1 b2 b3 en ivco vco_out vdd vss vco
+* vtrack on vhold, where hold parks it
+xvco vctrl vhold vref vhold b0 b1 b2 b3 en ivco vco_out vdd vss vco
 * divider at N = 16 + 4 = 20, the retiming flop and the monitor divider
 xdivider vco_out vss vss vdd vss mod1 vdd vss divider
 xretime mod1 vco_out div_clk vdd vss retime_ff

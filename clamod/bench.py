@@ -14,14 +14,14 @@ from clamod.corner import KIT_LIBRARY, prepare
 from clamod.lockmeasure import REFERENCE_PERIOD, first_whole_cycle, measure, plot_lock
 from clamod.loopdeck import BLOCKS, HIERARCHY, LoopSetup, DeckFiles, DeckError
 from clamod.netlist import ROOT, count_kit_mosfets, read_subcircuits, scan_hierarchy
-from clamod.presets import TUNING_POINTS, PresetRuns, measure_presets
+from clamod.presets import PresetRuns, measure_presets, tuning_points
 from clamod.runs import SPICEINIT, BenchError, compile_mash, end_with_parent, log, run_ngspice
 
 # The logic's reset icode table, 3 in every band (Icp = 40 uA + 8 uA * icode)
 ICODE = 3
 
 SLICE_TIME = 0.1e-6
-MOSFET_BUDGET = 700
+MOSFET_BUDGET = 900
 VCO_KICK_NODE = "n1"
 
 # Bistable nodes that the operating point can leave undecided, preset to their idle states.
@@ -99,14 +99,15 @@ def loop_command(arguments):
     setup.vco_kick = "" if "vco" in behavioural else VCO_KICK_NODE
     setup.bistable = bistable_presets(subcircuits, behavioural)
     runs = PresetRuns(directory, files, vdd, setup.max_step, setup.vco_kick)
-    setup.band, setup.vctrl, step = measure_presets(directory, files, setup, vdd, arguments.band,
-                                                    arguments.vctrl, arguments.dtc_lsb, runs)
+    setup.band, setup.vctrl, setup.vtrack, step = measure_presets(directory, files, setup, vdd, arguments.band,
+                                                                  arguments.vctrl, arguments.dtc_lsb, runs)
     vco_period = 1 / setup.target_hz
     setup.gain = 0 if arguments.dtc_off else int(round(vco_period / step * 256))
     if setup.gain > 0xFFFF:
         raise BenchError(f"a DTC step of {step * 1e12:.2f} ps needs a gain beyond the 8.8 word")
     log(f"N.F {setup.ratio:.5f}, target {setup.target_hz / 1e6:.4f} MHz, band {setup.band}, "
-        f"icode {setup.icode}, bleed {setup.bleed}, vctrl {setup.vctrl:.4f} V, DTC gain {setup.gain / 256:.2f}"
+        f"icode {setup.icode}, bleed {setup.bleed}, vctrl {setup.vctrl:.4f} V, vtrack {setup.vtrack:.4f} V, "
+        f"DTC gain {setup.gain / 256:.2f}"
         f" codes a period, maximum step {setup.max_step * 1e12:.1f} ps")
     files.vvp = compile_mash(arguments.rtl, directory, setup)
 
@@ -185,7 +186,8 @@ def model_agreement(arguments, directory, corner, vdd, header, netlist, setup, r
 
     step_size, measured = stepcompare.step_response(result["reference_edges"], result["feedback_edges"],
                                                     setup.step_time, setup.stop_time)
-    curve = [runs.frequency(setup.band, voltage) for voltage in TUNING_POINTS]
+    points = tuning_points(runs.vhold)
+    curve = [runs.frequency(setup.band, voltage, vtrack=setup.vtrack) for voltage in points]
     if not runs.dtc_bases or not runs.retime_delays:
         runs.frequency(setup.band, with_dtc=True)
     if not runs.dtc_bases or not runs.retime_delays:
@@ -194,7 +196,7 @@ def model_agreement(arguments, directory, corner, vdd, header, netlist, setup, r
     pump = blocks.measure_pump(decks)
     lpf = blocks.measure_filter(decks)
     tables = stepcompare.loop_tables(
-        corner, vdd, blocks.header_temperature(header), TUNING_POINTS, curve,
+        corner, vdd, blocks.header_temperature(header), points, curve,
         float(pump["icp_up"][setup.icode]), float(pump["icp_dn"][setup.icode]),
         (lpf["lpf_r"], lpf["lpf_c1"], lpf["lpf_c2"]), pump["vhold"],
         float(np.median(runs.dtc_bases)), step, float(np.median(runs.retime_delays)),

@@ -142,7 +142,8 @@ def vco_deck(decks, title, runs):
         for pin in ("icp_ref", "iota", "itrk"):
             lines.append(f"xload_{pin}{band} {pin}{band} {pin}{band} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 "
                          "nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
-        lines.append(f"xvco{band} vctrl {pins} en ivco{band} out{band} vdd 0 vco")
+        # vtrack on vhold, where hold parks it
+        lines.append(f"xvco{band} vctrl vhold{band} vref{band} vhold{band} {pins} en ivco{band} out{band} vdd 0 vco")
         lines.append(f"xoutbuf{band} out{band} clk{band} vdd 0 outbuf")
         lines.append(f"Cload{band} clk{band} 0 100f")
     lines.append("\n.options method=trap")
@@ -384,7 +385,7 @@ def filter_deck(decks, title):
     for pin in ("icp_ref_v", "iota_v", "itrk_v"):
         lines.append(f"xload_{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 "
                      "nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
-    lines.append("xvco vctrl 0 0 0 vdd vdd ivco_v vco_out vdd 0 vco")
+    lines.append("xvco vctrl vhold_v vref_v vhold_v 0 0 0 vdd vdd ivco_v vco_out vdd 0 vco")
     lines.append("xoutbuf vco_out clk_out vdd 0 outbuf")
     lines.append("Cload clk_out 0 100f")
     lines.append("Vac vctrl 0 dc 0.85 ac 1")

@@ -6,11 +6,12 @@ from pathlib import Path
 
 REFERENCE_HZ = 50e6
 LOGIC_DELAY = 300e-12
-BLOCKS = ("bias", "pfd", "cp", "lpf", "vco", "divider", "retime_ff", "dtc", "bbpd", "mon_div16", "outbuf")
+BLOCKS = ("bias", "pfd", "cp", "lpf", "vco", "track", "divider", "retime_ff", "dtc", "bbpd", "mon_div16",
+          "outbuf")
 HIERARCHY = ("pfd", "divider", "mon_div16")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1")
 LOGIC_OUTPUTS = ("p0", "p1", "p2", "p3") + tuple(f"code{bit}" for bit in range(8))
-LOGIC_INPUTS = ("div_clk", "fb", "early")
+LOGIC_INPUTS = ("div_clk", "fb", "early", "track_end")
 
 
 class DeckError(RuntimeError):
@@ -26,6 +27,7 @@ class LoopSetup:
     icode: int = 4
     bleed: int = 0
     vctrl: float = 0.875
+    vtrack: float = 0.85
     vdd: float = 1.8
     first_edge: float = 10e-9
     step_time: float = 100e-9
@@ -190,7 +192,7 @@ def loop_deck(setup, files, title):
     static = (["vdd"] + [_tie(bit) for bit in bands] + [_tie(bit) for bit in icodes]
               + [_tie(bit) for bit in bleeds] + ["0"])
     ports = (["ref"] + static + list(LOGIC_OUTPUTS)
-             + ["div_clk", "fb", "early", "mon_clk", "clk_out", "vctrl", "vdd", "0"])
+             + ["div_clk", "fb", "early", "track_end", "mon_clk", "clk_out", "vctrl", "vdd", "0"])
     lines.append("xtop " + " ".join(ports[:21]))
     lines.append("+ " + " ".join(ports[21:]) + " clamod_top")
     lines.append("Cload clk_out 0 100f")
@@ -200,6 +202,7 @@ def loop_deck(setup, files, title):
     for name in LOGIC_INPUTS:
         lines.append(f"xin_{name} {name} 0 0 vio vio {name}_l sky130_fd_sc_hd__buf_1")
     lines.append("Cearly_l early_l 0 2f")
+    lines.append("Ctrack_end_l track_end_l 0 2f")
     lines.append("Vrst rst 0 PWL(0 0 {0:.4e} 0 {1:.4e} {{vdd}})".format(setup.reset_release, setup.reset_release + 100e-12))
     lines.append(".model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)")
     lines.append("Ain [div_clk_l fb_l rst] [d_div d_dtc d_rst] logic_in")
@@ -221,8 +224,10 @@ def loop_deck(setup, files, title):
     for name in LOGIC_OUTPUTS:
         lines.append(f"xout_{name} {name}_d 0 0 vio vio {name} sky130_fd_sc_hd__buf_1")
 
+    # The tracking capacitor moves by a few uV in a run, so it starts where it holds vctrl at vhold
     lines.append("\n* preset")
-    presets = [f"v(vctrl)={setup.vctrl:.4f}", _kick("xtop.", setup.vco_kick, setup.vdd)]
+    presets = [f"v(vctrl)={setup.vctrl:.4f}", f"v(xtop.vtrack)={setup.vtrack:.4f}",
+               _kick("xtop.", setup.vco_kick, setup.vdd)]
     presets += [f"v({node})={setup.vdd if high else 0}" for node, high in setup.bistable]
     lines.append(".ic " + " ".join(presets))
 
@@ -246,26 +251,27 @@ def loop_deck(setup, files, title):
 # preset deck: oscillator with its real loads, and the DTC at both ends of its range
 
 def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, vco_kick=""):
-    """One ngspice run that steps the band and vctrl sources and writes a raw file for each step.
+    """One ngspice run that steps the band, vctrl and vtrack sources and writes a raw file for each step.
 
-    band_runs is a list of (label, band, vctrl). The divider counts 20 and the DTCs at codes 0
-    and 255 take the retimed div_clk, so every run also gives the DTC step.
+    band_runs is a list of (label, band, vctrl, vtrack). The divider counts 20 and the DTCs at
+    codes 0 and 255 take the retimed div_clk, so every run also gives the DTC step.
     """
     lines = [f"* {title}"]
     lines.extend(_includes(files))
 
     lines.append("\nVdd vdd 0 {vdd}")
     lines.append("Vvc vctrl 0 0.85")
+    lines.append("Vvt vtrack 0 0.85")
     for bit in range(4):
         lines.append(f"Vb{bit} band{bit} 0 0")
 
-    lines.append("\n* oscillator and every load it has in the loop")
+    lines.append("\n* oscillator and every load it has in the loop, vtrack driven in place of the tracking cell")
     lines.append("xbias vdd icp_ref iota ivco itrk vhold vref vdd 0 bias")
     lines.append("* diode loads in place of the charge pump's bias inputs")
     for pin in ("icp_ref", "iota", "itrk"):
         lines.append(f"xload_{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 "
                      "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
-    lines.append("xvco vctrl band0 band1 band2 band3 vdd ivco vco_out vdd 0 vco")
+    lines.append("xvco vctrl vhold vref vtrack band0 band1 band2 band3 vdd ivco vco_out vdd 0 vco")
     lines.append("xdivider vco_out 0 0 vdd 0 mod1 vdd 0 divider")
     lines.append("xretime mod1 vco_out div_clk vdd 0 retime_ff")
     lines.append("xmon vco_out mon_clk vdd 0 mon_div16")
@@ -286,12 +292,13 @@ def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, v
     lines.append(".options method=trap")
     lines.append(".control")
     lines.append("set num_threads=1")
-    for label, band, vctrl in band_runs:
+    for label, band, vctrl, vtrack in band_runs:
         for bit in range(4):
             lines.append(f"alter vb{bit} dc={vdd if (band >> bit) & 1 else 0}")
         lines.append(f"alter vvc dc={vctrl:.4f}")
+        lines.append(f"alter vvt dc={vtrack:.4f}")
         lines.append(f"tran 10p {run_time:.4e} 0 {max_step:.4e}")
-        lines.append(f"write preset_{label}.raw v(vco_out) v(div_clk) v(fb_low) v(fb_high)")
+        lines.append(f"write preset_{label}.raw v(vco_out) v(div_clk) v(fb_low) v(fb_high) v(vhold)")
         lines.append("destroy all")
     lines.append("quit")
     lines.append(".endc")

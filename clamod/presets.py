@@ -1,4 +1,4 @@
-"""Short preset runs at the bench's corner: band, vctrl and DTC step for the loop deck."""
+"""Short preset runs at the bench's corner: band, vctrl, vtrack and DTC step for the loop deck."""
 
 import numpy as np
 
@@ -6,11 +6,15 @@ from clamod import loopdeck, waveform
 from clamod.runs import BenchError, log, run_ngspice
 
 PRESET_VCTRL = 0.85
-TUNING_POINTS = (0.75, PRESET_VCTRL, 0.95)
+TUNING_OFFSETS = (-0.1, 0.0, 0.1)
+TRACK_OFFSETS = (-0.1, 0.0, 0.1)
+TRACK_REACH = 0.3
+WINDOW = (0.4, 1.3)
 
 
 class PresetRuns:
-    """Oscillator frequency at one band and vctrl, each from its own short run, kept once measured."""
+    """Oscillator frequency at one band, vctrl and vtrack, each from its own short run, kept once
+    measured. vhold is the bias block's, read from the first run, and vctrl and vtrack default to it."""
 
     def __init__(self, directory, files, vdd, max_step, vco_kick):
         self.directory = directory
@@ -22,17 +26,21 @@ class PresetRuns:
         self.dtc_steps = []
         self.dtc_bases = []
         self.retime_delays = []
+        self.vhold = None
         self.seconds = 0.0
 
-    def frequency(self, band, vctrl=PRESET_VCTRL, with_dtc=False):
-        key = (band, round(vctrl, 4))
+    def frequency(self, band, vctrl=None, with_dtc=False, vtrack=None):
+        vctrl = self._level(vctrl)
+        vtrack = self._level(vtrack)
+        key = (band, round(vctrl, 4), round(vtrack, 4))
         if key in self.frequencies and not with_dtc:
             return self.frequencies[key]
-        label = f"band{band}_{vctrl:.3f}"
+        label = f"band{band}_{vctrl:.3f}_{vtrack:.3f}"
         run_time = 45e-9 if with_dtc else 20e-9
         deck = self.directory / f"preset_{label}.sp"
-        deck.write_text(loopdeck.preset_deck(self.files, self.vdd, [(label, band, vctrl)],
-                                             f"clamod loop preset, band {band} at {vctrl:.3f} V",
+        deck.write_text(loopdeck.preset_deck(self.files, self.vdd, [(label, band, vctrl, vtrack)],
+                                             f"clamod loop preset, band {band} at {vctrl:.3f} V, "
+                                             f"vtrack {vtrack:.3f} V",
                                              run_time=run_time, max_step=self.max_step,
                                              vco_kick=self.vco_kick))
         self.seconds += run_ngspice(deck, self.directory, f"preset_{label}")
@@ -43,6 +51,8 @@ class PresetRuns:
         def edges(name):
             return waveform.crossings(timebase, waveform.vector(data, name), half, True, hysteresis)
 
+        if self.vhold is None:
+            self.vhold = float(np.median(waveform.vector(data, "v(vhold)")))
         self.frequencies[key] = waveform.mean_frequency(edges("v(vco_out)"), 8e-9, timebase[-1])
         if with_dtc:
             low, high = edges("v(fb_low)"), edges("v(fb_high)")
@@ -57,23 +67,48 @@ class PresetRuns:
                     self.retime_delays.append(edge - before[-1])
         return self.frequencies[key]
 
+    def _level(self, value):
+        if value is not None:
+            return float(value)
+        return PRESET_VCTRL if self.vhold is None else self.vhold
+
+
+def _line_through(points, target, name):
+    """x where the straight line through (x, f) points meets target, from its end segment outside."""
+    xs = np.array([x for x, _ in points])
+    fs = np.array([f for _, f in points])
+    if np.any(np.diff(fs) <= 0):
+        raise BenchError(f"oscillator frequency does not rise with {name} in the preset band")
+    if fs[0] <= target <= fs[-1]:
+        return float(np.interp(target, fs, xs)), (fs[-1] - fs[0]) / (xs[-1] - xs[0])
+    anchor = 0 if target < fs[0] else -1
+    gain = (fs[-1] - fs[0]) / (xs[-1] - xs[0])
+    return float(xs[anchor] + (target - fs[anchor]) / gain), gain
+
 
 def measure_presets(directory, files, setup, vdd, band=None, vctrl=None, step=None, runs=None):
-    """Band nearest the target at 0.85 V (a binary search, as the sequencer does), vctrl for the
-    target in that band, and the DTC step, each unless given. runs keeps what was measured."""
+    """Band nearest the target with vctrl and vtrack at vhold (a binary search, as the sequencer
+    does with both parked), then the vtrack that holds the target with vctrl at vhold, which is
+    where the tracking path leaves a locked loop, and the DTC step, each unless given. A given
+    vctrl keeps vtrack at vhold. runs keeps what was measured.
+
+    Returns band, vctrl, vtrack and the DTC step."""
     if runs is None:
         runs = PresetRuns(directory, files, vdd, setup.max_step, setup.vco_kick)
     target = setup.target_hz
+    runs.frequency(8 if band is None else band, with_dtc=True)
     if step is None:
-        runs.frequency(8 if band is None else band, with_dtc=True)
         if not runs.dtc_steps:
             raise BenchError("the preset run gave no DTC delay")
         step = float(np.median(runs.dtc_steps))
         if step <= 0:
             raise BenchError(f"DTC delay falls with code ({step * 1e12:.2f} ps a code)")
         log(f"DTC step {step * 1e12:.3f} ps from {len(runs.dtc_steps)} edges")
+    vhold = runs.vhold
+    if not WINDOW[0] < vhold < WINDOW[1]:
+        raise BenchError(f"vhold of {vhold:.3f} V lies outside the control window")
     if band is not None and vctrl is not None:
-        return band, vctrl, step
+        return band, vctrl, vhold, step
 
     # band 0 is the fastest: find the last band still at or above the target
     if band is not None:
@@ -91,21 +126,19 @@ def measure_presets(directory, files, setup, vdd, band=None, vctrl=None, step=No
         band = min(candidates, key=lambda band: abs(runs.frequency(band) - target))
 
     if vctrl is not None:
-        return band, vctrl, step
-    points = sorted((voltage, runs.frequency(band, voltage)) for voltage in TUNING_POINTS)
-    voltages = np.array([voltage for voltage, _ in points])
-    tuned = np.array([frequency for _, frequency in points])
-    if np.any(np.diff(tuned) <= 0):
-        raise BenchError("oscillator frequency does not rise with vctrl in the preset band")
-    gain = (tuned[-1] - tuned[0]) / (voltages[-1] - voltages[0])
-    if tuned[0] <= target <= tuned[-1]:
-        vctrl = float(np.interp(target, tuned, voltages))
-    else:
-        anchor = 0 if target < tuned[0] else -1
-        vctrl = float(voltages[anchor] + (target - tuned[anchor]) / gain)
-    if not 0.4 <= vctrl <= 1.3:
-        raise BenchError(f"band {band} needs vctrl = {vctrl:.3f} V, outside the control window")
-    measured = ", ".join(f"{key[0]}@{key[1]:.2f}V {value / 1e6:.1f}" for key, value in sorted(runs.frequencies.items()))
-    log(f"preset runs took {runs.seconds:.0f} s: {measured} MHz")
-    log(f"preset band {band}, Kvco {gain / 1e6:.0f} MHz/V, vctrl {vctrl:.4f} V, DTC step {step * 1e12:.2f} ps")
-    return band, vctrl, step
+        return band, vctrl, vhold, step
+    points = [(vhold + offset, runs.frequency(band, vtrack=vhold + offset)) for offset in TRACK_OFFSETS]
+    vtrack, track_gain = _line_through(points, target, "vtrack")
+    if abs(vtrack - vhold) > TRACK_REACH:
+        raise BenchError(f"band {band} needs vtrack {vtrack - vhold:+.3f} V from vhold, beyond the tracking range")
+    measured = ", ".join(f"{key[0]}@{key[1]:.3f}/{key[2]:.3f}V {value / 1e6:.1f}"
+                         for key, value in sorted(runs.frequencies.items()))
+    log(f"preset runs took {runs.seconds:.0f} s: {measured} MHz (band@vctrl/vtrack)")
+    log(f"preset band {band}, vctrl at vhold {vhold:.4f} V, vtrack {vtrack:.4f} V "
+        f"({track_gain / 1e6:.0f} MHz/V there), DTC step {step * 1e12:.2f} ps")
+    return band, vhold, vtrack, step
+
+
+def tuning_points(vhold):
+    """vctrl levels of the curve that the model comparison takes, around vhold."""
+    return tuple(vhold + offset for offset in TUNING_OFFSETS)

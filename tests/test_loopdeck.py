@@ -119,12 +119,13 @@ def test_scan_rejects_undefined_block(tmp_path):
 
 def test_every_stand_in_keeps_its_ports():
     ports = {
-        "bias": "en icp_ref iota ivco vhold vdd vss",
+        "bias": "en icp_ref iota ivco itrk vhold vref vdd vss",
         "pfd": "ref fb up upb dn dnb vdd vss",
         "cp": "up upb dn dnb icode0 icode1 icode2 icode3 bleed0 bleed1 bleed2 bleed3 bleed4 hold vhold "
               "icp_ref iota vctrl vdd vss",
         "lpf": "vctrl vss",
-        "vco": "vctrl band0 band1 band2 band3 en ivco out vdd vss",
+        "vco": "vctrl vhold vref vtrack band0 band1 band2 band3 en ivco out vdd vss",
+        "track": "vctrl vhold hold en itrk vtrack track_end vdd vss",
         "divider": "clk p0 p1 p2 p3 mod1 vdd vss",
         "retime_ff": "d clk q vdd vss",
         "dtc": "in code0 code1 code2 code3 code4 code5 code6 code7 out vdd vss",
@@ -179,39 +180,55 @@ def test_deck_ties_codes_and_buffers_logic(tmp_path):
 # presets
 
 class FakeRuns:
-    """Bands 50 MHz apart, band 0 fastest, 200 MHz/V; the DTC step is 12.5 ps."""
+    """Bands 50 MHz apart, band 0 fastest, 200 MHz/V, the ring scaled by 0.77/V of vtrack; vhold
+    0.85 V and a 12.5 ps DTC step."""
 
     def __init__(self, *arguments):
         self.dtc_steps = []
         self.frequencies = {}
         self.seconds = 0.0
         self.asked = []
+        self.vhold = 0.85
 
-    def frequency(self, band, vctrl=0.85, with_dtc=False):
+    def frequency(self, band, vctrl=None, with_dtc=False, vtrack=None):
+        vctrl = self.vhold if vctrl is None else vctrl
+        vtrack = self.vhold if vtrack is None else vtrack
         self.asked.append(band)
         if with_dtc:
             self.dtc_steps = [12.5e-12, 12.4e-12, 12.6e-12]
-        value = 1.4e9 - 50e6 * band + 200e6 * (vctrl - 0.85)
-        self.frequencies[(band, round(vctrl, 4))] = value
+        value = (1.4e9 - 50e6 * band + 200e6 * (vctrl - 0.85)) * (1 + 0.77 * (vtrack - 0.85))
+        self.frequencies[(band, round(vctrl, 4), round(vtrack, 4))] = value
         return value
 
 
-@pytest.mark.parametrize("target, band, vctrl", [(1.005e9, 8, 0.875), (1.02e9, 8, 0.95),
-                                                  (1.03e9, 7, 0.75), (0.9e9, 10, 0.85)])
-def test_presets_pick_nearest_band_and_vctrl(monkeypatch, target, band, vctrl):
+@pytest.mark.parametrize("target, band, vtrack", [(1.005e9, 8, 0.85 + 0.005 / 0.77),
+                                                   (1.02e9, 8, 0.85 + 0.02 / 0.77),
+                                                   (1.03e9, 7, 0.85 + (1.03 / 1.05 - 1) / 0.77),
+                                                   (0.9e9, 10, 0.85)])
+def test_presets_pick_nearest_band_and_vtrack(monkeypatch, target, band, vtrack):
     monkeypatch.setattr(presets, "PresetRuns", FakeRuns)
     monkeypatch.setattr(loopdeck.LoopSetup, "target_hz", property(lambda self: target))
-    found_band, found_vctrl, step = presets.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8)
+    found_band, found_vctrl, found_vtrack, step = presets.measure_presets(Path("."), None, loopdeck.LoopSetup(),
+                                                                         1.8)
     assert found_band == band
-    assert found_vctrl == pytest.approx(vctrl, abs=1e-6)
+    assert found_vctrl == pytest.approx(0.85, abs=1e-9)
+    assert found_vtrack == pytest.approx(vtrack, abs=1e-6)
     assert step == pytest.approx(12.5e-12)
 
 
-def test_presets_refuse_vctrl_outside_window(monkeypatch):
+def test_presets_refuse_vtrack_outside_its_range(monkeypatch):
     monkeypatch.setattr(presets, "PresetRuns", FakeRuns)
-    monkeypatch.setattr(loopdeck.LoopSetup, "target_hz", property(lambda self: 1.6e9))
+    monkeypatch.setattr(loopdeck.LoopSetup, "target_hz", property(lambda self: 1.8e9))
     with pytest.raises(BenchError):
         presets.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8)
+
+
+def test_deck_presets_the_tracking_capacitor(tmp_path):
+    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
+                               hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
+    deck = loopdeck.loop_deck(loopdeck.LoopSetup(vctrl=0.846, vtrack=0.8712), files, "test")
+    ic = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    assert "v(vctrl)=0.8460" in ic and "v(xtop.vtrack)=0.8712" in ic
 
 
 # a simulator ends with its bench
