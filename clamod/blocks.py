@@ -814,11 +814,34 @@ def loop_figures(block_tables):
                         worst[key] = (value, band, nf, vctrl)
     if not cases:
         raise BenchError("no band reaches any channel")
+
+    # settled: the tracking path has brought vctrl back to vhold in the band the search chose
+    for nf in CHANNELS:
+        band, factor = tracked_band(block_tables, nf)
+        vhold = block_tables.vhold
+        crossover, margin = model.sampled_loop(block_tables, band, nf, vhold, icodes[band], factor=factor)
+        if not (np.isfinite(crossover) and np.isfinite(margin)):
+            raise BenchError(f"the sampled loop has no crossover at band {band}, N.F {nf}, tracked at vhold")
+        crossovers.append(crossover)
+        margins.append(margin)
+        cases += 1
+        for key, value, better in (("bw_min", crossover, min), ("bw_max", crossover, max),
+                                   ("pm_min", margin, min)):
+            if key not in worst or better(value, worst[key][0]) == value:
+                worst[key] = (value, band, nf, vhold)
     for key, (value, band, nf, vctrl) in worst.items():
         log(f"{key} {value / 1e6 if key.startswith('bw') else value:.3f} at band {band}, N.F {nf:.5f}, "
             f"vctrl {vctrl:.3f} V, icode {icodes[band]}")
     return {"bw_min_mhz": min(crossovers) / 1e6, "bw_max_mhz": max(crossovers) / 1e6,
             "pm_min_deg": min(margins), "cases": cases, "icodes": icodes}
+
+
+def tracked_band(block_tables, nf):
+    """Band that the search leaves for a channel (nearest at vhold, the tracking parked) and the
+    tracking factor that then holds the channel with vctrl at vhold."""
+    target = nf * REFERENCE_HZ
+    band = min(range(BANDS), key=lambda b: abs(block_tables.vco_frequency(b, block_tables.vhold) - target))
+    return band, target / block_tables.vco_frequency(band, block_tables.vhold)
 
 
 def area_figure(netlist):
@@ -871,39 +894,78 @@ def dtc_gain_figures(block_tables, nf=DTC_GAIN_NF):
 
 
 def drift_figures(block_tables, drift_curves):
-    """Each channel locked at -40 C in the band nearest it at vhold, then warmed to 125 C.
+    """Every channel locked at -40 C in the band the search gives it there, then warmed to 125 C.
 
+    The tracking path must hold each channel at both ends without reaching its flag, and the two
+    channels with the largest search offset of each sign run in the edge model from a settled cold
+    lock through a warm-up to a settled hot lock, which must end with vctrl within 0.05 V of vhold.
     drift_curves holds the tuning curves by temperature as blocks_extra.json has them."""
-    from dataclasses import replace
-    cold_volts, cold_curves = (drift_curves[_temp_key(-40)][key] for key in ("vco_vctrl", "vco_freq"))
-    hot_volts, hot_curves = (drift_curves[_temp_key(125)][key] for key in ("vco_vctrl", "vco_freq"))
-    cold = replace(block_tables, temp=-40.0, vco_vctrl=list(cold_volts), vco_freq=[list(c) for c in cold_curves])
-    hot = replace(block_tables, temp=125.0, vco_vctrl=list(hot_volts), vco_freq=[list(c) for c in hot_curves])
-    low, high = block_tables.window
-    needed = []
+    cold, hot = (_at_temperature(block_tables, drift_curves, temp) for temp in DRIFT_TEMPS)
+    end = block_tables.track_end
+    cases = []
     for nf in CHANNELS:
-        target = nf * REFERENCE_HZ
-        band = min(range(BANDS), key=lambda b: abs(cold.vco_frequency(b, cold.vhold) - target))
-        needed.append((cold.lock_vctrl(band, target), hot.lock_vctrl(band, target), nf, band))
-    worst_high = max(needed, key=lambda item: item[1])
-    worst_low = min(needed, key=lambda item: item[1])
-    within = all(low <= cold_v <= high and low <= hot_v <= high for cold_v, hot_v, _, _ in needed)
-    log(f"warm-up from -40 to 125 C: vctrl up to {worst_high[1]:.3f} V (N.F {worst_high[2]:.5f}, band "
-        f"{worst_high[3]}), down to {worst_low[1]:.3f} V (N.F {worst_low[2]:.5f}, band {worst_low[3]})")
+        band, cold_factor = tracked_band(cold, nf)
+        hot_factor = nf * REFERENCE_HZ / hot.vco_frequency(band, hot.vhold)
+        cases.append((nf, band, cold.track_for(cold_factor) - cold.vhold, hot.track_for(hot_factor) - hot.vhold,
+                      cold_factor))
+    reach = max(max(abs(cold_offset), abs(hot_offset)) for _, _, cold_offset, hot_offset, _ in cases)
+    worst = max(cases, key=lambda case: max(abs(case[2]), abs(case[3])))
+    log(f"warm-up from -40 to 125 C: vtrack reaches {reach:.3f} V from vhold (N.F {worst[0]:.5f}, band "
+        f"{worst[1]}: {worst[2]:+.3f} V cold, {worst[3]:+.3f} V hot), flag at {end:.3f} V")
+    within = reach < end
 
-    # the worst channel in the edge model: locked cold, then the hot curves take over
-    _, _, nf, band = max(needed, key=lambda item: abs(item[1] - block_tables.vhold))
+    figures = {"drift_track_offset_max_v": reach, "drift_vctrl_offset_max_v": 0.0}
+    for label, case in (("up", max(cases, key=lambda case: case[4])), ("down", min(cases, key=lambda case: case[4]))):
+        offset, frequency_error, flagged = _warm_up(cold, hot, *case[:3])
+        log(f"edge model, largest search offset {label} (N.F {case[0]:.5f}, band {case[1]}, tracking "
+            f"{case[2]:+.3f} V cold): {frequency_error:.1f} ppm, vctrl {offset:+.4f} V from vhold after warming"
+            + (", track_end raised" if flagged else ""))
+        figures["drift_vctrl_offset_max_v"] = max(figures["drift_vctrl_offset_max_v"], abs(offset))
+        within = within and abs(offset) <= DRIFT_VCTRL_TOLERANCE and frequency_error <= SETTLE_PPM and not flagged
+    figures["drift_ok"] = int(within)
+    return figures
+
+
+DRIFT_VCTRL_TOLERANCE = 0.05
+DRIFT_RAMP_STEPS = 10
+DRIFT_RAMP_CYCLES = 2000
+DRIFT_SETTLE_CYCLES = 30000
+
+
+def _at_temperature(block_tables, drift_curves, temp):
+    from dataclasses import replace
+    volts, curves = (drift_curves[_temp_key(temp)][key] for key in ("vco_vctrl", "vco_freq"))
+    return replace(block_tables, temp=float(temp), vco_vctrl=list(volts), vco_freq=[list(c) for c in curves])
+
+
+def _blend(cold, hot, share):
+    """Tables part of the way from cold to hot, the curves mixed on the hot curves' vctrl points."""
+    from dataclasses import replace
+    curves = [[(1 - share) * cold.vco_frequency(band, volt) + share * hot.vco_frequency(band, volt)
+               for volt in hot.vco_vctrl] for band in range(BANDS)]
+    return replace(hot, temp=(1 - share) * cold.temp + share * hot.temp, vco_freq=curves)
+
+
+def _warm_up(cold, hot, nf, band, cold_offset):
+    """vctrl - vhold, frequency error (ppm) and the flag after a settled cold lock warms to 125 C.
+
+    The run starts locked, with vtrack where it holds the channel cold, and the curves move to
+    their hot values in equal steps, each held for a couple of thousand cycles, and then the
+    tracking path is given five of its time constants to settle."""
     icode = model.icode_table(cold)[band]
-    loop = model.LoopModel(cold, nf, band, icode, gain=_gain_word(cold, nf), mash_enabled=True)
+    loop = model.LoopModel(cold, nf, band, icode, gain=_gain_word(cold, nf), vtrack=cold.vhold + cold_offset)
     loop.run(DRIFT_LOCK_CYCLES)
+    flagged = False
+    for step in range(1, DRIFT_RAMP_STEPS + 1):
+        loop.tables = _blend(cold, hot, step / DRIFT_RAMP_STEPS)
+        for record in loop.run(DRIFT_RAMP_CYCLES):
+            flagged = flagged or loop.track_end
     loop.tables = hot
-    records = loop.run(DRIFT_LOCK_CYCLES)
+    records = loop.run(DRIFT_SETTLE_CYCLES)
+    flagged = flagged or loop.track_end
     frequency = np.mean([record.vco_frequency for record in records[-SETTLE_WINDOW:]])
     error_ppm = abs(frequency / (nf * REFERENCE_HZ) - 1) * 1e6
-    final_vctrl = records[-1].vctrl
-    log(f"edge model at N.F {nf:.5f}, band {band}: {error_ppm:.1f} ppm at vctrl {final_vctrl:.3f} V after warming")
-    within = within and error_ppm <= SETTLE_PPM and low <= final_vctrl <= high
-    return {"drift_ok": int(within), "drift_vctrl_max_v": worst_high[1], "drift_vctrl_min_v": worst_low[1]}
+    return float(np.mean([record.vctrl for record in records[-SETTLE_WINDOW:]])) - hot.vhold, error_ppm, flagged
 
 
 def _temp_key(temp):

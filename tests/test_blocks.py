@@ -224,3 +224,28 @@ def test_nominal_cold_start_and_dtc_trim():
     assert abs(figures["dtc_gain_error_pct"]) < 1
     assert figures["dtc_gain_error_untrimmed_pct"] == pytest.approx((80 / (1 / 1.005e9 / 12e-12) - 1) * 100,
                                                                     rel=1e-3)
+
+
+def _drift_curves(tables, hot_scale):
+    return {blocks._temp_key(-40): {"vco_vctrl": tables.vco_vctrl, "vco_freq": tables.vco_freq},
+            blocks._temp_key(125): {"vco_vctrl": tables.vco_vctrl,
+                                    "vco_freq": [[hot_scale * f for f in curve] for curve in tables.vco_freq]}}
+
+
+def test_drift_run_with_the_tracking_path():
+    model = pytest.importorskip("clamod.model")
+    tables = model.nominal_tables()
+    # 8% slower when hot: the tracking path takes it and vctrl comes back to vhold
+    figures = blocks.drift_figures(tables, _drift_curves(tables, 0.92))
+    assert figures["drift_ok"] == 1
+    assert figures["drift_vctrl_offset_max_v"] < 0.01
+    # the nominal bands are 10% apart, so the search leaves up to 5% and the hot ring 8% more
+    assert tables.track_factor(tables.vhold + figures["drift_track_offset_max_v"]) == pytest.approx(
+        1.05 / 0.92, rel=0.02)
+
+
+def test_drift_beyond_the_tracking_range_fails():
+    model = pytest.importorskip("clamod.model")
+    tables = model.nominal_tables()
+    figures = blocks.drift_figures(tables, _drift_curves(tables, 0.75))
+    assert figures["drift_ok"] == 0
