@@ -128,37 +128,45 @@ def staircase(points, start=None, dwell=None, first_dwell=None, ramp=0.3e-9):
     return pwl, windows, time
 
 
-def vco_deck(decks, title, runs):
-    """runs: list of (label, temperature or None, points). One transient and raw file for each."""
+def vco_deck(decks, title, runs, bands=None, vtrack=None):
+    """runs: list of (label, temperature or None, points). One transient and raw file for each.
+
+    With vtrack None the staircase is on vctrl and every ring's vtrack sits on its own vhold,
+    where hold parks it. With vtrack a voltage the staircase is on vtrack and vctrl is held
+    there instead, both from sources that stand in for the pump and the tracking cell."""
+    bands = list(range(BANDS)) if bands is None else list(bands)
+    staircase_source = "vvc" if vtrack is None else "vvt"
     lines = [f"* {title}"] + decks.includes()
     lines.append("\nVdd vdd 0 {vdd}")
     lines.append("Ven enp 0 PWL(0 0 1n 0 1.1n {vdd})")
     lines.append("Ren enp en 1k")
-    lines.append("Vvc vctrl 0 0.85")
-    for band in range(BANDS):
+    lines.append("Vvc vctrl 0 0.85" if vtrack is None else f"Vvc vctrl 0 {vtrack:.4f}")
+    if vtrack is not None:
+        lines.append(f"Vvt vtrack 0 {vtrack:.4f}")
+    for band in bands:
         pins = " ".join("vdd" if bit else "0" for bit in _bits(band, 4))
         lines.append(f"\n* band {band}")
         lines.append(f"xbias{band} vdd icp_ref{band} iota{band} ivco{band} itrk{band} vhold{band} vref{band} vdd 0 bias")
         for pin in ("icp_ref", "iota", "itrk"):
             lines.append(f"xload_{pin}{band} {pin}{band} {pin}{band} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 "
                          "nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
-        # vtrack on vhold, where hold parks it
-        lines.append(f"xvco{band} vctrl vhold{band} vref{band} vhold{band} {pins} en ivco{band} out{band} vdd 0 vco")
+        track_pin = f"vhold{band}" if vtrack is None else "vtrack"
+        lines.append(f"xvco{band} vctrl vhold{band} vref{band} {track_pin} {pins} en ivco{band} out{band} vdd 0 vco")
         lines.append(f"xoutbuf{band} out{band} clk{band} vdd 0 outbuf")
         lines.append(f"Cload{band} clk{band} 0 100f")
     lines.append("\n.options method=trap")
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("option klu")
-    saves = " ".join(f"v(out{band})" for band in range(BANDS))
+    saves = " ".join(f"v(out{band})" for band in bands)
     for label, temperature, points in runs:
         pwl, _, stop = staircase(points)
         values = " ".join(f"{time:.4e} {level:.4g}" for time, level in pwl)
         if temperature is not None:
             lines.append(f"option temp={temperature}")
-        lines.append(f"alter @vvc[pwl] = [ {values} ]")
+        lines.append(f"alter @{staircase_source}[pwl] = [ {values} ]")
         lines.append(f"tran 10p {stop:.4e} 0 {VCO_MAX_STEP:.3g}")
-        lines.append(f"write {label}.raw v(vctrl) {saves} v(vhold0)")
+        lines.append(f"write {label}.raw v(vctrl) {saves} v(vhold{bands[0]})")
         lines.append("destroy all")
     lines.append("quit")
     lines.append(".endc")
@@ -166,22 +174,23 @@ def vco_deck(decks, title, runs):
     return "\n".join(lines) + "\n"
 
 
-def tuning_curves(raw, points, vdd):
+def tuning_curves(raw, points, vdd, bands=None):
     """Frequency of every band at every point of the staircase, from its rising edges."""
+    bands = list(range(BANDS)) if bands is None else list(bands)
     data = waveform.read_raw(raw)
     timebase = waveform.vector(data, "time")
     _, windows, stop = staircase(points)
     if timebase[-1] < stop * 0.999:
         raise BenchError(f"{raw.name} ends at {timebase[-1]:g} s, short of {stop:g} s")
-    curves = np.zeros((BANDS, len(points)))
-    for band in range(BANDS):
+    curves = np.zeros((len(bands), len(points)))
+    for row, band in enumerate(bands):
         edges = waveform.crossings(timebase, waveform.vector(data, f"v(out{band})"), vdd / 2, True, 0.2 * vdd)
         for index, (start, end) in enumerate(windows):
             inside = waveform.window(edges, start, end)
             if inside.size < VCO_LEAST_CYCLES + 1:
                 raise BenchError(f"band {band} gave {inside.size} edges at {points[index]} V in {raw.name}")
-            curves[band, index] = (inside.size - 1) / (inside[-1] - inside[0])
-    vhold = float(np.median(waveform.vector(data, "v(vhold0)")))
+            curves[row, index] = (inside.size - 1) / (inside[-1] - inside[0])
+    vhold = float(np.median(waveform.vector(data, f"v(vhold{bands[0]})")))
     return curves, vhold
 
 
@@ -686,7 +695,36 @@ def _temp_label(temp):
 
 # tracking path
 
-def measure_tracking(decks):
+TRACK_BANDS = (0, 5, 10, 15)
+TRACK_OFFSETS = (-0.4, -0.3, -0.15, 0.0, 0.15, 0.3, 0.4)
+
+
+def track_ratio(curves, offsets=TRACK_OFFSETS):
+    """Frequency over its value at vtrack = vhold, the mean of the bands, with their largest spread."""
+    curves = np.asarray(curves, dtype=float)
+    offsets = list(offsets)
+    if 0.0 not in offsets:
+        raise BenchError("the vtrack staircase has no point at vhold")
+    ratios = curves / curves[:, [offsets.index(0.0)]]
+    if np.any(np.diff(ratios, axis=1) < 0):
+        raise BenchError("the ring slows as vtrack rises")
+    return [float(value) for value in ratios.mean(axis=0)], float(np.max(np.ptp(ratios, axis=0)))
+
+
+def measure_track_ratio(decks, vhold):
+    """Ring frequency against vtrack with vctrl held at vhold, in a few bands."""
+    points = [vhold + offset for offset in TRACK_OFFSETS]
+    decks.run("vco_track", vco_deck(decks, "clamod blocks: the ring against vtrack at vhold",
+                                    [("vco_track", None, points)], bands=TRACK_BANDS, vtrack=vhold))
+    curves, _ = tuning_curves(decks.directory / "vco_track.raw", points, decks.vdd, bands=TRACK_BANDS)
+    ratio, spread = track_ratio(curves)
+    log("tracking factor at vhold " + ", ".join(f"{offset:+.2f} V {value:.4f}"
+                                                for offset, value in zip(TRACK_OFFSETS, ratio))
+        + f", bands {TRACK_BANDS} within {spread * 100:.2f}% of each other")
+    return {"track_offset": list(TRACK_OFFSETS), "track_ratio": ratio, "track_band_spread": spread}
+
+
+def measure_tracking(decks, vhold=None):
     """The model's track_* fields from the track cell and the ring at vtrack offsets."""
     raise BenchError("the tracking path has no deck in the blocks bench yet")
 

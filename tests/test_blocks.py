@@ -249,3 +249,14 @@ def test_drift_beyond_the_tracking_range_fails():
     tables = model.nominal_tables()
     figures = blocks.drift_figures(tables, _drift_curves(tables, 0.75))
     assert figures["drift_ok"] == 0
+
+
+def test_track_ratio_is_the_band_mean_at_vhold():
+    curves = [[0.8, 0.9, 1.0, 1.1, 1.2], [1.6, 1.8, 2.0, 2.2, 2.6]]
+    ratio, spread = blocks.track_ratio(curves, (-0.3, -0.15, 0.0, 0.15, 0.3))
+    assert ratio == pytest.approx([0.8, 0.9, 1.0, 1.1, 1.25])
+    assert spread == pytest.approx(0.1)
+    with pytest.raises(BenchError):
+        blocks.track_ratio(curves, (-0.3, -0.15, -0.05, 0.15, 0.3))
+    with pytest.raises(BenchError):
+        blocks.track_ratio([[1.2, 1.1, 1.0, 0.9, 0.8]], (-0.3, -0.15, 0.0, 0.15, 0.3))
