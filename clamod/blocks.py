@@ -16,7 +16,7 @@ from clamod.runs import BenchError, log, run_ngspice
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1")
 
 # vctrl points of the tuning curves, denser across the range a locked loop occupies
-VCO_POINTS = (0.4, 0.55, 0.7, 0.775, 0.85, 0.925, 1.0, 1.15, 1.3)
+VCO_POINTS = (0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.775, 0.85, 0.925, 1.0, 1.15, 1.3)
 DRIFT_POINTS = (0.4, 0.7, 0.85, 1.0, 1.3)
 DRIFT_TEMPS = (-40, 125)
 VCO_SETTLE = 3.5e-9
