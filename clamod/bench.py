@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from clamod import loopdeck, waveform
+from clamod import logic_mirror, loopdeck, waveform
 from clamod.corner import KIT_LIBRARY, prepare
 from clamod.lockmeasure import REFERENCE_PERIOD, first_whole_cycle, measure, plot_lock
 from clamod.loopdeck import BLOCKS, HIERARCHY, LoopSetup, DeckFiles, DeckError
@@ -17,8 +17,6 @@ from clamod.netlist import ROOT, count_kit_mosfets, read_subcircuits, scan_hiera
 from clamod.presets import PresetRuns, measure_presets, tuning_points
 from clamod.runs import SPICEINIT, BenchError, compile_mash, end_with_parent, log, run_ngspice
 
-# The logic's reset icode table, 3 in every band (Icp = 40 uA + 8 uA * icode)
-ICODE = 3
 
 SLICE_TIME = 0.1e-6
 MOSFET_BUDGET = 900
@@ -91,7 +89,6 @@ def loop_command(arguments):
 
     # presets: icode and bleed from the table, the rest measured here unless given
     setup = LoopSetup(vdd=vdd)
-    setup.icode = arguments.icode if arguments.icode is not None else ICODE
     setup.bleed = arguments.bleed if arguments.bleed is not None else 0
     setup.max_step = float(f"{1 / (1.1e9 * 50):.3g}")
     # en is tied high, so the ring would sit at its operating point; n1 is preset high as en low
@@ -101,6 +98,8 @@ def loop_command(arguments):
     runs = PresetRuns(directory, files, vdd, setup.max_step, setup.vco_kick)
     setup.band, setup.vctrl, setup.vtrack, step = measure_presets(directory, files, setup, vdd, arguments.band,
                                                                   arguments.vctrl, arguments.dtc_lsb, runs)
+    # the logic's reset icode of the band, as the chip has it at every corner
+    setup.icode = arguments.icode if arguments.icode is not None else logic_mirror.ICODE_RESET[setup.band]
     vco_period = 1 / setup.target_hz
     setup.gain = 0 if arguments.dtc_off else int(round(vco_period / step * 256))
     if setup.gain > 0xFFFF:

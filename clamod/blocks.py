@@ -16,6 +16,10 @@ from clamod.runs import BenchError, log, run_ngspice
 KIT_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1")
 
 # vctrl points of the tuning curves, denser across the range a locked loop occupies
+# the logic's reset values, which the chip has at every corner
+REACH_RESET = logic_mirror.REACH_RESET
+RESET_ICODES = logic_mirror.ICODE_RESET
+
 VCO_POINTS = (0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.775, 0.85, 0.925, 1.0, 1.15, 1.3)
 DRIFT_POINTS = (0.4, 0.7, 0.85, 1.0, 1.3)
 DRIFT_TEMPS = (-40, 125)
@@ -819,9 +823,8 @@ def model_tables(tables):
 
 def settle_bleed(tables, extras, directory):
     """The bleed DAC is mirrored from the pump's own current, so its step follows icode. The
-    tables hold one step, taken at the median icode of the table, and are written again."""
-    icodes = model.icode_table(model_tables(tables))
-    icode = int(np.median(icodes))
+    tables hold one step, taken at the median icode of the reset table, and are written again."""
+    icode = int(np.median(RESET_ICODES))
     tables = dict(tables, bleed_lsb=extras["bleed_lsb_by_icode"][icode])
     (directory / "tables.json").write_text(json.dumps(tables, indent=1) + "\n")
     return tables, model_tables(tables)
@@ -829,8 +832,11 @@ def settle_bleed(tables, extras, directory):
 
 def loop_figures(block_tables):
     """Crossover and sampled phase margin over every band and every channel the band can reach,
-    at both ends of the band's occupied range, with icode from the table."""
-    icodes = model.icode_table(block_tables)
+    at both ends of the band's occupied range, with the logic's reset icode table, as the chip
+    has it at every corner. The table that this corner's own Kvco would give is logged beside it."""
+    icodes = list(RESET_ICODES)
+    log(f"icode table from this corner's Kvco at each band's lock point {model.icode_table(block_tables)}, "
+        f"reset table {icodes}")
     crossovers, margins, cases = [], [], 0
     worst = {}
     for band in range(BANDS):
@@ -907,7 +913,7 @@ def dtc_gain_figures(block_tables, nf=DTC_GAIN_NF):
 
     target = nf * REFERENCE_HZ
     band = min(range(BANDS), key=lambda b: abs(block_tables.vco_frequency(b, block_tables.vhold) - target))
-    icode = model.icode_table(block_tables)[band]
+    icode = RESET_ICODES[band]
     lms = logic_mirror.Lms()
     loop = model.LoopModel(block_tables, nf, band, icode, gain=lms.gain, bleed=lms.bleed)
     gains = []
@@ -990,7 +996,7 @@ def _warm_up(cold, hot, nf, band, cold_offset):
     The run starts locked, with vtrack where it holds the channel cold, and the curves move to
     their hot values in equal steps, each held for a couple of thousand cycles, and then the
     tracking path is given five of its time constants to settle."""
-    icode = model.icode_table(cold)[band]
+    icode = RESET_ICODES[band]
     loop = model.LoopModel(cold, nf, band, icode, gain=_gain_word(cold, nf), vtrack=cold.vhold + cold_offset)
     loop.run(DRIFT_LOCK_CYCLES)
     flagged = False
@@ -1061,12 +1067,9 @@ def cold_start(block_tables, nf, icodes, count_phase, reach=None, cycles=SETTLE_
     return times[settled] - times[0], sequencer
 
 
-REACH_RESET = 3
-
-
 def settle_figure(block_tables, channels=CHANNELS, seed=SETTLE_SEED):
     """Longest cold start over every channel, each with its own random count phase."""
-    icodes = model.icode_table(block_tables)
+    icodes = list(RESET_ICODES)
     generator = np.random.default_rng(seed)
     worst = (0.0, None)
     failures = []

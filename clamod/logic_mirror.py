@@ -21,6 +21,10 @@ GEAR_SHIFT = 4
 
 COUNT_MASK = 0xFFF
 
+# Reset values of the icode table (band 0 first) and the reach register, as the RTL's parameters hold them
+ICODE_RESET = (3,) * 16
+REACH_RESET = 3
+
 
 def nf_word(nint, frac):
     """The NF register word: nint in [20:16], frac in [15:0]."""

@@ -461,3 +461,39 @@ def test_status_mirror_sees_an_ungated_track_end(tmp_path):
     lines, expected = status_stimulus(41, 12000)
     with pytest.raises(AssertionError, match="status RTL"):
         compare(run_testbench(image, lines, tmp_path), expected, ["pslverr", "status", "irq"])
+
+
+# reset tables that the benches take from the mirror
+
+def sv_nibbles(literal):
+    """Values of a 64-bit SystemVerilog parameter of sixteen 4-bit fields, field 0 (least significant) first."""
+    text = literal.replace(" ", "").replace("_", "")
+    repeated = re.fullmatch(r"\{(\d+)\{4'd(\d+)\}\}", text)
+    if repeated:
+        return [int(repeated.group(2))] * int(repeated.group(1))
+    joined = re.fullmatch(r"\{((?:4'd\d+,)*4'd\d+)\}", text)
+    if joined:
+        return [int(field[3:]) for field in joined.group(1).split(",")][::-1]
+    hexadecimal = re.fullmatch(r"64'h([0-9a-fA-F]{16})", text)
+    if hexadecimal:
+        return [int(digit, 16) for digit in hexadecimal.group(1)][::-1]
+    raise ValueError(f"cannot read {literal!r}")
+
+
+def test_sv_nibbles_reads_each_form():
+    assert sv_nibbles("{16{4'd3}}") == [3] * 16
+    assert sv_nibbles("{" + ", ".join(f"4'd{value}" for value in range(15, -1, -1)) + "}") == list(range(16))
+    assert sv_nibbles("64'h0123_4567_89ab_cdef") == list(range(15, -1, -1))
+    with pytest.raises(ValueError):
+        sv_nibbles("{15{4'd3}} garbled")
+
+
+@pytest.mark.parametrize("module", ["clamod_logic", "clamod_regs"])
+def test_reset_tables_match_the_rtl(module):
+    from clamod import logic_mirror
+    text = (RTL / f"{module}.sv").read_text()
+    icode = re.search(r"parameter\s+logic\s+\[63:0\]\s+ICODE_RESET\s*=\s*([^,\n]+?)\s*,\s*\n", text)
+    reach = re.search(r"parameter\s+logic\s+\[7:0\]\s+REACH_RESET\s*=\s*8'd(\d+)", text)
+    assert icode and reach, f"{module} has no ICODE_RESET or REACH_RESET parameter"
+    assert sv_nibbles(icode.group(1)) == list(logic_mirror.ICODE_RESET)
+    assert int(reach.group(1)) == logic_mirror.REACH_RESET
