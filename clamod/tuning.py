@@ -1,4 +1,4 @@
-"""Oscillator tuning curves from the oscillator bench's transient output."""
+"""Oscillator tuning curves and tracking reach from the oscillator bench's transient output."""
 
 import sys
 
@@ -11,8 +11,14 @@ WINDOW_V = (0.4, 1.3)
 RANGE_MHZ = (900.0, 1100.0)
 COUNT_MHZ = 6.25
 DRIFT_PCT = 3.0
-SETTLE_S = 5e-9
+MEASURE_S = 8e-9
 EN_S = 2e-9
+LEVELS = 10
+TRACK_OFFSET_V = 0.3
+SUPPLY_V = (1.71, 1.89)
+TEMPS_C = (-40, 125)
+RUN_SETTLE_S = 12e-9
+HOLD_TOLERANCE_V = 5e-3
 
 
 class TuningError(ValueError):
@@ -33,6 +39,8 @@ def read_wrdata(path):
         raise TuningError(f"{path} holds no data")
     if rows.shape[1] != len(header):
         raise TuningError(f"{path}: {len(header)} names but {rows.shape[1]} columns")
+    if not np.all(np.isfinite(rows)):
+        raise TuningError(f"{path} holds a value that is not a number")
     return {name: rows[:, column] for column, name in enumerate(header)}
 
 
@@ -89,14 +97,26 @@ def plateaus(time, stair, settle):
     return steps
 
 
-def windows(time, stair, settle, enable=EN_S):
-    """Measuring windows of the staircase; the first starts settle after the rings are enabled."""
-    steps = plateaus(time, stair, settle)
-    start, stop, level = steps[0]
-    steps[0] = (max(start, enable + settle), stop, level)
-    if steps[0][1] <= steps[0][0]:
-        raise TuningError("the first step ends before the rings have settled")
-    return steps
+def last_part(start, stop, length, enable=EN_S):
+    """The last length of a stretch from start to stop, kept clear of the rings' start at enable."""
+    begin = max(start, stop - length)
+    if begin < enable + length:
+        raise TuningError(f"the stretch {start:.3e} to {stop:.3e} s leaves no {length:.1e} s after the rings start")
+    return begin, stop
+
+
+def windows(time, stair, length=MEASURE_S, enable=EN_S, levels=LEVELS):
+    """Measuring windows of the staircase: the last length of each level.
+
+    Only the first levels count, because the run goes on at vhold after the staircase.
+    """
+    steps = plateaus(time, stair, 0.0)
+    if len(steps) < levels:
+        raise TuningError(f"the staircase has {len(steps)} levels, not {levels}")
+    steps = steps[:levels]
+    if np.any(np.diff([level for _, _, level in steps]) <= 0):
+        raise TuningError("the staircase does not rise from level to level")
+    return [(*last_part(start, stop, length, enable), level) for start, stop, level in steps]
 
 
 # curve figures
@@ -260,13 +280,44 @@ def pick_band(volts, curves, target=LOCK_MHZ, hold=HOLD_V):
     return best
 
 
+# tracking factor and the ring's move at vhold
+
+def search_offsets_pct(volts, curves, hold, count_mhz=COUNT_MHZ):
+    """Largest offset from vhold that the band search leaves in each band: half its larger step and one count."""
+    return [max(need) for need in needs_pct(volts, curves, hold, count_mhz, drift_pct=0.0)]
+
+
+def track_reach_pct(centre, low, high):
+    """Reach of the tracking factor upward and downward from its middle, per band, as % of the middle."""
+    centre, low, high = (np.asarray(values, dtype=float) for values in (centre, low, high))
+    if np.any(low >= centre) or np.any(high <= centre):
+        raise TuningError("the tracking factor does not raise the frequency with vtrack in every band")
+    return 100.0 * (high / centre - 1.0), 100.0 * (1.0 - low / centre)
+
+
+def move_pct(first, second):
+    """Signed move from first to second, per band, as % of first."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    return 100.0 * (second / first - 1.0)
+
+
+def track_needs_pct(temperature_move, supply_move, search):
+    """Range the tracking factor needs each way: the ring's whole move over temperature and supply and the search offset."""
+    return np.abs(temperature_move) + np.abs(supply_move) + np.asarray(search, dtype=float)
+
+
+def track_margins_pct(up, down, needs):
+    """Smaller of the two tracking reaches less the need, per band."""
+    return np.minimum(up, down) - np.asarray(needs, dtype=float)
+
+
 # bench post-processing
 
-def measure(data, settle=SETTLE_S, bands=BANDS):
+def measure(data, length=MEASURE_S, bands=BANDS):
     """Tuning table of the bench run: control volts, frequencies in MHz and supply power in mW."""
     time = data["time"]
-    supply = float(np.mean(data["v(vdd0)"]))
-    steps = windows(time, data["v(stair)"], settle)
+    supply = float(np.mean(data["v(vsup)"]))
+    steps = windows(time, data["v(stair)"], length)
     volts = []
     for start, stop, level in steps:
         applied = mean_over(time, data["v(vctrl0)"], start, stop)
@@ -284,13 +335,57 @@ def measure(data, settle=SETTLE_S, bands=BANDS):
     return np.array(volts), frequencies, power
 
 
-def settle_drift_pct(data, settle=SETTLE_S, band=0):
+def outputs(bands=BANDS):
+    """Output columns of the runs at vhold: band 0's light twin stands for band 0, whose loaded copy rests."""
+    return ["v(outlight)"] + [f"v(out{band})" for band in range(1, bands)]
+
+
+def band_frequencies(data, start, stop, names):
+    """Frequency of each named output between start and stop, in MHz, with vctrl checked against vhold."""
+    time = data["time"]
+    if not time[0] <= start < stop <= time[-1]:
+        raise TuningError(f"window {start:.3e} to {stop:.3e} s lies outside the run")
+    offset = mean_over(time, data["v(vctrl0)"] - data["v(vhold0)"], start, stop)
+    if abs(offset) > HOLD_TOLERANCE_V:
+        raise TuningError(f"vctrl sits {1e3 * offset:.1f} mV from vhold")
+    level = 0.5 * mean_over(time, data["v(vsup)"], start, stop)
+    return np.array([frequency(time, data[name], start, stop, level, least_cycles=1) / 1e6 for name in names])
+
+
+def condition_frequencies(data, supply=None, offset=0.0, settle=RUN_SETTLE_S, bands=BANDS):
+    """Band frequencies of one run at vhold after the rings have settled, with its supply and vtrack checked."""
+    time = data["time"]
+    if supply is not None:
+        applied = float(np.mean(data["v(vsup)"]))
+        if abs(applied - supply) > 1e-3:
+            raise TuningError(f"the run sits at {applied:.3f} V, not {supply} V")
+    applied = data["v(vtrack0)"] - data["v(vhold0)"]
+    if np.max(np.abs(applied[time >= settle] - offset)) > 2e-3:
+        raise TuningError(f"vtrack is not at vhold {offset:+.2f} V in its run")
+    return band_frequencies(data, settle, time[-1], outputs(bands))
+
+
+def light_curve(data, length=MEASURE_S, levels=LEVELS):
+    """Staircase curve of band 0's light twin, in MHz."""
+    time = data["time"]
+    level = 0.5 * float(np.mean(data["v(vsup)"]))
+    return np.array([frequency(time, data["v(outlight)"], start, stop, level, least_cycles=1) / 1e6
+                     for start, stop, _ in windows(time, data["v(stair)"], length, levels=levels)])
+
+
+def hold_reference(volts, frequencies, light, hold):
+    """Each band's frequency at vhold from the staircase, band 0 from its light twin like the runs at vhold."""
+    rows = [light] + [row for row in np.asarray(frequencies)[1:]]
+    return np.array([value_at(volts, row, hold) for row in rows])
+
+
+def settle_drift_pct(data, length=MEASURE_S, band=0, levels=LEVELS):
     """Largest change of one band's frequency between the halves of a measuring window."""
     time = data["time"]
     out = data[f"v(out{band})"]
-    level = 0.5 * float(np.mean(data["v(vdd0)"]))
+    level = 0.5 * float(np.mean(data["v(vsup)"]))
     drift = 0.0
-    for start, stop, _ in windows(time, data["v(stair)"], settle):
+    for start, stop, _ in windows(time, data["v(stair)"], length, levels=levels):
         middle = 0.5 * (start + stop)
         early = frequency(time, out, start, middle, level, least_cycles=2)
         late = frequency(time, out, middle, stop, level, least_cycles=2)
@@ -300,10 +395,14 @@ def settle_drift_pct(data, settle=SETTLE_S, band=0):
 
 # bias block, loads and window
 
-def hold_level(data, window=WINDOW_V, steady=5e-3):
-    """vhold of the bias block over the levels, which must hold still inside the window."""
+def hold_level(data, window=WINDOW_V, steady=5e-3, levels=LEVELS):
+    """vhold of the bias block over the staircase, which must hold still inside the window."""
     time = data["time"]
-    level = data["v(vhold0)"][time >= plateaus(time, data["v(stair)"], 0.0)[0][0]]
+    steps = plateaus(time, data["v(stair)"], 0.0)
+    if len(steps) < levels:
+        raise TuningError(f"the staircase has {len(steps)} levels, not {levels}")
+    inside = (time >= steps[0][0]) & (time <= steps[levels - 1][1])
+    level = data["v(vhold0)"][inside]
     if not np.all(np.isfinite(level)) or np.ptp(level) > steady:
         raise TuningError("vhold moves during the run")
     hold = float(np.mean(level))
@@ -312,22 +411,22 @@ def hold_level(data, window=WINDOW_V, steady=5e-3):
     return hold
 
 
-def ivco_ua(data, settle=SETTLE_S):
+def ivco_ua(data, length=MEASURE_S, levels=LEVELS):
     """Mean current that the bias block sinks from the band 0 oscillator's ivco."""
     time = data["time"]
-    steps = windows(time, data["v(stair)"], settle)
+    steps = windows(time, data["v(stair)"], length, levels=levels)
     current = 1e6 * mean_over(time, data["i(vivco0)"], steps[0][0], steps[-1][1])
     if not current > 1.0:
         raise TuningError(f"the bias block sinks {current:.3g} uA from ivco: not running")
     return current
 
 
-def load_shift_pct(data, settle=SETTLE_S):
+def load_shift_pct(data, length=MEASURE_S, levels=LEVELS):
     """Largest frequency change that the real loads on band 0 make against the light load, over the levels."""
     time = data["time"]
-    level = 0.5 * float(np.mean(data["v(vdd0)"]))
+    level = 0.5 * float(np.mean(data["v(vsup)"]))
     shift = 0.0
-    for start, stop, _ in windows(time, data["v(stair)"], settle):
+    for start, stop, _ in windows(time, data["v(stair)"], length, levels=levels):
         loaded = frequency(time, data["v(out0)"], start, stop, level, least_cycles=2)
         light = frequency(time, data["v(outlight)"], start, stop, level, least_cycles=2)
         shift = max(shift, 100.0 * abs(loaded / light - 1.0))
@@ -368,6 +467,7 @@ def report(volts, frequencies, power, hold=HOLD_V):
              for band in used]
     floors = [kvco_ratios(volts, row, hold)[0] for row in curves]
     margin_low, margin_high = range_margins_pct(curves)
+    relative = [float(slope_at(volts, row, hold)) / value_at(volts, row, hold) for row in curves]
     figures += [
         ("use_band_first", used[0]),
         ("use_band_last", used[-1]),
@@ -379,12 +479,16 @@ def report(volts, frequencies, power, hold=HOLD_V):
         ("kvco_ratio_min", min(low for low, _ in inner)),
         ("kvco_ratio_max", max(high for _, high in inner)),
         ("kvco_floor_ratio", min(floors)),
+        ("kvco_rel_min_per_v", min(relative[band] for band in used)),
+        ("kvco_rel_max_per_v", max(relative[band] for band in used)),
         ("margin_low_pct", margin_low),
         ("margin_high_pct", margin_high),
         ("end_reach_counts_min", end_reach_counts(volts, curves, hold)),
     ]
     for band, row in enumerate(curves):
         figures.append((f"kvco_lock_b{band}_mhz_per_v", float(slope_at(volts, row, hold))))
+    for band in range(len(curves)):
+        figures.append((f"kvco_rel_b{band}_per_v", relative[band]))
 
     # Lock point and power are informational, and a corner whose bands miss 1 GHz only loses them.
     try:
@@ -398,6 +502,38 @@ def report(volts, frequencies, power, hold=HOLD_V):
         figures.append(("power_1ghz_mw", float(np.interp(control, volts, power[band]))))
     except TuningError as error:
         print(f"oscillator post: {error}", file=sys.stderr)
+    return figures
+
+
+def track_report(volts, frequencies, hold, reference, track_runs, supply_runs, temperature_runs):
+    """Tracking figures: reach each way at the corner, the ring's move over temperature and supply, and the margin.
+
+    reference holds the band frequencies at vhold with vtrack at vhold; track_runs the same at vtrack = vhold
+    - 0.3 V and + 0.3 V, supply_runs at the low and high supply and temperature_runs at -40 and 125 C.
+    """
+    curves = [list(row) for row in frequencies]
+    used = bands_in_use(volts, curves, hold, needs_pct(volts, curves, hold))
+    low, high = track_runs
+    up, down = track_reach_pct(reference, low, high)
+    temperature = move_pct(*temperature_runs)
+    supply = move_pct(*supply_runs)
+    search = search_offsets_pct(volts, curves, hold)
+    needs = track_needs_pct(temperature, supply, search)
+    margins = track_margins_pct(up, down, needs)
+    gain = (np.asarray(high) - np.asarray(low)) / (2 * TRACK_OFFSET_V * np.asarray(reference))
+    figures = [
+        ("track_margin_pct", float(np.min(margins[used]))),
+        ("track_up_min_pct", float(np.min(up[used]))),
+        ("track_down_min_pct", float(np.min(down[used]))),
+        ("track_need_max_pct", float(np.max(needs[used]))),
+        ("drift_temp_min_pct", float(np.min(temperature[used]))),
+        ("drift_temp_max_pct", float(np.max(temperature[used]))),
+        ("drift_supply_min_pct", float(np.min(supply[used]))),
+        ("drift_supply_max_pct", float(np.max(supply[used]))),
+        ("track_gain_per_v", float(np.mean(gain[used]))),
+    ]
+    for name, values in (("track_up", up), ("track_down", down), ("drift_temp", temperature), ("drift_supply", supply)):
+        figures += [(f"{name}_b{band}_pct", float(value)) for band, value in enumerate(values)]
     return figures
 
 
@@ -424,15 +560,37 @@ def read_table(path):
     return rows[: shape[1], 1], rows[:, 2].reshape(shape), rows[:, 3].reshape(shape)
 
 
+def condition_runs(folder, reference, corner_vdd, corner_temp):
+    """Band frequencies at both supply ends and both temperature ends; the corner's own end comes from reference.
+
+    The bench skips the run whose condition is the corner's. Without corner_temp both temperature runs must be there.
+    """
+    import os
+
+    def run(name, **checks):
+        return condition_frequencies(read_wrdata(os.path.join(folder, name)), **checks)
+
+    supply = [reference if abs(volts - corner_vdd) < 1e-3 else run(f"supply_{volts:g}.txt", supply=volts)
+              for volts in SUPPLY_V]
+    temperature = [reference if corner_temp is not None and abs(celsius - corner_temp) < 0.5
+                   else run(f"temp_{celsius}.txt") for celsius in TEMPS_C]
+    track = [run(f"track_{offset:g}.txt", offset=offset) for offset in (-TRACK_OFFSET_V, TRACK_OFFSET_V)]
+    return track, supply, temperature
+
+
 def main():
     import os
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        corner_temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
         data = read_wrdata(os.path.join(folder, "tuning.txt"))
         hold = hold_level(data)
         volts, frequencies, power = measure(data)
         figures = report(volts, frequencies, power, hold)
+        reference = hold_reference(volts, frequencies, light_curve(data), hold)
+        track, supply, temperature = condition_runs(folder, reference, float(np.mean(data["v(vsup)"])), corner_temp)
+        figures += track_report(volts, frequencies, hold, reference, track, supply, temperature)
         figures += [
             ("vhold_v", hold),
             ("ivco_ua", ivco_ua(data)),
@@ -440,7 +598,7 @@ def main():
             ("en_low_out_max_v", float(np.max(data["v(outoff)"]))),
             ("settle_drift_pct", settle_drift_pct(data)),
         ]
-    except (TuningError, KeyError) as error:
+    except (TuningError, KeyError, ValueError) as error:
         print(f"oscillator post: {error}", file=sys.stderr)
         return 1
     write_table(os.path.join(folder, "tuning.csv"), volts, frequencies, power)
