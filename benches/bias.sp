@@ -1,4 +1,4 @@
-* clamod bias: output currents, vhold, power, start-up and supply sensitivity
+* clamod bias: output currents, vhold, vref, power, start-up, supply sensitivity and ivco over temperature
 
 .param tstep_en=100n
 * second copy: its supply holds 1.71, 1.80 and 1.89 V for 2 us each; .control reads
@@ -11,6 +11,7 @@ vmeas_cp vdd vdd_cp 0
 vmeas_ota vdd vdd_ota 0
 vmeas_vco vdd vdd_vco 0
 vmeas_core vdd vdd_core 0
+vmeas_trk vdd vdd_trk 0
 
 * en through two kit inverters
 ven en_src 0 pwl 0 0 {tstep_en} 0 {tstep_en+100p} {vdd}
@@ -21,7 +22,7 @@ xen2p en en_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 xen2n en en_b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 
 xdut en icp_ref iota ivco itrk vhold vref vdd_core 0 bias
-xitrk_load itrk itrk vdd_core vdd_core sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xitrk_load itrk itrk vdd_trk vdd_trk sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * consumer diodes: charge pump reference, OTA reference, oscillator reference
 xload_cp icp_ref icp_ref vdd_cp vdd_cp sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
@@ -50,6 +51,21 @@ xvh2_sel vhold2_sel 0 vhold2 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
 xvh2_in 0 vhold2_sel 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5
 cvh2_wire vhold2 0 10f
 
+* third copy, enabled from the start, for ivco at -40, 25 and 125 C
+vdd3 vdd3 0 {vdd}
+vmeas3_vco vdd3 vdd3_vco 0
+ven3 en3_src 0 {vdd}
+xen31p en3_b en3_src vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xen31n en3_b en3_src 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xen32p en3 en3_b vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xen32n en3 en3_b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+xdut3 en3 icp3 iota3 ivco3 itrk3 vhold3 vref3 vdd3 0 bias
+xitrk3_load itrk3 itrk3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xload3_cp icp3 icp3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2
+xload3_ota iota3 iota3 vdd3 vdd3 sky130_fd_pr__pfet_01v8 W=4 L=1
+xload3_vco ivco3 ivco3 vdd3_vco vdd3_vco sky130_fd_pr__pfet_01v8 W=4 L=1
+cvh3_wire vhold3 0 10f
+
 .control
 set num_threads=1
 option method=trap
@@ -58,12 +74,17 @@ tran 1n 6u
 let icp = i(vmeas_cp)
 let iot = i(vmeas_ota)
 let ivc = i(vmeas_vco)
-let itot = i(vmeas_cp)+i(vmeas_ota)+i(vmeas_vco)+i(vmeas_core)
+let itk = i(vmeas_trk)
+let itot = i(vmeas_cp)+i(vmeas_ota)+i(vmeas_vco)+i(vmeas_core)+i(vmeas_trk)
 let big = 1e99
 let icp_ua = big
 let iota_ua = big
 let ivco_ua = big
 let vhold_v = big
+let itrk_ua = big
+let vref_v = big
+let vref_ratio = big
+let itrk_startup_ns = big
 let power_mw = big
 let off_na = big
 let startup_ns = big
@@ -76,6 +97,8 @@ meas tran icp_end find icp at=2.9u
 meas tran iota_end find iot at=2.9u
 meas tran ivco_end find ivc at=2.9u
 meas tran vhold_end find v(vhold) at=2.9u
+meas tran itrk_end find itk at=2.9u
+meas tran vref_end find v(vref) at=2.9u
 * power as a mean, because trap leaves a small ringing on the supply current
 meas tran itot_end avg itot from=2.5u to=2.9u
 meas tran vdd_end find v(vdd) at=2.9u
@@ -84,6 +107,9 @@ let icp_ua = icp_end*1e6
 let iota_ua = iota_end*1e6
 let ivco_ua = ivco_end*1e6
 let vhold_v = vhold_end
+let itrk_ua = itrk_end*1e6
+let vref_v = vref_end
+let vref_ratio = vref_end/vdd_end
 let power_mw = itot_end*vdd_end*1e3
 let off_na = icp_off*1e9
 
@@ -92,6 +118,9 @@ let err = abs(icp/icp_end - 1)
 meas tran t_settle when err=0.05 fall=last
 meas tran t_en when v(en)=0.9 rise=1
 let startup_ns = (t_settle - t_en)*1e9
+let err_trk = abs(itk/itrk_end - 1)
+meas tran t_settle_trk when err_trk=0.05 fall=last
+let itrk_startup_ns = (t_settle_trk - t_en)*1e9
 
 * supply sensitivity of the second copy: the mean of the last 0.4 us of each level,
 * taken only where the supply sits at that level and the current has settled
@@ -136,6 +165,16 @@ end
 if vhold_v < 1e98
   echo "vhold_v = $&vhold_v"
 end
+if itrk_ua < 1e98
+  echo "itrk_ua = $&itrk_ua"
+end
+if vref_v < 1e98
+  echo "vref_v = $&vref_v"
+  echo "vref_ratio = $&vref_ratio"
+end
+if itrk_startup_ns < 1e98
+  echo "itrk_startup_ns = $&itrk_startup_ns"
+end
 if power_mw < 1e98
   echo "power_mw = $&power_mw"
 end
@@ -157,5 +196,22 @@ end
 if icp_supply_pct < 1e98
   echo "icp_supply_pct = $&icp_supply_pct"
 end
+
+* ivco of the third copy at three temperatures, at this corner's process and supply
+option temp=-40
+op
+let ivco_now = i(vmeas3_vco)*1e6
+set ivco_m40 = "$&ivco_now"
+option temp=25
+op
+let ivco_now = i(vmeas3_vco)*1e6
+set ivco_25 = "$&ivco_now"
+option temp=125
+op
+let ivco_now = i(vmeas3_vco)*1e6
+set ivco_125 = "$&ivco_now"
+echo "ivco_m40_ua = $ivco_m40"
+echo "ivco_25_ua = $ivco_25"
+echo "ivco_125_ua = $ivco_125"
 .endc
 .end
