@@ -76,7 +76,10 @@ def scan_hierarchy(top, subcircuits, allowed_files=()):
                 words = [word for word in fields[1:] if "=" not in word]
                 multipliers = [word.split("=", 1)[1] for word in fields[1:]
                                if word.lower().startswith(("m=", "mult="))]
-                if any(value not in ("1", "1.0") for value in multipliers):
+                # mult= on a kit device is one simulated device of scaled width and is
+                # counted once; on a subcircuit of our own the instance must be repeated.
+                own = not words[-1].startswith("sky130_fd_pr__")
+                if own and any(value not in ("1", "1.0") for value in multipliers):
                     problems.append(f"{path}.{fields[0]}: multiplier other than 1")
                 walk(words[-1], f"{path}.{fields[0]}", multiplier)
             elif letter in "rc":
