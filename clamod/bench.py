@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from clamod import logic_mirror, loopdeck, waveform
+from clamod import logic_mirror, loopdeck, model, waveform
 from clamod.corner import KIT_LIBRARY, prepare
 from clamod.lockmeasure import REFERENCE_PERIOD, first_whole_cycle, measure, plot_lock
 from clamod.loopdeck import BLOCKS, HIERARCHY, LoopSetup, DeckFiles, DeckError
@@ -33,6 +33,8 @@ BISTABLE = {
 INSTANCES = {"pfd": "xpfd", "retime_ff": "xretime", "bbpd": "xbbpd", "dtc": "xdtc"}
 DTC_PLATE = re.compile(r"s\d+_\d+$")
 RUN_BUDGET_MINUTES = 20
+# tracking factor quoted this far from vhold each way, inside the flag at about 0.27 V
+TRACK_QUOTE = 0.25
 
 
 def bistable_presets(subcircuits, behavioural):
@@ -199,7 +201,7 @@ def model_agreement(arguments, directory, corner, vdd, header, netlist, setup, r
         float(pump["icp_up"][setup.icode]), float(pump["icp_dn"][setup.icode]),
         (lpf["lpf_r"], lpf["lpf_c1"], lpf["lpf_c2"]), pump["vhold"],
         float(np.median(runs.dtc_bases)), step, float(np.median(runs.retime_delays)),
-        blocks.measure_tracking(decks),
+        blocks.measure_tracking(decks, pump["vhold"], [setup.band]),
         f"loop bench presets and the blocks bench's pump, filter and tracking decks at {corner}")
     (directory / "step_tables.json").write_text(tables.to_json())
     modelled = stepcompare.model_response(tables, setup.ratio, setup.band, setup.icode, setup.gain,
@@ -267,10 +269,16 @@ def blocks_command(arguments):
         "lpf_c2_pf": tables["lpf_c2"] * 1e12, "filter_model_miss_pct": extras["filter_model_miss"] * 100,
         "dtc_lsb_ps": lsb * 1e12, "dtc_table_error_ps": extras["dtc_table_error"] * 1e12,
         "retime_delay_ps": tables["retime_delay"] * 1e12,
+        "track_tau_us": model.track_time_constant(block_tables) * 1e6,
+        "track_slew_v_per_ms": tables["track_slew"] * 1e-3, "track_park_ns": tables["track_park"] * 1e9,
+        "track_end_mv": tables["track_end"] * 1e3, "track_band_spread_pct": extras["track_band_spread"] * 100,
+        "track_factor_low": block_tables.track_factor(block_tables.vhold - TRACK_QUOTE),
+        "track_factor_high": block_tables.track_factor(block_tables.vhold + TRACK_QUOTE),
     })
     (directory / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
 
     spice_seconds = sum(decks.seconds.values())
+    figures["cpu_min"] = (spice_seconds + python_seconds()) / 60
     log("Python CPU " + ", ".join(f"{label} {seconds:.1f} s" for label, seconds in parts.items()))
     log(f"CPU in all {(spice_seconds + python_seconds()) / 60:.2f} min, ngspice {spice_seconds / 60:.2f} min")
     for name, value in figures.items():

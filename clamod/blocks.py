@@ -23,9 +23,13 @@ RESET_ICODES = logic_mirror.ICODE_RESET
 VCO_POINTS = (0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.775, 0.85, 0.925, 1.0, 1.15, 1.3)
 DRIFT_POINTS = (0.4, 0.7, 0.85, 1.0, 1.3)
 DRIFT_TEMPS = (-40, 125)
-VCO_SETTLE = 3.5e-9
-VCO_DWELL = 9e-9
-VCO_FIRST_DWELL = 12e-9
+# The V-to-I and its replica take about 8 ns to settle after a step of vctrl or vtrack.
+VCO_SETTLE = 8e-9
+VCO_DWELL = 14e-9
+VCO_FIRST_DWELL = 16e-9
+# Full curves and temperature decks run for this many bands around the ones that some channel
+# uses at the corner, and every other band gets its vhold point only.
+FULL_BANDS = 7
 VCO_START = 2e-9
 VCO_MAX_STEP = 10e-12
 VCO_LEAST_CYCLES = 1
@@ -132,12 +136,13 @@ def staircase(points, start=None, dwell=None, first_dwell=None, ramp=0.3e-9):
     return pwl, windows, time
 
 
-def vco_deck(decks, title, runs, bands=None, vtrack=None):
+def vco_deck(decks, title, runs, bands=None, vtrack=None, at_hold=False):
     """runs: list of (label, temperature or None, points). One transient and raw file for each.
 
     With vtrack None the staircase is on vctrl and every ring's vtrack sits on its own vhold,
     where hold parks it. With vtrack a voltage the staircase is on vtrack and vctrl is held
-    there instead, both from sources that stand in for the pump and the tracking cell."""
+    there instead, both from sources that stand in for the pump and the tracking cell. With
+    at_hold every ring's vctrl and vtrack sit on its own vhold, and the points only time the run."""
     bands = list(range(BANDS)) if bands is None else list(bands)
     staircase_source = "vvc" if vtrack is None else "vvt"
     lines = [f"* {title}"] + decks.includes()
@@ -155,7 +160,9 @@ def vco_deck(decks, title, runs, bands=None, vtrack=None):
             lines.append(f"xload_{pin}{band} {pin}{band} {pin}{band} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 "
                          "nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
         track_pin = f"vhold{band}" if vtrack is None else "vtrack"
-        lines.append(f"xvco{band} vctrl vhold{band} vref{band} {track_pin} {pins} en ivco{band} out{band} vdd 0 vco")
+        control_pin = f"vhold{band}" if at_hold else "vctrl"
+        lines.append(f"xvco{band} {control_pin} vhold{band} vref{band} {track_pin} {pins} en ivco{band} out{band} "
+                     "vdd 0 vco")
         lines.append(f"xoutbuf{band} out{band} clk{band} vdd 0 outbuf")
         lines.append(f"Cload{band} clk{band} 0 100f")
     lines.append("\n.options method=trap")
@@ -676,21 +683,74 @@ def measure_bb(decks, dtc_base):
 
 # oscillator runs
 
+def full_bands(hold_frequencies):
+    """FULL_BANDS bands around those that the search leaves some channel in, at vhold."""
+    targets = [nf * REFERENCE_HZ for nf in CHANNELS]
+    used = sorted({min(range(BANDS), key=lambda band: abs(hold_frequencies[band] - target)) for target in targets})
+    first, last = used[0] - 1, used[-1] + 1
+    if last - first + 1 > FULL_BANDS:
+        raise BenchError(f"channels use bands {used[0]} to {used[-1]}, more than {FULL_BANDS - 2} with a "
+                         "neighbour each side")
+    while last - first + 1 < FULL_BANDS:
+        if first > 0 and (last >= BANDS - 1 or (used[0] - first) <= (last - used[-1])):
+            first -= 1
+        else:
+            last += 1
+    first, last = max(first, 0), min(last, BANDS - 1)
+    return used, list(range(first, last + 1))
+
+
+def fill_bands(measured, hold_frequencies, volts):
+    """Curves for all bands: the measured ones as they are, every other band the curve of the
+    nearest measured band scaled to its own vhold point."""
+    measured_bands = sorted(measured)
+    curves = []
+    for band in range(BANDS):
+        if band in measured:
+            curves.append(np.asarray(measured[band], dtype=float))
+            continue
+        nearest = min(measured_bands, key=lambda other: abs(other - band))
+        shape = np.asarray(measured[nearest], dtype=float)
+        at_hold = hold_frequencies[nearest]
+        curves.append(shape * hold_frequencies[band] / at_hold)
+    return volts, np.array(curves)
+
+
 def measure_vco(decks, corner_temp):
+    """Every band at vhold, then full curves and the temperature decks for the bands in use."""
+    hold_points = (0.0,)
+    decks.run("vco_hold", vco_deck(decks, "clamod blocks: every band at vhold",
+                                   [("vco_hold", None, hold_points)], at_hold=True))
+    at_hold, vhold = tuning_curves(decks.directory / "vco_hold.raw", hold_points, decks.vdd)
+    at_hold = [float(value) for value in at_hold[:, 0]]
+    used, bands = full_bands(at_hold)
+    log(f"channels use bands {used[0]} to {used[-1]} at vhold; full curves for bands {bands[0]} to {bands[-1]}")
+
     runs = [("vco", None, VCO_POINTS)]
     drift = [temp for temp in DRIFT_TEMPS if corner_temp is None or abs(float(corner_temp) - temp) > 0.5]
     runs += [(f"vco_{_temp_label(temp)}", temp, DRIFT_POINTS) for temp in drift]
-    decks.run("vco", vco_deck(decks, "clamod blocks: tuning curves of the 16 bands", runs))
-    curves, vhold = tuning_curves(decks.directory / "vco.raw", VCO_POINTS, decks.vdd)
-    volts, curves = fit.tuning_table(VCO_POINTS, curves)
+    decks.run("vco", vco_deck(decks, "clamod blocks: tuning curves of the bands in use", runs, bands=bands))
+    curves, vhold_curves = tuning_curves(decks.directory / "vco.raw", VCO_POINTS, decks.vdd, bands=bands)
+    if abs(vhold_curves - vhold) > 2e-3:
+        raise BenchError(f"vhold differs between the vco decks ({vhold:.4f} and {vhold_curves:.4f} V)")
+    measured = dict(zip(bands, curves))
+    hold_check = max(abs(np.interp(vhold, VCO_POINTS, curve) / at_hold[band] - 1) for band, curve in measured.items())
+    log(f"curves through vhold agree with the vhold deck within {hold_check * 100:.2f}%")
+    volts, curves = fit.tuning_table(*fill_bands(measured, at_hold, np.array(VCO_POINTS)))
     by_temp = {}
     for temp in DRIFT_TEMPS:
         if temp in drift:
-            hot, _ = tuning_curves(decks.directory / f"vco_{_temp_label(temp)}.raw", DRIFT_POINTS, decks.vdd)
-            by_temp[temp] = fit.tuning_table(DRIFT_POINTS, hot)
+            hot, _ = tuning_curves(decks.directory / f"vco_{_temp_label(temp)}.raw", DRIFT_POINTS, decks.vdd,
+                                   bands=bands)
+            hot_measured = dict(zip(bands, hot))
+            # bands with no temperature deck keep their 25 C ratio to the nearest measured band
+            hot_hold = [float(np.interp(vhold, DRIFT_POINTS, hot_measured[min(bands, key=lambda b: abs(b - band))]))
+                        * at_hold[band] / at_hold[min(bands, key=lambda b: abs(b - band))] for band in range(BANDS)]
+            by_temp[temp] = fit.tuning_table(*fill_bands(hot_measured, hot_hold, np.array(DRIFT_POINTS)))
         else:
             by_temp[temp] = (volts, curves)
-    return {"vco_vctrl": volts, "vco_freq": curves, "vhold_vco": vhold, "drift_curves": by_temp}
+    return {"vco_vctrl": volts, "vco_freq": curves, "vhold_vco": vhold, "drift_curves": by_temp,
+            "vco_hold_freq": at_hold, "vco_bands_used": used, "vco_bands_measured": bands}
 
 
 def _temp_label(temp):
@@ -699,7 +759,6 @@ def _temp_label(temp):
 
 # tracking path
 
-TRACK_BANDS = (0, 5, 10, 15)
 TRACK_OFFSETS = (-0.4, -0.3, -0.15, 0.0, 0.15, 0.3, 0.4)
 
 
@@ -715,22 +774,132 @@ def track_ratio(curves, offsets=TRACK_OFFSETS):
     return [float(value) for value in ratios.mean(axis=0)], float(np.max(np.ptp(ratios, axis=0)))
 
 
-def measure_track_ratio(decks, vhold):
-    """Ring frequency against vtrack with vctrl held at vhold, in a few bands."""
+def measure_track_ratio(decks, vhold, bands):
+    """Ring frequency against vtrack with vctrl held at vhold, in the first, middle and last band in use."""
+    bands = sorted({bands[0], bands[len(bands) // 2], bands[-1]})
     points = [vhold + offset for offset in TRACK_OFFSETS]
     decks.run("vco_track", vco_deck(decks, "clamod blocks: the ring against vtrack at vhold",
-                                    [("vco_track", None, points)], bands=TRACK_BANDS, vtrack=vhold))
-    curves, _ = tuning_curves(decks.directory / "vco_track.raw", points, decks.vdd, bands=TRACK_BANDS)
+                                    [("vco_track", None, points)], bands=bands, vtrack=vhold))
+    curves, _ = tuning_curves(decks.directory / "vco_track.raw", points, decks.vdd, bands=bands)
     ratio, spread = track_ratio(curves)
     log("tracking factor at vhold " + ", ".join(f"{offset:+.2f} V {value:.4f}"
                                                 for offset, value in zip(TRACK_OFFSETS, ratio))
-        + f", bands {TRACK_BANDS} within {spread * 100:.2f}% of each other")
+        + f", bands {bands} within {spread * 100:.2f}% of each other")
     return {"track_offset": list(TRACK_OFFSETS), "track_ratio": ratio, "track_band_spread": spread}
 
 
-def measure_tracking(decks, vhold=None):
-    """The model's track_* fields from the track cell and the ring at vtrack offsets."""
-    raise BenchError("the tracking path has no deck in the blocks bench yet")
+# The track deck: four copies of the cell, each with its own bias block, vctrl through 20 kohm
+# onto the loop filter as the pump drives it, and a stopped ring's vtrack gate as its load.
+# park: hold high from the start, vtrack preset TRACK_PARK_FROM above vhold
+# rate: hold low, vctrl at vhold + TRACK_STEP and then vhold - TRACK_STEP
+# up, down: hold low, vctrl TRACK_DRIVE from vhold, vtrack preset inside the flag, so the
+# integrator slews up to and through the flag threshold
+
+TRACK_PARK_FROM = 0.3
+TRACK_PARK_WITHIN = 1e-3
+TRACK_STEP = 10e-3
+TRACK_DRIVE = 0.3
+# The integrator slews at a few hundred V/s, so the flag slices start just outside the
+# comparator's hysteresis (about 9 mV) and take some 40 us to reach the threshold.
+TRACK_FLAG_START = 0.012
+TRACK_SWAP = 22e-6
+TRACK_STOP = 64e-6
+TRACK_SLOPE = (2e-6, 20e-6)
+TRACK_SLEW_WINDOW = (0.5e-6, 1.5e-6)
+
+
+def track_deck(decks, title, vhold):
+    vdd = decks.vdd
+    lines = [f"* {title}"] + decks.includes()
+    lines.append("\nVdd vdd 0 {vdd}")
+    lines.append("Vhigh high 0 {vdd}")
+    lines.append(".subckt track_slice vctrl_source hold en vtrack vhold flag vdd")
+    lines.append("xbias en icp_ref iota ivco itrk vhold vref vdd 0 bias")
+    for pin in ("icp_ref", "iota"):
+        lines.append(f"xload_{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 "
+                     "nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
+    lines.append("rsource vctrl_source vctrl 20k")
+    lines.append("xlpf vctrl 0 lpf")
+    lines.append("xtrack vctrl vhold hold en itrk vtrack track_end vdd 0 track")
+    lines.append("xring vctrl vhold vref vtrack 0 0 0 0 0 ivco ring_out vdd 0 vco")
+    lines.append("xflag track_end 0 0 vdd vdd flag sky130_fd_sc_hd__buf_1")
+    lines.append(".ends")
+
+    # vctrl follows each slice's own vhold through a unity-gain source, as the pump holds it
+    steps = {"park": "0", "rate": f"pwl(0 {TRACK_STEP:g} {TRACK_SWAP:.4e} {TRACK_STEP:g} "
+                                  f"{TRACK_SWAP + 0.1e-6:.4e} {-TRACK_STEP:g})",
+             "up": f"{TRACK_DRIVE:g}", "down": f"{-TRACK_DRIVE:g}"}
+    for name, step in steps.items():
+        hold = "high" if name == "park" else "0"
+        lines.append(f"\n* {name}")
+        lines.append(f"Efollow_{name} follow_{name} 0 vhold_{name} 0 1")
+        lines.append(f"Vstep_{name} vset_{name} follow_{name} {step}")
+        lines.append(f"x{name} vset_{name} {hold} high vtrack_{name} vhold_{name} flag_{name} vdd track_slice")
+    flag = 0.15 * vdd
+    presets = {"park": vhold + TRACK_PARK_FROM, "rate": vhold,
+               "up": vhold + flag - TRACK_FLAG_START, "down": vhold - flag + TRACK_FLAG_START}
+    lines.append(".ic " + " ".join(f"v(vtrack_{name})={value:.4f}" for name, value in presets.items()))
+
+    lines.append("\n.options method=trap")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("option klu")
+    lines.append(f"tran 10n 3u 0 5n")
+    lines.append("meas tran vh_park find v(vhold_park) at=2.9u")
+    lines.append("let dev_park = abs(v(vtrack_park) - vh_park)")
+    lines.append(f"meas tran park_end when dev_park={TRACK_PARK_WITHIN:g} fall=last")
+    lines.append(f"meas tran up_a find v(vtrack_up) at={TRACK_SLEW_WINDOW[0]:.3e}")
+    lines.append(f"meas tran up_b find v(vtrack_up) at={TRACK_SLEW_WINDOW[1]:.3e}")
+    lines.append(f"meas tran down_a find v(vtrack_down) at={TRACK_SLEW_WINDOW[0]:.3e}")
+    lines.append(f"meas tran down_b find v(vtrack_down) at={TRACK_SLEW_WINDOW[1]:.3e}")
+    lines.append("let slew = ((up_b - up_a) - (down_b - down_a))/2/"
+                 f"{TRACK_SLEW_WINDOW[1] - TRACK_SLEW_WINDOW[0]:.3e}")
+    for name in ("park_end", "slew"):
+        lines.append(f'echo "{name} = $&{name}" @ECHO@')
+    lines.append("destroy all")
+
+    lines.append(f"tran 50n {TRACK_STOP:.4e} 0 0.2u")
+    start, end = TRACK_SLOPE
+    lines.append(f"meas tran plus_a find v(vtrack_rate) at={start:.4e}")
+    lines.append(f"meas tran plus_b find v(vtrack_rate) at={end:.4e}")
+    lines.append(f"meas tran minus_a find v(vtrack_rate) at={TRACK_SWAP + start:.4e}")
+    lines.append(f"meas tran minus_b find v(vtrack_rate) at={TRACK_SWAP + end:.4e}")
+    lines.append(f"let slope_plus = (plus_b - plus_a)/{end - start:.4e}")
+    lines.append(f"let slope_minus = (minus_b - minus_a)/{end - start:.4e}")
+    lines.append("meas tran vh_up find v(vhold_up) at=1u")
+    lines.append("meas tran vh_down find v(vhold_down) at=1u")
+    lines.append(f"meas tran t_up when v(flag_up)={vdd / 2:g} rise=1")
+    lines.append(f"meas tran t_down when v(flag_down)={vdd / 2:g} rise=1")
+    lines.append("meas tran v_up find v(vtrack_up) at=t_up")
+    lines.append("meas tran v_down find v(vtrack_down) at=t_down")
+    lines.append("let flag_up = v_up - vh_up")
+    lines.append("let flag_down = v_down - vh_down")
+    for name in ("slope_plus", "slope_minus", "flag_up", "flag_down"):
+        lines.append(f'echo "{name} = $&{name}" @ECHO@')
+    lines.append("quit")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def measure_tracking(decks, vhold, bands):
+    """The model's track_* fields: the ring against vtrack, and the cell's rate, slew, park and flag."""
+    figures = measure_track_ratio(decks, vhold, bands)
+    text = decks.run("track", track_deck(decks, "clamod blocks: tracking path", vhold))
+    park_end = printed(text, "park_end")
+    slew = printed(text, "slew")
+    flags = printed(text, "flag_up"), -printed(text, "flag_down")
+    plus, minus = printed(text, "slope_plus"), printed(text, "slope_minus")
+    if not (plus > 0 > minus) or slew <= 0:
+        raise BenchError(f"the tracking cell integrates the wrong way ({plus:.3g} and {minus:.3g} V/s at "
+                         f"vctrl - vhold of +-{TRACK_STEP * 1e3:.0f} mV, slew {slew:.3g} V/s)")
+    rate = (plus - minus) / (2 * TRACK_STEP)
+    offset = -TRACK_STEP * (plus + minus) / (plus - minus)
+    park = park_end / np.log(TRACK_PARK_FROM / TRACK_PARK_WITHIN)
+    log(f"tracking cell: {rate:.4g} V/s per volt, offset {offset * 1e3:+.2f} mV, slew {slew:.4g} V/s, "
+        f"parked within {TRACK_PARK_WITHIN * 1e3:g} mV in {park_end * 1e9:.0f} ns, flag at "
+        f"{flags[0] * 1e3:+.0f} and {-flags[1] * 1e3:+.0f} mV")
+    return {**figures, "track_rate": rate, "track_slew": slew, "track_park": park, "track_end": min(flags)}
 
 
 # tables
@@ -749,6 +918,8 @@ def measure_blocks(decks, corner, temp):
 
     if abs(vco["vhold_vco"] - pump["vhold"]) > 5e-3:
         raise BenchError(f"vhold differs between decks ({vco['vhold_vco']:.4f} and {pump['vhold']:.4f} V)")
+    tracking = measure_tracking(decks, vco["vhold_vco"], vco["vco_bands_used"])
+    track_band_spread = tracking.pop("track_band_spread")
     # the loop bench's icode, until the model's icode table is known
     icode_nominal = 4
     tables = {
@@ -771,7 +942,7 @@ def measure_blocks(decks, corner, temp):
         "retime_delay": dtc["retime_delay"],
         "bb_offset": bb["bb_offset"],
         "mon_divide": MON_DIVIDE,
-        **measure_tracking(decks),
+        **tracking,
         "source": source_text(decks),
     }
     extras = {
@@ -786,6 +957,10 @@ def measure_blocks(decks, corner, temp):
         "vctrl_extra_c": lpf["vctrl_extra_c"],
         "filter_model_miss": lpf["filter_model_miss"],
         "pfd_pin_skew": pfd["pin_skew"],
+        "track_band_spread": track_band_spread,
+        "vco_hold_freq": vco["vco_hold_freq"],
+        "vco_bands_used": vco["vco_bands_used"],
+        "vco_bands_measured": vco["vco_bands_measured"],
         "drift_curves": {_temp_key(key): {"vco_vctrl": [float(v) for v in volts],
                                           "vco_freq": [[float(v) for v in curve] for curve in curves]}
                          for key, (volts, curves) in vco["drift_curves"].items()},
@@ -831,53 +1006,38 @@ def settle_bleed(tables, extras, directory):
 
 
 def loop_figures(block_tables):
-    """Crossover and sampled phase margin over every band and every channel the band can reach,
-    at both ends of the band's occupied range, with the logic's reset icode table, as the chip
-    has it at every corner. The table that this corner's own Kvco would give is logged beside it."""
+    """Crossover and sampled phase margin with the logic's reset icode table, as the chip has it
+    at every corner: every channel locked at vhold in the band that the search leaves it in, with
+    the tracking factor that holds it there, and both ends of each such band's acquisition range
+    with the tracking path parked. The table that this corner's own Kvco would give is logged."""
     icodes = list(RESET_ICODES)
     log(f"icode table from this corner's Kvco at each band's lock point {model.icode_table(block_tables)}, "
         f"reset table {icodes}")
-    crossovers, margins, cases = [], [], 0
-    worst = {}
-    for band in range(BANDS):
-        low, high = block_tables.occupied_range(band)
-        curve = block_tables.vco_freq[band]
-        for nf in CHANNELS:
-            if not curve[0] <= nf * REFERENCE_HZ <= curve[-1]:
-                continue
-            for vctrl in (low, high):
-                crossover, margin = model.sampled_loop(block_tables, band, nf, vctrl, icodes[band])
-                if not (np.isfinite(crossover) and np.isfinite(margin)):
-                    raise BenchError(f"the sampled loop has no crossover at band {band}, N.F {nf}, {vctrl:.3f} V")
-                crossovers.append(crossover)
-                margins.append(margin)
-                cases += 1
-                for key, value, better in (("bw_min", crossover, min), ("bw_max", crossover, max),
-                                           ("pm_min", margin, min)):
-                    if key not in worst or better(value, worst[key][0]) == value:
-                        worst[key] = (value, band, nf, vctrl)
-    if not cases:
-        raise BenchError("no band reaches any channel")
-
-    # settled: the tracking path has brought vctrl back to vhold in the band the search chose
+    cases = []
     for nf in CHANNELS:
         band, factor = tracked_band(block_tables, nf)
-        vhold = block_tables.vhold
-        crossover, margin = model.sampled_loop(block_tables, band, nf, vhold, icodes[band], factor=factor)
+        cases.append((band, nf, block_tables.vhold, factor))
+    for band in sorted({case[0] for case in cases}):
+        for vctrl in block_tables.acquisition_range(band):
+            nf = block_tables.vco_frequency(band, vctrl) / REFERENCE_HZ
+            cases.append((band, nf, vctrl, 1.0))
+
+    crossovers, margins, worst = [], [], {}
+    for band, nf, vctrl, factor in cases:
+        crossover, margin = model.sampled_loop(block_tables, band, nf, vctrl, icodes[band], factor=factor)
         if not (np.isfinite(crossover) and np.isfinite(margin)):
-            raise BenchError(f"the sampled loop has no crossover at band {band}, N.F {nf}, tracked at vhold")
+            raise BenchError(f"the sampled loop has no crossover at band {band}, N.F {nf:.5f}, {vctrl:.3f} V")
         crossovers.append(crossover)
         margins.append(margin)
-        cases += 1
         for key, value, better in (("bw_min", crossover, min), ("bw_max", crossover, max),
                                    ("pm_min", margin, min)):
             if key not in worst or better(value, worst[key][0]) == value:
-                worst[key] = (value, band, nf, vhold)
+                worst[key] = (value, band, nf, vctrl)
     for key, (value, band, nf, vctrl) in worst.items():
         log(f"{key} {value / 1e6 if key.startswith('bw') else value:.3f} at band {band}, N.F {nf:.5f}, "
             f"vctrl {vctrl:.3f} V, icode {icodes[band]}")
     return {"bw_min_mhz": min(crossovers) / 1e6, "bw_max_mhz": max(crossovers) / 1e6,
-            "pm_min_deg": min(margins), "cases": cases, "icodes": icodes}
+            "pm_min_deg": min(margins), "cases": len(cases), "icodes": icodes}
 
 
 def tracked_band(block_tables, nf):
@@ -958,7 +1118,8 @@ def drift_figures(block_tables, drift_curves):
         f"{worst[1]}: {worst[2]:+.3f} V cold, {worst[3]:+.3f} V hot), flag at {end:.3f} V")
     within = reach < end
 
-    figures = {"drift_track_offset_max_v": reach, "drift_vctrl_offset_max_v": 0.0}
+    figures = {"drift_track_offset_max_v": reach, "drift_vctrl_offset_max_v": 0.0,
+               "drift_track_margin_mv": (end - reach) * 1e3}
     for label, case in (("up", max(cases, key=lambda case: case[4])), ("down", min(cases, key=lambda case: case[4]))):
         offset, frequency_error, flagged = _warm_up(cold, hot, *case[:3])
         log(f"edge model, largest search offset {label} (N.F {case[0]:.5f}, band {case[1]}, tracking "

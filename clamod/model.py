@@ -60,6 +60,8 @@ HOLD_TIME_CONSTANT = 0.3e-6
 DIV_CLK_HIGH_CYCLES = 4
 SEARCH_COUNT = REFERENCE_FREQUENCY / 8
 DRIFT_ALLOWANCE = 0.03
+# margin of the acquisition range, which the tracking path leaves free of drift
+ACQUISITION_MARGIN = 0.015
 
 # The ring never stops while enabled, so a curve extended past its table is
 # floored at this share of its slowest point
@@ -288,6 +290,15 @@ class BlockTables:
         count = SEARCH_COUNT / centre[band]
         return (step_down / 2 + count + DRIFT_ALLOWANCE, step_up / 2 + count + DRIFT_ALLOWANCE)
 
+    def acquisition_range(self, band):
+        """vctrl over which the loop acquires in a band with the tracking path parked: from vhold,
+        half the step to each neighbour, one search count and ACQUISITION_MARGIN, inside the window."""
+        centre = self.vco_frequency(band, self.vhold)
+        down, up = (need - DRIFT_ALLOWANCE + ACQUISITION_MARGIN for need in self.reach_need(band))
+        low = self.lock_vctrl(band, centre * (1 - down))
+        high = self.lock_vctrl(band, centre * (1 + up))
+        return (min(max(low, self.window[0]), self.vhold), max(min(high, self.window[1]), self.vhold))
+
     def occupied_range(self, band):
         """vctrl from the lowest to the highest lock the band must hold, inside the window."""
         centre = self.vco_frequency(band, self.vhold)
@@ -338,6 +349,16 @@ def nominal_tables():
         track_end=TRACK_END, source="nominal values of the plan")
 
 
+def track_time_constant(tables):
+    """Time constant of the tracking path in the locked loop, K / (rate·k_t), with K = Kvco/f and
+    k_t = d ln f / d vtrack at mid-range, K the mean over the bands at vhold."""
+    ratios = [tables.kvco(band, tables.vhold) / tables.vco_frequency(band, tables.vhold) for band in range(BANDS)]
+    centre = tables.track_offset.index(0.0)
+    slope = ((tables.track_ratio[centre + 1] - tables.track_ratio[centre - 1])
+             / (tables.track_offset[centre + 1] - tables.track_offset[centre - 1]) / tables.track_ratio[centre])
+    return float(np.mean(ratios)) / (tables.track_rate * slope)
+
+
 def nominal_track_rate():
     """dvtrack/dt per volt of vctrl - vhold that gives the plan's time constant in the loop.
 
@@ -350,13 +371,18 @@ def nominal_track_rate():
 
 # icode table
 
-def icode_table(tables, nf=NOMINAL_N):
-    """icode per band that keeps Icp·Kvco/N nearest the plan's 75 µA · 200 MHz/V / nf.
+# Icp and Kvco at N = 20 that give the specification's 3 MHz with the filter's R, C1 and C2
+TABLE_ICP = 61e-6
+TABLE_KVCO = 250e6
 
-    A band's lock point is taken at vhold, the centre of the channels the
-    search gives it, with N its own frequency there over the reference.
+
+def icode_table(tables, nf=NOMINAL_N):
+    """icode per band that keeps Icp·Kvco/N nearest 61 µA · 250 MHz/V / 20.
+
+    A band's lock point is vhold, where the tracking path holds every locked
+    channel, with N its own frequency there over the reference.
     """
-    target = NOMINAL_ICP * NOMINAL_KVCO / nf
+    target = TABLE_ICP * TABLE_KVCO / nf
     table = []
     for band in range(BANDS):
         n = tables.vco_frequency(band, tables.vhold) / REFERENCE_FREQUENCY
