@@ -22,8 +22,8 @@ GEAR_SHIFT = 4
 COUNT_MASK = 0xFFF
 
 # Reset values of the icode table (band 0 first) and the reach register, as the RTL's parameters hold them
-ICODE_RESET = (3,) * 16
-REACH_RESET = 3
+ICODE_RESET = (2,) * 16
+REACH_RESET = 6
 
 
 def nf_word(nint, frac):

@@ -11,8 +11,8 @@
 // smallest end-band reach from vhold, in counts, that the oscillator bench found
 // over the corners and crossings (3.04 at ss, 1.71 V, -40 C).
 module clamod_logic #(
-    parameter logic [63:0] ICODE_RESET = {16{4'd3}},
-    parameter logic [7:0]  REACH_RESET = 8'd3
+    parameter logic [63:0] ICODE_RESET = {16{4'd2}},
+    parameter logic [7:0]  REACH_RESET = 8'd6
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

@@ -8,8 +8,8 @@
 // was and answers with pslverr.
 
 module clamod_regs #(
-    parameter logic [63:0] ICODE_RESET = {16{4'd3}},
-    parameter logic [7:0]  REACH_RESET = 8'd3
+    parameter logic [63:0] ICODE_RESET = {16{4'd2}},
+    parameter logic [7:0]  REACH_RESET = 8'd6
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
