@@ -17,12 +17,10 @@ T {output mirrors} 1420 -180 0 0 0.4 0.4 {}
 T {MPO matches MP3, with its drain also one Vgs above ground.
 MNO is wide for a low Vdsat and good output compliance.
 icp_ref and iota are 1:1 copies of MNO (10 uA).} 1420 380 0 0 0.2 0.2 {}
-T {ivco mix} 2040 40 0 0 0.4 0.4 {}
-T {dVgs/R share of ivco at 27 C
-0.325 with MOVCO W=2.84 and MOVCP nf=13
-0.35 with 2.76 and 14
-0.375 with 2.65 and 15
-0.40 with 2.55 and 16} 2040 380 0 0 0.2 0.2 {}
+T {ivco} 2040 40 0 0 0.4 0.4 {}
+T {ivco is a plain Vgs/R copy. Any share of the
+dVgs/R current widened the ring's rise over
+-40 to 125 C at every corner.} 2040 380 0 0 0.2 0.2 {}
 T {dVgs/R core} -60 580 0 0 0.4 0.4 {}
 T {MQ1 runs in weak inversion at 1 uA. MQ2 is eight MQ1s with the
 same finger width, and 1 uA = n Ut ln 8 / RQ.} -60 1160 0 0 0.2 0.2 {}
@@ -110,12 +108,8 @@ N 1660 320 1860 320 {lab=no}
 N 1860 320 2060 320 {lab=no}
 N 1700 150 1700 190 {lab=icp_ref}
 N 1900 150 1900 190 {lab=iota}
-N 2300 250 2300 270 {lab=vss}
-N 2300 220 2330 220 {lab=vss}
 N 2100 150 2100 190 {lab=ivco}
-N 2100 150 2300 150 {lab=ivco}
-N 2300 150 2300 190 {lab=ivco}
-N 2300 150 2380 150 {lab=ivco}
+N 2100 150 2180 150 {lab=ivco}
 N 20 710 20 730 {lab=vdd}
 N 20 760 50 760 {lab=vdd}
 N -20 650 -20 760 {lab=q2}
@@ -334,7 +328,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 220 0 0 {name=MOOTA W=4 L=2 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=MOVCO W=2.65 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=MOVCO W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -349,14 +343,7 @@ C {lab_pin.sym} 2100 270 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 2130 220 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 1700 150 0 1 {name=l42 lab=icp_ref}
 C {lab_pin.sym} 1900 150 0 1 {name=l43 lab=iota}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 220 0 0 {name=MOVCP W=15 L=2 nf=15 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2260 220 0 0 {name=l44 lab=nq}
-C {lab_pin.sym} 2300 270 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 2330 220 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 2380 150 0 1 {name=l47 lab=ivco}
+C {lab_pin.sym} 2180 150 0 1 {name=l47 lab=ivco}
 C {sky130_fd_pr/pfet_01v8.sym} 0 760 0 0 {name=MQP1 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
