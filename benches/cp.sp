@@ -201,6 +201,11 @@ let cv = imag(-i(vforce))/(2*pi*30e6)*1e15
 let vctrl_cap_ff = real(cv)
 echo "vctrl_cap_ff = $&vctrl_cap_ff"
 
+* the pump's own conductance on vctrl, filter current taken out
+ac lin 1 10meg 10meg
+let gpump = real(-i(vforce) - i(vmeas_lpf))*1e6
+echo "pump_conductance_10mhz_us = $&gpump"
+
 * icode 0
 setplot dc1
 meas dc up0 find iout at=0.85

@@ -213,7 +213,7 @@ C {lab_pin.sym} 1300 410 0 0 {name=l82 lab=rsup}
 C {lab_pin.sym} 1300 470 0 0 {name=l83 lab=rx}
 C {lab_pin.sym} 1300 440 0 0 {name=l84 lab=rsup}
 T {always-on copy of up switch} 1320 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MRDNS W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MRDNS W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1580 440 0 0 {name=l85 lab=vdd}
 C {lab_pin.sym} 1620 410 0 0 {name=l86 lab=rx}
 C {lab_pin.sym} 1620 470 0 0 {name=l87 lab=rsdn}
 C {lab_pin.sym} 1620 440 0 0 {name=l88 lab=vss}
-T {always-on copy of dn switch} 1640 370 0 0 0.2 0.2 {}
+T {always-on copy of dn switch, over a quarter of MDNO since narrow devices run a higher Vt} 1640 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 440 0 0 {name=MRDN W=10 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -339,7 +339,7 @@ C {lab_pin.sym} 660 850 0 0 {name=l138 lab=vdd}
 C {lab_pin.sym} 660 910 0 0 {name=l139 lab=ratp}
 C {lab_pin.sym} 660 880 0 0 {name=l140 lab=vdd}
 T {tail 20 uA} 680 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=MBN1 W=160 L=1 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 880 0 0 {name=MBN1 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -347,8 +347,8 @@ C {lab_pin.sym} 940 880 0 0 {name=l141 lab=oin}
 C {lab_pin.sym} 980 850 0 0 {name=l142 lab=bpd}
 C {lab_pin.sym} 980 910 0 0 {name=l143 lab=btn}
 C {lab_pin.sym} 980 880 0 0 {name=l144 lab=vss}
-T {wide, low Vgs at hold current} 1000 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 880 0 0 {name=MBN2 W=160 L=1 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+T {low Vgs at hold current, light gate on oin} 1000 810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 880 0 0 {name=MBN2 W=80 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 1260 880 0 0 {name=l145 lab=dummy}
 C {lab_pin.sym} 1300 850 0 0 {name=l146 lab=dummy}
 C {lab_pin.sym} 1300 910 0 0 {name=l147 lab=btn}
 C {lab_pin.sym} 1300 880 0 0 {name=l148 lab=vss}
-T {wide, low Vgs at hold current} 1320 810 0 0 0.2 0.2 {}
+T {low Vgs at hold current, light gate on oin} 1320 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 880 0 0 {name=MBL1 W=80 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -510,11 +510,11 @@ C {lab_pin.sym} 1620 1290 0 0 {name=l214 lab=vsense}
 C {lab_pin.sym} 1620 1350 0 0 {name=l215 lab=oin}
 C {lab_pin.sym} 1620 1320 0 0 {name=l216 lab=vdd}
 T {passes high vctrl} 1640 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1920 1320 0 0 {name=RSENSE W=0.35 L=54 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1920 1320 0 0 {name=RSENSE W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1920 1290 0 0 {name=l217 lab=vctrl}
 C {lab_pin.sym} 1920 1350 0 0 {name=l218 lab=vsense}
 C {lab_pin.sym} 1900 1320 0 0 {name=l219 lab=vss}
-T {hides amplifier inputs from vctrl} 1960 1250 0 0 0.2 0.2 {}
+T {1.2 to 1.6 Mohm, hides amplifier inputs from vctrl} 1960 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 1320 0 0 {name=MSELH W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -681,10 +681,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1980 0 0 {name=CDUM model=cap_mim_m3_1 W=4
 C {lab_pin.sym} 320 1950 0 0 {name=l292 lab=dummy}
 C {lab_pin.sym} 320 2010 0 0 {name=l293 lab=vss}
 T {holds dummy through pulse imbalance} 360 1910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1980 0 0 {name=CRX model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1980 0 0 {name=CRX model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 1950 0 0 {name=l294 lab=rx}
 C {lab_pin.sym} 640 2010 0 0 {name=l295 lab=vss}
-T {dominant pole of replica loop} 680 1910 0 0 0.2 0.2 {}
+T {replica loop pole, small because MDN copies 4x its current into dummy} 680 1910 0 0 0.2 0.2 {}
 C {capa.sym} 960 1980 0 0 {name=Cwire_sup m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 960 1950 0 0 {name=l296 lab=sup}
 C {lab_pin.sym} 960 2010 0 0 {name=l297 lab=vss}
