@@ -20,6 +20,10 @@ The oscillator bench first read each level 3 ns after a 0.05 V step, before the 
 
 A PMOS source follower that lifts vctrl into the V-to-I lagged each 12 ns level by tens of nanoseconds when only 1.3 µA pulled its output up into about 0.5 pF, which showed as a Kvco ratio of 0.27 to 0.39 at ss and −40 °C where a DC sweep gave 0.6 to 1.0. With about 10 µA and a smaller device behind it the ratio there rose to 0.85. That design is recorded with the oscillator attempts and was not taken in.
 
+The mirrored ring (every stage current a mirror of a centre share and a tuning share) took several passes. The V-to-I pairs' gate charge kicked vref at every cycle, and through the shared divider it moved vhold, so vref now reaches the pairs through an RC of about 100 kohm and 1.8 pF. The P pair's degeneration had to be longer than the N pair's to keep Kvco flat at the bottom of the window. With the tracking devices at longer lengths the tracking factor sagged at ss and -40 C, so they are short. A ring whose bias block is off left n2 and n3 floating, and the enable now parks all three nodes. The first oscillator bench stepped vtrack inside the main run, where the V-to-I's 8 ns settling spilled into the next level, so the tracking ends and the temperature and supply runs now stand in runs of their own.
+
+The bias block first fed the ring 0.375 of its dVgs/R current mixed into the Vgs/R copy, the share that a study of an earlier ring at constant current had suggested. With the mirrored ring, whose narrow starvers already make it faster when hot, that widened the ring's rise at vhold from -40 to 125 C to 25.5 to 29.5% at ss, 1.71 V, -40 C and 32.8 to 35.8% at ff, 1.71 V, 125 C, and the tracking path's reach fell 10.6 and 16.9% short. ivco is again a plain Vgs/R copy, which leaves 9.6 to 17.3% over both crossings and at least 3.7% of tracking margin.
+
 Divider and retiming flop
 -------------------------
 
@@ -71,9 +75,18 @@ The first bleed DAC gave +0.13% and -0.53% of Icp at tt instead of +-0.3%. The s
 
 Scratch decks for the pump read the bleed DAC at 0.30 to 0.45% of Icp, but the same netlist under ``signoff sim`` gave 0.46 to 0.62%. The scratch decks ran without the ``set ngbehavior=hsa`` line that signoff puts in its ``.spiceinit``, and that mode changes how multi-finger devices are evaluated, so ratios between devices with different finger counts moved. Scratch runs now copy signoff's ``.spiceinit``, and the reference device was resized from runs made that way.
 
-At the slow and cold crossing (ss, -40 C, 1.71 V) the net charge of a locked-like cycle reaches -14% of Icp times the pulse width at vctrl 1.2 V and -30% at 1.3 V, and hold from 1.8 V takes 1.2 us. Most of the error charge arrives during the 190 ps pulse, and a trial that lifted the dummy buffer's pair drains by 0.3 V cut the dummy offset at 1.3 V but left the charge unchanged, so the buffer is not the main cause. The suspected cause is the high PMOS threshold at -40 C: the up steering pair then conducts only within about 0.2 V of ground on its gates, which leaves a gap in each edge where neither switch carries the up current. Half-size charge-cancelling switches on vctrl made every corner worse and were dropped. This case is not mended and is listed as a miss.
+At the slow and cold crossing (ss, -40 C, 1.71 V) the net charge of a locked-like cycle reached -14% of Icp times the pulse width at vctrl 1.2 V and -30% at 1.3 V, and hold from 1.8 V took 1.2 us. A trial that lifted the dummy buffer's pair drains by 0.3 V left the charge unchanged, and half-size charge-cancelling switches on vctrl made every corner worse. With the present buffer it is 8.5% over 0.5 to 1.2 V and 17.8% out to 0.4 and 1.3 V. The cause is the dummy buffer's DC offset: dummy sits 5 to 13 mV below vctrl over 0.5 to 1.2 V and about 33 mV below at 1.3 V, and each switch edge shares about 55 fF of source-node charge through it. Part of the offset is the up and down currents' difference over the buffer's gm, so more tail current helps in mid-range, but above 1.1 V the n half of the buffer runs out of headroom and more tail makes it worse. A buffer whose offset does not follow its input level (for example with cascoded mirrors) was not tried. This case is listed as a miss.
+
+The 0.42 um replica down switch (MRDNS) has a higher threshold than the 1.5 um main switches, and at the slow and cold crossing its node sat 59 mV below the main one, so the down current ran 2% high. It is now 0.5 um wide, which brought the held-on mismatch there from 1.96 to 1.33%.
+
+The pump loaded vctrl through its hold-sense path. The 61 kohm sense resistor fed about 0.5 pF of buffer gates, which added 16 uS at 100 MHz, and the dummy node rang near 8 to 10 MHz. The review's cure, a buffer of lower bandwidth, made the peak worse: a smaller input pair left dummy/oin peaking at 2.5 to 2.7, and a quarter of the tail current raised it to 3.2 at 5 MHz. With the replica loop's bias held at AC ground the response was flat. The replica loop charges CRX through MRDN, MDN copies four times that current into dummy, and the buffer's output impedance turns it into voltage, so a weaker buffer peaks more. CRX is now 22 um square instead of 44.5 um, which leaves a peak of 1.11. The sense resistor first became 0.35/1080, but high-poly resistance is lowest at ff and -40 C (about 0.93 Mohm), which left 1.08 uS there, so it is 0.35/1400. The hold buffer's pair is 80/0.5 instead of 160/1, for a lighter gate on oin. vctrl's admittance now misses R, C1 and C2 by 1.75 to 1.96% from 100 kHz to 25 MHz in scratch .ac decks at tt, ss and ff, where it missed by 46 to 54%.
 
 The first pump bench with the real PFD turned the pulse drivers of its other runs off by swapping their rails. The driver's source and drain then swapped too, it conducted, and the balance read −25.7 ps. The drivers now reach the pump through series links that the balance run opens.
+
+Tracking path
+-------------
+
+The first tracking integrator ran its transconductor from itrk/400, which gave 39 nS at tt. The ring's tracking gain is about 1.9 per volt at mid-range, far more than the plus and minus 21% that the range needs, so the path's time constant in the locked loop came to 48 us against the plan's 100 us. The tail is now itrk/560 (28 nS at tt), for about 70 us.
 
 Bias
 ----
@@ -101,6 +114,8 @@ clk_out ran at 41.8% duty with the real VCO driving it, while the buffer's own b
 Skew in the first stage was tried first. Swapping its sizes (0.42/0.9) overcorrected to 57 to 61% at ss, and a milder 0.42/0.42 left 45.9% at ff and 900 MHz, 0.9 points inside the limit, with 7.4 points of spread. Skewing the first two stages together swallowed clk_out's pulses at ss and 1.1 GHz. A weak NMOS in the third stage moved the duty the wrong way (33 to 37%), because that stage's output is inverted from clk_out. A skewed last stage gave only 4 to 8 points before its fall time passed 150 ps at ss. A PMOS of 2.5 µm in the third stage (p/n 0.9) gives 47.5 to 52.2% at every corner with the edges unchanged.
 
 The first run of the new bench at ff spent over 17 minutes of CPU in ngspice's default transient operating point after gmin and source stepping failed. The bench now bounds it to 200 ns with the ring held off by en, as the loop bench does.
+
+With the mirrored ring the VCO's output is high for 46 to 48% of a period, not 41 to 44%, and the third stage's weak pull-up, sized for the old ring, put clk_out at 55.7% at tt and 1.09 GHz against 55%. The pull-up is now 4 um (p/n 1.4), which gives 48.5 to 50.7% at tt, ss and ff.
 
 MASH logic
 ----------
@@ -133,7 +148,11 @@ Plain superposition of the DTC's eight bit weights missed the measured codes by 
 
 With the gain's reset of 80 codes a period and the plain LMS step, the model's cold start took 47.3 µs at ss and 25.0 µs at ff, where the gain must reach 46.5 and 100. Eight times the step for the first 1024 updates gave 21.1 and 19.0 µs, and a coarser gear (16 or 32 times for 1024 updates) left the gain too noisy and took 36 µs at ss. Sixteen times for the first 127 updates gives 17.8, 18.5 and 17.9 µs at tt, ss and ff.
 
-The filter's admittance at vctrl does not fit R, C1 and C2 once the pump and the oscillator sit on the node: with hold off the pump adds about 16 µS at high frequency, and with the oscillator there is a resonance near 8 to 12 MHz. The tables carry the cell's own R, C1 and C2 plus the node's high-frequency capacitance, and the bench prints the miss. The cause is not confirmed.
+The filter's admittance at vctrl does not fit R, C1 and C2 once the pump and the oscillator sit on the node: with hold off the pump adds about 16 µS at high frequency, and with the oscillator there is a resonance near 8 to 12 MHz. The tables carry the cell's own R, C1 and C2 plus the node's high-frequency capacitance, and the bench prints the miss. The cause was the pump's hold-sense path, mended in the pump (see Charge pump).
+
+The tuning decks first read each level 3.5 ns after the step. The mirrored ring's V-to-I and its replica take about 8 ns to settle, and band 10 gave a single edge in its window at vtrack 0.3 V below vhold. Levels now dwell 14 ns and are read over their last 6 ns.
+
+The first tracking deck looked for the range flag within 3 us of a start 40 mV inside it. The integrator slews at only about 0.3 V/ms, so the flag never came. The flag slices now start 12 mV inside the threshold, just past the comparator's hysteresis, and run 64 us.
 
 DTC code timing
 ---------------
@@ -154,6 +173,8 @@ The first cal_fail counted only updates in a row with a coefficient exactly at i
 ``python3 -m clamod.logic_bench --out`` with a relative folder failed, because vvp runs inside the folder and was handed a path relative to the project. The image path is now made absolute, and a test covers a relative folder.
 
 Run as ``python3 -m clamod.logic_cases``, the cocotb runner was handed the case module as ``__main__``, so no case ran and the bench exited 1. The module is now named ``clamod.logic_cases`` explicitly.
+
+The cocotb loop bench first read X on STATUS bits 11 and 12, because track_end was left undriven and its Z passed through the synchroniser. The harness now drives track_end from the start. The first stimulus of the lower flag case moved the ring by a fixed 2%, which left vtrack 0.266 V from vhold, short of the 0.27 V flag, and the stimulus is now computed from the tracking factor to end 0.02 V past the flag.
 
 Loop model
 ----------
