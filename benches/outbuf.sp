@@ -11,10 +11,10 @@ outbuf: duty, edges and power into 100 fF, driven by the loaded VCO near 900 and
 * band (0 fastest) and vctrl of each copy at each corner
 .param is_ss={vdd < 1.755 ? 1 : 0}
 .param is_ff={vdd > 1.845 ? 1 : 0}
-.param band_lo={is_ss ? 2 : (is_ff ? 12 : 6)}
-.param vc_lo={is_ss ? 0.77 : (is_ff ? 0.90 : 0.89)}
-.param band_hi={is_ss ? 0 : (is_ff ? 8 : 3)}
-.param vc_hi={is_ss ? 0.93 : (is_ff ? 0.88 : 0.86)}
+.param band_lo={is_ss ? 4 : (is_ff ? 9 : 5)}
+.param vc_lo={is_ss ? 0.93 : (is_ff ? 0.985 : 0.75)}
+.param band_hi={is_ss ? 1 : (is_ff ? 6 : 3)}
+.param vc_hi={is_ss ? 0.77 : (is_ff ? 0.96 : 0.87)}
 
 * The oscillator and every block on vco_out but the output buffer
 .subckt vco_loaded vc_src b0 b1 b2 b3 en vco_out vdd vss

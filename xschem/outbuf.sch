@@ -44,11 +44,11 @@ C {lab_pin.sym} 280 0 0 0 {name=l13 lab=s1}
 C {lab_pin.sym} 320 -30 0 0 {name=l14 lab=s2}
 C {lab_pin.sym} 320 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M5 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M5 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {weak pull-up: s3 rises late, which lengthens clk_out's short high phase} 640 -120 0 0 0.2 0.2 {}
+T {weaker pull-up than pull-down: s3 rises late, which lengthens the VCO's 46 to 48% high phase} 640 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 -100 0 0 {name=l17 lab=s2}
 C {lab_pin.sym} 620 -130 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 620 -70 0 0 {name=l19 lab=s3}
@@ -57,7 +57,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 W=2.8 L=0.15 nf=2 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {p/n 0.9, the duty correction; here it spreads least over corners} 640 -20 0 0 0.2 0.2 {}
+T {p/n 1.4 sets the duty correction} 640 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 0 0 0 {name=l21 lab=s2}
 C {lab_pin.sym} 620 -30 0 0 {name=l22 lab=s3}
 C {lab_pin.sym} 620 30 0 0 {name=l23 lab=vss}
