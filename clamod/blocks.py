@@ -800,10 +800,10 @@ TRACK_PARK_WITHIN = 1e-3
 TRACK_STEP = 10e-3
 TRACK_DRIVE = 0.3
 # The integrator slews at a few hundred V/s, so the flag slices start just outside the
-# comparator's hysteresis (about 9 mV) and take some 40 us to reach the threshold.
+# comparator's hysteresis (about 9 mV) and take some 40 to 80 us to reach the threshold.
 TRACK_FLAG_START = 0.012
 TRACK_SWAP = 22e-6
-TRACK_STOP = 64e-6
+TRACK_STOP = 120e-6
 TRACK_SLOPE = (2e-6, 20e-6)
 TRACK_SLEW_WINDOW = (0.5e-6, 1.5e-6)
 

@@ -152,7 +152,7 @@ The filter's admittance at vctrl does not fit R, C1 and C2 once the pump and the
 
 The tuning decks first read each level 3.5 ns after the step. The mirrored ring's V-to-I and its replica take about 8 ns to settle, and band 10 gave a single edge in its window at vtrack 0.3 V below vhold. Levels now dwell 14 ns and are read over their last 6 ns.
 
-The first tracking deck looked for the range flag within 3 us of a start 40 mV inside it. The integrator slews at only about 0.3 V/ms, so the flag never came. The flag slices now start 12 mV inside the threshold, just past the comparator's hysteresis, and run 64 us.
+The first tracking deck looked for the range flag within 3 us of a start 40 mV inside it. The integrator slews at only about 0.3 V/ms, so the flag never came. The flag slices now start 12 mV inside the threshold, just past the comparator's hysteresis, and run 120 us.
 
 DTC code timing
 ---------------
