@@ -38,7 +38,7 @@ Ports of the loop top
      - bleed DAC, bleed4 the sign (1 sinks from vctrl), LSB 0.02% of Icp
    * - hold
      - in
-     - parks vctrl at vhold
+     - parks vctrl and vtrack at vhold
    * - p0 to p3
      - in
      - divider modulus, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0
@@ -54,6 +54,9 @@ Ports of the loop top
    * - early
      - out
      - bang-bang sign, 1 when fb came first
+   * - track_end
+     - out
+     - tracking path near the end of its range (vtrack more than 0.15 of vdd from vhold)
    * - mon_clk
      - out
      - oscillator divided by 16
@@ -72,9 +75,9 @@ The block figures below come from ``signoff sim signoff/clamod.toml BENCH --corn
 Oscillator
 ~~~~~~~~~~
 
-Three current-starved stages run from a degenerated V-to-I (an NMOS with 12 kΩ of res_high_po in its source) plus a 10 µA floor from ivco. Each stage's supply path is a starving device in parallel with a fixed device, so the ring is only lightly starved. A binary bank of MIM units (3.4 fF unit) sits on every ring node behind an NMOS switch, so an off unit's plate is held at vss by its MIM rather than left floating.
+The ring has three current-starved stages, and every stage current is a mirror. The centre share is a copy of ivco, the bias block's Vgs/R current. The tuning share comes from a V-to-I built from two degenerated pairs: the N pair takes the larger of vctrl and vref and the P pair the smaller, so the N side tunes above vref and the P side below it, and the hand-over sits at vref alone (0.40 of vdd, from the bias block's divider, through about 100 kΩ and 1.8 pF so that the pairs' kick stays off vhold). A replica V-to-I driven from vhold is subtracted, so the tuning share is Gm·(vctrl − vhold) and is zero at vhold at every temperature. The sum then passes the tracking scale, which multiplies the centre and tuning shares together by a factor set by vtrack (see the tracking path below), so Kvco/f does not depend on where the tracking path sits. A binary bank of MIM units sits on every ring node behind an NMOS switch, band 0 fastest. Only n2 drives the ring's two-inverter output buffer.
 
-.. list-table:: Oscillator bench, schematic, each ring on its own bias block (``signoff sim signoff/clamod.toml oscillator``, at commit a54943e; the crossings with ``--at``)
+.. list-table:: Oscillator bench, schematic, each ring on its own bias block, tracking path parked (``signoff sim signoff/clamod.toml oscillator --corner C``, crossings with ``--at``, at commit 48292ad)
    :header-rows: 1
 
    * - Figure
@@ -84,73 +87,201 @@ Three current-starved stages run from a degenerated V-to-I (an NMOS with 12 kΩ 
      - ss, 1.71 V, −40 °C
      - ff, 1.71 V, 125 °C
      - Limit
-   * - lowest frequency in the window (MHz)
-     - 529.4
-     - 408.5
-     - 749.1
-     - 367.8
-     - 628.9
-     - at most 900
-   * - highest frequency in the window (MHz)
-     - 1554.7
-     - 1186.2
-     - 2273.6
-     - 1113.5
-     - 1710.2
-     - at least 1100
-   * - least adjacent overlap (%)
-     - 8.05
-     - 10.64
-     - 6.25
-     - 6.05
-     - 13.62
-     - at least 5
+   * - lowest and highest frequency in the window (MHz)
+     - 432, 1608
+     - 394, 1327
+     - 524, 2069
+     - 322, 1233
+     - 637, 1891
+     - at most 900, at least 1100
    * - margin below 900 and above 1100 MHz (%)
-     - 41.2, 41.3
-     - 54.6, 7.83
-     - 16.8, 106.7
-     - 59.1, 1.23
-     - 30.1, 55.5
+     - 52.0, 46.2
+     - 56.2, 20.7
+     - 41.7, 88.1
+     - 64.2, 12.1
+     - 29.2, 71.9
      - at least 2 (plan)
-   * - least reach margin from vhold (%)
-     - −0.77
-     - −0.47
-     - 0.12
-     - −3.66
-     - 1.58
+   * - least adjacent overlap (%)
+     - 12.1
+     - 11.5
+     - 13.4
+     - 11.3
+     - 12.2
+     - at least 5
+   * - first step, bank ratio
+     - 10.3%, 2.89
+     - 8.6%, 2.68
+     - 11.2%, 2.99
+     - 11.5%, 3.00
+     - 6.9%, 2.38
+     - 10 to 12%, at least 2.4 (plan)
+   * - bands in use
+     - 3 to 6
+     - 1 to 4
+     - 5 to 9
+     - 0 to 2
+     - 6 to 11
+     -
+   * - least reach from vhold, up and down, and the need (%)
+     - 11.6, 12.5, 8.3
+     - 10.6, 10.1, 7.9
+     - 11.8, 15.3, 7.9
+     - 12.2, 10.4, 9.4
+     - 11.3, 11.0, 6.7
+     -
+   * - least reach margin (%)
+     - 3.28
+     - 2.58
+     - 3.91
+     - 1.71
+     - 4.51
      - at least 0 (plan)
-   * - Kvco over the occupied range, least and greatest, against vhold
-     - 0.133, 1.036
-     - 0.308, 1.022
-     - 0.227, 1.056
-     - 0.064, 1.037
-     - 0.627, 1.023
-     - 0.8 to 1.25 (plan)
-   * - least Kvco in the window, against vhold
-     - 0.116
-     - 0.307
-     - 0.034
-     - 0.056
-     - 0.338
+   * - Kvco over the occupied range against vhold, least and greatest
+     - 0.918, 1.006
+     - 0.898, 1.125
+     - 0.937, 1.000
+     - 0.918, 1.139
+     - 0.894, 1.040
+     - 0.85 to 1.18 (plan)
+   * - least Kvco in the window against vhold
+     - 0.901
+     - 0.871
+     - 0.914
+     - 0.906
+     - 0.832
      - at least 0.6 (plan)
+   * - Kvco/f at vhold over the bands in use (1/V)
+     - 0.277 to 0.292
+     - 0.232 to 0.253
+     - 0.305 to 0.323
+     - 0.254 to 0.264
+     - 0.255 to 0.272
+     - 0.225 to 0.275 (plan)
+   * - tracking reach at vhold ± 0.3 V, up and down (%)
+     - 36.8, 50.8
+     - 28.4, 45.7
+     - 44.5, 57.1
+     - 37.3, 33.8
+     - 29.1, 53.8
+     - at least 23 (plan)
+   * - ring's move at vhold over −40 to 125 °C (%)
+     - 13.0 to 15.7
+     - 12.7 to 18.4
+     - 4.7 to 5.4
+     - 9.6 to 14.9
+     - 14.8 to 17.3
+     -
+   * - ring's move at vhold over 1.71 to 1.89 V (%)
+     - 4.8 to 7.5
+     - 3.9 to 7.4
+     - 4.6 to 7.3
+     - 10.2 to 12.7
+     - −7.0 to −2.5
+     -
+   * - tracking need and margin (%)
+     - 25.8, 11.1
+     - 27.0, 3.3
+     - 16.9, 27.5
+     - 31.2, 4.0
+     - 27.6, 3.7
+     - margin at least 2 (plan)
    * - smallest end-band reach from vhold (128-cycle counts)
-     - 6.01
-     - 5.05
-     - 8.13
-     - 3.04
-     - 8.79
+     - 11.4
+     - 8.7
+     - 16.5
+     - 7.0
+     - 14.0
      -
-   * - vhold (V), ivco (µA)
-     - 0.844, 10.3
-     - 0.802, 8.65
-     - 0.885, 12.0
+   * - lock band, vctrl (V) and Kvco (MHz/V) at 1005 MHz
+     - 4, 0.851, 283
+     - 2, 0.742, 262
+     - 7, 0.902, 303
+     - 1, 0.886, 254
+     - 8, 0.709, 281
      -
+   * - vhold (V), ivco (µA), ring power at 1 GHz (mW)
+     - 0.852, 10.2, 2.24
+     - 0.809, 8.59, 1.79
+     - 0.895, 12.0, 2.83
+     - 0.809, 9.55, 1.75
+     - 0.810, 10.7, 2.47
      -
-     -
+   * - bench CPU (min)
+     - 11.5
+     - 7.7
+     - 12.7
+     - 7.9
+     - 8.1
+     - 30 (bench limit)
 
-The margins, reach and Kvco ratios are the plan's budgets, own rows of the oscillator bench, and most are missed: the V-to-I is an nfet_01v8 whose threshold leaves it barely on at the bottom of the window, so a band's reach below vhold ends early and its Kvco there falls to a few percent of its vhold value. Two-path V-to-Is from the allowed devices are recorded with their figures in the oscillator attempts; the best met range, overlap and reach at every corner and crossing but not the Kvco ratios, and was not taken in. The reach register's reset of 3 counts is the smallest end-band reach above (3.04 at ss, 1.71 V, −40 °C).
+The reach need is half the step to the neighbour, one 128-cycle count and 3% of drift. With the tracking path holding vctrl at vhold, the loop needs only half the step, one count and 1.5%, so the row is judged against more than acquisition needs. The tracking need is the ring's larger move over temperature plus its move over supply plus the search offset (half the larger step and one count). Kvco/f at vhold is above the plan's ±10% band at tt and ff, where the V-to-I's Gm runs higher against the centre current than at ss; it is listed as a miss. The bank's first step at ff, 1.71 V, 125 °C is 6.9% and the ratio 2.38, below the plan's 10 to 12% and 2.4, but the coverage rows that they stand for (margins, overlap, reach) are met there. The reach register's reset of 6 counts is the smallest end-band reach above (7.0 at ss, 1.71 V, −40 °C), rounded down.
 
-At tt, 1005 MHz lies in band 4 at about 0.81 V, where Kvco is about 250 MHz/V. The tuning curves at tt are in ``doc/plots/tuning.png`` (``make plots``).
+The crossing runs stand outside CI. A first bias with 0.375 of its ΔVgs/R current in ivco widened the ring's rise over temperature to 25.5 to 35.8% at the crossings and took the tracking margin to −10.6 and −16.9%, so ivco is a plain Vgs/R copy (see the design failures).
+
+Tracking path
+~~~~~~~~~~~~~
+
+The ring's frequency at vhold still moves by 10 to 18% from −40 to 125 °C and by up to 13% over the supply, and no bias shape removes that at every corner. The main loop therefore does not carry it. A slow second loop, the tracking path, does.
+
+``track`` compares vctrl with vhold in a small transconductor (about 22 nS at tt, from itrk/720) and integrates the difference onto a 10 pF MIM capacitor. Its output vtrack drives the ring's tracking scale. When the chip warms and the ring speeds up, the main loop first pulls vctrl below vhold, the integrator then walks vtrack down until vctrl is back at vhold, and the main loop ends where it started, with its Kvco, bandwidth and margin taken at vhold. Because vtrack scales the whole stage current, Kvco/f stays as it was.
+
+The path is about a thousand times slower than the main loop (a time constant of 55 to 163 µs in the locked loop, 99 µs at tt), so the two loops hardly interact. Its slew is only about 0.15 V/ms, so during the 20 µs of a cold start vtrack moves by a few millivolts and the search and acquisition see a fixed ring. During BIAS and SEARCH the sequencer holds hold high, and ``track`` parks vtrack at vhold, first through a buffer and then through a direct switch, within 1 mV in under 0.5 µs. A window comparator with about 9 mV of hysteresis raises track_end when vtrack is more than 0.15 of vdd from vhold, which the logic keeps as a sticky status bit (STATUS bit 11, with the live level at bit 12).
+
+.. list-table:: Tracking path, schematic (``signoff sim signoff/clamod.toml track`` and ``blocks --corner C``, at commit TRACK_COMMIT)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - transconductance (nS)
+     - 22.1
+     - 17.2
+     - 31.5
+     - 15 to 80 (plan)
+   * - offset, vctrl − vhold where vtrack stands still (mV)
+     - 0.29
+     - 2.09
+     - 0.34
+     - within ±3 (plan)
+   * - park time from either end of the range (ns)
+     - 271
+     - 416
+     - 375
+     - at most 1000 (plan)
+   * - range flag, up and down from vhold (mV)
+     - 268, −271
+     - 255, −257
+     - 281, −284
+     - 240 to 300 (plan)
+   * - supply current disabled (nA)
+     - 0.11
+     - 2.83
+     - 0.11
+     - at most 20 (plan)
+   * - ring frequency at vtrack = vhold − 0.25 V and + 0.25 V, against vhold
+     - 0.543, 1.330
+     - 0.580, 1.265
+     - 0.489, 1.401
+     -
+   * - time constant in the locked loop (µs)
+     - 98.6
+     - 162.9
+     - 55.1
+     - 50 to 200 (plan)
+   * - warm-up from −40 to 125 °C: vtrack's largest offset, room to the flag (mV)
+     - 76, 192
+     - 86, 169
+     - 35, 247
+     - room at least 0 (plan)
+   * - warm-up: vctrl − vhold at the end, largest search offset of each sign (V)
+     - 4e-5
+     - 0.0018
+     - 6e-6
+     - within ±0.05 (plan)
+
+The first five rows come from the track bench, where each copy of the cell has its own bias block and vctrl reaches it through 20 kΩ onto the loop filter. Its load on vtrack is a pair of gates that stands in for the ring's tracking input, which is a single gate of a few tens of femtofarads against 10 pF. The other rows come from the blocks bench, which measures the ring against vtrack in three bands in use and the cell's rate, slew, park and flag in a deck of its own, and runs the edge model locked at −40 °C, warmed to 125 °C and given five time constants to settle, on the channels with the largest search offset of each sign.
 
 Divider and retiming flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -382,9 +513,9 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 3.05, 4.9
      - at most 10
    * - PFD and pump balance, fb minus ref (ps)
-     - 1.9
-     - 4.5
-     - −0.4
+     - 0.79
+     - 1.74
+     - −0.66
      - within ±10
    * - Icp at icode 5, up and down (µA)
      - 77.5, 77.8
@@ -392,20 +523,30 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 89.7, 89.4
      -
    * - pump mismatch held on, 0.5 to 1.2 V (%)
-     - 0.44
-     - 1.30
-     - 0.59
+     - 0.29
+     - 0.79
+     - 0.84
      - at most 5
-   * - pump net charge of a locked cycle, 0.5 to 1.2 V (%)
-     - 1.83
-     - 3.45
-     - 1.49
-     - at most 5
+   * - pump net charge of a locked cycle, 0.5 to 1.2 V and 0.4 to 1.3 V (%)
+     - 1.68, 1.68
+     - 3.24, 3.33
+     - 1.72, 1.94
+     - at most 5 and 10
    * - hold settling from 0 V and from 1.8 V (ns)
-     - 448, 452
-     - 664, 764
-     - 279, 220
+     - 529, 345
+     - 739, 656
+     - 341, 146
      - at most 1000
+   * - pump conductance on vctrl at 10 MHz, hold off (µS)
+     - 0.715
+     - 0.610
+     - 0.834
+     - at most 1 (plan)
+   * - vctrl admittance against R, C1 and C2, 100 kHz to 25 MHz (%)
+     - 1.75
+     - 1.76
+     - 1.96
+     - at most 5 (plan)
    * - icp_ref (µA)
      - 10.23
      - 8.62
@@ -447,14 +588,16 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 244
      - at most 300
 
-Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The PFD and pump rows come from ``signoff sim signoff/clamod.toml pfd`` and ``cp`` at commit f65430d, the bias rows from the same benches with the present bias block, and the bang-bang rows from earlier runs of their bench, which neither change feeds. The up/dn skew is still 9.5 ps at ss, because ref and fb reach the PFD with different edge rates and the rising and falling skews differ by 8 to 12 ps, so one delay shift can't null both. The matched paths cost 156 MOSFETs, and the pump bench now takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
+Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The PFD rows come from ``signoff sim signoff/clamod.toml pfd`` at commit f65430d, the bias rows from the same benches with the present bias block, and the bang-bang rows from earlier runs of their bench, which neither change feeds. The up/dn skew is still 9.5 ps at ss, because ref and fb reach the PFD with different edge rates and the rising and falling skews differ by 8 to 12 ps, so one delay shift can't null both. The matched paths cost 156 MOSFETs, and the pump bench now takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
+
+The pump's hold-sense resistor is 0.35/1400 of res_high_po (1.2 to 1.6 MΩ over the corners), its replica capacitor CRX 22 µm square and the hold buffer's pair 80/0.5, so that the dummy node follows vctrl without peaking (finding R27). The pump rows above come from ``signoff sim signoff/clamod.toml cp --corner C`` at commit cadd3f9, and the admittance row from scratch .ac decks with the pump, the filter and one oscillator on vctrl at the same commit. The blocks bench's own fit, which CI judges, is in the loop model section. At ss, 1.71 V, −40 °C the pump still nets 8.5% of a locked cycle's charge over 0.5 to 1.2 V and 17.8% out to 0.4 and 1.3 V, against 5 and 10%, and hold from 0 V takes 1005 ns. The cause is the dummy buffer's offset, which follows its input level, and it is listed as a miss.
 
 Monitor divider and output buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The monitor divider is four TSPC divide-by-two stages. It divided correctly at 0.6, 1.0 and 1.6 GHz at tt, ss and ff. The output buffer is four tapered inverters into 100 fF. The ring's own output is high for only 41 to 44% of a period, so the third stage has a weak pull-up (p/n 0.9), which delays the rise of its output and so the fall of clk_out. Its bench drives the buffer from the VCO cell with the real bias block on ivco and every block that sits on vco_out in the loop (the extracted divider at N = 20, the retiming flop and the monitor divider), with one copy near 900 MHz and one near 1100 MHz. Skewing the first stage instead spread the duty by 7.4 points over the corners and bands, against 4.5 to 4.9 for the third. We think the first stage's skew follows the ring's slow output edge, which changes most from corner to corner, but this was not checked.
+The monitor divider is four TSPC divide-by-two stages. It divided correctly at 0.6, 1.0 and 1.6 GHz at tt, ss and ff. The output buffer is four tapered inverters into 100 fF. The ring's own output is high for only 46 to 48% of a period, so the third stage has a weaker pull-up than pull-down (p/n 1.4), which delays the rise of its output and so the fall of clk_out. Its bench drives the buffer from the VCO cell with the real bias block on ivco and every block that sits on vco_out in the loop (the extracted divider at N = 20, the retiming flop and the monitor divider), with one copy near 900 MHz and one near 1100 MHz.
 
-.. list-table:: Output buffer bench, schematic buffer on the loaded VCO
+.. list-table:: Output buffer bench, schematic buffer on the loaded VCO (``signoff sim signoff/clamod.toml outbuf --corner C`` at commit 48292ad)
    :header-rows: 1
 
    * - Figure
@@ -463,37 +606,37 @@ The monitor divider is four TSPC divide-by-two stages. It divided correctly at 0
      - ff
      - Limit
    * - copies' VCO frequency (MHz)
-     - 900.9, 1102.9
-     - 894.9, 1092.5
-     - 908.1, 1107.8
+     - 901.5, 1103.0
+     - 901.1, 1101.4
+     - 900.9, 1103.0
      -
    * - VCO output duty (%)
-     - 41.9 to 42.3
-     - 43.3 to 43.9
-     - 41.0 to 41.3
+     - 46.6 to 47.6
+     - 46.6 to 48.3
+     - 46.3 to 47.4
      -
    * - clk_out duty (%)
-     - 48.5 to 50.4
-     - 50.1 to 52.2
-     - 47.5 to 49.3
+     - 48.9 to 50.4
+     - 48.3 to 50.5
+     - 48.8 to 50.4
      - 45 to 55
    * - clk_out rise and fall, 10 to 90% (ps)
-     - 97, 94
-     - 115, 123
-     - 83, 77
+     - 98, 80
+     - 115, 107
+     - 83, 64
      - at most 150
    * - buffer power with its load, faster copy (mW)
-     - 0.63
-     - 0.57
-     - 0.69
+     - 0.64
+     - 0.59
+     - 0.70
      -
    * - input capacitance (fF)
      - 1.67
-     - 1.68
-     - 1.70
+     - 1.65
+     - 1.69
      -
 
-These figures come from ``signoff sim signoff/clamod.toml outbuf --corner C`` with the bias block and the buffer of commit aabf0b7. With the previous buffer the same bench read 41.1 to 41.9% at clk_out at every corner. The earlier bench, which drove the buffer from an ideal 50% pulse through two inverters, had read 49.9% at tt and hid this.
+With the pull-up sized for the previous ring (2.5 µm, whose output was high for 41 to 44%), clk_out read 55.7% at tt. The earlier bench, which drove the buffer from an ideal 50% pulse through two inverters, had read 49.9% at tt and hid the ring's own duty.
 
 Closed loop on transistors
 --------------------------
@@ -563,6 +706,10 @@ After enable the sequencer holds the pump on vhold for 64 reference cycles (BIAS
 
 The LMS steps the DTC gain by the residue's offset from its mean (exactly 1, since E2[k] − E2[k−1] telescopes) times the early sign, at 2^−20 codes a period a unit, and steps a bleed integrator by 1/128 of a DAC step a sign, towards the BB flop's balance. The gain is bounded to 32 and 160 codes a period and the bleed to ±15 steps. cal_fail is raised after 1024 updates in a row with either within a code a period or a DAC step of its bound. Each early sign is paired with the residue that its edge used, five div_clk stages back.
 
+track_end from the tracking path passes a two-flop synchroniser on ref_clk. Its rising edge sets STATUS bit 11, which stays set until written with one and raises irq when enabled, and bit 12 shows the live level. Both are masked until ACQUIRE, because hold parks the path during BIAS and SEARCH.
+
+The reset values of REACH and of the icode table are the chip's own calibration from simulation. REACH holds the smallest end-band reach that the oscillator bench finds over the corners and crossings (7.0 counts at ss, 1.71 V, −40 °C, rounded down to 6). The icode table holds 2 in every band, which the tt blocks bench gives from Kvco at vhold for 61 µA at 250 MHz/V and N = 20, the specification's 3 MHz nominal.
+
 The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every 512 cycles, and compares the sum of the last four reads with N.F × 128. It flags monitor_error beyond 4 counts. Its reads are held cleared from an N.F write or enable until TRACK begins, and it compares only once four reads lie wholly after that.
 
 .. list-table:: Registers (APB3, PCLK = ref_clk, no wait states; sticky flags are cleared by writing one)
@@ -585,9 +732,9 @@ The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every
      - RW, refused during SEARCH
    * - 0x08
      - STATUS
-     - [0] locked, [1] lock_lost, [2] band_fail, [3] cal_fail, [4] monitor_error, [5] bad_nf, [6] bad_band, [7] busy_write, [10:8] state (0 OFF, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 TRACK, 5 LOCKED)
+     - [0] locked, [1] lock_lost, [2] band_fail, [3] cal_fail, [4] monitor_error, [5] bad_nf, [6] bad_band, [7] busy_write, [10:8] state (0 OFF, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 TRACK, 5 LOCKED), [11] track_end (sticky), [12] track_end live level; bits 11 and 12 read 0 outside ACQUIRE, TRACK and LOCKED
      - 0
-     - [7:1] W1C, others RO
+     - [7:1] and [11] W1C, others RO
    * - 0x0C
      - BAND
      - [3:0] band in use
@@ -606,17 +753,17 @@ The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every
    * - 0x18
      - REACH
      - [7:0] end-band reach in 128-cycle counts (6.25 MHz each)
-     - REACH_RESET
+     - 6
      - RW, refused during SEARCH
    * - 0x1C
      - ICODE_LO
      - icode of bands 0 to 7, 4 bits each, band 0 in [3:0]
-     - ICODE_RESET
+     - 0x22222222
      - RW, refused during SEARCH
    * - 0x20
      - ICODE_HI
      - icode of bands 8 to 15
-     - ICODE_RESET
+     - 0x22222222
      - RW, refused during SEARCH
    * - 0x24
      - MON_COUNT

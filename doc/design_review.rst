@@ -129,17 +129,17 @@ The first loop was then simulated block by block at the corners and at the cross
      - The V-to-I is barely on at the bottom of the window. Kvco over 0.4 to 0.5 V is 14 to 37 MHz/V at ff and -40 °C against a peak of 203 to 490 MHz/V, so a lock there puts the crossover under 1.5 MHz.
      - medium
      - Kvco anywhere in the window at least 60% of its value at vhold, with the V-to-I on below 0.4 V.
-     - Not met. The oscillator bench prints the least Kvco ratio over the window (own row ``kvco_floor``): 0.116, 0.307 and 0.034 at tt, ss and ff. A V-to-I from the allowed devices with a PMOS follower for the bottom of the window raised it to 0.55 to 0.85 but not everywhere to 0.6, and was not taken into this landing; see the oscillator attempts.
+     - Met. The V-to-I is two degenerated pairs that hand over at vref, so it stays on across the window. The least Kvco in the window against vhold (own row ``kvco_floor``) is 0.901, 0.871 and 0.914 at tt, ss and ff and 0.906 and 0.832 at the two crossings, in the oscillator bench at commit 48292ad (``signoff sim signoff/clamod.toml oscillator``, crossings with ``--at``).
    * - R14
      - An icode table scaled by 1/Kvco of the tt tuning curves gives 1.51 times the tt bandwidth at ff and N = 18, over the 4.5 MHz row.
      - medium
      - The table is filled from Kvco at each band's lock point, which comes out nearly flat.
-     - Built. The blocks bench fills the icode table from Kvco at each band's lock point at its corner (3 in every band at tt, 2 at ff, 3 or 4 at ss), and the logic's reset table is the tt one, 3 in every band, which the loop bench also uses. The model's bandwidth and margin over every band and channel are printed by the blocks bench.
+     - Built, and the table changed with R49. The blocks bench logs the table that its corner's Kvco at vhold would give for 61 µA at 250 MHz/V and N = 20 (2 in every band at tt, with 3 in bands 0 and 1), and the logic's reset table is the tt one, 2 in every band, which the blocks and loop benches use at every corner.
    * - R15
      - At ss, 1.71 V and -40 °C only band 0 reaches 1100 MHz, and with the bias block's own ivco (7.0 µA) it has 0.3% to spare.
      - medium
      - The oscillator bench feeds ivco from the bias block, with 2% to spare at each end at the corners and crossings.
-     - Partly met. The oscillator bench feeds each ring from its own bias block. At the corners the end margins are 41.2 and 41.3% at tt, 54.6 and 7.8% at ss, and 16.8 and 106.7% at ff (own rows ``osc_margin_low`` and ``osc_margin_high``), but at ss, 1.71 V, −40 °C the high end has 1.23% to spare, short of 2%.
+     - Met. Each ring runs from its own bias block. The end margins are 52.0 and 46.2% at tt, 56.2 and 20.7% at ss, 41.7 and 88.1% at ff, 64.2 and 12.1% at ss, 1.71 V, −40 °C and 29.2 and 71.9% at ff, 1.71 V, 125 °C (own rows ``osc_margin_low`` and ``osc_margin_high``), in the oscillator bench at commit 48292ad (``signoff sim signoff/clamod.toml oscillator``, crossings with ``--at``).
    * - R16
      - The bias current moves 29% between 1.71 and 1.89 V (8.7, 10.2 and 11.8 µA at tt), and +35% at ff, 1.89 V and 125 °C, outside the ±30% budget.
      - medium
@@ -177,12 +177,12 @@ Review of the changed plan
      - A Kvco floor of 60% of the vhold value lets the crossover fall to 1.14 MHz where the loop locks 0.25 V from vhold, and with no ceiling a Kvco 1.5 times the vhold value gives 6.45 MHz and 51.5° of sampled margin.
      - high
      - Kvco within 0.8 to 1.25 times its vhold value over the range a locked loop can occupy, 60% only outside it, and bandwidth and margin judged at both ends of that range.
-     - Not met. Own rows ``kvco_ratio_low`` (0.133, 0.308 and 0.227 at tt, ss and ff) and ``kvco_ratio_high`` (at most 1.06), and the blocks bench judges bandwidth and margin at both ends of each band's occupied range, where ``bandwidth_low`` is missed.
+     - Met, with the ratio band narrowed to 0.85 to 1.18 by R49. Own rows ``kvco_ratio_low`` and ``kvco_ratio_high``: 0.918 to 1.006 at tt, 0.898 to 1.125 at ss, 0.937 to 1.000 at ff, 0.918 to 1.139 and 0.894 to 1.040 at the crossings (the oscillator bench at commit 48292ad (``signoff sim signoff/clamod.toml oscillator``, crossings with ``--at``)). The blocks bench judges bandwidth and margin at vhold and at both ends of the acquisition range (R48).
    * - R21
      - Half a 10% step, one 12.5 MHz count and vhold's ±0.1 V need 8.75% of reach before any drift, but a band of 15% span reaches about 7.5% each way, so a channel can fall between bands with no band_fail.
      - high
      - The last two bands compared over 128 cycles, vhold within ±0.05 V, and each band reaching half its step, one count and 3% of drift from vhold each way.
-     - Partly met. The logic compares the last two bands over 128 cycles (logic bench and mirror tests), and vhold sits at 0.802 to 0.885 V. The oscillator bench's reach margin (own row ``osc_reach``) is −0.77% at tt and −0.47% at ss, and the blocks bench's warm-up run from −40 to 125 °C fails at ss, where the ring speeds up 6 to 13% when hot.
+     - Met. The logic compares the last two bands over 128 cycles (logic bench and mirror tests), vhold sits at 0.809 to 0.895 V, and the least reach margin (own row ``osc_reach``, still judged with 3% of drift) is 3.28, 2.58 and 3.91% at tt, ss and ff and 1.71 and 4.51% at the crossings (the oscillator bench at commit 48292ad (``signoff sim signoff/clamod.toml oscillator``, crossings with ``--at``)). The drift itself is now the tracking path's (R47).
    * - R22
      - The DTC's INL of 12.3 ps at ss and 10.4 ps at tt and 125 °C gives about -32 to -34 dBc, over the -35 dBc spur row before the other terms.
      - high
@@ -198,3 +198,102 @@ Review of the changed plan
      - medium
      - band_fail only when the counted miss exceeds a reach register by more than one count, with the register's reset value the smallest end-band reach over corners and crossings.
      - Built. band_fail compares the counted miss of an end band with the REACH register plus one count; its reset of 3 counts is the smallest end-band reach of the oscillator bench over the corners and crossings (3.04 at ss, 1.71 V, −40 °C). The logic bench's band_fail cases at both channel ends pass.
+Review of the calibrating loop
+------------------------------
+
+The calibrating loop was simulated block by block at the corners and crossings, and a study of the bare ring at constant current followed. Two more readings of the changed plan added R42 to R53.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - Most of the ring's current came from devices with their gates at a rail, and the bias block's current rose with temperature, so the ring moved with temperature and the drift row failed at ss.
+     - high
+     - Every stage current a mirror of a centre share and a tuning share, the tuning share zero at vhold through a replica V-to-I driven from vhold, ivco a mix of Vgs/R and ΔVgs/R currents at the ratio that leaves the least drift.
+     - Built, with one change. Every stage current of ``vco`` is a mirror, and the replica V-to-I runs from vhold. With 0.375 of ΔVgs/R in ivco the ring's rise at vhold over −40 to 125 °C reached 25.5 to 35.8% at the crossings, against 9.6 to 17.3% with none, so ivco is a plain Vgs/R copy (the least drift for this ring). Oscillator bench rows at every corner and both crossings (commit 48292ad).
+   * - R26
+     - The V-to-I was a single nfet that turns off at the bottom of the window, so Kvco varied 6.8:1 inside one band's occupied range.
+     - high
+     - A V-to-I that reaches the acquisition range with Kvco within 0.85 to 1.18 of its vhold value and at least 0.6 of it elsewhere in 0.4 to 1.3 V, the hand-over set by one element.
+     - Met. See R13 and R20. The blocks bench samples the tuning curves every 50 mV from 0.4 to 0.6 V.
+   * - R27
+     - The pump's 61 kΩ hold-sense resistor and its dummy buffer loaded vctrl with 16 µS and a resonance near 8 to 10 MHz, so the filter fit missed vctrl's admittance by 48 to 54%.
+     - high
+     - A sense resistor of at least 1 MΩ and a dummy buffer that does not peak.
+     - Met. The sense resistor is 0.35/1400 (1.2 to 1.6 MΩ). The peak came from the replica loop's current through MDN into the dummy node, not from the buffer's bandwidth, and a smaller CRX removed it. Own rows ``vctrl_admittance`` (blocks bench: 1.72, 1.75 and 1.82% at tt, ss and ff) and ``pump_conductance`` (pump bench: 0.715, 0.610 and 0.834 µS at 10 MHz at tt, ss and ff at commit cadd3f9).
+   * - R28
+     - The blocks bench fitted with an icode table built from each corner's own tables, while the chip holds its reset table.
+     - medium
+     - The model and every bench use the reset table at every corner.
+     - Built. The blocks and loop benches take the logic's reset table at every corner (2 in every band), and a test compares the model's copy with the RTL's parameters.
+   * - R29
+     - The blocks bench took about 14 minutes of ngspice on a loaded machine, against signoff's 15-minute limit.
+     - medium
+     - Temperature decks only for the bands in use, the model part after the decks, limits by count.
+     - Met. The blocks bench prints its CPU in its log: 8.3, 7.0 and 7.9 minutes at tt, ss and ff with up to eight simulations on the machine; its limit is 15 minutes.
+   * - R30 to R41, R45
+     - Logic, loop bench and layout findings of the calibrating loop's review.
+     - high to low
+     - See the plan's Logic, Benches and Layout sections.
+     - Not built yet, carried by their own work on the logic, the loop bench and the layout. Each stays on the pending list.
+   * - R42
+     - Two V-to-I paths whose hand-over depends on two unrelated thresholds leave a dead band or an overlap at a crossing.
+     - high
+     - The hand-over set by one element.
+     - Met. The N pair takes the larger of vctrl and vref and the P pair the smaller, so only vref (0.40 of vdd from the bias divider) sets the hand-over. Kvco rows at the crossings as in R20.
+   * - R43
+     - The reach need was charged with drift and supply on top of half a step and one count.
+     - high
+     - With the tracking path, half a step, one count and 1.5%.
+     - Met, judged against more than needed. ``osc_reach`` still charges 3% of drift and is met with 1.71% or more at the corners and crossings.
+   * - R44
+     - Kvco, Icp·R and the Kvco ratio stack to more than the bandwidth row's 3:1.
+     - high
+     - Kvco at vhold within ±10% over corners (about 25% of the frequency per volt).
+     - Not met. Own rows ``kvco_spread_low`` and ``kvco_spread_high`` (0.225 to 0.275 per volt): 0.277 to 0.292 at tt, 0.232 to 0.253 at ss and 0.305 to 0.323 at ff (commit 48292ad); the V-to-I's Gm runs higher against the centre current at tt and ff than at ss. The bandwidth rows that it protects are met at every corner (R48).
+   * - R46
+     - Temperature decks of every band pushed the blocks bench past its limit.
+     - medium
+     - Full curves for the bands in use, vhold points for the rest, the deck count fixed.
+     - Built. The bench runs every band at vhold, then full curves and the −40 and 125 °C decks for seven bands around those that channels use (bands 1 to 7 at tt, 0 to 6 at ss, 4 to 10 at ff); the others take the nearest measured curve scaled to their vhold point.
+   * - R47
+     - No bias shape holds the ring within 3% over temperature at every corner.
+     - high
+     - A slow centre-tracking path that brings vctrl back to vhold, with at least ±21% of range.
+     - Met. ``track`` integrates vctrl − vhold onto 10 pF and scales the whole stage current. Own rows ``track_reach_up``, ``track_reach_down`` and ``track_margin`` (11.1, 3.3 and 27.5% of margin at tt, ss and ff, 4.0 and 3.7% at the crossings, commit 48292ad), and the blocks bench's warm-up, which ends with vctrl at most 1.8 mV from vhold and vtrack 169 mV or more inside its flag (own rows ``drift_vctrl`` and ``drift_track_room``).
+   * - R48
+     - The plan's nominal crossover was 2.6 MHz against the specification's 3 MHz.
+     - medium
+     - 3 MHz nominal, bandwidth and margin judged at vhold and at both ends of the acquisition range.
+     - Met. The blocks bench takes every channel locked at vhold with its tracking factor and both ends of each band's acquisition range: 2.66 to 3.11 MHz and 72.1° at tt, 2.26 to 3.07 MHz and 72.8° at ss, 3.01 to 3.43 MHz and 69.9° at ff (own rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin``).
+   * - R49
+     - At the acquisition end with Kvco and Icp·R high the loop reached 4.7 to 5.75 MHz, and a tracking path on the centre share alone changes Kvco/f.
+     - high
+     - icode reset for about 61 µA, Kvco within 0.85 to 1.18 over the acquisition range, the tracking factor on the summed current.
+     - Met. See R20, R28 and R48. The ring's tracking scale multiplies the summed centre and tuning current.
+   * - R50
+     - The tracking range left out the search offset, and nothing flagged the end of the range.
+     - high
+     - At least ±21% of range, the drift run on the channels with the largest search offset of each sign, an end-of-range flag into the status register.
+     - Met. See R47. track_end reaches STATUS bits 11 (sticky) and 12 (live), covered by the logic bench's cases ``track_end_upper`` and ``track_end_lower`` and the register testbench.
+   * - R51
+     - With the tracking path parked, the bank must cover the ring's whole temperature move at the crossings.
+     - high
+     - The bank's first step and ratio set from the measured coverage at the crossings with 2% to spare.
+     - Met as coverage, not as the plan's step. The margins at the crossings are 64.2 and 12.1% (ss, 1.71 V, −40 °C) and 29.2 and 71.9% (ff, 1.71 V, 125 °C), but the first step there is 11.5 and 6.9% and the ratio 3.00 and 2.38 (plan 10 to 12% and 2.4). The model's cold start at the crossings was not run.
+   * - R52
+     - From SEARCH, hold came only 8 cycles before the first count while the tracking node might be far from mid-range.
+     - medium
+     - Every N.F write restarts from BIAS; hold parks the tracking path within 0.1% of mid-range in 1 µs.
+     - Partly built. Own row ``track_park`` (vtrack within 1 mV of vhold): 271, 416 and 375 ns at tt, ss and ff. The restart from BIAS is part of R30, not built yet.
+   * - R53
+     - A 30 µs tracking time constant makes the pump carry 56 ps of static phase while vctrl returns.
+     - low
+     - A time constant near 100 µs; the loop deck presets the tracking capacitor.
+     - Met. Own row ``track_time_constant`` (50 to 200 µs): 98.6, 162.9 and 55.1 µs at tt, ss and ff. The loop deck presets vtrack where the preset runs put the channel at vhold.

@@ -86,7 +86,7 @@ The first pump bench with the real PFD turned the pulse drivers of its other run
 Tracking path
 -------------
 
-The first tracking integrator ran its transconductor from itrk/400, which gave 39 nS at tt. The ring's tracking gain is about 1.9 per volt at mid-range, far more than the plus and minus 21% that the range needs, so the path's time constant in the locked loop came to 48 us against the plan's 100 us. The tail is now itrk/560 (28 nS at tt), for about 70 us.
+The first tracking integrator ran its transconductor from itrk/400, which gave 39 nS at tt. The ring's tracking gain is about 1.9 per volt at mid-range, far more than the plus and minus 21% that the range needs, so the path's time constant in the locked loop came to 48 us at tt against the plan's 100 us. A tail of itrk/560 gave 72 us at tt but 41 us at ff, where both the transconductance and the ring's tracking gain run high. The tail is now itrk/720 (22 nS at tt), for 99, 163 and 55 us at tt, ss and ff.
 
 Bias
 ----
