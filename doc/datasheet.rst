@@ -216,6 +216,8 @@ The ring has three current-starved stages, and every stage current is a mirror. 
 
 The reach need is half the step to the neighbour, one 128-cycle count and 3% of drift. With the tracking path holding vctrl at vhold, the loop needs only half the step, one count and 1.5%, so the row is judged against more than acquisition needs. The tracking need is the ring's larger move over temperature plus its move over supply plus the search offset (half the larger step and one count). Kvco/f at vhold is above the plan's ±10% band at tt and ff, where the V-to-I's Gm runs higher against the centre current than at ss; it is listed as a miss. The bank's first step at ff, 1.71 V, 125 °C is 6.9% and the ratio 2.38, below the plan's 10 to 12% and 2.4, but the coverage rows that they stand for (margins, overlap, reach) are met there. The reach register's reset of 6 counts is the smallest end-band reach above (7.0 at ss, 1.71 V, −40 °C), rounded down.
 
+The tuning curves at tt, from the same run, are in ``doc/plots/tuning.png`` (``make plots`` draws them again). At tt, 1005 MHz lies in band 4 at 0.851 V, where Kvco is 283 MHz/V.
+
 The crossing runs stand outside CI. A first bias with 0.375 of its ΔVgs/R current in ivco widened the ring's rise over temperature to 25.5 to 35.8% at the crossings and took the tracking margin to −10.6 and −16.9%, so ivco is a plain Vgs/R copy (see the design failures).
 
 Tracking path
@@ -227,7 +229,7 @@ The ring's frequency at vhold still moves by 10 to 18% from −40 to 125 °C and
 
 The path is about a thousand times slower than the main loop (a time constant of 55 to 163 µs in the locked loop, 99 µs at tt), so the two loops hardly interact. Its slew is only about 0.15 V/ms, so during the 20 µs of a cold start vtrack moves by a few millivolts and the search and acquisition see a fixed ring. During BIAS and SEARCH the sequencer holds hold high, and ``track`` parks vtrack at vhold, first through a buffer and then through a direct switch, within 1 mV in under 0.5 µs. A window comparator with about 9 mV of hysteresis raises track_end when vtrack is more than 0.15 of vdd from vhold, which the logic keeps as a sticky status bit (STATUS bit 11, with the live level at bit 12).
 
-.. list-table:: Tracking path, schematic (``signoff sim signoff/clamod.toml track`` and ``blocks --corner C``, at commit TRACK_COMMIT)
+.. list-table:: Tracking path, schematic (``signoff sim signoff/clamod.toml track`` and ``blocks --corner C``, at commit c63b1f6)
    :header-rows: 1
 
    * - Figure
@@ -802,9 +804,9 @@ Loop model and the blocks bench
 
 The model (``clamod/model.py``) advances the loop one reference cycle at a time. Between charge events vctrl follows the filter's exact response (R in series with C1, C2 across them), and the VCO phase is integrated over it from the tuning curve of the band in use. The divider counts VCO edges for the modulus that the MASH mirror gives, and fb leaves one retiming delay and one DTC delay (from the code's table) after the edge that ends the count. The PFD turns each edge pair into a pump pulse of Icp·Δt, with the reset pulse as equal up and down currents and the up/down mismatch on top, and the bleed flows all cycle. The BB flop reports fb early when it rose before the reference edge plus the flop's offset. The sampled loop's crossover and phase margin come from the exact impulse-invariant loop with the loop delay, which the edge model follows to 0.04 ps on a 300 ps step at the plan's values.
 
-The blocks bench (``python3 -m clamod.bench blocks``) runs the blocks' own short decks at its corner through the corner header and netlists that signoff gives it: the 16 rings, each on its own bias block, stepped through the window at the corner's temperature and at −40 and 125 °C; the pump by icode at vhold; the PFD and the BB flop driven by ref through its kit inverter and by fb from the DTC; the DTC driven by the retiming flop, at 19 codes from which the 256-code table is built; and vctrl's admittance. It fits the model's tables from them and prints the rows below. The icode table is filled from Kvco at each band's lock point so that Icp·Kvco/N stays near the plan's 75 µA · 200 MHz/V / 20; it comes out as 3 in every band at tt, 2 at ff, and 3 or 4 at ss. Bandwidth and margin are taken over every band and every channel from 18 to 22 in steps of 1/64 that the band can reach, at both ends of the band's occupied range. The cold start runs the sequencer and LMS mirrors with the edge model from enable over all 257 channels, each with a random phase of the monitor count, and reports the end of the first 50-cycle window after which the mean frequency stays within 100 ppm. The monitor rows run the RTL in cocotb around the model fitted at the corner.
+The blocks bench (``python3 -m clamod.bench blocks``) runs the blocks' own short decks at its corner through the corner header and netlists that signoff gives it. Every band first runs at its own vhold, each ring on its own bias block. Full tuning curves (every 50 mV from 0.4 to 0.6 V, wider steps above) and the −40 and 125 °C decks then run for seven bands around those that some channel uses at the corner, and every other band takes the nearest measured curve scaled to its vhold point. The ring against vtrack comes from the first, middle and last band in use, and the tracking cell's rate, slew, park time and flag from a deck of four copies. The pump is measured by icode at vhold, the PFD and the BB flop driven by ref through its kit inverter and by fb from the DTC, the DTC driven by the retiming flop at 19 codes from which the 256-code table is built, and vctrl's admittance with the pump and an oscillator on it. The bench fits the model's tables from these decks and prints the rows below. The icode table is the logic's reset table (2 in every band) at every corner, as the chip has it, and the table that the corner's own Kvco at vhold would give is logged beside it. Bandwidth and margin are taken for every channel from 18 to 22 in steps of 1/64, locked at vhold in the band that the search leaves it in with the tracking factor that holds it there, and at both ends of each such band's acquisition range (half the step to the neighbour, one search count and 1.5%) with the tracking path parked. The cold start runs the sequencer and LMS mirrors with the edge model from enable over all 257 channels, each with a random phase of the monitor count, and reports the end of the first 50-cycle window after which the mean frequency stays within 100 ppm. The warm-up runs the edge model locked at −40 °C, warms the curves to 125 °C and gives the tracking path five time constants, on the channels with the largest search offset of each sign. The monitor rows run the RTL in cocotb around the model fitted at the corner.
 
-.. list-table:: Blocks bench (model fitted to the schematic and extracted blocks), ``signoff sim signoff/clamod.toml blocks --corner C`` at commit efcf364
+.. list-table:: Blocks bench (model fitted to the schematic and extracted blocks), ``signoff sim signoff/clamod.toml blocks --corner C`` at commit c63b1f6
    :header-rows: 1
 
    * - Figure
@@ -812,25 +814,25 @@ The blocks bench (``python3 -m clamod.bench blocks``) runs the blocks' own short
      - ss
      - ff
      - Limit
-   * - least bandwidth (MHz)
-     - 0.50
-     - 1.01
-     - 0.29
-     - at least 1.5
-   * - greatest bandwidth (MHz)
-     - 3.35
-     - 4.03
-     - 2.89
-     - at most 4.5
+   * - least and greatest bandwidth (MHz)
+     - 2.66, 3.11
+     - 2.26, 3.07
+     - 3.01, 3.43
+     - 1.5 to 4.5
    * - least sampled phase margin (°)
-     - 53.4
-     - 71.0
-     - 31.0
+     - 72.1
+     - 72.8
+     - 69.9
      - at least 55
+   * - cold start, longest over 257 channels (µs)
+     - 17.76
+     - 18.58
+     - 17.84
+     - at most 20
    * - monitor detection (reference cycles)
      - 1216
      - 1344
-     - 1344
+     - 1216
      - at most 2048
    * - monitor flags over channel steps while locked
      - 0
@@ -838,41 +840,54 @@ The blocks bench (``python3 -m clamod.bench blocks``) runs the blocks' own short
      - 0
      - 0
    * - DTC gain error at the reset gain / after trim (%)
-     - 17.6 / 0.04
-     - 72.0 / 0.11
-     - −20.0 / −0.04
+     - 17.6 / 0.00
+     - 72.0 / 0.12
+     - −20.0 / −0.11
      - reported
-   * - warm-up from −40 to 125 °C holds lock
-     - yes
-     - no
-     - yes
-     -
+   * - vctrl admittance against R, C1 and C2, 100 kHz to 25 MHz (%)
+     - 1.72
+     - 1.75
+     - 1.82
+     - at most 5 (plan)
+   * - tracking time constant in the locked loop (µs)
+     - 98.6
+     - 162.9
+     - 55.1
+     - 50 to 200 (plan)
+   * - warm-up: vctrl − vhold at the end (mV), room to the flag (mV)
+     - 0.04, 192
+     - 1.8, 169
+     - 0.01, 247
+     - within ±50, at least 0 (plan)
    * - Icp at icode 4 (µA)
-     - 71.0
-     - 61.2
-     - 81.8
+     - 70.8
+     - 61.0
+     - 81.7
      -
    * - Kvco at vhold over the bands (MHz/V)
-     - 148 to 335
-     - 121 to 273
-     - 194 to 481
+     - 148 to 381
+     - 120 to 277
+     - 201 to 559
      -
    * - filter R (kΩ), C1 (pF), C2 with vctrl's own (pF)
-     - 25.0, 18.0, 0.129
-     - 29.9, 20.2, 0.143
-     - 21.0, 16.0, 0.116
+     - 25.0, 18.0, 0.156
+     - 29.9, 20.2, 0.177
+     - 21.0, 16.0, 0.137
      -
    * - reset pulse, PFD skew (dn − up), BB offset (ps)
-     - 202, −17.7, 13.5
-     - 254, −24.2, 17.3
-     - 163, −13.2, 11.2
+     - 202, −5.2, 13.5
+     - 250, −9.1, 17.3
+     - 166, −2.6, 11.2
      -
    * - DTC step, table error at the check codes (ps)
      - 14.6, 2.4
      - 21.5, 8.4
      - 9.9, 1.2
      -
+   * - bench CPU (min)
+     - 8.3
+     - 7.0
+     - 7.9
+     - 15 (bench limit)
 
-The summed device area of the analog blocks is 15,900 µm², of which 14,300 µm² is MIM. The least bandwidth and the tt and ff margins are missed where a band's occupied range reaches the bottom of the window, where the V-to-I is barely on (finding R13). The cold start of those runs used an earlier LMS gear and read 17.9, 21.1 and 19.0 µs. With the committed gear (sixteen times the step for the first 127 updates) the same cold-start function on the same fitted tables gave 17.8, 18.5 and 17.9 µs at tt, ss and ff (``blocks.settle_figure``, run on each corner's ``tables.json``). The blocks bench takes 5.8 to 7.0 minutes of CPU a corner, of which ngspice takes 4.9 to 6.1.
-
-The warm-up run fails at ss because the ring there speeds up by 6% (band 0) to 13% (band 8) from −40 to 125 °C at vhold, more than the 3% that the reach budget allows for drift. The vctrl admittance misses the R, C1, C2 model by up to 48 to 54% between 100 kHz and 25 MHz: with hold off the pump adds about 16 µS, and with the oscillator on the node there is a resonance near 8 to 12 MHz, whose cause is not confirmed. The model leaves both out.
+The summed device area of the analog blocks is 23,300 µm², of which 20,000 µm² is MIM. The CPU figures were taken with up to eight simulations on the machine, against the plan's 10 minutes a corner on a quiet one. The cold start and the warm-up take the tracking path into account: hold parks vtrack during BIAS and SEARCH, and the warm-up's largest tracking offset stays 169 mV or more inside the flag at every corner.
