@@ -88,3 +88,44 @@ At 1.71 V both ends of the window lie about 0.41 V from a rail, less than either
 In attempts 2 and 3 only the follower's 1.3 µA pulled its output up into about 0.5 pF, so it lagged each 12 ns level by tens of nanoseconds (in the loop this would be a pole near 1 MHz). Attempt 4 meets range, overlap and reach everywhere, but Kvco falls to 0.55 to 0.64 of its vhold value over 1.1 to 1.3 V, where the follower has clipped and the top path alone is too weak, and the two paths overlap at ss, −40 °C near 0.65 V to give a ratio of 1.36. A stronger top path (degeneration near L 60) is the next step and is untested.
 
 Attempt 4 was not taken into the design for this landing, because it changes the tuning gain that every transistor loop run and model fit rests on, and there was no time left to run the loop at the three corners on it. The committed oscillator keeps the single nfet_01v8 V-to-I, and the rows stay open.
+
+Attempt 5: a mirrored ring with a min and max V-to-I and a tracking path
+-------------------------------------------------------------------------
+
+Every stage current is now a mirror of a centre share (a copy of the bias block's Vgs/R current) and a tuning share. The V-to-I is two degenerated pairs: the N pair takes the larger of vctrl and vref and the P pair the smaller, so that their hand-over is set by vref alone (0.40 of vdd), and a replica driven from vhold is subtracted, so the tuning share is zero at vhold. The tracking path's scale multiplies the summed current. The bench reads each 16 ns level over its last 8 ns, because the V-to-I and its replica take about 8 ns to settle.
+
+.. list-table:: Oscillator bench at commit 48292ad, schematic, tracking path parked
+   :header-rows: 1
+
+   * - Condition
+     - Reach margin (%)
+     - Kvco ratio over the occupied range
+     - Kvco floor in the window
+     - Margins below 900 and above 1100 MHz (%)
+   * - tt
+     - 3.28
+     - 0.918 to 1.006
+     - 0.901
+     - 52.0, 46.2
+   * - ss
+     - 2.58
+     - 0.898 to 1.125
+     - 0.871
+     - 56.2, 20.7
+   * - ff
+     - 3.91
+     - 0.937 to 1.000
+     - 0.914
+     - 41.7, 88.1
+   * - ss, 1.71 V, −40 °C
+     - 1.71
+     - 0.918 to 1.139
+     - 0.906
+     - 64.2, 12.1
+   * - ff, 1.71 V, 125 °C
+     - 4.51
+     - 0.894 to 1.040
+     - 0.832
+     - 29.2, 71.9
+
+Every row of the window is met at every corner and crossing, with the narrower 0.85 to 1.18 ratio band. This attempt was taken into the design, and the loop runs at tt and ss on it meet the lock rows. What it leaves is Kvco/f at vhold, 0.277 to 0.292 per volt at tt and 0.305 to 0.323 at ff against the plan's 0.225 to 0.275, because the pairs' Gm moves against the centre current from corner to corner.
