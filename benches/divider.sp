@@ -1,11 +1,17 @@
-* divider bench: moduli 16 to 31 and a 17 to 23 sequence at 1.3 GHz
-
-.param fclk=1.3e9 tclk={1/fclk} tstop=0.87u
+* divider bench: moduli 16 to 31 and a 17 to 23 sequence at 1.3 GHz, clocked by the loaded VCO cell
 
 .include "$ROOT/spice/divider.spice"
+.include "$ROOT/spice/mon_div16.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-* inverter of kit devices for the clock source and the loads
+* The VCO side is included here for signoff/frontend.toml, whose library holds only the front end.
+* Under signoff/clamod.toml these copies are dropped for the library's own.
+.include "$ROOT/build/xschem/bias.spice"
+.include "$ROOT/build/xschem/vco.spice"
+.include "$ROOT/build/xschem/tspc_div2.spice"
+.include "$ROOT/build/xschem/outbuf.spice"
+
+* inverter of kit devices in place of the DTC's input stage
 .subckt bench_inv in out vdd vss wp=2 wn=1
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp}
 xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn}
@@ -15,13 +21,30 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={wn*0.29} as={wn
 vsupply vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
 
-* VCO stand-in: source through the two stages of an output buffer
-vsource source 0 pulse(0 {vdd} 0.2n 100p 100p {tclk/2-100p} {tclk})
-xbuf1 source clk_pre vdd 0 bench_inv wp=2 wn=1
-xbuf2 clk_pre clk vdd 0 bench_inv wp=6 wn=3
-* other VCO loads (monitor divider, output buffer)
-xvco_load clk vco_load vdd 0 bench_inv wp=4 wn=2
-cclk clk 0 5f
+* bias block, with diode loads on the pump's and the OTA's reference outputs
+xbias vdd icp_ref iota ivco itrk vhold vref vdd 0 bias
+xitrk_load itrk itrk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xicp_load icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
+xiota_load iota iota vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.073 nrs=0.073 sa=0 sb=0 sd=0
+cvhold vhold 0 10f
+
+* VCO cell, released at 1 ns, with vtrack on vhold where hold parks it.
+* vctrl is a plain DC source at the node, and the search below sets it and the band pins.
+.param vctrl_set=0.85 band_bit0=0 band_bit1=0 band_bit2=0 band_bit3=0
+vvctrl vctrl 0 {vctrl_set}
+vband0 band0 0 {vdd*band_bit0}
+vband1 band1 0 {vdd*band_bit1}
+vband2 band2 0 {vdd*band_bit2}
+vband3 band3 0 {vdd*band_bit3}
+ven enp 0 pwl(0 0 1n 0 1.1n {vdd})
+ren enp en 1k
+xvco vctrl vhold vref vhold band0 band1 band2 band3 en ivco clk vdd 0 vco
+
+* the other blocks on vco_out in the loop
+xmon clk mon_clk vdd 0 mon_div16
+cmon mon_clk 0 2f
+xoutbuf clk clk_out vdd 0 outbuf
+cclk_out clk_out 0 100f
 
 * device under test
 xdiv clk p0 p1 p2 p3 mod1 vdd_dut 0 divider
@@ -250,34 +273,213 @@ cp1 p1 0 10f
 cp2 p2 0 10f
 cp3 p3 0 10f
 
-.options method=trap
-.tran 5p {tstop} 0 15p
+.options method=trap klu
 
 .control
 set num_threads=1
-run
-let clk2 = v(xdiv.clk2)
-let clk3 = v(xdiv.clk3)
-let clk4 = v(xdiv.clk4)
-let mod2 = v(xdiv.mod2)
-let mod3 = v(xdiv.mod3)
-let mod4 = v(xdiv.mod4)
-let sample_clock = v(xret.clkb)
-let sample_node = v(xret.fa_x)
 set wr_singlescale
 set wr_vecnames
-wrdata divider.dat v(clk) v(mod1) v(div_clk) v(p0) v(p1) v(p2) v(p3) clk2 clk3 clk4 mod2 mod3 mod4 sample_clock sample_node i(vdut)
+let supply = @vsupply[dc]
+set vsup = $&supply
+let level = supply/2
+set half = $&level
+let fcache = vector(16)*0
 
-* short runs for the pulse width across the band
-alterparam tstop=70n
-alterparam fclk=0.9e9
-reset
-run
-wrdata divider_900.dat v(clk) v(div_clk)
-alterparam fclk=1.1e9
-reset
-run
-wrdata divider_1100.dat v(clk) v(div_clk)
+* At ff with the extracted front end, gmin and source stepping fail for some band settings. The
+* transient operating point then runs 5 us in 5 ns steps with the ring held off by en, long enough
+* for the VCO's vref filter to settle; ngspice's default 100 ns steps ended in runs that aborted.
+optran 1 1 1 5n 5u 0
+
+* Each case first finds its band and vctrl in short probes of the same deck. Probes at 0.85 V
+* (near vhold at every corner) pick the fastest band that is not above the target, and are kept
+* for the later cases. Secant steps on vctrl (0 V to vdd) then stop within 0.25%. Where the ring
+* can't get there (ss at -40 C tops out near 1160 MHz), the case runs at the closest probe's
+* setting, and vco_mhz_* shows the frequency it ran at.
+foreach mhz 1300 900 1100
+  let target = $mhz*1e6
+  set lo = 0
+  set hi = 15
+  set fhi = 0
+  set stage = 0
+  set vnow = 0.85
+  set vprev = 0
+  set fprev = 0
+  set vbest = 0.85
+  set fbest = 0
+  set probes = 0
+  set final = 0
+  repeat 12
+    if $final < 2
+
+* band pins and vctrl of this run
+      if $stage < 4
+        let band = floor(($lo + $hi)/2)
+        let control = 0.85
+      else
+        let band = $lo
+        let control = $vnow
+      end
+      if $final = 1
+        let control = $vbest
+      end
+      let cached = 0
+      if $stage < 4
+        let cached = fcache[band]
+      end
+      set cached = $&cached
+      set band = $&band
+      set control = $&control
+
+      if $cached = 0
+        let bit0 = $band - 2*floor($band/2)
+        let bit1 = floor($band/2) - 2*floor($band/4)
+        let bit2 = floor($band/4) - 2*floor($band/8)
+        let bit3 = floor($band/8)
+        alterparam band_bit0=$&bit0
+        alterparam band_bit1=$&bit1
+        alterparam band_bit2=$&bit2
+        alterparam band_bit3=$&bit3
+        alterparam vctrl_set=$control
+        reset
+        if $final = 0
+          let probe_stop = 4n + 8/target
+          tran 5p $&probe_stop 0 15p
+        else
+          if $mhz = 1300
+            tran 5p 870n 0 15p
+          else
+            tran 5p 70n 0 15p
+          end
+        end
+
+* ring frequency and duty from the interpolated vdd/2 crossings after 4 ns
+        let npts = length(time)
+        let wave = v(clk)
+        let above = wave gt $half
+        let t0 = time[0,npts-2]
+        let t1 = time[1,npts-1]
+        let w0 = wave[0,npts-2]
+        let w1 = wave[1,npts-1]
+        let rising = (above[1,npts-1] - above[0,npts-2]) gt 0
+        let falling = (above[0,npts-2] - above[1,npts-1]) gt 0
+        let cross = t0 + ($half - w0)*(t1 - t0)/(w1 - w0 + 10*(1 - rising - falling))
+        let counted = rising*(t0 gt 4n)
+        let rises = floor(mean(counted)*length(counted) + 0.5)
+        let freq = 0
+        let duty = 0
+        if rises >= 3
+          let tfirst = vecmin(cross*counted + (1 - counted))
+          let tlast = vecmax(cross*counted)
+          let inside = falling*(cross gt tfirst)*(cross lt tlast)
+          let high = mean(cross*inside)*length(inside) - mean(cross*counted)*length(counted) + tlast
+          let freq = (rises - 1)/(tlast - tfirst)
+          let duty = 100*high/(tlast - tfirst)
+        end
+        set fnew = $&freq
+      else
+        set fnew = $cached
+      end
+
+      if $final = 1
+        if $mhz = 1300
+          let clk2 = v(xdiv.clk2)
+          let clk3 = v(xdiv.clk3)
+          let clk4 = v(xdiv.clk4)
+          let mod2 = v(xdiv.mod2)
+          let mod3 = v(xdiv.mod3)
+          let mod4 = v(xdiv.mod4)
+          let sample_clock = v(xret.clkb)
+          let sample_node = v(xret.fa_x)
+          wrdata divider.dat v(clk) v(mod1) v(div_clk) v(p0) v(p1) v(p2) v(p3) clk2 clk3 clk4 mod2 mod3 mod4 sample_clock sample_node i(vdut)
+        else
+          wrdata divider_{$mhz}.dat v(clk) v(div_clk)
+        end
+        let fmhz = freq/1e6
+        echo "vco_mhz_{$mhz} = $&fmhz"
+        echo "vco_duty_{$mhz}_pct = $&duty"
+        echo "vco_band_{$mhz} = $band"
+        echo "vco_vctrl_{$mhz}_v = $control"
+        set final = 2
+      end
+      setplot const
+
+* search step
+      if $final = 0
+        set use = 1
+        if $stage < 4
+          set use = 0
+          let fcache[$band] = $fnew
+          if $fnew <= target
+            set hi = $band
+            set fhi = $fnew
+          else
+            let next = $band + 1
+            set lo = $&next
+          end
+          let next = $stage + 1
+          set stage = $&next
+          if $stage = 4
+            set vnow = 0.85
+            if $lo = $hi
+              if $fhi > 0
+                set fnew = $fhi
+                set use = 1
+              end
+            end
+          end
+        end
+        if $use = 1
+          let miss = abs($fnew - target)
+          if miss < abs($fbest - target)
+            set vbest = $vnow
+            set fbest = $fnew
+          end
+          if miss < 0.0025*target
+            set final = 1
+          else
+            let slope = 0.2*target
+            if $fprev > 0
+              if abs($vnow - $vprev) > 1e-4
+                let slope = ($fnew - $fprev)/($vnow - $vprev)
+              end
+            end
+            if slope < 0.02*target
+              let slope = 0.02*target
+            end
+            let step = (target - $fnew)/slope
+            if step > 0.4
+              let step = 0.4
+            end
+            if step < -0.4
+              let step = -0.4
+            end
+            let next = $vnow + step
+            if next > $vsup
+              let next = $vsup
+            end
+            if next < 0
+              let next = 0
+            end
+            if abs(next - $vnow) < 1e-4
+              set final = 1
+            end
+            set vprev = $vnow
+            set fprev = $fnew
+            set vnow = $&next
+          end
+        end
+        if $cached = 0
+          let next = $probes + 1
+          set probes = $&next
+        end
+        if $probes >= 10
+          set final = 1
+        end
+      end
+    end
+  end
+end
+rusage time
 .endc
 
 .end
