@@ -336,6 +336,8 @@ The 2/3 cells follow the divide-by-2/3 cell and its cascade in "Circuit-level De
 
 These figures come from the divider bench under ``signoff run signoff/clamod.toml`` in the clean-clone run that the README names. The divider layout section below sets them beside the schematic's.
 
+The divider bench and the monitor divider bench now clock their cells from the VCO cell on its own bias block, with every other block that sits on vco_out in the loop as its load, and each case finds its band and vctrl in short probes of the same deck. At the ring's real duty (46 to 49% near these frequencies) the retimer's margins at 1.3 GHz are 38.8 and 44.9% of a period at tt, 32.1 and 46.4% at ss and 43.9 and 43.6% at ff (``signoff sim signoff/clamod.toml divider --corner C`` on the branch that made the change, commit d2ddb69, with ss from ``signoff/frontend.toml``), against 34.1 and 44.8% at ss with the old 50% pulse drive. The monitor divider's 1.6 GHz case stays on the old pulse drive at ss, where the ring reaches only 1463 MHz (band 0 at vdd), and the deck says so. At ss, 1.71 V, −40 °C a scratch deck gave band 0 a top near 1160 MHz, so the divider bench's 1.3 GHz case would run there at that frequency; the crossing was not run under signoff. The two benches now take 5 to 7.6 minutes of CPU a corner each, against 4 and 1.4 before.
+
 Divider layout
 ~~~~~~~~~~~~~~
 
@@ -645,7 +647,7 @@ Closed loop on transistors
 
 The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) writes one deck with every analog block as transistors, from the xschem netlists (extracted where a cell is drawn) and the SPICE hierarchy, and runs the MASH and DTC code logic in Icarus through d_cosim. Every logic output that moves reaches the analog through a sky130_fd_sc_hd buffer at transistor level, and the static codes are tied at the rails. The reference is a 50 MHz source through 1 kΩ with 100 ps edges into a kit inverter. Before the loop run the bench measures its own presets at the corner with short runs of the same blocks: the band nearest 1005 MHz at 0.85 V, the vctrl for 1005 MHz in that band, and the DTC step, from which it sets the DTC gain. It then runs 0.1 µs with the reference parked, to time the deck and to see the fb edges while the divider leaves its power-up state. In the loop run the reference repeats any fb edge that ends a short power-up cycle, runs at 20 ns from the edge that starts the first whole cycle (placed where the settled DTC code puts it), steps by 300 ps about 5.5 cycles later and runs 1.5 µs in all.
 
-.. list-table:: Loop bench at N.F = 20.1, extracted divider and retimer, icode 3 (``python3 -m clamod.bench loop --corner C`` at commit a54943e)
+.. list-table:: Loop bench at N.F = 20.1, extracted divider and retimer, icode 2 (``signoff sim signoff/clamod.toml loop --corner C`` on the design of commit 52249df)
    :header-rows: 1
 
    * - Figure
@@ -654,50 +656,45 @@ The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) wr
      - ff
      - Limit
    * - frequency error over the last 50 reference cycles (ppm)
-     - 12.7
-     - 236.2
-     - 24.2
+     - 13.2
+     - 66.3
+     - 187.4
      - at most 100
    * - largest phase error at the PFD over the last 20 cycles (ps)
-     - 25.5
-     - 73.4
-     - 19.1
+     - 25.3
+     - 62.4
+     - 37.1
      - at most 100
-   * - mean phase error over the last 20 cycles, fb late (ps)
-     - 5.8
-     - 20.7
-     - 4.4
-     -
    * - model against transistors on the step (%)
-     - 50.6
-     - 145.4
-     - 58.1
+     - 44.4
+     - 50.5
+     - 169.9
      - at most 20
    * - supply power with outbuf into 100 fF (mW)
-     - 2.78
-     - 2.46
-     - 3.28
+     - 4.40
+     - 3.74
+     - 5.26
      - at most 20 at tt
-   * - preset band, vctrl (V), DTC gain (codes a period)
-     - 4, 0.812, 69.3
-     - 1, 0.920, 47.0
-     - 10, 0.908, 101.8
+   * - preset band, vctrl and vtrack (V), DTC gain (codes a period)
+     - 4, 0.852, 0.852, 69.3
+     - 2, 0.809, 0.799, 47.0
+     - 7, 0.894, 0.896, 101.9
      -
-   * - CPU of the 1.5 µs run (min)
-     - 25.1
-     - 21.8
-     - 32.0
+   * - CPU of the 1.5 µs run, and of the whole bench (min)
+     - 25.9, 30.6
+     - 21.6, 25.1
+     - 33.1, 41.6
      - 20 (plan), 30 before the two-run form
 
-With the PFD's matched outputs the static offset that earlier runs showed (fb 57, 81 and 42 ps early at tt, ss and ff in the clean-clone run of commit 2590fd9, with 83.8, 102.5 and 54.2 ps largest errors) is gone at tt and ff: the mean error over the last 20 cycles is 5.8 and 4.4 ps, and the largest 25.5 and 19.1 ps. The same runs with icode 4 gave 1.4 ppm and 27.9 ps at tt and 18.8 ppm and 18.9 ps at ff.
+These runs hold the mirrored ring, the tracking path (its capacitor preset where it holds the channel at vhold), the Vgs/R bias and the pump with the 1.4 MΩ sense resistor. The tracking cell's tail was itrk/560 then; its present itrk/720 moves vtrack by microvolts in 1.5 µs.
 
-At ss the loop does not settle within the run. With every bistable node preset, the divider's first count at ss is long (about 26 ns in the timing slice, where the parked reference also lets dn pull vctrl down, and 28 ns in the loop run), and the reference, placed from the slice, meets the second fb edge about 3 ns out. The loop then swings by up to ±450 ps with a period of about 8 reference cycles and is still 236 ppm off at the end. The same deck with the previous PFD behaves alike (270 ppm and 93 ps), so the start, not the PFD, is at fault there; the clean-clone run of commit 2590fd9, which preset only the PFD, met 50.1 ppm at ss. The ring-down is much slower than the model's, which fits the extra branch that the blocks bench finds on vctrl (see the loop model section). This is recorded as attempt 6 of the corner lock.
+At ss the loop now meets both lock rows, where the earlier deck ended 236 ppm off and still ringing. The lightly damped 5.8 MHz mode (finding R36) is gone. After the 300 ps step the ss error reads 139, 129, 153, 110, 141, 116, 96, 126, 101, 110, 67 and 95 ps over the first twelve cycles and keeps falling without a change of sign, where the earlier run swung by ±437 ps with a period of about 8.7 cycles. The response is two to three times slower than the model's, and ``model_agreement`` stays open at every corner (the loop is not yet started in lock, with the step at cycle 10, finding R38).
 
-With the previous DTC, which put bit 5 and bits 4 to 0 each on one node, and the DTC code held at zero (``python3 -m clamod.bench loop --corner tt --dtc-off``, what ``make loop-dtc-off`` runs), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt.
+At ff ``lock_frequency`` is missed (187 ppm). The cause is the start. The operating point at ff falls back to ngspice's transient operating point, and the divider's fourth fb edge came at 23.2 ns in the loop run against 28.1 ns in the timing slice that placed the reference. The reference then met it 5 ns late, and the down pulse took vctrl from 0.894 to 0.40 V. The loop works that charge off C1 along its slow R·C1 tail (about 0.34 µs), and vctrl is still 2 mV short of its final value at the end of the run. This is the start that finding R35 describes, and its fix (the deck started in lock) is not built yet. The same deck had met 24.2 ppm at ff with the previous ring, whose start happened to line up.
 
-What is left at tt and ff is the fractional residue (48 and 28 ps peak to peak over the last 20 cycles), which grows with the DTC's delay because the loop bench presets the DTC gain from its end-point step and does not trim it. The lock transient in ``doc/plots/lock_transient.png`` is an older run, with the previous DTC and the schematic divider. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
+The deck holds 944 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against the plan's 900. Its runs took the CPU above with up to eight simulations sharing the machine, so tt and ff are over the 30 minutes past which the specification asks for the two-run form, which is not built. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns.
 
-The deck holds 804 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against a plan of 700. Its 1.5 µs run took 25.1, 21.8 and 32.0 minutes of CPU at tt, ss and ff in the runs above, with up to eight simulations sharing the machine, so ff is over the 30 minutes past which the specification asks for the two-run form, which is not built. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns, which the ff presets need with the extracted divider.
+With the previous DTC and the DTC code held at zero (``make loop-dtc-off``), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt. The lock transient in ``doc/plots/lock_transient.png`` is an older run, with the previous ring, the previous DTC and the schematic divider. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
 
 Logic and registers
 -------------------

@@ -29,6 +29,8 @@ Divider and retiming flop
 
 The first full divider bench at tt reported modulus 16 as not counted, although every interval it checked was right. The SR latch in ``retime_ff`` powers up set, so div_clk gives one runt pulse in the first 5 ns, and together with the three edges that the check skips this advanced the bench's word ring past both 16s at its start. The ring now opens with six words of 20, which only the start-up consumes. The loop bench will see the same runt edge at power-up, so the logic should be held in reset for the first few div_clk cycles.
 
+Driving the divider and monitor benches from the VCO cell took four tries. With the bias block enabled together with the ring at 1 ns, its start-up held band 0 at ss to 540 to 620 MHz and band 15 did not oscillate in 20 ns, so the bias is now enabled from t = 0 and only the ring's en is released. Freeing plots with ``destroy all`` between runs left the XSPICE word ring and its bridges dead in the next run, so P stayed at 0; the decks now use ``setplot const`` and start each run with ``alterparam`` and ``reset``. At ff, gmin and source stepping failed for some band settings, and a 200 ns transient operating point left the V-to-I's vref filter (about 0.6 us) unsettled, so the 0.6 GHz case ran at 621 MHz; the benches now bound the transient operating point at 5 us. Fixed ``.meas`` windows failed when the ring ran slower than they assumed, so frequency, duty and edge counts now come from interpolated crossings computed as vectors.
+
 Divider layout
 --------------
 

@@ -53,3 +53,8 @@ With these presets the divider's first count at ss is long: 26 ns in the timing 
 Two more ss runs left out the new presets of the retiming flop, the BB flop and the DTC plates (keeping the PFD's, now on f1, the mirror of r1, where the earlier deck had preset f2). Their timing slices opened with fb cycles of 17.7 ns, all counted as power-up, so the reference only started at 83 and 97 ns, and both runs, one with the matched PFD and one with the previous PFD, lost an fb edge pairing and gave no figure. So the start at ss is fragile with or without the new presets, and the run that met 50.1 ppm before differed from these in the PFD preset and icode 4 as well.
 
 The loop then rings down over about a microsecond with a period near eight reference cycles, far slower than the model fitted at ss predicts. The next steps are a timing slice whose reference follows the first fb edge, so that the slice and the loop run see the same first cycle, and a look at the pump's extra branch on vctrl that the blocks bench found.
+
+Attempt 7: the mirrored ring, the tracking path and the clean vctrl node
+------------------------------------------------------------------------
+
+The same bench on the design of commit 52249df (mirrored ring, tracking path preset, plain Vgs/R ivco, pump with the 1.4 MΩ sense resistor and the smaller replica capacitor, icode 2 from the reset table) gives 13.2, 66.3 and 187.4 ppm and 25.3, 62.4 and 37.1 ps at tt, ss and ff (``signoff sim signoff/clamod.toml loop --corner C``). ss now meets both rows and no longer rings: after the step its error falls from 139 ps without a change of sign. ff misses ``lock_frequency``. Its operating point falls back to the transient operating point, the fourth fb edge comes at 23.2 ns in the loop run against 28.1 ns in the slice that placed the reference, and the 5 ns down pulse pulls vctrl to 0.40 V. The loop works that charge off along its slow R·C1 tail and ends 187 ppm off. The start in lock of finding R35, which takes the slice out of the reference placement, is the next step and is not built.

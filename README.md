@@ -15,22 +15,22 @@ Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE
 
 ## Results
 
-The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The figures below come from single runs of each bench at commits a54943e to f65430d (`signoff sim signoff/clamod.toml BENCH --corner C` for the deck and blocks benches, `python3 -m clamod.bench loop --corner C` for the loop), each named in the datasheet. `make test` runs all of them in `signoff run`, whose verdict is OPEN while `signoff/pending` lists a row; that file gives every row that is not met yet, with its reason.
+The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The figures below come from standalone runs of each bench (`signoff sim signoff/clamod.toml BENCH --corner C`) at the commits that the datasheet names for them, from 48292ad to c63b1f6. `make test` runs all of them in `signoff run`, whose verdict is OPEN while `signoff/pending` lists a row; that file gives every row that is not met yet, with its reason.
 
 | Row | Figure at tt, ss, ff | Limit | Bench |
 |---|---|---|---|
-| lock_frequency | 12.7, 236, 24.2 ppm, so it is open at ss | at most 100 ppm | loop |
-| lock_phase | 25.5, 73.4, 19.1 ps (ss still swinging at the end of the run) | at most 100 ps | loop |
-| power | 2.78 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
-| model_agreement | 50.6, 145, 58.1%, so it is open | at most 20% | loop, model |
-| bandwidth_low, bandwidth_high | 0.50 to 4.03 MHz, so the low row is open | 1.5 to 4.5 MHz | blocks, model |
-| phase_margin | 53.4, 71.0, 31.0°, so it is open at tt and ff | at least 55° | blocks, model |
-| cold_start | 17.8, 18.5, 17.9 µs | at most 20 µs | blocks, model |
+| lock_frequency | 13.2, 66.3, 187 ppm, so it is open at ff (the deck's start, finding R35) | at most 100 ppm | loop |
+| lock_phase | 25.3, 62.4, 37.1 ps | at most 100 ps | loop |
+| power | 4.40 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
+| model_agreement | 44.4, 50.5, 170%, so it is open | at most 20% | loop, model |
+| bandwidth_low, bandwidth_high | 2.26 to 3.43 MHz | 1.5 to 4.5 MHz | blocks, model |
+| phase_margin | 72.1, 72.8, 69.9° | at least 55° | blocks, model |
+| cold_start | 17.8, 18.6, 17.8 µs | at most 20 µs | blocks, model |
 | monitor_detect, monitor_quiet | 1216 to 1344 cycles, 0 false flags | at most 2048, 0 | blocks, model and RTL |
-| logic_bench, logic_reset | 0 failed cases of 12, 0 unknown outputs | 0, 0 | logic |
-| osc_low, osc_high | 529, 409, 749 MHz; 1555, 1186, 2274 MHz | at most 900, at least 1100 MHz | oscillator |
-| band_overlap | 8.0, 10.6, 6.2% | at least 5% | oscillator |
-| divider_moduli, divider_sequence | 0 miscounted, extracted cells | 0 | divider |
+| logic_bench, logic_reset | 0 failed cases, 0 unknown outputs | 0, 0 | logic |
+| osc_low, osc_high | 432, 394, 524 MHz; 1608, 1327, 2069 MHz | at most 900, at least 1100 MHz | oscillator |
+| band_overlap | 12.1, 11.5, 13.4% | at least 5% | oscillator |
+| divider_moduli, divider_sequence | 0 miscounted, extracted cells clocked by the VCO cell | 0 | divider |
 | dtc_range | 3.72, 5.47, 2.53 ns | at least 2.3 ns | dtc |
 | dtc_inl | 6.43, 3.98, 5.24, 3.99, 3.99 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
 | jitter, spur, flow rows | not built yet | | |
@@ -39,22 +39,32 @@ The plan's budgets that a bench measures are the project's own rows in `signoff/
 
 | Row | Figure (least and greatest over tt, ss, ff) | Limit | Bench |
 |---|---|---|---|
-| retimer_setup, retimer_hold | 34.1 to 46.4%, 41.1 to 44.8% of a period | at least 25% | divider |
-| p_margin_after_sampling, p_margin_before_sampling | 4.11 to 4.42 ns, 6.34 to 6.51 ns | at least 0.5 ns | divider |
+| retimer_setup, retimer_hold | 32.1 to 43.9%, 43.6 to 46.4% of a period | at least 25% | divider |
+| p_margin_after_sampling, p_margin_before_sampling | 4.09 to 4.43 ns, 6.35 to 6.48 ns | at least 0.5 ns | divider |
 | div_clk_width_min, div_clk_width_max | 3.15 to 3.20 ns at 1.3 GHz, 4.52 to 4.58 ns at 900 MHz | 3 to 5 ns | divider |
 | dtc_code_settle | 2.18 to 7.20 ns | at least 0.5 ns | dtc_timing |
 | pfd_complement_up, pfd_complement_down | 1.7 to 3.8 ps, 4.0 to 4.9 ps | at most 10 ps | pfd |
 | pfd_updn_skew | 2.81 to 9.47 ps, open at ss | at most 5 ps | pfd |
 | pfd_reset_pulse_short, pfd_reset_pulse_long | 157 to 258 ps, 182 to 285 ps | 150 to 300 ps | pfd |
-| pump_balance | −0.4 to 4.5 ps | within ±10 ps | cp |
-| osc_margin_low, osc_margin_high | 16.8 to 54.6%, 7.8 to 106.7% | at least 2% | oscillator |
-| osc_reach | −0.77 to 0.12%, open | at least 0 | oscillator |
-| kvco_ratio_low, kvco_ratio_high | 0.133 to 0.308, open; 1.02 to 1.06 | 0.8 to 1.25 | oscillator |
-| kvco_floor | 0.034 to 0.307, open | at least 0.6 | oscillator |
+| pump_balance | −0.66 to 1.74 ps | within ±10 ps | cp |
+| pump_hold_from_low, pump_hold_from_high | 341 to 739 ns, 146 to 656 ns | at most 1000 ns | cp |
+| pump_mismatch, pump_mismatch_ends | 1.68 to 3.24%, 1.68 to 3.33% | at most 5%, 10% | cp |
+| pump_conductance | 0.61 to 0.83 µS at 10 MHz | at most 1 µS | cp |
+| osc_margin_low, osc_margin_high | 41.7 to 56.2%, 20.7 to 88.1% | at least 2% | oscillator |
+| osc_reach | 2.58 to 3.91% | at least 0 | oscillator |
+| kvco_ratio_low, kvco_ratio_high | 0.898 to 0.937; 1.000 to 1.125 | 0.85 to 1.18 | oscillator |
+| kvco_floor | 0.871 to 0.914 | at least 0.6 | oscillator |
+| kvco_spread_low, kvco_spread_high | 0.232 to 0.305; 0.253 to 0.323 per volt, open at tt and ff | 0.225 to 0.275 per volt | oscillator |
+| track_reach_up, track_reach_down, track_margin | 28.4 to 44.5%, 45.7 to 57.1%, 3.3 to 27.5% | at least 23, 23, 2% | oscillator |
+| track_park, track_gm, track_offset | 271 to 416 ns, 17.2 to 31.5 nS, 0.29 to 2.09 mV | at most 1000 ns, 15 to 80 nS, ±3 mV | track |
+| track_flag_high, track_flag_low, track_disabled | 255 to 281 mV, −257 to −284 mV, at most 2.8 nA | 240 to 300 mV, at most 20 nA | track |
+| track_time_constant | 55.1 to 162.9 µs | 50 to 200 µs | blocks, model |
+| drift_vctrl, drift_track_room | at most 1.8 mV, at least 169 mV | at most 50 mV, at least 0 | blocks, model |
+| vctrl_admittance | 1.72 to 1.82% | at most 5% | blocks |
 | bias_supply, bias_current | 0.48 to 0.73%, 8.62 to 11.99 µA | at most 5%, 7 to 13 µA | bias |
-| bias_startup, vhold_centre | 236 to 516 ns, 0.802 to 0.885 V | at most 1000 ns, 0.8 to 0.9 V | bias |
-| output_duty_low, output_duty_high | 47.5 to 52.2% | 45 to 55% | outbuf |
-| output_rise, output_fall | at most 114.6 and 123.2 ps | at most 150 ps | outbuf |
+| bias_startup, vhold_centre, vref_ratio | 234 to 513 ns, 0.809 to 0.894 V, 0.400 | at most 1000 ns, 0.8 to 0.9 V, 0.39 to 0.41 | bias |
+| output_duty_low, output_duty_high | 48.3 to 50.5% | 45 to 55% | outbuf |
+| output_rise, output_fall | at most 114.9 and 106.8 ps | at most 150 ps | outbuf |
 
 Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, must be caught in the same run: the bias resistor drawn ten times wide (bias bench, `bias_current`), the filter resistor drawn half as wide (blocks bench, `bandwidth_high`, 6.76 MHz at tt), and the LMS pairing each sign with the residue one edge early (logic bench). The frontend configuration plants a layout fault of its own.
 
@@ -65,6 +75,7 @@ Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, mu
 | Charge pump | `xschem/cp.sch` | `benches/cp.sp` | same |
 | Loop filter | `xschem/lpf.sch` | blocks bench | Loop model and the blocks bench |
 | Oscillator | `xschem/vco.sch` | `benches/oscillator.sp` | Oscillator |
+| Tracking path | `xschem/track.sch` | `benches/track.sp`, blocks bench | Tracking path |
 | Divider | `spice/divider.spice` on `xschem/div23_*.sch` (drawn) | `benches/divider.sp` | Divider and retiming flop |
 | Retiming flop | `xschem/retime_ff.sch` (drawn) | `benches/divider.sp` | same |
 | DTC | `xschem/dtc.sch` | `benches/dtc.sp`, `benches/dtc_timing.sp` | DTC |
@@ -74,9 +85,13 @@ Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, mu
 | Logic | `rtl/clamod_logic.sv` and its modules | logic bench (`python3 -m clamod.logic_bench`) | Logic and registers |
 | Loop | `spice/clamod_top.spice` | loop and blocks benches (`python3 -m clamod.bench`) | Closed loop on transistors |
 
-The loop deck holds 804 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 25.1, 21.8 and 32.0 minutes of CPU at tt, ss and ff in the runs above, so ff is over the 30 minutes past which the specification asks for a two-run form, which is not built. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; its figures are in the datasheet.
+The loop deck holds 944 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 25.9, 21.6 and 33.1 minutes of CPU at tt, ss and ff (41.6 for the whole ff bench) with other simulations on the machine, so tt and ff are over the 30 minutes past which the specification asks for a two-run form, which is not built. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; its figures are in the datasheet.
 
-The lock transient at tt (an older run, with the previous DTC and the schematic divider):
+The tuning curves at tt (`make plots`):
+
+![tuning curves](doc/plots/tuning.png)
+
+The lock transient at tt (an older run, with the previous ring, the previous DTC and the schematic divider):
 
 ![lock transient](doc/plots/lock_transient.png)
 
