@@ -687,7 +687,7 @@ def full_bands(hold_frequencies):
     """FULL_BANDS bands around those that the search leaves some channel in, at vhold."""
     targets = [nf * REFERENCE_HZ for nf in CHANNELS]
     used = sorted({min(range(BANDS), key=lambda band: abs(hold_frequencies[band] - target)) for target in targets})
-    first, last = used[0] - 1, used[-1] + 1
+    first, last = max(used[0] - 1, 0), min(used[-1] + 1, BANDS - 1)
     if last - first + 1 > FULL_BANDS:
         raise BenchError(f"channels use bands {used[0]} to {used[-1]}, more than {FULL_BANDS - 2} with a "
                          "neighbour each side")
@@ -696,7 +696,6 @@ def full_bands(hold_frequencies):
             first -= 1
         else:
             last += 1
-    first, last = max(first, 0), min(last, BANDS - 1)
     return used, list(range(first, last + 1))
 
 

@@ -260,3 +260,34 @@ def test_track_ratio_is_the_band_mean_at_vhold():
         blocks.track_ratio(curves, (-0.3, -0.15, -0.05, 0.15, 0.3))
     with pytest.raises(BenchError):
         blocks.track_ratio([[1.2, 1.1, 1.0, 0.9, 0.8]], (-0.3, -0.15, 0.0, 0.15, 0.3))
+
+
+# bands in use
+
+def test_full_bands_centre_on_the_bands_in_use():
+    hold = [1.4e9 / 1.1 ** band for band in range(16)]
+    used, bands = blocks.full_bands(hold)
+    assert used == [3, 4, 5]
+    assert len(bands) == blocks.FULL_BANDS and bands[0] <= used[0] - 1 and bands[-1] >= used[-1] + 1
+
+
+def test_full_bands_at_the_fast_end_stay_inside_the_bank():
+    hold = [1.05e9 / 1.1 ** band for band in range(16)]
+    used, bands = blocks.full_bands(hold)
+    assert used[0] == 0 and bands == list(range(blocks.FULL_BANDS))
+
+
+def test_full_bands_refuse_too_many_bands_in_use():
+    hold = [1.1e9 / 1.02 ** band for band in range(16)]
+    with pytest.raises(BenchError, match="more than"):
+        blocks.full_bands(hold)
+
+
+def test_unmeasured_bands_take_the_nearest_shape_at_their_own_hold_point():
+    curves = curves_with()
+    hold = list(curves[:, 4])
+    measured = {band: curves[band] for band in (3, 4, 5)}
+    _, filled = blocks.fill_bands(measured, hold, VOLTS)
+    assert np.allclose(filled[3:6], curves[3:6])
+    assert filled[10] == pytest.approx(curves[5] * hold[10] / hold[5])
+    assert filled[10][4] == pytest.approx(hold[10])

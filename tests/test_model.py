@@ -272,3 +272,15 @@ def test_residue_is_the_one_the_edge_used():
     assert [record.residue for record in records[:2]] == [None, None]
     for record in records[3:]:
         assert record.code == pytest.approx(100 * record.residue / 65536, abs=1)
+
+
+def test_acquisition_range_lies_inside_the_occupied_range():
+    for band in (0, 4, 15):
+        low, high = TABLES.acquisition_range(band)
+        occupied = TABLES.occupied_range(band)
+        assert occupied[0] <= low < TABLES.vhold < high <= occupied[1]
+
+
+def test_tracking_time_constant_of_the_nominal_tables():
+    from clamod.model import TRACK_TIME_CONSTANT, track_time_constant
+    assert track_time_constant(TABLES) == pytest.approx(TRACK_TIME_CONSTANT, rel=0.05)
