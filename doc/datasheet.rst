@@ -491,7 +491,7 @@ The code register loads on the falling edge of the DTC's own output, after both 
 Phase detector, charge pump, filter and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture 50)", built from symmetric two-branch gates and inverted at its inputs so that it acts on rising edges. The pump steers always-on sources between vctrl and a dummy node held at vctrl by a unity buffer, with a replica branch that trims the down source to match. The bias current is the gate-source voltage of a long NMOS across a res_high_po resistor, held by a loop whose PMOS devices all have their drains a volt or less above ground, so a supply step moves them alike. A 1.15 pF MIM is the loop's dominant pole, and a start-up branch kicks it out of its zero-current state. Like a beta multiplier's, its current falls as the resistor rises, and the loop filter's resistor is of the same kind, so Icp·R moves less over the corners than either alone.
+The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture 50)", built from symmetric two-branch gates and inverted at its inputs so that it acts on rising edges. The pump steers always-on sources between vctrl and a dummy node held at vctrl by a unity buffer, with a replica branch that trims the down source to match. The bias current is the gate-source voltage of a long NMOS across a res_high_po resistor, held by a loop whose PMOS devices all have their drains a volt or less above ground, so a supply step moves them alike. A 1.15 pF MIM is the loop's dominant pole, and a start-up branch kicks it out of its zero-current state. Like a beta multiplier's, its current falls as the resistor rises, and the loop filter's resistor is of the same kind, so Icp·R moves less over the corners than either alone. A second core sets a ΔVgs/R current (two nfet_01v8 of 1:8 in weak inversion over res_high_po), of which 1 µA leaves as itrk for the tracking path, so that its transconductance holds over temperature. A divider gives vhold (0.47 of vdd) and vref (0.40 of vdd).
 
 .. list-table:: Characterisation benches, schematic
    :header-rows: 1
@@ -556,25 +556,30 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 8.62
      - 11.99
      - 10 within 30%
+   * - ivco and itrk (µA)
+     - 10.17, 1.00
+     - 8.57, 1.11
+     - 11.93, 0.97
+     -
    * - icp_ref change over 1.71 to 1.89 V (%)
      - 0.61
      - 0.48
      - 0.73
      - at most 5
-   * - vhold (V)
-     - 0.844
-     - 0.802
-     - 0.885
-     - 0.85 within 0.05
+   * - vhold (V), vref over vdd
+     - 0.852, 0.400
+     - 0.809, 0.400
+     - 0.894, 0.400
+     - 0.85 within 0.05, 0.39 to 0.41
    * - bias start-up (ns)
      - 318
-     - 516
-     - 236
+     - 513
+     - 234
      - at most 1000
    * - bias power (mW)
-     - 0.158
-     - 0.121
-     - 0.205
+     - 0.166
+     - 0.129
+     - 0.213
      - about 0.2
    * - bang-bang offset (ps)
      - 0.52
@@ -592,7 +597,7 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 244
      - at most 300
 
-Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The PFD rows come from ``signoff sim signoff/clamod.toml pfd`` at commit f65430d, the bias rows from the same benches with the present bias block, and the bang-bang rows from earlier runs of their bench, which neither change feeds. The up/dn skew is still 9.5 ps at ss, because ref and fb reach the PFD with different edge rates and the rising and falling skews differ by 8 to 12 ps, so one delay shift can't null both. The matched paths cost 156 MOSFETs, and the pump bench now takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
+Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The PFD rows come from ``signoff sim signoff/clamod.toml pfd`` at commit f65430d, the bias rows from ``signoff sim signoff/clamod.toml bias --corner C`` at commit c63b1f6, and the bang-bang rows from earlier runs of their bench, which neither change feeds. The up/dn skew is still 9.5 ps at ss, because ref and fb reach the PFD with different edge rates and the rising and falling skews differ by 8 to 12 ps, so one delay shift can't null both. The matched paths cost 156 MOSFETs, and the pump bench now takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
 
 The pump's hold-sense resistor is 0.35/1400 of res_high_po (1.2 to 1.6 MΩ over the corners), its replica capacitor CRX 22 µm square and the hold buffer's pair 80/0.5, so that the dummy node follows vctrl without peaking (finding R27). The pump rows above come from ``signoff sim signoff/clamod.toml cp --corner C`` at commit cadd3f9, and the admittance row from scratch .ac decks with the pump, the filter and one oscillator on vctrl at the same commit. The blocks bench's own fit, which CI judges, is in the loop model section. At ss, 1.71 V, −40 °C the pump still nets 8.5% of a locked cycle's charge over 0.5 to 1.2 V and 17.8% out to 0.4 and 1.3 V, against 5 and 10%, and hold from 0 V takes 1005 ns. The cause is the dummy buffer's offset, which follows its input level, and it is listed as a miss.
 
