@@ -15,14 +15,14 @@ Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE
 
 ## Results
 
-The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The figures below come from standalone runs of each bench (`signoff sim signoff/clamod.toml BENCH --corner C`) at the commits that the datasheet names for them, from 48292ad to c63b1f6. `make test` runs all of them in `signoff run`, whose verdict is OPEN while `signoff/pending` lists a row; that file gives every row that is not met yet, with its reason.
+The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The loop rows below come from the clean-clone CI run of commit e6a6878 (`bash .ci/run`, SIGNOFF OPEN, 1 h 33 min), and the other figures from standalone runs of each bench (`signoff sim signoff/clamod.toml BENCH --corner C`) at the commits that the datasheet names for them, from 48292ad to c63b1f6, which the CI run repeated. `make test` runs all of them in `signoff run`, whose verdict is OPEN while `signoff/pending` lists a row; that file gives every row that is not met yet, with its reason.
 
 | Row | Figure at tt, ss, ff | Limit | Bench |
 |---|---|---|---|
-| lock_frequency | 13.2, 66.3, 187 ppm, so it is open at ff (the deck's start, finding R35) | at most 100 ppm | loop |
-| lock_phase | 25.3, 62.4, 37.1 ps | at most 100 ps | loop |
+| lock_frequency | 15.0, 65.9, 186.5 ppm, so it is open at ff (the deck's start, finding R35) | at most 100 ppm | loop |
+| lock_phase | 24.5, 63.7, 35.3 ps | at most 100 ps | loop |
 | power | 4.40 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
-| model_agreement | 44.4, 50.5, 170%, so it is open | at most 20% | loop, model |
+| model_agreement | 14.2, 50.5, 170%, so it is open at ss and ff | at most 20% | loop, model |
 | bandwidth_low, bandwidth_high | 2.26 to 3.43 MHz | 1.5 to 4.5 MHz | blocks, model |
 | phase_margin | 72.1, 72.8, 69.9° | at least 55° | blocks, model |
 | cold_start | 17.8, 18.6, 17.8 µs | at most 20 µs | blocks, model |
@@ -66,7 +66,7 @@ The plan's budgets that a bench measures are the project's own rows in `signoff/
 | output_duty_low, output_duty_high | 48.3 to 50.5% | 45 to 55% | outbuf |
 | output_rise, output_fall | at most 114.9 and 106.8 ps | at most 150 ps | outbuf |
 
-Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, must be caught in the same run: the bias resistor drawn ten times wide (bias bench, `bias_current`), the filter resistor drawn half as wide (blocks bench, `bandwidth_high`, 6.76 MHz at tt), and the LMS pairing each sign with the residue one edge early (logic bench). The frontend configuration plants a layout fault of its own.
+Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, must be caught in the same run: the bias resistor drawn ten times wide (bias bench, `bias_current`), the filter resistor drawn half as wide (blocks bench, `bandwidth_high`, 5.86 to 7.02 MHz), and the LMS pairing each sign with the residue one edge early (logic bench). The frontend configuration plants a layout fault of its own.
 
 | Block | Schematic | Bench | Datasheet section |
 |---|---|---|---|
@@ -85,7 +85,7 @@ Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, mu
 | Logic | `rtl/clamod_logic.sv` and its modules | logic bench (`python3 -m clamod.logic_bench`) | Logic and registers |
 | Loop | `spice/clamod_top.spice` | loop and blocks benches (`python3 -m clamod.bench`) | Closed loop on transistors |
 
-The loop deck holds 944 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 25.9, 21.6 and 33.1 minutes of CPU at tt, ss and ff (41.6 for the whole ff bench) with other simulations on the machine, so tt and ff are over the 30 minutes past which the specification asks for a two-run form, which is not built. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; its figures are in the datasheet.
+The loop deck holds 944 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 25.9, 21.6 and 33.1 minutes of CPU at tt, ss and ff in standalone runs and 35.0, 31.0 and 43.9 in the CI run, where every bench shares the machine, so tt and ff are over the 30 minutes past which the specification asks for a two-run form, which is not built. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; its figures are in the datasheet.
 
 The tuning curves at tt (`make plots`):
 
