@@ -223,7 +223,7 @@ The crossing runs stand outside CI. A first bias with 0.375 of its ΔVgs/R curre
 Tracking path
 ~~~~~~~~~~~~~
 
-The ring's frequency at vhold still moves by 10 to 18% from −40 to 125 °C and by up to 13% over the supply, and no bias shape removes that at every corner. The main loop therefore does not carry it. A slow second loop, the tracking path, does.
+The ring's frequency at vhold still moves by 5 to 18% from −40 to 125 °C and by up to 13% over the supply, and no bias shape removes that at every corner. The main loop therefore does not carry it. A slow second loop, the tracking path, does.
 
 ``track`` compares vctrl with vhold in a small transconductor (about 22 nS at tt, from itrk/720) and integrates the difference onto a 10 pF MIM capacitor. Its output vtrack drives the ring's tracking scale. When the chip warms and the ring speeds up, the main loop first pulls vctrl below vhold, the integrator then walks vtrack down until vctrl is back at vhold, and the main loop ends where it started, with its Kvco, bandwidth and margin taken at vhold. Because vtrack scales the whole stage current, Kvco/f stays as it was.
 
