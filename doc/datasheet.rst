@@ -693,7 +693,7 @@ The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) wr
 
 These runs hold the mirrored ring, the tracking path (its capacitor preset where it holds the channel at vhold), the Vgs/R bias and the pump with the 1.4 MΩ sense resistor. The tracking cell's tail was itrk/560 then; its present itrk/720 moves vtrack by microvolts in 1.5 µs.
 
-At ss the loop now meets both lock rows, where the earlier deck ended 236 ppm off and still ringing. The lightly damped 5.8 MHz mode (finding R36) is gone. After the 300 ps step the ss error reads 139, 129, 153, 110, 141, 116, 96, 126, 101, 110, 67 and 95 ps over the first twelve cycles and keeps falling without a change of sign, where the earlier run swung by ±437 ps with a period of about 8.7 cycles. The response is two to three times slower than the model's, and ``model_agreement`` stays open at ss and ff (the loop is not yet started in lock, with the step at cycle 10, finding R38). In the clean-clone CI run of commit e6a6878 the same benches gave 15.0, 65.9 and 186.5 ppm, 24.5, 63.7 and 35.3 ps and 14.2, 50.5 and 170% at tt, ss and ff, with loop runs of 35.0, 31.0 and 43.9 minutes of CPU on the shared machine; the tt timing slice there saw a different first divider count, and its step met the model within 14.2%.
+None of these lock figures counts as met yet. The deck does not start in a state that it defines (the divider's first count is what the operating point leaves, and a timing slice places the reference, finding R35), and the bench does not yet check that its last 50 cycles have settled (R37). With that said, at ss the loop now passes both lock rows, where the earlier deck ended 236 ppm off and still ringing. The lightly damped 5.8 MHz mode (finding R36) is gone. After the 300 ps step the ss error reads 139, 129, 153, 110, 141, 116, 96, 126, 101, 110, 67 and 95 ps over the first twelve cycles and keeps falling without a change of sign, where the earlier run swung by ±437 ps with a period of about 8.7 cycles. The response is two to three times slower than the model's, and ``model_agreement`` stays open at ss and ff (the loop is not yet started in lock, with the step at cycle 10, finding R38). In the clean-clone CI run of commit e6a6878 the same benches gave 15.0, 65.9 and 186.5 ppm, 24.5, 63.7 and 35.3 ps and 14.2, 50.5 and 170% at tt, ss and ff, with loop runs of 35.0, 31.0 and 43.9 minutes of CPU on the shared machine; the tt timing slice there saw a different first divider count, and its step met the model within 14.2%.
 
 At ff ``lock_frequency`` is missed (187 ppm). The cause is the start. The operating point at ff falls back to ngspice's transient operating point, and the divider's fourth fb edge came at 23.2 ns in the loop run against 28.1 ns in the timing slice that placed the reference. The reference then met it 5 ns late, and the down pulse took vctrl from 0.894 to 0.40 V. The loop works that charge off C1 along its slow R·C1 tail (about 0.34 µs), and vctrl is still 2 mV short of its final value at the end of the run. This is the start that finding R35 describes, and its fix (the deck started in lock) is not built yet. The same deck had met 24.2 ppm at ff with the previous ring, whose start happened to line up.
 

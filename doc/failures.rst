@@ -143,6 +143,8 @@ The hazard came back at ss (352 and 752 ns) once the output buffer changed. The 
 
 Once the retiming flop, the BB flop and the DTC plates were preset as well, the ss timing slice opened with a 26 ns divider count. The slice rule counted only short cycles as power-up, so the reference was placed on the first edge and met the second 3.6 ns out, and the loop ended 277 ppm off. Counting a long first cycle as power-up too placed the reference on the second edge, but that edge comes about 2 ns earlier in the loop run than in the slice, where the parked reference lets dn pull vctrl down after the first edge, so the loop still ended 236 ppm off. This is not mended; ``lock_frequency`` at ss is open (attempt 6 of the corner lock).
 
+The loop deck's hierarchy scan refused every ``mult=`` above 1, on kit devices too, so once the mirrored ring used ``mult=`` on its kit transistors every loop run stopped with "multiplier other than 1" and the last CI run lost all loop rows. ``mult=`` on a kit device is one device of scaled width, which the rule against multipliers does not cover; the scan now refuses it only on a subcircuit of our own, where the instance must be repeated.
+
 Blocks bench
 ------------
 

@@ -19,8 +19,8 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 
 | Row | Figure at tt, ss, ff | Limit | Bench |
 |---|---|---|---|
-| lock_frequency | 15.0, 65.9, 186.5 ppm, so it is open at ff (the deck's start, finding R35) | at most 100 ppm | loop |
-| lock_phase | 24.5, 63.7, 35.3 ps | at most 100 ps | loop |
+| lock_frequency | 15.0, 65.9, 186.5 ppm, so it is open at ff (the deck's start, finding R35); the tt and ss figures do not count yet, because the run neither starts in lock nor checks that it has settled | at most 100 ppm | loop |
+| lock_phase | 24.5, 63.7, 35.3 ps, not counted yet for the same reason | at most 100 ps | loop |
 | power | 4.40 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
 | model_agreement | 14.2, 50.5, 170%, so it is open at ss and ff | at most 20% | loop, model |
 | bandwidth_low, bandwidth_high | 2.26 to 3.43 MHz | 1.5 to 4.5 MHz | blocks, model |
