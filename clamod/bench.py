@@ -4,56 +4,55 @@ closes the transistor loop there."""
 import argparse
 import json
 import re
-import shutil
 import sys
 
 import numpy as np
 
-from clamod import logic_mirror, loopdeck, model, waveform
+from clamod import logic_mirror, loopdeck, model, startlock, waveform
 from clamod.corner import KIT_LIBRARY, prepare
-from clamod.lockmeasure import REFERENCE_PERIOD, first_whole_cycle, measure, plot_lock
+from clamod.lockmeasure import REFERENCE_PERIOD, measure, plot_lock, settled_figures
 from clamod.loopdeck import BLOCKS, HIERARCHY, LoopSetup, DeckFiles, DeckError
 from clamod.netlist import ROOT, count_kit_mosfets, read_subcircuits, scan_hierarchy
 from clamod.presets import PresetRuns, measure_presets, tuning_points
 from clamod.runs import SPICEINIT, BenchError, compile_mash, end_with_parent, log, run_ngspice
 
 
-SLICE_TIME = 0.1e-6
 MOSFET_BUDGET = 900
 VCO_KICK_NODE = "n1"
 
-# Bistable nodes that the operating point can leave undecided, preset to their idle states.
-# The NAND PFD's latches came out of it with up held once, which pumped vctrl to the rail
-# before the first fb edge. The DTC's switched plates float while their codes are low.
-BISTABLE = {
-    "pfd": (("xtop.xpfd.r1", False), ("xtop.xpfd.upc", True), ("xtop.xpfd.f1", False), ("xtop.xpfd.dnc", True)),
-    "retime_ff": (("xtop.xretime.hold", False), ("xtop.xretime.hold_n", True)),
-    "bbpd": (("xtop.xbbpd.early", False), ("xtop.xbbpd.earlyb", True)),
-}
-INSTANCES = {"pfd": "xpfd", "retime_ff": "xretime", "bbpd": "xbbpd", "dtc": "xdtc"}
-DTC_PLATE = re.compile(r"s\d+_\d+$")
+# Latches outside the feedback path, preset on their inner nodes and checked against the
+# flattened deck. The NAND PFD's latches came out of the operating point with up held once.
+# The BB flop's early is a port, so its latch is preset at the top-level net and at earlyb.
+BISTABLE = (("xtop.xpfd.r1", False), ("xtop.xpfd.upc", True), ("xtop.xpfd.f1", False), ("xtop.xpfd.dnc", True),
+            ("early", False), ("xtop.xbbpd.earlyb", True))
 RUN_BUDGET_MINUTES = 20
 # tracking factor quoted this far from vhold each way, inside the flag at about 0.27 V
 TRACK_QUOTE = 0.25
+# The phase step lands on this div_clk edge, counted from the first one after t = 0
+STEP_EDGE = 10
+BEFORE_STEP = 4
+BEFORE_STEP_LIMIT = 30e-12
+START_EDGES = 5
+# The second state of the divider is this many VCO periods into the count, past the DTC's
+# edge, and its run stops after this many edges
+SECOND_STATE_CYCLES = 12
+REPEAT_EDGES = 14
+REPEAT_CORNERS = ("ss",)
+# The two-run form: a settling run with the oscillator and dividers behavioural, then ten
+# cycles of the whole deck with the reference this much late
+TWO_RUN_CORNERS = ("ff",)
+TEN_CYCLES = 10
+TEN_CYCLE_OFFSET = 50e-12
+STATE_TRIES = 3
+STATE_FREQUENCY_TOLERANCE = 50e-6
 
 
-def bistable_presets(subcircuits, behavioural):
-    """Preset nodes of the transistor blocks, each checked to exist in its cell."""
-    presets = []
-    for block, instance in INSTANCES.items():
-        if block in behavioural:
-            continue
-        nodes = {word for line in subcircuits[block][1] for word in line.split()[1:]}
-        wanted = list(BISTABLE.get(block, ()))
-        if block == "dtc":
-            wanted = [(f"xtop.{instance}.{node}", False) for node in sorted(nodes) if DTC_PLATE.match(node)]
-            if not wanted:
-                raise BenchError("the DTC cell has no switched plates named s<stage>_<bit> to preset")
-        for node, _ in wanted:
-            if node.rsplit(".", 1)[1] not in nodes:
-                raise BenchError(f"preset node {node} is not in {block}")
-        presets += wanted
-    return tuple(presets)
+def bistable_presets(nodes, behavioural):
+    """Latch presets of the transistor blocks, each a node of the flattened deck."""
+    wanted = [(node, high) for node, high in BISTABLE
+              if not any(f".x{block}." in node or (block == "bbpd" and node == "early") for block in behavioural)]
+    startlock.check_presets([node for node, _ in wanted], nodes)
+    return tuple(wanted)
 
 
 def loop_command(arguments):
@@ -96,7 +95,8 @@ def loop_command(arguments):
     # en is tied high, so the ring would sit at its operating point; n1 is preset high as en low
     # would park it
     setup.vco_kick = "" if "vco" in behavioural else VCO_KICK_NODE
-    setup.bistable = bistable_presets(subcircuits, behavioural)
+    nodes = startlock.flat_nodes(subcircuits, "clamod_top", loopdeck.top_nets(setup))
+    setup.bistable = bistable_presets(nodes, behavioural)
     runs = PresetRuns(directory, files, vdd, setup.max_step, setup.vco_kick)
     setup.band, setup.vctrl, setup.vtrack, step = measure_presets(directory, files, setup, vdd, arguments.band,
                                                                   arguments.vctrl, arguments.dtc_lsb, runs)
@@ -112,53 +112,57 @@ def loop_command(arguments):
         f" codes a period, maximum step {setup.max_step * 1e12:.1f} ps")
     files.vvp = compile_mash(arguments.rtl, directory, setup)
 
-    # Timing slice with the reference parked. Its operating point and its run up to the first
-    # fb edge are those of the loop run, which matters because the divider's latches power up
-    # in whatever state the operating point gives them and can send short cycles first.
+    # Start in lock: the feedback path's state just after a div_clk edge, and a reference that
+    # answers the fb edges of that start and then runs at its period
     title = f"clamod loop at {corner}, N.F = {setup.ratio:.4f}"
-    slice_setup = LoopSetup(**{**setup.__dict__, "stop_time": SLICE_TIME, "park_reference": True,
-                               "codes_saved": True})
-    deck = directory / "slice.sp"
-    deck.write_text(loopdeck.loop_deck(slice_setup, files, title + ", timing slice"))
-    slice_seconds = run_ngspice(deck, directory, "slice")
-    shutil.move(directory / "loop.raw", directory / "slice.raw")
-    estimate = slice_seconds * setup.stop_time / SLICE_TIME
-    log(f"slice of {SLICE_TIME * 1e6:.1f} us took {slice_seconds:.1f} s of CPU; full run estimated at "
-        f"{estimate / 60:.1f} min")
-    data = waveform.read_raw(directory / "slice.raw")
-    timebase = waveform.vector(data, "time")
-    edges = waveform.crossings(timebase, waveform.vector(data, "v(fb)"), vdd / 2, True, 0.2 * vdd)
-    start = first_whole_cycle(edges)
-    before = np.searchsorted(timebase, edges[start] - 20e-12)
-    code = sum(int(waveform.vector(data, f"v(code{bit})")[before] > vdd / 2) << bit for bit in range(8))
-
-    # The reference repeats the divider's short power-up cycles, if any, and runs at its own
-    # period from the edge that starts the first whole cycle. That edge can still leave with the
-    # reset code. Once the codes arrive every edge is delayed by gain * (residue + 1) codes, one
-    # VCO period more on average, so the reference is placed where that settled delay puts it.
-    setup.startup_edges = tuple(edges[:start])
-    setup.first_edge = edges[start] + (setup.gain / 256 - code) * step + arguments.align
-    setup.step_time = setup.first_edge + 5.5 * REFERENCE_PERIOD
-    log(f"fb edges of the slice at {', '.join(f'{edge * 1e9:.3f}' for edge in edges)} ns with code {code} at "
-        f"edge {start}; reference on the {start} edges before it, then every {REFERENCE_PERIOD * 1e9:.0f} ns from "
-        f"{setup.first_edge * 1e9:.3f} ns, step of {setup.step_size * 1e12:.0f} ps at {setup.step_time * 1e9:.1f} ns")
-
-    # the run
-    deck = directory / "loop.sp"
-    deck.write_text(loopdeck.loop_deck(setup, files, title))
-    seconds = run_ngspice(deck, directory, "loop")
-    log(f"loop run took {seconds / 60:.2f} min of CPU"
-        + (f", over the budget of {RUN_BUDGET_MINUTES} min" if seconds / 60 > RUN_BUDGET_MINUTES else ""))
+    track_gain = (runs.frequency(setup.band, vtrack=runs.vhold + 0.1)
+                  - runs.frequency(setup.band, vtrack=runs.vhold - 0.1)) / 0.2
+    state = start_in_lock(directory, files, setup, nodes, step, "a", 0, track_gain)
+    seconds = run_loop(directory, files, setup, title, "loop")
     result = measure(directory / "loop.raw", setup, vdd)
     log(f"mean frequency {result['frequency_hz'] / 1e6:.5f} MHz over the last 50 reference cycles, "
         f"worst t_fb - t_ref {result['phase_error_signed_ps']:.1f} ps over the last 20, "
         f"power {result['analog_mw']:.3f} mW loop + {result['interface_mw']:.3f} mW interface cells")
+    errors = edge_errors(result["reference_edges"], result["feedback_edges"], state, setup.stop_time)
+    log("t_fb - t_ref by div_clk edge from 1: " + ", ".join(f"{error * 1e12:.1f}" for error in errors[:16])
+        + " ps")
+    result["start_error_ps"] = float(np.max(np.abs(errors[:START_EDGES]))) * 1e12
+    result.update(settled_figures(result, setup))
+    log(f"settled: phase error {result['settle_first_ps']:.1f} ps over the first 10 of the last 50 cycles "
+        f"and {result['settle_last_ps']:.1f} ps over the last 10; frequency {result['settle_early_ppm']:+.1f} "
+        f"and {result['settle_late_ppm']:+.1f} ppm over the last two 10-cycle windows")
 
-    # the model on the same step, from what the step needs at this corner
-    error, step_size = model_agreement(arguments, directory, corner, vdd, header, netlist, setup, runs, step, result)
-    log(f"phase step of {step_size * 1e12:.1f} ps measured at the PFD; the model's response differs by up to "
-        f"{error:.2f}% of it")
-    result["model_error_pct"] = error
+    # the same start from a second divider state, at the corners where the row asks for it
+    if corner in REPEAT_CORNERS and not behavioural:
+        second = LoopSetup(**{**setup.__dict__})
+        other = start_in_lock(directory, files, second, nodes, step, "b", SECOND_STATE_CYCLES)
+        second.stop_time = second.first_edge + (REPEAT_EDGES - startlock.ANSWERED_EDGES) * REFERENCE_PERIOD
+        run_loop(directory, files, second, title + ", second divider state", "repeat")
+        data = waveform.read_raw(directory / "repeat.raw")
+        timebase = waveform.vector(data, "time")
+        half, hysteresis = vdd / 2, 0.2 * vdd
+        again = edge_errors(waveform.crossings(timebase, waveform.vector(data, "v(ref)"), half, True, hysteresis),
+                            waveform.crossings(timebase, waveform.vector(data, "v(fb)"), half, True, hysteresis),
+                            other, second.stop_time)
+        count = min(len(again), REPEAT_EDGES - 1)
+        if count < STEP_EDGE + 2:
+            raise BenchError(f"the second state's run gave only {count} paired edges")
+        difference = np.abs(np.asarray(again[:count]) - np.asarray(errors[:count]))
+        log("second state, t_fb - t_ref by edge: " + ", ".join(f"{error * 1e12:.1f}" for error in again[:count])
+            + f" ps; largest difference {np.max(difference) * 1e12:.2f} ps over {count} edges")
+        result["start_repeat_ps"] = float(np.max(difference)) * 1e12
+
+    # The model is compared only on a step that lands on a settled loop
+    before = errors[STEP_EDGE - 1 - BEFORE_STEP:STEP_EDGE - 1]
+    if np.max(np.abs(before)) > BEFORE_STEP_LIMIT:
+        log(f"model comparison refused: the {BEFORE_STEP} cycles before the step reach "
+            f"{np.max(np.abs(before)) * 1e12:.1f} ps, beyond {BEFORE_STEP_LIMIT * 1e12:.0f} ps")
+    else:
+        error, step_size = model_agreement(arguments, directory, corner, vdd, header, netlist, setup, runs, step,
+                                           result)
+        log(f"phase step of {step_size * 1e12:.1f} ps measured at the PFD; the model's response differs by up "
+            f"to {error:.2f}% of it")
+        result["model_error_pct"] = error
 
     if arguments.plot:
         notes = []
@@ -173,9 +177,104 @@ def loop_command(arguments):
         prefix += "behavioural_"
     if arguments.dtc_off:
         prefix += "dtc_off_"
-    for name in ("freq_error_ppm", "freq_offset_ppm", "phase_error_ps", "power_mw", "model_error_pct"):
-        print(f"{prefix}{name} = {result[name]:.4g}")
+    for name in ("freq_error_ppm", "freq_offset_ppm", "phase_error_ps", "power_mw", "model_error_pct",
+                 "start_error_ps", "start_repeat_ps", "settle_phase_ps", "settle_freq_ppm"):
+        if name in result:
+            print(f"{prefix}{name} = {result[name]:.4g}")
     return 0
+
+
+def start_in_lock(directory, files, setup, nodes, step, label, cycles_after, track_gain=None):
+    """Presets, reference edges and step time of a run that starts from one state of the feedback path.
+
+    The short preset runs leave the ring up to 0.2% off the target (ss), which would start the
+    loop with a frequency error, so vtrack is moved along track_gain (Hz/V) until the state
+    run's ring is within STATE_FREQUENCY_TOLERANCE, at most STATE_TRIES runs."""
+    for attempt in range(STATE_TRIES):
+        name = label if attempt == 0 else f"{label}{attempt + 1}"
+        state = startlock.take_snapshot(directory, files, setup, name, 1, cycles_after)
+        miss = 1 / (state.vco_period * setup.target_hz) - 1
+        if track_gain is None or abs(miss) < STATE_FREQUENCY_TOLERANCE:
+            break
+        if attempt == STATE_TRIES - 1:
+            raise BenchError(f"the ring stays {miss * 1e6:+.0f} ppm off the target after {STATE_TRIES} state runs")
+        setup.vtrack -= miss * setup.target_hz / track_gain
+        log(f"state {name}: ring {miss * 1e6:+.0f} ppm off the target, vtrack moved to {setup.vtrack:.5f} V")
+    presets = {node: value for node, value in state.presets.items() if node in nodes}
+    dropped = len(state.presets) - len(presets)
+    bistable = {node for node, _ in setup.bistable}
+    setup.presets = tuple((node, value) for node, value in sorted(presets.items()) if node not in bistable)
+    count = startlock.ANSWERED_EDGES + startlock.GRID_EDGES
+    fb, codes, moduli = startlock.feedback_edges(state.divided[0], state.vco_period, setup, state.dtc_base, step,
+                                                 count)
+    answered, origin, spread = startlock.reference_edges(fb)
+    setup.startup_edges = tuple(state.in_flight) + tuple(answered)
+    setup.first_edge = origin + startlock.ANSWERED_EDGES * REFERENCE_PERIOD
+    setup.step_time = origin + (STEP_EDGE - 1.5) * REFERENCE_PERIOD
+    setup.reference_delay = state.reference_delay
+    seen = state.feedback[state.feedback >= state.divided[0]][:2]
+    log(f"state {label}: {len(setup.presets)} presets ({dropped} device-internal nodes left to the operating "
+        f"point); fb edges of the state run {', '.join(f'{edge * 1e9:.4f}' for edge in seen)} ns against "
+        f"{', '.join(f'{edge * 1e9:.4f}' for edge in fb[:2])} ns predicted; codes {[int(code) for code in codes]}, "
+        f"moduli {moduli}; "
+        f"reference answers {len(setup.startup_edges)} edges, then runs from {setup.first_edge * 1e9:.3f} ns "
+        f"(grid spread {spread * 1e12:.1f} ps); step of {setup.step_size * 1e12:.0f} ps at "
+        f"{setup.step_time * 1e9:.1f} ns")
+    return state
+
+
+def ten_cycle_run(directory, files, setup, nodes, step, title):
+    """Ten reference cycles of the whole deck started in lock, the reference 50 ps late.
+
+    Returns the moduli that the VCO edges between div_clk edges show against the MASH's, and
+    how far fb has moved towards the late reference over the ten cycles."""
+    ten = LoopSetup(**{**setup.__dict__})
+    state = start_in_lock(directory, files, ten, nodes, step, "ten", 0)
+    ten.startup_edges = tuple(edge + TEN_CYCLE_OFFSET for edge in ten.startup_edges)
+    ten.first_edge += TEN_CYCLE_OFFSET
+    ten.stop_time = ten.first_edge + (TEN_CYCLES - startlock.ANSWERED_EDGES) * REFERENCE_PERIOD + 2e-9
+    ten.step_time = 2 * ten.stop_time
+    seconds = run_loop(directory, files, ten, title + ", ten cycles started in lock", "ten")
+    data = waveform.read_raw(directory / "ten.raw")
+    timebase = waveform.vector(data, "time")
+    half, hysteresis = setup.vdd / 2, 0.2 * setup.vdd
+
+    def edges(name):
+        return waveform.crossings(timebase, waveform.vector(data, name), half, True, hysteresis)
+
+    divided, vco = edges("v(div_clk)"), edges("v(xtop.vco_out)")
+    _, _, wanted = startlock.feedback_edges(state.divided[0], state.vco_period, ten, state.dtc_base, step,
+                                            TEN_CYCLES + 1)
+    if divided.size < TEN_CYCLES + 1:
+        raise BenchError(f"the ten-cycle run gave {divided.size} div_clk edges")
+    # each div_clk edge follows the VCO edge that retimed it, so count VCO edges between them
+    counted = [int(np.sum((vco > divided[index]) & (vco <= divided[index + 1]))) for index in range(TEN_CYCLES)]
+    bad = sum(1 for seen, due in zip(counted, wanted) if seen != due)
+    errors = edge_errors(edges("v(ref)"), edges("v(fb)"), state, ten.stop_time)[:TEN_CYCLES]
+    correction = float(np.mean(errors[-3:]) - np.mean(errors[:2]))
+    log(f"ten cycles started in lock with the reference {TEN_CYCLE_OFFSET * 1e12:.0f} ps late "
+        f"({seconds / 60:.2f} min of CPU): moduli {counted} against the MASH's {wanted[:TEN_CYCLES]}; "
+        f"t_fb - t_ref {', '.join(f'{error * 1e12:.1f}' for error in errors)} ps")
+    return bad, correction * 1e12
+
+
+def run_loop(directory, files, setup, title, label):
+    deck = directory / f"{label}.sp"
+    deck.write_text(loopdeck.loop_deck(setup, files, title).replace("write loop.raw", f"write {label}.raw"))
+    seconds = run_ngspice(deck, directory, label)
+    startlock.check_log((directory / f"{label}.log").read_text())
+    log(f"{label} run took {seconds / 60:.2f} min of CPU"
+        + (f", over the budget of {RUN_BUDGET_MINUTES} min" if seconds / 60 > RUN_BUDGET_MINUTES else ""))
+    return seconds
+
+
+def edge_errors(reference, feedback, state, stop):
+    """t_fb - t_ref of every reference edge from the one that answers div_clk edge 1."""
+    reference = np.asarray(reference, dtype=float)
+    first = state.in_flight.size
+    if reference.size <= first + START_EDGES:
+        raise BenchError(f"only {reference.size} reference edges in the run")
+    return waveform.phase_errors(reference[first:], feedback, reference[first] - 1e-12, stop)
 
 
 def model_agreement(arguments, directory, corner, vdd, header, netlist, setup, runs, step, result):
@@ -301,7 +400,6 @@ def main(argv=None):
     loop.add_argument("--bleed", type=int)
     loop.add_argument("--vctrl", type=float)
     loop.add_argument("--dtc-lsb", type=float, help="DTC step in seconds at this corner")
-    loop.add_argument("--align", type=float, default=0.0, help="extra delay of the reference in seconds")
     blocks = commands.add_parser("blocks", help="block decks, fitted tables and model figures at one corner")
     blocks.add_argument("--corner", help="corner outside signoff (tt, ss, ff)")
     blocks.add_argument("--out", help="work folder outside signoff")

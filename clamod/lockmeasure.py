@@ -48,6 +48,36 @@ def measure(raw_path, setup, vdd):
         "vctrl": waveform.vector(data, "v(vctrl)"),
         "reference_edges": reference,
         "feedback_edges": feedback,
+        "vco_edges": vco,
+    }
+
+
+# How settled the last 50 cycles are: the mean phase error of their first and last ten, and
+# the frequency over their last two ten-cycle windows. A window shorter than the period of a
+# ringing loop shows it as frequency, where a longer one averages it away.
+SETTLED_CYCLES = 50
+SETTLED_GROUP = 10
+
+
+def settled_figures(result, setup):
+    """settle_phase_ps and settle_freq_ppm, the moves across the last 50 cycles, with their parts."""
+    stop = result["timebase"][-1]
+    start = stop - SETTLED_CYCLES * REFERENCE_PERIOD
+    errors = waveform.phase_errors(result["reference_edges"], result["feedback_edges"], start, stop)
+    if errors.size < 2 * SETTLED_GROUP:
+        raise BenchError(f"only {errors.size} reference edges in the last {SETTLED_CYCLES} cycles")
+    first = float(np.mean(errors[:SETTLED_GROUP]))
+    last = float(np.mean(errors[-SETTLED_GROUP:]))
+    span = SETTLED_GROUP * REFERENCE_PERIOD
+    early = waveform.mean_frequency(result["vco_edges"], stop - 2 * span, stop - span)
+    late = waveform.mean_frequency(result["vco_edges"], stop - span, stop)
+    early_ppm = waveform.frequency_error_ppm(early, setup.target_hz)
+    late_ppm = waveform.frequency_error_ppm(late, setup.target_hz)
+    return {
+        "settle_first_ps": first * 1e12, "settle_last_ps": last * 1e12,
+        "settle_phase_ps": abs(last - first) * 1e12,
+        "settle_early_ppm": early_ppm, "settle_late_ppm": late_ppm,
+        "settle_freq_ppm": abs(late_ppm - early_ppm),
     }
 
 
@@ -78,22 +108,3 @@ def plot_lock(result, path, title):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)
     plt.close(figure)
-
-
-def first_whole_cycle(edges, tolerance=0.1):
-    """Index of the fb edge that starts the first whole cycle in the timing slice.
-
-    The divider's power-up cycles are skipped: every cycle shorter than the reference period
-    by more than the tolerance, and every leading cycle that differs by more than that from the
-    median of the cycles after it (a power-up count can be long too). Later cycles are not held
-    to the reference period itself, because vctrl falls in the slice once fb leads the parked
-    reference, and the cycles grow as it does."""
-    if len(edges) < 2:
-        raise BenchError(f"only {len(edges)} fb edges in the timing slice")
-    cycles = np.diff(edges)
-    short = np.flatnonzero(cycles < (1 - tolerance) * REFERENCE_PERIOD)
-    leading = 0
-    while leading < cycles.size - 1 and \
-            abs(cycles[leading] - np.median(cycles[leading + 1:])) > tolerance * REFERENCE_PERIOD:
-        leading += 1
-    return max(int(short[-1]) + 1 if short.size else 0, leading)

@@ -42,6 +42,8 @@ class LoopSetup:
     codes_saved: bool = False
     vco_kick: str = ""
     bistable: tuple = ()
+    presets: tuple = ()
+    reference_delay: float = 0.0
 
     @property
     def ratio(self):
@@ -105,7 +107,7 @@ def reference_pwl(setup):
     points = [(0.0, high)]
     if setup.park_reference:
         return points + [(setup.stop_time, high)]
-    edges = reference_edges(setup)
+    edges = [edge - setup.reference_delay for edge in reference_edges(setup)]
     if edges and edges[0] - ramp < 0:
         raise DeckError(f"the first reference edge at {edges[0]:.4e} s comes before its source can make it")
     for index, fall in enumerate(edges):
@@ -119,10 +121,10 @@ def reference_pwl(setup):
 
 
 def reference_edges(setup):
-    """Nominal rising-edge times at ref after the inverter, ignoring its delay.
+    """Rising-edge times wanted at ref, the inverter's delay still to be taken off.
 
-    The start-up edges come first. They repeat the fb edges of the timing slice while the
-    divider leaves its power-up state, so that the PFD sees no whole cycle of phase error."""
+    The start-up edges come first. They answer the fb edges that the deck's own start gives
+    before the MASH's codes reach the DTC, so that the PFD sees no phase error there."""
     period = 1 / REFERENCE_HZ
     count = int(setup.stop_time / period) + 2
     edges = [time for time in setup.startup_edges if time < setup.first_edge - period / 4]
@@ -168,10 +170,15 @@ def _includes(files):
     return lines
 
 
+def top_nets(setup):
+    """The deck's nets on clamod_top's ports, static words tied at the rails."""
+    static = (["vdd"] + [_tie(bit) for bit in _bits(setup.band, 4)] + [_tie(bit) for bit in _bits(setup.icode, 4)]
+              + [_tie(bit) for bit in _bits(setup.bleed, 5)] + ["0"])
+    return (["ref"] + static + list(LOGIC_OUTPUTS)
+            + ["div_clk", "fb", "early", "track_end", "mon_clk", "clk_out", "vctrl", "vdd", "0"])
+
+
 def loop_deck(setup, files, title):
-    bands = _bits(setup.band, 4)
-    icodes = _bits(setup.icode, 4)
-    bleeds = _bits(setup.bleed, 5)
     lines = [f"* {title}"]
 
     lines.append("\n* models, corner and cells")
@@ -189,10 +196,7 @@ def loop_deck(setup, files, title):
     lines.append("xrefinv refin 0 0 vio vio ref sky130_fd_sc_hd__inv_1")
 
     lines.append("\n* loop")
-    static = (["vdd"] + [_tie(bit) for bit in bands] + [_tie(bit) for bit in icodes]
-              + [_tie(bit) for bit in bleeds] + ["0"])
-    ports = (["ref"] + static + list(LOGIC_OUTPUTS)
-             + ["div_clk", "fb", "early", "track_end", "mon_clk", "clk_out", "vctrl", "vdd", "0"])
+    ports = top_nets(setup)
     lines.append("xtop " + " ".join(ports[:21]))
     lines.append("+ " + " ".join(ports[21:]) + " clamod_top")
     lines.append("Cload clk_out 0 100f")
@@ -226,10 +230,16 @@ def loop_deck(setup, files, title):
 
     # The tracking capacitor moves by a few uV in a run, so it starts where it holds vctrl at vhold
     lines.append("\n* preset")
-    presets = [f"v(vctrl)={setup.vctrl:.4f}", f"v(xtop.vtrack)={setup.vtrack:.4f}",
-               _kick("xtop.", setup.vco_kick, setup.vdd)]
+    presets = [f"v(vctrl)={setup.vctrl:.4f}", f"v(xtop.vtrack)={setup.vtrack:.4f}"]
+    if not setup.presets:
+        presets.append(_kick("xtop.", setup.vco_kick, setup.vdd))
     presets += [f"v({node})={setup.vdd if high else 0}" for node, high in setup.bistable]
     lines.append(".ic " + " ".join(presets))
+    if setup.presets:
+        lines.append("* the feedback path just after a div_clk edge, from its state run")
+        words = [f"v({node})={value:.5g}" for node, value in setup.presets]
+        for start in range(0, len(words), 6):
+            lines.append(".ic " + " ".join(words[start:start + 6]))
 
     saves = list(setup.saves)
     if setup.codes_saved:
@@ -300,6 +310,75 @@ def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, v
         lines.append(f"tran 10p {run_time:.4e} 0 {max_step:.4e}")
         lines.append(f"write preset_{label}.raw v(vco_out) v(div_clk) v(fb_low) v(fb_high) v(vhold)")
         lines.append("destroy all")
+    lines.append("quit")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+# state deck: the feedback path with every load it has in the loop, vctrl and vtrack held
+
+def snapshot_deck(files, setup, run_time, title, raw, reference_fall=15e-9, saved_from=0.0):
+    """The oscillator, divider, retiming flop, DTC, monitor and output buffer under their
+    clamod_top instance names, with the PFD and BB flop on fb, P at the MASH's reset word and
+    the code at 0 through kit buffers, as the loop deck has them from t = 0.
+
+    The reference makes one edge at reference_fall, through the source impedance and kit
+    inverter of the loop deck, so that the inverter's delay can be read."""
+    from clamod import mash
+
+    word = mash.Mash(setup.nint, setup.frac, setup.gain).p
+    bands = " ".join(_tie(bit) for bit in _bits(setup.band, 4))
+    lines = [f"* {title}"]
+    lines.extend(_includes(files))
+
+    lines.append("\nVdd vdd 0 {vdd}")
+    lines.append("Vio vio 0 {vdd}")
+    lines.append(f"Vvc vctrl 0 {setup.vctrl:.4f}")
+    lines.append(f"Vvt vtrack 0 {setup.vtrack:.4f}")
+
+    lines.append("\n* bias, with diode loads in place of the pump's and tracking cell's inputs")
+    lines.append("xbias vdd icp_ref iota ivco itrk vhold vref vdd 0 bias")
+    for pin in ("icp_ref", "iota", "itrk"):
+        lines.append(f"xload_{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 "
+                     "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
+
+    lines.append("\n* feedback path")
+    lines.append(f"xvco vctrl vhold vref vtrack {bands} vdd ivco vco_out vdd 0 vco")
+    lines.append("xdivider vco_out p0 p1 p2 p3 mod1 vdd 0 divider")
+    lines.append("xretime mod1 vco_out div_clk vdd 0 retime_ff")
+    lines.append("xdtc div_clk " + " ".join(f"code{bit}" for bit in range(8)) + " fb vdd 0 dtc")
+    lines.append("xpfd ref fb up upb dn dnb vdd 0 pfd")
+    lines.append("xbbpd ref fb early vdd 0 bbpd")
+    lines.append("xmon vco_out mon_clk vdd 0 mon_div16")
+    lines.append("xoutbuf vco_out clk_out vdd 0 outbuf")
+    lines.append("Cload clk_out 0 100f")
+    lines.append("Cmon mon_clk 0 2f")
+
+    lines.append("\n* reference through 1 kohm and the kit inverter")
+    ramp = setup.edge_time / 0.8
+    lines.append(f"Vref refsrc 0 PWL(0 {{vdd}} {reference_fall - ramp / 2:.4e} {{vdd}} "
+                 f"{reference_fall + ramp / 2:.4e} 0)")
+    lines.append("Rref refsrc refin 1k")
+    lines.append("xrefinv refin 0 0 vio vio ref sky130_fd_sc_hd__inv_1")
+
+    lines.append("\n* logic inputs and outputs through kit buffers, P and the code static")
+    for name in ("div_clk", "fb", "early"):
+        lines.append(f"xin_{name} {name} 0 0 vio vio {name}_l sky130_fd_sc_hd__buf_1")
+    lines.append("Cearly_l early_l 0 2f")
+    for bit in range(4):
+        lines.append(f"xout_p{bit} {_tie((word >> bit) & 1)} 0 0 vio vio p{bit} sky130_fd_sc_hd__buf_1")
+    for bit in range(8):
+        lines.append(f"xout_code{bit} 0 0 0 vio vio code{bit} sky130_fd_sc_hd__buf_1")
+
+    lines.append("\n.ic " + _kick("", setup.vco_kick, setup.vdd))
+    lines.append(".options method=trap")
+    lines.append(f".tran 10p {run_time:.4e} {saved_from:.4e} {setup.max_step:.4e}")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("run")
+    lines.append("rusage time")
+    lines.append(f"write {raw}")
     lines.append("quit")
     lines.append(".endc")
     lines.append(".end")

@@ -89,3 +89,54 @@ def test_power_that_is_not_positive_fails(tmp_path):
     write_raw(tmp_path / "loop.raw", setup, setup.target_hz, [0.0], supply_a=1e-3, interface_a=0.0)
     with pytest.raises(BenchError, match="power"):
         lockmeasure.measure(tmp_path / "loop.raw", setup, VDD)
+
+
+# how settled the last 50 cycles are
+
+def edges_with_error(error, stop=1.5e-6):
+    """Reference, fb and VCO edges of a loop whose phase error over time is error(t)."""
+    setup = loopdeck.LoopSetup()
+    reference = np.arange(1, int(round(stop / 20e-9)) + 1) * 20e-9
+    vco = np.arange(0, int(stop * setup.target_hz)) / setup.target_hz
+    return setup, {"timebase": np.array([0.0, stop]), "reference_edges": reference,
+                   "feedback_edges": reference + error(reference), "vco_edges": vco + error(vco)}
+
+
+def test_a_locked_loop_reads_settled():
+    setup, result = edges_with_error(lambda time: np.full_like(time, 12e-12))
+    figures = lockmeasure.settled_figures(result, setup)
+    assert figures["settle_first_ps"] == pytest.approx(12, abs=0.01)
+    assert figures["settle_phase_ps"] < 0.01 and figures["settle_freq_ppm"] < 0.01
+
+
+def test_a_phase_ramp_shows_in_both_figures():
+    # fb falling 1 ps a cycle further behind is a VCO 50 ppm slow, and 40 ps across the 50 cycles
+    setup, result = edges_with_error(lambda time: time / 20e-9 * 1e-12)
+    figures = lockmeasure.settled_figures(result, setup)
+    assert figures["settle_phase_ps"] == pytest.approx(40, rel=0.02)
+    assert figures["settle_early_ppm"] == pytest.approx(-50, rel=0.02)
+    assert figures["settle_freq_ppm"] < 1
+
+
+def test_a_frequency_step_between_the_last_windows_shows():
+    # fb falls behind by 2 ps a cycle (100 ppm slow) over the last ten cycles only
+    def error(time):
+        return np.where(time > 1.3e-6, (time - 1.3e-6) / 20e-9 * 2e-12, 0.0)
+    setup, result = edges_with_error(error)
+    figures = lockmeasure.settled_figures(result, setup)
+    assert figures["settle_late_ppm"] == pytest.approx(-100, rel=0.05)
+    assert figures["settle_freq_ppm"] == pytest.approx(100, rel=0.05)
+
+
+@pytest.mark.parametrize("stop", [1.3e-6, 1.4e-6, 1.5e-6])
+def test_a_loop_still_ringing_fails_the_settled_limits(stop):
+    # The ss run of the calibrating loop's review rang at 173.5 ns and ended near 73 ps
+    setup, result = edges_with_error(lambda time: 73e-12 * np.cos(2 * np.pi * time / 173.5e-9), stop)
+    figures = lockmeasure.settled_figures(result, setup)
+    assert figures["settle_freq_ppm"] > 20 or figures["settle_phase_ps"] > 20
+
+
+def test_settled_figures_need_fifty_cycles():
+    setup, result = edges_with_error(lambda time: np.zeros_like(time), stop=0.3e-6)
+    with pytest.raises(BenchError, match="only"):
+        lockmeasure.settled_figures(result, setup)

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clamod import bench, corner, lockmeasure, loopdeck, netlist, presets
+from clamod import bench, corner, lockmeasure, loopdeck, netlist, presets, startlock
+from clamod.netlist import read_subcircuits
 from clamod.runs import BenchError
 
 KIT = Path(corner.COMBINED)
@@ -302,21 +303,6 @@ def test_reference_refuses_edges_closer_than_its_ramps():
         loopdeck.reference_pwl(setup)
 
 
-@pytest.mark.parametrize("edges, index", [
-    ([18.59e-9, 40.28e-9, 61.51e-9, 82.73e-9], 0),
-    ([5.932e-9, 10.023e-9, 23.719e-9, 45.188e-9, 66.652e-9], 2),
-    ([2.926e-9, 29.053e-9, 51.136e-9, 74.216e-9, 96.386e-9], 1),
-    ([1.740e-9, 5.990e-9, 10.182e-9, 23.988e-9, 45.463e-9, 66.928e-9, 88.406e-9], 3),
-])
-def test_first_whole_cycle_skips_the_divider_start_up(edges, index):
-    assert lockmeasure.first_whole_cycle(np.array(edges)) == index
-
-
-def test_first_whole_cycle_needs_two_edges():
-    with pytest.raises(BenchError):
-        lockmeasure.first_whole_cycle(np.array([5e-9]))
-
-
 def test_logic_delay_exceeds_the_largest_step(tmp_path):
     files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
                                hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
@@ -326,45 +312,117 @@ def test_logic_delay_exceeds_the_largest_step(tmp_path):
         loopdeck.loop_deck(loopdeck.LoopSetup(stop_time=0.1e-6, max_step=400e-12), files, "loop")
 
 
-# presets of bistable nodes
+# presets of bistable nodes, against the flattened deck
 
-def preset_cells(plates=("s1_4", "s6_0")):
-    cells = {
-        "pfd": (Path("pfd.spice"), ["xr1 refn upc r1 vdd vss nand2_sym", "xf1 fbn dnc f1 vdd vss nand2_sym",
-                                    "xd f1 f2 rstd dnc vdd vss nand3_sym"]),
-        "retime_ff": (Path("r.spice"), ["XM58 hold_n hold sr_u vdd pfet", "XM62 hold hold_n sr_v vdd pfet"]),
-        "bbpd": (Path("b.spice"), ["XMSRP1 early setb vdd vdd pfet", "XMSRP3 earlyb resetb vdd vdd pfet"]),
-        "dtc": (Path("d.spice"), [f"XM{index} {plate} code vss vss nfet" for index, plate in enumerate(plates)]
-                + [f"XC{index} n1 {plate} cap_mim" for index, plate in enumerate(plates)]
-                + ["XM9 n1 in vss vss nfet"]),
-    }
-    return cells
-
-
-def test_presets_cover_every_bistable_block():
-    presets = dict(bench.bistable_presets(preset_cells(), []))
-    assert presets["xtop.xpfd.upc"] is True and presets["xtop.xpfd.r1"] is False
-    assert presets["xtop.xretime.hold"] is False and presets["xtop.xretime.hold_n"] is True
-    assert presets["xtop.xbbpd.early"] is False and presets["xtop.xbbpd.earlyb"] is True
-    assert presets["xtop.xdtc.s1_4"] is False and presets["xtop.xdtc.s6_0"] is False
-    assert "xtop.xdtc.n1" not in presets
-
-
-def test_presets_skip_stand_ins():
-    presets = dict(bench.bistable_presets(preset_cells(), ["dtc", "bbpd"]))
-    assert not any(node.startswith(("xtop.xdtc.", "xtop.xbbpd.")) for node in presets)
-
-
-def test_preset_of_a_missing_node_fails():
-    cells = preset_cells()
-    cells["retime_ff"] = (Path("r.spice"), ["XM58 q_n hold sr_u vdd pfet"])
-    with pytest.raises(BenchError, match="hold_n"):
-        bench.bistable_presets(cells, [])
+def write_hierarchy(directory):
+    """A small clamod_top: a PFD latch, a BB flop whose early is a port, a DTC plate."""
+    path = directory / "cells.spice"
+    path.write_text("""* cells
+.subckt nand2_sym a b y vdd vss
+XMP y a vdd vdd pfet
+XMN y b vss vss nfet
+.ends
+.subckt pfd ref fb up dn vdd vss
+xr1 ref upc r1 vdd vss nand2_sym
+xu1 r1 fb upc vdd vss nand2_sym
+xf1 fb dnc f1 vdd vss nand2_sym
+xd1 f1 ref dnc vdd vss nand2_sym
+.ends
+.subckt bbpd clk d early vdd vss
+XMSRP1 early setb vdd vdd pfet
+XMSRP3 earlyb resetb vdd vdd pfet
+.ends
+.subckt dtc in fb vdd vss
+XM1 s1_4 in vss vss nfet
+C1 n1 s1_4 1f
+.ends
+.subckt clamod_top ref fb early vctrl vdd vss
+xpfd ref fb up dn vdd vss pfd
+xbbpd ref fb early vdd vss bbpd
+xdtc ref fb vdd vss dtc
+.ends
+""")
+    return read_subcircuits([path])
 
 
-def test_dtc_without_plates_fails():
-    with pytest.raises(BenchError, match="plates"):
-        bench.bistable_presets(preset_cells(plates=()), [])
+def test_flattened_nodes_name_ports_by_the_parent_net(tmp_path):
+    nodes = startlock.flat_nodes(write_hierarchy(tmp_path), "clamod_top", ["ref", "fb", "early", "vctrl", "vdd", "0"])
+    assert {"xtop.xpfd.r1", "xtop.xpfd.upc", "xtop.xbbpd.earlyb", "xtop.xdtc.s1_4", "early", "xtop.up"} <= nodes
+    assert "xtop.xbbpd.early" not in nodes
+    assert "xtop.xpfd.xr1.y" not in nodes
+
+
+def test_preset_on_a_port_seen_from_inside_fails(tmp_path):
+    nodes = startlock.flat_nodes(write_hierarchy(tmp_path), "clamod_top", ["ref", "fb", "early", "vctrl", "vdd", "0"])
+    startlock.check_presets(["xtop.xbbpd.earlyb", "early", "xtop.xpfd.r1"], nodes)
+    with pytest.raises(BenchError, match="xtop.xbbpd.early"):
+        startlock.check_presets(["xtop.xbbpd.early"], nodes)
+
+
+def test_deck_nets_must_match_the_ports(tmp_path):
+    with pytest.raises(BenchError, match="ports"):
+        startlock.flat_nodes(write_hierarchy(tmp_path), "clamod_top", ["ref", "fb"])
+
+
+def test_bench_presets_skip_stand_ins(tmp_path):
+    nodes = {"xtop.xpfd.r1", "xtop.xpfd.upc", "xtop.xpfd.f1", "xtop.xpfd.dnc", "early", "xtop.xbbpd.earlyb"}
+    assert dict(bench.bistable_presets(nodes, []))["xtop.xbbpd.earlyb"] is True
+    kept = dict(bench.bistable_presets(nodes, ["bbpd"]))
+    assert "early" not in kept and "xtop.xbbpd.earlyb" not in kept and "xtop.xpfd.r1" in kept
+    with pytest.raises(BenchError, match="earlyb"):
+        bench.bistable_presets(nodes - {"xtop.xbbpd.earlyb"}, [])
+
+
+def test_an_ignored_initial_condition_fails():
+    startlock.check_log("Note: Starting dynamic gmin stepping\ntransient analysis done\n")
+    with pytest.raises(BenchError, match="xtop.xbbpd.early"):
+        startlock.check_log("Warning: IC on non-existent node - xtop.xbbpd.early, ignored\n")
+
+
+def test_snapshot_vectors_map_to_deck_nodes():
+    assert startlock._deck_node("xvco.n1") == "xtop.xvco.n1"
+    assert startlock._deck_node("v(xdivider.x1.qp1)") == "xtop.xdivider.x1.qp1"
+    assert startlock._deck_node("vco_out") == "xtop.vco_out"
+    assert startlock._deck_node("div_clk") == "div_clk"
+    assert startlock._deck_node("p2") == "p2"
+    for name in ("vctrl", "vtrack", "xbias.n3", "xpfd.r1", "i(vdd)", "xvco.xm1.msky130#body", "time"):
+        assert startlock._deck_node(name) is None
+
+
+# the start's fb edges and the reference that answers them
+
+def test_feedback_edges_follow_the_mash_from_reset():
+    setup = loopdeck.LoopSetup(nint=20, frac=6554, gain=0)
+    period = 1 / (20.1 * 50e6)
+    fb, codes, moduli = startlock.feedback_edges(3e-9, period, setup, 1e-9, 10e-12, 12)
+    # P keeps its reset word for the first two intervals, then the MASH picks each modulus
+    assert moduli[:2] == [20, 20]
+    assert set(moduli[2:]) <= set(range(19, 23)) and moduli[2:] != [20] * 9
+    assert np.all(codes == 0)
+    assert fb[0] == pytest.approx(4e-9)
+    assert np.diff(fb) == pytest.approx(np.array(moduli) * period)
+
+
+def test_feedback_edges_with_gain_sit_on_the_reference_grid():
+    period = 1 / (20.1 * 50e6)
+    step = 10e-12
+    setup = loopdeck.LoopSetup(nint=20, frac=6554, gain=int(round(period / step * 256)))
+    fb, codes, _ = startlock.feedback_edges(3e-9, period, setup, 1e-9, step, 16)
+    assert np.all(codes[:3] == [0, 0, codes[2]]) and codes[2] > 0
+    answered, origin, spread = startlock.reference_edges(fb)
+    assert answered == pytest.approx(list(fb[:startlock.ANSWERED_EDGES]))
+    # the codes cancel the fractional walk to within a code or so
+    assert spread < 3 * step
+    grid = origin + np.arange(fb.size) * 20e-9
+    assert np.max(np.abs(fb[startlock.ANSWERED_EDGES:] - grid[startlock.ANSWERED_EDGES:])) < 3 * step
+    # without the DTC the walk is a good part of a VCO period
+    bare, _, _ = startlock.feedback_edges(3e-9, period, loopdeck.LoopSetup(gain=0), 1e-9, step, 16)
+    assert startlock.reference_edges(bare)[2] > 0.3 * period
+
+
+def test_reference_needs_enough_predicted_edges():
+    with pytest.raises(BenchError):
+        startlock.reference_edges(np.arange(5) * 20e-9)
 
 
 def test_reference_edge_at_the_very_start_fails():
