@@ -28,27 +28,111 @@ DIFF_TO_TAP = 300
 WELL_ENCLOSURE = 200
 SUPPLIES = ("vdd", "vss")
 
-# Floorplan: device order in the p and n rows, stage by stage
-FLOORPLAN = {
-    "div23_tspc": (
-        ["M2", "M1", "M6", "M10", "M9", "M12", "M13", "M15", "M17", "M18", "M22",
-         "M27", "M26", "M25", "M33", "M30", "M31"],
-        ["M3", "M4", "M5", "M8", "M7", "M11", "M14", "M16", "M21", "M20", "M19",
-         "M23", "M24", "M29", "M28", "M32", "M34"],
+# Each row lists its devices from left to right with the terminal that comes first
+# ("sd" puts the source on the left). Neighbours share a diffusion unless a GAP stands
+# between them, and each GAP is two columns. shift moves the n row that many columns
+# right of the p row. Tracks are listed from the p row down, each with its nets from
+# left to right.
+GAP = "gap"
+
+
+@dataclass
+class Plan:
+    p: list
+    n: list
+    shift: int
+    tracks: list
+
+
+PLANS = {
+    # The dynamic nodes are the latch outputs lp1_x, qp1, ln1_x, qn1, lp2_x, mod_out,
+    # ln2_x and qn2, which float for half a clock cycle. clk takes the top track, and
+    # qn2b, which is static and spans the cell, runs under it as a shield, so no dynamic
+    # node has a track next to clk. Each latch's p and n devices are lined up so that
+    # its node stays within its own stage. The odd shift puts every n-row clk gate under
+    # a vdd contact or a gap of the p row, which clk on the top track needs.
+    "div23_tspc": Plan(
+        p=[("M2", "sd"), ("M1", "ds"), ("M6", "sd"), GAP,
+           ("M9", "sd"), ("M10", "sd"), GAP, ("M12", "sd"), ("M13", "sd"), GAP, GAP,
+           ("M15", "sd"), GAP, ("M17", "sd"), ("M18", "ds"), ("M22", "sd"), GAP,
+           ("M27", "ds"), ("M26", "ds"), ("M25", "sd"), GAP, ("M30", "sd"), ("M31", "sd"), GAP,
+           ("M33", "sd")],
+        n=[("M3", "ds"), ("M4", "ds"), ("M5", "ds"), ("M8", "sd"), ("M7", "sd"), GAP,
+           ("M11", "ds"), ("M14", "sd"), GAP, ("M16", "ds"), GAP,
+           ("M19", "ds"), ("M20", "ds"), ("M21", "ds"), ("M24", "sd"), ("M23", "sd"), GAP,
+           ("M28", "ds"), ("M29", "ds"), ("M32", "sd"), GAP, GAP, GAP,
+           ("M34", "sd")],
+        shift=-1,
+        tracks=[
+            ["clk"],
+            ["qn2b"],
+            ["ln1_x", "lp2_x", "ln2_x"],
+            ["qp1", "mod_out"],
+            ["lp1_x", "mod_in", "ln2_a"],
+            ["out", "p"],
+            ["qn1", "qn2"],
+        ],
     ),
-    "retime_ff": (
-        ["M1", "M4", "M3", "M6", "M9", "M13", "M12", "M15", "M18", "M22", "M21", "M24", "M27",
-         "M31", "M30", "M33", "M36", "M40", "M39", "M42", "M45", "M49", "M48", "M51", "M54",
-         "M58", "M57", "M61", "M62", "M65"],
-        ["M2", "M5", "M7", "M8", "M10", "M11", "M14", "M16", "M17", "M19", "M20", "M23",
-         "M25", "M26", "M28", "M29", "M32", "M34", "M35", "M37", "M38", "M41", "M43", "M44",
-         "M46", "M47", "M50", "M52", "M53", "M55", "M56", "M59", "M60", "M63", "M64", "M66"],
+    "div23_cmos": Plan(
+        p=[("M4", "sd"), ("M3", "ds"), ("M1", "sd"), GAP,
+           ("M5", "sd"), ("M12", "ds"), ("M11", "ds"), ("M9", "sd"), GAP,
+           ("M15", "sd"), ("M16", "sd"), ("M22", "ds"), ("M21", "ds"), ("M19", "sd"), GAP,
+           ("M25", "ds"), ("M27", "sd"), GAP,
+           ("M28", "sd"), ("M29", "sd"), ("M36", "ds"), ("M35", "ds"), ("M33", "sd"), GAP,
+           ("M40", "ds"), ("M39", "sd"), ("M41", "sd"), ("M48", "ds"), ("M47", "ds"), ("M45", "sd")],
+        n=[("M6", "ds"), ("M7", "ds"), ("M8", "ds"), ("M14", "sd"), ("M13", "sd"), GAP,
+           ("M2", "ds"), ("M10", "sd"), GAP,
+           ("M17", "ds"), ("M18", "ds"), ("M24", "sd"), ("M23", "sd"), GAP,
+           ("M20", "ds"), ("M26", "sd"), GAP,
+           ("M30", "ds"), ("M31", "ds"), ("M32", "ds"), ("M38", "sd"), ("M37", "sd"), GAP,
+           ("M34", "ds"), ("M46", "sd"), GAP,
+           ("M42", "ds"), ("M43", "ds"), ("M44", "ds"), ("M50", "sd"), ("M49", "sd")],
+        shift=5,
+        tracks=[
+            ["lp1_u", "qn1", "ln2_u"],
+            ["clkb"],
+            ["lp2_u", "p"],
+            ["ln1_s", "mod_in", "qn2"],
+            ["out", "lp2_s"],
+            ["clk"],
+            ["lp1_s", "mod_out"],
+            ["qn2b"],
+            ["qp1"],
+        ],
     ),
-    "div23_cmos": (
-        ["M4", "M3", "M1", "M5", "M12", "M11", "M9", "M15", "M16", "M22", "M21", "M19",
-         "M25", "M27", "M28", "M29", "M36", "M35", "M33", "M40", "M39", "M41", "M48", "M47", "M45"],
-        ["M6", "M7", "M8", "M14", "M13", "M2", "M10", "M17", "M18", "M24", "M23", "M20", "M26",
-         "M30", "M31", "M32", "M38", "M37", "M34", "M46", "M42", "M43", "M44", "M50", "M49"],
+    # clk enters at the left edge, where the VCO output arrives, and drives only the clkb
+    # inverter, so its track is short. The six flops and the SR latch follow from left to right.
+    "retime_ff": Plan(
+        p=[("M1", "sd"), GAP,
+           ("M4", "ds"), ("M3", "ds"), ("M6", "sd"), GAP, ("M9", "sd"), GAP,
+           ("M13", "ds"), ("M12", "ds"), ("M15", "sd"), GAP, ("M18", "sd"), GAP,
+           ("M22", "ds"), ("M21", "ds"), ("M24", "sd"), GAP, ("M27", "sd"), GAP,
+           ("M31", "ds"), ("M30", "ds"), ("M33", "sd"), GAP, ("M36", "sd"), GAP,
+           ("M40", "ds"), ("M39", "ds"), ("M42", "sd"), GAP, ("M45", "sd"), GAP,
+           ("M49", "ds"), ("M48", "ds"), ("M51", "sd"), GAP, ("M54", "sd"), GAP,
+           ("M58", "ds"), ("M57", "ds"), ("M61", "sd"), ("M62", "sd"), GAP, ("M65", "sd")],
+        n=[("M2", "ds"), ("M5", "sd"), GAP,
+           ("M7", "ds"), ("M8", "ds"), GAP, ("M10", "ds"), ("M11", "ds"), ("M14", "sd"), GAP,
+           ("M16", "ds"), ("M17", "ds"), GAP, ("M19", "ds"), ("M20", "ds"), ("M23", "sd"), GAP,
+           ("M25", "ds"), ("M26", "ds"), GAP, ("M28", "ds"), ("M29", "ds"), ("M32", "sd"), GAP,
+           ("M34", "ds"), ("M35", "ds"), GAP, ("M37", "ds"), ("M38", "ds"), ("M41", "sd"), GAP,
+           ("M43", "ds"), ("M44", "ds"), GAP, ("M46", "ds"), ("M47", "ds"), ("M50", "sd"), GAP,
+           ("M52", "ds"), ("M53", "ds"), GAP,
+           ("M55", "ds"), ("M56", "ds"), ("M59", "sd"), ("M60", "ds"), ("M63", "sd"), ("M64", "ds"),
+           ("M66", "sd")],
+        shift=-6,
+        tracks=[
+            ["clk", "sample_n", "fd_y", "tap4_n", "hold_n"],
+            ["d", "fb_x", "ff_x", "reset", "q"],
+            ["fa_x", "fb_y", "hold"],
+            ["set"],
+            ["ff_y"],
+            ["clkb"],
+            ["fa_y", "fc_x", "tap3", "fe_y"],
+            ["fc_y", "fe_x"],
+            ["tap2_n"],
+            ["fd_x"],
+        ],
     ),
 }
 
@@ -126,44 +210,40 @@ def read_devices(netlist, cell):
     return devices
 
 
-def orient(devices):
-    """Flip each device so that the most neighbours share a diffusion contact."""
-    ends = [((d.source, d.drain), (d.drain, d.source)) for d in devices]
-    best = [(0, [0]), (0, [1])]
-    for index in range(1, len(devices)):
-        step = []
-        for flip in (0, 1):
-            left = ends[index][flip][0]
-            options = [(score + (ends[index - 1][path[-1]][1] == left), path + [flip])
-                       for score, path in best]
-            step.append(max(options, key=lambda option: option[0]))
-        best = step
-    return max(best, key=lambda option: option[0])[1]
-
-
-def place_row(kind, devices):
-    row = Row(kind, devices)
-    flips = orient(devices)
+def place_row(cell, kind, entries, devices):
+    row = Row(kind, [])
     column = 0
-    previous = None
     start = 0
     members = []
-    for device, flip in zip(devices, flips):
-        left, right = (device.source, device.drain) if flip == 0 else (device.drain, device.source)
-        if previous is not None and previous != left:
-            row.islands.append((start, column, members))
+    for entry in entries:
+        if entry == GAP:
+            if not row.devices:
+                raise LayoutError(f"the {kind} row of {cell} starts on a gap")
+            if members:
+                row.islands.append((start, column, members))
+            members = []
             column += 2
-            start, members = column, []
-        if previous is None:
+            continue
+        name, order = entry
+        device = devices[name]
+        if order not in ("sd", "ds"):
+            raise LayoutError(f"{name} in {cell} is written as {order!r}, not sd or ds")
+        left, right = (device.source, device.drain) if order == "sd" else (device.drain, device.source)
+        if members and row.columns[column] != left:
+            raise LayoutError(f"{members[-1].name} and {name} share a diffusion in the {kind} row of {cell} "
+                              f"but end on {row.columns[column]} and {left}")
+        if not members:
             start = column
         row.columns[column] = left
         row.columns[column + 2] = right
         for col in (column, column + 2):
             row.widths[col] = max(row.widths.get(col, 0), device.width)
         row.gates.append((column + 1, device))
+        row.devices.append(device)
         members.append(device)
         column += 2
-        previous = right
+    if not members:
+        raise LayoutError(f"the {kind} row of {cell} ends on a gap")
     row.islands.append((start, column, members))
     return row
 
@@ -192,38 +272,47 @@ def local_nets(rows):
             if len(places) == 1 and next(iter(places))[1] == "d" and net not in SUPPLIES}
 
 
-def assign_tracks(stubs):
-    """Left-edge channel routing with the p row above: a p stub's track must lie above
-    an n stub's track in the same column."""
+def check_channel(cell, stubs, tracks):
+    """Spans and track of every net from the written tracks, or a LayoutError where they can't be drawn."""
+    track_of = {}
+    for level, nets in enumerate(tracks):
+        if not nets:
+            raise LayoutError(f"{cell}: track {level} is written empty")
+        for net in nets:
+            if net in track_of:
+                raise LayoutError(f"{cell}: {net} is written on tracks {track_of[net]} and {level}")
+            track_of[net] = level
     span = {}
     for stub in stubs:
         low, high = span.get(stub.net, (stub.column, stub.column))
         span[stub.net] = (min(low, stub.column), max(high, stub.column))
-    above = {net: set() for net in span}
+    missing = sorted(set(span) - set(track_of))
+    if missing:
+        raise LayoutError(f"{cell}: no track written for {', '.join(missing)}")
+    unknown = sorted(set(track_of) - set(span))
+    if unknown:
+        raise LayoutError(f"{cell}: a track is written for {', '.join(unknown)}, which has no stub")
+
+    # a p stub lands above every n stub of another net in its column
     by_column = {}
     for stub in stubs:
         by_column.setdefault(stub.column, {}).setdefault(stub.row, set()).add(stub.net)
-    for column, rows in by_column.items():
-        for upper in rows.get("p", ()):
-            for lower in rows.get("n", ()):
-                if upper != lower:
-                    above[lower].add(upper)
-    tracks = {}
-    level = 0
-    while len(tracks) < len(span):
-        ready = sorted((net for net in span if net not in tracks
-                        and all(upper in tracks for upper in above[net])),
-                       key=lambda net: span[net])
-        if not ready:
-            stuck = sorted(net for net in span if net not in tracks)
-            raise LayoutError("channel has a cycle of vertical constraints among " + ", ".join(stuck))
-        last = None
-        for net in ready:
-            if last is None or span[net][0] > last:
-                tracks[net] = level
-                last = span[net][1]
-        level += 1
-    return tracks, span, level
+    for column, rows in sorted(by_column.items()):
+        for upper in sorted(rows.get("p", ())):
+            for lower in sorted(rows.get("n", ())):
+                if upper != lower and track_of[upper] >= track_of[lower]:
+                    raise LayoutError(f"{cell}: in column {column} {upper} drops from the p row to track "
+                                      f"{track_of[upper]}, which is not above track {track_of[lower]} of {lower} "
+                                      f"from the n row")
+
+    # one net at a time on a track
+    for level, nets in enumerate(tracks):
+        ordered = sorted(nets, key=lambda net: span[net])
+        for left, right in zip(ordered, ordered[1:]):
+            if span[right][0] <= span[left][1]:
+                raise LayoutError(f"{cell}: {left} (columns {span[left][0]} to {span[left][1]}) and {right} "
+                                  f"(columns {span[right][0]} to {span[right][1]}) overlap on track {level}")
+    return span, track_of
 
 
 class Drawing:
@@ -260,38 +349,26 @@ def contact_rows(width):
 
 
 def draw_cell(cell, devices):
-    p_order, n_order = FLOORPLAN[cell]
-    listed = set(p_order) | set(n_order)
-    if listed != set(devices) or len(listed) != len(p_order) + len(n_order):
-        raise LayoutError(f"the floorplan of {cell} does not list each transistor once: "
+    plan = PLANS[cell]
+    p_names = [entry[0] for entry in plan.p if entry != GAP]
+    n_names = [entry[0] for entry in plan.n if entry != GAP]
+    listed = set(p_names) | set(n_names)
+    if listed != set(devices) or len(listed) != len(p_names) + len(n_names):
+        raise LayoutError(f"the plan of {cell} does not list each transistor once: "
                           f"missing {sorted(set(devices) - listed)}, unknown {sorted(listed - set(devices))}")
-    for name in p_order:
+    for name in p_names:
         if devices[name].kind != "p":
             raise LayoutError(f"{name} sits in the p row of {cell} but is an nfet")
-    for name in n_order:
+    for name in n_names:
         if devices[name].kind != "n":
             raise LayoutError(f"{name} sits in the n row of {cell} but is a pfet")
-    rows = {"p": place_row("p", [devices[name] for name in p_order]),
-            "n": place_row("n", [devices[name] for name in n_order])}
+    rows = {"p": place_row(cell, "p", plan.p, devices), "n": place_row(cell, "n", plan.n, devices)}
+    rows["p"].offset, rows["n"].offset = max(0, -plan.shift), max(0, plan.shift)
     local = local_nets(rows.values())
-
-    # shift of one row against the other with the fewest tracks
-    best = None
-    for shift in sorted(range(-12, 13), key=abs):
-        rows["p"].offset, rows["n"].offset = max(0, -shift), max(0, shift)
-        stubs = [Terminal(t.net, t.row, t.column + rows[t.row].offset, t.gate)
-                 for row in rows.values() for t in terminals(row) if t.net not in local]
-        try:
-            tracks, span, levels = assign_tracks(stubs)
-        except LayoutError:
-            continue
-        if best is None or levels < best[0]:
-            best = (levels, shift, stubs, tracks, span)
-    if best is None:
-        raise LayoutError(f"no shift between the rows routes {cell} without a constraint cycle")
-    levels, shift, stubs, tracks, span = best
-    rows["p"].offset, rows["n"].offset = max(0, -shift), max(0, shift)
-    return geometry(cell, rows, local, stubs, tracks, span, levels)
+    stubs = [Terminal(t.net, t.row, t.column + rows[t.row].offset, t.gate)
+             for row in rows.values() for t in terminals(row) if t.net not in local]
+    span, track_of = check_channel(cell, stubs, plan.tracks)
+    return geometry(cell, rows, local, stubs, track_of, span, len(plan.tracks))
 
 
 def geometry(cell, rows, local, stubs, tracks, span, levels):
@@ -435,7 +512,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlists", default=str(ROOT / "build" / "xschem"))
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
-    parser.add_argument("cells", nargs="*", default=list(FLOORPLAN))
+    parser.add_argument("cells", nargs="*", default=list(PLANS))
     arguments = parser.parse_args(argv)
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
