@@ -341,11 +341,17 @@ The divider bench and the monitor divider bench now clock their cells from the V
 Divider layout
 ~~~~~~~~~~~~~~
 
-The two 2/3 cell types and the retiming flop are drawn in Magic by ``layout/frontend.py`` (``make layout``), which reads each cell's xschem netlist and a floorplan that lists the PMOS devices of the upper row and the NMOS devices of the lower row in order. Every device is one finger. Neighbours in a row are flipped so that they share a diffusion wherever they share a node, and a node that only joins two devices in series gets no contact. Each gate and each remaining signal contact drops a met1 stub into a channel of met2 tracks between the rows. The tracks are packed by the left-edge method, with the rule that a stub from the upper row lands above any stub from the lower row in the same column, and the script shifts one row against the other to find the fewest tracks. The supplies are met1 rails over continuous tap rows. The cells are extracted with capacitance only, and both configurations simulate the extracted netlists, so the loop deck and the divider bench no longer see the schematic's estimated wire loads.
+The two 2/3 cell types and the retiming flop are drawn in Magic by ``layout/frontend.py`` (``make layout``), which reads each cell's xschem netlist and a plan written out for that cell. The plan lists the PMOS devices of the upper row and the NMOS devices of the lower row from left to right, each with the terminal that comes first, and marks a gap wherever a diffusion ends. It gives the shift of the lower row against the upper one and the nets of every met2 track in the channel between the rows, from the upper row down. Every device is one finger, and a node that only joins two devices in series gets no contact. Each gate and each remaining signal contact drops a met1 stub onto its net's track. The supplies are met1 rails over continuous tap rows.
+
+The script places and routes nothing itself. Before it draws a cell it checks the plan and stops with an error where neighbours on one diffusion do not share the node between them, where a net with a stub has no track or two, where two nets on one track overlap, or where a stub from the upper row would land on a track that is not above a stub from the lower row in the same column. The unit tests in ``tests/test_frontend_layout.py`` hold the check to each of these cases.
+
+In div23_tspc the dynamic nodes are the latch outputs lp1_x, qp1, ln1_x, qn1, lp2_x, mod_out, ln2_x and qn2, which float for half a clock cycle. clk takes the top track, and qn2b, which is static and spans the cell, runs on the track under it as a shield, so every dynamic node is two or more tracks from clk. Each latch's PMOS and NMOS devices are lined up so that its node stays within its own stage (qn1, the longest, spans 13 columns). The lower row sits one column to the left, so every NMOS clk gate lies under a vdd contact or a gap of the upper row, which clk on the top track needs. div23_cmos and retime_ff keep the placement and tracks that the earlier channel router had chosen, now written out. In retime_ff clk enters at the left edge, where the VCO output arrives, and drives only the clkb inverter, so its track is under 3 µm long. The flop's six TSPC stages have no static net that spans the cell, so clkb has no shield there.
+
+The cells are extracted with capacitance only, and both configurations simulate the extracted netlists, so the loop deck and the divider bench no longer see the schematic's estimated wire loads.
 
 Cells 3 and 4 (``div23_cmos``) were drawn as well, although only the front end had to be, because ``signoff run`` holds the extracted divider row only where every cell of the divider bench is laid out.
 
-.. list-table:: Divider layouts, from ``signoff run signoff/frontend.toml``
+.. list-table:: Divider layouts, from ``signoff run signoff/frontend.toml --only drc,lvs`` and ``--only pex`` at commit a606f9b
    :header-rows: 1
 
    * - Cell
@@ -358,7 +364,7 @@ Cells 3 and 4 (``div23_cmos``) were drawn as well, although only the front end h
      - 34
      - 7
      - 236
-     - 46.1
+     - 43.1
      - 12
    * - div23_cmos
      - 50
@@ -373,9 +379,12 @@ Cells 3 and 4 (``div23_cmos``) were drawn as well, although only the front end h
      - 93.6
      - 14
 
-The extracted wiring is four to seven times what the schematics carried. The clocks take the most: clkb in the retiming flop spans the whole 45 µm cell and carries 22.8 fF, and clk in each TSPC cell carries 9.7 fF. At ss the extracted divider still counts every modulus from 16 to 31 at 1.3 GHz, which is the specification's row in ``signoff run signoff/frontend.toml``.
+DRC and LVS pass on all three cells. The extracted wiring is three and a half to seven times what the schematics carried. The clocks take the most: clkb in the retiming flop spans the whole 45 µm cell and carries 22.8 fF, and clk in each TSPC cell carries 8.7 fF (9.7 fF with the router's tracks).
 
-The table sets the divider bench on the schematic netlists beside the same bench on the extracted ones, at a 1.3 GHz input. The schematic columns come from ``signoff sim signoff/clamod.toml divider --corner C --schematic`` at commit bc55843, where the drawn cells have no estimated wire loads any more, and the extracted columns from ``signoff sim`` without ``--schematic`` at the same commit, which gave the same figures as the clean-clone run of commit c028531.
+The largest capacitance from clk to a dynamic node of the extracted div23_tspc is 0.64 fF (lp2_x, mostly where clk's stubs cross its track), against 1.19, 1.28 and 1.09 fF on lp1_x, qn1 and mod_out in the router's layout, where they ran beside clk. The own row ``tspc_clk_coupling`` of ``signoff/frontend.toml`` holds it to 0.8 fF, from a command bench (``python3 -m clamod.coupling``) that sums the capacitors between clk and each dynamic node in the extracted netlist.
+
+
+The table sets the divider bench on the schematic netlists beside the same bench on the extracted ones, at a 1.3 GHz input, with the router's layout and the bench's earlier 50% pulse drive. The schematic columns come from ``signoff sim signoff/clamod.toml divider --corner C --schematic`` at commit bc55843, where the drawn cells have no estimated wire loads any more, and the extracted columns from ``signoff sim`` without ``--schematic`` at the same commit, which gave the same figures as the clean-clone run of commit c028531.
 
 .. list-table:: Divider bench at 1.3 GHz, schematic (sch) and extracted (ext)
    :header-rows: 1
@@ -446,7 +455,49 @@ The table sets the divider bench on the schematic netlists beside the same bench
 
 The wiring delays div_clk by 126 to 206 ps and costs the ss setup margin 48 ps, which still leaves 34% of a period against the 25% that the retimer must keep. Measured from div_clk, cell 1 samples 0.12 to 0.21 ns earlier and cell 4 0.27 to 0.44 ns later than on the schematic, and the least margin from sampling to the P update grows. The wiring raises the power by 72 to 81%. Before the cells were drawn the schematics carried estimated wire loads of 12 to 14 fF a cell, and with those the bench gave setup and hold margins of 339 and 332 ps at tt, 299 and 342 ps at ss, and 367 and 326 ps at ff.
 
-The frontend configuration also plants a layout fault (``tests/faults/reversed_channel_constraint.patch``), which turns the channel's vertical constraint the wrong way round. Magic's rule check passes the result, and LVS finds the shorted ports.
+With the hand-placed div23_tspc and the VCO cell as the clock, the divider bench on the extracted front end gives the figures below at a 1.3 GHz input (``signoff sim signoff/frontend.toml divider --corner C`` on the layout of commit a606f9b, extracted; 8.0, 5.9 and 11.2 minutes of CPU at tt, ss and ff on a shared machine). Every divider row holds at every corner. The retimer's setup and hold margins are within 1.3 points of the router's layout on the same bench (38.8 and 44.9% at tt, 32.1 and 46.4% at ss, 43.9 and 43.6% at ff).
+
+.. list-table:: Divider bench at 1.3 GHz on the hand-placed front end, extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - moduli 16 to 31 miscounted
+     - 0
+     - 0
+     - 0
+   * - retimer setup margin (ps and % of a period)
+     - 296, 38.5
+     - 245, 31.8
+     - 331, 43.1
+   * - retimer hold margin (ps and % of a period)
+     - 339, 44.1
+     - 348, 45.2
+     - 335, 43.6
+   * - div_clk rise after the sampling VCO edge (ps)
+     - 472
+     - 595
+     - 380
+   * - P sampling of cell 1 and cell 4 against div_clk rising (ns)
+     - -0.84, -2.55
+     - -0.97, -2.41
+     - -0.75, -2.65
+   * - least margin from sampling to P update (ns)
+     - 4.22
+     - 4.44
+     - 4.09
+   * - div_clk high time at 1.3 GHz and 900 MHz (ns)
+     - 3.17, 4.55
+     - 3.21, 4.58
+     - 3.15, 4.52
+   * - divider and retimer power (mW)
+     - 0.86
+     - 0.77
+     - 0.94
+
+The frontend configuration also plants a layout fault (``tests/faults/dynamic_nodes_beside_clk.patch``), which writes the two tracks under clk in div23_tspc the wrong way round, so ln1_x, lp2_x and ln2_x run next to clk and qn2b one track lower. That plan still passes the script's check, DRC and LVS. The ``tspc_clk_coupling`` row catches it at 1.11 fF (lp2_x) in ``signoff run signoff/frontend.toml --only faults``.
 
 .. image:: plots/divider_layout.png
 

@@ -237,11 +237,16 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - medium
      - Temperature decks only for the bands in use, the model part after the decks, limits by count.
      - Met. The blocks bench prints its CPU in its log: 8.3, 7.0 and 7.9 minutes at tt, ss and ff with up to eight simulations on the machine; its limit is 15 minutes.
-   * - R30 to R41, R45
-     - Logic, loop bench and layout findings of the calibrating loop's review.
+   * - R30 to R33, R35 to R41, R45
+     - Logic and loop bench findings of the calibrating loop's review.
      - high to low
-     - See the plan's Logic, Benches and Layout sections.
-     - Not built yet, carried by their own work on the logic, the loop bench and the layout. Each stays on the pending list.
+     - See the plan's Logic and Benches sections.
+     - Not built yet, carried by their own work on the logic and the loop bench. Each stays on the pending list.
+   * - R34
+     - The layout script ordered each row's diffusion by a search and routed every net with a left-edge channel router and a search over the row shift. That is a small router and cell generator, and it left the nets beside clk to the algorithm: in div23_tspc the latch nodes lp1_x, qn1 and mod_out ran next to clk with 1.19, 1.28 and 1.09 fF to it.
+     - medium
+     - Each cell's row order with every device's orientation, the row shift and the nets of every track are written out in ``layout/frontend.py``, and a check holds them to the vertical constraints, to one net at a time on a track and to the shared diffusions that the rows claim. In div23_tspc clk takes the top track with the static qn2b under it, so no dynamic node has a track next to clk.
+     - Built. The frontend configuration's DRC and LVS pass on all three cells, and ``divider_moduli_extracted`` is met at ss (0 miscounted moduli, ``signoff sim signoff/frontend.toml divider --corner ss`` on the layout of commit a606f9b, extracted). The own row ``tspc_clk_coupling`` holds the largest capacitance from clk to a dynamic node of the extracted div23_tspc to 0.8 fF; it reads 0.64 fF (lp2_x). The fault ``dynamic_nodes_beside_clk`` writes the two tracks under clk the wrong way round, which passes the table check, DRC and LVS, and the row catches it at 1.11 fF. The table check has its own unit tests.
    * - R42
      - Two V-to-I paths whose hand-over depends on two unrelated thresholds leave a dead band or an overlap at a crossing.
      - high

@@ -66,7 +66,7 @@ The plan's budgets that a bench measures are the project's own rows in `signoff/
 | output_duty_low, output_duty_high | 48.3 to 50.5% | 45 to 55% | outbuf |
 | output_rise, output_fall | at most 114.9 and 106.8 ps | at most 150 ps | outbuf |
 
-Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, must be caught in the same run: the bias resistor drawn ten times wide (bias bench, `bias_current`), the filter resistor drawn half as wide (blocks bench, `bandwidth_high`, 5.86 to 7.02 MHz), and the LMS pairing each sign with the residue one edge early (logic bench). The frontend configuration plants a layout fault of its own.
+Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, must be caught in the same run: the bias resistor drawn ten times wide (bias bench, `bias_current`), the filter resistor drawn half as wide (blocks bench, `bandwidth_high`, 5.86 to 7.02 MHz), and the LMS pairing each sign with the residue one edge early (logic bench). The frontend configuration plants a layout fault of its own: the two tracks under clk in div23_tspc written the wrong way round, so that three latch nodes run beside clk, which its clock coupling row (`tspc_clk_coupling`, at most 0.8 fF) catches.
 
 | Block | Schematic | Bench | Datasheet section |
 |---|---|---|---|
