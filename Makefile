@@ -101,7 +101,7 @@ LOGIC_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 SYNTH_SCRIPT := read_liberty -lib $(LOGIC_LIBERTY); read_slang $(LOGIC_RTL) --top clamod_logic; hierarchy -check -top clamod_logic; \
   synth -top clamod_logic -flatten; select -assert-none t:$$_DLATCH* t:$$_SR_* t:$$dlatch* t:$$sr; \
   dfflibmap -liberty $(LOGIC_LIBERTY) -dont_use *lpflow*; abc -liberty $(LOGIC_LIBERTY) -dont_use *lpflow*; opt_clean; \
-  select -assert-none t:$$*; check -assert; \
+  select -assert-none t:$$*; check -assert; rename -wire -suffix _reg; \
   tee -o build/synth/stat.txt stat -liberty $(LOGIC_LIBERTY); write_verilog -noattr build/synth/clamod_logic.v
 
 # abc hangs where TMPDIR is long, so it is set here
@@ -109,3 +109,13 @@ synth: $(LOGIC_RTL)
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
 	@grep -iE "cells|chip area" build/synth/stat.txt
+
+# Worst div_clk setup path of the unbuffered synthesis netlist at ss, a report that gates nothing
+.PHONY: sta-divclk
+
+STA_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+sta-divclk: synth
+	STA_LIBERTY=$(STA_LIBERTY) STA_NETLIST=build/synth/clamod_logic.v STA_SDC=flow/divclk.sdc \
+	  sta -no_init -no_splash -exit flow/sta_divclk.tcl | tee build/synth/sta_divclk.log
+	@grep -q '^div_clk_slack_ns = ' build/synth/sta_divclk.log

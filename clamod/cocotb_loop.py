@@ -60,10 +60,9 @@ CAL_FAIL = 1 << 3
 MONITOR_ERROR = 1 << 4
 BAD_NF = 1 << 5
 BAD_BAND = 1 << 6
-BUSY_WRITE = 1 << 7
 TRACK_END = 1 << 11
 TRACK_END_LEVEL = 1 << 12
-STICKY_FLAGS = 0x8FE
+STICKY_FLAGS = 0x87E
 
 OFF, BIAS, SEARCH, ACQUIRE, TRACK, LOCKED = range(6)
 STATE_NAMES = ("OFF", "BIAS", "SEARCH", "ACQUIRE", "TRACK", "LOCKED")
@@ -314,6 +313,7 @@ class LoopBench:
         self.apb = Apb(dut)
         self.model = RtlLoop(tables, nf, vctrl=vctrl, **model_options)
         self.early_stuck = None
+        self.early_random = None
         self.history = []
         self.enable_cycle = None
         self._task = None
@@ -460,7 +460,12 @@ class LoopBench:
                     self._to_model.put(words)
                     continue
 
-                early = model.early_at(value) if self.early_stuck is None else self.early_stuck
+                if self.early_random is not None:
+                    early = self.early_random.random() < 0.5
+                elif self.early_stuck is not None:
+                    early = self.early_stuck
+                else:
+                    early = model.early_at(value)
                 track_end = bool(model.track_end)
                 dut.ref_clk.value = 1
                 self._schedule(value + EARLY_SETTLE, "early", int(early))

@@ -2,13 +2,15 @@
 
 import argparse
 import dataclasses
+import random
 import sys
 
 from clamod.cocotb_loop import (
-    ACQUIRE, BAD_BAND, BAD_NF, BAND, BAND_FAIL, BLEED, BUSY_WRITE, CAL_FAIL, CTRL, GAIN, ICODE_LO,
-    LOCK_LOST, LOCKED, MON_COUNT, MON_TARGET, MONITOR_ERROR, NF, REACH, REFERENCE_PERIOD, SEARCH,
-    STATE_NAMES, STICKY_FLAGS, TRACK, TRACK_END, TRACK_END_LEVEL, CaseFailure, LoopBench, ctrl_word,
-    nf_word, run_cases, scaled_tables, state_of)
+    ACQUIRE, BAD_BAND, BAD_NF, BAND, BAND_FAIL, BIAS, BLEED, CAL_FAIL, CTRL, GAIN, ICODE_LO, LOCK_LOST,
+    LOCKED, MON_COUNT, MON_TARGET, MONITOR_ERROR, NF, REACH, REFERENCE_PERIOD, SEARCH, STATE_NAMES,
+    STICKY_FLAGS, TRACK, TRACK_END, TRACK_END_LEVEL, CaseFailure, LoopBench, ctrl_word, nf_word, run_cases,
+    scaled_tables, state_of)
+from clamod.logic_mirror import REVERSALS
 from clamod.model import REFERENCE_FREQUENCY, nominal_tables
 
 # Budgets of the plan
@@ -33,13 +35,26 @@ BB_OFFSET = 20e-12
 BLEED_TOLERANCE = 1.5
 RESET_ICODE = 3
 
+# The LMS's wander test arms after REVERSALS changes of direction between
+# monitor reads and then looks at eight reads, so the cases that must stay
+# clean watch sixteen reads after lock.
+WANDER_WATCH = 16 * READ
+RANDOM_SIGN_LIMIT = 20000
+RANDOM_SIGN_SEED = 7
+
+# At 18.0 and 22.0 the residue never leaves its mean and the gain stands
+# still, so the cold starts at the channel ends and the widest step that
+# moves the gain use the fractional channels next to them.
 COLD_START_CHANNEL = 20.1
+CHANNEL_ENDS = (18 + 1 / 64, 22 - 1 / 64)
+SEARCH_WRITES = (23.5, 18.0)
 LMS_CHANNEL = 18.3
 CHANNEL_STEPS = {
     "1/64": (20.1, 20.1 + 1 / 64),
     "1/4": (20.1, 20.35),
     "1": (20.1, 21.1),
     "4": (18.0, 22.0),
+    "ends": CHANNEL_ENDS,
 }
 
 # End bands for band_fail, which needs a counted miss beyond REACH + 1 counts of
@@ -56,7 +71,7 @@ TRACK_END_LIMIT = 12000
 
 
 FLAG_NAMES = {1: "lock_lost", 2: "band_fail", 3: "cal_fail", 4: "monitor_error", 5: "bad_nf",
-              6: "bad_band", 7: "busy_write", 11: "track_end"}
+              6: "bad_band", 11: "track_end"}
 
 
 def flag_names(status):
@@ -70,6 +85,51 @@ def require(condition, reason):
 
 def channel_frequency(nf):
     return nf_word(nf) / (1 << 16) * REFERENCE_FREQUENCY
+
+
+def wander_reversals(bench):
+    """Direction changes of the gain between monitor reads that the LMS has counted since it started."""
+    value = bench.dut.u_lms.reversals.value
+    if not value.is_resolvable:
+        raise CaseFailure(f"the LMS reversal count is unknown ({value})")
+    return int(value)
+
+
+def armed_spread(bench):
+    """Spread in codes a period of the gain samples that the LMS's wander test holds armed."""
+    lms = bench.dut.u_lms
+    gains, armed = lms.read_gains.value, lms.read_armed.value
+    if not (gains.is_resolvable and armed.is_resolvable):
+        raise CaseFailure("the LMS's wander samples are unknown")
+    words, flags = int(gains), int(armed)
+    samples = [(words >> (16 * index)) & 0xFFFF for index in range(7) if flags >> index & 1]
+    return (max(samples) - min(samples)) / 256 if len(samples) > 1 else 0.0
+
+
+def wander_text(bench, widest=None):
+    reversals = wander_reversals(bench)
+    if reversals < REVERSALS:
+        return f"wander test not armed ({reversals} reversals)"
+    return "wander test armed" + (f", widest armed spread {widest:.2f} code" if widest is not None else "")
+
+
+async def watch_clean(bench, cycles, flags=STICKY_FLAGS):
+    """watch_flags read by read, also giving the widest spread that the wander test held armed."""
+    seen, widest = {}, 0.0
+    for _ in range(cycles // READ):
+        add_flags(seen, await watch_flags(bench, READ, flags))
+        widest = max(widest, armed_spread(bench))
+    return seen, widest
+
+
+def add_flags(total, seen):
+    for bit, count in seen.items():
+        total[bit] = total.get(bit, 0) + count
+    return total
+
+
+def flag_counts(flags):
+    return ", ".join(f"{flag_names(1 << bit)} x{count}" for bit, count in sorted(flags.items())) or "none"
 
 
 async def lock(bench, nf, limit=LOCK_LIMIT, **control):
@@ -107,32 +167,47 @@ def settled_frequency_error(bench, nf, cycles=256):
 
 # Cases of the logic bench
 
-async def cold_start(dut, tables):
-    """Enable from vctrl = 0 V: frequency within 100 ppm within 20 us, then LOCKED.
+async def _cold_start(dut, tables, nf):
+    """Enable from vctrl = 0 V: frequency within 100 ppm within 20 us, then LOCKED, then no flag.
 
     LOCKED comes with the fourth monitor read after TRACK begins, so the
     monitor's window then holds the locked loop and must read within 1.5
-    counts of N.F x 128.
+    counts of N.F x 128. Sixteen more reads must raise no flag, the LMS's
+    wander test among them.
     """
-    async with LoopBench(dut, tables, nf=COLD_START_CHANNEL, vctrl=0.0) as bench:
-        await lock(bench, COLD_START_CHANNEL)
+    async with LoopBench(dut, tables, nf=nf, vctrl=0.0) as bench:
+        await lock(bench, nf)
         count, target = await bench.apb.read(MON_COUNT), await bench.apb.read(MON_TARGET)
         status = await bench.status()
         require(not status & STICKY_FLAGS, f"flags raised on the way: {flag_names(status)}")
         require(not status & TRACK_END_LEVEL, "track_end is high on the locked loop")
-        require(abs(count - COLD_START_CHANNEL * 128) <= LOCKED_WINDOW_SPREAD,
+        require(abs(count - nf * 128) <= LOCKED_WINDOW_SPREAD,
                 f"the monitor window reads {count} on the locked loop (MON_TARGET {target}, "
-                f"N.F x 128 = {COLD_START_CHANNEL * 128:.1f})")
-        settle = bench.settle_cycle(channel_frequency(COLD_START_CHANNEL), FREQUENCY_TOLERANCE,
+                f"N.F x 128 = {nf * 128:.1f})")
+        locked_time = (bench.cycle - bench.enable_cycle) * REFERENCE_PERIOD
+        settle = bench.settle_cycle(channel_frequency(nf), FREQUENCY_TOLERANCE,
                                     FREQUENCY_AVERAGE, bench.enable_cycle)
         require(settle is not None, "the frequency never stayed within 100 ppm")
         settle_time = (settle - bench.enable_cycle) * REFERENCE_PERIOD
-        locked_time = (bench.cycle - bench.enable_cycle) * REFERENCE_PERIOD
-        reason = (f"within 100 ppm {settle_time * 1e6:.2f} us after enable, "
+        flags, widest = await watch_clean(bench, WANDER_WATCH)
+        reason = (f"N.F {nf:.6f}: within 100 ppm {settle_time * 1e6:.2f} us after enable, "
                   f"LOCKED at {locked_time * 1e6:.1f} us, band {bench.history[-1].band}, "
                   f"monitor window {count} against {target}, "
-                  f"vtrack {bench.model.vtrack - tables.vhold:+.3f} V from vhold, no flag")
-        return settle_time <= COLD_START_LIMIT, reason
+                  f"vtrack {bench.model.vtrack - tables.vhold:+.3f} V from vhold; "
+                  f"{WANDER_WATCH} cycles after lock: flags {flag_counts(flags)}, {wander_text(bench, widest)}")
+        return settle_time <= COLD_START_LIMIT and not flags, reason
+
+
+async def cold_start(dut, tables):
+    return await _cold_start(dut, tables, COLD_START_CHANNEL)
+
+
+async def cold_start_low_end(dut, tables):
+    return await _cold_start(dut, tables, CHANNEL_ENDS[0])
+
+
+async def cold_start_high_end(dut, tables):
+    return await _cold_start(dut, tables, CHANNEL_ENDS[1])
 
 
 async def _channel_step(dut, tables, start, end):
@@ -141,27 +216,26 @@ async def _channel_step(dut, tables, start, end):
         await bench.clear_flags()
         written = bench.cycle
         require(not await bench.apb.write(NF, nf_word(end)), f"the write of N.F = {end} was refused")
-        status, waited = await bench.wait_state((SEARCH, ACQUIRE), 64)
-        require(waited is not None, f"an N.F write while LOCKED did not return to SEARCH "
-                                    f"(state {STATE_NAMES[state_of(status)]})")
+        status = await bench.status()
+        require(state_of(status) == BIAS, f"an N.F write while LOCKED did not restart from BIAS "
+                                          f"(state {STATE_NAMES[state_of(status)]})")
 
         flags = {}
         end_cycle = written + LOCK_LIMIT
         relocked = None
         while bench.cycle < end_cycle and relocked is None:
-            for bit, count in (await watch_flags(bench, 128)).items():
-                flags[bit] = flags.get(bit, 0) + count
+            add_flags(flags, await watch_flags(bench, 128))
             if state_of(await bench.status()) == LOCKED:
                 relocked = bench.cycle
         require(relocked is not None, f"no relock within {LOCK_LIMIT} cycles of the N.F write")
-        for bit, count in (await watch_flags(bench, QUIET_READS * READ)).items():
-            flags[bit] = flags.get(bit, 0) + count
+        seen, widest = await watch_clean(bench, WANDER_WATCH)
+        add_flags(flags, seen)
 
         error = settled_frequency_error(bench, end)
         relock_us = (relocked - written) * REFERENCE_PERIOD * 1e6
-        raised = ", ".join(f"{flag_names(1 << bit)} x{count}" for bit, count in sorted(flags.items()))
-        reason = (f"N.F {start} to {end:.6f}: relocked after {relock_us:.1f} us, "
-                  f"frequency {error * 1e6:+.1f} ppm, flags {raised or 'none'}")
+        reason = (f"N.F {start:.6f} to {end:.6f}: relocked after {relock_us:.1f} us, "
+                  f"frequency {error * 1e6:+.1f} ppm, flags {flag_counts(flags)} "
+                  f"up to {WANDER_WATCH} cycles after relock, {wander_text(bench, widest)}")
         return not flags and abs(error) <= FREQUENCY_TOLERANCE, reason
 
 
@@ -179,6 +253,10 @@ async def channel_step_1(dut, tables):
 
 async def channel_step_4(dut, tables):
     return await _channel_step(dut, tables, *CHANNEL_STEPS["4"])
+
+
+async def channel_step_ends(dut, tables):
+    return await _channel_step(dut, tables, *CHANNEL_STEPS["ends"])
 
 
 async def lms_convergence(dut, tables):
@@ -212,6 +290,7 @@ async def _lms_trim(dut, tables):
             if len(recent) == 8 and all(abs(gain / ideal - 1) <= GAIN_TOLERANCE for gain in recent):
                 converged = bench.cycle
                 break
+        flags, widest = await watch_clean(bench, WANDER_WATCH, CAL_FAIL) if converged else ({}, None)
         status = await bench.status()
         bleed_values = sorted(set(_signed_bleed(word) for word in bleeds[-8:]))
         bleed_target = expected_bleed(tables) + 0.0
@@ -225,8 +304,9 @@ async def _lms_trim(dut, tables):
         reason = (f"gain {start_gain:.2f} to {gains[-1]:.2f} codes a period against {ideal:.2f} "
                   f"({(gains[-1] / ideal - 1) * 100:+.2f}%), {trim}; "
                   + f"bleed over the last reads {bleed_values} against {bleed_target:+.1f}, "
-                  f"flags {flag_names(status)}")
-        return converged is not None and bleed_settled and not status & CAL_FAIL, reason
+                  f"flags {flag_names(status)}, cal_fail seen {flags.get(3, 0)} times in "
+                  f"{WANDER_WATCH} cycles after that, {wander_text(bench, widest)}")
+        return (converged is not None and bleed_settled and not status & CAL_FAIL and not flags), reason
 
 
 def _signed_bleed(word):
@@ -318,6 +398,84 @@ async def cal_fail_stuck_early(dut, tables):
                        f"flags {flag_names(status)}")
 
 
+async def cal_fail_random_early(dut, tables):
+    """A BB flop whose output is a fair coin must end in cal_fail from the gain's wander, while LOCKED."""
+    async with LoopBench(dut, tables, nf=COLD_START_CHANNEL, vctrl=tables.vhold) as bench:
+        bench.early_random = random.Random(RANDOM_SIGN_SEED)
+        await lock(bench, COLD_START_CHANNEL)
+        locked = bench.cycle
+        gains = []
+        status = await bench.status()
+        while not status & CAL_FAIL and bench.cycle - bench.enable_cycle < RANDOM_SIGN_LIMIT:
+            await bench.cycles(READ // 2)
+            gains.append((await bench.apb.read(GAIN)) / 256)
+            status = await bench.status()
+        bleed = _signed_bleed(await bench.apb.read(BLEED))
+        spread = f"gain read {min(gains):.2f} to {max(gains):.2f}" if gains else "gain not read"
+        if not status & CAL_FAIL:
+            return False, (f"no cal_fail within {RANDOM_SIGN_LIMIT} cycles of enable; {spread}, bleed {bleed}, "
+                           f"{wander_text(bench)}, flags {flag_names(status)}")
+        at_bound = any(gain <= 33 or gain >= 159 for gain in gains) or abs(bleed) >= 14
+        widest = armed_spread(bench)
+        reason = (f"LOCKED {(locked - bench.enable_cycle) * REFERENCE_PERIOD * 1e6:.0f} us and cal_fail "
+                  f"{(bench.cycle - bench.enable_cycle) * REFERENCE_PERIOD * 1e6:.0f} us after enable, "
+                  f"state {STATE_NAMES[state_of(status)]}; {spread} codes a period, armed spread "
+                  f"{widest:.2f} code, bleed {bleed}, flags {flag_names(status)}")
+        return not at_bound, reason
+
+
+async def nf_writes_in_search(dut, tables):
+    """N.F = 23.5 and then 18.0 written during SEARCH from 20.1: the first is refused, the second restarts."""
+    bad, good = SEARCH_WRITES
+    misses = []
+
+    def expect(condition, text):
+        if not condition:
+            misses.append(text)
+
+    async with LoopBench(dut, tables, nf=COLD_START_CHANNEL, vctrl=0.0) as bench:
+        apb = bench.apb
+        await bench.cycles(4)
+        await bench.enable(nf=COLD_START_CHANNEL)
+        status, waited = await bench.wait_state(SEARCH, 200)
+        require(waited is not None, "SEARCH never began after enable")
+        await bench.cycles(100)
+
+        refused = await apb.write(NF, nf_word(bad))
+        status = await bench.status()
+        expect(refused, f"N.F = {bad} during SEARCH answered without pslverr")
+        expect(status & BAD_NF, f"N.F = {bad} during SEARCH left bad_nf clear")
+        expect(state_of(status) == SEARCH,
+               f"N.F = {bad} during SEARCH left SEARCH (state {STATE_NAMES[state_of(status)]})")
+        expect(await apb.read(NF) == nf_word(COLD_START_CHANNEL), f"N.F = {bad} changed the NF register")
+
+        await bench.cycles(100)
+        require(state_of(await bench.status()) == SEARCH, "the search ended before the second write")
+        written = bench.cycle
+        refused = await apb.write(NF, nf_word(good))
+        status = await bench.status()
+        expect(not refused, f"N.F = {good} during SEARCH was refused")
+        expect(state_of(status) == BIAS,
+               f"N.F = {good} during SEARCH did not restart from BIAS (state {STATE_NAMES[state_of(status)]})")
+
+        status, waited = await bench.wait_state(LOCKED, LOCK_LIMIT)
+        require(waited is not None, f"not LOCKED within {LOCK_LIMIT} cycles of the write of {good} "
+                                    f"(state {STATE_NAMES[state_of(status)]}, flags {flag_names(status)})")
+        nf_read = await apb.read(NF)
+        status = await bench.status()
+        error = settled_frequency_error(bench, good)
+        expect(nf_read == nf_word(good), f"NF reads 0x{nf_read:06X} when LOCKED, not {good}")
+        expect(status & STICKY_FLAGS == BAD_NF, f"flags {flag_names(status)} when LOCKED, not bad_nf alone")
+        expect(abs(error) <= FREQUENCY_TOLERANCE,
+               f"frequency {error * 1e6:+.1f} ppm from {good} x 50 MHz when LOCKED")
+        relock_us = (bench.cycle - written) * REFERENCE_PERIOD * 1e6
+        if misses:
+            return False, "; ".join(misses)
+        return True, (f"{bad} refused with pslverr and bad_nf while the search ran on, {good} taken and "
+                      f"restarted from BIAS, LOCKED on {good} {relock_us:.1f} us after its write, "
+                      f"frequency {error * 1e6:+.1f} ppm, flags {flag_names(status)}")
+
+
 async def bad_register_input(dut, tables):
     """Out-of-range N.F, protected writes during SEARCH, read-only and unmapped writes, band override."""
     misses = []
@@ -348,21 +506,20 @@ async def bad_register_input(dut, tables):
         expect(await apb.write(0x30, 1), "a write to 0x30 (unmapped) answered without pslverr")
         expect(await apb.write(0x05, 1), "a write to 0x05 (unaligned) answered without pslverr")
 
-        # Protected words during SEARCH
+        # Words written during SEARCH are taken, and the search runs on
         await bench.enable()
         status, waited = await bench.wait_state(SEARCH, 200)
         require(waited is not None, "SEARCH never began after enable")
-        before = {address: await apb.read(address) for address in (NF, ICODE_LO, REACH)}
-        for address, word in ((NF, nf_word(21.0)), (ICODE_LO, 0x55555555), (REACH, 9), (GAIN, 90 << 8)):
+        for address, word in ((ICODE_LO, 0x33333333), (REACH, 9)):
+            before = await apb.read(address)
             refused = await apb.write(address, word)
-            status = await bench.status()
-            expect(refused, f"a write to 0x{address:02X} during SEARCH answered without pslverr")
-            expect(status & BUSY_WRITE, f"a write to 0x{address:02X} during SEARCH left busy_write clear")
-            if address in before:
-                expect(await apb.read(address) == before[address],
-                       f"a write to 0x{address:02X} during SEARCH changed the register")
-            await bench.clear_flags(BUSY_WRITE)
-        expect(state_of(await bench.status()) == SEARCH, "writes during SEARCH disturbed the search")
+            expect(not refused, f"a write to 0x{address:02X} during SEARCH answered with pslverr")
+            expect(await apb.read(address) == word, f"a write to 0x{address:02X} during SEARCH was not taken")
+            expect(not await apb.write(address, before), f"restoring 0x{address:02X} during SEARCH was refused")
+        expect(not await apb.write(GAIN, 90 << 8), "a write to GAIN during SEARCH answered with pslverr")
+        status = await bench.status()
+        expect(not status & STICKY_FLAGS, f"writes during SEARCH raised {flag_names(status)}")
+        expect(state_of(status) == SEARCH, "writes during SEARCH disturbed the search")
 
         # Out-of-range N.F and a band override while LOCKED
         status, waited = await bench.wait_state(LOCKED, LOCK_LIMIT)
@@ -387,7 +544,8 @@ async def bad_register_input(dut, tables):
 
     if misses:
         return False, "; ".join(misses)
-    return True, "every refused write answered with pslverr and its flag, and changed nothing"
+    return True, ("every refused write answered with pslverr and its flag and changed nothing, "
+                  "and the words written during SEARCH were taken")
 
 
 async def _track_end_run(dut, tables, sign):
@@ -449,10 +607,10 @@ async def track_end_lower(dut, tables):
 
 
 LOGIC_CASES = (
-    "cold_start", "channel_step_1_64", "channel_step_1_4", "channel_step_1", "channel_step_4",
-    "lms_convergence", "lms_with_bb_offset", "lock_loss_and_return", "band_fail_low_end",
-    "band_fail_high_end", "cal_fail_stuck_early", "bad_register_input", "track_end_upper",
-    "track_end_lower",
+    "cold_start", "cold_start_low_end", "cold_start_high_end", "channel_step_1_64", "channel_step_1_4",
+    "channel_step_1", "channel_step_4", "channel_step_ends", "nf_writes_in_search", "lms_convergence", "lms_with_bb_offset",
+    "lock_loss_and_return", "band_fail_low_end", "band_fail_high_end", "cal_fail_stuck_early",
+    "cal_fail_random_early", "bad_register_input", "track_end_upper", "track_end_lower",
 )
 
 

@@ -18,6 +18,10 @@ RESIDUE_MEAN = 1 << FRAC_BITS
 BOUND_UPDATES = 1 << 10
 GEAR_UPDATES = (1 << 7) - 1
 GEAR_SHIFT = 4
+REVERSALS = 4
+WANDER_READS = 8
+WANDER_LIMIT = 1 << 8
+GAIN_MASK = (1 << 28) - 1
 
 COUNT_MASK = 0xFFF
 
@@ -55,10 +59,20 @@ class Lms:
         self.override_meta_word = self.override_sync_word = self.override_last_word = 0
         self.override_taken = GAIN_RESET >> 12
         self.request_meta = self.request_sync = 0
+        self.read_meta = self.read_sync = self.read_seen = 0
         self.gain_acc = GAIN_RESET
         self.bleed_acc = 0
         self.bound_updates = 0
         self.gear_updates = 0
+        self.step = 0
+        self.read_gains = [0] * (WANDER_READS - 1)
+        self.read_armed = [0] * (WANDER_READS - 1)
+        self.read_taken = 0
+        self.moved = 0
+        self.rising = 0
+        self.reversals = 0
+        self.wander = 0
+        self.bleed = 0
         self.snapshot_gain = GAIN_RESET >> 12
         self.snapshot_bleed = 0
         self.snapshot_ack = 0
@@ -69,29 +83,45 @@ class Lms:
 
     @property
     def bleed_value(self):
-        """Bleed in DAC steps, -15 to 15."""
+        """Bleed integrator in DAC steps, -15 to 15, ahead of the output register."""
         return (self.bleed_acc + 64) >> 7
 
     @property
-    def bleed(self):
-        return bleed_code(self.bleed_value)
-
-    @property
     def cal_fail(self):
-        return self.bound_updates >> 10
+        return int(bool(self.bound_updates >> 10 or self.wander))
 
-    def div_rise(self, early, residue, run=1, override=0, override_gain=0, snapshot_request=0):
+    def div_rise(self, early, residue, run=1, override=0, override_gain=0, snapshot_request=0,
+                 monitor_read=0):
+        """monitor_read is the level of the monitor's read toggle from ref_clk."""
         running = self.run_sync
         update = running and not self.override_sync
-        offset = self.residue_delay[4] - RESIDUE_MEAN
-        step = offset << GEAR_SHIFT if self.gear_updates != GEAR_UPDATES else offset
-        gain_sum = self.gain_acc + step if self.early_sync else self.gain_acc - step
+        if not running:
+            gear_next = 0
+        elif update and self.gear_updates != GEAR_UPDATES:
+            gear_next = self.gear_updates + 1
+        else:
+            gear_next = self.gear_updates
+        offset_next = self.residue_delay[3] - RESIDUE_MEAN
+        size_next = offset_next << GEAR_SHIFT if gear_next != GEAR_UPDATES else offset_next
+        step_next = size_next if self.early_sample else -size_next
+        gain_sum = (self.gain_acc + self.step) & GAIN_MASK
         gain_next = min(max(gain_sum, GAIN_LOW), GAIN_HIGH)
         bleed_sum = self.bleed_acc - 1 if self.early_sync else self.bleed_acc + 1
         bleed_next = min(max(bleed_sum, -BLEED_LIMIT), BLEED_LIMIT)
-        at_bound = (gain_next <= GAIN_LOW + GAIN_NEAR or gain_next >= GAIN_HIGH - GAIN_NEAR
-                    or abs(bleed_next) >= BLEED_LIMIT - BLEED_NEAR)
+        at_bound = (self.gain_acc <= GAIN_LOW + GAIN_NEAR or self.gain_acc >= GAIN_HIGH - GAIN_NEAR
+                    or abs(self.bleed_acc) >= BLEED_LIMIT - BLEED_NEAR)
         gain, bleed = self.gain, self.bleed
+        bleed_word = bleed_code(self.bleed_value)
+
+        read_event = self.read_sync != self.read_seen
+        sample = self.gain_acc >> 12
+        up = self.read_taken and sample > self.read_gains[0]
+        down = self.read_taken and sample < self.read_gains[0]
+        reversal = self.moved and ((up and not self.rising) or (down and self.rising))
+        reversals_next = self.reversals + 1 if reversal and self.reversals != REVERSALS else self.reversals
+        armed = reversals_next == REVERSALS
+        apart = any(flag and abs(sample - old) > WANDER_LIMIT
+                    for old, flag in zip(self.read_gains, self.read_armed))
 
         self.early_sample, self.early_sync = early, self.early_sample
         self.residue_delay = [residue] + self.residue_delay[:4]
@@ -103,10 +133,8 @@ class Lms:
         self.override_meta_word, self.override_sync_word, self.override_last_word = (
             override_gain, self.override_meta_word, self.override_sync_word)
 
-        if not running:
-            self.gear_updates = 0
-        elif update and self.gear_updates != GEAR_UPDATES:
-            self.gear_updates += 1
+        self.gear_updates = gear_next
+        self.step = step_next
 
         if update:
             self.gain_acc, self.bleed_acc = gain_next, bleed_next
@@ -114,6 +142,22 @@ class Lms:
                 self.bound_updates = 0
             elif self.bound_updates < BOUND_UPDATES:
                 self.bound_updates += 1
+
+        self.read_meta, self.read_sync, self.read_seen = monitor_read, self.read_meta, self.read_sync
+        if not running:
+            self.read_armed = [0] * (WANDER_READS - 1)
+            self.read_taken = self.moved = self.reversals = self.wander = 0
+        elif read_event:
+            self.read_gains = [sample] + self.read_gains[:-1]
+            self.read_armed = [int(armed)] + self.read_armed[:-1]
+            self.read_taken = 1
+            self.reversals = reversals_next
+            if up or down:
+                self.moved, self.rising = 1, int(up)
+            if armed and apart:
+                self.wander = 1
+
+        self.bleed = bleed_word
 
         request_sync = self.request_sync
         self.request_meta, self.request_sync = snapshot_request, self.request_meta
@@ -142,7 +186,6 @@ class Seq:
         self.hold = 1
         self.mash_run = 0
         self.tracking = 0
-        self.searching = 0
 
     def ref_rise(self, enable, band_override, band_value, nf, nf_write, reach, mon_count, locked):
         state, timer, step, band = self.state, self.timer, self.step, self.band
@@ -211,7 +254,7 @@ class Seq:
             else:
                 state_next, timer_next = OFF, 0
 
-            if nf_write and state >= ACQUIRE:
+            if nf_write and state != OFF:
                 state_next, timer_next = BIAS, 0
 
             if state_next == SEARCH and state != SEARCH:
@@ -231,7 +274,6 @@ class Seq:
         self.hold = int(state_next <= SEARCH)
         self.mash_run = int(state_next >= ACQUIRE)
         self.tracking = int(state_next in (TRACK, LOCKED))
-        self.searching = int(state_next == SEARCH)
 
 
 class Lock:
@@ -373,11 +415,10 @@ class Monitor:
 
 CTRL, NF, STATUS, BAND, GAIN, BLEED, REACH, ICODE_LO, ICODE_HI, MON_COUNT, MON_TARGET, SIGN_BALANCE = range(12)
 READ_ONLY = (BAND, BLEED, MON_COUNT, MON_TARGET, SIGN_BALANCE)
-PROTECTED = (NF, ICODE_LO, ICODE_HI, REACH, GAIN)
 
 LOCKED_BIT = 0
 FLAG_BITS = {"lock_lost": 1, "band_fail": 2, "cal_fail": 3, "monitor_error": 4, "bad_nf": 5,
-             "bad_band": 6, "busy_write": 7, "track_end": 11}
+             "bad_band": 6, "track_end": 11}
 STATE_SHIFT = 8
 TRACK_END_LEVEL_BIT = 12
 TRACK_END_STATES = (ACQUIRE, TRACK, LOCKED)
@@ -386,8 +427,8 @@ TRACK_END_STATES = (ACQUIRE, TRACK, LOCKED)
 class Status:
     """Status flags, irq and pslverr of clamod_regs; call ref_rise once per ref_clk edge.
 
-    access(write, address, data, state, searching) is the write check ahead of
-    the edge, and word(state, locked) the STATUS word read after it.
+    access(write, address, data) is the write check ahead of the edge, and
+    word(state, locked) the STATUS word read after it.
     """
 
     def __init__(self):
@@ -403,29 +444,28 @@ class Status:
         self.band_value = 0
 
     @staticmethod
-    def access(write, address, data, searching):
-        """(taken, busy, bad_value, pslverr) of one APB access phase."""
+    def access(write, address, data):
+        """(taken, bad_value, pslverr) of one APB access phase."""
         index = address >> 2
         mapped = address & 3 == 0 and index <= SIGN_BALANCE
-        busy = write and mapped and index in PROTECTED and searching
-        bad_value = write and mapped and index == NF and not searching and not nf_in_range(data)
-        taken = write and mapped and index not in READ_ONLY and not busy and not bad_value
-        pslverr = write and (not mapped or index in READ_ONLY or busy or bad_value)
-        return taken, busy, bad_value, pslverr
+        bad_value = write and mapped and index == NF and not nf_in_range(data)
+        taken = write and mapped and index not in READ_ONLY and not bad_value
+        pslverr = write and (not mapped or index in READ_ONLY or bad_value)
+        return taken, bad_value, pslverr
 
     def track_end_live(self, state):
         return int(bool(self.track_end_sync) and state in TRACK_END_STATES)
 
-    def ref_rise(self, write, address, data, state, searching, lock_lost=0, band_fail=0, cal_fail=0,
+    def ref_rise(self, write, address, data, state, lock_lost=0, band_fail=0, cal_fail=0,
                  monitor_error=0, track_end=0):
-        taken, busy, bad_value, _ = self.access(write, address, data, searching)
+        taken, bad_value, _ = self.access(write, address, data)
         index = address >> 2
         clear = data if taken and index == STATUS else 0
         band_change = (taken and index == CTRL and state != OFF and data & 1
                        and (data >> 1) & 0x1F != (self.band_value << 1 | self.band_override))
         sets = {"lock_lost": lock_lost, "band_fail": band_fail, "cal_fail": self.cal_fail_sync,
                 "monitor_error": monitor_error, "bad_nf": bad_value, "bad_band": band_change,
-                "busy_write": busy, "track_end": self.track_end_live(state)}
+                "track_end": self.track_end_live(state)}
 
         self.irq = int(bool(self.irq_enable) and any(self.flags.values()))
         self.flags = {name: int(bool(value and not clear >> FLAG_BITS[name] & 1) or bool(sets[name]))

@@ -4,15 +4,17 @@
 // cycle the early sign of one reference edge is paired with the residue that
 // the DTC code of that edge was made from, the gain moves by the residue's
 // offset from its mean in the direction of the sign, and the bleed integrator
-// steps towards early/late balance. Both are bounded, and cal_fail is raised
-// once either has sat at a bound for 1024 updates in a row.
+// steps towards early/late balance. cal_fail is raised once either has sat at
+// a bound for 1024 updates in a row, or once the gain wanders by more than a
+// code over eight monitor reads after it has settled.
 //
 // The run and override levels from ref_clk take two flops each. The override
 // gain is a quasi-static word that takes two flops a bit and is used only once
 // two samples in a row agree, so a word caught mid-change is never applied.
 // Gain and bleed go back to ref_clk by a toggle handshake, in which each new
 // request copies them into snapshot registers that hold still until the next
-// request, and the acknowledge toggles back.
+// request, and the acknowledge toggles back. The monitor's reads arrive as a
+// toggle too.
 
 module clamod_lms (
     input  logic        div_clk,
@@ -23,6 +25,7 @@ module clamod_lms (
     input  logic        override,
     input  logic [15:0] override_gain,
     input  logic        snapshot_request,
+    input  logic        monitor_read,
     output logic [15:0] gain,
     output logic [4:0]  bleed,
     output logic        cal_fail,
@@ -63,7 +66,8 @@ module clamod_lms (
     logic early_sync;
 
     // The DTC code of edge k was made from the residue of MASH step k-3, and
-    // the sign is used at edge k+3, so the residue waits five stages.
+    // the sign is used at edge k+3, so the residue waits five stages. The
+    // step of each update is formed one stage ahead, from stage 3.
     logic [4:0][16:0] residue_delay;
 
     // Crossings from ref_clk
@@ -72,37 +76,55 @@ module clamod_lms (
     logic [15:0] override_meta_word, override_sync_word, override_last_word;
     logic [15:0] override_taken;
     logic        request_meta, request_sync;
+    logic        read_meta, read_sync, read_seen;
 
     // Coefficients
     logic [27:0]        gain_acc;
     logic signed [12:0] bleed_acc;
     logic [10:0]        bound_updates;
 
-    logic signed [17:0] offset;
-    logic signed [21:0] step;
+    logic               update;
     logic [6:0]         gear_updates;
-    logic signed [29:0] gain_sum;
+    logic [6:0]         gear_next;
+    logic signed [17:0] offset_next;
+    logic signed [21:0] size_next;
+    logic signed [21:0] step_next;
+    logic signed [21:0] step;
+    logic [27:0]        gain_sum;
     logic [27:0]        gain_next;
     logic signed [12:0] bleed_sum;
     logic signed [12:0] bleed_next;
     logic               at_bound;
-    logic               update;
 
     assign update = run_sync && !override_sync;
-    assign offset = $signed({1'b0, residue_delay[4]}) - $signed({1'b0, RESIDUE_MEAN});
+
+    always_comb begin
+        if (!run_sync)
+            gear_next = '0;
+        else if (update && gear_updates != 7'h7F)
+            gear_next = gear_updates + 7'd1;
+        else
+            gear_next = gear_updates;
+    end
+
+    // The step register holds the signed step of the next update, made from
+    // the sign and residue that reach early_sync and residue_delay[4] at the
+    // same edge, so the gain add starts from two registers.
+    assign offset_next = $signed({1'b0, residue_delay[3]}) - $signed({1'b0, RESIDUE_MEAN});
 
     // The first 127 updates after the LMS starts take sixteen times the step,
     // because the gain must travel from its reset 80 to between 36 and 130
     // within the cold start's time. A longer or coarser gear left the gain too
     // noisy to hold 100 ppm in the model's cold starts at ss.
-    assign step = gear_updates != 7'h7F ? {offset, 4'b0000} : {{4{offset[17]}}, offset};
+    assign size_next = gear_next != 7'h7F ? {offset_next, 4'b0000} : {{4{offset_next[17]}}, offset_next};
 
     // Early with a residue above its mean means the DTC gave too little delay
-    assign gain_sum = early_sync ? $signed({2'b00, gain_acc}) + $signed({{8{step[21]}}, step})
-                                 : $signed({2'b00, gain_acc}) - $signed({{8{step[21]}}, step});
+    assign step_next = early_sample ? size_next : -size_next;
 
-    assign gain_next = (gain_sum < $signed({2'b00, GAIN_LOW})) ? GAIN_LOW
-                     : (gain_sum > $signed({2'b00, GAIN_HIGH})) ? GAIN_HIGH : gain_sum[27:0];
+    // The gain stays within its bounds and a step is at most a code, so the
+    // sum never leaves 28 unsigned bits.
+    assign gain_sum  = gain_acc + 28'($signed(step));
+    assign gain_next = (gain_sum < GAIN_LOW) ? GAIN_LOW : (gain_sum > GAIN_HIGH) ? GAIN_HIGH : gain_sum;
 
     // Bleed sourced into vctrl (bleed[4] low) makes fb early, so an early sign
     // steps it towards sinking.
@@ -110,8 +132,57 @@ module clamod_lms (
     assign bleed_next = (bleed_sum < BLEED_LOW) ? BLEED_LOW
                       : (bleed_sum > BLEED_HIGH) ? BLEED_HIGH : bleed_sum;
 
-    assign at_bound = gain_next <= GAIN_LOW + GAIN_NEAR || gain_next >= GAIN_HIGH - GAIN_NEAR
-                   || bleed_next <= BLEED_LOW + BLEED_NEAR || bleed_next >= BLEED_HIGH - BLEED_NEAR;
+    // The bound compares read the registered coefficients, so the count runs
+    // one update behind the clamp, which a 1024-update count does not mind.
+    assign at_bound = gain_acc <= GAIN_LOW + GAIN_NEAR || gain_acc >= GAIN_HIGH - GAIN_NEAR
+                   || bleed_acc <= BLEED_LOW + BLEED_NEAR || bleed_acc >= BLEED_HIGH - BLEED_NEAR;
+
+    // The bleed word leaves through a register, so the DAC never sees the
+    // rounding and negation settle.
+    logic signed [12:0] bleed_rounded;
+    logic [3:0]         bleed_size;
+
+    assign bleed_rounded = (bleed_acc + 13'sd64) >>> 7;
+    assign bleed_size    = bleed_rounded[12] ? 4'(-bleed_rounded) : bleed_rounded[3:0];
+
+    // Gain wander. The gain is sampled at each monitor read while the LMS
+    // runs. A converging gain moves one way for a thousand updates, so the
+    // test is armed only after REVERSALS changes of direction between reads,
+    // and a sign that carries nothing reverses at once. Once armed, any two of
+    // the last eight armed samples more than a code apart raise cal_fail,
+    // which holds until the LMS stops, as on every N.F write.
+    localparam logic [2:0]         REVERSALS    = 3'd4;
+    localparam logic signed [16:0] WANDER_LIMIT = 17'sd256;
+
+    logic               read_event;
+    logic [15:0]        read_sample;
+    logic [6:0][15:0]   read_gains;
+    logic [6:0]         read_armed;
+    logic               read_taken;
+    logic               moved;
+    logic               rising;
+    logic               up;
+    logic               down;
+    logic               reversal;
+    logic [2:0]         reversals;
+    logic [2:0]         reversals_next;
+    logic               armed;
+    logic [6:0]         apart;
+    logic               wander;
+
+    assign read_event  = read_sync != read_seen;
+    assign read_sample = gain_acc[27:12];
+    assign up          = read_taken && read_sample > read_gains[0];
+    assign down        = read_taken && read_sample < read_gains[0];
+    assign reversal    = moved && ((up && !rising) || (down && rising));
+    assign reversals_next = (reversal && reversals != REVERSALS) ? reversals + 3'd1 : reversals;
+    assign armed       = reversals_next == REVERSALS;
+
+    for (genvar index = 0; index < 7; index++) begin : wander_compare
+        logic signed [16:0] difference;
+        assign difference   = $signed({1'b0, read_sample}) - $signed({1'b0, read_gains[index]});
+        assign apart[index] = read_armed[index] && (difference > WANDER_LIMIT || difference < -WANDER_LIMIT);
+    end
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -128,10 +199,22 @@ module clamod_lms (
             override_taken     <= GAIN_RESET[27:12];
             request_meta       <= 1'b0;
             request_sync       <= 1'b0;
+            read_meta          <= 1'b0;
+            read_sync          <= 1'b0;
+            read_seen          <= 1'b0;
             gain_acc           <= GAIN_RESET;
             bleed_acc          <= '0;
             bound_updates      <= '0;
             gear_updates       <= '0;
+            step               <= '0;
+            read_gains         <= '0;
+            read_armed         <= '0;
+            read_taken         <= 1'b0;
+            moved              <= 1'b0;
+            rising             <= 1'b0;
+            reversals          <= '0;
+            wander             <= 1'b0;
+            bleed              <= '0;
             snapshot_gain      <= GAIN_RESET[27:12];
             snapshot_bleed     <= '0;
             snapshot_ack       <= 1'b0;
@@ -150,10 +233,8 @@ module clamod_lms (
             if (override_sync_word == override_last_word)
                 override_taken <= override_sync_word;
 
-            if (!run_sync)
-                gear_updates <= '0;
-            else if (update && gear_updates != 7'h7F)
-                gear_updates <= gear_updates + 7'd1;
+            gear_updates <= gear_next;
+            step         <= step_next;
 
             if (update) begin
                 gain_acc  <= gain_next;
@@ -163,6 +244,31 @@ module clamod_lms (
                 else if (!bound_updates[10])
                     bound_updates <= bound_updates + 11'd1;
             end
+
+            // Gain wander
+            read_meta <= monitor_read;
+            read_sync <= read_meta;
+            read_seen <= read_sync;
+            if (!run_sync) begin
+                read_armed <= '0;
+                read_taken <= 1'b0;
+                moved      <= 1'b0;
+                reversals  <= '0;
+                wander     <= 1'b0;
+            end else if (read_event) begin
+                read_gains <= {read_gains[5:0], read_sample};
+                read_armed <= {read_armed[5:0], armed};
+                read_taken <= 1'b1;
+                reversals  <= reversals_next;
+                if (up || down) begin
+                    moved  <= 1'b1;
+                    rising <= up;
+                end
+                if (armed && apart != '0)
+                    wander <= 1'b1;
+            end
+
+            bleed <= {bleed_rounded[12], bleed_size};
 
             request_meta <= snapshot_request;
             request_sync <= request_meta;
@@ -175,14 +281,7 @@ module clamod_lms (
     end
 
     // Outputs
-    logic signed [12:0] bleed_rounded;
-    logic [3:0]         bleed_size;
-
-    assign bleed_rounded = (bleed_acc + 13'sd64) >>> 7;
-    assign bleed_size    = bleed_rounded[12] ? 4'(-bleed_rounded) : bleed_rounded[3:0];
-
     assign gain     = override_sync ? override_taken : gain_acc[27:12];
-    assign bleed    = {bleed_rounded[12], bleed_size};
-    assign cal_fail = bound_updates[10];
+    assign cal_fail = bound_updates[10] || wander;
 
 endmodule

@@ -45,11 +45,21 @@ module clamod_logic #(
     // code 0 until ACQUIRE.
     logic       mash_run;
     logic       mash_reset_in;
+    logic [1:0] ref_reset_chain;
     logic [1:0] div_reset_chain;
     logic [1:0] mash_reset_chain;
     logic [1:0] mon_reset_chain;
+    logic       ref_rst_n;
 
     assign mash_reset_in = rst_n && mash_run;
+    assign ref_rst_n     = ref_reset_chain[1];
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            ref_reset_chain <= 2'b00;
+        else
+            ref_reset_chain <= {ref_reset_chain[0], 1'b1};
+    end
 
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n)
@@ -84,7 +94,6 @@ module clamod_logic #(
     logic [7:0]  reach;
 
     logic [2:0]  state;
-    logic        searching;
     logic        tracking;
     logic        lock_lost;
     logic        band_fail;
@@ -104,7 +113,7 @@ module clamod_logic #(
         .REACH_RESET (REACH_RESET)
     ) u_regs (
         .ref_clk          (ref_clk),
-        .rst_n            (rst_n),
+        .rst_n            (ref_rst_n),
         .psel             (psel),
         .penable          (penable),
         .pwrite           (pwrite),
@@ -125,7 +134,6 @@ module clamod_logic #(
         .icode            (icode),
         .irq              (irq),
         .state            (state),
-        .searching        (searching),
         .band             (band),
         .locked           (locked),
         .lock_lost        (lock_lost),
@@ -147,7 +155,7 @@ module clamod_logic #(
 
     clamod_seq u_seq (
         .ref_clk       (ref_clk),
-        .rst_n         (rst_n),
+        .rst_n         (ref_rst_n),
         .enable        (enable),
         .band_override (band_override),
         .band_value    (band_value),
@@ -162,7 +170,6 @@ module clamod_logic #(
         .hold          (hold),
         .mash_run      (mash_run),
         .tracking      (tracking),
-        .searching     (searching),
         .band_fail     (band_fail)
     );
 
@@ -174,7 +181,7 @@ module clamod_logic #(
         .mon_clk       (mon_clk),
         .mon_rst_n     (mon_reset_chain[1]),
         .ref_clk       (ref_clk),
-        .rst_n         (rst_n),
+        .rst_n         (ref_rst_n),
         .early         (early),
         .clear         (!tracking),
         .nf            (nf),
@@ -189,7 +196,7 @@ module clamod_logic #(
 
     clamod_lock u_lock (
         .ref_clk    (ref_clk),
-        .rst_n      (rst_n),
+        .rst_n      (ref_rst_n),
         .clear      (!tracking),
         .nf         (nf),
         .read_done  (read_done),
@@ -202,17 +209,21 @@ module clamod_logic #(
     logic [15:0] gain;
     logic [16:0] residue;
     logic        lms_run;
+    logic        monitor_read;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            lms_run <= 1'b0;
-        else
-            lms_run <= tracking && lms_enable;
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            lms_run      <= 1'b0;
+            monitor_read <= 1'b0;
+        end else begin
+            lms_run      <= tracking && lms_enable;
+            monitor_read <= monitor_read ^ read_done;
+        end
     end
 
     // nint and frac reach the MASH without synchronisers. An accepted N.F write
-    // stops the MASH at once and it runs again only from ACQUIRE, so its words
-    // never move while it runs.
+    // restarts from BIAS, which stops the MASH at once, and it runs again only
+    // from ACQUIRE, so its words never move while it runs.
     clamod_mash u_mash (
         .div_clk (div_clk),
         .dtc_clk (dtc_clk),
@@ -234,6 +245,7 @@ module clamod_logic #(
         .override         (gain_override),
         .override_gain    (override_gain),
         .snapshot_request (snapshot_request),
+        .monitor_read     (monitor_read),
         .gain             (gain),
         .bleed            (bleed),
         .cal_fail         (cal_fail),

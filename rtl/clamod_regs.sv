@@ -3,9 +3,9 @@
 // APB3 register block. It holds control, N.F, the reach register and the
 // per-band icode table, and collects the status flags, which are sticky and
 // cleared by writing one except locked, the state and the live track_end
-// level. A write that is not taken (N.F out of range, a protected register
-// during SEARCH, a read-only or unmapped address) leaves every register as it
-// was and answers with pslverr.
+// level. Writes are taken in every state. A write that is not taken (N.F out
+// of range, a read-only or unmapped address) leaves every register as it was
+// and answers with pslverr.
 
 module clamod_regs #(
     parameter logic [63:0] ICODE_RESET = {16{4'd2}},
@@ -39,7 +39,6 @@ module clamod_regs #(
 
     // Status
     input  logic [2:0]  state,
-    input  logic        searching,
     input  logic [3:0]  band,
     input  logic        locked,
     input  logic        lock_lost,
@@ -90,24 +89,19 @@ module clamod_regs #(
 
     // Write checks
     logic read_only;
-    logic protected_word;
     logic nf_in_range;
-    logic busy;
     logic bad_value;
     logic taken;
 
     assign read_only = index == BAND || index == BLEED || index == MON_COUNT
                     || index == MON_TARGET || index == SIGN_BALANCE;
-    assign protected_word = index == NF || index == ICODE_LO || index == ICODE_HI
-                         || index == REACH || index == GAIN;
     assign nf_in_range = (pwdata[20:16] >= 5'd18 && pwdata[20:16] <= 5'd21)
                       || (pwdata[20:16] == 5'd22 && pwdata[15:0] == 16'd0);
-    assign busy      = write && mapped && protected_word && searching;
-    assign bad_value = write && mapped && index == NF && !searching && !nf_in_range;
-    assign taken     = write && mapped && !read_only && !busy && !bad_value;
+    assign bad_value = write && mapped && index == NF && !nf_in_range;
+    assign taken     = write && mapped && !read_only && !bad_value;
 
     assign pready  = 1'b1;
-    assign pslverr = access && (!mapped || (pwrite && read_only) || busy || bad_value);
+    assign pslverr = access && (!mapped || (pwrite && read_only) || bad_value);
 
     assign nf_write = taken && index == NF;
 
@@ -139,14 +133,13 @@ module clamod_regs #(
     logic monitor_error_flag;
     logic bad_nf_flag;
     logic bad_band_flag;
-    logic busy_write_flag;
     logic track_end_flag;
     logic irq_enable;
-    logic [6:0] clear_flags;
+    logic [5:0] clear_flags;
     logic       clear_track_end;
     logic       band_change;
 
-    assign clear_flags     = (taken && index == STATUS) ? pwdata[7:1] : 7'd0;
+    assign clear_flags     = (taken && index == STATUS) ? pwdata[6:1] : 6'd0;
     assign clear_track_end = taken && index == STATUS && pwdata[11];
     assign band_change = taken && index == CTRL && state != 3'd0 && pwdata[0]
                       && pwdata[5:1] != {band_value, band_override};
@@ -172,7 +165,6 @@ module clamod_regs #(
             monitor_error_flag <= 1'b0;
             bad_nf_flag        <= 1'b0;
             bad_band_flag      <= 1'b0;
-            busy_write_flag    <= 1'b0;
             track_end_flag     <= 1'b0;
             irq                <= 1'b0;
             cal_fail_meta      <= 1'b0;
@@ -217,12 +209,11 @@ module clamod_regs #(
             monitor_error_flag <= (monitor_error_flag && !clear_flags[3]) || monitor_error;
             bad_nf_flag        <= (bad_nf_flag        && !clear_flags[4]) || bad_value;
             bad_band_flag      <= (bad_band_flag      && !clear_flags[5]) || band_change;
-            busy_write_flag    <= (busy_write_flag    && !clear_flags[6]) || busy;
             track_end_flag     <= (track_end_flag     && !clear_track_end) || track_end_live;
 
             irq <= irq_enable && (lock_lost_flag || band_fail_flag || cal_fail_flag
                                   || monitor_error_flag || bad_nf_flag || bad_band_flag
-                                  || busy_write_flag || track_end_flag);
+                                  || track_end_flag);
 
             // Snapshot handshake: take the words once they answer the request
             snapshot_ack_meta <= snapshot_ack;
@@ -244,7 +235,7 @@ module clamod_regs #(
                                        band_override, enable};
             NF:           read_word = {11'd0, nf};
             STATUS:       read_word = {19'd0, track_end_live, track_end_flag, state,
-                                       busy_write_flag, bad_band_flag, bad_nf_flag,
+                                       1'b0, bad_band_flag, bad_nf_flag,
                                        monitor_error_flag, cal_fail_flag, band_fail_flag,
                                        lock_lost_flag, locked};
             BAND:         read_word = {28'd0, band};

@@ -5,9 +5,9 @@
 // against N.F x 4, then counts the band it ended on and the neighbour across
 // the target for 128 cycles against N.F x 8 and keeps the nearer. ACQUIRE
 // releases hold and starts the MASH, TRACK starts the LMS 128 cycles later,
-// and LOCKED follows the lock detector. An accepted N.F write goes back
-// through BIAS to SEARCH, and a band override read on entry to SEARCH
-// replaces the search by eight settle cycles.
+// and LOCKED follows the lock detector. Every accepted N.F write outside OFF
+// starts again from the beginning of BIAS, and a band override read on entry
+// to SEARCH replaces the search by eight settle cycles.
 
 module clamod_seq (
     input  logic        ref_clk,
@@ -26,7 +26,6 @@ module clamod_seq (
     output logic        hold,
     output logic        mash_run,
     output logic        tracking,
-    output logic        searching,
     output logic        band_fail
 );
 
@@ -187,10 +186,10 @@ module clamod_seq (
                 end
             endcase
 
-            // vctrl sits anywhere in the window after lock, so hold gets the
-            // same 64 cycles to park it as from cold, to avoid a first count
-            // taken while vctrl still moves
-            if (nf_write && state >= ACQUIRE) begin
+            // vctrl and the tracking voltage sit anywhere after lock or part
+            // of a search, so hold gets the same 64 cycles to park them as
+            // from cold, to avoid a first count taken while they still move
+            if (nf_write && state != OFF) begin
                 state_next = BIAS;
                 timer_next = '0;
             end
@@ -224,7 +223,6 @@ module clamod_seq (
             hold         <= 1'b1;
             mash_run     <= 1'b0;
             tracking     <= 1'b0;
-            searching    <= 1'b0;
         end else begin
             state        <= state_next;
             timer        <= timer_next;
@@ -239,7 +237,6 @@ module clamod_seq (
             hold         <= state_next <= SEARCH;
             mash_run     <= state_next >= ACQUIRE;
             tracking     <= state_next == TRACK || state_next == LOCKED;
-            searching    <= state_next == SEARCH;
         end
     end
 

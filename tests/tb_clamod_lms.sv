@@ -11,6 +11,7 @@ module tb_clamod_lms;
     logic        override;
     logic [15:0] override_gain;
     logic        snapshot_request;
+    logic        monitor_read;
     logic [15:0] gain;
     logic [4:0]  bleed;
     logic        cal_fail;
@@ -26,7 +27,7 @@ module tb_clamod_lms;
     integer result;
     integer fields;
     integer cycle;
-    integer word [6];
+    integer word [7];
 
     task automatic apply();
         early            = word[0][0];
@@ -35,6 +36,7 @@ module tb_clamod_lms;
         override         = word[3][0];
         override_gain    = word[4][15:0];
         snapshot_request = word[5][0];
+        monitor_read     = word[6][0];
     endtask
 
     initial begin
@@ -50,7 +52,7 @@ module tb_clamod_lms;
             $fatal(1, "cannot write %s", result_name);
 
         // Reset with two clock edges inside it
-        for (int index = 0; index < 6; index++)
+        for (int index = 0; index < 7; index++)
             word[index] = 0;
         apply();
         #1ns rst_n = 1'b0;
@@ -64,9 +66,9 @@ module tb_clamod_lms;
         // pulse, outputs read at 19 ns
         cycle = 0;
         forever begin
-            fields = $fscanf(stimulus, "%d %d %d %d %d %d\n", word[0], word[1], word[2],
-                             word[3], word[4], word[5]);
-            if (fields != 6)
+            fields = $fscanf(stimulus, "%d %d %d %d %d %d %d\n", word[0], word[1], word[2],
+                             word[3], word[4], word[5], word[6]);
+            if (fields != 7)
                 break;
             #1ns apply();
             rst_n = 1'b1;

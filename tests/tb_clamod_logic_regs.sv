@@ -122,16 +122,21 @@ module tb_clamod_logic_regs;
         show_write("icode_lo", 8'h1C, 32'h7654_3210);
         show_read("icode_lo_written", 8'h1C);
 
-        // Start and write during SEARCH
+        // Start and write during SEARCH: every word is taken, an N.F out of
+        // range is refused, and an N.F write restarts from BIAS.
         // track_end is high from enable into SEARCH, where hold masks it
         show_write("enable", 8'h00, 32'h0000_0041);
         track_end = 1'b1;
         wait_state(2, 200);
         show_read("status_search", 8'h08);
-        show_write("nf_in_search", 8'h04, 32'h0013_0000);
         show_write("gain_in_search", 8'h10, 32'h0000_3000);
+        show_write("reach_in_search", 8'h18, 32'd6);
         show_write("band_in_search", 8'h00, 32'h0000_0043);
-        show_read("status_busy", 8'h08);
+        show_write("band_back_in_search", 8'h00, 32'h0000_0041);
+        show_write("nf_bad_in_search", 8'h04, 32'h0017_8000);
+        show_read("status_bad_in_search", 8'h08);
+        show_write("nf_in_search", 8'h04, 32'h0014_0000);
+        show_read("status_restart", 8'h08);
         track_end = 1'b0;
         show_read("nf_after_search_write", 8'h04);
 

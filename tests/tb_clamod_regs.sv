@@ -27,7 +27,6 @@ module tb_clamod_regs;
     logic        irq;
 
     logic [2:0]  state;
-    logic        searching;
     logic [3:0]  band = '0;
     logic        locked;
     logic        lock_lost;
@@ -51,7 +50,7 @@ module tb_clamod_regs;
     integer result;
     integer fields;
     integer cycle;
-    integer word [11];
+    integer word [10];
     logic   error;
 
     // A line with word[0] set is one APB write in its access phase
@@ -62,13 +61,12 @@ module tb_clamod_regs;
         paddr         = word[1][7:0];
         pwdata        = word[2][31:0];
         state         = word[3][2:0];
-        searching     = word[4][0];
-        locked        = word[5][0];
-        lock_lost     = word[6][0];
-        band_fail     = word[7][0];
-        cal_fail      = word[8][0];
-        monitor_error = word[9][0];
-        track_end     = word[10][0];
+        locked        = word[4][0];
+        lock_lost     = word[5][0];
+        band_fail     = word[6][0];
+        cal_fail      = word[7][0];
+        monitor_error = word[8][0];
+        track_end     = word[9][0];
     endtask
 
     // STATUS read in a setup phase, which changes nothing
@@ -92,7 +90,7 @@ module tb_clamod_regs;
             $fatal(1, "cannot write %s", result_name);
 
         // Reset with two clock edges inside it
-        for (int index = 0; index < 11; index++)
+        for (int index = 0; index < 10; index++)
             word[index] = 0;
         apply();
         #1ns rst_n = 1'b0;
@@ -105,10 +103,10 @@ module tb_clamod_regs;
         // edge at 10 ns, STATUS read from 16 ns and sampled at 18 ns
         cycle = 0;
         forever begin
-            fields = $fscanf(stimulus, "%d %d %d %d %d %d %d %d %d %d %d\n", word[0], word[1],
+            fields = $fscanf(stimulus, "%d %d %d %d %d %d %d %d %d %d\n", word[0], word[1],
                              word[2], word[3], word[4], word[5], word[6], word[7], word[8],
-                             word[9], word[10]);
-            if (fields != 11)
+                             word[9]);
+            if (fields != 10)
                 break;
             #1ns apply();
             rst_n = 1'b1;

@@ -19,7 +19,6 @@ module tb_clamod_seq;
     logic        hold;
     logic        mash_run;
     logic        tracking;
-    logic        searching;
     logic        band_fail;
 
     clamod_seq dut (.*);
@@ -75,8 +74,8 @@ module tb_clamod_seq;
             #1ns apply();
             rst_n = 1'b1;
             #9ns ref_clk = 1'b1;
-            #9ns $fdisplay(result, "%b %b %b %b %b %b %b %b", state, band, bias_en, hold,
-                           mash_run, tracking, searching, band_fail);
+            #9ns $fdisplay(result, "%b %b %b %b %b %b %b", state, band, bias_en, hold,
+                           mash_run, tracking, band_fail);
             #1ns ref_clk = 1'b0;
             cycle = cycle + 1;
         end

@@ -83,7 +83,8 @@ def test_status_fields():
     assert word & STICKY_FLAGS == TRACK_END
     assert logic_cases.flag_names(word) == "track_end"
     assert logic_cases.flag_names(0x8FE) == ("lock_lost, band_fail, cal_fail, monitor_error, bad_nf, "
-                                             "bad_band, busy_write, track_end")
+                                             "bad_band, track_end")
+    assert STICKY_FLAGS == 0x87E
 
 
 @pytest.mark.parametrize("offset", [0.29, -0.29])

@@ -118,11 +118,11 @@ def seq_stimulus(seed, cycles, top_hz, events=True):
         seq.ref_rise(*line)
         lines.append(line)
         outputs.append((seq.state, seq.band, seq.bias_en, seq.hold, seq.mash_run, seq.tracking,
-                        seq.searching, seq.band_fail))
+                        seq.band_fail))
     return lines, outputs
 
 
-SEQ_NAMES = ["state", "band", "bias_en", "hold", "mash_run", "tracking", "searching", "band_fail"]
+SEQ_NAMES = ["state", "band", "bias_en", "hold", "mash_run", "tracking", "band_fail"]
 
 
 @pytest.mark.parametrize("seed, top_hz, events", [
@@ -196,15 +196,36 @@ def test_seq_override_and_nf_write():
     assert (seq.state, seq.bias_en) == (OFF, 0)
 
 
+def test_nf_write_restarts_from_bias_in_every_state():
+    word = nf_word(20, 0)
+    # Cycles from enable into each state with the search overridden: BIAS, SEARCH, ACQUIRE, TRACK
+    for cycles, state in ((10, BIAS), (68, SEARCH), (80, ACQUIRE), (210, TRACK), (211, LOCKED)):
+        seq = Seq()
+        for cycle in range(cycles):
+            seq.ref_rise(1, 1, 6, word, 0, 3, 0, int(cycle == cycles - 1 and state == LOCKED))
+        assert seq.state == state
+        seq.ref_rise(1, 1, 6, nf_word(21, 0), 1, 3, 0, int(state == LOCKED))
+        assert (seq.state, seq.timer, seq.hold, seq.mash_run, seq.tracking) == (BIAS, 0, 1, 0, 0), state
+        for _ in range(63):
+            seq.ref_rise(1, 1, 6, nf_word(21, 0), 0, 3, 0, 0)
+        assert seq.state == BIAS
+        seq.ref_rise(1, 1, 6, nf_word(21, 0), 0, 3, 0, 0)
+        assert seq.state == SEARCH
+    # OFF keeps the word and stays off
+    seq = Seq()
+    seq.ref_rise(0, 0, 0, word, 1, 3, 0, 0)
+    assert (seq.state, seq.bias_en) == (OFF, 0)
+
+
 # LMS
 
-def lms_stimulus(seed, cycles, stuck=3500):
-    """Random words, with the early sign stuck high for the first cycles."""
+def lms_stimulus(seed, cycles, stuck=3500, read_period=256):
+    """Random words, with the early sign stuck high for the first cycles and a monitor read toggle."""
     rng = random.Random(seed)
     lms = Lms()
-    run, override, override_gain, request = 1, 0, rng.randrange(1 << 16), 0
+    run, override, override_gain, request, read = 1, 0, rng.randrange(1 << 16), 0, 0
     early_bias = 1.0
-    lines, outputs = [], []
+    lines, outputs, wander = [], [], []
     for cycle in range(cycles):
         if cycle >= stuck:
             if rng.random() < 0.001:
@@ -212,18 +233,21 @@ def lms_stimulus(seed, cycles, stuck=3500):
             if rng.random() < 0.001:
                 override ^= 1
             if rng.random() < 0.001:
-                early_bias = rng.choice([0.0, 0.2, 0.5, 0.8, 1.0])
+                early_bias = rng.choice([0.0, 0.2, 0.5, 0.5, 0.8, 1.0])
         if rng.random() < 0.01:
             override_gain = rng.randrange(1 << 16)
         if rng.random() < 0.2:
             request ^= 1
+        if rng.random() < 1 / read_period:
+            read ^= 1
         residue = rng.randrange(1 << 17)
-        line = (int(rng.random() < early_bias), residue, run, override, override_gain, request)
+        line = (int(rng.random() < early_bias), residue, run, override, override_gain, request, read)
         lms.div_rise(*line)
         lines.append(line)
         outputs.append((lms.gain, lms.bleed, lms.cal_fail, lms.snapshot_gain, lms.snapshot_bleed,
                         lms.snapshot_ack))
-    return lines, outputs
+        wander.append(lms.wander)
+    return lines, outputs, wander
 
 
 LMS_NAMES = ["gain", "bleed", "cal_fail", "snapshot_gain", "snapshot_bleed", "snapshot_ack"]
@@ -231,9 +255,26 @@ LMS_NAMES = ["gain", "bleed", "cal_fail", "snapshot_gain", "snapshot_bleed", "sn
 
 @pytest.mark.parametrize("seed", [11, 12, 13])
 def test_lms_matches_mirror(images, tmp_path, seed):
-    lines, expected = lms_stimulus(seed, 12000)
+    lines, expected, wander = lms_stimulus(seed, 12000)
     assert any(output[2] for output in expected), "the stimulus never raises cal_fail"
+    assert any(wander), "the stimulus never raises the wander test"
     compare(run_testbench(images["clamod_lms"], lines, tmp_path), expected, LMS_NAMES)
+
+
+def test_lms_mirror_sees_a_wander_test_without_reversals(tmp_path):
+    """The RTL with the wander test armed from the first read must part from the mirror."""
+    lms = (RTL / "clamod_lms.sv").read_text()
+    line = "    assign armed       = reversals_next == REVERSALS;\n"
+    assert lms.count(line) == 1
+    planted = tmp_path / "clamod_lms.sv"
+    planted.write_text("// Deliberate test bug: the wander test is armed at once.\n"
+                       + lms.replace(line, "    assign armed       = 1'b1;\n"))
+    image = tmp_path / "tb_clamod_lms.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), str(TESTS / "tb_clamod_lms.sv"),
+                    str(planted)], check=True, capture_output=True, text=True)
+    lines, expected, _ = lms_stimulus(11, 12000)
+    with pytest.raises(AssertionError, match="cal_fail RTL"):
+        compare(run_testbench(image, lines, tmp_path), expected, LMS_NAMES)
 
 
 # Lock detector
@@ -383,11 +424,10 @@ def status_stimulus(seed, cycles):
         glitch = int(rng.random() < 0.005)
         write = int(rng.random() < 0.08)
         address, data = random_write(rng) if write else (rng.randrange(256), rng.randrange(1 << 32))
-        searching = int(state == SEARCH)
-        line = (write, address, data, state, searching, locked, int(rng.random() < 0.002),
+        line = (write, address, data, state, locked, int(rng.random() < 0.002),
                 int(rng.random() < 0.002), cal_fail, int(rng.random() < 0.002), track_end ^ glitch)
-        _, _, _, pslverr = status.access(write, address, data, searching)
-        status.ref_rise(write, address, data, state, searching, *line[6:])
+        _, _, pslverr = status.access(write, address, data)
+        status.ref_rise(write, address, data, state, *line[5:])
         lines.append(line)
         outputs.append((int(pslverr), status.word(state, locked), status.irq))
     return lines, outputs
@@ -405,11 +445,11 @@ def test_status_matches_mirror(images, tmp_path, seed):
 def run_status(track_end, states, clears=()):
     """STATUS words of the mirror with track_end held, one state a cycle, STATUS cleared at the given cycles."""
     status = Status()
-    status.ref_rise(1, 0x00, 1 << 8, OFF, 0)
+    status.ref_rise(1, 0x00, 1 << 8, OFF)
     words = []
     for cycle, state in enumerate(states):
         clear = cycle in clears
-        status.ref_rise(int(clear), 0x08, TRACK_END_FLAG, state, int(state == SEARCH), track_end=track_end)
+        status.ref_rise(int(clear), 0x08, TRACK_END_FLAG, state, track_end=track_end)
         words.append((status.word(state, 0), status.irq))
     return words
 
@@ -437,14 +477,14 @@ def test_track_end_sets_after_two_flops_and_raises_irq():
 def test_track_end_clears_on_a_write_of_one_once_low():
     status = Status()
     for _ in range(4):
-        status.ref_rise(0, 0, 0, LOCKED, 0, track_end=1)
+        status.ref_rise(0, 0, 0, LOCKED, track_end=1)
     assert status.word(LOCKED, 1) == LOCKED << 8 | 1 | TRACK_END_LEVEL | TRACK_END_FLAG
     for _ in range(3):
-        status.ref_rise(0, 0, 0, LOCKED, 0, track_end=0)
+        status.ref_rise(0, 0, 0, LOCKED, track_end=0)
     assert status.word(LOCKED, 1) == LOCKED << 8 | 1 | TRACK_END_FLAG
-    status.ref_rise(1, 0x08, 0xFE, LOCKED, 0)
+    status.ref_rise(1, 0x08, 0xFE, LOCKED)
     assert status.word(LOCKED, 1) == LOCKED << 8 | 1 | TRACK_END_FLAG
-    status.ref_rise(1, 0x08, TRACK_END_FLAG, LOCKED, 0)
+    status.ref_rise(1, 0x08, TRACK_END_FLAG, LOCKED)
     assert status.word(LOCKED, 1) == LOCKED << 8 | 1
 
 
