@@ -751,14 +751,14 @@ def main(argv=None):
     return print_failures(arguments.rtl, arguments.work, cases)
 
 
-def print_failures(rtl_dir=None, work_dir=None, cases=LOGIC_CASES):
-    """Run the cases and print `failures`; 1 when they could not run."""
+def print_failures(rtl_dir=None, work_dir=None, cases=LOGIC_CASES, extra_failures=0):
+    """Run the cases and print `failures`, adding extra_failures found before them; 1 when they could not run."""
     try:
         failures = report(rtl_dir, work_dir, cases)
     except Exception as error:
         print(f"logic bench could not run its cases: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    print(f"failures = {failures}")
+    print(f"failures = {failures + extra_failures}")
     return 0
 
 

@@ -55,6 +55,34 @@ module tb_clamod_logic_reset;
             $display("unknown %s %s %b", label, name, value);
     endtask
 
+    // Edges of each clock between the release of rst_n and the release of the
+    // resets that its modules take, which a two-flop synchroniser makes 2. The
+    // ref_clk modules are counted until the first and until the last is free.
+    integer ref_last = 0;
+    integer ref_first = 0;
+    integer div_edges = 0;
+    integer mon_edges = 0;
+    logic   ref_any_held;
+    logic   ref_all_held;
+
+    assign ref_any_held = !(dut.ref_rst_n && dut.u_regs.rst_n && dut.u_seq.rst_n && dut.u_lock.rst_n
+                            && dut.u_monitor.rst_n);
+    assign ref_all_held = !(dut.ref_rst_n || dut.u_regs.rst_n || dut.u_seq.rst_n || dut.u_lock.rst_n
+                            || dut.u_monitor.rst_n);
+
+    always @(posedge ref_clk) if (rst_n === 1'b1 && ref_any_held) ref_last++;
+    always @(posedge ref_clk) if (rst_n === 1'b1 && ref_all_held) ref_first++;
+    always @(posedge div_clk) if (rst_n === 1'b1 && !dut.u_lms.rst_n) div_edges++;
+    always @(posedge mon_clk) if (rst_n === 1'b1 && !dut.u_monitor.mon_rst_n) mon_edges++;
+
+    task automatic release_count(input string label);
+        $display("release %s %0d %0d %0d %0d", label, ref_last, ref_first, div_edges, mon_edges);
+        ref_last = 0;
+        ref_first = 0;
+        div_edges = 0;
+        mon_edges = 0;
+    endtask
+
     task automatic check(input string label);
         report(label, "prdata", prdata, $isunknown(prdata));
         report(label, "pready", pready, $isunknown(pready));
@@ -81,12 +109,14 @@ module tb_clamod_logic_reset;
         #200ns check("inputs_0_in_reset");
         rst_n = 1'b1;
         #800ns check("inputs_0_after_reset");
+        release_count("inputs_0_after_reset");
 
         drive(1'b1);
         #100ns rst_n = 1'b0;
         #200ns check("inputs_1_in_reset");
         rst_n = 1'b1;
         #800ns check("inputs_1_after_reset");
+        release_count("inputs_1_after_reset");
 
         pwrite  = 1'b0;
         penable = 1'b0;
