@@ -704,11 +704,17 @@ With the previous DTC and the DTC code held at zero (``make loop-dtc-off``), the
 Logic and registers
 -------------------
 
-The logic (``rtl/clamod_logic.sv``) holds the sequencer, the MASH and DTC code pipeline, the sign-LMS, the lock detector, the monitor and an APB3 register block. It runs on ref_clk, except the MASH and the LMS, which run on div_clk, and the monitor's counter, which runs on mon_clk. ``make synth`` maps it to sky130_fd_sc_hd at the tt Liberty with Yosys: 4652 cells, 755 of them flops, and about 45,900 µm² of cell area, with no latch.
+The logic (``rtl/clamod_logic.sv``) holds the sequencer, the MASH and DTC code pipeline, the sign-LMS, the lock detector, the monitor and an APB3 register block. It runs on ref_clk, except the MASH and the LMS, which run on div_clk, and the monitor's counter, which runs on mon_clk. ``make synth`` maps it to sky130_fd_sc_hd at the tt Liberty with Yosys: 5591 cells, 905 of them flops, and about 54,300 µm² of cell area, with no latch (commit 7d1c9b3). Most of the growth from the earlier 4652 cells is the gain wander test below, which keeps seven 16-bit gain samples and compares each new one with all of them.
 
-After enable the sequencer holds the pump on vhold for 64 reference cycles (BIAS), then searches the band (SEARCH). Each of four binary steps settles 8 cycles and counts mon_clk for 64 cycles against N.F × 4, and the band it ends on and its neighbour across the target are then counted again for 128 cycles against N.F × 8, and the nearer is kept. The whole search takes 752 cycles (15 µs). ACQUIRE releases hold and starts the MASH, TRACK starts the LMS 128 cycles later, and LOCKED follows the lock detector (four 512-cycle counts within ±2 of N.F × 32; two beyond ±8 lose lock and return to TRACK). band_fail is raised only when an end band's counted miss exceeds the REACH register by more than one count. An accepted N.F write while running goes back through BIAS to SEARCH, so that hold has its full time to park vctrl.
+rst_n is asserted at once in every domain and released through two flops clocked by that domain's own clock (ref_clk, div_clk and mon_clk). The MASH's reset also follows the sequencer, so the MASH holds p = nint − 16 and code 0 until ACQUIRE. The reset test counts exactly two clock edges from the release of rst_n to the release of the reset that each domain's modules take.
 
-The LMS steps the DTC gain by the residue's offset from its mean (exactly 1, since E2[k] − E2[k−1] telescopes) times the early sign, at 2^−20 codes a period a unit, and steps a bleed integrator by 1/128 of a DAC step a sign, towards the BB flop's balance. The gain is bounded to 32 and 160 codes a period and the bleed to ±15 steps. cal_fail is raised after 1024 updates in a row with either within a code a period or a DAC step of its bound. Each early sign is paired with the residue that its edge used, five div_clk stages back.
+After enable the sequencer holds the pump on vhold for 64 reference cycles (BIAS), then searches the band (SEARCH). Each of four binary steps settles 8 cycles and counts mon_clk for 64 cycles against N.F × 4, and the band it ends on and its neighbour across the target are then counted again for 128 cycles against N.F × 8, and the nearer is kept. The whole search takes 752 cycles (15 µs). ACQUIRE releases hold and starts the MASH, TRACK starts the LMS 128 cycles later, and LOCKED follows the lock detector (four 512-cycle counts within ±2 of N.F × 32; two beyond ±8 lose lock and return to TRACK). band_fail is raised only when an end band's counted miss exceeds the REACH register by more than one count.
+
+Every register can be written in every state. N.F is checked against 18.0 to 22.0 on each write, and a value outside is refused with pslverr and bad_nf and changes nothing, so a search under way runs on. A valid N.F written in any state but OFF restarts the sequencer from the first cycle of BIAS, which clears the monitor, the lock detector and the LMS's wander test and gives hold its full 64 cycles to park vctrl and the tracking voltage before the first count. For example, a write of 23.5 during a search at 20.1 is refused and the search goes on, and a write of 18.0 after it restarts from BIAS and the loop locks on 18.0 with bad_nf still set.
+
+The LMS steps the DTC gain by the residue's offset from its mean (exactly 1, since E2[k] − E2[k−1] telescopes) times the early sign, at 2^−20 codes a period a unit, and steps a bleed integrator by 1/128 of a DAC step a sign, towards the BB flop's balance. The gain is bounded to 32 and 160 codes a period and the bleed to ±15 steps. Each early sign is paired with the residue that its edge used, five div_clk stages back. The signed step of each update is formed one stage ahead into a register, so the gain's add starts from two registers, and the bleed word reaches the pump through a register, so its rounding and negation never show at the DAC.
+
+cal_fail has two causes. The first is 1024 updates in a row with the gain within a code a period of its bound or the bleed within a DAC step of its bound. These compares read the registered coefficients, so the count runs one update behind the clamp. The second is a gain that wanders while the loop holds lock, as it does when the BB sign carries nothing. The LMS samples its gain at each monitor read, and the test arms once the gain has reversed its direction between reads four times since the LMS started. A converging gain moves one way, often by tens of codes, and a random sign reverses at once. Once armed, any two of the last eight samples taken while armed that lie more than one code apart raise cal_fail, which holds until the LMS stops. The LMS stops on every N.F write and outside TRACK and LOCKED, which re-arms the test from zero reversals. At 18.0 and 22.0 the residue never leaves its mean, the gain stands still and the test never arms.
 
 track_end from the tracking path passes a two-flop synchroniser on ref_clk. Its rising edge sets STATUS bit 11, which stays set until written with one and raises irq when enabled, and bit 12 shows the live level. Both are masked until ACQUIRE, because hold parks the path during BIAS and SEARCH.
 
@@ -731,14 +737,14 @@ The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every
      - RW
    * - 0x04
      - NF
-     - [20:16] nint, [15:0] frac
+     - [20:16] nint, [15:0] frac, 18.0 to 22.0
      - 20.0
-     - RW, refused during SEARCH
+     - RW, a valid write restarts from BIAS
    * - 0x08
      - STATUS
-     - [0] locked, [1] lock_lost, [2] band_fail, [3] cal_fail, [4] monitor_error, [5] bad_nf, [6] bad_band, [7] busy_write, [10:8] state (0 OFF, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 TRACK, 5 LOCKED), [11] track_end (sticky), [12] track_end live level; bits 11 and 12 read 0 outside ACQUIRE, TRACK and LOCKED
+     - [0] locked, [1] lock_lost, [2] band_fail, [3] cal_fail, [4] monitor_error, [5] bad_nf, [6] bad_band, [7] reads 0, [10:8] state (0 OFF, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 TRACK, 5 LOCKED), [11] track_end (sticky), [12] track_end live level; bits 11 and 12 read 0 outside ACQUIRE, TRACK and LOCKED
      - 0
-     - [7:1] and [11] W1C, others RO
+     - [6:1] and [11] W1C, others RO
    * - 0x0C
      - BAND
      - [3:0] band in use
@@ -748,7 +754,7 @@ The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every
      - GAIN
      - [15:0] gain in use, 8.8 codes a period; a write sets the override word
      - 80.0
-     - RW, refused during SEARCH
+     - RW
    * - 0x14
      - BLEED
      - [4:0] bleed in use, sign and magnitude, bit 4 sinks
@@ -758,17 +764,17 @@ The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every
      - REACH
      - [7:0] end-band reach in 128-cycle counts (6.25 MHz each)
      - 6
-     - RW, refused during SEARCH
+     - RW
    * - 0x1C
      - ICODE_LO
      - icode of bands 0 to 7, 4 bits each, band 0 in [3:0]
      - 0x22222222
-     - RW, refused during SEARCH
+     - RW
    * - 0x20
      - ICODE_HI
      - icode of bands 8 to 15
      - 0x22222222
-     - RW, refused during SEARCH
+     - RW
    * - 0x24
      - MON_COUNT
      - [15:0] sum of the last four 512-cycle reads
@@ -790,16 +796,74 @@ The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every
 
    * - Input
      - Response
-   * - N.F below 18.0 or above 22.0
-     - not taken, bad_nf set, pslverr
-   * - a write to NF, GAIN, REACH or ICODE during SEARCH
-     - not taken, busy_write set, pslverr (an out-of-range N.F then sets busy_write only)
+   * - N.F below 18.0 or above 22.0, in any state
+     - not taken, bad_nf set, pslverr, the sequencer runs on
    * - a change of band_override or band_value while running
      - taken at the next SEARCH, bad_band set, no pslverr
    * - a write to a read-only register
      - ignored, pslverr
    * - an unmapped or unaligned address
      - reads 0, writes ignored, pslverr
+
+Logic bench
+~~~~~~~~~~~
+
+The logic bench (``python3 -m clamod.logic_bench``, the command bench ``logic``) first runs the reset test in Icarus and then closes the logic's loops around the edge model at nominal values in cocotb, each case on a logic fresh from reset. The figures below come from ``signoff sim signoff/clamod.toml logic`` at commit 7d1c9b3, which met ``logic_bench`` (0 failed cases) and ``logic_reset`` (0 unknown outputs). The cases took 142.8 s of CPU in all, against the bench's 10 minutes. The cases that must raise no flag watch 16 monitor reads (8192 cycles) after lock, so that the wander test has time to arm and look, and they print the widest spread that it held armed.
+
+.. list-table:: Logic bench cases (model at nominal values, logic in Icarus)
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - reset test
+     - no output unknown in or after reset with every input at 0 and at 1; each domain released two edges after rst_n
+   * - cold start at 20.1, 18 + 1/64 and 22 − 1/64
+     - within 100 ppm 14.64, 16.50 and 15.82 µs after enable, LOCKED at 56.5 µs, no flag; wander test armed, widest spread 0.53, 0.57 and 0.44 code
+   * - channel steps of 1/64, 1/4 and 1 from 20.1
+     - relocked 58.6 µs after the write, −0.1, −1.2 and +0.1 ppm, no flag; widest spread 0.56, 0.51 and 0.41 code
+   * - channel steps from 18.0 to 22.0 and from 18 + 1/64 to 22 − 1/64
+     - relocked after 58.6 µs, 0.0 and +0.9 ppm, no flag; the first leaves the test unarmed (the gain stands still at 22.0), the second spreads 0.69 code
+   * - N.F = 23.5 and then 18.0 written during SEARCH at 20.1
+     - 23.5 refused with pslverr and bad_nf while the search ran on, 18.0 restarted from BIAS, LOCKED on 18.0 56.5 µs after its write, +0.8 ppm, bad_nf the only flag
+   * - LMS convergence at 18.3, without and with a 20 ps BB offset
+     - gain 80 to 91.10 and 90.94 codes a period against 91.07, within 1% for 8 reads 139 µs after enable, bleed at 0 to 1 and −4 to −3 steps against 0 and −4.5; no cal_fail in 8192 more cycles, widest spread 0.59 and 0.48 code
+   * - random BB sign at 20.1
+     - LOCKED at 56 µs and cal_fail from the wander test at 150 µs, still LOCKED, gain between 86.8 and 88.4 codes a period, bleed −1
+   * - BB sign stuck at 1
+     - cal_fail from the bleed bound 72 µs after enable
+   * - lock loss and return, band_fail at both ends, bad register input, track_end at both ends
+     - pass, as before the changes above
+
+The widest spread in the clean cases (0.69 code) is closer to the one-code limit than the plan's 0.1 code of dither suggests. In a scratch run of the LMS mirror's closed loop from ``tests/test_logic_lms.py`` with a read every 512 updates, a converged gain of 91 or 130 codes a period raised the wander cal_fail within 22,000 to 88,000 updates with 10 ps rms of white jitter on each edge, and none in 100,000 updates with 3 ps. The model in the bench has no jitter, so the bench does not show how close a noisy loop comes to the limit. The point is listed in ``signoff/pending``.
+
+Logic timing
+~~~~~~~~~~~~
+
+``make sta-divclk`` times the ``make synth`` netlist with OpenSTA on the kit's ss_100C_1v60 Liberty (``flow/sta_divclk.tcl`` with ``flow/divclk.sdc``). div_clk is constrained at 10 ns, falling at 3 ns, and the four clocks are declared asynchronous, so only paths inside div_clk are timed. The netlist has no buffering and no wire loads, and the report gates nothing. The flow will add buffering, the 5% derate and the setup gates at both corners.
+
+.. list-table:: div_clk setup at ss_100C_1v60, unbuffered synthesis netlist (``make sta-divclk`` at commit 7d1c9b3)
+   :header-rows: 1
+
+   * - Path
+     - Slack (ns)
+   * - gain_acc to gain_acc through the 28-bit add and the clamp (worst, 19.15 ns)
+     - −9.57
+   * - MASH error feedback into code_next
+     - −8.87
+   * - MASH error register
+     - −6.59
+   * - gain into the MASH's product register
+     - −5.89
+   * - gain into the wander flag
+     - −2.16
+   * - into the step register
+     - −0.54
+   * - P on the falling edge (MASH offset)
+     - 1.84
+   * - into bound_updates
+     - 2.87
+
+At commit 6c7b265, before these changes, the same script gave 24.75 ns and −15.06 ns on the path from early_sync through the add, the clamp and the bound compares into bound_updates. With the compares on the registered accumulators and the step formed a stage ahead, bound_updates meets with 2.87 ns to spare, but the gain's own add and clamp still take 19.15 ns, because abc maps the 28-bit add as a ripple of maj3 cells at about 0.86 ns each. The same script pointed at the ref_clk path group gave −1.47 ns against ref_clk's 20 ns (N.F into band_fail in the sequencer), and −3.18 ns at commit 6c7b265. The div_clk figure is not met and is listed in ``signoff/pending``.
 
 Loop model and the blocks bench
 -------------------------------

@@ -237,11 +237,31 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - medium
      - Temperature decks only for the bands in use, the model part after the decks, limits by count.
      - Met. The blocks bench prints its CPU in its log: 8.3, 7.0 and 7.9 minutes at tt, ss and ff with up to eight simulations on the machine; its limit is 15 minutes.
-   * - R30 to R41, R45
-     - Logic, loop bench and layout findings of the calibrating loop's review.
+   * - R30
+     - An N.F write during SEARCH was refused with pslverr and a busy flag, so 23.5 was not flagged as out of range, 18.0 was dropped and the loop locked on the old 20.1.
+     - medium
+     - N.F range-checked in every state, a bad value refused with a flag and nothing else changed; a valid write in any state from SEARCH on restarts from BIAS.
+     - Built. The busy flag is gone, and every write outside OFF restarts from BIAS. Logic bench case ``nf_writes_in_search`` (``signoff sim signoff/clamod.toml logic`` at commit 7d1c9b3): 23.5 refused with pslverr and bad_nf while the search ran on, 18.0 restarted from BIAS and ended LOCKED on 18.0 at +0.8 ppm with bad_nf set. The register testbench (``tests/test_logic_regs.py``) and the sequencer and status mirrors (``tests/test_logic_mirror.py``) check the same in Icarus.
+   * - R31
+     - A BB sign that carries nothing (random) left the gain wandering from 80 to 90.5 codes a period over 20,000 cycles with LOCKED high and no cal_fail, because cal_fail came only from a bound.
+     - medium
+     - cal_fail also when the gain spreads by more than one code over the last eight monitor reads.
+     - Built. Logic bench case ``cal_fail_random_early`` at commit 7d1c9b3: LOCKED at 56 µs and cal_fail at 150 µs, with the gain between 86.8 and 88.4 codes a period and the bleed at −1, far from both bounds. The clean cases, converged on the model without jitter, held spreads of 0.41 to 0.69 code, not the 0.1 code that the finding expected, and a scratch run of the LMS mirror with 10 ps of white edge jitter raised a false cal_fail within 22,000 to 88,000 updates (see the datasheet's logic bench section). The margin is on the pending list.
+   * - R32
+     - The LMS's div_clk path from ``gear_updates`` through the step select, the 30-bit gain sum, the clamp and the bound compares into ``bound_updates`` was 25 ns at ss_100C_1v60 on the unbuffered synthesis netlist, against div_clk's 10 ns.
+     - high
+     - The bound compares taken from the registered accumulators; slack shown by the flow at both corners.
+     - Partly built. The compares read the registered accumulators and the signed step is formed a stage ahead into a register. ``make sta-divclk`` (OpenSTA, ss_100C_1v60, unbuffered netlist, commit 7d1c9b3) gives ``bound_updates`` 2.87 ns of slack, but the worst div_clk path, the gain's own add and clamp, is 19.15 ns (−9.57 ns), and the MASH's code pipeline is at −8.87 ns. At commit 6c7b265 the same script gave 24.75 ns (−15.06 ns). The flow's slack at both corners is not built; both stay on the pending list.
+   * - R33
+     - The reference-domain modules took the raw rst_n, and ``bleed`` reached the DAC through an adder and a negation, so it glitched at every div_clk edge.
+     - low
+     - A two-flop reset synchroniser on ref_clk; bleed registered.
+     - Built. The logic reset test counts two clock edges from the release of rst_n to the release of every domain's modules (ref_clk, div_clk and mon_clk) and fails a copy whose ref_clk modules take rst_n directly (``tests/test_logic_bench.py``). bleed leaves through a register, which the LMS mirror test holds bit for bit. The gate-level simulation belongs to the flow and is not built.
+   * - R34 to R41
+     - Loop bench and layout findings of the calibrating loop's review.
      - high to low
-     - See the plan's Logic, Benches and Layout sections.
-     - Not built yet, carried by their own work on the logic, the loop bench and the layout. Each stays on the pending list.
+     - See the plan's Benches and Layout sections.
+     - Not built yet, carried by their own work on the loop bench and the layout. Each stays on the pending list.
    * - R42
      - Two V-to-I paths whose hand-over depends on two unrelated thresholds leave a dead band or an overlap at a crossing.
      - high
@@ -257,6 +277,11 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - high
      - Kvco at vhold within ±10% over corners (about 25% of the frequency per volt).
      - Not met. Own rows ``kvco_spread_low`` and ``kvco_spread_high`` (0.225 to 0.275 per volt): 0.277 to 0.292 at tt, 0.232 to 0.253 at ss and 0.305 to 0.323 at ff (commit 48292ad); the V-to-I's Gm runs higher against the centre current at tt and ff than at ss. The bandwidth rows that it protects are met at every corner (R48).
+   * - R45
+     - A cal_fail on a gain spread over one code in 4096 cycles fired on a healthy converging loop, since the gain must move at least 47 codes from its reset value at some corner, and a channel change from 18 to 22 moves it 18%.
+     - medium
+     - The wander test armed only once the gain has reversed direction several times since TRACK, and re-armed on each N.F write.
+     - Built, with four reversals between monitor reads. Logic bench at commit 7d1c9b3: cold starts at 20.1, 18 + 1/64 and 22 − 1/64, channel steps of 1/64 to 4 and from 18 + 1/64 to 22 − 1/64, and the LMS convergence from 80 to 91.1 codes a period raised no flag in 16 reads after lock, with the test armed in each case whose gain moves. At 18.0 and 22.0 the gain stands still and the test never arms. ``tests/test_logic_lms.py`` holds a gain that moves 44 or 50 codes from 80 unarmed, and a random sign armed and raising cal_fail within 12,000 updates.
    * - R46
      - Temperature decks of every band pushed the blocks bench past its limit.
      - medium
@@ -291,7 +316,7 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - From SEARCH, hold came only 8 cycles before the first count while the tracking node might be far from mid-range.
      - medium
      - Every N.F write restarts from BIAS; hold parks the tracking path within 0.1% of mid-range in 1 µs.
-     - Partly built. Own row ``track_park`` (vtrack within 1 mV of vhold): 271, 416 and 375 ns at tt, ss and ff. The restart from BIAS is part of R30, not built yet.
+     - Built. Own row ``track_park`` (vtrack within 1 mV of vhold): 271, 416 and 375 ns at tt, ss and ff. Every N.F write outside OFF restarts from BIAS (R30), and the logic bench's channel steps and ``nf_writes_in_search`` check that the state reads BIAS just after the write and that the loop relocks on the new channel (commit 7d1c9b3).
    * - R53
      - A 30 µs tracking time constant makes the pump carry 56 ps of static phase while vctrl returns.
      - low

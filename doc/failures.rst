@@ -184,3 +184,7 @@ Loop model
 ----------
 
 The plan computes the sampled loop's phase margin as the continuous loop's less ω_c·T/2. For a charge pump with short pulses that overstates the loss. The exact impulse-invariant loop at the plan's values gives 71.8° at 3.0 MHz with 3.5 ns of loop delay, where the plan's estimate gives 63.6° and the continuous loop 74.2°, because only the proportional part of the pump's correction is held for half a period, not its integral. The model's ``sampled_loop`` uses the exact loop, and the edge model agrees with it to 0.04 ps on a 300 ps step. The plan's figures of 67° and 61° are conservative.
+
+The first reset release check counted the edges until each domain's synchroniser flop rose. A copy whose ref_clk modules took rst_n directly still passed, because the flops were there even though nothing used them. The testbench now watches the reset inputs of the modules themselves, and a test plants that copy.
+
+The first cold starts at the channel ends (18.0 and 22.0) passed with the gain wander test never armed. At an integer channel the residue never leaves its mean, so the gain stands still and never reverses. The cold starts now run at 18 + 1/64 and 22 − 1/64, each case prints whether the test armed and the widest spread it held, and the step from 18 + 1/64 to 22 − 1/64 was added beside the one from 18.0 to 22.0.
