@@ -9,12 +9,12 @@ import sys
 
 import numpy as np
 
-from clamod import logic_mirror, loopdeck, model, waveform
+from clamod import logic_mirror, loopdeck, model, standins, waveform
 from clamod.corner import KIT_LIBRARY, prepare
 from clamod.lockmeasure import REFERENCE_PERIOD, first_whole_cycle, measure, plot_lock
 from clamod.loopdeck import BLOCKS, HIERARCHY, LoopSetup, DeckFiles, DeckError
 from clamod.netlist import ROOT, count_kit_mosfets, read_subcircuits, scan_hierarchy
-from clamod.presets import PresetRuns, measure_presets, tuning_points
+from clamod.presets import TRACK_OFFSETS, PresetRuns, measure_presets, tuning_points
 from clamod.runs import SPICEINIT, BenchError, compile_mash, end_with_parent, log, run_ngspice
 
 
@@ -110,6 +110,8 @@ def loop_command(arguments):
         f"icode {setup.icode}, bleed {setup.bleed}, vctrl {setup.vctrl:.4f} V, vtrack {setup.vtrack:.4f} V, "
         f"DTC gain {setup.gain / 256:.2f}"
         f" codes a period, maximum step {setup.max_step * 1e12:.1f} ps")
+    if arguments.settling_run:
+        files = settling_files(directory, netlist, files, setup, runs, vdd)
     files.vvp = compile_mash(arguments.rtl, directory, setup)
 
     # Timing slice with the reference parked. Its operating point and its run up to the first
@@ -149,7 +151,8 @@ def loop_command(arguments):
     seconds = run_ngspice(deck, directory, "loop")
     log(f"loop run took {seconds / 60:.2f} min of CPU"
         + (f", over the budget of {RUN_BUDGET_MINUTES} min" if seconds / 60 > RUN_BUDGET_MINUTES else ""))
-    result = measure(directory / "loop.raw", setup, vdd)
+    result = measure(directory / "loop.raw", setup, vdd,
+                     vco=("v(mon_clk)", 16) if arguments.settling_run else ("v(xtop.vco_out)", 1))
     log(f"mean frequency {result['frequency_hz'] / 1e6:.5f} MHz over the last 50 reference cycles, "
         f"worst t_fb - t_ref {result['phase_error_signed_ps']:.1f} ps over the last 20, "
         f"power {result['analog_mw']:.3f} mW loop + {result['interface_mw']:.3f} mW interface cells")
@@ -168,7 +171,7 @@ def loop_command(arguments):
             notes.append("DTC off")
         plot_lock(result, arguments.plot, title + ("\n" + "; ".join(notes) if notes else ""))
 
-    prefix = ""
+    prefix = "settling_" if arguments.settling_run else ""
     if behavioural:
         prefix += "behavioural_"
     if arguments.dtc_off:
@@ -176,6 +179,50 @@ def loop_command(arguments):
     for name in ("freq_error_ppm", "freq_offset_ppm", "phase_error_ps", "power_mw", "model_error_pct"):
         print(f"{prefix}{name} = {result[name]:.4g}")
     return 0
+
+
+SETTLING = ("vco", "divider", "retime_ff", "mon_div16")
+# With no ring in the deck the step is set by the DTC, PFD and pump edges; 40 ps keeps the
+# interpolated div_clk edge within a few ps.
+SETTLING_MAX_STEP = 40e-12
+
+
+def settling_files(directory, netlist, files, setup, runs, vdd):
+    """Deck files with the oscillator, dividers and retiming swapped for stand-ins fitted to the
+    preset runs at this corner. The frequency is then read from mon_clk."""
+    band, vhold = setup.band, runs.vhold
+    curve = [(level, runs.frequency(band, level, vtrack=setup.vtrack)) for level in tuning_points(vhold)]
+    track = [(vhold + offset, runs.frequency(band, vtrack=vhold + offset)) for offset in TRACK_OFFSETS]
+    before = len(runs.retime_delays)
+    runs.frequency(band, with_dtc=True)
+    delays = runs.retime_delays[before:]
+    if not delays:
+        raise BenchError(f"the preset run of band {band} gave no retiming delay")
+    width, rise = standins.div_clk_shape(directory / f"preset_band{band}_{vhold:.3f}_{vhold:.3f}.raw", vdd)
+    stand_ins = standins.write_settling_cells(directory, curve, track, setup.vtrack, float(np.median(delays)),
+                                              width, rise)
+    log("settling-run stand-ins: band " + ", ".join(f"{level:.3f} V {hz / 1e6:.2f}" for level, hz in curve)
+        + " MHz, vtrack " + ", ".join(f"{level:.3f} V {hz / 1e6:.2f}" for level, hz in track)
+        + f" MHz, retiming delay {np.median(delays) * 1e12:.1f} ps, div_clk {width * 1e9:.3f} ns high "
+        f"with a {rise * 1e12:.1f} ps rise")
+
+    cells = directory / "settling_cells.spice"
+    loopdeck.drop_subcircuits(netlist, set(SETTLING), cells)
+    hierarchy = {name: path for name, path in files.hierarchy.items() if name not in SETTLING}
+    files = DeckFiles(header=files.header, cells=cells, kit_cells=files.kit_cells, hierarchy=hierarchy,
+                      top=files.top, behavioural=list(files.behavioural) + stand_ins)
+    subcircuits = read_subcircuits([cells, files.kit_cells] + list(hierarchy.values()) + files.behavioural
+                                   + [files.top])
+    problems, mosfets = scan_hierarchy("clamod_top", subcircuits, allowed_files=files.behavioural)
+    if problems:
+        raise BenchError("the settling run is not all transistors outside its stand-ins:\n  "
+                         + "\n  ".join(problems[:20]))
+    log(f"settling run: {mosfets} MOSFETs in the loop")
+    setup.vco_kick = "kick"
+    setup.bistable = bistable_presets(subcircuits, SETTLING)
+    setup.max_step = SETTLING_MAX_STEP
+    setup.saves = tuple(setup.saves) + ("mon_clk",)
+    return files
 
 
 def model_agreement(arguments, directory, corner, vdd, header, netlist, setup, runs, step, result):
@@ -301,6 +348,8 @@ def main(argv=None):
     loop.add_argument("--bleed", type=int)
     loop.add_argument("--vctrl", type=float)
     loop.add_argument("--dtc-lsb", type=float, help="DTC step in seconds at this corner")
+    loop.add_argument("--settling-run", action="store_true",
+                      help="oscillator, dividers and retiming as stand-ins fitted here; figures under settling_ names")
     loop.add_argument("--align", type=float, default=0.0, help="extra delay of the reference in seconds")
     blocks = commands.add_parser("blocks", help="block decks, fitted tables and model figures at one corner")
     blocks.add_argument("--corner", help="corner outside signoff (tt, ss, ff)")

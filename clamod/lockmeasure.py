@@ -10,7 +10,8 @@ from clamod.runs import BenchError
 REFERENCE_PERIOD = 1 / loopdeck.REFERENCE_HZ
 
 
-def measure(raw_path, setup, vdd):
+def measure(raw_path, setup, vdd, vco=("v(xtop.vco_out)", 1)):
+    """Lock figures. vco names the signal that gives the frequency and its division ratio."""
     data = waveform.read_raw(raw_path)
     timebase = waveform.vector(data, "time")
     stop = timebase[-1]
@@ -19,13 +20,14 @@ def measure(raw_path, setup, vdd):
     half = vdd / 2
     hysteresis = 0.2 * vdd
 
-    vco = waveform.crossings(timebase, waveform.vector(data, "v(xtop.vco_out)"), half, True, hysteresis)
+    signal, ratio = vco
+    vco = waveform.crossings(timebase, waveform.vector(data, signal), half, True, hysteresis)
     reference = waveform.crossings(timebase, waveform.vector(data, "v(ref)"), half, True, hysteresis)
     feedback = waveform.crossings(timebase, waveform.vector(data, "v(fb)"), half, True, hysteresis)
 
     frequency_window = (stop - 50 * REFERENCE_PERIOD, stop)
     phase_window = (stop - 20 * REFERENCE_PERIOD, stop)
-    frequency = waveform.mean_frequency(vco, *frequency_window)
+    frequency = waveform.mean_frequency(vco, *frequency_window) * ratio
     errors = waveform.phase_errors(reference, feedback, *phase_window)
 
     supply = waveform.vector(data, "i(vdd)")

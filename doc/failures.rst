@@ -145,6 +145,8 @@ Once the retiming flop, the BB flop and the DTC plates were preset as well, the 
 
 The loop deck's hierarchy scan refused every ``mult=`` above 1, on kit devices too, so once the mirrored ring used ``mult=`` on its kit transistors every loop run stopped with "multiplier other than 1" and the last CI run lost all loop rows. ``mult=`` on a kit device is one device of scaled width, which the rule against multipliers does not cover; the scan now refuses it only on a subcircuit of our own, where the instance must be repeated.
 
+The settling run's counter stand-in first placed its first div_clk edge 1.0 ns early in a scratch deck with 5 cycles left in a count of 20. The operating point held each integrator at its start value through a 1 mS conductance added to the integrating current, and at 1.1 GHz that current (35 µA) pulled the node 35 mV, about 1.1 cycles, past its start value. The sources now switch to the clamp alone while time is 0, and the edge lands within 3 ps of 5/f plus the retiming delay. In the same deck, with a 50 ps largest step, the intervals scattered by ±0.005 cycles about exactly 20. The count itself held, but the linear interpolation of a 60 ps tanh edge over 50 ps steps moved each crossing. With 10 ps steps the scatter fell below 0.0004 cycles, so the test decks run at 10 ps.
+
 Blocks bench
 ------------
 
