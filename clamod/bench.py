@@ -8,12 +8,12 @@ import sys
 
 import numpy as np
 
-from clamod import logic_mirror, loopdeck, model, startlock, waveform
+from clamod import logic_mirror, loopdeck, mash, model, standins, startlock, waveform
 from clamod.corner import KIT_LIBRARY, prepare
 from clamod.lockmeasure import REFERENCE_PERIOD, measure, plot_lock, settled_figures
 from clamod.loopdeck import BLOCKS, HIERARCHY, LoopSetup, DeckFiles, DeckError
 from clamod.netlist import ROOT, count_kit_mosfets, read_subcircuits, scan_hierarchy
-from clamod.presets import PresetRuns, measure_presets, tuning_points
+from clamod.presets import TRACK_OFFSETS, PresetRuns, measure_presets, tuning_points
 from clamod.runs import SPICEINIT, BenchError, compile_mash, end_with_parent, log, run_ngspice
 
 
@@ -118,8 +118,24 @@ def loop_command(arguments):
     track_gain = (runs.frequency(setup.band, vtrack=runs.vhold + 0.1)
                   - runs.frequency(setup.band, vtrack=runs.vhold - 0.1)) / 0.2
     state = start_in_lock(directory, files, setup, nodes, step, "a", 0, track_gain)
-    seconds = run_loop(directory, files, setup, title, "loop")
-    result = measure(directory / "loop.raw", setup, vdd)
+
+    # The two-run form: ten cycles of the whole deck, then the settling run on stand-ins,
+    # whose figures stand for the corner's lock rows
+    two_run = corner in TWO_RUN_CORNERS and not behavioural
+    ten_cycles = None
+    run_setup, run_files, frequency_signal = setup, files, ("v(xtop.vco_out)", 1)
+    if two_run:
+        ten_cycles = ten_cycle_run(directory, files, setup, state, step, title)
+        run_setup = LoopSetup(**{**setup.__dict__})
+        run_files, state = settling_files(directory, netlist, files, run_setup, runs, vdd, state, step)
+        run_files.vvp = files.vvp
+        frequency_signal = ("v(mon_clk)", 16)
+        title += ", settling run"
+        log("the lock, settled and model figures below come from the settling run, the oscillator, divider, "
+            "retiming flop and monitor divider as stand-ins fitted here, every other block on transistors")
+    seconds = run_loop(directory, run_files, run_setup, title, "loop")
+    setup = run_setup
+    result = measure(directory / "loop.raw", setup, vdd, vco=frequency_signal)
     log(f"mean frequency {result['frequency_hz'] / 1e6:.5f} MHz over the last 50 reference cycles, "
         f"worst t_fb - t_ref {result['phase_error_signed_ps']:.1f} ps over the last 20, "
         f"power {result['analog_mw']:.3f} mW loop + {result['interface_mw']:.3f} mW interface cells")
@@ -133,7 +149,7 @@ def loop_command(arguments):
         f"and {result['settle_late_ppm']:+.1f} ppm over the last two 10-cycle windows")
 
     # the same start from a second divider state, at the corners where the row asks for it
-    if corner in REPEAT_CORNERS and not behavioural:
+    if corner in REPEAT_CORNERS and not behavioural and not two_run:
         second = LoopSetup(**{**setup.__dict__})
         other = start_in_lock(directory, files, second, nodes, step, "b", SECOND_STATE_CYCLES)
         second.stop_time = second.first_edge + (REPEAT_EDGES - startlock.ANSWERED_EDGES) * REFERENCE_PERIOD
@@ -172,13 +188,16 @@ def loop_command(arguments):
             notes.append("DTC off")
         plot_lock(result, arguments.plot, title + ("\n" + "; ".join(notes) if notes else ""))
 
+    if ten_cycles is not None:
+        result["ten_cycle_bad_moduli"], result["ten_cycle_correction_ps"] = ten_cycles
     prefix = ""
     if behavioural:
         prefix += "behavioural_"
     if arguments.dtc_off:
         prefix += "dtc_off_"
     for name in ("freq_error_ppm", "freq_offset_ppm", "phase_error_ps", "power_mw", "model_error_pct",
-                 "start_error_ps", "start_repeat_ps", "settle_phase_ps", "settle_freq_ppm"):
+                 "start_error_ps", "start_repeat_ps", "settle_phase_ps", "settle_freq_ppm", "ten_cycle_bad_moduli",
+                 "ten_cycle_correction_ps"):
         if name in result:
             print(f"{prefix}{name} = {result[name]:.4g}")
     return 0
@@ -204,6 +223,14 @@ def start_in_lock(directory, files, setup, nodes, step, label, cycles_after, tra
     dropped = len(state.presets) - len(presets)
     bistable = {node for node, _ in setup.bistable}
     setup.presets = tuple((node, value) for node, value in sorted(presets.items()) if node not in bistable)
+    log(f"state {label}: {len(setup.presets)} presets ({dropped} device-internal nodes left to the operating "
+        f"point)")
+    place_reference(setup, state, step, label)
+    return state
+
+
+def place_reference(setup, state, step, label):
+    """Reference edges that answer the fb edges of the start, then the grid, and the step time."""
     count = startlock.ANSWERED_EDGES + startlock.GRID_EDGES
     fb, codes, moduli = startlock.feedback_edges(state.divided[0], state.vco_period, setup, state.dtc_base, step,
                                                  count)
@@ -213,23 +240,19 @@ def start_in_lock(directory, files, setup, nodes, step, label, cycles_after, tra
     setup.step_time = origin + (STEP_EDGE - 1.5) * REFERENCE_PERIOD
     setup.reference_delay = state.reference_delay
     seen = state.feedback[state.feedback >= state.divided[0]][:2]
-    log(f"state {label}: {len(setup.presets)} presets ({dropped} device-internal nodes left to the operating "
-        f"point); fb edges of the state run {', '.join(f'{edge * 1e9:.4f}' for edge in seen)} ns against "
+    log(f"state {label}: fb edges of the state run {', '.join(f'{edge * 1e9:.4f}' for edge in seen)} ns against "
         f"{', '.join(f'{edge * 1e9:.4f}' for edge in fb[:2])} ns predicted; codes {[int(code) for code in codes]}, "
-        f"moduli {moduli}; "
-        f"reference answers {len(setup.startup_edges)} edges, then runs from {setup.first_edge * 1e9:.3f} ns "
-        f"(grid spread {spread * 1e12:.1f} ps); step of {setup.step_size * 1e12:.0f} ps at "
-        f"{setup.step_time * 1e9:.1f} ns")
-    return state
+        f"moduli {moduli}; reference answers {len(setup.startup_edges)} edges, then runs from "
+        f"{setup.first_edge * 1e9:.3f} ns (grid spread {spread * 1e12:.1f} ps); step of "
+        f"{setup.step_size * 1e12:.0f} ps at {setup.step_time * 1e9:.1f} ns")
 
 
-def ten_cycle_run(directory, files, setup, nodes, step, title):
-    """Ten reference cycles of the whole deck started in lock, the reference 50 ps late.
+def ten_cycle_run(directory, files, setup, state, step, title):
+    """Ten reference cycles of the whole deck started in lock from state, the reference 50 ps late.
 
-    Returns the moduli that the VCO edges between div_clk edges show against the MASH's, and
-    how far fb has moved towards the late reference over the ten cycles."""
+    Returns how many cycles' counts of VCO edges between div_clk edges differ from the MASH's
+    moduli, and how far fb has moved towards the late reference over the ten cycles."""
     ten = LoopSetup(**{**setup.__dict__})
-    state = start_in_lock(directory, files, ten, nodes, step, "ten", 0)
     ten.startup_edges = tuple(edge + TEN_CYCLE_OFFSET for edge in ten.startup_edges)
     ten.first_edge += TEN_CYCLE_OFFSET
     ten.stop_time = ten.first_edge + (TEN_CYCLES - startlock.ANSWERED_EDGES) * REFERENCE_PERIOD + 2e-9
@@ -275,6 +298,74 @@ def edge_errors(reference, feedback, state, stop):
     if reference.size <= first + START_EDGES:
         raise BenchError(f"only {reference.size} reference edges in the run")
     return waveform.phase_errors(reference[first:], feedback, reference[first] - 1e-12, stop)
+
+
+SETTLING = ("vco", "divider", "retime_ff", "mon_div16")
+# With no ring in the deck the step is set by the DTC, PFD and pump edges; 40 ps keeps the
+# interpolated div_clk edge within a few ps.
+SETTLING_MAX_STEP = 40e-12
+# the stand-in divider's count at t = 0 ends this many oscillator cycles later
+SETTLING_REMAINING = 8.0
+
+
+def settling_files(directory, netlist, files, setup, runs, vdd, state, step):
+    """Deck files of the settling run, with the oscillator, dividers and retiming swapped for
+    stand-ins fitted to the preset runs at this corner, and its start in lock.
+
+    The stand-in oscillator's vtrack is set where it gives the target at vhold, and its divider
+    starts SETTLING_REMAINING cycles before the end of a count, so its first div_clk edge is known
+    without a state run. The DTC delay and the reference inverter come from the transistor state.
+    Returns the files and the start as a state."""
+    band, vhold = setup.band, runs.vhold
+    curve = [(level, runs.frequency(band, level, vtrack=setup.vtrack)) for level in tuning_points(vhold)]
+    track = [(vhold + offset, runs.frequency(band, vtrack=vhold + offset)) for offset in TRACK_OFFSETS]
+    before = len(runs.retime_delays)
+    runs.frequency(band, with_dtc=True)
+    delays = runs.retime_delays[before:]
+    if not delays:
+        raise BenchError(f"the preset run of band {band} gave no retiming delay")
+    retime_delay = float(np.median(delays))
+    width, rise = standins.div_clk_shape(directory / f"preset_band{band}_{vhold:.3f}_{vhold:.3f}.raw", vdd)
+    curve_vtrack = setup.vtrack
+    low, high = vhold - 0.3, vhold + 0.3
+    for _ in range(60):
+        middle = (low + high) / 2
+        if standins.fitted_frequency(curve, track, curve_vtrack, vhold, middle) < setup.target_hz:
+            low = middle
+        else:
+            high = middle
+    setup.vtrack = (low + high) / 2
+    frequency = standins.fitted_frequency(curve, track, curve_vtrack, vhold, setup.vtrack)
+    modulus = mash.Mash(setup.nint, setup.frac, setup.gain).modulus
+    stand_ins = standins.write_settling_cells(directory, curve, track, curve_vtrack, retime_delay, width, rise,
+                                              remaining=SETTLING_REMAINING, modulus=modulus)
+    log("settling-run stand-ins: band " + ", ".join(f"{level:.3f} V {hz / 1e6:.2f}" for level, hz in curve)
+        + " MHz, vtrack " + ", ".join(f"{level:.3f} V {hz / 1e6:.2f}" for level, hz in track)
+        + f" MHz, retiming delay {retime_delay * 1e12:.1f} ps, div_clk {width * 1e9:.3f} ns high "
+        f"with a {rise * 1e12:.1f} ps rise; vtrack {setup.vtrack:.5f} V for {frequency / 1e6:.4f} MHz")
+
+    cells = directory / "settling_cells.spice"
+    loopdeck.drop_subcircuits(netlist, set(SETTLING), cells)
+    hierarchy = {name: path for name, path in files.hierarchy.items() if name not in SETTLING}
+    files = DeckFiles(header=files.header, cells=cells, kit_cells=files.kit_cells, hierarchy=hierarchy,
+                      top=files.top, behavioural=list(files.behavioural) + stand_ins)
+    subcircuits = read_subcircuits([cells, files.kit_cells] + list(hierarchy.values()) + files.behavioural
+                                   + [files.top])
+    problems, mosfets = scan_hierarchy("clamod_top", subcircuits, allowed_files=files.behavioural)
+    if problems:
+        raise BenchError("the settling run is not all transistors outside its stand-ins:\n  "
+                         + "\n  ".join(problems[:20]))
+    log(f"settling run: {mosfets} MOSFETs in the loop")
+    setup.vco_kick = "kick"
+    setup.presets = ()
+    nodes = startlock.flat_nodes(subcircuits, "clamod_top", loopdeck.top_nets(setup))
+    setup.bistable = bistable_presets(nodes, SETTLING)
+    setup.max_step = SETTLING_MAX_STEP
+    setup.saves = tuple(setup.saves) + ("mon_clk",)
+    start = startlock.Snapshot({}, np.array([SETTLING_REMAINING / frequency + retime_delay]), np.array([]),
+                               1 / frequency, state.dtc_base, state.reference_delay)
+    place_reference(setup, start, step, "settling")
+    return files, start
 
 
 def model_agreement(arguments, directory, corner, vdd, header, netlist, setup, runs, step, result):
