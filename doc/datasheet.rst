@@ -701,6 +701,43 @@ The deck holds 944 MOSFETs in the blocks and 62 in the kit buffers at the logic 
 
 With the previous DTC and the DTC code held at zero (``make loop-dtc-off``), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt. The lock transient in ``doc/plots/lock_transient.png`` is an older run, with the previous ring, the previous DTC and the schematic divider. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
 
+Settling run on fitted stand-ins
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For the two-run form the loop bench takes ``--settling-run``. The ring, the divider, the retiming flop and the monitor divider are then stand-ins written by ``clamod/standins.py``, fitted at the bench's corner, and every other block stays on transistors. The fit uses only the bench's own preset runs of the real cells: the preset band's frequency at the three tuning points around vhold (at the preset vtrack), the frequency against vtrack at vhold, the retiming delay from the last VCO rising edge to div_clk, and div_clk's high time and 10 to 90% rise.
+
+The oscillator stand-in interpolates the band's curve linearly through its points, carries the end segments on outside them, and scales the result by the vtrack curve taken the same way. It puts the frequency on vco_out as a voltage (0.1 V a GHz, below the output buffer's threshold) rather than as edges, so the run's time step is set by the DTC, PFD and pump. It loads vctrl and vtrack with 20 fF each and ivco with 40 kΩ, reads neither the band pins nor en, and draws no supply current, so the settling run's power is not a figure of the chip.
+
+The divider stand-in integrates that frequency into cycles on two integrators that take turns. When one reaches its modulus the other starts through a tanh of 0.1 cycle, whose integral makes it carry on exactly from the first one's excess, and the finished one is cleared in the middle of the next count. A count therefore never holds more than 31 cycles (below 1 V at 1/32 V a cycle), which keeps reltol from eating into the phase. Each count's modulus is 16 + P, sampled from 0.3 to 1 cycle into the count, where the first 2/3 cell takes its P bit. div_clk rises the retiming delay after the count's end and stays high for the measured width, with the measured rise, and the retiming stand-in only buffers it into the DTC. The monitor stand-in is the same counter at 16, and the bench reads the frequency from mon_clk times 16, because vco_out has no edges. At t = 0 the divider is in a count of ``modulus`` cycles (20 unless given) with ``remaining`` cycles left (8 unless given, a fraction placing the phase within a cycle), so its first div_clk edge comes remaining/f plus the retiming delay after t = 0. That holds when the count began more than one div_clk pulse (about 5 cycles) before t = 0.
+
+``tests/test_standins.py`` runs the stand-ins in ngspice at a fixed vctrl and P = 4 and checks every div_clk interval against 20 periods of the hand-computed frequency within 0.1%, the first edge within 5 ps, and that a P change applies from the next count on. It also checks that a curve with fewer than three points, or one that does not rise, is refused.
+
+.. list-table:: Settling runs (``python3 -m clamod.bench loop --corner C --settling-run``, ff at commit cb1fdbf, tt from the same code before that commit with the stand-ins' start at an older default, schematic netlists with the extracted divider and retimer in the preset runs) beside the full transistor run at tt from the clean-clone CI run of commit e6a6878
+   :header-rows: 1
+
+   * - Figure
+     - tt settling
+     - ff settling
+     - tt full run
+   * - frequency error over the last 50 reference cycles (ppm)
+     - 164.9
+     - 7.4
+     - 15.0
+   * - largest phase error at the PFD over the last 20 cycles (ps)
+     - 42.7
+     - 24.0
+     - 24.5
+   * - model against the run on the step (%)
+     - 126.8
+     - 23.9
+     - 14.2
+   * - CPU of the 1.5 µs run, and of the whole bench (min)
+     - 9.5, 13.8
+     - 13.6, 20.3
+     - 35.0 (loop run)
+
+The settling runs' CPU times come from a machine shared with other simulations (load 4 to 8 on 8 cores), so they are not yet the quiet figures that the log and this table need. The loop runs took 9.5 and 13.6 minutes against a target of well under 10, and 48% of the tt run's steps sat at its 40 ps largest step, so the transistor blocks that remain (598 MOSFETs) now set the cost. The first tt settling run kept its stand-ins' first count at modulus 16 with the phase at its start, so div_clk gave one edge at 0.94 ns. Its timing slice then took the second fb edge as the first whole cycle and placed the reference 5.08 ns after the fb edge that the loop run gave, and vctrl fell to 0.81 V and was still coming back along the filter's R·C1 tail at the end. That is the start of finding R35 and not the stand-ins. The ff run used the present defaults (8 cycles left in a count of 20), and its slice took the first fb edge, so its start matched. A second tt run with those defaults gave a slice whose first cycle was again 2.3 ns off the later ones (the parked reference pulls vctrl down from the first fb edge on), so the slice again took the second edge. It was stopped before its loop run ended, so tt has no settling figure from a matched start yet. The start in lock will remove that dependence. The ff full run in CI missed its rows because of its start, so it is no comparison for the stand-ins.
+
 Logic and registers
 -------------------
 
