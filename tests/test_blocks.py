@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clamod import blocks, fit
+from clamod import blocks, fit, model
 from clamod.netlist import read_subcircuits
 from clamod.runs import BenchError
 
@@ -204,18 +204,15 @@ def test_printed_value_and_its_failures():
         blocks.printed("bb_span_early = \n", "bb_span_early")
 
 
-# figures on the plan's nominal tables, which need the model and the logic mirrors
+# figures on the plan's nominal tables
 
 def test_nominal_loop_figures():
-    model = pytest.importorskip("clamod.model")
     figures = blocks.loop_figures(model.nominal_tables())
     assert 1.5 < figures["bw_min_mhz"] < figures["bw_max_mhz"] < 4.5
     assert figures["pm_min_deg"] > 45
 
 
 def test_nominal_cold_start_and_dtc_trim():
-    model = pytest.importorskip("clamod.model")
-    pytest.importorskip("clamod.logic_mirror")
     tables = model.nominal_tables()
     icodes = model.icode_table(tables)
     settle, sequencer = blocks.cold_start(tables, 20.1, icodes, 5.0)
@@ -233,7 +230,6 @@ def _drift_curves(tables, hot_scale):
 
 
 def test_drift_run_with_the_tracking_path():
-    model = pytest.importorskip("clamod.model")
     tables = model.nominal_tables()
     # 8% slower when hot: the tracking path takes it and vctrl comes back to vhold
     figures = blocks.drift_figures(tables, _drift_curves(tables, 0.92))
@@ -245,7 +241,6 @@ def test_drift_run_with_the_tracking_path():
 
 
 def test_drift_beyond_the_tracking_range_fails():
-    model = pytest.importorskip("clamod.model")
     tables = model.nominal_tables()
     figures = blocks.drift_figures(tables, _drift_curves(tables, 0.75))
     assert figures["drift_ok"] == 0

@@ -1,3 +1,4 @@
+import functools
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +8,15 @@ from clamod import bench, corner, lockmeasure, loopdeck, netlist, presets
 from clamod.runs import BenchError
 
 KIT = Path(corner.COMBINED)
-needs_kit = pytest.mark.skipif(not KIT.is_dir(), reason="the PDK is not installed here")
+
+
+def needs_kit(test):
+    """Fails the test, rather than skipping it, when the kit's models are missing."""
+    def checked(*args, **kwargs):
+        if not KIT.is_dir():
+            pytest.fail(f"the sky130A models are not at {KIT} (set PDK_ROOT), so this test cannot run")
+        return test(*args, **kwargs)
+    return functools.wraps(test)(checked)
 
 
 # corner header
