@@ -44,6 +44,7 @@ set failed = 0
 * aligned sources, to find the skew of the two input paths
 alterparam pre = -1
 alterparam skew = 0
+rusage time
 reset
 run
 let vh = v(vdd)[0]/2
@@ -68,6 +69,7 @@ repeat 16
   let mid = ($low + $high)/2
   set middle = "$&mid"
   alterparam skew = $middle
+  rusage time
   reset
   run
   let vlast = v(early)[length(v(early)) - 1]
@@ -80,6 +82,7 @@ end
 let threshold = ($low + $high)/2
 set threshold_late = "$&threshold"
 alterparam skew = $threshold_late
+rusage time
 reset
 run
 let vh = v(vdd)[0]/2
@@ -101,6 +104,7 @@ repeat 16
   let mid = ($low + $high)/2
   set middle = "$&mid"
   alterparam skew = $middle
+  rusage time
   reset
   run
   let vlast = v(early)[length(v(early)) - 1]
@@ -113,6 +117,7 @@ end
 let threshold = ($low + $high)/2
 set threshold_early = "$&threshold"
 alterparam skew = $threshold_early
+rusage time
 reset
 run
 let vh = v(vdd)[0]/2
@@ -131,6 +136,7 @@ let trial = $threshold_late - 1e-12
 set trialvalue = "$&trial"
 alterparam pre = -1
 alterparam skew = $trialvalue
+rusage time
 reset
 run
 let vh = v(vdd)[0]/2
@@ -149,6 +155,7 @@ let trial = $threshold_early + 1e-12
 set trialvalue = "$&trial"
 alterparam pre = 1
 alterparam skew = $trialvalue
+rusage time
 reset
 run
 let vh = v(vdd)[0]/2
@@ -165,6 +172,7 @@ set resolvelate = "$&resolve_late"
 * full-swing inputs, 300 ps away: delay, then the level held until just before the next clk edge
 alterparam pre = -1
 alterparam skew = -300p
+rusage time
 reset
 run
 let vh = v(vdd)[0]/2
@@ -184,6 +192,7 @@ set lowestvalue = "$&lowest"
 
 alterparam pre = 1
 alterparam skew = 300p
+rusage time
 reset
 run
 let vh = v(vdd)[0]/2
@@ -222,5 +231,6 @@ echo "bb_clk_to_early_ps = $&clk_to_early"
 echo "bb_hold_min_after_early_v = $&hold_low"
 echo "bb_hold_max_after_late_v = $&hold_high"
 echo "bb_vdd_v = $&vddvalue"
+rusage time
 .endc
 .end

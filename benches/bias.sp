@@ -213,5 +213,6 @@ set ivco_125 = "$&ivco_now"
 echo "ivco_m40_ua = $ivco_m40"
 echo "ivco_25_ua = $ivco_25"
 echo "ivco_125_ua = $ivco_125"
+rusage time
 .endc
 .end

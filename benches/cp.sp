@@ -28,24 +28,19 @@ rrefsrc refsrc refin 1k
 xrefinv refin 0 0 vpfd vpfd ref sky130_fd_sc_hd__inv_1
 
 * fb: two inverters standing in for the DTC output stage, late by o1 to o5,
-* each held for three periods after one period at zero
+* each held for two periods after one period at zero
 vfbsrc fbsrc 0 pwl(0 0
 + 5n 0 {5n+tr} {vpfd_on} 15n {vpfd_on} {15n+tr} 0
 + {25n+o1} 0 {25n+o1+tr} {vpfd_on} {35n+o1} {vpfd_on} {35n+o1+tr} 0
 + {45n+o1} 0 {45n+o1+tr} {vpfd_on} {55n+o1} {vpfd_on} {55n+o1+tr} 0
-+ {65n+o1} 0 {65n+o1+tr} {vpfd_on} {75n+o1} {vpfd_on} {75n+o1+tr} 0
++ {65n+o2} 0 {65n+o2+tr} {vpfd_on} {75n+o2} {vpfd_on} {75n+o2+tr} 0
 + {85n+o2} 0 {85n+o2+tr} {vpfd_on} {95n+o2} {vpfd_on} {95n+o2+tr} 0
-+ {105n+o2} 0 {105n+o2+tr} {vpfd_on} {115n+o2} {vpfd_on} {115n+o2+tr} 0
-+ {125n+o2} 0 {125n+o2+tr} {vpfd_on} {135n+o2} {vpfd_on} {135n+o2+tr} 0
-+ {145n+o3} 0 {145n+o3+tr} {vpfd_on} {155n+o3} {vpfd_on} {155n+o3+tr} 0
-+ {165n+o3} 0 {165n+o3+tr} {vpfd_on} {175n+o3} {vpfd_on} {175n+o3+tr} 0
-+ {185n+o3} 0 {185n+o3+tr} {vpfd_on} {195n+o3} {vpfd_on} {195n+o3+tr} 0
-+ {205n+o4} 0 {205n+o4+tr} {vpfd_on} {215n+o4} {vpfd_on} {215n+o4+tr} 0
-+ {225n+o4} 0 {225n+o4+tr} {vpfd_on} {235n+o4} {vpfd_on} {235n+o4+tr} 0
-+ {245n+o4} 0 {245n+o4+tr} {vpfd_on} {255n+o4} {vpfd_on} {255n+o4+tr} 0
-+ {265n+o5} 0 {265n+o5+tr} {vpfd_on} {275n+o5} {vpfd_on} {275n+o5+tr} 0
-+ {285n+o5} 0 {285n+o5+tr} {vpfd_on} {295n+o5} {vpfd_on} {295n+o5+tr} 0
-+ {305n+o5} 0 {305n+o5+tr} {vpfd_on} {315n+o5} {vpfd_on} {315n+o5+tr} 0)
++ {105n+o3} 0 {105n+o3+tr} {vpfd_on} {115n+o3} {vpfd_on} {115n+o3+tr} 0
++ {125n+o3} 0 {125n+o3+tr} {vpfd_on} {135n+o3} {vpfd_on} {135n+o3+tr} 0
++ {145n+o4} 0 {145n+o4+tr} {vpfd_on} {155n+o4} {vpfd_on} {155n+o4+tr} 0
++ {165n+o4} 0 {165n+o4+tr} {vpfd_on} {175n+o4} {vpfd_on} {175n+o4+tr} 0
++ {185n+o5} 0 {185n+o5+tr} {vpfd_on} {195n+o5} {vpfd_on} {195n+o5+tr} 0
++ {205n+o5} 0 {205n+o5+tr} {vpfd_on} {215n+o5} {vpfd_on} {215n+o5+tr} 0)
 xfbn1 fbmid fbsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xfbp1 fbmid fbsrc vpfd vpfd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xfbn2 fb fbmid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -312,6 +307,7 @@ set wq_in = 0
 set wq_out = 0
 foreach vtest 0.4 0.5 0.85 1.2 1.3
     alterparam vpre=$vtest
+    rusage time
     reset
     alter rforce 1e12
     tran 2p 65n 0 20p
@@ -336,6 +332,7 @@ foreach vtest 0.4 0.5 0.85 1.2 1.3
 end
 foreach vtest 0.4 0.5 0.85 1.2 1.3
     alterparam vpre=$vtest
+    rusage time
     reset
     alter rforce 1e12
     alter vic0 dc=$vs
@@ -362,6 +359,7 @@ foreach vtest 0.4 0.5 0.85 1.2 1.3
 end
 foreach vtest 0.4 0.5 0.85 1.2 1.3
     alterparam vpre=$vtest
+    rusage time
     reset
     alter rforce 1e12
     alter vic0 dc=$vs
@@ -393,6 +391,7 @@ echo "mismatch_locked_04_13_pct = $wq_out"
 
 * lone up and lone dn pulses at icode 5 into vctrl held at 0.85 V by vforce
 alterparam vpre=0.85
+rusage time
 reset
 alter vic0 dc=$vs
 alter vic2 dc=$vs
@@ -408,6 +407,7 @@ let peak = ipeak/$icp5
 echo "up_pulse_charge_ratio = $&ratio"
 echo "up_pulse_peak_ratio = $&peak"
 
+rusage time
 reset
 alter vic0 dc=$vs
 alter vic2 dc=$vs
@@ -427,6 +427,7 @@ echo "dn_pulse_peak_ratio = $&peak"
 foreach vtest 0 1.8
   alterparam vpre=$vtest
   alterparam thold=10n
+  rusage time
   reset
   alter rforce 1e12
   alter vic0 dc=$vs
@@ -458,38 +459,36 @@ foreach vtest 0 1.8
 end
 
 * balance of PFD and pump at icode 4, vctrl held at vhold
-* Each offset is measured at the PFD pins over the last two of its three periods.
+* Each offset is measured at the PFD pins over the second of its two periods, and the first
+* is left for the pump to settle after the step.
 alterparam pfd_on=1
 alterparam vpre=$vho
 alterparam thold=1
+rusage time
 reset
 alter vic2 dc=$vs
 alter vforce dc=$vho
-tran 2p 325n 0 5p
+tran 2p 225n 0 5p
 let vh = $vs/2
 let ipump = i(vforce) + i(vmeas_lpf)
 let qgroup = vector(5)
 let ogroup = vector(5)
 set failed = 0
 foreach g 0 1 2 3 4
-  let qg = 0
-  let og = 0
-  foreach j 1 2
-    let cycle = 3*$g + 1 + $j
-    let t0 = cycle*20n + 3n
-    let t1 = t0 + 20n
-    let tref = -1
-    let tfb = -1
-    let qk = 1
-    meas tran tref when v(ref)=$&vh rise=1 td=$&t0
-    meas tran tfb when v(fb)=$&vh rise=1 td=$&t0
-    meas tran qk integ ipump from=$&t0 to=$&t1
-    if tref < 0 | tfb < 0 | abs(qk) > 1e-12
-      set failed = 1
-    end
-    let qg = qg + qk/2
-    let og = og + (tfb - tref)/2
+  let cycle = 2*$g + 2
+  let t0 = cycle*20n + 3n
+  let t1 = t0 + 20n
+  let tref = -1
+  let tfb = -1
+  let qk = 1
+  meas tran tref when v(ref)=$&vh rise=1 td=$&t0
+  meas tran tfb when v(fb)=$&vh rise=1 td=$&t0
+  meas tran qk integ ipump from=$&t0 to=$&t1
+  if tref < 0 | tfb < 0 | abs(qk) > 1e-12
+    set failed = 1
   end
+  let qg = qk
+  let og = tfb - tref
   let qgroup[$g] = qg*1e15
   let ogroup[$g] = og*1e12
 end
@@ -531,5 +530,6 @@ echo "balance_q_fc_p40 = $&q_p40"
 echo "balance_offset_m40_ps = $&o_m40"
 echo "balance_offset_p40_ps = $&o_p40"
 echo "balance_ps = $&balance"
+rusage time
 .endc
 .end

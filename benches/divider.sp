@@ -340,6 +340,7 @@ foreach mhz 1300 900 1100
         alterparam band_bit2=$&bit2
         alterparam band_bit3=$&bit3
         alterparam vctrl_set=$control
+        rusage time
         reset
         if $final = 0
           let probe_stop = 4n + 8/target

@@ -48,6 +48,10 @@ setplot const
 let vsup = op1.vsup
 let half = vsup / 2
 let failed = 0
+let reruns = 0
+let again = 0
+let full = 12e-9
+let stop = full
 let code = 0
 echo "code rise_s fall_s" > dtc_delays.txt
 
@@ -58,17 +62,31 @@ while code < 256
     alter vc$&bit dc = $&level
     let bit = bit + 1
   end
-  tran 10p 12n 0 10p
+* Each run stops 1.5 ns after the previous code's falling output, since the delay grows by about
+* an LSB a code. A run whose measures fail at that stop is run again to the full 12 ns.
+  let const.again = 1
+  while const.again > 0
+    tran 10p $&const.stop 0 10p
 
 * A failed measure keeps its old value, so each one starts from -1.
-  let tin = -1
-  let tout = -1
-  let fin = -1
-  let fout = -1
-  meas tran tin when v(in)=$&const.half rise=1
-  meas tran tout when v(out)=$&const.half rise=1
-  meas tran fin when v(in)=$&const.half fall=1
-  meas tran fout when v(out)=$&const.half fall=1
+    let tin = -1
+    let tout = -1
+    let fin = -1
+    let fout = -1
+    meas tran tin when v(in)=$&const.half rise=1
+    meas tran tout when v(out)=$&const.half rise=1
+    meas tran fin when v(in)=$&const.half fall=1
+    meas tran fout when v(out)=$&const.half fall=1
+    let const.again = 0
+    if tin < 0 or tout < 0 or fin < 0 or fout < 0
+      if const.stop < const.full
+        let const.stop = const.full
+        let const.again = 1
+        let const.reruns = const.reruns + 1
+        destroy all
+      end
+    end
+  end
   if tin < 0 or tout < 0 or fin < 0 or fout < 0
     let const.failed = const.failed + 1
   end
@@ -78,6 +96,12 @@ while code < 256
   let rise = tout - tin
   let fall = fout - fin
   echo "$&code $&rise $&fall" >> dtc_delays.txt
+  let const.stop = const.full
+  if fout > 0
+    if fout + 1.5e-9 < const.full
+      let const.stop = fout + 1.5e-9
+    end
+  end
 
   destroy all
   let code = code + 1
@@ -85,5 +109,7 @@ end
 
 echo "failed $&failed" >> dtc_delays.txt
 echo "dtc_failed_codes = $&failed"
+echo "dtc_full_reruns = $&reruns"
+rusage time
 .endc
 .end

@@ -140,6 +140,7 @@ while const.direction < 2
     alterparam old_state = 0
     let const.new = 0
   end
+  rusage time
   reset
   alter rchain = 1e9
   alter rsweep = 1
@@ -211,5 +212,6 @@ while const.direction < 2
   let const.direction = const.direction + 1
 end
 echo "end" >> dtc_timing_settle.txt
+rusage time
 .endc
 .end

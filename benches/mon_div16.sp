@@ -136,6 +136,7 @@ foreach tag 6 10 16
           alterparam pulse_on=1
           alterparam ring_on=0
         end
+        rusage time
         reset
 * 60 steps an input period; a case runs 20 ns and 24 output periods
         let step = 1/(60*target)
