@@ -484,7 +484,7 @@ Six loaded nodes in an inverter chain carry groups of 1.5 µm by 1.5 µm MIM uni
      - 1.97
      - at most 5 at tt, every sample
 
-Over five mismatch samples at tt the INL was 6.43, 3.98, 5.24, 3.99 and 3.99 ps, so ``dtc_inl`` is not met. The first arrangement, which put bit 5 and bits 4 to 0 each on one node, gave 3.54 ps nominal but up to 12.43 ps over the samples. The attempts are kept in ``doc/attempts/dtc_inl.rst``.
+The DTC bench runs one transient a code, with a 4 ns div_clk pulse. Each run stops 1.5 ns after the previous code's falling output and is run again to 12 ns if a measure fails there, which cut the nominal tt run from 352 to 293 s of CPU and left every code's rising and falling delay exactly as before (``signoff sim signoff/clamod.toml dtc --corner tt --samples 0``, schematic). Over five mismatch samples at tt the INL was 6.43, 3.98, 5.24, 3.99 and 3.99 ps, so ``dtc_inl`` is not met. The first arrangement, which put bit 5 and bits 4 to 0 each on one node, gave 3.54 ps nominal but up to 12.43 ps over the samples. The attempts are kept in ``doc/attempts/dtc_inl.rst``.
 
 The code register loads on the falling edge of the DTC's own output, after both edges of a pulse have left it, and the next edge must not enter before the new code has settled. The DTC timing bench (``benches/dtc_timing.sp``) drives the DTC from the extracted retiming flop, clocked at 1.1 GHz, loads it as the loop does, and loads the code through kit flops (sky130_fd_sc_hd__dfrtn_1, the cell that synthesis uses) and the logic's kit buffers after a code-255 pulse. It measures the time until the last bit has settled at the DTC, and how early a bit may settle before an edge and leave that edge's delay within 1 ps of a static code. The least margin to the next edge at modulus 17 is 5.13, 2.18 and 7.20 ns at tt, ss and ff (own row ``dtc_code_settle``, at least 0.5 ns; ``signoff sim ... dtc_timing`` at commit 9e02a58). At ss the last bit settles 12.10 ns after div_clk rises, of which 10.75 ns is the DTC's delay at code 255 and its pulse, and it needs 1.18 ns more before the next edge passes unchanged. At the crossing of ss, 1.71 V and −40 °C the DTC bench and this bench gave no figure: from code 240 up the rising delay (9.3 ns at code 239) outgrows the falling delay by more than the 4 ns pulse, so the pulse dies in the chain. The loop only reaches such codes with a gain above 120 codes a period, which that corner's slow DTC does not give, but the case is listed as open.
 
@@ -597,7 +597,7 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 244
      - at most 300
 
-Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The PFD rows come from ``signoff sim signoff/clamod.toml pfd`` at commit f65430d, the bias rows from ``signoff sim signoff/clamod.toml bias --corner C`` at commit c63b1f6, and the bang-bang rows from earlier runs of their bench, which neither change feeds. The up/dn skew is still 9.5 ps at ss, because ref and fb reach the PFD with different edge rates and the rising and falling skews differ by 8 to 12 ps, so one delay shift can't null both. The matched paths cost 156 MOSFETs, and the pump bench now takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
+Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The PFD rows come from ``signoff sim signoff/clamod.toml pfd`` at commit f65430d, the bias rows from ``signoff sim signoff/clamod.toml bias --corner C`` at commit c63b1f6, and the bang-bang rows from earlier runs of their bench, which neither change feeds. The up/dn skew is still 9.5 ps at ss, because ref and fb reach the PFD with different edge rates and the rising and falling skews differ by 8 to 12 ps, so one delay shift can't null both. The matched paths cost 156 MOSFETs, and the pump bench takes 7 to 9 minutes of CPU a corner. Each fb offset of the balance run is held for two periods and measured over the second, which moved the balance at tt from 0.794 to 0.796 ps (schematic). The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
 
 The pump's hold-sense resistor is 0.35/1400 of res_high_po (1.2 to 1.6 MΩ over the corners), its replica capacitor CRX 22 µm square and the hold buffer's pair 80/0.5, so that the dummy node follows vctrl without peaking (finding R27). The pump rows above come from ``signoff sim signoff/clamod.toml cp --corner C`` at commit cadd3f9, and the admittance row from scratch .ac decks with the pump, the filter and one oscillator on vctrl at the same commit. The blocks bench's own fit, which CI judges, is in the loop model section. At ss, 1.71 V, −40 °C the pump still nets 8.5% of a locked cycle's charge over 0.5 to 1.2 V and 17.8% out to 0.4 and 1.3 V, against 5 and 10%, and hold from 0 V takes 1005 ns. The cause is the dummy buffer's offset, which follows its input level, and it is listed as a miss.
 

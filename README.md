@@ -99,6 +99,33 @@ The drawn divider cells (`make plots`):
 
 ![divider layout](doc/plots/divider_layout.png)
 
+## CI time
+
+`make test` must fit in 2 CPU-hours on a machine with two cores. Every deck prints ngspice's `Total analysis time` before each `reset` and at its end (the count starts again at each reset), and the blocks and loop benches print their CPU in their logs. A bench's `minutes` in `signoff/clamod.toml` is wall time, so it is set to at least twice the bench's CPU time at its slowest corner, with 5 minutes as the least.
+
+The table gives the CPU time (user and system, from `/usr/bin/time -v` around `signoff sim signoff/clamod.toml BENCH --corner C`) of one run of each block bench. The runs were made with at most two of them at a time, but beside other simulations on the same eight cores (load average about 7), so they may read 10 to 30% high and a difference under about 10% is noise (the pump bench read 438 s before its shorter balance run and 463 s after). "Before" is commit 6c7b265 and "after" is this branch. The DTC bench runs six times at tt (nominal and five mismatch samples) and once at ss and ff.
+
+| Bench | tt before (s) | tt after (s) | ss after (s) | ff after (s) | Change |
+|---|---|---|---|---|---|
+| oscillator | 1189 | 1189 | not run | not run | none |
+| blocks | 764 | 764 | not run | not run | none; the run ended at the monitor figures, so their share is missing |
+| cp | 438 | 463 | 547 | 407 | balance run 325 to 225 ns |
+| divider | 406 | 406 | not run | not run | none |
+| mon_div16 | 464 | 464 | not run | not run | none |
+| dtc, a run | 352 | 293 | DTC_SS | DTC_FF | each code's run stops 1.5 ns after the previous code's fall |
+| dtc_timing | 138 | 138 | not run | not run | none |
+| bbpd | 160 | 160 | not run | not run | none |
+| outbuf | 97 | 97 | not run | not run | none |
+| track | 60 | 60 | not run | not run | none |
+| bias | 6 | 6 | not run | not run | none |
+| these benches at tt | 5572 | 5505 | | | |
+
+These benches take about 92 minutes at tt alone, so with ss, ff and the loop `make test` is still near 4 CPU-hours, twice the target. The oscillator and the blocks bench's tuning-curve deck (414 s of ngspice at tt) are the largest shares. The planted filter-resistor fault is judged on `bandwidth_high_typical`, a copy of `bandwidth_high` held at tt, so it costs one blocks run in place of three.
+
+### Tests that need the kit
+
+The corner-header tests in `tests/test_loopdeck.py` read the sky130A models under `PDK_ROOT` and fail with a message when they are missing. `tests/test_mash.py` and `tests/test_logic_mirror.py` need Icarus Verilog (and ngspice for the d_cosim deck) on the path and fail with a message when a tool is missing. No other unit test needs the kit.
+
 ## Tools
 
 The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys (for `make synth`), the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (cocotb among them, for the logic bench). `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells.
