@@ -112,13 +112,13 @@ The table gives the CPU time (user and system, from `/usr/bin/time -v` around `s
 | cp | 438 | 463 | 547 | 407 | balance run 325 to 225 ns |
 | divider | 406 | 406 | not run | not run | none |
 | mon_div16 | 464 | 464 | not run | not run | none |
-| dtc, a run | 352 | 293 | DTC_SS | DTC_FF | each code's run stops 1.5 ns after the previous code's fall |
+| dtc, a run | 352 | 293 | 300 | 274 | each code's run stops 1.5 ns after the previous code's fall |
 | dtc_timing | 138 | 138 | not run | not run | none |
 | bbpd | 160 | 160 | not run | not run | none |
 | outbuf | 97 | 97 | not run | not run | none |
 | track | 60 | 60 | not run | not run | none |
 | bias | 6 | 6 | not run | not run | none |
-| these benches at tt | 5572 | 5505 | | | |
+| these benches at tt | 5834 | 5505 | | | |
 
 These benches take about 92 minutes at tt alone, so with ss, ff and the loop `make test` is still near 4 CPU-hours, twice the target. The oscillator and the blocks bench's tuning-curve deck (414 s of ngspice at tt) are the largest shares. The planted filter-resistor fault is judged on `bandwidth_high_typical`, a copy of `bandwidth_high` held at tt, so it costs one blocks run in place of three.
 
