@@ -103,7 +103,7 @@ The drawn divider cells (`make plots`):
 
 `make test` must fit in 2 CPU-hours on a machine with two cores. Every deck prints ngspice's `Total analysis time` before each `reset` and at its end (the count starts again at each reset), and the blocks and loop benches print their CPU in their logs. A bench's `minutes` in `signoff/clamod.toml` is wall time, so it is set to at least twice the bench's CPU time at its slowest corner, with 5 minutes as the least.
 
-The table gives the CPU time (user and system, from `/usr/bin/time -v` around `signoff sim signoff/clamod.toml BENCH --corner C`) of one run of each block bench. The runs were made with at most two of them at a time, but beside other simulations on the same eight cores (load average about 7), so they may read 10 to 30% high and a difference under about 10% is noise (the pump bench read 438 s before its shorter balance run and 463 s after). "Before" is commit 6c7b265 and "after" is this branch. The DTC bench runs six times at tt (nominal and five mismatch samples) and once at ss and ff.
+The table gives the CPU time (user and system, from `/usr/bin/time -v` around `signoff sim signoff/clamod.toml BENCH --corner C`) of one run of each block bench. The runs were made with at most two of them at a time, but beside other simulations on the same eight cores (load average about 7), so they may read 10 to 30% high and a difference under about 10% is noise (the pump bench read 438 s before its shorter balance run and 463 s after). "Before" is commit 6c7b265 and "after" is this branch. The DTC bench runs six times at tt (nominal and five mismatch samples). `signoff sim` at ss started five samples there too, so `dtc_inl` may cost six runs at every corner in `signoff run`, which was not checked. `signoff sim` runs a bench's samples side by side on every core unless it is given `-j`.
 
 | Bench | tt before (s) | tt after (s) | ss after (s) | ff after (s) | Change |
 |---|---|---|---|---|---|
