@@ -228,9 +228,10 @@ def loop_deck(setup, files, title):
     for name in LOGIC_OUTPUTS:
         lines.append(f"xout_{name} {name}_d 0 0 vio vio {name} sky130_fd_sc_hd__buf_1")
 
-    # The tracking capacitor moves by a few uV in a run, so it starts where it holds vctrl at vhold
+    # The tracking capacitor moves by a few uV in a run, so it starts where it holds vctrl at vhold.
+    # A 0.1 mV step of vtrack moves the ring by about 180 ppm, so it is written to the microvolt.
     lines.append("\n* preset")
-    presets = [f"v(vctrl)={setup.vctrl:.4f}", f"v(xtop.vtrack)={setup.vtrack:.4f}"]
+    presets = [f"v(vctrl)={setup.vctrl:.6f}", f"v(xtop.vtrack)={setup.vtrack:.6f}"]
     if not setup.presets:
         presets.append(_kick("xtop.", setup.vco_kick, setup.vdd))
     presets += [f"v({node})={setup.vdd if high else 0}" for node, high in setup.bistable]
@@ -334,8 +335,8 @@ def snapshot_deck(files, setup, run_time, title, raw, reference_fall=15e-9, save
 
     lines.append("\nVdd vdd 0 {vdd}")
     lines.append("Vio vio 0 {vdd}")
-    lines.append(f"Vvc vctrl 0 {setup.vctrl:.4f}")
-    lines.append(f"Vvt vtrack 0 {setup.vtrack:.4f}")
+    lines.append(f"Vvc vctrl 0 {setup.vctrl:.6f}")
+    lines.append(f"Vvt vtrack 0 {setup.vtrack:.6f}")
 
     lines.append("\n* bias, with diode loads in place of the pump's and tracking cell's inputs")
     lines.append("xbias vdd icp_ref iota ivco itrk vhold vref vdd 0 bias")

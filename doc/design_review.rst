@@ -262,11 +262,36 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - medium
      - Each cell's row order with every device's orientation, the row shift and the nets of every track are written out in ``layout/frontend.py``, and a check holds them to the vertical constraints, to one net at a time on a track and to the shared diffusions that the rows claim. In div23_tspc clk takes the top track with the static qn2b under it, so no dynamic node has a track next to clk.
      - Built. The frontend configuration's DRC and LVS pass on all three cells, and ``divider_moduli_extracted`` is met at ss (0 miscounted moduli, ``signoff sim signoff/frontend.toml divider --corner ss`` on the layout of commit a606f9b, extracted). The own row ``tspc_clk_coupling`` holds the largest capacitance from clk to a dynamic node of the extracted div23_tspc to 0.8 fF; it reads 0.64 fF (lp2_x). The fault ``dynamic_nodes_beside_clk`` writes the two tracks under clk the wrong way round, which passes the table check, DRC and LVS, and the row catches it at 1.11 fF. The table check has its own unit tests.
-   * - R35 to R41
-     - Loop bench findings of the calibrating loop's review.
-     - high to low
-     - See the plan's Benches section.
-     - Not built yet, carried by their own work on the loop bench. Each stays on the pending list.
+   * - R35
+     - The loop bench placed the reference from a timing slice whose first divider count the loop run never made, so at ss the reference met fb 2.79 ns out at edge 1 and the run ended 236 ppm off.
+     - high
+     - The deck starts in lock, every 2/3 cell preset just after a div_clk edge with P at its preset word, and the reference answers the deck's own first edges, then runs at 20 ns.
+     - Built. A state run of the feedback path with its real loads (ring, divider, retiming flop, DTC, monitor divider, output buffer, with the PFD and BB flop on fb) gives every node of those blocks 30 ps after a div_clk edge, and the loop deck presets them. The reference answers the predicted fb edges until the MASH's codes reach the DTC, then runs at 20 ns on their mean. Own rows ``loop_start_error`` (first five edges within ±50 ps) and ``loop_start_repeat`` (two divider states, ss). At ss: −5.6, −7.4, −16.8, −14.6 and 3.0 ps over the first five edges, and 1.04 ps between the runs from two divider states over 13 edges (FIGURES_START).
+   * - R36
+     - The transistor loop at ss rang at 5.76 MHz with a damping of about 0.08.
+     - high
+     - R27; the model fitted with vctrl's measured admittance if any of it stays.
+     - Met at ss. After the step the ss error reads 316.5, 178.2, 127.7, 49.9, 1.4, 22.6 and −12.2 ps and stays settled (``loop_settled_phase`` 10.2 ps, ``loop_settled_frequency`` 7.6 ppm), and ``model_agreement`` is 19.4% (FIGURES_RINGING).
+   * - R37
+     - Nothing checked that the loop had settled, so the lock rows depended on where the run stopped.
+     - medium
+     - The bench prints the mean phase error of the first and last ten of the last 50 cycles, and the frequency of two windows ten cycles apart, as own rows.
+     - Built. Own rows ``loop_settled_phase`` (20 ps) and ``loop_settled_frequency`` (20 ppm), a fifth of the lock rows' limits; the frequency windows are the last two ten-cycle windows, shorter than the 8.7-cycle period of the review's ringing, so that a ringing loop shows as frequency. A ringing of 73 ps at 173.5 ns, as the review's ss run ended, fails them at stops of 1.3, 1.4 and 1.5 µs (``tests/test_lockmeasure.py``), but passes at 1.2 µs, where the two windows happen to straddle the ringing evenly.
+   * - R38
+     - The step landed in the start transient, so ``model_agreement`` compared a disturbed response with the model's clean step.
+     - medium
+     - The step at cycle 10 of a run started in lock, the comparison refused unless the four cycles before it lie within ±30 ps.
+     - Built. The step moves the reference at div_clk edge 10, and the bench gives no ``model_error_pct`` (so the row fails) when any of edges 6 to 9 is beyond ±30 ps (FIGURES_BEFORE).
+   * - R39
+     - The BB flop's preset was silently dropped, because ``early`` is a port.
+     - medium
+     - Presets on the latches' internal nodes; the bench fails on any ignored initial condition.
+     - Built. Every preset is checked against the flattened deck's nodes before the run (``early`` is preset at the top-level net and ``earlyb`` inside), and the bench fails on ngspice's "IC on non-existent node" (unit tests in ``tests/test_loopdeck.py``).
+   * - R40
+     - The ff loop run took over 30 minutes of CPU, and a loaded machine stretches CPU time.
+     - medium
+     - The two-run form fixed for ff in the bench.
+     - Built. At ff the bench runs ten cycles of the whole deck started in lock with the reference 50 ps late (own rows ``loop_ten_cycle_moduli`` and ``loop_ten_cycle_correction``), and a settling run with the oscillator, divider, retiming flop and monitor divider as stand-ins fitted at ff, whose figures stand for the corner's lock, settled and model rows (FIGURES_TWO_RUN).
    * - R42
      - Two V-to-I paths whose hand-over depends on two unrelated thresholds leave a dead band or an overlap at a crossing.
      - high
