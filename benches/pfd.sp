@@ -13,23 +13,27 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * reference: 1 kohm, 100 ps edges, kit inverter
-vrefsrc refsrc 0 pulse({vdd} 0 5n {tr} {tr} 9.9n 20n)
+vrefsrc refsrc 0 pulse({vdd} 0 10n {tr} {tr} 9.9n 20n)
 rrefsrc refsrc refin 1k
 xrefinv refin vss vss vdd vdd ref sky130_fd_sc_hd__inv_1
 
-* feedback: two inverters standing in for the DTC output stage
-vfbsrc fbsrc 0 pwl(0 0
-+ {5n+cal} 0 {5n+cal+tr} {vdd} {15n+cal} {vdd} {15n+cal+tr} 0
-+ {25n+cal+e1} 0 {25n+cal+e1+tr} {vdd} {35n+cal+e1} {vdd} {35n+cal+e1+tr} 0
-+ {45n+cal+e2} 0 {45n+cal+e2+tr} {vdd} {55n+cal+e2} {vdd} {55n+cal+e2+tr} 0
-+ {65n+cal+e3} 0 {65n+cal+e3+tr} {vdd} {75n+cal+e3} {vdd} {75n+cal+e3+tr} 0
-+ {85n+cal+e4} 0 {85n+cal+e4+tr} {vdd} {95n+cal+e4} {vdd} {95n+cal+e4+tr} 0
-+ {105n+cal+e5} 0 {105n+cal+e5+tr} {vdd} {115n+cal+e5} {vdd} {115n+cal+e5+tr} 0)
-xfbn1 fbmid fbsrc vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xfbp1 fbmid fbsrc vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xfbn2 fb fbmid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfbp2 fb fbmid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwire_fb fb vss 2f
+* div_clk: 1 kohm, 100 ps edges, kit inverter near the retiming flop's output stage
+vdivsrc divsrc 0 pwl(0 {vdd}
++ {10n+cal} {vdd} {10n+cal+tr} 0 {20n+cal} 0 {20n+cal+tr} {vdd}
++ {30n+cal+e1} {vdd} {30n+cal+e1+tr} 0 {40n+cal+e1} 0 {40n+cal+e1+tr} {vdd}
++ {50n+cal+e2} {vdd} {50n+cal+e2+tr} 0 {60n+cal+e2} 0 {60n+cal+e2+tr} {vdd}
++ {70n+cal+e3} {vdd} {70n+cal+e3+tr} 0 {80n+cal+e3} 0 {80n+cal+e3+tr} {vdd}
++ {90n+cal+e4} {vdd} {90n+cal+e4+tr} 0 {100n+cal+e4} 0 {100n+cal+e4+tr} {vdd}
++ {110n+cal+e5} {vdd} {110n+cal+e5+tr} 0 {120n+cal+e5} 0 {120n+cal+e5+tr} {vdd})
+rdivsrc divsrc divin 1k
+xdivinv divin vss vss vdd vdd div_clk sky130_fd_sc_hd__inv_2
+xdivload div_clk vss vss vdd vdd div_clk_l sky130_fd_sc_hd__buf_1
+
+* fb: the DTC at code 128, loaded as in the loop
+xdtc div_clk vss vss vss vss vss vss vss vdd fb vdd vss dtc
+xfbload fb vss vss vdd vdd fb_l sky130_fd_sc_hd__buf_1
+xbbpd ref fb early vdd vss bbpd
+xearlyload early vss vss vdd vdd early_l sky130_fd_sc_hd__buf_1
 
 xdut ref fb up upb dn dnb vdd vss pfd
 
@@ -40,19 +44,22 @@ xivco ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xcp up upb dn dnb vss vss vdd vss vss vss vss vss vss vss vhold icp_ref iota vctrl vdd vss cp
 evctrl vctrl vss vhold vss 1
 
-.tran 1p 122n 0 2p
+* The operating point can leave the PFD and BB latches undecided, so their idle states are preset.
+.ic v(xdut.r1)=0 v(xdut.upc)={vdd} v(xdut.f1)=0 v(xdut.dnc)={vdd} v(early)=0 v(xbbpd.earlyb)={vdd}
+
+.tran 1p 114n 0 2p
 
 .control
 set num_threads=1
 set failed = 0
 
-* calibration run, first edges only
-tran 1p 10n 0 2p
+* calibration run, first edges only, long enough for the DTC's delay at ss
+tran 1p 19n 0 2p
 let vh = v(vdd)[0]/2
 let tref = -1
 let tfb = -1
-meas tran tref when v(ref)=$&vh rise=1 td=2n
-meas tran tfb when v(fb)=$&vh rise=1 td=2n
+meas tran tref when v(ref)=$&vh rise=1 td=5n
+meas tran tfb when v(fb)=$&vh rise=1 td=5n
 if tref < 0 | tfb < 0
   set failed = 1
 end
@@ -72,7 +79,7 @@ let ufall = vector(6)
 let upbskew = vector(6)
 let dnbskew = vector(6)
 foreach k 1 2 3 4 5
-  let td = $k*20n + 2n
+  let td = $k*20n + 7n
   let tref = -1
   let tfb = -1
   let tupr = -1
@@ -140,5 +147,6 @@ echo "updn_balance_ps = $&balance"
 echo "updn_gain = $&gain"
 echo "upb_skew_ps = $&upb_skew"
 echo "dnb_skew_ps = $&dnb_skew"
+rusage time
 .endc
 .end
