@@ -47,15 +47,35 @@ evctrl vctrl vss vhold vss 1
 * The operating point can leave the PFD and BB latches undecided, so their idle states are preset.
 .ic v(xdut.r1)=0 v(xdut.upc)={vdd} v(xdut.f1)=0 v(xdut.dnc)={vdd} v(early)=0 v(xbbpd.earlyb)={vdd}
 
-.tran 1p 114n 0 2p
+.tran 1p 114n 0 5p
 
 .control
 set num_threads=1
 set failed = 0
 
 * calibration run, first edges only, long enough for the DTC's delay at ss
-tran 1p 19n 0 2p
+tran 1p 19n 0 5p
 let vh = v(vdd)[0]/2
+
+* ngspice ignores a preset on a missing node with a warning alone, and a missing
+* vector leaves start at its opposite value, so either case fails the run
+foreach node xdut.r1 xdut.f1 early
+  let start = v(vdd)[0]
+  let start = v($node)[0]
+  if start > vh
+    echo "pfd: preset of $node not applied"
+    set failed = 1
+  end
+end
+foreach node xdut.upc xdut.dnc xbbpd.earlyb
+  let start = 0
+  let start = v($node)[0]
+  if start < vh
+    echo "pfd: preset of $node not applied"
+    set failed = 1
+  end
+end
+
 let tref = -1
 let tfb = -1
 meas tran tref when v(ref)=$&vh rise=1 td=5n
