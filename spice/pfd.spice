@@ -7,6 +7,13 @@
 xinref ref vdd refn vdd vss nand2_sym
 xinfb fb vdd fbn vdd vss nand2_sym
 
+* In the loop fb comes from the DTC's output stage with a sharper edge than the
+* kit inverter gives ref, and the input gate's delay grows with the edge time,
+* so without dummy loads dn rose 13 to 22 ps ahead of up. The dummy load on fbn
+* holds back mostly dn's rising edge. Identical inverter pairs on both inputs
+* did not help, because the difference arises in the first gate of each input.
+xfbnl fbn vss fbnl vdd vss nand2_sym
+
 * reference side
 xr1 refn upc r1 vdd vss nand2_sym
 xr2 r1 r3 r2 vdd vss nand2_sym
@@ -52,11 +59,12 @@ xuplt1a upt1 vss upl1a vdd vss nand2_sym
 xuplt1b upt1 vss upl1b vdd vss nand2_sym
 xuplt2 upt2 vss upl2 vdd vss nand2_sym
 xuplt3 upt3 vss upl3 vdd vss nand2_sym
+xuplx upx vss uplx vdd vss nand2_sym
 
 * dn, dnb
-* The pump's down switches load dn and dnb less than the up switches load up
-* and upb. The dummy load on dnx delays dn and dnb alike, which takes the up/dn
-* skew at tt from 15 ps to about 5 ps.
+* With the fbn load, dn still leads up by about 5 ps on both edges, which half
+* a gate load on dnx would null. So dnx carries a nand4 input (one and a half
+* loads) and upx one nand2 input, and dn and dnb move against up and upb alike.
 xdnbuf dnc dnc dnx vdd vss nand2_sym
 xdnt1 dnx dnx dnt1 vdd vss nand2_sym
 xdnt2 dnt1 dnt1 dnt2 vdd vss nand2_sym
@@ -71,5 +79,5 @@ xdnlt1a dnt1 vss dnl1a vdd vss nand2_sym
 xdnlt1b dnt1 vss dnl1b vdd vss nand2_sym
 xdnlt2 dnt2 vss dnl2 vdd vss nand2_sym
 xdnlt3 dnt3 vss dnl3 vdd vss nand2_sym
-xdnlx dnx vss dnlx vdd vss nand2_sym
+xdnlx dnx vss vss vss dnlx vdd vss nand4_sym
 .ends
