@@ -129,7 +129,7 @@ def loop_command(arguments):
         run_setup = LoopSetup(**{**setup.__dict__})
         run_files, state = settling_files(directory, netlist, files, run_setup, runs, vdd, state, step)
         run_files.vvp = files.vvp
-        frequency_signal = ("v(mon_clk)", 16)
+        frequency_signal = ("v(xtop.vco_out)", ("level", standins.HZ_PER_VOLT))
         title += ", settling run"
         log("the lock, settled and model figures below come from the settling run, the oscillator, divider, "
             "retiming flop and monitor divider as stand-ins fitted here, every other block on transistors")

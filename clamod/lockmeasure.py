@@ -11,7 +11,9 @@ REFERENCE_PERIOD = 1 / loopdeck.REFERENCE_HZ
 
 
 def measure(raw_path, setup, vdd, vco=("v(xtop.vco_out)", 1)):
-    """Lock figures. vco names the signal that gives the frequency and its division ratio."""
+    """Lock figures. vco names the signal that gives the frequency and how: a division ratio
+    for a clock, or ("level", Hz a volt) for the settling run's oscillator, whose vco_out
+    carries its frequency as a voltage."""
     data = waveform.read_raw(raw_path)
     timebase = waveform.vector(data, "time")
     stop = timebase[-1]
@@ -21,13 +23,23 @@ def measure(raw_path, setup, vdd, vco=("v(xtop.vco_out)", 1)):
     hysteresis = 0.2 * vdd
 
     signal, ratio = vco
-    vco = waveform.crossings(timebase, waveform.vector(data, signal), half, True, hysteresis)
+    if isinstance(ratio, tuple):
+        level = waveform.vector(data, signal) * ratio[1]
+        vco = None
+
+        def frequency_over(start, stop):
+            return waveform.mean_power(timebase, 1.0, level, start, stop)
+    else:
+        vco = waveform.crossings(timebase, waveform.vector(data, signal), half, True, hysteresis)
+
+        def frequency_over(start, stop):
+            return waveform.mean_frequency(vco, start, stop) * ratio
     reference = waveform.crossings(timebase, waveform.vector(data, "v(ref)"), half, True, hysteresis)
     feedback = waveform.crossings(timebase, waveform.vector(data, "v(fb)"), half, True, hysteresis)
 
     frequency_window = (stop - 50 * REFERENCE_PERIOD, stop)
     phase_window = (stop - 20 * REFERENCE_PERIOD, stop)
-    frequency = waveform.mean_frequency(vco, *frequency_window) * ratio
+    frequency = frequency_over(*frequency_window)
     errors = waveform.phase_errors(reference, feedback, *phase_window)
 
     supply = waveform.vector(data, "i(vdd)")
@@ -51,7 +63,7 @@ def measure(raw_path, setup, vdd, vco=("v(xtop.vco_out)", 1)):
         "reference_edges": reference,
         "feedback_edges": feedback,
         "vco_edges": vco,
-        "vco_ratio": ratio,
+        "frequency_over": frequency_over,
     }
 
 
@@ -72,9 +84,13 @@ def settled_figures(result, setup):
     first = float(np.mean(errors[:SETTLED_GROUP]))
     last = float(np.mean(errors[-SETTLED_GROUP:]))
     span = SETTLED_GROUP * REFERENCE_PERIOD
-    ratio = result.get("vco_ratio", 1)
-    early = waveform.mean_frequency(result["vco_edges"], stop - 2 * span, stop - span) * ratio
-    late = waveform.mean_frequency(result["vco_edges"], stop - span, stop) * ratio
+    if "frequency_over" in result:
+        frequency_over = result["frequency_over"]
+    else:
+        def frequency_over(start, end):
+            return waveform.mean_frequency(result["vco_edges"], start, end)
+    early = frequency_over(stop - 2 * span, stop - span)
+    late = frequency_over(stop - span, stop)
     early_ppm = waveform.frequency_error_ppm(early, setup.target_hz)
     late_ppm = waveform.frequency_error_ppm(late, setup.target_hz)
     return {

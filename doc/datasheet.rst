@@ -701,93 +701,94 @@ With the pull-up sized for the previous ring (2.5 µm, whose output was high for
 Closed loop on transistors
 --------------------------
 
-The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) writes one deck with every analog block as transistors, from the xschem netlists (extracted where a cell is drawn) and the SPICE hierarchy, and runs the MASH and DTC code logic in Icarus through d_cosim. Every logic output that moves reaches the analog through a sky130_fd_sc_hd buffer at transistor level, and the static codes are tied at the rails. The reference is a 50 MHz source through 1 kΩ with 100 ps edges into a kit inverter. Before the loop run the bench measures its own presets at the corner with short runs of the same blocks: the band nearest 1005 MHz at 0.85 V, the vctrl for 1005 MHz in that band, and the DTC step, from which it sets the DTC gain. It then runs 0.1 µs with the reference parked, to time the deck and to see the fb edges while the divider leaves its power-up state. In the loop run the reference repeats any fb edge that ends a short power-up cycle, runs at 20 ns from the edge that starts the first whole cycle (placed where the settled DTC code puts it), steps by 300 ps about 5.5 cycles later and runs 1.5 µs in all.
+The loop bench (``python3 -m clamod.bench loop``, the command bench ``loop``) writes one deck with every analog block as transistors, from the xschem netlists (extracted where a cell is drawn) and the SPICE hierarchy, and runs the MASH and DTC code logic in Icarus through d_cosim. Every logic output that moves reaches the analog through a sky130_fd_sc_hd buffer at transistor level, and the static codes are tied at the rails. The reference is a 50 MHz source through 1 kΩ with 100 ps edges into a kit inverter. Before the loop run the bench measures its presets at the corner with short runs of the same blocks: the band nearest 1005 MHz with vctrl and vtrack at vhold (a binary search, as the sequencer makes it), the vtrack that holds 1005 MHz there, and the DTC step, from which it sets the DTC gain. The icode is the logic's reset value for the band.
 
-.. list-table:: Loop bench at N.F = 20.1, extracted divider and retimer, icode 2 (``signoff sim signoff/clamod.toml loop --corner C`` on the design of commit 52249df)
+Start in lock
+~~~~~~~~~~~~~
+
+The deck starts in a state that it defines. A state run of the feedback path (ring, divider, retiming flop, DTC at code 0, monitor divider and output buffer, with the PFD and BB flop on fb and P at the MASH's reset word, all under their loop instance names and with vctrl and vtrack held) runs 80 ns, and every node of those blocks is read 30 ps after its second div_clk edge past 20 ns. The loop deck presets those nodes, the PFD's and BB flop's latches on their inner nodes, vctrl at vhold and the tracking capacitor at the preset vtrack. Every preset is checked against the nodes of the flattened deck before the run, and the bench fails if ngspice reports an initial condition that it ignored. The short preset runs can leave the ring up to 0.2% off the target (ss), which would start the loop with a frequency error, so the bench moves vtrack along the measured tracking gain until the state run's ring is within 50 ppm of 1005 MHz (at most three state runs).
+
+From that state the deck's own fb edges are known. The first div_clk edge comes where the state run shows it, each later one a modulus of VCO periods on, with the moduli and codes of the bit-true MASH mirror from reset, and each fb edge follows its div_clk edge by the DTC delay at its code. The reference answers the fb edge still inside the DTC and the first four edges one by one, because their codes are still the pipeline's reset values, and then runs at 20 ns on the mean position of the next eight predicted edges, less the kit inverter's delay measured in the state run. The 300 ps step moves the reference at div_clk edge 10. At ss the prediction placed the first fb edge within 3.9 ps of the state run's.
+
+The bench prints the phase error of every edge from the first, and holds the start and the end of the run as own rows: ``loop_start_error`` (the first five edges within ±50 ps), ``loop_start_repeat`` (at ss, a second run of 14 edges from a state 12 VCO periods into the count must give the same errors within 5 ps), and ``loop_settled_phase`` and ``loop_settled_frequency``. The settled rows take the mean phase error of the first and of the last ten of the last 50 cycles, and the mean frequency over the last two ten-cycle windows, and hold their moves to 20 ps and 20 ppm, a fifth of the lock rows' limits. Windows of ten cycles are shorter than the 8.7-cycle period at which the earlier ss deck rang, so a ringing loop shows as frequency. The model comparison is refused, and ``model_agreement`` fails, unless edges 6 to 9, just before the step, lie within ±30 ps.
+
+Two-run form at ff
+~~~~~~~~~~~~~~~~~~
+
+The ff loop run took over 30 minutes of CPU, so ff uses the specification's two-run form, fixed in the bench. The first run is ten reference cycles of the whole transistor deck, started in lock as above with the reference 50 ps late. It must show the MASH's modulus in every cycle (the VCO edges between successive div_clk edges, own row ``loop_ten_cycle_moduli``) and fb moving towards the late reference (the mean error of the last three cycles less that of the first two, at least 10 ps, own row ``loop_ten_cycle_correction``). The second is the settling run, whose lock, settled and model figures stand for the corner's rows. In it the ring, the divider, the retiming flop and the monitor divider are stand-ins written by ``clamod/standins.py`` and fitted at ff from the bench's own preset runs, and every other block stays on transistors.
+
+The oscillator stand-in interpolates the preset band's frequency linearly through its three tuning points around vhold and scales it by the frequency measured against vtrack at vhold. It puts the frequency on vco_out as a voltage (0.1 V a GHz, below the output buffer's threshold) rather than as edges, so the time step is set by the DTC, PFD and pump, and it draws no supply current, so the settling run's power is not a figure of the chip. The divider stand-in integrates that frequency into cycles on two integrators that take turns, so a count never holds more than 31 cycles (below 1 V at 1/32 V a cycle, which keeps reltol from eating into the phase). Each count's modulus is 16 + P, sampled 0.3 to 1 cycle into the count, where the first 2/3 cell takes its P bit, and div_clk rises the measured retiming delay after the count's end with the measured width and rise. The monitor stand-in is the same counter at 16, and the bench reads the frequency as the mean of vco_out's level, which is exact where mon_clk's edges would be interpolated on the run's 40 ps steps (at ff they gave 27.9 ppm of settled move where the level gives 63.9). At t = 0 the divider is 8 cycles from the end of a count of the reset modulus, so the settling run's first div_clk edge is known without a state run, and its vtrack is set where the stand-in gives 1005 MHz at vhold. ``tests/test_standins.py`` runs the stand-ins in ngspice at a fixed vctrl and P = 4 and checks every div_clk interval against 20 periods of the hand-computed frequency within 0.1%, the first edge within 5 ps, and a P change from the next count on.
+
+Results
+~~~~~~~
+
+.. list-table:: Loop bench at N.F = 20.1, extracted divider and retimer, the reset icode of the band (standalone runs of ``python3 -m clamod.bench loop --corner C``: tt and ss at commit c8a738c, ff at commit 19fa244 with its frequency figures read again from that run's raw file as the stand-in oscillator's level, all before the PFD's dummy loads of R41; the machine was shared with up to eight simulations)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss
-     - ff
+     - ff (settling run)
      - Limit
    * - frequency error over the last 50 reference cycles (ppm)
-     - 13.2
-     - 66.3
-     - 187.4
+     - 22.7
+     - 27.0
+     - 14.8
      - at most 100
    * - largest phase error at the PFD over the last 20 cycles (ps)
-     - 25.3
-     - 62.4
-     - 37.1
+     - 22.2
+     - 35.5
+     - 30.8
      - at most 100
+   * - largest phase error over the first five edges (ps)
+     - 9.9
+     - 16.8
+     - 41.4
+     - at most 50
+   * - largest difference between runs from two divider states (ps)
+     -
+     - 1.04
+     -
+     - at most 5 (ss)
+   * - move of the mean phase error over the last 50 cycles (ps)
+     - 15.7
+     - 10.2
+     - 14.5
+     - at most 20
+   * - move of the frequency between the last two ten-cycle windows (ppm)
+     - 1.9
+     - 7.6
+     - 63.9 (27.9 from mon_clk)
+     - at most 20
    * - model against transistors on the step (%)
-     - 44.4
-     - 50.5
-     - 169.9
+     - 11.5
+     - 19.4
+     - 10.1
      - at most 20
    * - supply power with outbuf into 100 fF (mW)
      - 4.40
      - 3.74
-     - 5.26
+     - (stand-ins draw none)
      - at most 20 at tt
-   * - preset band, vctrl and vtrack (V), DTC gain (codes a period)
-     - 4, 0.852, 0.852, 69.3
-     - 2, 0.809, 0.799, 47.0
-     - 7, 0.894, 0.896, 101.9
+   * - preset band, vtrack (V), DTC gain (codes a period)
+     - 4, 0.8516, 69.3
+     - 2, 0.7981, 46.9
+     - 7, 0.8957, 101.9
      -
-   * - CPU of the 1.5 µs run, and of the whole bench (min)
-     - 25.9, 30.6
-     - 21.6, 25.1
-     - 33.1, 41.6
-     - 20 (plan), 30 before the two-run form
+   * - CPU of the loop run (min), loaded machine
+     - 46.1
+     - 41.9, and 7.4 for the second state
+     - 12.8, and 7.75 for the ten cycles
+     - 30 before the two-run form
 
-These runs hold the mirrored ring, the tracking path (its capacitor preset where it holds the channel at vhold), the Vgs/R bias and the pump with the 1.4 MΩ sense resistor. The tracking cell's tail was itrk/560 then; its present itrk/720 moves vtrack by microvolts in 1.5 µs.
+The ten-cycle run at ff (the whole deck, the reference 50 ps late) counted 20, 20, 20, 20, 20, 21, 19, 21, 19 and 21 VCO periods between its div_clk edges, the MASH's moduli in every cycle, and its error went −35.8, −23.4, −13.1, −7.5, −7.3, −20.0, −20.1, 4.4, −15.7 and 9.4 ps, a move of 29.2 ps towards the reference (7.75 minutes of CPU).
 
-None of these lock figures counts as met yet. The deck does not start in a state that it defines (the divider's first count is what the operating point leaves, and a timing slice places the reference, finding R35), and the bench does not yet check that its last 50 cycles have settled (R37). With that said, at ss the loop now passes both lock rows, where the earlier deck ended 236 ppm off and still ringing. The lightly damped 5.8 MHz mode (finding R36) is gone. After the 300 ps step the ss error reads 139, 129, 153, 110, 141, 116, 96, 126, 101, 110, 67 and 95 ps over the first twelve cycles and keeps falling without a change of sign, where the earlier run swung by ±437 ps with a period of about 8.7 cycles. The response is two to three times slower than the model's, and ``model_agreement`` stays open at ss and ff (the loop is not yet started in lock, with the step at cycle 10, finding R38). In the clean-clone CI run of commit e6a6878 the same benches gave 15.0, 65.9 and 186.5 ppm, 24.5, 63.7 and 35.3 ps and 14.2, 50.5 and 170% at tt, ss and ff, with loop runs of 35.0, 31.0 and 43.9 minutes of CPU on the shared machine; the tt timing slice there saw a different first divider count, and its step met the model within 14.2%.
+At ss the errors after the step at edge 10 read 316.5, 178.2, 127.7, 49.9, 1.4, 22.6 and −12.2 ps, and at tt 309.4, 169.1, 94.4, 61.6, 7.5, −8.3 and −30.0 ps. Neither rings, where the earlier ss deck swung by ±437 ps with a period of 8.7 cycles (finding R36). The second ss state, 12 VCO periods into the divider's count and so with no edge in the DTC at t = 0, gave −6.7, −7.1, −16.6, −14.1 and 3.3 ps over its first five edges against −5.6, −7.4, −16.8, −14.6 and 3.0 ps from the first. Every CPU time here comes from a machine shared with other simulations, which stretches it (the tt loop run took 25.9 minutes standalone on an earlier design and 46.1 here), so none is the quiet figure that the plan asks for.
 
-At ff ``lock_frequency`` is missed (187 ppm). The cause is the start. The operating point at ff falls back to ngspice's transient operating point, and the divider's fourth fb edge came at 23.2 ns in the loop run against 28.1 ns in the timing slice that placed the reference. The reference then met it 5 ns late, and the down pulse took vctrl from 0.894 to 0.40 V. The loop works that charge off C1 along its slow R·C1 tail (about 0.34 µs), and vctrl is still 2 mV short of its final value at the end of the run. This is the start that finding R35 describes, and its fix (the deck started in lock) is not built yet. The same deck had met 24.2 ppm at ff with the previous ring, whose start happened to line up.
+The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus. The deck holds 962 MOSFETs in the blocks (944 before the PFD's dummy loads) and 62 in the kit buffers at the logic interface, against the plan's 900, and the settling run's deck 598 outside its stand-ins. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns.
 
-The deck holds 944 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against the plan's 900. Its runs took the CPU above with up to eight simulations sharing the machine, so tt and ff are over the 30 minutes past which the specification asks for the two-run form, which is not built. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns.
+With the previous DTC and the DTC code held at zero (``make loop-dtc-off``), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt. The lock transient in ``doc/plots/lock_transient.png`` is an older run, with the previous ring, the previous DTC and the schematic divider.
 
-With the previous DTC and the DTC code held at zero (``make loop-dtc-off``), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt. The lock transient in ``doc/plots/lock_transient.png`` is an older run, with the previous ring, the previous DTC and the schematic divider. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
-
-Settling run on fitted stand-ins
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-For the two-run form the loop bench takes ``--settling-run``. The ring, the divider, the retiming flop and the monitor divider are then stand-ins written by ``clamod/standins.py``, fitted at the bench's corner, and every other block stays on transistors. The fit uses only the bench's own preset runs of the real cells: the preset band's frequency at the three tuning points around vhold (at the preset vtrack), the frequency against vtrack at vhold, the retiming delay from the last VCO rising edge to div_clk, and div_clk's high time and 10 to 90% rise.
-
-The oscillator stand-in interpolates the band's curve linearly through its points, carries the end segments on outside them, and scales the result by the vtrack curve taken the same way. It puts the frequency on vco_out as a voltage (0.1 V a GHz, below the output buffer's threshold) rather than as edges, so the run's time step is set by the DTC, PFD and pump. It loads vctrl and vtrack with 20 fF each and ivco with 40 kΩ, reads neither the band pins nor en, and draws no supply current, so the settling run's power is not a figure of the chip.
-
-The divider stand-in integrates that frequency into cycles on two integrators that take turns. When one reaches its modulus the other starts through a tanh of 0.1 cycle, whose integral makes it carry on exactly from the first one's excess, and the finished one is cleared in the middle of the next count. A count therefore never holds more than 31 cycles (below 1 V at 1/32 V a cycle), which keeps reltol from eating into the phase. Each count's modulus is 16 + P, sampled from 0.3 to 1 cycle into the count, where the first 2/3 cell takes its P bit. div_clk rises the retiming delay after the count's end and stays high for the measured width, with the measured rise, and the retiming stand-in only buffers it into the DTC. The monitor stand-in is the same counter at 16, and the bench reads the frequency from mon_clk times 16, because vco_out has no edges. At t = 0 the divider is in a count of ``modulus`` cycles (20 unless given) with ``remaining`` cycles left (8 unless given, a fraction placing the phase within a cycle), so its first div_clk edge comes remaining/f plus the retiming delay after t = 0. That holds when the count began more than one div_clk pulse (about 5 cycles) before t = 0.
-
-``tests/test_standins.py`` runs the stand-ins in ngspice at a fixed vctrl and P = 4 and checks every div_clk interval against 20 periods of the hand-computed frequency within 0.1%, the first edge within 5 ps, and that a P change applies from the next count on. It also checks that a curve with fewer than three points, or one that does not rise, is refused.
-
-.. list-table:: Settling runs (``python3 -m clamod.bench loop --corner C --settling-run``, ff at commit cb1fdbf, tt from the same code before that commit with the stand-ins' start at an older default, schematic netlists with the extracted divider and retimer in the preset runs) beside the full transistor run at tt from the clean-clone CI run of commit e6a6878
-   :header-rows: 1
-
-   * - Figure
-     - tt settling
-     - ff settling
-     - tt full run
-   * - frequency error over the last 50 reference cycles (ppm)
-     - 164.9
-     - 7.4
-     - 15.0
-   * - largest phase error at the PFD over the last 20 cycles (ps)
-     - 42.7
-     - 24.0
-     - 24.5
-   * - model against the run on the step (%)
-     - 126.8
-     - 23.9
-     - 14.2
-   * - CPU of the 1.5 µs run, and of the whole bench (min)
-     - 9.5, 13.8
-     - 13.6, 20.3
-     - 35.0 (loop run)
-
-The settling runs' CPU times come from a machine shared with other simulations (load 4 to 8 on 8 cores), so they are not yet the quiet figures that the log and this table need. The loop runs took 9.5 and 13.6 minutes against a target of well under 10, and 48% of the tt run's steps sat at its 40 ps largest step, so the transistor blocks that remain (598 MOSFETs) now set the cost. The first tt settling run kept its stand-ins' first count at modulus 16 with the phase at its start, so div_clk gave one edge at 0.94 ns. Its timing slice then took the second fb edge as the first whole cycle and placed the reference 5.08 ns after the fb edge that the loop run gave, and vctrl fell to 0.81 V and was still coming back along the filter's R·C1 tail at the end. That is the start of finding R35 and not the stand-ins. The ff run used the present defaults (8 cycles left in a count of 20), and its slice took the first fb edge, so its start matched. A second tt run with those defaults gave a slice whose first cycle was again 2.3 ns off the later ones (the parked reference pulls vctrl down from the first fb edge on), so the slice again took the second edge. It was stopped before its loop run ended, so tt has no settling figure from a matched start yet. The start in lock will remove that dependence. The ff full run in CI missed its rows because of its start, so it is no comparison for the stand-ins.
 
 Logic and registers
 -------------------

@@ -266,12 +266,12 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - The loop bench placed the reference from a timing slice whose first divider count the loop run never made, so at ss the reference met fb 2.79 ns out at edge 1 and the run ended 236 ppm off.
      - high
      - The deck starts in lock, every 2/3 cell preset just after a div_clk edge with P at its preset word, and the reference answers the deck's own first edges, then runs at 20 ns.
-     - Built. A state run of the feedback path with its real loads (ring, divider, retiming flop, DTC, monitor divider, output buffer, with the PFD and BB flop on fb) gives every node of those blocks 30 ps after a div_clk edge, and the loop deck presets them. The reference answers the predicted fb edges until the MASH's codes reach the DTC, then runs at 20 ns on their mean. Own rows ``loop_start_error`` (first five edges within ±50 ps) and ``loop_start_repeat`` (two divider states, ss). At ss: −5.6, −7.4, −16.8, −14.6 and 3.0 ps over the first five edges, and 1.04 ps between the runs from two divider states over 13 edges (FIGURES_START).
+     - Built. A state run of the feedback path with its real loads (ring, divider, retiming flop, DTC, monitor divider, output buffer, with the PFD and BB flop on fb) gives every node of those blocks 30 ps after a div_clk edge, and the loop deck presets them. The reference answers the predicted fb edges until the MASH's codes reach the DTC, then runs at 20 ns on their mean. Own rows ``loop_start_error`` (first five edges within ±50 ps) and ``loop_start_repeat`` (two divider states, ss). At ss: −5.6, −7.4, −16.8, −14.6 and 3.0 ps over the first five edges, and 1.04 ps between the runs from two divider states over 13 edges (standalone loop runs at commit c8a738c; 9.9 ps at tt and 41.4 ps at ff's settling run, commit 19fa244).
    * - R36
      - The transistor loop at ss rang at 5.76 MHz with a damping of about 0.08.
      - high
      - R27; the model fitted with vctrl's measured admittance if any of it stays.
-     - Met at ss. After the step the ss error reads 316.5, 178.2, 127.7, 49.9, 1.4, 22.6 and −12.2 ps and stays settled (``loop_settled_phase`` 10.2 ps, ``loop_settled_frequency`` 7.6 ppm), and ``model_agreement`` is 19.4% (FIGURES_RINGING).
+     - Met at ss. After the step the ss error reads 316.5, 178.2, 127.7, 49.9, 1.4, 22.6 and −12.2 ps and stays settled (``loop_settled_phase`` 10.2 ps, ``loop_settled_frequency`` 7.6 ppm), and ``model_agreement`` is 19.4% (commit c8a738c; 11.5% at tt and 10.1% at ff's settling run).
    * - R37
      - Nothing checked that the loop had settled, so the lock rows depended on where the run stopped.
      - medium
@@ -281,7 +281,7 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - The step landed in the start transient, so ``model_agreement`` compared a disturbed response with the model's clean step.
      - medium
      - The step at cycle 10 of a run started in lock, the comparison refused unless the four cycles before it lie within ±30 ps.
-     - Built. The step moves the reference at div_clk edge 10, and the bench gives no ``model_error_pct`` (so the row fails) when any of edges 6 to 9 is beyond ±30 ps (FIGURES_BEFORE).
+     - Built. The step moves the reference at div_clk edge 10, and the bench gives no ``model_error_pct`` (so the row fails) when any of edges 6 to 9 is beyond ±30 ps (within 13.5 ps at tt and 29.6 ps at ss).
    * - R39
      - The BB flop's preset was silently dropped, because ``early`` is a port.
      - medium
@@ -291,7 +291,12 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - The ff loop run took over 30 minutes of CPU, and a loaded machine stretches CPU time.
      - medium
      - The two-run form fixed for ff in the bench.
-     - Built. At ff the bench runs ten cycles of the whole deck started in lock with the reference 50 ps late (own rows ``loop_ten_cycle_moduli`` and ``loop_ten_cycle_correction``), and a settling run with the oscillator, divider, retiming flop and monitor divider as stand-ins fitted at ff, whose figures stand for the corner's lock, settled and model rows (FIGURES_TWO_RUN).
+     - Built. At ff the bench runs ten cycles of the whole deck started in lock with the reference 50 ps late (own rows ``loop_ten_cycle_moduli`` and ``loop_ten_cycle_correction``), and a settling run with the oscillator, divider, retiming flop and monitor divider as stand-ins fitted at ff, whose figures stand for the corner's lock, settled and model rows (commit 19fa244: the ten cycles counted the MASH's modulus in every cycle and fb moved 29.0 ps towards the late reference; the settling run took 12.8 minutes of CPU against more than 30 for the full run).
+   * - R41
+     - The PFD bench drove fb through a stronger inverter pair than the loop has, so the 9.47 ps up/dn skew at ss was measured on edges that the loop does not give.
+     - medium
+     - fb from the DTC's output stage with the BB flop's load, ref through the kit inverter; identical local inverters if the skew remains.
+     - Met. The PFD bench drives fb from the DTC at code 128 behind a kit inverter, loaded by the BB flop and the logic buffer. With fb's sharper edge, dn rose 13 to 22 ps ahead of up, and identical inverter pairs on both inputs did not help, because the difference arises in each input's first gate; a dummy load on fbn and one and a half loads on dnx against one on upx null it. ``pfd_updn_skew`` reads 2.67, 3.35 and 2.55 ps at tt, ss and ff (``signoff sim signoff/clamod.toml pfd --corner C``, schematic, commit 9ebe300).
    * - R42
      - Two V-to-I paths whose hand-over depends on two unrelated thresholds leave a dead band or an overlap at a crossing.
      - high

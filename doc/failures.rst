@@ -190,3 +190,12 @@ The plan computes the sampled loop's phase margin as the continuous loop's less 
 The first reset release check counted the edges until each domain's synchroniser flop rose. A copy whose ref_clk modules took rst_n directly still passed, because the flops were there even though nothing used them. The testbench now watches the reset inputs of the modules themselves, and a test plants that copy.
 
 The first cold starts at the channel ends (18.0 and 22.0) passed with the gain wander test never armed. At an integer channel the residue never leaves its mean, so the gain stands still and never reverses. The cold starts now run at 18 + 1/64 and 22 − 1/64, each case prints whether the test armed and the widest spread it held, and the step from 18 + 1/64 to 22 − 1/64 was added beside the one from 18.0 to 22.0.
+
+Loop start
+----------
+
+The first state runs at ss left the ring 0.18% fast, because the short preset runs had put vtrack where their 12 ns windows, with the bias still settling, read 1005 MHz. A loop started there walks 36 ps a cycle off the reference grid. The bench now moves vtrack along the measured tracking gain until the state run's ring is within 50 ppm of the target, at most three runs.
+
+At ff the third state run read the same period as the second, and the bench gave up 50 ppm off the target. The decks wrote vtrack to 0.1 mV, which moves the ring by about 180 ppm, so the correction of 0.02 mV never reached the deck. vctrl and vtrack are now written to the microvolt.
+
+The settling run's figures were first read from mon_clk's edges, which the stand-in makes with a tanh window on 40 ps steps. The interpolated edges put 28 ppm of move between two ten-cycle windows where the stand-in's own frequency level, which is exact, gives 64 ppm. The bench now reads the level.

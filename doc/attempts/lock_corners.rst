@@ -58,3 +58,8 @@ Attempt 7: the mirrored ring, the tracking path and the clean vctrl node
 ------------------------------------------------------------------------
 
 The same bench on the design of commit 52249df (mirrored ring, tracking path preset, plain Vgs/R ivco, pump with the 1.4 MΩ sense resistor and the smaller replica capacitor, icode 2 from the reset table) gives 13.2, 66.3 and 187.4 ppm and 25.3, 62.4 and 37.1 ps at tt, ss and ff (``signoff sim signoff/clamod.toml loop --corner C``). ss now meets both rows and no longer rings: after the step its error falls from 139 ps without a change of sign. ff misses ``lock_frequency``. Its operating point falls back to the transient operating point, the fourth fb edge comes at 23.2 ns in the loop run against 28.1 ns in the slice that placed the reference, and the 5 ns down pulse pulls vctrl to 0.40 V. The loop works that charge off along its slow R·C1 tail and ends 187 ppm off. The start in lock of finding R35, which takes the slice out of the reference placement, is the next step and is not built.
+
+Attempt 8: the deck started in lock, and the two-run form at ff
+---------------------------------------------------------------
+
+The loop deck starts from a state run of the feedback path, 30 ps after a div_clk edge, with every node of the ring, divider, retiming flop, DTC, monitor divider and output buffer preset, and vtrack moved until the state run's ring is within 50 ppm of the target. The reference answers the predicted fb edges until the MASH's codes reach the DTC and then runs at 20 ns. Standalone runs gave 22.7 ppm and 22.2 ps at tt and 27.0 ppm and 35.5 ps at ss (commit c8a738c). At ff the specification's two-run form serves: ten cycles of the whole deck counted the MASH's modulus in every cycle and fb moved 29.0 ps towards a reference started 50 ps late, and the settling run on stand-ins fitted at ff gave 14.8 ppm and 30.8 ps (commit 19fa244). The first five edges lay within 9.9, 16.8 and 41.4 ps. ``lock_frequency`` and ``lock_phase`` are met at every corner in these runs.

@@ -11,3 +11,8 @@ Runs of ``python3 -m clamod.bench loop --corner C`` with the matched PFD outputs
 Two things make up the difference, and the bench does not separate them. First, the transistor loop has not settled from its start when the step comes: at ss the divider's first count is long and the phase error swings by ±450 ps for about a microsecond, which the model, started in lock, does not have. Second, where the start is quiet the transistor loop is slower than the model: at ff the transistor error after the step fell 357, 347, 262, 175, 169 ps over the first cycles where the model fell 294, 176, 91, 39, 7 ps. The blocks bench finds that vctrl's admittance with the pump and the oscillator on it does not fit R, C1 and C2 (about 16 µS more with hold off, and a resonance near 8 to 12 MHz), which the model leaves out, and we expect that to account for much of the slower response, but it has not been shown.
 
 The next attempts are to step later in the run, after the start has settled, which costs run time that ff cannot spare under 30 minutes, or to start the model from the deck's measured state at the step, and to fit the vctrl node with the pump's extra branch.
+
+Attempt 2: the loop started in lock, the step at edge 10
+--------------------------------------------------------
+
+The loop deck now starts from a state run of its feedback path, and the reference answers the deck's own first fb edges, so the loop is in lock when the step comes at div_clk edge 10. The bench refuses the comparison unless edges 6 to 9 lie within ±30 ps. In standalone runs (tt and ss at commit c8a738c, ff's settling run at commit 19fa244) the four edges before the step lay within 13.5, 29.6 and 20.4 ps, and the model met the transistor response within 11.5% at tt, 19.4% at ss and 10.1% at ff. The earlier gap was the start transient, not the model: vctrl's admittance now fits R, C1 and C2 within 1.72 to 1.82% (blocks bench, R27), so it explains little of what was left, and the row is met at every corner in these runs. The margin at ss is small (19.4% against 20%).
