@@ -501,25 +501,25 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - ss
      - ff
      - Plan
-   * - PFD reset pulse (ps)
-     - 225.0
-     - 285.4
-     - 182.2
+   * - PFD reset pulse at zero phase, shortest at ±50 ps (ps)
+     - 221.9, 193.9
+     - 284.5, 252.1
+     - 177.5, 151.9
      - 150 to 300
    * - PFD up/dn skew (ps)
-     - 5.35
-     - 9.47
-     - 2.81
+     - 2.67
+     - 3.35
+     - 2.55
      - at most 5
    * - upb after up, dnb after dn, worst edge (ps)
-     - 1.67, 4.1
-     - 3.8, 4.0
-     - 3.05, 4.9
+     - 2.0, 3.9
+     - 4.1, 3.8
+     - 3.02, 4.6
      - at most 10
    * - PFD and pump balance, fb minus ref (ps)
-     - 0.79
-     - 1.74
-     - −0.66
+     - −6.50
+     - −11.17
+     - not run
      - within ±10
    * - Icp at icode 5, up and down (µA)
      - 77.5, 77.8
@@ -597,9 +597,15 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 244
      - at most 300
 
-Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The PFD rows come from ``signoff sim signoff/clamod.toml pfd`` at commit f65430d, the bias rows from ``signoff sim signoff/clamod.toml bias --corner C`` at commit c63b1f6, and the bang-bang rows from earlier runs of their bench, which neither change feeds. The up/dn skew is still 9.5 ps at ss, because ref and fb reach the PFD with different edge rates and the rising and falling skews differ by 8 to 12 ps, so one delay shift can't null both. The matched paths cost 156 MOSFETs, and the pump bench now takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
+Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The bias rows come from ``signoff sim signoff/clamod.toml bias --corner C`` at commit c63b1f6, and the bang-bang rows from earlier runs of their bench, which the PFD does not feed. The matched paths cost 156 MOSFETs, and the pump bench takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
 
-The pump's hold-sense resistor is 0.35/1400 of res_high_po (1.2 to 1.6 MΩ over the corners), its replica capacitor CRX 22 µm square and the hold buffer's pair 80/0.5, so that the dummy node follows vctrl without peaking (finding R27). The pump rows above come from ``signoff sim signoff/clamod.toml cp --corner C`` at commit cadd3f9, and the admittance row from scratch .ac decks with the pump, the filter and one oscillator on vctrl at the same commit. The blocks bench's own fit, which CI judges, is in the loop model section. At ss, 1.71 V, −40 °C the pump still nets 8.5% of a locked cycle's charge over 0.5 to 1.2 V and 17.8% out to 0.4 and 1.3 V, against 5 and 10%, and hold from 0 V takes 1005 ns. The cause is the dummy buffer's offset, which follows its input level, and it is listed as a miss.
+The PFD bench (``benches/pfd.sp``) drives the PFD as the loop does. ref comes from a 1 kΩ source with 100 ps edges through the kit inverter (sky130_fd_sc_hd__inv_1). fb comes from the DTC cell at code 128, whose input is div_clk from a like source through sky130_fd_sc_hd__inv_2 (close to the retiming flop's output stage) with the logic's kit buffer on it. ref and fb both load the BB flop, fb also loads the logic's kit buffer, and the pump at icode 4 loads the outputs. A first run measures the two paths' delay difference (4.0 ns at tt and 5.5 ns at ss, mostly the DTC) and shifts the div_clk source by it, so that the edges meet at the PFD pins. The bench then steps fb against ref by 0, +5, −5, +50 and −50 ps, one reference period each. The PFD rows above come from ``signoff sim signoff/clamod.toml pfd --corner C`` at tt, ss and ff at commit 9ebe300, schematic, and took 136, 161 and 110 s of CPU.
+
+The DTC's output stage gives fb a sharper edge than the kit inverter gives ref, and the delay of each input gate grows with its edge time. With fb from the DTC, the PFD's earlier loads (one dummy on dnx) gave 6.70, 11.9 and 3.58 ps of up/dn skew at tt, ss and ff on this bench, against 4.56, 9.46 and 2.79 ps with the bench's former fb driver (two inverters and 2 fF). At ss, up rose 6.1 ps after dn and fell 11.9 ps before it. The PFD now has a dummy load on fbn, which holds back mostly dn's rising edge, and a nand4 input on dnx against a nand2 input on upx, which together delay dn and dnb against up and upb by about half a gate load on both edges. This takes 18 more MOSFETs. Identical inverter pairs behind both input gates gave 12.4 ps at ss in scratch runs of the bench's zero-phase cycle, and three gates with tied inputs in place of each input gate gave 26.7 ps, because the difference arises in the first gate that each edge meets and a heavier first gate slows ref's edge further. The shortest reset pulse at ff is now 151.9 ps, against 157.6 ps before.
+
+The pump bench still drives fb through two inverters with 2 fF, and with the PFD matched to the DTC's edge its balance moved from 0.79 and 1.74 ps to −6.50 ps at tt and −11.17 ps at ss (``signoff sim signoff/clamod.toml cp --corner C`` at commit 9ebe300, ff not run), so ``pump_balance`` is missed at ss. A scratch copy of the pump bench's balance run with fb from the DTC at code 128, the BB flop and the kit buffer, as in the PFD bench, gave −5.85 ps at ss with this PFD and +7.42 ps with the previous one.
+
+The pump's hold-sense resistor is 0.35/1400 of res_high_po (1.2 to 1.6 MΩ over the corners), its replica capacitor CRX 22 µm square and the hold buffer's pair 80/0.5, so that the dummy node follows vctrl without peaking (finding R27). The other pump rows above come from ``signoff sim signoff/clamod.toml cp --corner C`` at commit cadd3f9, and the admittance row from scratch .ac decks with the pump, the filter and one oscillator on vctrl at the same commit. The blocks bench's own fit, which CI judges, is in the loop model section. At ss, 1.71 V, −40 °C the pump still nets 8.5% of a locked cycle's charge over 0.5 to 1.2 V and 17.8% out to 0.4 and 1.3 V, against 5 and 10%, and hold from 0 V takes 1005 ns. The cause is the dummy buffer's offset, which follows its input level, and it is listed as a miss.
 
 Monitor divider and output buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -697,7 +703,7 @@ None of these lock figures counts as met yet. The deck does not start in a state
 
 At ff ``lock_frequency`` is missed (187 ppm). The cause is the start. The operating point at ff falls back to ngspice's transient operating point, and the divider's fourth fb edge came at 23.2 ns in the loop run against 28.1 ns in the timing slice that placed the reference. The reference then met it 5 ns late, and the down pulse took vctrl from 0.894 to 0.40 V. The loop works that charge off C1 along its slow R·C1 tail (about 0.34 µs), and vctrl is still 2 mV short of its final value at the end of the run. This is the start that finding R35 describes, and its fix (the deck started in lock) is not built yet. The same deck had met 24.2 ppm at ff with the previous ring, whose start happened to line up.
 
-The deck holds 944 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against the plan's 900. Its runs took the CPU above with up to eight simulations sharing the machine, so tt and ff are over the 30 minutes past which the specification asks for the two-run form, which is not built. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns.
+The deck now holds 962 MOSFETs in the blocks and 62 in the kit buffers at the logic interface, against the plan's 900. Its runs, with 944 in the blocks before the PFD's retuned dummy loads, took the CPU above with up to eight simulations sharing the machine, so tt and ff are over the 30 minutes past which the specification asks for the two-run form, which is not built. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns.
 
 With the previous DTC and the DTC code held at zero (``make loop-dtc-off``), the fractional error reached the PFD whole and the phase error rose from 71.6 to 909.9 ps at tt. The lock transient in ``doc/plots/lock_transient.png`` is an older run, with the previous ring, the previous DTC and the schematic divider. The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus.
 

@@ -237,11 +237,16 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - medium
      - Temperature decks only for the bands in use, the model part after the decks, limits by count.
      - Met. The blocks bench prints its CPU in its log: 8.3, 7.0 and 7.9 minutes at tt, ss and ff with up to eight simulations on the machine; its limit is 15 minutes.
-   * - R30 to R41, R45
+   * - R30 to R40, R45
      - Logic, loop bench and layout findings of the calibrating loop's review.
      - high to low
      - See the plan's Logic, Benches and Layout sections.
      - Not built yet, carried by their own work on the logic, the loop bench and the layout. Each stays on the pending list.
+   * - R41
+     - The PFD bench drove fb through a stronger inverter pair with 2 fF, while in the loop fb comes from the DTC's output stage and also loads the BB flop, so the up/dn skew was measured on edges that the loop does not have.
+     - medium
+     - fb from the DTC's output stage with the BB flop's load, ref through the kit inverter; if the skew remains, identical local inverters on both PFD inputs.
+     - Met. The PFD bench drives fb from the DTC at code 128 with the BB flop and the logic's kit buffer on it. On those edges the old PFD gave 6.70, 11.9 and 3.58 ps at tt, ss and ff. Identical inverter pairs behind both input gates gave 12.4 ps at ss in scratch runs, because the difference arises in the first gate that each edge meets, so the PFD's dummy loads were retuned instead (a load on fbn, a nand4 input on dnx against a nand2 input on upx, 18 MOSFETs). ``pfd_updn_skew`` is 2.67, 3.35 and 2.55 ps (``signoff sim signoff/clamod.toml pfd --corner C`` at tt, ss and ff at commit 9ebe300, schematic). The pump bench still drives fb through two inverters, and its ``pump_balance`` moved to −6.50 ps at tt and −11.17 ps at ss, so it is listed as a miss until that bench takes the same drivers (−5.85 ps at ss in a scratch copy that does).
    * - R42
      - Two V-to-I paths whose hand-over depends on two unrelated thresholds leave a dead band or an overlap at a crossing.
      - high

@@ -43,10 +43,10 @@ The plan's budgets that a bench measures are the project's own rows in `signoff/
 | p_margin_after_sampling, p_margin_before_sampling | 4.09 to 4.43 ns, 6.35 to 6.48 ns | at least 0.5 ns | divider |
 | div_clk_width_min, div_clk_width_max | 3.15 to 3.20 ns at 1.3 GHz, 4.52 to 4.58 ns at 900 MHz | 3 to 5 ns | divider |
 | dtc_code_settle | 2.18 to 7.20 ns | at least 0.5 ns | dtc_timing |
-| pfd_complement_up, pfd_complement_down | 1.7 to 3.8 ps, 4.0 to 4.9 ps | at most 10 ps | pfd |
-| pfd_updn_skew | 2.81 to 9.47 ps, open at ss | at most 5 ps | pfd |
-| pfd_reset_pulse_short, pfd_reset_pulse_long | 157 to 258 ps, 182 to 285 ps | 150 to 300 ps | pfd |
-| pump_balance | −0.66 to 1.74 ps | within ±10 ps | cp |
+| pfd_complement_up, pfd_complement_down | 2.0 to 4.1 ps, 3.8 to 4.6 ps | at most 10 ps | pfd |
+| pfd_updn_skew | 2.55 to 3.35 ps | at most 5 ps | pfd |
+| pfd_reset_pulse_short, pfd_reset_pulse_long | 152 to 252 ps, 177 to 284 ps | 150 to 300 ps | pfd |
+| pump_balance | −6.50 ps at tt, −11.17 ps at ss (ff not run), open at ss | within ±10 ps | cp |
 | pump_hold_from_low, pump_hold_from_high | 341 to 739 ns, 146 to 656 ns | at most 1000 ns | cp |
 | pump_mismatch, pump_mismatch_ends | 1.68 to 3.24%, 1.68 to 3.33% | at most 5%, 10% | cp |
 | pump_conductance | 0.61 to 0.83 µS at 10 MHz | at most 1 µS | cp |
@@ -85,7 +85,7 @@ Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, mu
 | Logic | `rtl/clamod_logic.sv` and its modules | logic bench (`python3 -m clamod.logic_bench`) | Logic and registers |
 | Loop | `spice/clamod_top.spice` | loop and blocks benches (`python3 -m clamod.bench`) | Closed loop on transistors |
 
-The loop deck holds 944 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run took 25.9, 21.6 and 33.1 minutes of CPU at tt, ss and ff in standalone runs and 35.0, 31.0 and 43.9 in the CI run, where every bench shares the machine, so tt and ff are over the 30 minutes past which the specification asks for a two-run form, which is not built. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; its figures are in the datasheet.
+The loop deck holds 962 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. Its 1.5 µs run, with 944 in the blocks before the PFD's retuned dummy loads, took 25.9, 21.6 and 33.1 minutes of CPU at tt, ss and ff in standalone runs and 35.0, 31.0 and 43.9 in the CI run, where every bench shares the machine, so tt and ff are over the 30 minutes past which the specification asks for a two-run form, which is not built. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; its figures are in the datasheet.
 
 The tuning curves at tt (`make plots`):
 
