@@ -1,4 +1,4 @@
-* clamod charge pump: Icp, up/down mismatch, locked-cycle charge, bleed, hold and balance with the PFD
+* clamod charge pump: Icp, up/down mismatch, locked-cycle charge, bleed and hold
 .include "$ROOT/spice/pfd.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -15,10 +15,10 @@ vmeas_ref icp_ref icp_ref_b 0
 vmeas_iota iota iota_b 0
 xvco_load ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1
 
-* The balance run drives the pump from the real PFD, every other run from the
-* pulse drivers below, each through 1 ohm links that the other side holds at
-* 1e12 ohm. Until the balance run the PFD and its input drivers sit unpowered
-* on vpfd, so that the DC sweeps need not solve its latches.
+* The balance with the PFD runs in benches/cp_balance.sp. The PFD and its input
+* drivers stay here unpowered on vpfd, behind 1e12 ohm links: a copy of this
+* deck without them gave 6.35% of locked-cycle mismatch at ss where this one
+* gives 3.24%, and the cause is not found yet.
 .param vpfd_on={vdd*pfd_on} rlink={1+1e12*(1-pfd_on)} rdrive={1+1e12*pfd_on}
 vpfd vpfd 0 {vpfd_on}
 
@@ -458,78 +458,6 @@ foreach vtest 0 1.8
   end
 end
 
-* balance of PFD and pump at icode 4, vctrl held at vhold
-* Each offset is measured at the PFD pins over the second of its two periods, and the first
-* is left for the pump to settle after the step.
-alterparam pfd_on=1
-alterparam vpre=$vho
-alterparam thold=1
-rusage time
-reset
-alter vic2 dc=$vs
-alter vforce dc=$vho
-tran 2p 225n 0 5p
-let vh = $vs/2
-let ipump = i(vforce) + i(vmeas_lpf)
-let qgroup = vector(5)
-let ogroup = vector(5)
-set failed = 0
-foreach g 0 1 2 3 4
-  let cycle = 2*$g + 2
-  let t0 = cycle*20n + 3n
-  let t1 = t0 + 20n
-  let tref = -1
-  let tfb = -1
-  let qk = 1
-  meas tran tref when v(ref)=$&vh rise=1 td=$&t0
-  meas tran tfb when v(fb)=$&vh rise=1 td=$&t0
-  meas tran qk integ ipump from=$&t0 to=$&t1
-  if tref < 0 | tfb < 0 | abs(qk) > 1e-12
-    set failed = 1
-  end
-  let qg = qk
-  let og = tfb - tref
-  let qgroup[$g] = qg*1e15
-  let ogroup[$g] = og*1e12
-end
-if $failed > 0
-  echo "cp: a balance measure failed, no balance figures printed"
-  quit 1
-end
-
-* zero crossing of the net charge, linear between the two offsets around it
-set found = 0
-let qa = qgroup[0]
-let oa = ogroup[0]
-foreach g 1 2 3 4
-  let qb = qgroup[$g]
-  let ob = ogroup[$g]
-  if ($found = 0) & (qa <= 0) & (qb > 0)
-    let balance = oa - qa*(ob - oa)/(qb - qa)
-    set found = 1
-  end
-  let qa = qb
-  let oa = ob
-end
-if $found = 0
-  echo "cp: net charge does not change sign from -40 to +40 ps, no balance figure printed"
-  quit 1
-end
-let q_m40 = qgroup[0]
-let q_m20 = qgroup[1]
-let q_0 = qgroup[2]
-let q_p20 = qgroup[3]
-let q_p40 = qgroup[4]
-let o_m40 = ogroup[0]
-let o_p40 = ogroup[4]
-echo "balance_q_fc_m40 = $&q_m40"
-echo "balance_q_fc_m20 = $&q_m20"
-echo "balance_q_fc_0 = $&q_0"
-echo "balance_q_fc_p20 = $&q_p20"
-echo "balance_q_fc_p40 = $&q_p40"
-echo "balance_offset_m40_ps = $&o_m40"
-echo "balance_offset_p40_ps = $&o_p40"
-echo "balance_ps = $&balance"
 rusage time
 .endc
 .end
