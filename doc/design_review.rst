@@ -276,7 +276,7 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - Nothing checked that the loop had settled, so the lock rows depended on where the run stopped.
      - medium
      - The bench prints the mean phase error of the first and last ten of the last 50 cycles, and the frequency of two windows ten cycles apart, as own rows.
-     - Built. Own rows ``loop_settled_phase`` (20 ps) and ``loop_settled_frequency`` (20 ppm), a fifth of the lock rows' limits; the frequency windows are the last two ten-cycle windows, shorter than the 8.7-cycle period of the review's ringing, so that a ringing loop shows as frequency. A ringing of 73 ps at 173.5 ns, as the review's ss run ended, fails them at stops of 1.3, 1.4 and 1.5 µs (``tests/test_lockmeasure.py``), but passes at 1.2 µs, where the two windows happen to straddle the ringing evenly.
+     - Built. Own rows ``loop_settled_phase`` (20 ps) and ``loop_settled_frequency`` (20 ppm), a fifth of the lock rows' limits; the frequency windows are the last two ten-cycle windows, shorter than the 8.7-cycle period of the review's ringing, so that a ringing loop shows as frequency. A ringing of 73 ps at 173.5 ns, as the review's ss run ended, fails them at stops of 1.3, 1.4 and 1.5 µs (``tests/test_lockmeasure.py``), but passes at 1.2 µs, where the two windows happen to straddle the ringing evenly. In the clean-clone CI run of commit 4653e21 the frequency row is missed at ss (81.7 ppm) and ff (27.6 ppm), where the DTC's dither on the phase already moves ten-cycle windows by more than 20 ppm; it is on the pending list.
    * - R38
      - The step landed in the start transient, so ``model_agreement`` compared a disturbed response with the model's clean step.
      - medium

@@ -72,7 +72,7 @@ Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, mu
 |---|---|---|---|
 | Bias | `xschem/bias.sch` | `benches/bias.sp` | Phase detector, charge pump, filter and bias |
 | PFD | `spice/pfd.spice` on `xschem/nand*_sym.sch` | `benches/pfd.sp` | same |
-| Charge pump | `xschem/cp.sch` | `benches/cp.sp` | same |
+| Charge pump | `xschem/cp.sch` | `benches/cp.sp`, `benches/cp_balance.sp` | same |
 | Loop filter | `xschem/lpf.sch` | blocks bench | Loop model and the blocks bench |
 | Oscillator | `xschem/vco.sch` | `benches/oscillator.sp` | Oscillator |
 | Tracking path | `xschem/track.sch` | `benches/track.sp`, blocks bench | Tracking path |
