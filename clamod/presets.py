@@ -57,11 +57,11 @@ class PresetRuns:
         if with_dtc:
             low, high = edges("v(fb_low)"), edges("v(fb_high)")
             vco = edges("v(vco_out)")
-            for edge in edges("v(div_clk)"):
-                after_low, after_high = low[low > edge], high[high > edge]
-                if after_low.size and after_high.size:
-                    self.dtc_steps.append((after_high[0] - after_low[0]) / 255)
-                    self.dtc_bases.append(after_low[0] - edge)
+            divided = edges("v(div_clk)")
+            for edge, low_edge, high_edge in dtc_pairs(divided, low, high, timebase[-1]):
+                self.dtc_steps.append((high_edge - low_edge) / 255)
+                self.dtc_bases.append(low_edge - edge)
+            for edge in divided:
                 before = vco[vco < edge]
                 if before.size:
                     self.retime_delays.append(edge - before[-1])
@@ -71,6 +71,20 @@ class PresetRuns:
         if value is not None:
             return float(value)
         return PRESET_VCTRL if self.vhold is None else self.vhold
+
+
+def dtc_pairs(divided, low, high, stop):
+    """(div_clk edge, code-0 fb edge, code-255 fb edge) for each div_clk edge whose two DTCs both
+    answer it before the next one. A short power-up pulse that the slower DTC swallows would
+    otherwise be paired with the next pulse's edge."""
+    pairs = []
+    for index, edge in enumerate(divided):
+        following = divided[index + 1] if index + 1 < len(divided) else stop
+        after_low = low[(low > edge) & (low < following)]
+        after_high = high[(high > edge) & (high < following)]
+        if after_low.size and after_high.size:
+            pairs.append((edge, after_low[0], after_high[0]))
+    return pairs
 
 
 def _line_through(points, target, name):

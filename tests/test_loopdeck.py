@@ -438,3 +438,18 @@ def test_reference_edge_at_the_very_start_fails():
     setup = loopdeck.LoopSetup(first_edge=20e-12, step_time=200e-9)
     with pytest.raises(loopdeck.DeckError, match="first reference edge"):
         loopdeck.reference_pwl(setup)
+
+
+def test_dtc_pairs_skip_a_pulse_that_the_slow_dtc_swallowed():
+    # a clean-clone run at tt: the code-255 DTC swallowed the short power-up pulse at 5.887 ns
+    divided = np.array([5.887e-9, 22.009e-9])
+    low, high = np.array([7.725e-9, 24.228e-9]), np.array([27.89e-9])
+    pairs = presets.dtc_pairs(divided, low, high, 45e-9)
+    assert len(pairs) == 1
+    edge, low_edge, high_edge = pairs[0]
+    assert edge == pytest.approx(22.009e-9)
+    assert (high_edge - low_edge) / 255 == pytest.approx(14.36e-12, rel=0.01)
+    # both answered: one pair an edge, in order
+    both = presets.dtc_pairs(np.array([11.259e-9, 38.138e-9]), np.array([13.488e-9, 40.352e-9]),
+                             np.array([17.14e-9, 44.02e-9]), 45e-9)
+    assert [pair[0] for pair in both] == pytest.approx([11.259e-9, 38.138e-9])
