@@ -199,3 +199,5 @@ The first state runs at ss left the ring 0.18% fast, because the short preset ru
 At ff the third state run read the same period as the second, and the bench gave up 50 ppm off the target. The decks wrote vtrack to 0.1 mV, which moves the ring by about 180 ppm, so the correction of 0.02 mV never reached the deck. vctrl and vtrack are now written to the microvolt.
 
 The settling run's figures were first read from mon_clk's edges, which the stand-in makes with a tanh window on 40 ps steps. The interpolated edges put 28 ppm of move between two ten-cycle windows where the stand-in's own frequency level, which is exact, gives 64 ppm. The bench now reads the level.
+
+In the clean-clone CI run of commit 4653e21 the tt loop ran at a third of its DTC gain and missed ``lock_phase`` (565.9 ps). Its preset run's divider had left a short power-up count, whose div_clk pulse the code-255 DTC swallowed, and the step measure paired that pulse's code-0 edge with the next pulse's code-255 edge, which read 79 ps a code and a median of 46.7 ps against 14.4. The measure now pairs a div_clk edge only with DTC edges that come before the next one (``presets.dtc_pairs``, with a test on that run's edges).
