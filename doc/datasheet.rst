@@ -791,7 +791,7 @@ The ten-cycle run at ff (the whole deck, the reference 50 ps late) counted 20, 2
 
 At ss the errors after the step at edge 10 read 316.5, 178.2, 127.7, 49.9, 1.4, 22.6 and −12.2 ps, and at tt 309.4, 169.1, 94.4, 61.6, 7.5, −8.3 and −30.0 ps. Neither rings, where the earlier ss deck swung by ±437 ps with a period of 8.7 cycles (finding R36). The second ss state, 12 VCO periods into the divider's count and so with no edge in the DTC at t = 0, gave −6.7, −7.1, −16.6, −14.1 and 3.3 ps over its first five edges against −5.6, −7.4, −16.8, −14.6 and 3.0 ps from the first. Every CPU time here comes from a machine shared with other simulations, which stretches it (the tt loop run took 25.9 minutes standalone on an earlier design and 46.1 here), so none is the quiet figure that the plan asks for.
 
-The clean-clone CI run of commit 4653e21, whose PFD carries the dummy loads retuned for the DTC's fb edge (finding R41), gave at ff 23.8 ppm, 37.1 ps, 40.1 ps over the first five edges, settled moves of 12.9 ps and 27.6 ppm, 22.5% against the model, and in its ten cycles the MASH's modulus every time and 29.0 ps of correction. At ss it gave 14.8 ppm, 39.8 ps, 30.0 ps over the first five edges, 6.16 ps between the two divider states (against 1.04 before the retune), settled moves of 13.2 ps and 81.7 ppm, and 14.5% against the model. So ``loop_settled_frequency`` is missed at ss and ff and stays on the pending list with ``model_agreement`` at ff and ``loop_start_repeat`` at ss. Its tt run read a wrong DTC step from its preset run (see the design failures) and is not quoted. The ten-cycle frequency windows sit inside the dither that the DTC's quantization and gain error leave on the phase (20 to 35 ps), which the limit of 20 ppm did not allow for.
+The clean-clone CI run of commit 4653e21, whose PFD carries the dummy loads retuned for the DTC's fb edge (finding R41), gave at ff 23.8 ppm, 37.1 ps, 40.1 ps over the first five edges, settled moves of 12.9 ps and 27.6 ppm, 22.5% against the model, and in its ten cycles the MASH's modulus every time and 29.0 ps of correction. At ss it gave 14.8 ppm, 39.8 ps, 30.0 ps over the first five edges, 6.16 ps between the two divider states (against 1.04 before the retune), settled moves of 13.2 ps and 81.7 ppm, and 14.5% against the model. So ``loop_settled_frequency`` is missed at ss and ff and stays on the pending list with ``model_agreement`` at ff and ``loop_start_repeat`` at ss. Its tt run read a wrong DTC step from its preset run (see the design failures) and is not quoted. The ten-cycle frequency windows sit inside the dither that the DTC's quantization and gain error leave on the phase (20 to 35 ps), which the limit of 20 ppm did not allow for. Until the settled frequency row is met, the lock figures above and in CI, though inside their limits, do not count as met, because those runs have not been shown to have settled.
 
 The power is the whole deck's supply current, loop and interface buffers, and leaves out the logic, which runs in Icarus. The deck holds 962 MOSFETs in the blocks (944 before the PFD's dummy loads) and 62 in the kit buffers at the logic interface, against the plan's 900, and the settling run's deck 598 outside its stand-ins. The MASH runs in Icarus behind d_cosim with a 300 ps output delay, a kit flop's clock-to-output, which is longer than the largest time step. When gmin and source stepping both fail, the bench bounds ngspice's transient operating point to 200 ns.
 

@@ -191,6 +191,10 @@ The first reset release check counted the edges until each domain's synchroniser
 
 The first cold starts at the channel ends (18.0 and 22.0) passed with the gain wander test never armed. At an integer channel the residue never leaves its mean, so the gain stands still and never reverses. The cold starts now run at 18 + 1/64 and 22 − 1/64, each case prints whether the test armed and the widest spread it held, and the step from 18 + 1/64 to 22 − 1/64 was added beside the one from 18.0 to 22.0.
 
+With fb from the DTC's output stage in the PFD bench (finding R41), the PFD's up/dn skew rose to 6.70, 11.9 and 3.58 ps at tt, ss and ff, because fb's sharper edge passes the first input gate sooner than ref's edge from the kit inverter. Identical inverter pairs behind both input gates gave 12.4 ps at ss and three tied-input gates 26.7 ps, since the difference arises in each input's first gate. A dummy load on fbn and one and a half gate loads on dnx against one on upx brought the skew to 2.67, 3.35 and 2.55 ps.
+
+That PFD moved the pump bench's balance to −6.50 and −11.17 ps at tt and ss, because the pump bench still drove fb from two hand inverters. Putting the DTC into the pump deck made each of its seventeen other runs about three times slower and timed it out, so the balance run moved to a deck of its own with the PFD bench's drivers, where it reads −3.03, −5.92 and −2.52 ps.
+
 Loop start
 ----------
 
