@@ -15,14 +15,14 @@ Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE
 
 ## Results
 
-The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The loop rows below come from the clean-clone CI run of commit e6a6878 (`bash .ci/run`, SIGNOFF OPEN, 1 h 33 min), and the other figures from standalone runs of each bench (`signoff sim signoff/clamod.toml BENCH --corner C`) at the commits that the datasheet names for them, from 48292ad to c63b1f6, which the CI run repeated. `make test` runs all of them in `signoff run`, whose verdict is OPEN while `signoff/pending` lists a row; that file gives every row that is not met yet, with its reason.
+The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The loop rows below come from the clean-clone CI run of commit 843d9ab (`bash .ci/run` with an empty HOME, exit 0 after about 90 minutes: SIGNOFF OPEN clamod, 71 of 83 spec items with every miss on the pending list and 3 of 3 faults caught, SIGNOFF PASS frontend). The loop starts in lock; ff uses the two-run form, so its figures come from the settling run on stand-ins fitted at ff, beside ten cycles of the whole deck.
 
 | Row | Figure at tt, ss, ff | Limit | Bench |
 |---|---|---|---|
-| lock_frequency | 15.0, 65.9, 186.5 ppm, so it is open at ff (the deck's start, finding R35); the tt and ss figures do not count yet, because the run neither starts in lock nor checks that it has settled | at most 100 ppm | loop |
-| lock_phase | 24.5, 63.7, 35.3 ps, not counted yet for the same reason | at most 100 ps | loop |
-| power | 4.40 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
-| model_agreement | 14.2, 50.5, 170%, so it is open at ss and ff | at most 20% | loop, model |
+| lock_frequency | 15.7, 14.8, 23.8 ppm, inside the limit, but not counted as met while the runs miss the settled frequency row (29.7, 81.7, 27.6 ppm against 20) | at most 100 ppm | loop |
+| lock_phase | 40.4, 39.8, 37.1 ps, not counted yet for the same reason | at most 100 ps | loop |
+| power | 4.39 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
+| model_agreement | refused at tt (edge 9 before the step at 33.6 ps against ±30), 14.5% at ss, 22.5% at ff, so it is open | at most 20% | loop, model |
 | bandwidth_low, bandwidth_high | 2.26 to 3.43 MHz | 1.5 to 4.5 MHz | blocks, model |
 | phase_margin | 72.1, 72.8, 69.9° | at least 55° | blocks, model |
 | cold_start | 17.8, 18.6, 17.8 µs | at most 20 µs | blocks, model |
@@ -46,7 +46,7 @@ The plan's budgets that a bench measures are the project's own rows in `signoff/
 | pfd_complement_up, pfd_complement_down | 2.0 to 4.1 ps, 3.8 to 4.6 ps | at most 10 ps | pfd |
 | pfd_updn_skew | 2.55 to 3.35 ps | at most 5 ps | pfd |
 | pfd_reset_pulse_short, pfd_reset_pulse_long | 152 to 252 ps, 177 to 284 ps | 150 to 300 ps | pfd |
-| pump_balance | −6.50 ps at tt, −11.17 ps at ss (ff not run), open at ss | within ±10 ps | cp |
+| pump_balance | −3.03, −5.92, −2.52 ps | within ±10 ps | cp_balance |
 | pump_hold_from_low, pump_hold_from_high | 341 to 739 ns, 146 to 656 ns | at most 1000 ns | cp |
 | pump_mismatch, pump_mismatch_ends | 1.68 to 3.24%, 1.68 to 3.33% | at most 5%, 10% | cp |
 | pump_conductance | 0.61 to 0.83 µS at 10 MHz | at most 1 µS | cp |
