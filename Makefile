@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst %,build/layout/%.mag,div23_tspc div23_cmos retime_ff)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := build/python-packages.stamp
 
-.PHONY: all netlists layout extracted rtl unit test signoff loop loop-dtc-off plots crossings clean
+.PHONY: all netlists layout extracted rtl unit test signoff loop loop-dtc-off plots schematics crossings clean
 
 # Python packages of the benches, plots and tests
 $(PACKAGES): requirements.txt
@@ -71,6 +71,14 @@ plots: all $(PACKAGES)
 	signoff sim signoff/clamod.toml oscillator --corner tt
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) layout/plot.py
+
+# Schematic pictures of the leaf cells for the datasheet, exported as SVG by xschem without a display
+PICTURES := $(patsubst xschem/%.sch,doc/schematics/%.png,$(SCHEMATICS))
+
+schematics: $(PICTURES)
+
+doc/schematics/%.png: xschem/%.sch clamod/schematics.py $(PACKAGES)
+	$(PYTHON) -m clamod.schematics --rcfile $(XSCHEMRC) --out doc/schematics $<
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # A failing bench does not stop the others; every run's figures and verdict land in one log.
