@@ -3,7 +3,71 @@ clamod datasheet
 
 clamod multiplies a 50 MHz reference to 900 to 1100 MHz for the command clock of a DRAM controller. It is a type II, third-order charge-pump loop around a three-stage current-starved ring, divided by four 2/3 cells under a MASH 1-1. An 8-bit DTC delays each retimed divided edge by the modulator's phase residue, so the PFD sees only what the DTC leaves of the fractional error.
 
-Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or the model. The divider's four 2/3 cells and the retiming flop are drawn, and every bench that holds them (the divider bench and the transistor loop) simulates their extracted netlists. Every other block is simulated from its schematic. The loop model is fitted at each corner by the blocks bench from the blocks' own decks, and its figures say so. Figures from ``signoff sim`` runs come from the same benches that ``signoff run`` judges in CI.
+Conditions
+----------
+
+Every bench runs at the three corners below. A corner sets the kit's transistor models, its resistor and MIM capacitor models, the supply and the temperature together. ss puts slow transistors, high resistance and capacitance, the low supply and the hot end in one run, and ff the reverse.
+
+.. list-table:: Corners of ``signoff run`` and ``signoff sim``
+   :header-rows: 1
+
+   * - Corner
+     - MOSFET models
+     - Resistors and MIM capacitors
+     - vdd (V)
+     - Temperature (°C)
+   * - tt
+     - tt
+     - typical
+     - 1.80
+     - 25
+   * - ss
+     - ss
+     - high R, high C
+     - 1.71
+     - 125
+   * - ff
+     - ff
+     - low R, low C
+     - 1.89
+     - −40
+
+signoff writes each corner as a header that every deck includes (``header.spice`` in the run folder). It loads the kit's continuous models with the corner's FET, resistor and capacitor parameter files and its rescap library (for example ``res_high__cap_high.spice`` at ss), sets ``.temp`` and the parameter vdd, and leaves Monte Carlo off. The DTC bench also runs five mismatch samples at tt for ``dtc_inl``, with the mismatch switch on and the sample number as the seed.
+
+The specification's ranges (1.71 to 1.89 V, −40 to 125 °C) have four more crossings, which ``make crossings`` runs from ``benches/crossings.toml`` with the shortest bench of each block (bias, cp, pfd, bbpd, outbuf, mon_div16, oscillator, divider, dtc and dtc_timing) outside CI.
+
+.. list-table:: Crossings of ``make crossings``
+   :header-rows: 1
+
+   * - Crossing
+     - MOSFET models
+     - Resistors and MIM capacitors
+     - vdd (V)
+     - Temperature (°C)
+   * - ss_cold
+     - ss
+     - high R, high C
+     - 1.71
+     - −40
+   * - ff_hot_low
+     - ff
+     - low R, low C
+     - 1.71
+     - 125
+   * - ss_rc_low
+     - ss
+     - low R, low C
+     - 1.71
+     - 125
+   * - ff_rc_high
+     - ff
+     - high R, high C
+     - 1.89
+     - −40
+
+The block sections quote ss_cold and ff_hot_low as "ss, 1.71 V, −40 °C" and "ff, 1.71 V, 125 °C". The last full ``make crossings`` run predates the mirrored ring, the present pump and the tracking cell. Since then the oscillator bench has run at ss_cold and ff_hot_low (commit 48292ad) and the pump bench at ss_cold (commit cadd3f9), and ss_rc_low and ff_rc_high have no current figure. What the crossings miss is listed in ``signoff/pending`` under ``corner_crossings``.
+
+Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or the model. The divider's four 2/3 cells and the retiming flop are drawn, and every bench that holds them (the divider bench and the transistor loop) simulates their extracted netlists. Every other block is simulated from its schematic. The loop model is fitted at each corner by the blocks bench from the blocks' own decks, and its figures say so. Figures from ``signoff sim`` runs come from the same benches that ``signoff run`` judges in CI. The clean-clone CI run of commit 843d9ab, which the README also quotes, is called the CI run below.
 
 Operation
 ---------
@@ -15,62 +79,467 @@ The word that the MASH registers on the falling edge after div_clk edge k sets t
 Ports of the loop top
 ---------------------
 
+``spice/clamod_top.spice`` holds every analog block. Its digital pins swing from vss to vdd and are meant to face the kit's standard cells. The loop bench drives the reference through a sky130_fd_sc_hd__inv_1 and every logic output into the top through a sky130_fd_sc_hd__buf_1, and it takes div_clk, fb, early and track_end into the logic through one sky130_fd_sc_hd__buf_1 each. The logic's outputs change a kit flop's clock-to-output after their clock.
+
 .. list-table::
    :header-rows: 1
 
    * - Port
      - Direction
+     - Level
      - Function
    * - ref
      - in
-     - 50 MHz reference, into a kit inverter
+     - CMOS
+     - 50 MHz reference to the PFD and the BB flop, from a kit inverter
    * - en
      - in
+     - CMOS
      - bias and oscillator enable
    * - band0 to band3
      - in
+     - CMOS
      - oscillator band, 0 is the fastest
    * - icode0 to icode3
      - in
+     - CMOS
      - pump current, Icp = 40 µA + 8 µA·icode
    * - bleed0 to bleed4
      - in
+     - CMOS
      - bleed DAC, bleed4 the sign (1 sinks from vctrl), LSB 0.02% of Icp
    * - hold
      - in
+     - CMOS
      - parks vctrl and vtrack at vhold
    * - p0 to p3
      - in
-     - divider modulus, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0
+     - CMOS
+     - divider modulus, N = 16 + 8·p3 + 4·p2 + 2·p1 + p0, changed on div_clk's falling edge
    * - code0 to code7
      - in
-     - DTC code
+     - CMOS
+     - DTC code, changed on fb's falling edge
    * - div_clk
      - out
+     - CMOS
      - retimed divider output, 3 to 5 ns high
    * - fb
      - out
+     - CMOS
      - DTC output, also the logic's dtc_clk
    * - early
      - out
+     - CMOS
      - bang-bang sign, 1 when fb came first
    * - track_end
      - out
+     - CMOS, asynchronous
      - tracking path near the end of its range (vtrack more than 0.15 of vdd from vhold)
    * - mon_clk
      - out
+     - CMOS
      - oscillator divided by 16
    * - clk_out
      - out
-     - output clock into 100 fF
+     - CMOS
+     - output clock, into 100 fF in every bench
    * - vctrl
      - inout
-     - control voltage, brought out to preset and probe it
+     - analog
+     - control voltage on the loop filter, brought out to preset and probe it
+   * - vdd
+     - supply
+     - 1.71 to 1.89 V
+     - every block
+   * - vss
+     - supply
+     - 0 V
+     - every block
+
+Registers
+---------
+
+The logic (``rtl/clamod_logic.sv``) is an APB3 slave on ref_clk with no wait states. Addresses are byte addresses, and every register is 32 bits wide with its unlisted bits reading 0. Sticky flags are cleared by writing one to them (W1C). Every register can be written in every state. How the sequencer, the LMS and the monitor use them is described under "Logic and registers".
+
+.. list-table:: Register map (``rtl/clamod_regs.sv``)
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Access
+     - Reset
+     - Meaning
+   * - 0x00
+     - CTRL
+     - 0
+     - enable
+     - RW
+     - 0
+     - starts the sequencer from BIAS, 0 returns it to OFF
+   * - 0x00
+     - CTRL
+     - 1
+     - band_override
+     - RW
+     - 0
+     - SEARCH takes band_value without counting
+   * - 0x00
+     - CTRL
+     - 5:2
+     - band_value
+     - RW
+     - 0
+     - band used with band_override
+   * - 0x00
+     - CTRL
+     - 6
+     - lms_enable
+     - RW
+     - 1
+     - lets the LMS trim the DTC gain and the bleed in TRACK and LOCKED
+   * - 0x00
+     - CTRL
+     - 7
+     - gain_override
+     - RW
+     - 0
+     - the DTC gain is taken from the GAIN register
+   * - 0x00
+     - CTRL
+     - 8
+     - irq_enable
+     - RW
+     - 0
+     - raises irq while any sticky flag is set
+   * - 0x04
+     - NF
+     - 20:16
+     - nint
+     - RW
+     - 20
+     - integer part of N.F
+   * - 0x04
+     - NF
+     - 15:0
+     - frac
+     - RW
+     - 0
+     - fractional part of N.F in 1/65536. N.F must lie in 18.0 to 22.0, and a valid write restarts the sequencer from BIAS.
+   * - 0x08
+     - STATUS
+     - 0
+     - locked
+     - RO
+     - 0
+     - the lock detector holds lock
+   * - 0x08
+     - STATUS
+     - 1
+     - lock_lost
+     - W1C
+     - 0
+     - lock was lost
+   * - 0x08
+     - STATUS
+     - 2
+     - band_fail
+     - W1C
+     - 0
+     - an end band missed the target by more than REACH + 1 counts
+   * - 0x08
+     - STATUS
+     - 3
+     - cal_fail
+     - W1C
+     - 0
+     - the LMS sat at a bound or its gain wandered while locked
+   * - 0x08
+     - STATUS
+     - 4
+     - monitor_error
+     - W1C
+     - 0
+     - the monitor count missed its target by more than 4
+   * - 0x08
+     - STATUS
+     - 5
+     - bad_nf
+     - W1C
+     - 0
+     - an N.F write outside 18.0 to 22.0 was refused
+   * - 0x08
+     - STATUS
+     - 6
+     - bad_band
+     - W1C
+     - 0
+     - band_override or band_value changed while running
+   * - 0x08
+     - STATUS
+     - 10:8
+     - state
+     - RO
+     - 0
+     - 0 OFF, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 TRACK, 5 LOCKED
+   * - 0x08
+     - STATUS
+     - 11
+     - track_end
+     - W1C
+     - 0
+     - the tracking path reached the end of its range, reads 0 before ACQUIRE
+   * - 0x08
+     - STATUS
+     - 12
+     - track_end_live
+     - RO
+     - 0
+     - the tracking path's flag now, reads 0 before ACQUIRE
+   * - 0x0C
+     - BAND
+     - 3:0
+     - band
+     - RO
+     - 8
+     - band in use
+   * - 0x10
+     - GAIN
+     - 15:0
+     - gain
+     - RW
+     - 0x5000
+     - reads the DTC gain in use and writes the override gain, unsigned 8.8 codes a VCO period (0x5000 is 80.0)
+   * - 0x14
+     - BLEED
+     - 4:0
+     - bleed
+     - RO
+     - 0
+     - bleed in use, sign and magnitude, bit 4 sinks from vctrl
+   * - 0x18
+     - REACH
+     - 7:0
+     - reach
+     - RW
+     - 6
+     - end-band reach in 128-cycle counts (6.25 MHz a count)
+   * - 0x1C
+     - ICODE_LO
+     - 31:0
+     - icode of bands 0 to 7
+     - RW
+     - 0x22222222
+     - 4 bits a band, band 0 in bits 3:0
+   * - 0x20
+     - ICODE_HI
+     - 31:0
+     - icode of bands 8 to 15
+     - RW
+     - 0x22222222
+     - 4 bits a band, band 8 in bits 3:0
+   * - 0x24
+     - MON_COUNT
+     - 15:0
+     - count
+     - RO
+     - 0
+     - sum of the last four 512-cycle reads of mon_clk
+   * - 0x28
+     - MON_TARGET
+     - 15:0
+     - target
+     - RO
+     - 2560
+     - floor(N.F × 128)
+   * - 0x2C
+     - SIGN_BALANCE
+     - 15:0
+     - balance
+     - RO
+     - 0
+     - early minus late over the same reads, two's complement
+
+.. list-table:: Responses to bad register input
+   :header-rows: 1
+
+   * - Input
+     - Response
+   * - N.F below 18.0 or above 22.0, in any state
+     - not taken, bad_nf set, pslverr, the sequencer runs on
+   * - a change of band_override or band_value while running
+     - taken at the next SEARCH, bad_band set, no pslverr
+   * - a write to a read-only register
+     - ignored, pslverr
+   * - an unmapped or unaligned address
+     - reads 0, writes ignored, pslverr
+
+Power by block
+--------------
+
+The loop bench gives the supply power of the whole deck, and the block benches give the power of the blocks that they measure on a supply of their own. The pump, the PFD, the DTC and the BB flop have no power figure of their own.
+
+.. list-table:: Power at tt (schematic, extracted where the divider is drawn)
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+     - Condition
+     - Run
+   * - whole loop
+     - 4.385
+     - N.F = 20.1 (1005 MHz), outbuf into 100 fF, of which 0.011 mW is the kit cells at the logic interface
+     - loop bench, CI run
+   * - oscillator
+     - 2.24
+     - 1 GHz, the ring and its output stage into a 20 fF inverter, from the tuning curves
+     - oscillator bench, CI run
+   * - divider and retiming flop
+     - 0.86
+     - 1.3 GHz input, extracted cells
+     - divider bench, CI run
+   * - output buffer
+     - 0.52, 0.64
+     - 901.5 and 1103.0 MHz, into 100 fF
+     - outbuf bench, CI run
+   * - bias
+     - 0.166
+     - its own supply current
+     - bias bench, CI run
+   * - monitor divider
+     - 0.071
+     - 1 GHz
+     - ``signoff sim signoff/clamod.toml mon_div16 --corner tt`` at commit 9b6715a
+   * - tracking path
+     - 0.008
+     - 4.39 µA while it integrates, and 24.5 µA while hold parks vtrack through its buffer
+     - track bench, CI run
+
+Scaled to 1005 MHz (the divider's share in proportion to its clock, the output buffer's between its two points), the blocks above take about 3.7 mW of the loop's 4.374 mW. The remaining 0.6 mW is the pump's always-on sources and buffers, the PFD, the DTC and the BB flop together. At ss the loop bench gives 3.727 mW in the CI run, and the ff settling run has no power figure, because its stand-ins draw none. The logic is not in these figures, since the benches run it in Icarus.
+
+Area
+----
+
+Only the divider's two 2/3 cell types and the retiming flop are drawn. For the other blocks the table gives the summed device area of the schematic netlists (W·L of every MOSFET, MIM capacitor and resistor, counted per instance), which the blocks bench also sums for its ``device_area_um2`` figure. It is a floor for the layout, because it leaves out wiring, spacing and the wells.
+
+.. list-table:: Area (µm²) from the drawn cells and the schematic netlists at commit 9b6715a
+   :header-rows: 1
+
+   * - Block
+     - MOSFET W·L
+     - MIM
+     - Resistor
+     - Drawn or synthesised
+   * - bias
+     - 257
+     - 1600
+     - 181
+     -
+   * - PFD
+     - 52
+     -
+     -
+     -
+   * - charge pump
+     - 741
+     - 2464
+     - 490
+     -
+   * - loop filter
+     -
+     - 9023
+     - 76
+     -
+   * - oscillator
+     - 214
+     - 1228
+     - 308
+     -
+   * - tracking path
+     - 444
+     - 5035
+     - 455
+     -
+   * - divider, four 2/3 cells
+     - 26
+     -
+     -
+     - 1048 (two div23_tspc of 236, two div23_cmos of 288)
+   * - retiming flop
+     - 13
+     -
+     -
+     - 610
+   * - DTC
+     - 57
+     - 641
+     -
+     -
+   * - bang-bang flop
+     - 6
+     -
+     -
+     -
+   * - monitor divider
+     - 5
+     -
+     -
+     -
+   * - output buffer
+     - 5
+     -
+     -
+     -
+   * - all analog blocks
+     - 1819
+     - 19991
+     - 1510
+     - 1658
+   * - logic, synthesised
+     -
+     -
+     -
+     - 54,297 of standard cells, 5591 cells (``make synth`` at commit 9b6715a, tt Liberty, not placed)
+
+The drawn areas come from ``signoff run signoff/frontend.toml`` (see "Divider layout"). The device sums were taken with ``clamod.fit.device_area`` over ``build/xschem`` and ``spice/``, the same count as the blocks bench's. The loop filter and the tracking path take 70% of the MIM.
+
+DTC gain before and after trim
+------------------------------
+
+The DTC gain g is the number of codes that delays fb by one VCO period. The logic starts from its reset gain of 80.0 codes a period, and the sign-LMS trims it to the DTC at hand. The gain the loop needs is the period divided by the slope of the least-squares line through the DTC's delays over the codes the loop uses at N.F = 20.1. The blocks bench builds the DTC's 256-code table from its deck at each corner, runs the bit-true mirror of the RTL's LMS (``clamod/logic_mirror.py``) in the edge model for 6000 reference cycles at N.F = 20.1 from the reset gain, and averages the gain over the last 1000.
+
+.. list-table:: DTC gain at N.F = 20.1 (blocks bench, model fitted to the schematic and extracted blocks, CI run)
+   :header-rows: 1
+
+   * - Corner
+     - DTC step (ps)
+     - Needed (codes a period)
+     - Before trim, reset gain (error)
+     - After trim in the model (error)
+   * - tt
+     - 14.59
+     - 68.02
+     - 80.00 (+17.6%)
+     - 68.16 (+0.21%)
+   * - ss
+     - 21.45
+     - 46.52
+     - 80.00 (+72.0%)
+     - 46.54 (+0.05%)
+   * - ff
+     - 9.93
+     - 100.04
+     - 80.00 (−20.0%)
+     - 99.99 (−0.05%)
+
+The RTL's LMS converges the same way in the logic bench, which runs the logic in Icarus around the edge model at nominal values. At N.F = 18.3 it took the gain from 80.00 to 91.10 codes a period against 91.07 needed (+0.03%), within 1% for eight monitor reads 139 µs after enable (logic bench, CI run). The transistor loop runs only 1.5 µs, far shorter than the LMS needs, so the loop bench sets the gain from the DTC step of its own preset run (69.29, 47.04 and 101.94 codes a period at tt, ss and ff in the CI run) and holds it.
 
 Blocks
 ------
 
-The block figures below come from ``signoff sim signoff/clamod.toml BENCH --corner C`` on the schematic netlists, except where a table names the extracted divider or a scratch run. The oscillator, divider, DTC, bias and output buffer benches hold rows in ``signoff run``, and the others are characterisation benches with no row yet.
+The block figures below come from ``signoff sim signoff/clamod.toml BENCH --corner C`` on the schematic netlists, except where a table names the extracted divider or a scratch run. Every block bench holds rows in ``signoff run`` except the monitor divider and bang-bang flop benches, which characterise their blocks only. Each block section ends with the schematics of its leaf cells, which ``make schematics`` exports from xschem into ``doc/schematics``.
 
 Oscillator
 ~~~~~~~~~~
@@ -220,6 +689,11 @@ The tuning curves at tt, from the same run, are in ``doc/plots/tuning.png`` (``m
 
 The crossing runs stand outside CI. A first bias with 0.375 of its ΔVgs/R current in ivco widened the ring's rise over temperature to 25.5 to 35.8% at the crossings and took the tracking margin to −10.6 and −16.9%, so ivco is a plain Vgs/R copy (see the design failures).
 
+.. figure:: schematics/vco.png
+   :width: 100%
+
+   The oscillator cell (``xschem/vco.sch``)
+
 Tracking path
 ~~~~~~~~~~~~~
 
@@ -285,6 +759,11 @@ The path is about a thousand times slower than the main loop (a time constant of
 
 The first five rows come from the track bench, where each copy of the cell has its own bias block and vctrl reaches it through 20 kΩ onto the loop filter. Its load on vtrack is a pair of gates that stands in for the ring's tracking input, which is a single gate of a few tens of femtofarads against 10 pF. The other rows come from the blocks bench, which measures the ring against vtrack in three bands in use and the cell's rate, slew, park and flag in a deck of its own, and runs the edge model locked at −40 °C, warmed to 125 °C and given five time constants to settle, on the channels with the largest search offset of each sign.
 
+.. figure:: schematics/track.png
+   :width: 100%
+
+   The tracking path (``xschem/track.sch``)
+
 Divider and retiming flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -337,6 +816,21 @@ The 2/3 cells follow the divide-by-2/3 cell and its cascade in "Circuit-level De
 These figures come from the divider bench under ``signoff run signoff/clamod.toml`` in the clean-clone run that the README names. The divider layout section below sets them beside the schematic's.
 
 The divider bench and the monitor divider bench now clock their cells from the VCO cell on its own bias block, with every other block that sits on vco_out in the loop as its load, and each case finds its band and vctrl in short probes of the same deck. At the ring's real duty (46 to 49% near these frequencies) the retimer's margins at 1.3 GHz are 38.8 and 44.9% of a period at tt, 32.1 and 46.4% at ss and 43.9 and 43.6% at ff (``signoff sim signoff/clamod.toml divider --corner C`` on the branch that made the change, commit d2ddb69, with ss from ``signoff/frontend.toml``), against 34.1 and 44.8% at ss with the old 50% pulse drive. The monitor divider's 1.6 GHz case stays on the old pulse drive at ss, where the ring reaches only 1463 MHz (band 0 at vdd), and the deck says so. At ss, 1.71 V, −40 °C a scratch deck gave band 0 a top near 1160 MHz, so the divider bench's 1.3 GHz case would run there at that frequency; the crossing was not run under signoff. The two benches now take 5 to 7.6 minutes of CPU a corner each, against 4 and 1.4 before.
+
+.. figure:: schematics/div23_tspc.png
+   :width: 100%
+
+   The 2/3 cell with TSPC latches, cells 1 and 2 (``xschem/div23_tspc.sch``)
+
+.. figure:: schematics/div23_cmos.png
+   :width: 100%
+
+   The 2/3 cell with static latches, cells 3 and 4 (``xschem/div23_cmos.sch``)
+
+.. figure:: schematics/retime_ff.png
+   :width: 100%
+
+   The retiming flop (``xschem/retime_ff.sch``)
 
 Divider layout
 ~~~~~~~~~~~~~~
@@ -539,6 +1033,11 @@ The DTC bench runs one transient a code, with a 4 ns div_clk pulse. Each run sto
 
 The code register loads on the falling edge of the DTC's own output, after both edges of a pulse have left it, and the next edge must not enter before the new code has settled. The DTC timing bench (``benches/dtc_timing.sp``) drives the DTC from the extracted retiming flop, clocked at 1.1 GHz, loads it as the loop does, and loads the code through kit flops (sky130_fd_sc_hd__dfrtn_1, the cell that synthesis uses) and the logic's kit buffers after a code-255 pulse. It measures the time until the last bit has settled at the DTC, and how early a bit may settle before an edge and leave that edge's delay within 1 ps of a static code. The least margin to the next edge at modulus 17 is 5.13, 2.18 and 7.20 ns at tt, ss and ff (own row ``dtc_code_settle``, at least 0.5 ns; ``signoff sim ... dtc_timing`` at commit 9e02a58). At ss the last bit settles 12.10 ns after div_clk rises, of which 10.75 ns is the DTC's delay at code 255 and its pulse, and it needs 1.18 ns more before the next edge passes unchanged. At the crossing of ss, 1.71 V and −40 °C the DTC bench and this bench gave no figure: from code 240 up the rising delay (9.3 ns at code 239) outgrows the falling delay by more than the 4 ns pulse, so the pulse dies in the chain. The loop only reaches such codes with a gain above 120 codes a period, which that corner's slow DTC does not give, but the case is listed as open.
 
+.. figure:: schematics/dtc.png
+   :width: 100%
+
+   The DTC (``xschem/dtc.sch``)
+
 Phase detector, charge pump, filter and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -658,6 +1157,41 @@ The pump's balance with the PFD has a deck of its own (``benches/cp_balance.sp``
 
 The pump's hold-sense resistor is 0.35/1400 of res_high_po (1.2 to 1.6 MΩ over the corners), its replica capacitor CRX 22 µm square and the hold buffer's pair 80/0.5, so that the dummy node follows vctrl without peaking (finding R27). The other pump rows above come from ``signoff sim signoff/clamod.toml cp --corner C`` at commit cadd3f9, and the admittance row from scratch .ac decks with the pump, the filter and one oscillator on vctrl at the same commit. The blocks bench's own fit, which CI judges, is in the loop model section. At ss, 1.71 V, −40 °C the pump still nets 8.5% of a locked cycle's charge over 0.5 to 1.2 V and 17.8% out to 0.4 and 1.3 V, against 5 and 10%, and hold from 0 V takes 1005 ns. The cause is the dummy buffer's offset, which follows its input level, and it is listed as a miss.
 
+.. figure:: schematics/nand2_sym.png
+   :width: 100%
+
+   The PFD's symmetric two-input NAND (``xschem/nand2_sym.sch``)
+
+.. figure:: schematics/nand3_sym.png
+   :width: 100%
+
+   The PFD's symmetric three-input NAND (``xschem/nand3_sym.sch``)
+
+.. figure:: schematics/nand4_sym.png
+   :width: 100%
+
+   The PFD's symmetric four-input NAND (``xschem/nand4_sym.sch``)
+
+.. figure:: schematics/cp.png
+   :width: 100%
+
+   The charge pump (``xschem/cp.sch``)
+
+.. figure:: schematics/lpf.png
+   :width: 100%
+
+   The loop filter (``xschem/lpf.sch``)
+
+.. figure:: schematics/bias.png
+   :width: 100%
+
+   The bias block (``xschem/bias.sch``)
+
+.. figure:: schematics/bbpd.png
+   :width: 100%
+
+   The bang-bang flop (``xschem/bbpd.sch``)
+
 Monitor divider and output buffer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -703,6 +1237,16 @@ The monitor divider is four TSPC divide-by-two stages. It divided correctly at 0
      -
 
 With the pull-up sized for the previous ring (2.5 µm, whose output was high for 41 to 44%), clk_out read 55.7% at tt. The earlier bench, which drove the buffer from an ideal 50% pulse through two inverters, had read 49.9% at tt and hid the ring's own duty.
+
+.. figure:: schematics/tspc_div2.png
+   :width: 100%
+
+   The monitor divider's TSPC divide-by-two stage (``xschem/tspc_div2.sch``)
+
+.. figure:: schematics/outbuf.png
+   :width: 100%
+
+   The output buffer (``xschem/outbuf.sch``)
 
 Closed loop on transistors
 --------------------------
@@ -819,88 +1363,7 @@ The reset values of REACH and of the icode table are the chip's own calibration 
 
 The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every 512 cycles, and compares the sum of the last four reads with N.F × 128. It flags monitor_error beyond 4 counts. Its reads are held cleared from an N.F write or enable until TRACK begins, and it compares only once four reads lie wholly after that.
 
-.. list-table:: Registers (APB3, PCLK = ref_clk, no wait states; sticky flags are cleared by writing one)
-   :header-rows: 1
-
-   * - Address
-     - Name
-     - Bits
-     - Reset
-     - Access
-   * - 0x00
-     - CTRL
-     - [0] enable, [1] band_override, [5:2] band_value, [6] lms_enable, [7] gain_override, [8] irq_enable
-     - 0x40
-     - RW
-   * - 0x04
-     - NF
-     - [20:16] nint, [15:0] frac, 18.0 to 22.0
-     - 20.0
-     - RW, a valid write restarts from BIAS
-   * - 0x08
-     - STATUS
-     - [0] locked, [1] lock_lost, [2] band_fail, [3] cal_fail, [4] monitor_error, [5] bad_nf, [6] bad_band, [7] reads 0, [10:8] state (0 OFF, 1 BIAS, 2 SEARCH, 3 ACQUIRE, 4 TRACK, 5 LOCKED), [11] track_end (sticky), [12] track_end live level; bits 11 and 12 read 0 outside ACQUIRE, TRACK and LOCKED
-     - 0
-     - [6:1] and [11] W1C, others RO
-   * - 0x0C
-     - BAND
-     - [3:0] band in use
-     - 8
-     - RO
-   * - 0x10
-     - GAIN
-     - [15:0] gain in use, 8.8 codes a period; a write sets the override word
-     - 80.0
-     - RW
-   * - 0x14
-     - BLEED
-     - [4:0] bleed in use, sign and magnitude, bit 4 sinks
-     - 0
-     - RO
-   * - 0x18
-     - REACH
-     - [7:0] end-band reach in 128-cycle counts (6.25 MHz each)
-     - 6
-     - RW
-   * - 0x1C
-     - ICODE_LO
-     - icode of bands 0 to 7, 4 bits each, band 0 in [3:0]
-     - 0x22222222
-     - RW
-   * - 0x20
-     - ICODE_HI
-     - icode of bands 8 to 15
-     - 0x22222222
-     - RW
-   * - 0x24
-     - MON_COUNT
-     - [15:0] sum of the last four 512-cycle reads
-     - 0
-     - RO
-   * - 0x28
-     - MON_TARGET
-     - [15:0] floor(N.F × 128)
-     - 2560
-     - RO
-   * - 0x2C
-     - SIGN_BALANCE
-     - [15:0] early minus late over the same reads, two's complement
-     - 0
-     - RO
-
-.. list-table:: Responses to bad register input
-   :header-rows: 1
-
-   * - Input
-     - Response
-   * - N.F below 18.0 or above 22.0, in any state
-     - not taken, bad_nf set, pslverr, the sequencer runs on
-   * - a change of band_override or band_value while running
-     - taken at the next SEARCH, bad_band set, no pslverr
-   * - a write to a read-only register
-     - ignored, pslverr
-   * - an unmapped or unaligned address
-     - reads 0, writes ignored, pslverr
+The register map and the responses to bad register input are given under "Registers" above.
 
 Logic bench
 ~~~~~~~~~~~

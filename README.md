@@ -13,6 +13,27 @@ ref ─► inv ─┬───────────────────�
 
 Leaf cells are xschem schematics in `xschem/`, the hierarchy above them is SPICE in `spice/`, the logic is SystemVerilog in `rtl/`, and the benches are ngspice decks in `benches/` or Python command benches in the `clamod` package. The divider's 2/3 cells and the retiming flop are drawn in Magic by `layout/frontend.py` (`make layout`).
 
+## Blocks
+
+Each block has its schematic, its bench and a section of `doc/datasheet.rst`. A bench in parentheses is its name in `signoff/clamod.toml`, run alone as `signoff sim signoff/clamod.toml NAME --corner C`. `make schematics` exports every leaf cell's schematic as a picture in `doc/schematics`, which the datasheet shows in the block's section.
+
+| Block | Schematic | Bench | Datasheet section |
+|---|---|---|---|
+| Bias | `xschem/bias.sch` | `benches/bias.sp` (bias) | Phase detector, charge pump, filter and bias |
+| PFD | `spice/pfd.spice` on `xschem/nand2_sym.sch`, `nand3_sym.sch` and `nand4_sym.sch` | `benches/pfd.sp` (pfd) | Phase detector, charge pump, filter and bias |
+| Charge pump | `xschem/cp.sch` | `benches/cp.sp` (cp), `benches/cp_balance.sp` (cp_balance) | Phase detector, charge pump, filter and bias |
+| Loop filter | `xschem/lpf.sch` | `python3 -m clamod.bench blocks` (blocks) | Phase detector, charge pump, filter and bias |
+| Oscillator | `xschem/vco.sch` | `benches/oscillator.sp` (oscillator) | Oscillator |
+| Tracking path | `xschem/track.sch` | `benches/track.sp` (track), blocks | Tracking path |
+| Divider | `spice/divider.spice` on `xschem/div23_tspc.sch` and `div23_cmos.sch` (drawn) | `benches/divider.sp` (divider) | Divider and retiming flop, Divider layout |
+| Retiming flop | `xschem/retime_ff.sch` (drawn) | `benches/divider.sp` (divider) | Divider and retiming flop, Divider layout |
+| DTC | `xschem/dtc.sch` | `benches/dtc.sp` (dtc), `benches/dtc_timing.sp` (dtc_timing) | DTC, DTC gain before and after trim |
+| Bang-bang flop | `xschem/bbpd.sch` | `benches/bbpd.sp` (bbpd) | Phase detector, charge pump, filter and bias |
+| Monitor divider | `spice/mon_div16.spice` on `xschem/tspc_div2.sch` | `benches/mon_div16.sp` (mon_div16) | Monitor divider and output buffer |
+| Output buffer | `xschem/outbuf.sch` | `benches/outbuf.sp` (outbuf) | Monitor divider and output buffer |
+| Logic | `rtl/clamod_logic.sv` and its modules | `python3 -m clamod.logic_bench` (logic) | Registers, Logic and registers |
+| Loop | `spice/clamod_top.spice` | `python3 -m clamod.bench loop` (loop), `python3 -m clamod.bench blocks` (blocks) | Closed loop on transistors, Loop model and the blocks bench |
+
 ## Results
 
 The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The loop rows below come from the clean-clone CI run of commit 843d9ab (`bash .ci/run` with an empty HOME, exit 0 after about 90 minutes: SIGNOFF OPEN clamod, 71 of 83 spec items with every miss on the pending list and 3 of 3 faults caught, SIGNOFF PASS frontend). The loop starts in lock; ff uses the two-run form, so its figures come from the settling run on stand-ins fitted at ff, beside ten cycles of the whole deck.
@@ -68,23 +89,6 @@ The plan's budgets that a bench measures are the project's own rows in `signoff/
 
 Three planted slips, each a patch that a `[[fault]]` entry applies to a copy, must be caught in the same run: the bias resistor drawn ten times wide (bias bench, `bias_current`), the filter resistor drawn half as wide (blocks bench, `bandwidth_high`, 5.86 to 7.02 MHz), and the LMS pairing each sign with the residue one edge early (logic bench). The frontend configuration plants a layout fault of its own: the two tracks under clk in div23_tspc written the wrong way round, so that three latch nodes run beside clk, which its clock coupling row (`tspc_clk_coupling`, at most 0.8 fF) catches.
 
-| Block | Schematic | Bench | Datasheet section |
-|---|---|---|---|
-| Bias | `xschem/bias.sch` | `benches/bias.sp` | Phase detector, charge pump, filter and bias |
-| PFD | `spice/pfd.spice` on `xschem/nand*_sym.sch` | `benches/pfd.sp` | same |
-| Charge pump | `xschem/cp.sch` | `benches/cp.sp`, `benches/cp_balance.sp` | same |
-| Loop filter | `xschem/lpf.sch` | blocks bench | Loop model and the blocks bench |
-| Oscillator | `xschem/vco.sch` | `benches/oscillator.sp` | Oscillator |
-| Tracking path | `xschem/track.sch` | `benches/track.sp`, blocks bench | Tracking path |
-| Divider | `spice/divider.spice` on `xschem/div23_*.sch` (drawn) | `benches/divider.sp` | Divider and retiming flop |
-| Retiming flop | `xschem/retime_ff.sch` (drawn) | `benches/divider.sp` | same |
-| DTC | `xschem/dtc.sch` | `benches/dtc.sp`, `benches/dtc_timing.sp` | DTC |
-| Bang-bang flop | `xschem/bbpd.sch` | `benches/bbpd.sp` | Phase detector, charge pump, filter and bias |
-| Monitor divider | `spice/mon_div16.spice` on `xschem/tspc_div2.sch` | `benches/mon_div16.sp` | Monitor divider and output buffer |
-| Output buffer | `xschem/outbuf.sch` | `benches/outbuf.sp` | same |
-| Logic | `rtl/clamod_logic.sv` and its modules | logic bench (`python3 -m clamod.logic_bench`) | Logic and registers |
-| Loop | `spice/clamod_top.spice` | loop and blocks benches (`python3 -m clamod.bench`) | Closed loop on transistors |
-
 The loop deck holds 962 MOSFETs in the blocks and 62 in the kit buffers at the logic interface. It starts in lock, from a state run of its feedback path, with the reference answering the deck's own first fb edges. Its 1.5 µs run took 46.1 and 41.9 minutes of CPU at tt and ss on a loaded machine, so ff, whose run took over 30 minutes, uses the specification's two-run form: ten cycles of the whole deck (7.75 minutes) and a settling run with the oscillator and dividers as stand-ins fitted at ff (12.8 minutes). `make crossings` runs each block's shortest bench at the crossings of the specification's ranges; its figures are in the datasheet.
 
 The tuning curves at tt (`make plots`):
@@ -126,7 +130,7 @@ These benches take about 92 minutes at tt alone, so with ss, ff and the loop `ma
 
 ### Tests that need the kit
 
-The corner-header tests in `tests/test_loopdeck.py` read the sky130A models under `PDK_ROOT` and fail with a message when they are missing. `tests/test_mash.py` and `tests/test_logic_mirror.py` need Icarus Verilog (and ngspice for the d_cosim deck) on the path and fail with a message when a tool is missing. No other unit test needs the kit.
+The corner-header tests in `tests/test_loopdeck.py` read the sky130A models under `PDK_ROOT` and fail with a message when they are missing. `tests/test_mash.py` and `tests/test_logic_mirror.py` need Icarus Verilog (and ngspice for the d_cosim deck) on the path and fail with a message when a tool is missing. `tests/test_schematics.py` exports the loop filter's schematic with xschem and the kit's xschemrc, and fails with a message when either is missing. No other unit test needs the kit.
 
 ## Tools
 
