@@ -376,6 +376,112 @@ The logic (``rtl/clamod_logic.sv``) is an APB3 slave on ref_clk with no wait sta
    * - an unmapped or unaligned address
      - reads 0, writes ignored, pslverr
 
+Results
+-------
+
+The table gives every row of the specification from the CI run, at tt, ss and ff in that order. "Model" marks a figure of the edge model fitted by the blocks bench, and every other figure comes from transistors. The plan's budgets that a bench measures are the project's own rows in ``signoff/clamod.toml``, and the block sections give them.
+
+.. list-table:: Specification rows (CI run)
+   :header-rows: 1
+
+   * - Row
+     - Figure at tt, ss, ff
+     - Limit
+     - Status
+     - Bench
+   * - osc_low, osc_high
+     - 432, 394, 524 MHz and 1608, 1327, 2068 MHz
+     - at most 900, at least 1100 MHz
+     - met
+     - oscillator
+   * - band_overlap
+     - 12.1, 11.5, 13.4%
+     - at least 5%
+     - met
+     - oscillator
+   * - divider_moduli, divider_sequence
+     - 0 miscounted (moduli at ss only)
+     - 0
+     - met
+     - divider, extracted
+   * - dtc_range
+     - 3.72, 5.47, 2.53 ns
+     - at least 2.3 ns
+     - met
+     - dtc
+   * - dtc_inl
+     - 6.43, 3.98, 5.24, 3.99 and 3.99 ps over five mismatch samples at tt
+     - at most 5 ps
+     - missed at two samples
+     - dtc
+   * - bandwidth_low, bandwidth_high
+     - 2.66 to 3.11, 2.26 to 3.07, 3.01 to 3.43 MHz
+     - 1.5 to 4.5 MHz
+     - met
+     - blocks, model
+   * - phase_margin
+     - 72.1, 72.8, 69.9°
+     - at least 55°
+     - met
+     - blocks, model
+   * - jitter
+     - not built
+     - at most 15 ps rms at ss
+     - open
+     -
+   * - spur
+     - not built
+     - at most −35 dBc
+     - open
+     -
+   * - cold_start
+     - 17.84, 18.56, 17.84 µs
+     - at most 20 µs
+     - met
+     - blocks, model
+   * - monitor_detect, monitor_quiet
+     - 1216, 1344, 1216 cycles and 0 false flags
+     - at most 2048 cycles, 0
+     - met
+     - blocks, model and RTL
+   * - dtc_gain_untrimmed, dtc_gain_trimmed
+     - +17.6, +72.0, −20.0% and +0.21, +0.05, −0.05%
+     - reported
+     -
+     - blocks, model
+   * - area
+     - 23,321 µm² of devices
+     - reported
+     -
+     - blocks
+   * - lock_frequency, lock_phase
+     - 15.7, 14.8, 23.8 ppm and 40.4, 39.8, 37.1 ps
+     - at most 100 ppm, 100 ps
+     - inside the limits, not counted while ``loop_settled_frequency`` is missed
+     - loop (ff from the settling run)
+   * - model_agreement
+     - refused at tt, 14.5% at ss, 22.5% at ff
+     - at most 20%
+     - open
+     - loop and blocks, model
+   * - power
+     - 4.385 mW at tt
+     - at most 20 mW
+     - met
+     - loop
+   * - logic_bench, logic_reset
+     - 0 failed cases, 0 unknown outputs
+     - 0
+     - met
+     - logic
+   * - flow rows
+     - not built
+     - 0 routing violations, setup and hold slack at least 0
+     - open
+     -
+
+At tt the model comparison is refused because edges 6 to 9, just before the step, reach 33.6 ps against ±30 ps. Every open row is listed in ``signoff/pending`` with its reason.
+
 Power by block
 --------------
 
