@@ -134,7 +134,7 @@ The corner-header tests in `tests/test_loopdeck.py` read the sky130A models unde
 
 ## Tools
 
-The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys (for `make synth`), OpenSTA (for `make sta-divclk`), the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (cocotb among them, for the logic bench). `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells.
+The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys (for `make synth`), OpenSTA (for `make sta-divclk`), the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (cocotb among them, for the logic bench). `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells. `make schematics` draws its pictures with cairosvg, which needs the cairo library that xschem already links, and no display.
 
 ## Commands
 
