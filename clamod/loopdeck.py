@@ -154,6 +154,24 @@ def _kick(prefix, node, vdd):
     return f"v({prefix}vco_out)=0"
 
 
+# The DTC's switched plates float when their unit is off and keep whatever charge the
+# operating point leaves. With div_clk high there, the first fall drives them to about -0.6 V,
+# and they creep back over microseconds, moving the delay of every code by up to 20 ps. At rest
+# (input low) a plate sits at 0 V, so every deck starts the DTC there.
+def dtc_rest(files, instances):
+    """.ic entries that start each named DTC instance at rest: loaded nodes and plates at 0 V."""
+    text = Path(files.cells).read_text()
+    found = re.search(r"^\.subckt\s+dtc\s.*?^\.ends", text, re.S | re.M | re.I)
+    if not found:
+        raise ValueError(f"{files.cells} holds no dtc subcircuit")
+    nodes = {word for line in found.group(0).splitlines()[1:]
+             if line[:1].upper() in ("X", "C", "M") for word in line.split()[1:]}
+    rest = sorted(node for node in nodes if re.fullmatch(r"n\d+|s\d+_\d+", node))
+    if not any(re.fullmatch(r"s\d+_\d+", node) for node in rest):
+        raise ValueError("the DTC cell has no switched plates named s<stage>_<bit>")
+    return " ".join(f"v({instance}.{node})=0" for instance in instances for node in rest)
+
+
 def _bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
@@ -261,11 +279,11 @@ def loop_deck(setup, files, title):
 
 # preset deck: oscillator with its real loads, and the DTC at both ends of its range
 
-def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, vco_kick=""):
+def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, vco_kick="", high_code=255):
     """One ngspice run that steps the band, vctrl and vtrack sources and writes a raw file for each step.
 
     band_runs is a list of (label, band, vctrl, vtrack). The divider counts 20 and the DTCs at
-    codes 0 and 255 take the retimed div_clk, so every run also gives the DTC step.
+    code 0 and at high_code take the retimed div_clk, so every run also gives the DTC step.
     """
     lines = [f"* {title}"]
     lines.extend(_includes(files))
@@ -291,15 +309,18 @@ def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, v
     lines.append("Cmon mon_clk 0 2f")
     lines.append("xin_div_clk div_clk 0 0 vdd vdd div_clk_l sky130_fd_sc_hd__buf_1")
 
-    lines.append("\n* DTC at both ends, each loaded by a kit buffer")
+    lines.append(f"\n* DTC at codes 0 and {high_code}, each loaded by a kit buffer")
+    if not 0 < high_code <= 255:
+        raise ValueError(f"DTC code {high_code} is outside 1 to 255")
     low = " ".join(["0"] * 8)
-    high = " ".join(["vdd"] * 8)
+    high = " ".join("vdd" if (high_code >> bit) & 1 else "0" for bit in range(8))
     lines.append(f"xdtc_low div_clk {low} fb_low vdd 0 dtc")
     lines.append(f"xdtc_high div_clk {high} fb_high vdd 0 dtc")
     lines.append("xload_low fb_low 0 0 vdd vdd fb_low_l sky130_fd_sc_hd__buf_1")
     lines.append("xload_high fb_high 0 0 vdd vdd fb_high_l sky130_fd_sc_hd__buf_1")
 
     lines.append("\n.ic " + _kick("", vco_kick, vdd))
+    lines.append(".ic " + dtc_rest(files, ("xdtc_low", "xdtc_high")))
     lines.append(".options method=trap")
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -373,6 +394,7 @@ def snapshot_deck(files, setup, run_time, title, raw, reference_fall=15e-9, save
         lines.append(f"xout_code{bit} 0 0 0 vio vio code{bit} sky130_fd_sc_hd__buf_1")
 
     lines.append("\n.ic " + _kick("", setup.vco_kick, setup.vdd))
+    lines.append(".ic " + dtc_rest(files, ("xdtc",)))
     lines.append(".options method=trap")
     lines.append(f".tran 10p {run_time:.4e} {saved_from:.4e} {setup.max_step:.4e}")
     lines.append(".control")

@@ -23,26 +23,26 @@ class PresetRuns:
         self.vdd = vdd
         self.max_step = max_step
         self.frequencies = {}
-        self.dtc_steps = []
+        self.dtc_steps = {}
         self.dtc_bases = []
         self.retime_delays = []
         self.vhold = None
         self.seconds = 0.0
 
-    def frequency(self, band, vctrl=None, with_dtc=False, vtrack=None):
+    def frequency(self, band, vctrl=None, with_dtc=False, vtrack=None, dtc_code=255):
         vctrl = self._level(vctrl)
         vtrack = self._level(vtrack)
         key = (band, round(vctrl, 4), round(vtrack, 4))
         if key in self.frequencies and not with_dtc:
             return self.frequencies[key]
-        label = f"band{band}_{vctrl:.3f}_{vtrack:.3f}"
+        label = f"band{band}_{vctrl:.3f}_{vtrack:.3f}" + ("" if dtc_code == 255 else f"_code{dtc_code}")
         run_time = 45e-9 if with_dtc else 20e-9
         deck = self.directory / f"preset_{label}.sp"
         deck.write_text(loopdeck.preset_deck(self.files, self.vdd, [(label, band, vctrl, vtrack)],
                                              f"clamod loop preset, band {band} at {vctrl:.3f} V, "
                                              f"vtrack {vtrack:.3f} V",
                                              run_time=run_time, max_step=self.max_step,
-                                             vco_kick=self.vco_kick))
+                                             vco_kick=self.vco_kick, high_code=dtc_code))
         self.seconds += run_ngspice(deck, self.directory, f"preset_{label}")
         data = waveform.read_raw(self.directory / f"preset_{label}.raw")
         timebase = waveform.vector(data, "time")
@@ -59,7 +59,7 @@ class PresetRuns:
             vco = edges("v(vco_out)")
             divided = edges("v(div_clk)")
             for edge, low_edge, high_edge in dtc_pairs(divided, low, high, timebase[-1]):
-                self.dtc_steps.append((high_edge - low_edge) / 255)
+                self.dtc_steps.setdefault(dtc_code, []).append((high_edge - low_edge) / dtc_code)
                 self.dtc_bases.append(low_edge - edge)
             for edge in divided:
                 before = vco[vco < edge]
@@ -71,6 +71,21 @@ class PresetRuns:
         if value is not None:
             return float(value)
         return PRESET_VCTRL if self.vhold is None else self.vhold
+
+
+def used_codes(step, target_hz):
+    """The top DTC code that the channel's MASH asks for, two VCO periods in steps."""
+    return int(min(255, max(1, round(2 / target_hz / step))))
+
+
+def _median_step(runs, code):
+    steps = runs.dtc_steps.get(code, [])
+    if not steps:
+        raise BenchError(f"the preset run with the DTC at code {code} gave no DTC delay")
+    step = float(np.median(steps))
+    if step <= 0:
+        raise BenchError(f"DTC delay falls with code ({step * 1e12:.2f} ps a code up to {code})")
+    return step
 
 
 def dtc_pairs(divided, low, high, stop):
@@ -112,12 +127,12 @@ def measure_presets(directory, files, setup, vdd, band=None, vctrl=None, step=No
     target = setup.target_hz
     runs.frequency(8 if band is None else band, with_dtc=True)
     if step is None:
-        if not runs.dtc_steps:
-            raise BenchError("the preset run gave no DTC delay")
-        step = float(np.median(runs.dtc_steps))
-        if step <= 0:
-            raise BenchError(f"DTC delay falls with code ({step * 1e12:.2f} ps a code)")
-        log(f"DTC step {step * 1e12:.3f} ps from {len(runs.dtc_steps)} edges")
+        step = _median_step(runs, 255)
+        used = used_codes(step, target)
+        runs.frequency(8 if band is None else band, with_dtc=True, dtc_code=used)
+        full, step = step, _median_step(runs, used)
+        log(f"DTC step {step * 1e12:.3f} ps over codes 0 to {used}, the codes the channel uses, "
+            f"from {len(runs.dtc_steps[used])} edges ({full * 1e12:.3f} ps over 0 to 255)")
     vhold = runs.vhold
     if not WINDOW[0] < vhold < WINDOW[1]:
         raise BenchError(f"vhold of {vhold:.3f} V lies outside the control window")

@@ -189,23 +189,30 @@ def test_deck_ties_codes_and_buffers_logic(tmp_path):
 
 # presets
 
+def fake_step(code):
+    """Mean DTC step from code 0 to code: 12.5 ps, bowed up by 0.01% a code."""
+    return 12.5e-12 * (1 + 1e-4 * code)
+
+
 class FakeRuns:
     """Bands 50 MHz apart, band 0 fastest, 200 MHz/V, the ring scaled by 0.77/V of vtrack; vhold
-    0.85 V and a 12.5 ps DTC step."""
+    0.85 V and a bowed DTC of about 12.5 ps a step."""
 
     def __init__(self, *arguments):
-        self.dtc_steps = []
+        self.dtc_steps = {}
         self.frequencies = {}
         self.seconds = 0.0
         self.asked = []
+        self.codes = []
         self.vhold = 0.85
 
-    def frequency(self, band, vctrl=None, with_dtc=False, vtrack=None):
+    def frequency(self, band, vctrl=None, with_dtc=False, vtrack=None, dtc_code=255):
         vctrl = self.vhold if vctrl is None else vctrl
         vtrack = self.vhold if vtrack is None else vtrack
         self.asked.append(band)
         if with_dtc:
-            self.dtc_steps = [12.5e-12, 12.4e-12, 12.6e-12]
+            self.codes.append(dtc_code)
+            self.dtc_steps[dtc_code] = [fake_step(dtc_code) * factor for factor in (1.0, 0.99, 1.01)]
         value = (1.4e9 - 50e6 * band + 200e6 * (vctrl - 0.85)) * (1 + 0.77 * (vtrack - 0.85))
         self.frequencies[(band, round(vctrl, 4), round(vtrack, 4))] = value
         return value
@@ -223,7 +230,54 @@ def test_presets_pick_nearest_band_and_vtrack(monkeypatch, target, band, vtrack)
     assert found_band == band
     assert found_vctrl == pytest.approx(0.85, abs=1e-9)
     assert found_vtrack == pytest.approx(vtrack, abs=1e-6)
-    assert step == pytest.approx(12.5e-12)
+    used = round(2 / target / fake_step(255))
+    assert step == pytest.approx(fake_step(used), rel=1e-9)
+    assert step < fake_step(255) - 0.1e-12
+
+
+def test_presets_take_the_step_over_the_codes_used(monkeypatch):
+    monkeypatch.setattr(presets, "PresetRuns", FakeRuns)
+    monkeypatch.setattr(loopdeck.LoopSetup, "target_hz", property(lambda self: 1.005e9))
+    runs = FakeRuns()
+    presets.measure_presets(Path("."), None, loopdeck.LoopSetup(), 1.8, runs=runs)
+    assert runs.codes == [255, round(2 / 1.005e9 / fake_step(255))]
+    assert presets.used_codes(21.15e-12, 1.005e9) == 94
+    assert presets.used_codes(1e-12, 1.005e9) == 255
+
+
+DTC_CELL = """.subckt dtc in code0 code1 out vdd vss
+XM1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2
+XM5 s1_7 code1 vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=10.92
+XC1 n1 s1_7 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
+XC2 n2 s2_0 sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 MF=1
+.ends
+"""
+
+
+def test_dtc_starts_at_rest(tmp_path):
+    cells = tmp_path / "c"
+    cells.write_text(".subckt other a b\nXM1 s9_9 a b b nfet\n.ends\n" + DTC_CELL)
+    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=cells, kit_cells=tmp_path / "k",
+                               hierarchy={}, top=tmp_path / "t")
+    assert loopdeck.dtc_rest(files, ("xa", "xb")) == (
+        "v(xa.n1)=0 v(xa.n2)=0 v(xa.s1_7)=0 v(xa.s2_0)=0 v(xb.n1)=0 v(xb.n2)=0 v(xb.s1_7)=0 v(xb.s2_0)=0")
+    cells.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(ValueError):
+        loopdeck.dtc_rest(files, ("xa",))
+    cells.write_text(DTC_CELL.replace("s1_7", "p1").replace("s2_0", "p2"))
+    with pytest.raises(ValueError):
+        loopdeck.dtc_rest(files, ("xa",))
+
+
+def test_preset_deck_sets_the_high_code(tmp_path):
+    (tmp_path / "c").write_text(DTC_CELL)
+    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
+                               hierarchy={}, top=tmp_path / "t", vvp=tmp_path / "m.vvp")
+    deck = loopdeck.preset_deck(files, 1.8, [("x", 8, 0.85, 0.85)], "test", high_code=94)
+    assert "xdtc_high div_clk 0 vdd vdd vdd vdd 0 vdd 0 fb_high vdd 0 dtc" in deck
+    assert ".ic v(xdtc_low.n1)=0" in deck and "v(xdtc_high.s1_7)=0" in deck
+    with pytest.raises(ValueError):
+        loopdeck.preset_deck(files, 1.8, [("x", 8, 0.85, 0.85)], "test", high_code=0)
 
 
 def test_presets_refuse_vtrack_outside_its_range(monkeypatch):
