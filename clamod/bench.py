@@ -445,6 +445,7 @@ def blocks_command(arguments):
     figures.update(timed("DTC gain", blocks.dtc_gain_figures, block_tables))
     figures.update(timed("drift", blocks.drift_figures, block_tables, extras["drift_curves"]))
     figures.update(timed("monitor", blocks.monitor_figures, directory / "tables.json", directory))
+    figures.update(timed("jitter", blocks.jitter_figure, decks, block_tables, netlist, corner))
 
     # block figures, for the datasheet
     lsb = block_tables.dtc_lsb

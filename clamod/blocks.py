@@ -1251,6 +1251,17 @@ def settle_figure(block_tables, channels=CHANNELS, seed=SETTLE_SEED):
 
 # monitor rows
 
+def jitter_figure(decks, block_tables, netlist, corner):
+    """The jitter estimate at N.F 20.1 in the band and with the gain that the chip has there."""
+    from clamod import jitter
+    if corner not in jitter.CORNERS:
+        log(f"jitter estimate skipped at {corner}, since its row is at {', '.join(jitter.CORNERS)} alone")
+        return {}
+    band, factor = tracked_band(block_tables, jitter.NF)
+    return jitter.jitter_figures(decks, block_tables, netlist, band, factor, RESET_ICODES[band],
+                                 _gain_word(block_tables, jitter.NF))
+
+
 def monitor_figures(tables_path, directory):
     """The monitor's detection and quiet figures from the RTL in cocotb around the model."""
     from clamod import logic_cases
