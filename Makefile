@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst %,build/layout/%.mag,div23_tspc div23_cmos retime_ff)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := build/python-packages.stamp
 
-.PHONY: all netlists layout extracted rtl unit test signoff loop loop-dtc-off plots crossings clean
+.PHONY: all netlists layout extracted rtl unit test signoff loop loop-dtc-off plots phase-noise crossings clean
 
 # Python packages of the benches, plots and tests
 $(PACKAGES): requirements.txt
@@ -71,6 +71,11 @@ plots: all $(PACKAGES)
 	signoff sim signoff/clamod.toml oscillator --corner tt
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) layout/plot.py
+
+# Phase noise by source from the blocks bench's jitter estimate at ss
+phase-noise: all extracted $(PACKAGES)
+	signoff sim signoff/clamod.toml blocks --corner ss --out build/blocks_ss
+	$(PYTHON) -m clamod.jitter plot build/blocks_ss/spec/blocks/ss/jitter.json doc/plots/phase_noise.png
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # A failing bench does not stop the others; every run's figures and verdict land in one log.

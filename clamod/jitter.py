@@ -633,7 +633,9 @@ def _smooth(frequency, psd):
     cumulative = np.concatenate([[0.0], np.cumsum((psd[1:] + psd[:-1]) / 2 * np.diff(frequency))])
     centres = np.concatenate([[frequency[0]], (frequency[1:] + frequency[:-1]) / 2])
     area = np.interp(edges, centres, cumulative)
-    return np.maximum(np.diff(area) / np.diff(edges), 0.0)
+    binned = np.maximum(np.diff(area) / np.diff(edges), 0.0)
+    narrow = np.diff(edges) < 2 * (frequency[1] - frequency[0])
+    return np.where(narrow, np.interp(grid, frequency, psd), binned)
 
 
 def _printed(text, name):
@@ -650,7 +652,7 @@ def plot(record_path, png):
 
     record = json.loads(Path(record_path).read_text())
     frequency = np.asarray(record["frequency"])
-    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=80)
     for name, source in sorted(record["sources"].items(), key=lambda item: -item[1]["jitter_ps"]):
         axes.semilogx(frequency, source["dbc"], linewidth=1.1,
                       linestyle="--" if name == "vref line" else "-",
@@ -659,13 +661,13 @@ def plot(record_path, png):
                   label=f"total ({record['jitter_ps']:.2f} ps rms)")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_ylim(-170, max(-60, float(np.max(record["total_dbc"])) + 5))
-    axes.set_title(f"Phase noise by source, {record['corner']}, N.F = {record['nf']} "
-                   "(model estimate from simulated sensitivities and device noise)", fontsize=8)
+    axes.set_ylim(-170, max(-40, float(np.max(record["total_dbc"])) + 25))
+    axes.set_title(f"Phase noise by source, {record['corner']}, N.F = {record['nf']}\n"
+                   "model: an estimate from simulated sensitivities and device noise", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6.5, loc="lower left")
+    axes.legend(fontsize=6, loc="upper right", ncol=2)
     figure.tight_layout()
-    figure.savefig(png, dpi=90)
+    figure.savefig(png, dpi=80, pil_kwargs={"optimize": True})
 
 
 if __name__ == "__main__":
