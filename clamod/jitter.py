@@ -661,7 +661,7 @@ def plot(record_path, png):
                   label=f"total ({record['jitter_ps']:.2f} ps rms)")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_ylim(-170, max(-40, float(np.max(record["total_dbc"])) + 25))
+    axes.set_ylim(-170, float(np.max(record["total_dbc"])) + 55)
     axes.set_title(f"Phase noise by source, {record['corner']}, N.F = {record['nf']}\n"
                    "model: an estimate from simulated sensitivities and device noise", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)

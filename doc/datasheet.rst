@@ -1054,3 +1054,72 @@ The blocks bench (``python3 -m clamod.bench blocks``) runs the blocks' own short
      - 15 (bench limit)
 
 The summed device area of the analog blocks is 23,300 µm², of which 20,000 µm² is MIM. The CPU figures were taken with up to eight simulations on the machine, against the plan's 10 minutes a corner on a quiet one. The cold start and the warm-up take the tracking path into account: hold parks vtrack during BIAS and SEARCH, and the warm-up's largest tracking offset stays 169 mV or more inside the flag at every corner.
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+At ss the blocks bench estimates the integrated jitter at N.F = 20.1 in the band that the search leaves the channel in (band 2 at ss), with the tracking factor that holds it at vhold, the reset icode and the DTC gain at its ideal value, which the LMS reaches within 0.05% at ss. The figure is a model: an estimate from simulated sensitivities and device noise, not a noisy transient. ngspice has no periodic noise analysis and its devices are silent in transient, so every source is first found as a spectrum of edge time and then summed through the sampled loop fitted at the same corner (the model's impulse-invariant loop with the fitted R, C1, C2, Icp and Kvco). Sources on the VCO side see 1 − H and time errors at the PFD see H, where H = G/(1 + G), and the sum is integrated from 10 kHz to 25 MHz. The row is at ss only, so tt and ff skip the estimate and say so in the log.
+
+The ring's impulse sensitivity function comes from one transient of the vco cell on its own bias block, at vhold and the preset vtrack, loaded by the divider, retiming flop, monitor divider and output buffer as in the loop. Current pulses of 2 fC (11 ps long) go into n1, 24 of them, each four cycles and 1/24 of a cycle after the one before. Every output edge is compared with the same edge of a second run without kicks, which takes out the period-two pattern that the dividers' loads leave on the ring (about 5 ps at ss) and any drift. The change in that difference across a kick gives Γ(x)/qmax directly. We then hold n1, n2 and n3 with DC sources at 16 points of one cycle of the run without kicks and read the noise current into n1 through a noiseless current sense (``.noise`` with the default solver, since KLU breaks it). For the table below, qmax is n1's capacitance from an AC run at the last of those points, times vdd. White noise enters as the cycle's mean of Γ² times each device's noise, and flicker as the square of each device's mean of Γ times its noise amplitude, because only its baseband part is converted. The three stages are taken as equal and independent.
+
+The ring's mirrors, V-to-I and replica and the bias block set the current of every stage at once, so their noise is referred to vctrl instead. At each held point their noise current into n1 is compared with the current that an AC signal on vctrl drives there, summed over the points (at some points the pull-up and pull-down paths nearly cancel), and the result reaches the ring through the band's Kvco at vhold. vref gets a line of its own: the bias block's vref noise times its gain into n1 over vctrl's, which covers the replica's direct vref input.
+
+With vctrl held at vhold over the pump, its bias block and the filter, ``.noise`` gives the current into vctrl with the pump idle and with up and dn both on. In lock both are on for the PFD's reset pulse (1.26% of a cycle at ss), so the white noise of that state is weighted by this share and its flicker, slow against the cycle, by the share squared. The fitted filter impedance turns the current into vctrl voltage. The DTC terms come from the bit-true MASH mirror run for 32,768 cycles with the trimmed gain, each product quantized with the code pipeline's error feedback. The quantization error times the DTC's slope, and the table's INL at each code against the line through the codes in use, are two sequences of fb time errors whose spectra pass through H.
+
+Some noise is not in the estimate yet: the devices of the DTC, the reference's kit inverter, the divider and the retiming flop, and the tracking cell (vtrack is held by a source here). The bleed DAC is at word 0 and the gain error left after trim is not included.
+
+.. list-table:: Jitter at ss, N.F = 20.1, 10 kHz to 25 MHz (model: an estimate from simulated sensitivities and device noise, from the blocks bench's decks on the schematic and extracted blocks, ``signoff sim signoff/clamod.toml blocks --corner ss`` at commit 2c60822)
+   :header-rows: 1
+
+   * - Source
+     - Estimate (ps rms)
+     - Plan's budget (ps rms)
+   * - ring stages
+     - 3.13
+     - 7 for the ring
+   * - ring mirrors, V-to-I and replica
+     - 57.59
+     -
+   * - bias block (of which the vref line 0.25)
+     - 30.55
+     - 6 for pump, filter and bias
+   * - charge pump
+     - 1.64
+     -
+   * - filter resistor
+     - 0.80
+     -
+   * - DTC quantization with error feedback
+     - 2.25
+     - 5 for the DTC
+   * - DTC INL against the trimmed line
+     - 1.42
+     -
+   * - reference, divider and retiming devices
+     - not estimated
+     - 3
+   * - total
+     - 65.3
+     - 11
+
+The estimate misses the row (at most 15 ps) and the stretch row (at most 12 ps) by a wide margin, and ``clamod:spec:jitter`` stays in ``signoff/pending``. Flicker noise of the ring's current mirrors and of the bias block's ivco output sets it, as the figure shows. The record is in ``doc/attempts/jitter.rst``. The vref line gives 0.25 ps, so the replica's direct vref input costs little.
+
+.. list-table:: Ring impulse sensitivity at ss, band 2, from the same run
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - period (ps)
+     - 994.1
+   * - n1 capacitance (fF), qmax (fC)
+     - 142.5, 243.7
+   * - Γrms, Γdc, largest |Γ|
+     - 2.698, −0.504, 4.642
+   * - free-running phase noise at 1 MHz: ring stages, mirrors and V-to-I, bias block (dBc/Hz)
+     - −94.3, −68.4, −73.4
+
+Γ is large for a ring because its stages are slow at ss (each node spends a good part of the period in transition), and it changes sign twice a cycle, so Γdc is small beside Γrms. The kick runs took 192 s of CPU and the noise decks 3 s, and the whole blocks bench at ss took 14.2 minutes of CPU in that run.
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise by source at ss, N.F = 20.1 (model: an estimate from simulated sensitivities and device noise, blocks bench at commit 2c60822, ``make phase-noise``).
