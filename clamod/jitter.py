@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from clamod import mash, model, waveform
+from clamod.blocks import printed
 from clamod.netlist import ROOT, read_subcircuits
 from clamod.runs import BenchError, log
 
-BOLTZMANN = 1.380649e-23
 REFERENCE_HZ = model.REFERENCE_FREQUENCY
 NF = 20.1
 CORNERS = ("ss",)
@@ -76,6 +76,10 @@ def device_spectra(data):
         devices[path] = (total + power, low + np.minimum(flicker, power))
     if not devices:
         raise BenchError("the noise run holds no device detail")
+    # a device kind that the names above miss would drop out of every sum unseen
+    summed = sum(total for total, _ in devices.values())
+    if "onoise_spectrum" in data and np.any(summed < 0.9 * np.abs(np.asarray(data["onoise_spectrum"])) ** 2):
+        raise BenchError("the devices read from the noise run fall short of its total")
     return devices
 
 
@@ -507,7 +511,7 @@ def jitter_figures(decks, tables, netlist, band, factor, icode, gain_word, nf=NF
     phases, sensitivity, period = isf["phases"], isf["sensitivity"], isf["period"]
     at_points = periodic_interp(phases, sensitivity, np.arange(NOISE_PHASES) / NOISE_PHASES)
     text = decks.run("ring_noise", ring_noise_deck(decks, band, vhold, vtrack, isf["points"]))
-    node_c = _printed(text, "node_c")
+    node_c = printed(text, "node_c")
     phase_data, gains, vref_gains = [], [], []
     for index in range(NOISE_PHASES):
         frequency, data = read_noise(decks.directory / f"ring_noise_{index}.raw")
@@ -636,11 +640,6 @@ def _smooth(frequency, psd):
     binned = np.maximum(np.diff(area) / np.diff(edges), 0.0)
     narrow = np.diff(edges) < 2 * (frequency[1] - frequency[0])
     return np.where(narrow, np.interp(grid, frequency, psd), binned)
-
-
-def _printed(text, name):
-    from clamod.blocks import printed
-    return printed(text, name)
 
 
 # plot

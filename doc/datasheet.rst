@@ -1062,7 +1062,7 @@ At ss the blocks bench estimates the integrated jitter at N.F = 20.1 in the band
 
 The ring's impulse sensitivity function comes from one transient of the vco cell on its own bias block, at vhold and the preset vtrack, loaded by the divider, retiming flop, monitor divider and output buffer as in the loop. Current pulses of 2 fC (11 ps long) go into n1, 24 of them, each four cycles and 1/24 of a cycle after the one before. Every output edge is compared with the same edge of a second run without kicks, which takes out the period-two pattern that the dividers' loads leave on the ring (about 5 ps at ss) and any drift. The change in that difference across a kick gives Γ(x)/qmax directly. We then hold n1, n2 and n3 with DC sources at 16 points of one cycle of the run without kicks and read the noise current into n1 through a noiseless current sense (``.noise`` with the default solver, since KLU breaks it). For the table below, qmax is n1's capacitance from an AC run at the last of those points, times vdd. White noise enters as the cycle's mean of Γ² times each device's noise, and flicker as the square of each device's mean of Γ times its noise amplitude, because only its baseband part is converted. The three stages are taken as equal and independent.
 
-The ring's mirrors, V-to-I and replica and the bias block set the current of every stage at once, so their noise is referred to vctrl instead. At each held point their noise current into n1 is compared with the current that an AC signal on vctrl drives there, summed over the points (at some points the pull-up and pull-down paths nearly cancel), and the result reaches the ring through the band's Kvco at vhold. vref gets a line of its own: the bias block's vref noise times its gain into n1 over vctrl's, which covers the replica's direct vref input.
+The ring's mirrors, V-to-I and replica and the bias block set the current of every stage at once, so their noise is referred to vctrl instead. At each held point their noise current into n1 is compared with the current that an AC signal on vctrl drives there, summed over the points (at some points the pull-up and pull-down paths nearly cancel), and the result reaches the ring through the band's Kvco at vhold. A scratch check of this step on the ring's y node, with a DC current into it in a transient, agreed within 1.1% (``doc/attempts/jitter.rst``). vref gets a line of its own: the bias block's vref noise times its gain into n1 over vctrl's, which covers the replica's direct vref input.
 
 With vctrl held at vhold over the pump, its bias block and the filter, ``.noise`` gives the current into vctrl with the pump idle and with up and dn both on. In lock both are on for the PFD's reset pulse (1.26% of a cycle at ss), so the white noise of that state is weighted by this share and its flicker, slow against the cycle, by the share squared. The fitted filter impedance turns the current into vctrl voltage. The DTC terms come from the bit-true MASH mirror run for 32,768 cycles with the trimmed gain, each product quantized with the code pipeline's error feedback. The quantization error times the DTC's slope, and the table's INL at each code against the line through the codes in use, are two sequences of fb time errors whose spectra pass through H.
 

@@ -196,7 +196,7 @@ def test_ring_spectra_fail_on_a_missing_device():
 def test_device_spectra_sum_parts_by_device():
     data = {
         "frequency": np.array([1e3, 1e6]),
-        "onoise_spectrum": np.array([3.0, 1.0]),
+        "onoise_spectrum": np.sqrt([6.0, 2.0]),
         "onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8": np.array([2.0, 1.0]),
         "onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8.1overf": np.array([1.5, 0.1]),
         "onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8.id": np.array([1.3, 0.99]),
@@ -210,6 +210,18 @@ def test_device_spectra_sum_parts_by_device():
     assert devices["xvco.xmn1"][1] == pytest.approx([2.25, 0.01])
     assert devices["xlpf.xr1"][0] == pytest.approx([2.0, 1.0])
     assert devices["xlpf.xr1"][1] == pytest.approx([0.25, 0.0])
+
+
+def test_noise_output_missing_a_device_kind_fails():
+    data = {"onoise_spectrum": np.array([2.0]), "onoise.m.xvco.xmn1.msky130_fd_pr__nfet_01v8": np.array([1.0]),
+            "onoise.q.xbias.xq1": np.array([1.7])}
+    with pytest.raises(BenchError):
+        jitter.device_spectra(data)
+
+
+def test_jitter_is_skipped_off_its_corner():
+    from clamod import blocks
+    assert blocks.jitter_figure(None, None, None, "tt") == {}
 
 
 def test_noise_output_without_device_detail_fails():
