@@ -1118,7 +1118,7 @@ The estimate misses the row (at most 15 ps) and the stretch row (at most 12 ps) 
    * - free-running phase noise at 1 MHz: ring stages, mirrors and V-to-I, bias block (dBc/Hz)
      - −94.3, −68.4, −73.4
 
-Γ is large for a ring because its stages are slow at ss (each node spends a good part of the period in transition), and it changes sign twice a cycle, so Γdc is small beside Γrms. The kick runs took 192 s of CPU and the noise decks 3 s, and the whole blocks bench at ss took 14.2 minutes of CPU in that run.
+Γ is well above 1 here because each node spends a large part of the period in transition (n1 takes about a quarter of a cycle to rise from mid-swing to within 0.1 V of vdd), and it changes sign twice a cycle, so Γdc is small beside Γrms. The kick runs took 192 s of CPU and the noise decks 3 s, and the whole blocks bench at ss took 14.2 minutes of CPU in that run.
 
 .. figure:: plots/phase_noise.png
 
