@@ -7,6 +7,7 @@ import numpy as np
 
 CODES = 256
 DELAYS_FILE = "dtc_delays.txt"
+SLOWEST_VCO_PERIOD_S = 1 / 900e6
 
 
 class MeasureError(Exception):
@@ -75,8 +76,32 @@ def linearity(delays):
     }
 
 
+def used_linearity(delays, period=SLOWEST_VCO_PERIOD_S):
+    """INL over the codes the loop uses, 0 to 2g with g = period / step, against the line fitted to them.
+
+    The step is taken from codes 0 and 255, as the presets take it. The line has its own slope and
+    intercept, because the LMS trims the gain and the loop absorbs any offset.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (CODES,) or not np.all(np.isfinite(delays)):
+        raise MeasureError(f"need {CODES} finite delays")
+    step = (delays[-1] - delays[0]) / (CODES - 1)
+    if step <= 0:
+        raise MeasureError("delay does not grow with code")
+
+    top = min(CODES - 1, math.ceil(2 * period / step))
+    codes = np.arange(top + 1)
+    used = delays[: top + 1]
+    slope, offset = np.polyfit(codes, used, 1)
+    return {
+        "used_top_code": int(top),
+        "inl_used_ps": np.max(np.abs(used - (offset + slope * codes))) * 1e12,
+    }
+
+
 def figures(rise, fall):
     result = linearity(rise)
+    result.update(used_linearity(rise))
     result["delay_min_ns"] = rise[0] * 1e9
     result["delay_max_ns"] = rise[-1] * 1e9
     result["fall_range_ns"] = (fall[-1] - fall[0]) * 1e9

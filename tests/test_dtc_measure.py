@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from clamod import dtc_measure
-from clamod.dtc_measure import MeasureError, figures, linearity, read_delays
+from clamod.dtc_measure import MeasureError, figures, linearity, read_delays, used_linearity
 
 CODES = np.arange(256)
 
@@ -133,3 +133,52 @@ def test_main_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "range_ns = 3.57" in out
     assert "monotonic = 1" in out
+    assert "used_top_code = 159" in out
+    assert "inl_used_ps = " in out
+
+
+# used codes: 0 to 2g at 900 MHz, g from the end-point step
+@pytest.mark.parametrize("lsb_ps, top", [(14.0, 159), (9.8, 227), (21.0, 106), (7.0, 255)])
+def test_used_codes_follow_the_step(lsb_ps, top):
+    result = used_linearity(ramp(lsb_ps))
+    assert result["used_top_code"] == top
+    assert result["inl_used_ps"] < 1e-6
+
+
+# an error above 2g is left out, one below it is seen with its full size
+@pytest.mark.parametrize("error_ps", [8.0, -8.0])
+def test_used_inl_sees_only_used_codes(error_ps):
+    inside = ramp()
+    inside[100] += error_ps * 1e-12
+    outside = ramp()
+    outside[200] += error_ps * 1e-12
+    assert used_linearity(inside)["inl_used_ps"] == pytest.approx(8.0, rel=0.03)
+    assert used_linearity(outside)["inl_used_ps"] < 0.1
+    assert linearity(outside)["inl_ps"] == pytest.approx(8.0, rel=0.03)
+
+
+# a bow over the used codes is measured from their own best line
+def test_used_inl_of_a_bow():
+    delays = ramp()
+    x = CODES / 159.0
+    delays += 12e-12 * 4 * (x - x**2) * (CODES <= 159)
+    assert used_linearity(delays)["inl_used_ps"] == pytest.approx(8.0, rel=0.03)
+
+
+@pytest.mark.parametrize("first, second", [(6.0, -9.0), (-9.0, 6.0)])
+def test_used_inl_takes_the_larger_error(first, second):
+    delays = ramp()
+    delays[30] += first * 1e-12
+    delays[120] += second * 1e-12
+    assert used_linearity(delays)["inl_used_ps"] == pytest.approx(9.0, rel=0.05)
+
+
+def test_used_inl_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        used_linearity(ramp()[::-1])
+    with pytest.raises(MeasureError):
+        used_linearity(ramp()[:200])
+    delays = ramp()
+    delays[10] = np.nan
+    with pytest.raises(MeasureError):
+        used_linearity(delays)
