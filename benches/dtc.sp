@@ -99,7 +99,9 @@ while code < 256
   let const.stop = const.full
   if fout > 0
     if fout + 1.5e-9 < const.full
-      let const.stop = fout + 1.5e-9
+* The stop is rounded up to the 10 ps grid. A stop 0.04 ps past it (11.74504 ns,
+* code 146 at ss) once ended in "timestep too small" at that time.
+      let const.stop = 1e-11 * ceil((fout + 1.5e-9) / 1e-11)
     end
   end
 
