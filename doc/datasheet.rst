@@ -504,7 +504,11 @@ The frontend configuration also plants a layout fault (``tests/faults/dynamic_no
 DTC
 ~~~
 
-Six loaded nodes in an inverter chain carry groups of 1.5 µm by 1.5 µm MIM units, each unit switched at its bottom plate by an NMOS, and only nodes that rise with the input are loaded. Bits 7 to 4 are split evenly over the first five nodes and bits 3 to 0 sit on the sixth. A gain error of one node then scales every large bit alike, and the loop's LMS trims a pure gain error.
+Six loaded nodes in an inverter chain carry groups of 1.5 µm by 1.5 µm MIM units, and only nodes that rise with the input are loaded. Each group's bottom plates reach vss through a poly resistor of about 2.45 kΩ a unit (res_high_po, 0.35 µm by 1.25 µm, repeated once per unit) and an NMOS switch (0.84 µm a unit at L = 0.15, two fingers). Bits 7 to 4 are split evenly over the first five nodes and bits 3 to 0 sit on the sixth. A gain error of one node then scales every large bit alike, and the loop's LMS trims a pure gain error.
+
+The series resistance makes a unit count slightly less on a fast edge than on a slow one, which bends a node's delay upwards against its load and balances the concave bow of the node and the inverter that senses it. The switch used to supply all of it, but its on-resistance grows by half from 25 to 125 °C, and the nominal INL over the codes in use then reached 8.95 ps at tt and 125 °C and 10.22 ps at ss. The poly resistor drifts by less than 5% over temperature, and the strong switch adds only a small share. The DTC keeps its 76 MOSFETs and 285 MIM units and adds 24 resistor instances. The attempts are kept in ``doc/attempts/dtc_hot_inl.rst``.
+
+The loop uses codes 0 to 2g at 900 MHz, where g is one VCO period in DTC steps, and the bench takes the step from codes 0 and 255 as the presets do. For example, at tt the step is 13.9 ps, so g is 80 and the codes in use run to 160. The rows ``dtc_used_inl`` (every corner) and ``dtc_used_inl_hot`` (tt and ff at 125 °C, since the ss corner already sits there) hold the peak deviation over those codes from their own least-squares line to at most 5 ps, because the spur budget's −40 dBc rests on 5 ps.
 
 .. list-table:: DTC bench, schematic
    :header-rows: 1
@@ -513,31 +517,62 @@ Six loaded nodes in an inverter chain carry groups of 1.5 µm by 1.5 µm MIM uni
      - tt
      - ss
      - ff
+     - tt, 125 °C
+     - ff, 125 °C
      - Limit
    * - delay at code 0 and 255 (ns)
-     - 2.169, 5.889
-     - 2.812, 8.283
-     - 1.680, 4.212
+     - 2.349, 5.893
+     - 3.054, 8.313
+     - 1.815, 4.210
+     - 2.322, 5.802
+     - 1.892, 4.361
      -
    * - range (ns)
-     - 3.720
-     - 5.470
-     - 2.532
+     - 3.543
+     - 5.259
+     - 2.396
+     - 3.480
+     - 2.469
      - at least 2.3, at most 6 at ss (plan)
    * - LSB (ps)
-     - 14.61
-     - 21.52
-     - 9.94
+     - 13.90
+     - 20.65
+     - 9.41
+     - 13.67
+     - 9.70
      -
-   * - INL, nominal (ps)
-     - 4.32
-     - 12.32
-     - 1.97
+   * - INL over all codes, nominal (ps)
+     - 3.27
+     - 6.18
+     - 2.94
+     - 3.07
+     - 3.56
      - at most 5 at tt, every sample
+   * - highest code in use
+     - 160
+     - 108
+     - 237
+     - 163
+     - 230
+     -
+   * - INL over the codes in use (ps)
+     - 1.52
+     - 3.40
+     - 3.01
+     - 3.54
+     - 3.59
+     - at most 5
+   * - the same before the poly resistors (ps)
+     - 3.37
+     - 10.22
+     - 2.16
+     - 8.95
+     - 7.78
+     -
 
-The DTC bench runs one transient a code, with a 4 ns div_clk pulse. Each run stops 1.5 ns after the previous code's falling output and is run again to 12 ns if a measure fails there, which cut the nominal tt run from 352 to 293 s of CPU and left every code's rising and falling delay exactly as before (``signoff sim signoff/clamod.toml dtc --corner tt --samples 0``, schematic). Over five mismatch samples at tt the INL was 6.43, 3.98, 5.24, 3.99 and 3.99 ps, so ``dtc_inl`` is not met. The first arrangement, which put bit 5 and bits 4 to 0 each on one node, gave 3.54 ps nominal but up to 12.43 ps over the samples. The attempts are kept in ``doc/attempts/dtc_inl.rst``.
+The figures come from ``signoff sim signoff/clamod.toml dtc --corner C --at temp=T --samples 0`` (the tt column with ``--samples`` left at 5). The tt runs are of commit 14b147f and the others of commit fad51a7, which only rounds the bench's stop times. Each run took 270 to 380 s of CPU on a machine shared with other simulations, about 12% more than the previous design beside it. The last row comes from the same command on the previous design for tt at 125 °C and ss, and from scratch runs of the bench on 32 codes for tt, ff and ff at 125 °C (see the attempts). Over five mismatch samples at tt the INL over all codes was 5.26, 3.74, 2.75, 3.85 and 3.26 ps, against 6.43, 3.98, 5.24, 3.99 and 3.99 ps before, so ``dtc_inl`` is still missed at sample 1. There bits 3 to 0 on node 6 came out about 1.7% heavier than the rest, which adds a sawtooth of 3.6 ps to the bow near code 241. The stage with all its units on adds 1.497 ns at ss (1.492 ns before), inside the plan's 1.5 ns, from a scratch run at code 255. Each run stops 1.5 ns after the previous code's falling output, rounded up to 10 ps, and is run again to 12 ns if a measure fails there. The earlier arrangements are kept in ``doc/attempts/dtc_inl.rst``.
 
-The code register loads on the falling edge of the DTC's own output, after both edges of a pulse have left it, and the next edge must not enter before the new code has settled. The DTC timing bench (``benches/dtc_timing.sp``) drives the DTC from the extracted retiming flop, clocked at 1.1 GHz, loads it as the loop does, and loads the code through kit flops (sky130_fd_sc_hd__dfrtn_1, the cell that synthesis uses) and the logic's kit buffers after a code-255 pulse. It measures the time until the last bit has settled at the DTC, and how early a bit may settle before an edge and leave that edge's delay within 1 ps of a static code. The least margin to the next edge at modulus 17 is 5.13, 2.18 and 7.20 ns at tt, ss and ff (own row ``dtc_code_settle``, at least 0.5 ns; ``signoff sim ... dtc_timing`` at commit 9e02a58). At ss the last bit settles 12.10 ns after div_clk rises, of which 10.75 ns is the DTC's delay at code 255 and its pulse, and it needs 1.18 ns more before the next edge passes unchanged. At the crossing of ss, 1.71 V and −40 °C the DTC bench and this bench gave no figure: from code 240 up the rising delay (9.3 ns at code 239) outgrows the falling delay by more than the 4 ns pulse, so the pulse dies in the chain. The loop only reaches such codes with a gain above 120 codes a period, which that corner's slow DTC does not give, but the case is listed as open.
+The code register loads on the falling edge of the DTC's own output, after both edges of a pulse have left it, and the next edge must not enter before the new code has settled. The DTC timing bench (``benches/dtc_timing.sp``) drives the DTC from the extracted retiming flop, clocked at 1.1 GHz, loads it as the loop does, and loads the code through kit flops (sky130_fd_sc_hd__dfrtn_1, the cell that synthesis uses) and the logic's kit buffers after a code-255 pulse. It measures the time until the last bit has settled at the DTC, and how early a bit may settle before an edge and leave that edge's delay within 1 ps of a static code. The least margin to the next edge at modulus 17 is 5.13, 2.18 and 7.20 ns at tt, ss and ff (own row ``dtc_code_settle``, at least 0.5 ns; ``signoff sim ... dtc_timing`` at commit 9e02a58). That run predates the poly resistors, which lengthen the delay at code 255 at ss by 30 ps, and it was not repeated. At ss the last bit settles 12.10 ns after div_clk rises, of which 10.75 ns is the DTC's delay at code 255 and its pulse, and it needs 1.18 ns more before the next edge passes unchanged. At the crossing of ss, 1.71 V and −40 °C the DTC bench and this bench gave no figure: from code 240 up the rising delay (9.3 ns at code 239) outgrows the falling delay by more than the 4 ns pulse, so the pulse dies in the chain. The loop only reaches such codes with a gain above 120 codes a period, which that corner's slow DTC does not give, but the case is listed as open.
 
 Phase detector, charge pump, filter and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -55,6 +55,8 @@ Under ``signoff sim`` with five mismatch seeds, INL came out at 4.1, 8.1, 10.1, 
 
 Spreading bits 7 to 4 over five nodes (attempt 2 in ``doc/attempts/dtc_inl.rst``) cut the INL over the mismatch samples at tt to at most 6.75 ps, but the nominal INL at ss rose from 5.78 to 13.03 ps. Every node now takes its first few units at its lightest load, where the ramp is fastest and the switch on-resistance (L = 0.3) takes the largest share of each unit. At 125 C the switches are weaker, so the first step of bit 4 came out 0.65 LSB short. The old arrangement hid this because its top nodes stepped by 16 units at a time. Five fixed units a node reduced it only a little (12.32 ps). Switches at L = 0.25 nearly halved it in a scratch run but made the bow at tt worse, so it is left open as a trade between the two corners.
 
+The nominal INL over the codes that the loop uses at 900 MHz was 8.95 ps at tt and 125 C and 10.22 ps at ss, against 3.37 ps at tt and 25 C (finding R17). Almost all of it was the first step of each node from its lightest load, which came out up to 0.55 LSB short. The switch on-resistance set the convex curvature that balanced the node's concave bow at 25 C, but an NMOS switch with its gate at vdd loses about a third of its conductance by 125 C, while the PMOS load driver at low overdrive hardly slows. The series resistance now comes mostly from a res_high_po resistor behind each switch group (2.45 kohm a unit at tt), which drifts by less than 5% over temperature, and the switches are strong (0.84 um a unit at L = 0.15, two fingers). The attempts are in ``doc/attempts/dtc_hot_inl.rst``.
+
 PFD
 ---
 

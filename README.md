@@ -31,8 +31,10 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 | osc_low, osc_high | 432, 394, 524 MHz; 1608, 1327, 2069 MHz | at most 900, at least 1100 MHz | oscillator |
 | band_overlap | 12.1, 11.5, 13.4% | at least 5% | oscillator |
 | divider_moduli, divider_sequence | 0 miscounted, extracted cells clocked by the VCO cell | 0 | divider |
-| dtc_range | 3.72, 5.47, 2.53 ns | at least 2.3 ns | dtc |
-| dtc_inl | 6.43, 3.98, 5.24, 3.99, 3.99 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
+| dtc_range | 3.54, 5.26, 2.40 ns | at least 2.3 ns | dtc |
+| dtc_inl | 5.26, 3.74, 2.75, 3.85, 3.26 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
+| dtc_used_inl | 1.52, 3.40, 3.01 ps over codes 0 to 2g at 900 MHz | at most 5 ps | dtc |
+| dtc_used_inl_hot | 3.54 ps at tt, 3.59 ps at ff, both at 125 °C | at most 5 ps | dtc |
 | jitter, spur, flow rows | not built yet | | |
 
 The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`.
