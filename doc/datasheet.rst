@@ -570,7 +570,7 @@ The loop uses codes 0 to 2g at 900 MHz, where g is one VCO period in DTC steps, 
      - 7.78
      -
 
-The figures come from ``signoff sim signoff/clamod.toml dtc --corner C --at temp=T --samples 0`` (the tt column with ``--samples`` left at 5). The tt runs are of commit 14b147f and the others of commit fad51a7, which only rounds the bench's stop times. Each run took 270 to 380 s of CPU on a machine shared with other simulations, about 12% more than the previous design beside it. The last row comes from the same command on the previous design for tt at 125 °C and ss, and from scratch runs of the bench on 32 codes for tt, ff and ff at 125 °C (see the attempts). Over five mismatch samples at tt the INL over all codes was 5.26, 3.74, 2.75, 3.85 and 3.26 ps, against 6.43, 3.98, 5.24, 3.99 and 3.99 ps before, so ``dtc_inl`` is still missed at sample 1. There bits 3 to 0 on node 6 came out about 1.7% heavier than the rest, which adds a sawtooth of 3.6 ps to the bow near code 241. The stage with all its units on adds 1.497 ns at ss (1.492 ns before), inside the plan's 1.5 ns, from a scratch run at code 255. In a scratch run of the bench deck at tt with the DTC on a supply of its own, one 4 ns pulse every 20 ns drew 0.12, 0.24 and 0.36 mW at codes 0, 128 and 255 (0.11, 0.24 and 0.36 mW before the resistors), so the plan's 0.3 mW holds up to about code 190, above the codes in use at tt and ss. Each run stops 1.5 ns after the previous code's falling output, rounded up to 10 ps, and is run again to 12 ns if a measure fails there. The earlier arrangements are kept in ``doc/attempts/dtc_inl.rst``.
+The figures come from ``signoff sim signoff/clamod.toml dtc --corner C --at temp=T --samples 0`` (the tt column with ``--samples`` left at 5). The tt runs are of commit 14b147f and the others of commit fad51a7, which only rounds the bench's stop times. Each run took 270 to 380 s of CPU on a machine shared with other simulations, about 12% more than the previous design beside it. The last row comes from the same command on the previous design for tt at 125 °C and ss, and from scratch runs of the bench on 32 codes for tt, ff and ff at 125 °C (see the attempts). Over five mismatch samples at tt the INL over all codes was 5.26, 3.74, 2.75, 3.85 and 3.26 ps, against 6.43, 3.98, 5.24, 3.99 and 3.99 ps before, so ``dtc_inl`` is still missed at sample 1. There bits 3 to 0 on node 6 came out about 1.7% heavier than the rest, which adds a sawtooth of 3.6 ps to the bow near code 241. The stage with all its units on adds 1.497 ns at ss (1.492 ns before), inside the plan's 1.5 ns, from a scratch run at code 255. In a scratch run of the bench deck at tt with the DTC on a supply of its own, one 4 ns pulse every 20 ns drew 0.12, 0.24 and 0.36 mW at codes 0, 128 and 255 (0.11, 0.24 and 0.36 mW before the resistors), so at tt the plan's 0.3 mW holds up to about code 190, above the 160 codes in use there. Each run stops 1.5 ns after the previous code's falling output, rounded up to 10 ps, and is run again to 12 ns if a measure fails there. The earlier arrangements are kept in ``doc/attempts/dtc_inl.rst``.
 
 The code register loads on the falling edge of the DTC's own output, after both edges of a pulse have left it, and the next edge must not enter before the new code has settled. The DTC timing bench (``benches/dtc_timing.sp``) drives the DTC from the extracted retiming flop, clocked at 1.1 GHz, loads it as the loop does, and loads the code through kit flops (sky130_fd_sc_hd__dfrtn_1, the cell that synthesis uses) and the logic's kit buffers after a code-255 pulse. It measures the time until the last bit has settled at the DTC, and how early a bit may settle before an edge and leave that edge's delay within 1 ps of a static code. The least margin to the next edge at modulus 17 is 5.13, 2.18 and 7.20 ns at tt, ss and ff (own row ``dtc_code_settle``, at least 0.5 ns; ``signoff sim ... dtc_timing`` at commit 9e02a58). That run predates the poly resistors, which lengthen the delay at code 255 at ss by 30 ps, and it was not repeated. At ss the last bit settles 12.10 ns after div_clk rises, of which 10.75 ns is the DTC's delay at code 255 and its pulse, and it needs 1.18 ns more before the next edge passes unchanged. At the crossing of ss, 1.71 V and −40 °C the DTC bench and this bench gave no figure: from code 240 up the rising delay (9.3 ns at code 239) outgrows the falling delay by more than the 4 ns pulse, so the pulse dies in the chain. The loop only reaches such codes with a gain above 120 codes a period, which that corner's slow DTC does not give, but the case is listed as open.
 

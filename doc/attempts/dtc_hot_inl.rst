@@ -22,6 +22,10 @@ The loop never uses the whole DTC. At 900 MHz the codes run from 0 to 2g, where 
      - 104
      - 10.22
      - 12.32
+   * - ff (−40 C)
+     - 224
+     - 2.16
+     - 1.94
    * - ff, 125 C
      - 219
      - 7.78
