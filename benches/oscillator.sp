@@ -13,11 +13,11 @@ oscillator: tuning curves of the 16 vco bands across 0.4 to 1.3 V and the tracki
 .include "$ROOT/spice/mon_div16.spice"
 .include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-* vctrl staircase, 0.1 V a step and 16 ns a level (the first 24 ns). The ring's frequency overshoots
+* vctrl staircase, 0.1 V a step and 16 ns a level (the first 20 ns). The ring's frequency overshoots
 * a step by about a fifth and settles within 1% of it in about 8 ns, so the post script reads the last
 * 8 ns of each level.
 * vctrl reaches each copy through 2 kohm and the loop filter's 0.2 pF.
-Vstair stair 0 PWL(0 0.4 2.4e-08 0.4 2.41e-08 0.5 4e-08 0.5 4.01e-08 0.6 5.6e-08 0.6 5.61e-08 0.7 7.2e-08 0.7 7.21e-08 0.8 8.8e-08 0.8 8.81e-08 0.9 1.04e-07 0.9 1.041e-07 1.0 1.2e-07 1.0 1.201e-07 1.1 1.36e-07 1.1 1.361e-07 1.2 1.52e-07 1.2 1.521e-07 1.3)
+Vstair stair 0 PWL(0 0.4 2e-08 0.4 2.001e-08 0.5 3.6e-08 0.5 3.601e-08 0.6 5.2e-08 0.6 5.201e-08 0.7 6.8e-08 0.7 6.801e-08 0.8 8.4e-08 0.8 8.401e-08 0.9 1e-07 0.9 1.0001e-07 1.0 1.16e-07 1.0 1.1601e-07 1.1 1.32e-07 1.1 1.3201e-07 1.2 1.48e-07 1.2 1.4801e-07 1.3)
 
 Vsup vsup 0 {vdd}
 Vbias vddb vsup 0
@@ -349,7 +349,7 @@ set wr_singlescale
 set wr_vecnames
 
 * staircase at the corner
-tran 5p 1.68e-07 0 20p
+tran 5p 1.64e-07 0 20p
 wrdata tuning.txt v(stair) v(vctrl0) v(vsup) v(vhold0) v(vtrack0) i(vivco0) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) i(vdd0) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6) i(vdd7) i(vdd8) i(vdd9) i(vdd10) i(vdd11) i(vdd12) i(vdd13) i(vdd14) i(vdd15) v(outlight) v(outoff)
 
 * The runs below hold vctrl at the bias block's vhold, as hold does in the chip. Band 0's loaded copy
@@ -364,11 +364,18 @@ let hold = $ratio * $corner
 alter @vstair[pwl] = [ 0 $&hold 1e-6 $&hold ]
 
 * tracking factor at both ends of its range
+* The runs at vhold stop at 20 ns, 18 ns after en, and the post script reads them from 10 ns.
+* The low end keeps 24 ns, because its slowest ring runs near 220 MHz at tt and each window
+* must hold two rising edges.
 foreach offset -0.3 0.3
   foreach copy 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 light
     alter vtrk$copy dc = $offset
   end
-  tran 5p 2.4e-08 0 20p
+  let stop = 2e-08
+  if $offset < 0
+    let stop = 2.4e-08
+  end
+  tran 5p $&stop 0 20p
   wrdata track_{$offset}.txt v(stair) v(vctrl0) v(vsup) v(vhold0) v(vtrack0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(outlight)
 end
 foreach copy 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 light
@@ -383,7 +390,7 @@ foreach volts 1.71 1.89
     alter @ven[pwl] = [ 0 0 2n 0 2.1n $volts ]
     let hold = $ratio * $volts
     alter @vstair[pwl] = [ 0 $&hold 1e-6 $&hold ]
-    tran 5p 2.4e-08 0 20p
+    tran 5p 2e-08 0 20p
     wrdata supply_{$volts}.txt v(stair) v(vctrl0) v(vsup) v(vhold0) v(vtrack0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(outlight)
   end
 end
@@ -397,7 +404,7 @@ foreach celsius -40 125
   let apart = abs($celsius - $corner_temp)
   if apart > 0.5
     option temp=$celsius
-    tran 5p 2.4e-08 0 20p
+    tran 5p 2e-08 0 20p
     wrdata temp_{$celsius}.txt v(stair) v(vctrl0) v(vsup) v(vhold0) v(vtrack0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(outlight)
   end
 end

@@ -390,6 +390,15 @@ def test_condition_frequencies_of_known_rings():
     assert found == pytest.approx([1000.0, 800.0], rel=1e-3)
 
 
+def test_condition_frequencies_skip_the_start_up():
+    data = run_at_hold([1000.0], stop=20e-9, supply=1.8)
+    time = data["time"]
+    phase = np.where(time < tuning.RUN_SETTLE_S, 600e6 * time,
+                     600e6 * tuning.RUN_SETTLE_S + 1000e6 * (time - tuning.RUN_SETTLE_S))
+    data["v(outlight)"] = 0.9 * (1 + np.sin(2 * np.pi * phase))
+    assert tuning.condition_frequencies(data, bands=1) == pytest.approx([1000.0], rel=2e-3)
+
+
 def test_condition_run_refusals():
     with pytest.raises(tuning.TuningError):
         tuning.condition_frequencies(run_at_hold([1000.0], supply=1.8), supply=1.71, bands=1)
