@@ -31,7 +31,10 @@ VCO_FIRST_DWELL = 16e-9
 # uses at the corner, and every other band gets its vhold point only.
 FULL_BANDS = 7
 VCO_START = 2e-9
-VCO_MAX_STEP = 10e-12
+# The vco decks take the transistor loop's largest step, 50 a cycle at 1.1 GHz. Against 10 ps
+# steps the curves at tt read 0.06 to 0.19% slower and their slopes moved by -1.5 to +0.9%,
+# for 44% less CPU.
+VCO_MAX_STEP = 18e-12
 VCO_LEAST_CYCLES = 1
 
 # DTC codes that check the table, each outside the codes it is built from
