@@ -103,12 +103,14 @@ The drawn divider cells (`make plots`):
 
 `make test` must fit in 2 CPU-hours on a machine with two cores. Every deck prints ngspice's `Total analysis time` before each `reset` and at its end (the count starts again at each reset), and the blocks and loop benches print their CPU in their logs. A bench's `minutes` in `signoff/clamod.toml` is wall time, so it is set to at least twice the bench's CPU time at its slowest corner, with 5 minutes as the least.
 
-The table gives the CPU time (user and system, from `/usr/bin/time -v` around `signoff sim signoff/clamod.toml BENCH --corner C`) of one run of each block bench. The runs were made with at most two of them at a time, but beside other simulations on the same eight cores (load average about 7), so they may read 10 to 30% high and a difference under about 10% is noise (the pump bench read 438 s before its shorter balance run and 463 s after). "Before" is commit 6c7b265 and "after" is commit cd79ddb. The DTC bench runs six times at tt (nominal and five mismatch samples). `signoff sim` at ss started five samples there too, so `dtc_inl` may cost six runs at every corner in `signoff run`, which was not checked. `signoff sim` runs a bench's samples side by side on every core unless it is given `-j`.
+In the clean-clone CI run of commit 843d9ab signoff started the benches in the order of their `[[bench]]` entries, eight runs at a time, and `signoff help settings` lists no key for the number of jobs or for priorities. The loop, then listed fifth, started 12 to 15 minutes into the spec check and its slowest corner ended it about 62 minutes later. The loop is now listed first, so its three corners start at once, and the other benches follow longest first: oscillator, blocks, mon_div16, divider, cp, dtc, cp_balance, dtc_timing, bbpd, pfd, track, outbuf and bias. The logic bench, which is listed further down, comes last.
+
+The table gives the CPU time (user and system, from `/usr/bin/time -v` around `signoff sim signoff/clamod.toml BENCH --corner C`) of one run of each block bench. The runs were made one or two at a time, but beside other simulations on the same eight cores (load average 7 to 10), so they may read 10 to 30% high and a difference under about 10% is noise (the pump bench read 438 s before its shorter balance run and 463 s after). "Before" is commit 6c7b265 and "after" is commit cd79ddb, except that the oscillator and blocks rows' "after" figures come from commit 92291e1. The DTC bench runs six times at tt (nominal and five mismatch samples). `signoff sim` at ss started five samples there too, so `dtc_inl` may cost six runs at every corner in `signoff run`, which was not checked. `signoff sim` runs a bench's samples side by side on every core unless it is given `-j`.
 
 | Bench | tt before (s) | tt after (s) | ss after (s) | ff after (s) | Change |
 |---|---|---|---|---|---|
-| oscillator | 1189 | 1189 | not run | not run | none |
-| blocks | 764 | 764 | not run | not run | none; the run ended at the monitor figures, so their share is missing |
+| oscillator | 1189 | 1136 | 731 | 1229 | first staircase level and the runs at vhold 4 ns shorter |
+| blocks | 764, without the monitor figures | 640 | 633 | 658 | vco decks at an 18 ps largest step in place of 10 ps |
 | cp | 438 | 463 | 547 | 407 | balance run 325 to 225 ns |
 | divider | 406 | 406 | not run | not run | none |
 | mon_div16 | 464 | 464 | not run | not run | none |
@@ -118,11 +120,17 @@ The table gives the CPU time (user and system, from `/usr/bin/time -v` around `s
 | outbuf | 97 | 97 | not run | not run | none |
 | track | 60 | 60 | not run | not run | none |
 | bias | 6 | 6 | not run | not run | none |
-| these benches at tt | 5834 | 5505 | | | |
+| these benches at tt | 5834 | 5328 | | | |
 | loop, the 1.5 µs run (ff: ten cycles and the settling run) | 2076 | 2767 | 2516, and 443 for a second state | 465 and 766 | start in lock, two-run form at ff; loaded machine, so tt and ss read high |
 | logic | 55 | 144 | | | five more cases |
 
-These benches take about 92 minutes at tt alone, so with ss, ff and the loop `make test` is still near 4 CPU-hours, twice the target. The oscillator and the blocks bench's tuning-curve deck (414 s of ngspice at tt) are the largest shares. The planted filter-resistor fault is judged on `bandwidth_high_typical`, a copy of `bandwidth_high` held at tt, so it costs one blocks run in place of three.
+These benches take about 89 minutes at tt alone (the blocks bench's 640 s now include its monitor figures, which the 764 s before did not), so with ss, ff and the loop `make test` is still near 4 CPU-hours, twice the target. The divider, mon_div16, cp, cp_balance and dtc_timing benches are not shortened yet.
+
+The blocks bench's vco decks now run at the transistor loop's largest step, 18 ps or 50 a cycle at 1.1 GHz, in place of 10 ps. At tt this cut the tuning-curve deck from 414 to 240 s of ngspice and all the bench's decks from 692 to 502 s. A copy of the tt tuning-curve run read the curves 0.06 to 0.19% slower at 18 ps than at 10 ps, with the slope between neighbouring points moved by −1.5 to +0.9%. The model's figures moved by less than 1% against the CI run of commit 843d9ab (bandwidth 2.65 to 3.11 MHz, phase margin 72.1° and cold start 17.8 µs at tt, 2.25 to 3.05 MHz, 72.9° and 18.6 µs at ss, 3.00 to 3.41 MHz, 69.9° and 17.8 µs at ff), and every row of the bench that was met there is met.
+
+The oscillator bench's first staircase level and its runs at vhold now stop 4 ns sooner, and the post script reads the runs at vhold from 10 ns, 8 ns after en. In the tt run of commit 6c7b265 every band's frequency in those windows agreed with the old 12 to 24 ns windows within 0.017%, and the first level's 12 to 20 ns window with its old 16 to 24 ns window within 0.019%. The run at vtrack = vhold − 0.3 V keeps 24 ns, because its slowest ring runs at 226 MHz at tt and 210 MHz at ss and each window must hold two rising edges. At tt, ss and ff all 150 figures are printed, and the same rows are met as in the CI run of commit 843d9ab (`kvco_spread_high` is still missed at tt and ff). The Kvco of single bands moved by up to 2.3% at tt (band 0, 369 to 360 MHz/V). Levels 2 to 10 only moved in time, so we take this as the solver's own scatter of about 0.05% in frequency.
+
+Each planted fault already runs the shortest bench that catches it. The bias resistor is judged on `bias_current` (the bias bench, seconds a corner), the LMS slip on the logic bench, the layout slip on the coupling bench at tt, and the filter resistor on `bandwidth_high_typical`, a copy of `bandwidth_high` held at tt. The last must be a blocks run, because one circuit fault must move a row of the model, so the faults check takes about one blocks run at tt (10.7 minutes of CPU).
 
 ### Tests that need the kit
 
