@@ -119,3 +119,13 @@ sta-divclk: synth
 	STA_LIBERTY=$(STA_LIBERTY) STA_NETLIST=build/synth/clamod_logic.v STA_SDC=flow/divclk.sdc \
 	  sta -no_init -no_splash -exit flow/sta_divclk.tcl | tee build/synth/sta_divclk.log
 	@grep -q '^div_clk_slack_ns = ' build/synth/sta_divclk.log
+
+# The logic through the stock OpenROAD flow, with slack at the slow and fast corners
+.PHONY: flow gls
+
+flow: $(PACKAGES)
+	$(PYTHON) -m clamod.logic_flow --out build/flow --no-gls
+
+# Gate-level cold start on the routed logic of the last make flow, with the slow corner's SDF
+gls: $(PACKAGES)
+	$(PYTHON) -m clamod.logic_flow --out build/flow --reuse

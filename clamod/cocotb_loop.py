@@ -602,16 +602,19 @@ def rtl_sources(rtl_dir):
     return sources
 
 
-def build(rtl_dir, work_dir):
+def build(rtl_dir, work_dir, sources=None, build_args=()):
     runner = get_runner("icarus")
-    runner.build(sources=rtl_sources(rtl_dir), hdl_toplevel=TOP, build_dir=Path(work_dir) / "sim_build",
-                 timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
+    runner.build(sources=sources or rtl_sources(rtl_dir), hdl_toplevel=TOP, build_dir=Path(work_dir) / "sim_build",
+                 timescale=("1ns", "1ps"), build_args=["-g2012", *build_args], always=True,
                  log_file=Path(work_dir) / "build.log")
     return runner
 
 
-def run_cases(module, cases, tables=None, rtl_dir=None, work_dir=None):
+def run_cases(module, cases, tables=None, rtl_dir=None, work_dir=None, sources=None, build_args=()):
     """Build the logic and run the named cases of module in one Icarus run.
+
+    sources and build_args replace the RTL by another view of clamod_logic,
+    such as the routed netlist with its cell models.
 
     Gives (results, cpu_seconds): a dict by case name of {"passed", "reason", ...}
     for every case that ran, and the CPU time of the build and the simulation.
@@ -634,7 +637,7 @@ def run_cases(module, cases, tables=None, rtl_dir=None, work_dir=None):
             sys.path.insert(0, path)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    runner = build(rtl_dir, work_dir)
+    runner = build(rtl_dir, work_dir, sources, build_args)
     runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, testcase=TEST_CASE,
                 build_dir=work_dir / "sim_build", test_dir=work_dir,
                 results_xml=str(work_dir / "results.xml"),

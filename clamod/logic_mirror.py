@@ -105,7 +105,8 @@ class Lms:
         size_next = offset_next << GEAR_SHIFT if gear_next != GEAR_UPDATES else offset_next
         step_next = size_next if self.early_sample else -size_next
         gain_sum = (self.gain_acc + self.step) & GAIN_MASK
-        gain_next = min(max(gain_sum, GAIN_LOW), GAIN_HIGH)
+        gain_next = (GAIN_LOW if self.gain_acc < GAIN_LOW
+                     else GAIN_HIGH if self.gain_acc > GAIN_HIGH else gain_sum)
         bleed_sum = self.bleed_acc - 1 if self.early_sync else self.bleed_acc + 1
         bleed_next = min(max(bleed_sum, -BLEED_LIMIT), BLEED_LIMIT)
         at_bound = (self.gain_acc <= GAIN_LOW + GAIN_NEAR or self.gain_acc >= GAIN_HIGH - GAIN_NEAR
@@ -328,6 +329,7 @@ class Monitor:
 
     def ref_reset(self):
         self.gray_meta = self.gray_sync = 0
+        self.count_sync = 0
         self.early_meta = self.early_sync = 0
         self.read_timer = 0
         self.last_sample = 0
@@ -356,7 +358,7 @@ class Monitor:
 
     @property
     def mon_count(self):
-        return self.binary(self.gray_sync)
+        return self.count_sync
 
     @property
     def read_count(self):
@@ -382,6 +384,7 @@ class Monitor:
         new_window = new_read + sum(self.reads[:3])
         window_error = (new_window << 9) - nf
 
+        self.count_sync = self.binary(self.gray_sync)
         self.gray_meta, self.gray_sync = self.gray_count, self.gray_meta
         self.early_meta, self.early_sync = early, self.early_meta
 

@@ -121,10 +121,12 @@ module clamod_lms (
     // Early with a residue above its mean means the DTC gave too little delay
     assign step_next = early_sample ? size_next : -size_next;
 
-    // The gain stays within its bounds and a step is at most a code, so the
-    // sum never leaves 28 unsigned bits.
+    // The clamp compares the registered gain, beside the add rather than after
+    // it, so a sum past a bound stands for one update before it is pulled
+    // back. A step is at most a code, so the gain strays at most a code past a
+    // bound and never leaves 28 unsigned bits.
     assign gain_sum  = gain_acc + 28'($signed(step));
-    assign gain_next = (gain_sum < GAIN_LOW) ? GAIN_LOW : (gain_sum > GAIN_HIGH) ? GAIN_HIGH : gain_sum;
+    assign gain_next = (gain_acc < GAIN_LOW) ? GAIN_LOW : (gain_acc > GAIN_HIGH) ? GAIN_HIGH : gain_sum;
 
     // Bleed sourced into vctrl (bleed[4] low) makes fb early, so an early sign
     // steps it towards sinking.

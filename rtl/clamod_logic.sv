@@ -221,6 +221,17 @@ module clamod_logic #(
         end
     end
 
+    // The MASH takes the gain a div_clk cycle late from a register of its own,
+    // so that the override select stays out of its multiply.
+    logic [15:0] mash_gain;
+
+    always_ff @(posedge div_clk or negedge div_reset_chain[1]) begin
+        if (!div_reset_chain[1])
+            mash_gain <= 16'd80 << 8;
+        else
+            mash_gain <= gain;
+    end
+
     // nint and frac reach the MASH without synchronisers. An accepted N.F write
     // restarts from BIAS, which stops the MASH at once, and it runs again only
     // from ACQUIRE, so its words never move while it runs.
@@ -230,7 +241,7 @@ module clamod_logic #(
         .rst_n   (mash_reset_chain[1]),
         .nint    (nf[20:16]),
         .frac    (nf[15:0]),
-        .gain    (gain),
+        .gain    (mash_gain),
         .p       (p),
         .code    (code),
         .residue (residue)

@@ -52,23 +52,28 @@ module clamod_monitor (
     logic early_meta;
     logic early_sync;
 
+    // The decoded count is registered, which delays every sample by a cycle
+    // alike, so that the sequencer's count compares start from a register.
+    logic [11:0] count_decoded;
+
+    for (genvar bit_index = 0; bit_index < 12; bit_index++) begin : gray_to_binary
+        assign count_decoded[bit_index] = ^gray_sync[11:bit_index];
+    end
+
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta  <= '0;
             gray_sync  <= '0;
+            mon_count  <= '0;
             early_meta <= 1'b0;
             early_sync <= 1'b0;
         end else begin
             gray_meta  <= gray_count;
             gray_sync  <= gray_meta;
+            mon_count  <= count_decoded;
             early_meta <= early;
             early_sync <= early_meta;
         end
-    end
-
-    // Gray to binary
-    for (genvar bit_index = 0; bit_index < 12; bit_index++) begin : gray_to_binary
-        assign mon_count[bit_index] = ^gray_sync[11:bit_index];
     end
 
     // Reads every 512 cycles, newest first
