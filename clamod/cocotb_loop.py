@@ -28,6 +28,7 @@ TOP = "clamod_logic"
 TEST_MODULE = "loop_tests"
 TEST_CASE = "loop_job"
 JOB_VARIABLE = "CLAMOD_LOOP_JOB"
+APB_SETTLE = 5
 
 REFERENCE_PERIOD = 1 / REFERENCE_FREQUENCY
 EARLY_SETTLE = 0.3e-9
@@ -252,7 +253,10 @@ class Apb:
             await self._edge(FallingEdge(dut.ref_clk))
             dut.penable.value = 1
 
-            # The slave decides on the values ahead of the rising edge that ends the access
+            # The slave decides on the values ahead of the rising edge that ends the access. They
+            # are read halfway to that edge, so that a netlist with the slow corner's delays has
+            # settled, and nothing but penable has moved since the last rising edge.
+            await Timer(APB_SETTLE, "ns")
             await ReadOnly()
             ready = _word(dut.pready, "pready")
             if not ready:

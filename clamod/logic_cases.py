@@ -87,9 +87,20 @@ def channel_frequency(nf):
     return nf_word(nf) / (1 << 16) * REFERENCE_FREQUENCY
 
 
+def lms_probe(bench):
+    """The LMS instance, or None in a gate-level netlist, which keeps no module to look into."""
+    try:
+        return bench.dut.u_lms
+    except AttributeError:
+        return None
+
+
 def wander_reversals(bench):
     """Direction changes of the gain between monitor reads that the LMS has counted since it started."""
-    value = bench.dut.u_lms.reversals.value
+    lms = lms_probe(bench)
+    if lms is None:
+        return None
+    value = lms.reversals.value
     if not value.is_resolvable:
         raise CaseFailure(f"the LMS reversal count is unknown ({value})")
     return int(value)
@@ -97,7 +108,9 @@ def wander_reversals(bench):
 
 def armed_spread(bench):
     """Spread in codes a period of the gain samples that the LMS's wander test holds armed."""
-    lms = bench.dut.u_lms
+    lms = lms_probe(bench)
+    if lms is None:
+        return None
     gains, armed = lms.read_gains.value, lms.read_armed.value
     if not (gains.is_resolvable and armed.is_resolvable):
         raise CaseFailure("the LMS's wander samples are unknown")
@@ -108,6 +121,8 @@ def armed_spread(bench):
 
 def wander_text(bench, widest=None):
     reversals = wander_reversals(bench)
+    if reversals is None:
+        return "wander test not visible in the netlist"
     if reversals < REVERSALS:
         return f"wander test not armed ({reversals} reversals)"
     return "wander test armed" + (f", widest armed spread {widest:.2f} code" if widest is not None else "")
@@ -118,7 +133,8 @@ async def watch_clean(bench, cycles, flags=STICKY_FLAGS):
     seen, widest = {}, 0.0
     for _ in range(cycles // READ):
         add_flags(seen, await watch_flags(bench, READ, flags))
-        widest = max(widest, armed_spread(bench))
+        spread = armed_spread(bench)
+        widest = None if spread is None else max(widest, spread)
     return seen, widest
 
 
