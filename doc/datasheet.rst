@@ -809,7 +809,7 @@ After enable the sequencer holds the pump on vhold for 64 reference cycles (BIAS
 
 Every register can be written in every state. N.F is checked against 18.0 to 22.0 on each write, and a value outside is refused with pslverr and bad_nf and changes nothing, so a search under way runs on. A valid N.F written in any state but OFF restarts the sequencer from the first cycle of BIAS, which clears the monitor, the lock detector and the LMS's wander test and gives hold its full 64 cycles to park vctrl and the tracking voltage before the first count. For example, a write of 23.5 during a search at 20.1 is refused and the search goes on, and a write of 18.0 after it restarts from BIAS and the loop locks on 18.0 with bad_nf still set.
 
-The LMS steps the DTC gain by the residue's offset from its mean (exactly 1, since E2[k] − E2[k−1] telescopes) times the early sign, at 2^−20 codes a period a unit, and steps a bleed integrator by 1/128 of a DAC step a sign, towards the BB flop's balance. The gain is bounded to 32 and 160 codes a period and the bleed to ±15 steps. Each early sign is paired with the residue that its edge used, five div_clk stages back. The signed step of each update is formed one stage ahead into a register, so the gain's add starts from two registers, and the bleed word reaches the pump through a register, so its rounding and negation never show at the DAC.
+The LMS steps the DTC gain by the residue's offset from its mean (exactly 1, since E2[k] − E2[k−1] telescopes) times the early sign, at 2^−20 codes a period a unit, and steps a bleed integrator by 1/128 of a DAC step a sign, towards the BB flop's balance. The gain is bounded to 32 and 160 codes a period and the bleed to ±15 steps. The gain's clamp compares the registered gain beside the add, so a sum past a bound stands for one update, at most a code beyond it, before it is pulled back. The MASH takes the gain from a register of its own, one div_clk cycle after the LMS. Each early sign is paired with the residue that its edge used, five div_clk stages back. The signed step of each update is formed one stage ahead into a register, so the gain's add starts from two registers, and the bleed word reaches the pump through a register, so its rounding and negation never show at the DAC.
 
 cal_fail has two causes. The first is 1024 updates in a row with the gain within a code a period of its bound or the bleed within a DAC step of its bound. These compares read the registered coefficients, so the count runs one update behind the clamp. The second is a gain that wanders while the loop holds lock, as it does when the BB sign carries nothing. The LMS samples its gain at each monitor read, and the test arms once the gain has reversed its direction between reads four times since the LMS started. A converging gain moves one way, often by tens of codes, and a random sign reverses at once. Once armed, any two of the last eight samples taken while armed that lie more than one code apart raise cal_fail, which holds until the LMS stops. The LMS stops on every N.F write and outside TRACK and LOCKED, which re-arms the test from zero reversals. At 18.0 and 22.0 the residue never leaves its mean, the gain stands still and the test never arms.
 
@@ -817,7 +817,7 @@ track_end from the tracking path passes a two-flop synchroniser on ref_clk. Its 
 
 The reset values of REACH and of the icode table are the chip's own calibration from simulation. REACH holds the smallest end-band reach that the oscillator bench finds over the corners and crossings (7.0 counts at ss, 1.71 V, −40 °C, rounded down to 6). The icode table holds 2 in every band, which the tt blocks bench gives from Kvco at vhold for 61 µA at 250 MHz/V and N = 20, the specification's 3 MHz nominal.
 
-The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every 512 cycles, and compares the sum of the last four reads with N.F × 128. It flags monitor_error beyond 4 counts. Its reads are held cleared from an N.F write or enable until TRACK begins, and it compares only once four reads lie wholly after that.
+The monitor counts mon_clk in a 12-bit Gray counter, takes it into ref_clk through two flops and a register after the Gray decode, reads it every 512 cycles, and compares the sum of the last four reads with N.F × 128. It flags monitor_error beyond 4 counts. Its reads are held cleared from an N.F write or enable until TRACK begins, and it compares only once four reads lie wholly after that.
 
 .. list-table:: Registers (APB3, PCLK = ref_clk, no wait states; sticky flags are cleared by writing one)
    :header-rows: 1

@@ -29,6 +29,7 @@ foreach {name check} {setup_slack_ns -max hold_slack_ns -min} {
     puts [format "%s = %.3f" $name $slack]
 }
 
+# Icarus reads only the typical value of a triple
 if {[info exists ::env(FLOW_SDF)]} {
-    write_sdf -divider . -digits 4 $::env(FLOW_SDF)
+    write_sdf -divider . -digits 4 -include_typ $::env(FLOW_SDF)
 }
