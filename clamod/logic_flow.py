@@ -96,8 +96,10 @@ def route_violations(work):
 
 
 def cell_figures(work):
+    """Gives (cells, tap cells among them, cell area in um2) of the routed logic, fill left out."""
     report = folders(work)["logs"] / "6_report.json"
     return (int(read_metric(report, "finish__design__instance__count__stdcell")),
+            int(read_metric(report, "finish__design__instance__count__class:tap_cell")),
             float(read_metric(report, "finish__design__instance__area__stdcell")))
 
 
@@ -224,7 +226,7 @@ def main(argv=None):
         cpu = 0.0 if arguments.reuse else run_flow(work, arguments.cores)
         wall = time.monotonic() - started
         violations = route_violations(work)
-        cells, area = cell_figures(work)
+        cells, taps, area = cell_figures(work)
         sdf = work / "clamod_logic_slow.sdf"
         setup_slow, hold_slow = corner_slack(work, "slow", sdf)
         setup_fast, hold_fast = corner_slack(work, "fast")
@@ -234,7 +236,7 @@ def main(argv=None):
         return 1
 
     spent = "an earlier run" if arguments.reuse else f"{cpu:.0f} s CPU and {wall:.0f} s wall"
-    print(f"flow: {cells} cells, {area:.0f} um2 of cells, {spent}", file=sys.stderr)
+    print(f"flow: {cells} cells ({taps} of them tap cells), {area:.0f} um2 of cells, {spent}", file=sys.stderr)
     print(f"route_violations = {violations}")
     print(f"setup_slack_slow_ns = {setup_slow:.3f}")
     print(f"hold_slack_slow_ns = {hold_slow:.3f}")

@@ -933,34 +933,79 @@ The logic bench (``python3 -m clamod.logic_bench``, the command bench ``logic``)
 
 The widest spread in the clean cases (0.69 code) is closer to the one-code limit than the plan's 0.1 code of dither suggests. In a scratch run of the LMS mirror's closed loop from ``tests/test_logic_lms.py`` with a read every 512 updates, a converged gain of 91 or 130 codes a period raised the wander cal_fail within 22,000 to 88,000 updates with 10 ps rms of white jitter on each edge, and none in 100,000 updates with 3 ps. The model in the bench has no jitter, so the bench does not show how close a noisy loop comes to the limit. The point is listed in ``signoff/pending``.
 
-Logic timing
-~~~~~~~~~~~~
+Logic flow and timing
+~~~~~~~~~~~~~~~~~~~~~
 
-``make sta-divclk`` times the ``make synth`` netlist with OpenSTA on the kit's ss_100C_1v60 Liberty (``flow/sta_divclk.tcl`` with ``flow/divclk.sdc``). div_clk is constrained at 10 ns, falling at 3 ns, and the four clocks are declared asynchronous, so only paths inside div_clk are timed. The netlist has no buffering and no wire loads, and the report gates nothing. The flow will add buffering, the 5% derate and the setup gates at both corners.
+``python3 -m clamod.logic_flow`` (``make flow``, and the command bench ``flow``) takes the logic through the stock OpenROAD flow on sky130hd, from Yosys to the routed and filled layout, in a folder of its own (``build/flow``, or the bench's folder under ``signoff``). ``flow/config.mk`` holds the flow's settings: read_slang with ``-noabc`` in synthesis (without it the adders come out as ripple chains), 30% core utilisation at a placement density of 0.45, the slow and fast Liberty as the flow's two corners so that it repairs both, 0.1 ns of setup and hold margin, two cores, a fixed seed, and at most 64 detailed-routing iterations. The script then times the routed netlist with its extracted SPEF in OpenSTA one corner at a time (``flow/sta_corner.tcl``) against ``flow/clamod_logic.sdc``, and prints the route violations and the worst setup and hold slack at each corner. It fails when the flow stops, or a report or a figure is missing.
 
-.. list-table:: div_clk setup at ss_100C_1v60, unbuffered synthesis netlist (``make sta-divclk`` at commit 7d1c9b3)
+The slow corner is the kit's ss_100C_1v60 Liberty and the fast one ff_n40C_1v95. Every path is derated by 0.95 early and 1.05 late.
+
+.. list-table:: Clocks and crossings in ``flow/clamod_logic.sdc``
    :header-rows: 1
 
-   * - Path
-     - Slack (ns)
-   * - gain_acc to gain_acc through the 28-bit add and the clamp (worst, 19.15 ns)
-     - −9.57
-   * - MASH error feedback into code_next
-     - −8.87
-   * - MASH error register
-     - −6.59
-   * - gain into the MASH's product register
-     - −5.89
-   * - gain into the wander flag
-     - −2.16
-   * - into the step register
-     - −0.54
-   * - P on the falling edge (MASH offset)
-     - 1.84
-   * - into bound_updates
-     - 2.87
+   * - Clock or path
+     - Constraint
+   * - ref_clk
+     - 20 ns; APB inputs and outputs 4 ns
+   * - div_clk
+     - 10 ns, falling at 3 ns (its shortest measured high time), because P is taken on the falling edge
+   * - mon_clk
+     - 10 ns
+   * - dtc_clk
+     - 10 ns; it clocks only the code register
+   * - code_next (div_clk) into code (dtc_clk)
+     - at most 2.5 ns of data path and no hold check, because code_next moves again only at the next div_clk edge, after dtc_clk has fallen
+   * - MASH reset into the code register
+     - false path, because the register leaves reset while code_next is still zero
+   * - ref_clk to and from div_clk and dtc_clk
+     - false paths: two-flop synchronisers, toggle handshakes whose data holds still, and N.F, which never moves while the MASH runs
+   * - mon_clk into ref_clk (the Gray count)
+     - at most 10 ns of data path, so that its bits arrive within a mon_clk period of each other
+   * - rst_n
+     - false path, since every domain releases it through two flops of its own
 
-At commit 6c7b265, before these changes, the same script gave 24.75 ns and −15.06 ns on the path from early_sync through the add, the clamp and the bound compares into bound_updates. With the compares on the registered accumulators and the step formed a stage ahead, bound_updates meets with 2.87 ns to spare, but the gain's own add and clamp still take 19.15 ns, because abc maps the 28-bit add as a ripple of maj3 cells at about 0.86 ns each. The same script pointed at the ref_clk path group gave −1.47 ns against ref_clk's 20 ns (N.F into band_fail in the sequencer), and −3.18 ns at commit 6c7b265. The div_clk figure is not met and is listed in ``signoff/pending``.
+The outputs to the analog blocks carry no output delay. Their timing against the divider and the DTC is measured by the divider and DTC timing benches.
+
+.. list-table:: Routed logic (``python3 -m clamod.logic_flow`` on commit 952abeb, run in a scratch folder with one core; all five rows met)
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Route violations
+     - 0
+     -
+   * - Worst setup slack (ns)
+     - 0.440, mash_gain into product_middle (div_clk)
+     - 2.178, code_next into code (the 2.5 ns transfer)
+   * - Worst hold slack (ns)
+     - 0.190, reset release in the mon_clk domain
+     - 0.124, the same path
+   * - Worst setup slack in ref_clk (ns)
+     - 1.068, first_miss into band_fail
+     - 9.961, paddr into prdata
+   * - Setup slack of the code transfer (ns)
+     - 1.333
+     - 2.178
+
+The routed block holds 10,018 cells, 2,175 of them tap cells, with 76,316 µm² of cell area. The flow took 1854 s of CPU and 1922 s of wall time on one core, and the run before it (40% utilisation, two cores, an older monitor) 2010 s of CPU and 1253 s of wall time, 1395 s of it in detailed routing.
+
+The stock flow's buffering and sizing cannot close a path of twice the period, and the first synthesis netlist had several (``make sta-divclk`` at commit 7d1c9b3 gave the gain's add and clamp 19.15 ns at ss and the MASH's error feedback −8.87 ns of slack, unbuffered). The RTL was changed as follows, and the logic bench, the mirrors' tests and the d_cosim deck's MASH tests pass on it.
+
+- The MASH keeps gain × residue as three partial products over 6, 6 and 5 bits of the residue, and the next stage reduces them and the error with two carry-save rows to a single add. The code is the same bit for bit.
+- The MASH's two accumulators add side by side (the second adds acc1 and frac itself, which changes only its carry), and the modulus offset is formed from the registered carries in the stage that holds it for the falling edge. The MASH's outputs are the same cycle for cycle.
+- The MASH takes the gain from a register of its own, one div_clk cycle after the LMS, so the override select stays out of the multiply.
+- The LMS clamps the gain by comparing the registered gain beside the add, so a gain that passes a bound stands for one update, at most a code beyond it.
+- The monitor registers the Gray-decoded count, so every sample comes a ref_clk cycle later alike and the sequencer's band compare starts from a register. Before this, the path from gray_sync into band_fail took 21.2 ns at ss after the clock tree was built.
+
+``make sta-divclk`` still times the unbuffered synthesis netlist at ss for a quick look, and gates nothing.
+
+Gate-level cold start
+~~~~~~~~~~~~~~~~~~~~~
+
+The command bench ``flow`` (and ``make gls``, on the folder of the last ``make flow``) runs the logic bench's cold start at N.F = 20.1 in cocotb on Icarus, with the routed netlist, the kit's cell models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with their specify blocks) and the slow corner's SDF, written by OpenSTA with the SPEF. Icarus applies the cell and wire delays but not the timing checks, which OpenSTA covers. Icarus's SDF reader splits a path at every dot, escaped or not, so copies of the netlist and the SDF are given plain instance names (``u_mash.code[0]$_DFF_NN0_`` becomes ``u_mash_code_0___DFF_NN0_``). The wires to port pins, of a picosecond or two, are dropped from the copy, because Icarus finds no net for a bit of a port bus. The bench reads the APB's answers 5 ns into the access phase, so that the netlist has settled.
+
+GLS_RESULT
 
 Loop model and the blocks bench
 -------------------------------
