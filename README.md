@@ -33,7 +33,8 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 | divider_moduli, divider_sequence | 0 miscounted, extracted cells clocked by the VCO cell | 0 | divider |
 | dtc_range | 3.72, 5.47, 2.53 ns | at least 2.3 ns | dtc |
 | dtc_inl | 6.43, 3.98, 5.24, 3.99, 3.99 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
-| jitter, spur, flow rows | not built yet | | |
+| flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 violations; setup 0.440 and 2.178 ns, hold 0.190 and 0.124 ns at the slow and fast corners | 0, at least 0 | flow |
+| jitter, spur | not built yet | | |
 
 The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`.
 
@@ -121,6 +122,7 @@ The table gives the CPU time (user and system, from `/usr/bin/time -v` around `s
 | these benches at tt | 5834 | 5505 | | | |
 | loop, the 1.5 µs run (ff: ten cycles and the settling run) | 2076 | 2767 | 2516, and 443 for a second state | 465 and 766 | start in lock, two-run form at ff; loaded machine, so tt and ss read high |
 | logic | 55 | 144 | | | five more cases |
+| flow, stock OpenROAD flow and gate-level cold start | | 1854 and 171 | | | new; one core |
 
 These benches take about 92 minutes at tt alone, so with ss, ff and the loop `make test` is still near 4 CPU-hours, twice the target. The oscillator and the blocks bench's tuning-curve deck (414 s of ngspice at tt) are the largest shares. The planted filter-resistor fault is judged on `bandwidth_high_typical`, a copy of `bandwidth_high` held at tt, so it costs one blocks run in place of three.
 
@@ -130,13 +132,18 @@ The corner-header tests in `tests/test_loopdeck.py` read the sky130A models unde
 
 ## Tools
 
-The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys (for `make synth`), OpenSTA (for `make sta-divclk`), the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (cocotb among them, for the logic bench). `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells.
+The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys (for `make synth`), OpenSTA (for `make sta-divclk`), OpenROAD-flow-scripts in `FLOW_HOME` with OpenROAD (for the flow bench), the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (cocotb among them, for the logic bench). `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells.
 
 ## Commands
 
 Run the transistor loop at the typical corner and draw the lock transient:
 
     make loop
+
+Take the logic through the stock OpenROAD flow and print its slack at the slow and fast corners, then run the cold start on the routed netlist with the slow corner's delays:
+
+    make flow
+    make gls
 
 Build everything from source and run the tests and the sign-off (this is what CI runs):
 
