@@ -1,4 +1,4 @@
-# clamod_logic on sky130hd through the stock flow (flow/run_flow.py sets CLAMOD_ROOT)
+# clamod_logic on sky130hd through the stock flow (clamod/logic_flow.py sets CLAMOD_ROOT)
 
 CLAMOD_ROOT ?= $(realpath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
