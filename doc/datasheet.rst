@@ -966,7 +966,7 @@ The slow corner is the kit's ss_100C_1v60 Liberty and the fast one ff_n40C_1v95.
 
 The outputs to the analog blocks carry no output delay. Their timing against the divider and the DTC is measured by the divider and DTC timing benches.
 
-.. list-table:: Routed logic (``python3 -m clamod.logic_flow --cores 1`` on the RTL and flow files of commit 952abeb, in a scratch folder; all five rows met)
+.. list-table:: Routed logic (``signoff sim signoff/clamod.toml flow --corner tt`` at commit 93721d9, two cores; all five rows met)
    :header-rows: 1
 
    * - Figure
@@ -988,7 +988,7 @@ The outputs to the analog blocks carry no output delay. Their timing against the
      - 1.333
      - 2.178
 
-The routed block holds 10,018 cells, 2,854 of them tap cells, with 76,316 µm² of cell area in a core of 217,806 µm² (synthesis gave 6,697 cells and 66,010 µm²). The flow took 1854 s of CPU and 1922 s of wall time on one core, 1426 s of it in detailed routing. An earlier run at 40% utilisation on two cores, before the monitor's count was registered, took 2010 s of CPU and 1253 s of wall time, so the lower utilisation bought no routing time.
+The routed block holds 10,018 cells, 2,854 of them tap cells, with 76,316 µm² of cell area in a core of 217,806 µm² (synthesis gave 6,697 cells and 66,010 µm²). The bench took 2137 s of CPU and 21.4 minutes of wall time on two cores: 1947 s of CPU and 1095 s of wall time for the flow, 1380 s of it in detailed routing, and 181 s for the gate-level cold start. A run of ``python3 -m clamod.logic_flow --cores 1`` on the same RTL and flow files gave the same figures with 1854 s of CPU and 1922 s of wall time for the flow. An earlier run at 40% utilisation on two cores, before the monitor's count was registered, took 2010 s of CPU for the flow, so the lower utilisation bought no routing time.
 
 The stock flow's buffering and sizing cannot close a path of twice the period, and the first synthesis netlist had several (``make sta-divclk`` at commit 7d1c9b3 gave the gain's add and clamp 19.15 ns at ss and the MASH's error feedback −8.87 ns of slack, unbuffered). The RTL was changed as follows, and the logic bench, the mirrors' tests and the d_cosim deck's MASH tests pass on it.
 
@@ -1005,7 +1005,7 @@ Gate-level cold start
 
 The command bench ``flow`` (and ``make gls``, on the folder of the last ``make flow``) runs the logic bench's cold start at N.F = 20.1 in cocotb on Icarus, with the routed netlist, the kit's cell models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with their specify blocks) and the slow corner's SDF, written by OpenSTA with the SPEF. Icarus applies the cell and wire delays but not the timing checks, which OpenSTA covers. Icarus's SDF reader splits a path at every dot, escaped or not, so copies of the netlist and the SDF are given plain instance names (``u_mash.code[0]$_DFF_NN0_`` becomes ``u_mash_code_0___DFF_NN0_``). The wires to port pins, of a picosecond or two, are dropped from the copy, because Icarus finds no net for a bit of a port bus. The bench reads the APB's answers 5 ns into the access phase, so that the netlist has settled.
 
-On the routed netlist of the run above, the cold start passed: within 100 ppm 14.68 µs after enable (14.64 µs on the RTL), LOCKED at 56.5 µs, and no flag in the 8192 cycles after lock, in 171 s of CPU (``python3 -m clamod.logic_flow --reuse`` on that run's folder). The wander test's registers keep no names in the netlist, so the case reports no spread there.
+In the run above, the cold start passed on the routed netlist: within 100 ppm 14.68 µs after enable (14.64 µs on the RTL), LOCKED at 56.5 µs, and no flag in the 8192 cycles after lock, in 181 s of CPU. The wander test's registers keep no names in the netlist, so the case reports no spread there.
 
 Loop model and the blocks bench
 -------------------------------

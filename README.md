@@ -122,7 +122,7 @@ The table gives the CPU time (user and system, from `/usr/bin/time -v` around `s
 | these benches at tt | 5834 | 5505 | | | |
 | loop, the 1.5 µs run (ff: ten cycles and the settling run) | 2076 | 2767 | 2516, and 443 for a second state | 465 and 766 | start in lock, two-run form at ff; loaded machine, so tt and ss read high |
 | logic | 55 | 144 | | | five more cases |
-| flow, stock OpenROAD flow and gate-level cold start | | 1854 and 171 | | | new; one core |
+| flow, stock OpenROAD flow and gate-level cold start | | 2137 | | | new; the flow 1947 s on two cores, the gate-level cold start 181 s |
 
 These benches take about 92 minutes at tt alone, so with ss, ff and the loop `make test` is still near 4 CPU-hours, twice the target. The oscillator and the blocks bench's tuning-curve deck (414 s of ngspice at tt) are the largest shares. The planted filter-resistor fault is judged on `bandwidth_high_typical`, a copy of `bandwidth_high` held at tt, so it costs one blocks run in place of three.
 
