@@ -998,7 +998,7 @@ The stock flow's buffering and sizing cannot close a path of twice the period, a
 - The LMS clamps the gain by comparing the registered gain beside the add, so a gain that passes a bound stands for one update, at most a code beyond it.
 - The monitor registers the Gray-decoded count, so every sample comes a ref_clk cycle later alike and the sequencer's band compare starts from a register. Before this, the path from gray_sync into band_fail took 21.2 ns at ss after the clock tree was built.
 
-``make sta-divclk`` still times the unbuffered synthesis netlist at ss for a quick look, and gates nothing.
+``make sta-divclk`` still times the unbuffered synthesis netlist at ss for a quick look, and gates nothing. On the RTL of commit 8ab6024 it gives −5.51 ns of div_clk slack (5722 cells), against −9.57 ns before these changes. The netlist has no buffering or sizing, so the routed figures above are the ones that count.
 
 Gate-level cold start
 ~~~~~~~~~~~~~~~~~~~~~
