@@ -1494,7 +1494,7 @@ After enable the sequencer holds the pump on vhold for 64 reference cycles (BIAS
 
 Every register can be written in every state. N.F is checked against 18.0 to 22.0 on each write, and a value outside is refused with pslverr and bad_nf and changes nothing, so a search under way runs on. A valid N.F written in any state but OFF restarts the sequencer from the first cycle of BIAS, which clears the monitor, the lock detector and the LMS's wander test and gives hold its full 64 cycles to park vctrl and the tracking voltage before the first count. For example, a write of 23.5 during a search at 20.1 is refused and the search goes on, and a write of 18.0 after it restarts from BIAS and the loop locks on 18.0 with bad_nf still set.
 
-The LMS steps the DTC gain by the residue's offset from its mean (exactly 1, since E2[k] − E2[k−1] telescopes) times the early sign, at 2^−20 codes a period a unit, and steps a bleed integrator by 1/128 of a DAC step a sign, towards the BB flop's balance. The gain is bounded to 32 and 160 codes a period and the bleed to ±15 steps. Each early sign is paired with the residue that its edge used, five div_clk stages back. The signed step of each update is formed one stage ahead into a register, so the gain's add starts from two registers, and the bleed word reaches the pump through a register, so its rounding and negation never show at the DAC.
+The LMS steps the DTC gain by the residue's offset from its mean (exactly 1, since E2[k] − E2[k−1] telescopes) times the early sign, at 2^−20 codes a period a unit, and steps a bleed integrator by 1/128 of a DAC step a sign, towards the BB flop's balance. The gain is bounded to 32 and 160 codes a period and the bleed to ±15 steps. The gain's clamp compares the registered gain beside the add, so a sum past a bound stands for one update, at most a code beyond it, before it is pulled back. The MASH takes the gain from a register of its own, one div_clk cycle after the LMS. Each early sign is paired with the residue that its edge used, five div_clk stages back. The signed step of each update is formed one stage ahead into a register, so the gain's add starts from two registers, and the bleed word reaches the pump through a register, so its rounding and negation never show at the DAC.
 
 cal_fail has two causes. The first is 1024 updates in a row with the gain within a code a period of its bound or the bleed within a DAC step of its bound. These compares read the registered coefficients, so the count runs one update behind the clamp. The second is a gain that wanders while the loop holds lock, as it does when the BB sign carries nothing. The LMS samples its gain at each monitor read, and the test arms once the gain has reversed its direction between reads four times since the LMS started. A converging gain moves one way, often by tens of codes, and a random sign reverses at once. Once armed, any two of the last eight samples taken while armed that lie more than one code apart raise cal_fail, which holds until the LMS stops. The LMS stops on every N.F write and outside TRACK and LOCKED, which re-arms the test from zero reversals. At 18.0 and 22.0 the residue never leaves its mean, the gain stands still and the test never arms.
 
@@ -1502,7 +1502,7 @@ track_end from the tracking path passes a two-flop synchroniser on ref_clk. Its 
 
 The reset values of REACH and of the icode table are the chip's own calibration from simulation. REACH holds the smallest end-band reach that the oscillator bench finds over the corners and crossings (7.0 counts at ss, 1.71 V, −40 °C, rounded down to 6). The icode table holds 2 in every band, which the tt blocks bench gives from Kvco at vhold for 61 µA at 250 MHz/V and N = 20, the specification's 3 MHz nominal.
 
-The monitor counts mon_clk in a 12-bit Gray counter, reads it into ref_clk every 512 cycles, and compares the sum of the last four reads with N.F × 128. It flags monitor_error beyond 4 counts. Its reads are held cleared from an N.F write or enable until TRACK begins, and it compares only once four reads lie wholly after that.
+The monitor counts mon_clk in a 12-bit Gray counter, takes it into ref_clk through two flops and a register after the Gray decode, reads it every 512 cycles, and compares the sum of the last four reads with N.F × 128. It flags monitor_error beyond 4 counts. Its reads are held cleared from an N.F write or enable until TRACK begins, and it compares only once four reads lie wholly after that.
 
 The register map and the responses to bad register input are given under "Registers" above.
 
@@ -1537,34 +1537,79 @@ The logic bench (``python3 -m clamod.logic_bench``, the command bench ``logic``)
 
 The widest spread in the clean cases (0.69 code) is closer to the one-code limit than the plan's 0.1 code of dither suggests. In a scratch run of the LMS mirror's closed loop from ``tests/test_logic_lms.py`` with a read every 512 updates, a converged gain of 91 or 130 codes a period raised the wander cal_fail within 22,000 to 88,000 updates with 10 ps rms of white jitter on each edge, and none in 100,000 updates with 3 ps. The model in the bench has no jitter, so the bench does not show how close a noisy loop comes to the limit. The point is listed in ``signoff/pending``.
 
-Logic timing
-~~~~~~~~~~~~
+Logic flow and timing
+~~~~~~~~~~~~~~~~~~~~~
 
-``make sta-divclk`` times the ``make synth`` netlist with OpenSTA on the kit's ss_100C_1v60 Liberty (``flow/sta_divclk.tcl`` with ``flow/divclk.sdc``). div_clk is constrained at 10 ns, falling at 3 ns, and the four clocks are declared asynchronous, so only paths inside div_clk are timed. The netlist has no buffering and no wire loads, and the report gates nothing. The flow will add buffering, the 5% derate and the setup gates at both corners.
+``python3 -m clamod.logic_flow`` (``make flow``, and the command bench ``flow``) takes the logic through the stock OpenROAD flow on sky130hd, from Yosys to the routed and filled layout, in a folder of its own (``build/flow``, or the bench's folder under ``signoff``). ``flow/config.mk`` holds the flow's settings: read_slang with ``-noabc`` in synthesis (without it the adders come out as ripple chains), 30% core utilisation at a placement density of 0.45, the slow and fast Liberty as the flow's two corners so that it repairs both, 0.1 ns of setup and hold margin, two cores, a fixed seed, and at most 64 detailed-routing iterations. The script then times the routed netlist with its extracted SPEF in OpenSTA one corner at a time (``flow/sta_corner.tcl``) against ``flow/clamod_logic.sdc``, and prints the route violations and the worst setup and hold slack at each corner. It fails when the flow stops, or a report or a figure is missing.
 
-.. list-table:: div_clk setup at ss_100C_1v60, unbuffered synthesis netlist (``make sta-divclk`` at commit 7d1c9b3)
+The slow corner is the kit's ss_100C_1v60 Liberty and the fast one ff_n40C_1v95. Every path is derated by 0.95 early and 1.05 late.
+
+.. list-table:: Clocks and crossings in ``flow/clamod_logic.sdc``
    :header-rows: 1
 
-   * - Path
-     - Slack (ns)
-   * - gain_acc to gain_acc through the 28-bit add and the clamp (worst, 19.15 ns)
-     - −9.57
-   * - MASH error feedback into code_next
-     - −8.87
-   * - MASH error register
-     - −6.59
-   * - gain into the MASH's product register
-     - −5.89
-   * - gain into the wander flag
-     - −2.16
-   * - into the step register
-     - −0.54
-   * - P on the falling edge (MASH offset)
-     - 1.84
-   * - into bound_updates
-     - 2.87
+   * - Clock or path
+     - Constraint
+   * - ref_clk
+     - 20 ns; APB inputs and outputs 4 ns
+   * - div_clk
+     - 10 ns, falling at 3 ns (its shortest measured high time), because P is taken on the falling edge
+   * - mon_clk
+     - 10 ns
+   * - dtc_clk
+     - 10 ns; it clocks only the code register
+   * - code_next (div_clk) into code (dtc_clk)
+     - at most 2.5 ns of data path and no hold check, because code_next moves again only at the next div_clk edge, after dtc_clk has fallen
+   * - MASH reset into the code register
+     - false path, because the register leaves reset while code_next is still zero
+   * - ref_clk to and from div_clk and dtc_clk
+     - false paths: two-flop synchronisers, toggle handshakes whose data holds still, and N.F, which never moves while the MASH runs
+   * - mon_clk into ref_clk (the Gray count)
+     - at most 10 ns of data path, so that its bits arrive within a mon_clk period of each other
+   * - rst_n
+     - false path, since every domain releases it through two flops of its own
 
-At commit 6c7b265, before these changes, the same script gave 24.75 ns and −15.06 ns on the path from early_sync through the add, the clamp and the bound compares into bound_updates. With the compares on the registered accumulators and the step formed a stage ahead, bound_updates meets with 2.87 ns to spare, but the gain's own add and clamp still take 19.15 ns, because abc maps the 28-bit add as a ripple of maj3 cells at about 0.86 ns each. The same script pointed at the ref_clk path group gave −1.47 ns against ref_clk's 20 ns (N.F into band_fail in the sequencer), and −3.18 ns at commit 6c7b265. The div_clk figure is not met and is listed in ``signoff/pending``.
+The outputs to the analog blocks carry no output delay. Their timing against the divider and the DTC is measured by the divider and DTC timing benches.
+
+.. list-table:: Routed logic (``signoff sim signoff/clamod.toml flow --corner tt`` at commit 93721d9, two cores; all five rows met)
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Route violations
+     - 0
+     -
+   * - Worst setup slack (ns)
+     - 0.440, mash_gain into product_middle (div_clk)
+     - 2.178, code_next into code (the 2.5 ns transfer)
+   * - Worst hold slack (ns)
+     - 0.190, reset release in the mon_clk domain
+     - 0.124, the same path
+   * - Worst setup slack in ref_clk (ns)
+     - 1.068, first_miss into band_fail
+     - 9.961, paddr into prdata
+   * - Setup slack of the code transfer (ns)
+     - 1.333
+     - 2.178
+
+The routed block holds 10,018 cells, 2,854 of them tap cells, with 76,316 µm² of cell area in a core of 217,806 µm² (synthesis gave 6,697 cells and 66,010 µm²). The bench took 2137 s of CPU and 21.4 minutes of wall time on two cores: 1947 s of CPU and 1095 s of wall time for the flow, 1380 s of it in detailed routing, and 181 s for the gate-level cold start. A run of ``python3 -m clamod.logic_flow --cores 1`` on the same RTL and flow files gave the same figures with 1854 s of CPU and 1922 s of wall time for the flow. An earlier run at 40% utilisation on two cores, before the monitor's count was registered, took 2010 s of CPU for the flow, so the lower utilisation bought no routing time.
+
+The stock flow's buffering and sizing cannot close a path of twice the period, and the first synthesis netlist had several (``make sta-divclk`` at commit 7d1c9b3 gave the gain's add and clamp 19.15 ns at ss and the MASH's error feedback −8.87 ns of slack, unbuffered). The RTL was changed as follows, and the logic bench, the mirrors' tests and the d_cosim deck's MASH tests pass on it.
+
+- The MASH keeps gain × residue as three partial products over 6, 6 and 5 bits of the residue, and the next stage reduces them and the error with two carry-save rows to a single add. The code is the same bit for bit.
+- The MASH's two accumulators add side by side (the second adds acc1 and frac itself, which changes only its carry), and the modulus offset is formed from the registered carries in the stage that holds it for the falling edge. The MASH's outputs are the same cycle for cycle.
+- The MASH takes the gain from a register of its own, one div_clk cycle after the LMS, so the override select stays out of the multiply.
+- The LMS clamps the gain by comparing the registered gain beside the add, so a gain that passes a bound stands for one update, at most a code beyond it.
+- The monitor registers the Gray-decoded count, so every sample comes a ref_clk cycle later alike and the sequencer's band compare starts from a register. Before this, the path from gray_sync into band_fail took 21.2 ns at ss after the clock tree was built.
+
+``make sta-divclk`` still times the unbuffered synthesis netlist at ss for a quick look, and gates nothing. On the RTL of commit 8ab6024 it gives −5.51 ns of div_clk slack (5722 cells), against −9.57 ns before these changes. The netlist has no buffering or sizing, so the routed figures above are the ones that count.
+
+Gate-level cold start
+~~~~~~~~~~~~~~~~~~~~~
+
+The command bench ``flow`` (and ``make gls``, on the folder of the last ``make flow``) runs the logic bench's cold start at N.F = 20.1 in cocotb on Icarus, with the routed netlist, the kit's cell models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with their specify blocks) and the slow corner's SDF, written by OpenSTA with the SPEF. Icarus applies the cell and wire delays but not the timing checks, which OpenSTA covers. Icarus's SDF reader splits a path at every dot, escaped or not, so copies of the netlist and the SDF are given plain instance names (``u_mash.code[0]$_DFF_NN0_`` becomes ``u_mash_code_0___DFF_NN0_``). The wires to port pins, of a picosecond or two, are dropped from the copy, because Icarus finds no net for a bit of a port bus. The bench reads the APB's answers 5 ns into the access phase, so that the netlist has settled.
+
+In the run above, the cold start passed on the routed netlist: within 100 ppm 14.68 µs after enable (14.64 µs on the RTL), LOCKED at 56.5 µs, and no flag in the 8192 cycles after lock, in 181 s of CPU. The wander test's registers keep no names in the netlist, so the case reports no spread there.
 
 Loop model and the blocks bench
 -------------------------------

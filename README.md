@@ -56,7 +56,9 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 | dtc_inl | 5.26, 3.74, 2.75, 3.85, 3.26 ps over five mismatch samples at tt, so it is open | at most 5 ps | dtc |
 | dtc_used_inl | 1.52, 3.40, 3.01 ps over codes 0 to 2g at 900 MHz | at most 5 ps | dtc |
 | dtc_used_inl_hot | 3.54 ps at tt, 3.59 ps at ff, both at 125 °C | at most 5 ps | dtc |
-| jitter, spur, flow rows | not built yet | | |
+| flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 violations; setup 0.440 and 2.178 ns, hold 0.190 and 0.124 ns at the slow and fast corners | 0, at least 0 | flow |
+| jitter | 65.3 ps at ss (model: an estimate from simulated sensitivities and device noise), so it is open | at most 15 ps | blocks, model |
+| spur | not built yet | | |
 
 The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`.
 
@@ -129,6 +131,7 @@ The table gives the CPU time (user and system, from `/usr/bin/time -v` around `s
 | these benches at tt | 5834 | 5328 | | | |
 | loop, the 1.5 µs run (ff: ten cycles and the settling run) | 2076 | 2767 | 2516, and 443 for a second state | 465 and 766 | start in lock, two-run form at ff; loaded machine, so tt and ss read high |
 | logic | 55 | 144 | | | five more cases |
+| flow, stock OpenROAD flow and gate-level cold start | | 2137 | | | new; the flow 1947 s on two cores, the gate-level cold start 181 s |
 
 These benches take about 89 minutes at tt alone (the blocks bench's 640 s now include its monitor figures, which the 764 s before did not), so with ss, ff and the loop `make test` is still near 4 CPU-hours, twice the target. The divider, mon_div16, cp, cp_balance and dtc_timing benches are not shortened yet.
 
@@ -144,13 +147,18 @@ The corner-header tests in `tests/test_loopdeck.py` read the sky130A models unde
 
 ## Tools
 
-The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys (for `make synth`), OpenSTA (for `make sta-divclk`), the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (cocotb among them, for the logic bench). `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells. `make schematics` draws its pictures with cairosvg, which needs the cairo library that xschem already links, and no display.
+The project needs the `signoff` command, which is installed on the build machines and judges every row of the specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. It also needs ngspice with XSPICE and d_cosim, xschem, Magic, Icarus Verilog, Yosys (for `make synth`), OpenSTA (for `make sta-divclk`), OpenROAD-flow-scripts in `FLOW_HOME` with OpenROAD (for the flow bench), the sky130A kit under `PDK_ROOT`, and Python 3 with the packages in `requirements.txt` (cocotb among them, for the logic bench). `signoff` itself runs Magic, Netgen and KLayout for the rule check, LVS and extraction of the drawn cells. `make schematics` draws its pictures with cairosvg, which needs the cairo library that xschem already links, and no display.
 
 ## Commands
 
 Run the transistor loop at the typical corner and draw the lock transient:
 
     make loop
+
+Take the logic through the stock OpenROAD flow and print its slack at the slow and fast corners, then run the cold start on the routed netlist with the slow corner's delays:
+
+    make flow
+    make gls
 
 Build everything from source and run the tests and the sign-off (this is what CI runs):
 
