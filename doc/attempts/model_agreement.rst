@@ -18,3 +18,8 @@ Attempt 2: the loop started in lock, the step at edge 10
 The loop deck now starts from a state run of its feedback path, and the reference answers the deck's own first fb edges, so the loop is in lock when the step comes at div_clk edge 10. The bench refuses the comparison unless edges 6 to 9 lie within ±30 ps. In standalone runs (tt and ss at commit c8a738c, ff's settling run at commit 19fa244) the four edges before the step lay within 13.5, 29.6 and 20.4 ps, and the model met the transistor response within 11.5% at tt, 19.4% at ss and 10.1% at ff. The earlier gap was the start transient, not the model: vctrl's admittance now fits R, C1 and C2 within 1.72 to 1.82% (blocks bench, R27), so it explains little of what was left, and the row is met at every corner in these runs. The margin at ss is small (19.4% against 20%).
 
 The clean-clone CI run of commit 4653e21, whose PFD carries the dummy loads that R41 retuned for fb from the DTC, gave 22.5% at ff. The model takes the PFD's reset pulse and skew from the blocks bench's own PFD deck, so the retuned loads should reach it too; why the ff settling run moved from 10.1 to 22.5% was not worked out before this record was written. The row stays pending at ff.
+
+Attempt 3: the DTC started at rest
+----------------------------------
+
+With the DTC's plates started at 0 V and its step taken over the codes the channel uses (commit 95ed21b, see the record on the settled loop), the ss run refused the comparison, because edge 7 before the step read −35.9 ps against ±30 ps. The four cycles before the step now carry the code's quantization dither of about one DTC step each way (21.4 ps at ss) around a static offset of about −15 ps, so at ss they can reach the refusal limit whatever the model does. The row stays pending at ss and ff; tt was refused for the same reason in a standalone run of commit c537fdd.
