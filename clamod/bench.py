@@ -404,7 +404,7 @@ def model_agreement(arguments, directory, corner, vdd, header, netlist, setup, r
 def blocks_command(arguments):
     import resource
 
-    from clamod import blocks
+    from clamod import blocks, spur
 
     def python_seconds():
         usage = resource.getrusage(resource.RUSAGE_SELF)
@@ -446,6 +446,19 @@ def blocks_command(arguments):
     figures.update(timed("drift", blocks.drift_figures, block_tables, extras["drift_curves"]))
     figures.update(timed("monitor", blocks.monitor_figures, directory / "tables.json", directory))
 
+    # fractional spur sweep
+    spur_line = None
+    try:
+        worst, _, removed = timed("spur", spur.sweep_figures, block_tables)
+    except spur.SpurError as error:
+        log(f"no spur figure: {error}")
+    else:
+        figures["spur_dbc"] = worst.dbc
+        spur_line = (f"worst spur at N.F {worst.nf:.6f} (band {worst.band}), "
+                     f"{worst.offset / 1e6:.3f} MHz from the carrier")
+        log(spur_line + "; taken out one at a time, " + ", ".join(
+            f"{name} {other.dbc:.2f} dBc at N.F {other.nf:.6f}" for name, other in removed.items()))
+
     # block figures, for the datasheet
     lsb = block_tables.dtc_lsb
     kvco = [blocks.fit.slope_at(tables["vco_vctrl"], curve, tables["vhold"]) for curve in tables["vco_freq"]]
@@ -473,6 +486,8 @@ def blocks_command(arguments):
     log(f"CPU in all {(spice_seconds + python_seconds()) / 60:.2f} min, ngspice {spice_seconds / 60:.2f} min")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if spur_line:
+        print(f"# {spur_line}")
     return 0
 
 
