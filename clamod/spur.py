@@ -183,7 +183,7 @@ class MashArray:
 
 class LmsArray:
     """The gain and bleed integrators of clamod_lms for every channel, running from reset, with
-    no override, snapshot or wander check (their registers do not reach the gain or the bleed)."""
+    no override, snapshot, bound or wander check (none of them reaches the gain or the bleed)."""
 
     def __init__(self, count):
         zeros = np.zeros(count, dtype=np.int64)
@@ -195,7 +195,6 @@ class LmsArray:
         self.gear_updates = zeros.copy()
         self.step = zeros.copy()
         self.bleed = zeros.copy()
-        self.bound_updates = zeros.copy()
 
     @property
     def gain(self):
@@ -219,9 +218,6 @@ class LmsArray:
         gain_next = np.clip(gain_sum, logic_mirror.GAIN_LOW, logic_mirror.GAIN_HIGH)
         bleed_sum = np.where(self.early_sync.astype(bool), self.bleed_acc - 1, self.bleed_acc + 1)
         bleed_next = np.clip(bleed_sum, -logic_mirror.BLEED_LIMIT, logic_mirror.BLEED_LIMIT)
-        at_bound = ((self.gain_acc <= logic_mirror.GAIN_LOW + logic_mirror.GAIN_NEAR)
-                    | (self.gain_acc >= logic_mirror.GAIN_HIGH - logic_mirror.GAIN_NEAR)
-                    | (np.abs(self.bleed_acc) >= logic_mirror.BLEED_LIMIT - logic_mirror.BLEED_NEAR))
         value = (self.bleed_acc + 64) >> 7
         bleed_word = np.where(value < 0, 16 | -value, value)
 
@@ -232,8 +228,6 @@ class LmsArray:
         self.step = step_next
         self.gain_acc = np.where(running, gain_next, self.gain_acc)
         self.bleed_acc = np.where(running, bleed_next, self.bleed_acc)
-        self.bound_updates = np.where(running & at_bound, self.bound_updates + 1,
-                                      np.where(running, 0, self.bound_updates))
         self.bleed = bleed_word
 
 
@@ -285,7 +279,7 @@ class ChannelArray:
         self.step_word = (self.nint << mash.FRAC_BITS) + self.frac
 
         loops = self.loops
-        self.alpha = np.exp(-loops.delay * 0 - 1 / (REFERENCE_HZ * loops.pole))
+        self.alpha = np.exp(-1 / (REFERENCE_HZ * loops.pole))
         spread = loops.zero - loops.pole
         period = 1 / REFERENCE_HZ
         self.weights = (loops.gain * period * period, loops.gain * period * (spread - loops.delay),
@@ -476,6 +470,7 @@ def main(argv=None):
     parser.add_argument("--channels", help="comma-separated N.F values; all 257 when left out")
     parser.add_argument("--out", help="JSON of every channel's result")
     parser.add_argument("--terms", action="store_true", help="sweep again with each error term taken out")
+    parser.add_argument("--edge", type=int, default=0, help="run the edge model on this many of the worst channels")
     arguments = parser.parse_args(argv)
     tables = model.BlockTables.from_json(Path(arguments.tables).read_text())
     channels = [float(value) for value in arguments.channels.split(",")] if arguments.channels else CHANNELS
@@ -486,6 +481,11 @@ def main(argv=None):
     print(f"worst {worst.dbc:.2f} dBc at N.F {worst.nf:.6f}, {worst.offset / 1e6:.3f} MHz")
     for name, other in removed.items():
         print(f"without {name}: worst {other.dbc:.2f} dBc at N.F {other.nf:.6f}, {other.offset / 1e6:.3f} MHz")
+    for result in sorted(results, key=lambda result: -result.dbc)[:arguments.edge]:
+        edge, _ = edge_model_spur(tables, result.nf)
+        print(f"edge model at N.F {result.nf:.6f}: {edge.dbc:.2f} dBc at {edge.offset / 1e6:.3f} MHz, gain "
+              f"{edge.gain:.3f}; linearised loop {result.dbc:.2f} dBc at {result.offset / 1e6:.3f} MHz, "
+              f"gain {result.gain:.3f}")
     if arguments.out:
         Path(arguments.out).write_text(json.dumps([result.__dict__ for result in results], indent=1) + "\n")
     return 0
