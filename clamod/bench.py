@@ -457,7 +457,8 @@ def blocks_command(arguments):
         spur_line = (f"worst spur at N.F {worst.nf:.6f} (band {worst.band}), "
                      f"{worst.offset / 1e6:.3f} MHz from the carrier")
         log(spur_line + "; taken out one at a time, " + ", ".join(
-            f"{name} {other.dbc:.2f} dBc at N.F {other.nf:.6f}" for name, other in removed.items()))
+            f"{name} {same.dbc:.2f} dBc there and {other.dbc:.2f} dBc at worst (N.F {other.nf:.6f})"
+            for name, (other, same) in removed.items()))
 
     # block figures, for the datasheet
     lsb = block_tables.dtc_lsb

@@ -447,7 +447,8 @@ TERMS = {"DTC INL": without_inl, "pump mismatch": without_mismatch, "BB offset":
 
 
 def sweep_figures(tables, channels=CHANNELS, terms=True):
-    """The worst channel, every channel's result, and the worst spur with each term taken out."""
+    """The worst channel, every channel's result, and for each term taken out the worst channel
+    of that sweep and its result on the worst channel of the full one."""
     results, _ = sweep(tables, channels)
     worst = worst_channel(results)
     moving = unsettled(results)
@@ -458,9 +459,10 @@ def sweep_figures(tables, channels=CHANNELS, terms=True):
     if terms:
         for name, change in TERMS.items():
             if change is None:
-                removed[name] = worst_channel(sweep(tables, channels, hold_bleed=True)[0])
+                others, _ = sweep(tables, channels, hold_bleed=True)
             else:
-                removed[name] = worst_channel(sweep(change(tables), channels)[0])
+                others, _ = sweep(change(tables), channels)
+            removed[name] = (worst_channel(others), others[results.index(worst)])
     return worst, results, removed
 
 
@@ -479,8 +481,9 @@ def main(argv=None):
         print(f"{result.nf:.6f} band {result.band:2d} {result.dbc:7.2f} dBc at {result.offset / 1e6:7.3f} MHz, "
               f"gain {result.gain:.3f} (moved {result.gain_drift:.3f}), e rms {result.error_rms * 1e12:.2f} ps")
     print(f"worst {worst.dbc:.2f} dBc at N.F {worst.nf:.6f}, {worst.offset / 1e6:.3f} MHz")
-    for name, other in removed.items():
-        print(f"without {name}: worst {other.dbc:.2f} dBc at N.F {other.nf:.6f}, {other.offset / 1e6:.3f} MHz")
+    for name, (other, same) in removed.items():
+        print(f"without {name}: worst {other.dbc:.2f} dBc at N.F {other.nf:.6f}, {other.offset / 1e6:.3f} MHz; "
+              f"{same.dbc:.2f} dBc at N.F {same.nf:.6f}")
     for result in sorted(results, key=lambda result: -result.dbc)[:arguments.edge]:
         edge, _ = edge_model_spur(tables, result.nf)
         print(f"edge model at N.F {result.nf:.6f}: {edge.dbc:.2f} dBc at {edge.offset / 1e6:.3f} MHz, gain "

@@ -1054,3 +1054,14 @@ The blocks bench (``python3 -m clamod.bench blocks``) runs the blocks' own short
      - 15 (bench limit)
 
 The summed device area of the analog blocks is 23,300 µm², of which 20,000 µm² is MIM. The CPU figures were taken with up to eight simulations on the machine, against the plan's 10 minutes a corner on a quiet one. The cold start and the warm-up take the tracking path into account: hold parks vtrack during BIAS and SEARCH, and the warm-up's largest tracking offset stays 169 mV or more inside the flag at every corner.
+
+Fractional spurs
+~~~~~~~~~~~~~~~~
+
+The blocks bench sweeps every channel from 18 to 22 in steps of 1/64 (257 channels) with ``clamod/spur.py`` and prints the worst sideband over all of them as ``spur_dbc``, followed by a comment line that names its channel and offset. The sweep runs all channels together in numpy arrays, one reference cycle a step. The MASH, the code pipeline with its error feedback and clamp, and the LMS's gain and bleed integrators follow the RTL mirrors bit for bit, and the tests compare them step by step. Each divider edge comes after the counted moduli on the ideal VCO period, and fb follows it by the DTC's delay at its code, from the 256-code table that the bench builds from its own DTC deck. The PFD turns fb's phase error, with the PFD skew added, into charge with the pump's measured up and down currents at icode 2 (the reset table) and its reset pulse, and the bleed current flows on top. The BB sign is taken against the measured BB offset, and it drives both LMS integrators. The oscillator's answer to each cycle's charge is the sampled loop's impulse response h(kT − delay), the one behind the bandwidth and margin figures, with Kvco taken at vhold in the band that the search leaves the channel in.
+
+Each channel starts from the LMS's reset gain and runs 12,288 cycles. The fast gear ends after 127 updates, and on the channels we looked at the gain stays within a tenth of a code of its final value after about 4,000 cycles. The next 16,384 cycles give the spectrum of the oscillator's phase at the divider edges, taken with a flat-top window, whose scalloping is under 0.01 dB, so a tone reads at its true level wherever it falls between bins. Each bin is scaled by the continuous loop's gain over the sampled one, which turns the phase at the samples into the output's phase and is 1 well inside the loop's band. A phase tone of A seconds at offset f gives sidebands of 20·log10(π·f_out·A) dBc, with f_out = N.F × 50 MHz. The channel's spur is the largest bin from 36 kHz to 25 MHz. The twelve bins below 36 kHz hold the carrier, the window's main lobe and the slow wander of the LMS. If the gain word moves by more than half a code between the two halves of the spectrum's cycles on any channel, the bench prints no ``spur_dbc``, so the row fails.
+
+The sweep leaves out device noise, because the model is noiseless. It also leaves out the tracking path (it only holds vctrl at vhold), the change of Kvco over the few millivolts that vctrl moves in lock, the pump pulse's own width, the retiming flop's data-dependent delay, coupling through the supply and substrate, and the reference spur at 50 MHz, which lies past 25 MHz.
+
+The sweep was checked against the edge model with the LMS mirror on the same tables over the same cycles (``python3 -m clamod.spur TABLES --edge 4`` runs the edge model on the four worst channels). On the blocks bench's tables of the clean-clone CI run of commit 843d9ab, the two agreed within 0.1 dB on the worst channels at every corner: 19.5 at tt (−39.93 and −39.99 dBc), 21 + 63/64 at ss (−36.57 and −36.60 dBc) and 21.5 at ff (−38.48 and −38.55 dBc). On 19 + 63/64 at ss they agreed within 0.4 dB. Where a channel's worst bin is slow wander rather than a tone (18 + 1/64 at tt, near 0.1 MHz), the two differ by 0.6 dB. The test ``tests/test_spur.py`` repeats the check on one channel of the nominal tables. At N.F 20.5 on the nominal tables, the LMS settled a quarter of a code apart in the two models, and the bleed's limit cycle (below) came out 3.5 dB apart, so on channels whose pattern repeats every few cycles the sweep's figure is only as good as that.
