@@ -1,11 +1,4 @@
-"""Fractional spur sweep of the model over every channel at one corner.
-
-Every channel runs at once in a linearised loop, one reference cycle a step, with the MASH, the
-code pipeline and the LMS bit-true. The divided edge takes the DTC's measured delay for its code,
-the pump turns the phase error into charge with its own up and down currents and reset pulse,
-and the BB flop's sign carries its offset. The loop filter and oscillator act through the
-sampled loop's exact impulse response, and the output spectrum is read once the LMS has settled.
-"""
+"""Fractional spur sweep of the model over every channel at one corner."""
 
 import argparse
 import json
@@ -25,13 +18,14 @@ CHANNELS = [18 + step / CHANNEL_STEPS for step in range(4 * CHANNEL_STEPS + 1)]
 SETTLE_CYCLES = 12288
 SPECTRUM_CYCLES = 16384
 HIGHEST_OFFSET = 25e6
-# The carrier's own bins: the window's main lobe and the slow wander of the bleed integrator
+# Bins left out around the carrier, for the window's main lobe and the LMS's slow wander
 CARRIER_BINS = 12
 # The gain word may still move this much over the spectrum's cycles on a settled channel
 SETTLED_GAIN_CODES = 0.5
 
-# Flat-top window (SFT5F), whose scalloping is under 0.01 dB, so a tone between bins reads true
-FLAT_TOP = (1.0, -1.84, 1.0, -0.372, 0.0)
+# Five-term flat-top window, whose scalloping is under 0.01 dB and side lobes under -90 dB, so a
+# tone between bins reads true and slow wander does not leak into the spur bins
+FLAT_TOP = (0.21557895, -0.41663158, 0.277263158, -0.083578947, 0.006947368)
 
 _FRAC_MASK = (1 << mash.FRAC_BITS) - 1
 _CODE_FRAC_MASK = (1 << mash.CODE_FRAC_BITS) - 1
