@@ -1064,9 +1064,7 @@ Each channel starts from the LMS's reset gain and runs 12,288 cycles. The fast g
 
 The sweep leaves out device noise, because the model is noiseless. It also leaves out the tracking path (it only holds vctrl at vhold), the change of Kvco over the few millivolts that vctrl moves in lock, the pump pulse's own width, the retiming flop's data-dependent delay, coupling through the supply and substrate, and the reference spur at 50 MHz, which lies past 25 MHz.
 
-The sweep was checked against the edge model with the LMS mirror on the same tables over the same cycles (``python3 -m clamod.spur TABLES --edge 4`` runs the edge model on the four worst channels). On the blocks bench's tables of the clean-clone CI run of commit 843d9ab, the two agreed within 0.1 dB on the worst channels at every corner: 19.5 at tt (−39.93 and −39.99 dBc), 21 + 63/64 at ss (−36.57 and −36.60 dBc) and 21.5 at ff (−38.48 and −38.55 dBc). On 19 + 63/64 at ss they agreed within 0.4 dB. Where a channel's worst bin is slow wander rather than a tone (18 + 1/64 at tt, near 0.1 MHz), the two differ by 0.6 dB. The test ``tests/test_spur.py`` repeats the check on one channel of the nominal tables. At N.F 20.5 on the nominal tables, the LMS settled a quarter of a code apart in the two models, and the bleed's limit cycle (below) came out 3.5 dB apart, so on channels whose pattern repeats every few cycles the sweep's figure is only as good as that.
-
-.. list-table:: Worst fractional spur over 257 channels (model fitted to the schematic and extracted blocks), ``signoff sim signoff/clamod.toml blocks --corner C`` at commits 097c05b (tt), 3b62eb5 (ss) and 6f83e12 (ff), whose sweep code gives the same figures
+.. list-table:: Worst spur over 257 channels (model fitted to the schematic and extracted blocks), ``signoff sim signoff/clamod.toml blocks --corner C`` at commit 9389539
    :header-rows: 1
 
    * - Figure
@@ -1075,8 +1073,8 @@ The sweep was checked against the edge model with the LMS mirror on the same tab
      - ff
      - Limit
    * - worst spur (dBc)
-     - −39.93
-     - −36.57
+     - −39.90
+     - −36.53
      - −38.48
      - at most −35
    * - its channel and offset
@@ -1086,23 +1084,23 @@ The sweep was checked against the edge model with the LMS mirror on the same tab
      -
    * - the same channel with the DTC table on its straight line (dBc)
      - −46.29
-     - −45.92
-     - −36.97
+     - −45.12
+     - −36.94
      -
    * - with the pump's up and down currents made equal (dBc)
      - −43.97
-     - −36.15
+     - −36.19
      - −48.85
      -
    * - with no BB offset (dBc)
-     - −43.20
-     - −36.71
+     - −43.19
+     - −36.70
      - −47.65
      -
    * - with the bleed word held after settling (dBc)
      - −51.24
-     - −36.87
-     - −50.04
+     - −36.89
+     - −49.99
      -
    * - channels above −40 dBc
      - 2
@@ -1110,17 +1108,20 @@ The sweep was checked against the edge model with the LMS mirror on the same tab
      - 5
      -
    * - CPU of the sweep with its four variants in the bench (s)
-     - 32.2
-     - 23.4
-     - 18.9
+     - 22.6
+     - 22.9
+     - 25.5
      -
 
 A single sweep takes about 5 s of CPU. The bench runs it again four times, each time with one term taken out, and logs each variant's result on the worst channel and its own worst channel. Only the full sweep's figure is judged.
 
-At ss the worst spur is a true fractional spur. The channels one step of 1/64 from an integer put their tone at 781 kHz, inside the loop, and the DTC's INL sets it. With the table on its straight line the same channel falls to −45.9 dBc, and the pump mismatch and the BB offset move it by under 0.5 dB. The table at ss misses the codes measured only to check it by up to 8.4 ps (2.4 ps at tt, 1.2 ps at ff), so the INL that the sweep sees there may be smaller than the circuit's. That caveat, and the 1.6 dB of margin, are listed in ``signoff/pending``.
+At ss the worst spur is a true fractional spur. The channels one step of 1/64 from an integer put their tone at 781 kHz, inside the loop, and the DTC's INL sets it. With the table on its straight line the same channel falls to −45.1 dBc, and the pump mismatch and the BB offset move it by under 0.4 dB. The table at ss misses the codes measured only to check it by up to 8.4 ps (2.4 ps at tt, 1.2 ps at ff), so the INL that the sweep sees there may be smaller than the circuit's. That caveat, and the 1.5 dB of margin, are listed in ``signoff/pending``.
 
-At tt and ff the worst spurs do not come from the fraction. They come from the bleed integrator. On channels whose pattern repeats every few cycles (the integers, the halves and some eighths), the phase error is periodic, so the BB sign is too, and the bleed word toggles in a limit cycle. One bleed step (13 nA at tt) moves the locked phase by about 4.7 ps, which gives −38.5 to −41.3 dBc at 1.4 to 2.3 MHz on those channels. With the bleed word held after settling, 22.0 at tt falls from −40.9 to −130 dBc. Taking the INL, mismatch or BB offset out changes the cycle on the worst channel, and another channel then leads by about the same level (the worst moves by at most 1.5 dB). At ff the straight-line table even makes the worst 1.5 dB worse. Holding the bleed word at ss lets a slow wander near 40 kHz through on other channels (−33.3 dBc at 20 + 7/8), which we did not look into further. These cycles belong to a noiseless model. A few picoseconds of jitter at the BB flop would break them up into noise, but we have not shown that here.
+At tt and ff the worst spurs do not come from the fraction. They come from the bleed integrator. On channels whose pattern repeats every few cycles (the integers, the halves and some eighths), the phase error is periodic, so the BB sign is too, and the bleed word toggles in a limit cycle. One bleed step (13 nA at tt) moves the locked phase by about 4.7 ps. On the integers and halves the leading tones reach −39.9 dBc at tt and −38.5 dBc at ff, at 1.4 to 2.3 MHz. With the bleed word held after settling, 22.0 at tt falls from −40.9 to −130 dBc. Taking the INL, mismatch or BB offset out changes the cycle on the worst channel, and another channel then leads at about the same level (the worst moves by at most 1.5 dB). At ff the straight-line table even makes the worst 1.5 dB worse. Holding the bleed word at ss lets a slow wander near 40 kHz through on other channels (−33.3 dBc at 20 + 7/8), which we did not look into further. These cycles belong to a noiseless model. A few picoseconds of jitter at the BB flop would break them up into noise, but we have not shown that here.
 
-These cycles are also where the sweep and the edge model part. On the 33 channels whose fraction is a multiple of 1/8, the two differ by a median of 0.15 dB or less at each corner, but single channels differ by −9.2 to +12.6 dB (19.125 at tt reads −39.9 dBc in the sweep and −52.5 dBc in the edge model). The worst over those channels agrees within 0.8 dB at every corner: −39.93 against −39.99 dBc at tt, −39.81 against −38.99 dBc at ss, and −38.48 against −38.55 dBc at ff. The fractional spurs that set ss agree within 0.5 dB on all four channels checked.
+We checked the sweep against the edge model with the LMS mirror on the same tables over the same cycles (``python3 -m clamod.spur TABLES --terms --edge 4`` reruns the variants and runs the edge model on the four worst channels). On the worst channel of each corner the two agree within 0.1 dB: −39.90 against −39.96 dBc at tt, −36.53 against −36.59 dBc at ss and −38.48 against −38.55 dBc at ff. On the other two channels at 781 kHz at ss they agree within 0.6 dB. ``tests/test_spur.py`` repeats the check on one channel of the nominal tables.
 
-The plan's spur budget gave −40 dBc to the DTC's INL at 5 ps, −46 dBc to a residual gain error of 1% and −45 dBc to the pump mismatch. The sweep finds the INL term near −37 dBc at ss, in line with the 7.9 ps peak of the ss table over codes 0 to 2g at 900 MHz (−40 dBc scaled by 7.9/5). The gain error after the LMS is 0.05 to 0.21% at N.F 20.1 (the DTC gain row), far below the budget's 1%. Taking the mismatch out moves the worst channel at ss by 0.4 dB, and at tt and ff it changes the bleed's cycle rather than removing a tone of its own. The term that the budget left out, the bleed's limit cycle, is the largest at tt and ff.
+The limit cycles are where the two models part. On the 33 channels whose fraction is a multiple of 1/8, the two differ by a median of 0.13 dB or less at each corner, but single channels differ by −9.2 to +12.6 dB (19.125 at tt reads −39.9 dBc in the sweep and −52.5 dBc in the edge model). The worst over those channels agrees within 0.8 dB at every corner: −39.90 against −39.96 dBc at tt, −39.81 against −39.03 dBc at ss and −38.48 against −38.55 dBc at ff. At N.F 20.5 on the nominal tables the LMS settled a quarter of a code apart in the two models, and the bleed's cycle came out 3.5 dB apart. Where a channel's pattern repeats every few cycles, the sweep's figure for that channel is therefore only a rough one, though its worst over such channels holds.
+
+The plan's spur budget gave −40 dBc to the DTC's INL at 5 ps, −46 dBc to a residual gain error of 1% and −45 dBc to the pump mismatch. The sweep finds the INL term near −37 dBc at ss, in line with the 7.9 ps peak of the ss table over codes 0 to 2g at 900 MHz (−40 dBc scaled by 7.9/5 is −36 dBc). The gain error after the LMS is 0.05 to 0.21% at N.F 20.1 (the DTC gain row), far below the budget's 1%. Taking the mismatch out moves the worst channel at ss by 0.3 dB, and at tt and ff it changes the bleed's cycle rather than removing a tone of its own. The bleed's limit cycle, which the budget did not have, is the largest term at tt and ff.
+
