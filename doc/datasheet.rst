@@ -1772,3 +1772,74 @@ The estimate misses the row (at most 15 ps) and the stretch row (at most 12 ps) 
 .. figure:: plots/phase_noise.png
 
    Phase noise by source at ss, N.F = 20.1 (model: an estimate from simulated sensitivities and device noise, blocks bench at commit 2c60822, ``make phase-noise``).
+
+Fractional spurs
+~~~~~~~~~~~~~~~~
+
+The blocks bench sweeps every channel from 18 to 22 in steps of 1/64 (257 channels) with ``clamod/spur.py`` and prints the worst sideband over all of them as ``spur_dbc``, followed by a comment line that names its channel and offset. The sweep runs all channels together in numpy arrays, one reference cycle a step. The MASH, the code pipeline with its error feedback and clamp, and the LMS's gain and bleed integrators follow the RTL mirrors bit for bit, and the tests compare them step by step. Each divider edge comes after the counted moduli on the ideal VCO period, and fb follows it by the DTC's delay at its code, from the 256-code table that the bench builds from its own DTC deck. The PFD turns fb's phase error, with the PFD skew added, into charge with the pump's measured up and down currents at icode 2 (the reset table) and its reset pulse, and the bleed current flows on top. The BB sign is taken against the measured BB offset, and it drives both LMS integrators. The oscillator's answer to each cycle's charge is the sampled loop's impulse response h(kT − delay), the one behind the bandwidth and margin figures, with Kvco taken at vhold in the band that the search leaves the channel in.
+
+Each channel starts from the LMS's reset gain and runs 12,288 cycles. The fast gear ends after 127 updates, and on the channels we looked at the gain stays within a tenth of a code of its final value after about 4,000 cycles. The next 16,384 cycles give the spectrum of the oscillator's phase at the divider edges, taken with a flat-top window, whose scalloping is under 0.01 dB, so a tone reads at its true level wherever it falls between bins. Each bin is scaled by the continuous loop's gain over the sampled one, which turns the phase at the samples into the output's phase and is 1 well inside the loop's band. A phase tone of A seconds at offset f gives sidebands of 20·log10(π·f_out·A) dBc, with f_out = N.F × 50 MHz. The channel's spur is the largest bin from 36 kHz to 25 MHz. The twelve bins below 36 kHz hold the carrier, the window's main lobe and the slow wander of the LMS. If the gain word moves by more than half a code between the two halves of the spectrum's cycles on any channel, the bench prints no ``spur_dbc``, so the row fails.
+
+The sweep leaves out device noise, because the model is noiseless. It also leaves out the tracking path (it only holds vctrl at vhold), the change of Kvco over the few millivolts that vctrl moves in lock, the pump pulse's own width, the retiming flop's data-dependent delay, coupling through the supply and substrate, and the reference spur at 50 MHz, which lies past 25 MHz.
+
+.. list-table:: Worst spur over 257 channels (model fitted to the schematic and extracted blocks), ``signoff sim signoff/clamod.toml blocks --corner C`` at commit 9389539
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - worst spur (dBc)
+     - −39.90
+     - −36.53
+     - −38.48
+     - at most −35
+   * - its channel and offset
+     - 19.5, 2.084 MHz
+     - 21 + 63/64, 0.781 MHz
+     - 21.5, 1.389 MHz
+     -
+   * - the same channel with the DTC table on its straight line (dBc)
+     - −46.29
+     - −45.12
+     - −36.94
+     -
+   * - with the pump's up and down currents made equal (dBc)
+     - −43.97
+     - −36.19
+     - −48.85
+     -
+   * - with no BB offset (dBc)
+     - −43.19
+     - −36.70
+     - −47.65
+     -
+   * - with the bleed word held after settling (dBc)
+     - −51.24
+     - −36.89
+     - −49.99
+     -
+   * - channels above −40 dBc
+     - 2
+     - 7
+     - 5
+     -
+   * - CPU of the sweep with its four variants in the bench (s)
+     - 22.6
+     - 22.9
+     - 25.5
+     -
+
+A single sweep takes about 5 s of CPU. The bench runs it again four times, each time with one term taken out, and logs each variant's result on the worst channel and its own worst channel. Only the full sweep's figure is judged.
+
+At ss the worst spur is a true fractional spur. The channels one step of 1/64 from an integer put their tone at 781 kHz, inside the loop, and the DTC's INL sets it. With the table on its straight line the same channel falls to −45.1 dBc, and the pump mismatch and the BB offset move it by under 0.4 dB. The table at ss misses the codes measured only to check it by up to 8.4 ps (2.4 ps at tt, 1.2 ps at ff), so the INL that the sweep sees there may be smaller than the circuit's. That caveat, and the 1.5 dB of margin, are listed in ``signoff/pending``.
+
+At tt and ff the worst spurs do not come from the fraction. They come from the bleed integrator. On channels whose pattern repeats every few cycles (the integers, the halves and some eighths), the phase error is periodic, so the BB sign is too, and the bleed word toggles in a limit cycle. One bleed step (13 nA at tt) moves the locked phase by about 4.7 ps. On the integers and halves the leading tones reach −39.9 dBc at tt and −38.5 dBc at ff, at 1.4 to 2.3 MHz. With the bleed word held after settling, 22.0 at tt falls from −40.9 to −130 dBc. Taking the INL, mismatch or BB offset out changes the cycle on the worst channel, and another channel then leads at about the same level (the worst moves by at most 1.5 dB). At ff the straight-line table even makes the worst 1.5 dB worse. Holding the bleed word at ss lets a slow wander near 40 kHz through on other channels (−33.3 dBc at 20 + 7/8), which we did not look into further. These cycles belong to a noiseless model. A few picoseconds of jitter at the BB flop would break them up into noise, but we have not shown that here.
+
+We checked the sweep against the edge model with the LMS mirror on the same tables over the same cycles (``python3 -m clamod.spur TABLES --terms --edge 4`` reruns the variants and runs the edge model on the four worst channels). On the worst channel of each corner the two agree within 0.1 dB: −39.90 against −39.96 dBc at tt, −36.53 against −36.59 dBc at ss and −38.48 against −38.55 dBc at ff. On the other two channels at 781 kHz at ss they agree within 0.6 dB. ``tests/test_spur.py`` repeats the check on one channel of the nominal tables.
+
+The limit cycles are where the two models part. On the 33 channels whose fraction is a multiple of 1/8, the two differ by a median of 0.13 dB or less at each corner, but single channels differ by −9.2 to +12.6 dB (19.125 at tt reads −39.9 dBc in the sweep and −52.5 dBc in the edge model). The worst over those channels agrees within 0.8 dB at every corner: −39.90 against −39.96 dBc at tt, −39.81 against −39.03 dBc at ss and −38.48 against −38.55 dBc at ff. At N.F 20.5 on the nominal tables the LMS settled a quarter of a code apart in the two models, and the bleed's cycle came out 3.5 dB apart. Where a channel's pattern repeats every few cycles, the sweep's figure for that channel is therefore only a rough one, though its worst over such channels holds.
+
+The plan's spur budget gave −40 dBc to the DTC's INL at 5 ps, −46 dBc to a residual gain error of 1% and −45 dBc to the pump mismatch. The sweep finds the INL term near −37 dBc at ss, in line with the 7.9 ps peak of the ss table over codes 0 to 2g at 900 MHz (−40 dBc scaled by 7.9/5 is −36 dBc). The gain error after the LMS is 0.05 to 0.21% at N.F 20.1 (the DTC gain row), far below the budget's 1%. Taking the mismatch out moves the worst channel at ss by 0.3 dB, and at tt and ff it changes the bleed's cycle rather than removing a tone of its own. The bleed's limit cycle, which the budget did not have, is the largest term at tt and ff.
+
