@@ -1762,7 +1762,7 @@ The estimate misses the row (at most 15 ps) and the stretch row (at most 12 ps) 
      - 994.1
    * - n1 capacitance (fF), qmax (fC)
      - 142.5, 243.7
-   * - Γrms, Γdc, largest |Γ|
+   * - Γrms, Γdc, largest magnitude of Γ
      - 2.698, −0.504, 4.642
    * - free-running phase noise at 1 MHz: ring stages, mirrors and V-to-I, bias block (dBc/Hz)
      - −94.3, −68.4, −73.4
