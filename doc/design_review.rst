@@ -44,12 +44,12 @@ First review
      - The kit's corners move an inverter DTC about 2.4:1, not 1.96:1, so a DTC sized for one end fails the other: 1.8 ns at ff clips the residue, or the gain at ss leaves the LMS range.
      - medium
      - Full scale at most 6 ns at ss, gain 36 to 130 codes a period with LMS bounds 32 and 160, and the 22 ps LSB at ss carried into the jitter budget.
-     - DTC bench (``dtc_range`` at tt, ss and ff), and the blocks bench's DTC gain error after the LMS mirror converges at each corner (``dtc_gain_trimmed``). ``spur`` is not built yet.
+     - DTC bench (``dtc_range`` at tt, ss and ff), and the blocks bench's DTC gain error after the LMS mirror converges at each corner (``dtc_gain_trimmed``). The spur sweep's LMS trims the gain to within 0.05 to 0.21% at every channel (blocks bench, model, commit 9389539), and ``spur`` is met at every corner.
    * - R7
      - The code multiply and the error-feedback add in one 10 ns div_clk period take 10.7 to 12.9 ns at the slow Liberty corner with the 5% derate.
      - high
      - The code is computed over two div_clk stages, the MASH runs one cycle further ahead and P is delayed to match.
-     - The MASH RTL and its bit-true comparison with the Python mirror in Icarus; the LMS pairing test, which fails with the residue one edge early or late, and the logic fault that plants that slip. The flow row ``flow_setup_slow`` is not built yet.
+     - The MASH RTL and its bit-true comparison with the Python mirror in Icarus; the LMS pairing test, which fails with the residue one edge early or late, and the logic fault that plants that slip. The flow's setup slack at the slow corner is 0.440 ns (``flow_setup_slow``, flow bench, commit 93721d9).
    * - R8
      - 2.5 µs of loop at 50 steps a VCO cycle cost 19 to 29 minutes a corner on top of a refit, past the 30 minutes allowed before the two-run form.
      - medium
@@ -64,7 +64,7 @@ First review
      - Charge-pump mismatch during the reset pulse, PFD skew and the bang-bang offset put the flop's threshold up to 25 ps from the loop's mean phase. Once the gain error is small every sign is alike and sign-LMS stops at 2.75% error, about -38 dBc. A flop whose sign carries nothing leaves the gain at reset with no flag.
      - medium
      - A second coefficient drives the bleed DAC from the early/late balance, cal_fail is raised when either coefficient sits at a bound for 1024 updates, and the residual gain error has a spur budget line.
-     - The LMS drives the bleed from the early/late balance, and cal_fail is raised after 1024 updates with either coefficient within a step of its bound. The logic bench's stuck-sign case raises cal_fail, and its BB-offset case settles the bleed where the offset predicts. The spur sweep (``spur``) is not built yet.
+     - The LMS drives the bleed from the early/late balance, and cal_fail is raised after 1024 updates with either coefficient within a step of its bound. The logic bench's stuck-sign case raises cal_fail, and its BB-offset case settles the bleed where the offset predicts. The spur sweep runs this LMS and bleed bit for bit on every channel; at tt and ff its worst spurs are limit cycles of the bleed on channels whose pattern repeats every few cycles (pending row ``spur_limit_cycles``).
 
 Second review
 -------------
@@ -94,7 +94,7 @@ These cases were found by reading the plan, without simulation.
      - P is registered on the falling edge of div_clk from MASH state that changes on the rising edge, and div_clk is high for only 3 to 5 ns. Constrained by its 10 ns period alone, timing analysis allows 5 ns for that path, so a 4.5 ns path at the slow corner passes while P takes an unfinished sum.
      - high
      - div_clk is constrained with its shortest high time (rising at 0 ns, falling at 3 ns), and the divider bench checks the pulse width at every corner against it.
-     - The divider bench prints the div_clk high time at tt, ss and ff (3.13 to 3.17 ns at 1.3 GHz, 3.69 to 3.73 ns at 1.1 GHz). The flow constraint and ``flow_setup_slow`` are not built yet.
+     - The divider bench prints the div_clk high time at tt, ss and ff (3.13 to 3.17 ns at 1.3 GHz, 3.69 to 3.73 ns at 1.1 GHz). The flow's SDC declares div_clk with a 3 ns high time, and ``flow_setup_slow`` reads 0.440 ns (flow bench, commit 93721d9).
    * - S4
      - One search count is 12.5 MHz, so the 4-count band_fail limit is 50 MHz while the reach from vhold is 76 MHz. A band 0 that reaches 1101 MHz at 1.3 V passes ``osc_high`` but runs near 1025 MHz at vhold, so N.F = 22 raises band_fail although the loop could lock.
      - medium
@@ -149,7 +149,7 @@ The first loop was then simulated block by block at the corners and at the cross
      - The DTC's nominal INL doubles when hot: 3.5 ps at tt and 25 °C, 10.4 ps at tt and 125 °C, 12.3 ps at ss.
      - medium
      - Each corner's INL table is carried into the model's spur and jitter, and the DTC's hot linearity is improved.
-     - Not built yet. ``dtc_inl`` holds tt only.
+     - Built. The blocks bench's DTC table at each corner feeds the spur sweep and the jitter estimate, and the DTC's series poly resistors hold its nominal INL over the codes used to 1.52, 3.40 and 3.01 ps at tt, ss and ff and to 3.54 and 3.59 ps at tt and ff at 125 °C (own rows ``dtc_used_inl`` and ``dtc_used_inl_hot``, dtc bench, commit fad51a7).
    * - R18
      - clk_out into 100 fF runs at 41.8% duty at tt and 41.9% at ss with the real VCO driving it. The output buffer bench drove an ideal 50% pulse and read 49.9%.
      - medium
@@ -187,7 +187,7 @@ Review of the changed plan
      - The DTC's INL of 12.3 ps at ss and 10.4 ps at tt and 125 °C gives about -32 to -34 dBc, over the -35 dBc spur row before the other terms.
      - high
      - Nominal INL at most 5 ps at every corner and at 125 °C over the codes used there, against the line that the LMS fits.
-     - Not built yet. An own row on the DTC bench's INL over the used codes, and ``spur``, will cover it.
+     - Met. Own rows ``dtc_used_inl`` (1.52, 3.40 and 3.01 ps at tt, ss and ff) and ``dtc_used_inl_hot`` (3.54 and 3.59 ps at tt and ff at 125 °C; ss is already at 125 °C), dtc bench at commit fad51a7, and ``spur`` in the model at −39.90, −36.53 and −38.48 dBc (blocks bench, commit 9389539), with 1.5 dB of margin at ss (pending row ``spur_margin``).
    * - R23
      - The ring, the static latches, the TSPC nodes and the MASH state are not preset, so the divider's count at t = 0 is arbitrary.
      - medium
@@ -251,12 +251,12 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - The LMS's div_clk path from ``gear_updates`` through the step select, the 30-bit gain sum, the clamp and the bound compares into ``bound_updates`` was 25 ns at ss_100C_1v60 on the unbuffered synthesis netlist, against div_clk's 10 ns.
      - high
      - The bound compares taken from the registered accumulators; slack shown by the flow at both corners.
-     - Partly built. The compares read the registered accumulators and the signed step is formed a stage ahead into a register. ``make sta-divclk`` (OpenSTA, ss_100C_1v60, unbuffered netlist, commit 7d1c9b3) gives ``bound_updates`` 2.87 ns of slack, but the worst div_clk path, the gain's own add and clamp, is 19.15 ns (−9.57 ns), and the MASH's code pipeline is at −8.87 ns. At commit 6c7b265 the same script gave 24.75 ns (−15.06 ns). The flow's slack at both corners is not built; both stay on the pending list.
+     - Partly built. The compares read the registered accumulators and the signed step is formed a stage ahead into a register. ``make sta-divclk`` (OpenSTA, ss_100C_1v60, unbuffered netlist, commit 7d1c9b3) gives ``bound_updates`` 2.87 ns of slack, but the worst div_clk path, the gain's own add and clamp, is 19.15 ns (−9.57 ns), and the MASH's code pipeline is at −8.87 ns. At commit 6c7b265 the same script gave 24.75 ns (−15.06 ns). After the MASH's product was split into partial products and the gain registered into the MASH (commit 0c61ccb), the routed logic has 0.440 ns of setup slack at the slow corner and 2.178 ns at the fast one with the 5% derate (flow bench, commit 93721d9).
    * - R33
      - The reference-domain modules took the raw rst_n, and ``bleed`` reached the DAC through an adder and a negation, so it glitched at every div_clk edge.
      - low
      - A two-flop reset synchroniser on ref_clk; bleed registered.
-     - Built. The logic reset test counts two clock edges from the release of rst_n to the release of every domain's modules (ref_clk, div_clk and mon_clk) and fails a copy whose ref_clk modules take rst_n directly (``tests/test_logic_bench.py``). bleed leaves through a register, which the LMS mirror test holds bit for bit. The gate-level simulation belongs to the flow and is not built.
+     - Built. The logic reset test counts two clock edges from the release of rst_n to the release of every domain's modules (ref_clk, div_clk and mon_clk) and fails a copy whose ref_clk modules take rst_n directly (``tests/test_logic_bench.py``). bleed leaves through a register, which the LMS mirror test holds bit for bit. The routed netlist with the slow corner's SDF passes the logic bench's cold start in Icarus (flow bench, commit 93721d9).
    * - R34
      - The layout script ordered each row's diffusion by a search and routed every net with a left-edge channel router and a search over the row shift. That is a small router and cell generator, and it left the nets beside clk to the algorithm: in div23_tspc the latch nodes lp1_x, qn1 and mod_out ran next to clk with 1.19, 1.28 and 1.09 fF to it.
      - medium
