@@ -251,7 +251,7 @@ The calibrating loop was simulated block by block at the corners and crossings, 
      - The LMS's div_clk path from ``gear_updates`` through the step select, the 30-bit gain sum, the clamp and the bound compares into ``bound_updates`` was 25 ns at ss_100C_1v60 on the unbuffered synthesis netlist, against div_clk's 10 ns.
      - high
      - The bound compares taken from the registered accumulators; slack shown by the flow at both corners.
-     - Partly built. The compares read the registered accumulators and the signed step is formed a stage ahead into a register. ``make sta-divclk`` (OpenSTA, ss_100C_1v60, unbuffered netlist, commit 7d1c9b3) gives ``bound_updates`` 2.87 ns of slack, but the worst div_clk path, the gain's own add and clamp, is 19.15 ns (−9.57 ns), and the MASH's code pipeline is at −8.87 ns. At commit 6c7b265 the same script gave 24.75 ns (−15.06 ns). After the MASH's product was split into partial products and the gain registered into the MASH (commit 0c61ccb), the routed logic has 0.440 ns of setup slack at the slow corner and 2.178 ns at the fast one with the 5% derate (flow bench, commit 93721d9).
+     - Met. The compares read the registered accumulators and the signed step is formed a stage ahead into a register. ``make sta-divclk`` (OpenSTA, ss_100C_1v60, unbuffered netlist, commit 7d1c9b3) gave ``bound_updates`` 2.87 ns of slack, but the worst div_clk path, the gain's own add and clamp, was 19.15 ns (−9.57 ns), and the MASH's code pipeline was at −8.87 ns. At commit 6c7b265 the same script gave 24.75 ns (−15.06 ns). After the MASH's product was split into partial products and the gain registered into the MASH (commit 0c61ccb), the routed logic has 0.440 ns of setup slack at the slow corner and 2.178 ns at the fast one with the 5% derate (flow bench, commit 93721d9).
    * - R33
      - The reference-domain modules took the raw rst_n, and ``bleed`` reached the DAC through an adder and a negation, so it glitched at every div_clk edge.
      - low
