@@ -379,7 +379,7 @@ The logic (``rtl/clamod_logic.sv``) is an APB3 slave on ref_clk with no wait sta
 Results
 -------
 
-The table gives every row of the specification from the CI run, at tt, ss and ff in that order. "Model" marks a figure of the edge model fitted by the blocks bench, and every other figure comes from transistors. The plan's budgets that a bench measures are the project's own rows in ``signoff/clamod.toml``, and the block sections give them.
+The table gives every row of the specification from the CI run, at tt, ss and ff in that order, except where a row names a later run of its own bench. "Model" marks a figure of the edge model fitted by the blocks bench, and every other figure comes from transistors. The plan's budgets that a bench measures are the project's own rows in ``signoff/clamod.toml``, and the block sections give them.
 
 .. list-table:: Specification rows (CI run)
    :header-rows: 1
@@ -405,14 +405,14 @@ The table gives every row of the specification from the CI run, at tt, ss and ff
      - met
      - divider, extracted
    * - dtc_range
-     - 3.72, 5.47, 2.53 ns
+     - 3.54, 5.26, 2.40 ns (dtc bench runs of commits 14b147f and fad51a7)
      - at least 2.3 ns
      - met
      - dtc
    * - dtc_inl
-     - 6.43, 3.98, 5.24, 3.99 and 3.99 ps over five mismatch samples at tt
+     - 5.26, 3.74, 2.75, 3.85 and 3.26 ps over five mismatch samples at tt (dtc bench, commit 14b147f)
      - at most 5 ps
-     - missed at two samples
+     - missed at one sample
      - dtc
    * - bandwidth_low, bandwidth_high
      - 2.66 to 3.11, 2.26 to 3.07, 3.01 to 3.43 MHz
@@ -425,15 +425,15 @@ The table gives every row of the specification from the CI run, at tt, ss and ff
      - met
      - blocks, model
    * - jitter
-     - not built
-     - at most 15 ps rms at ss
-     - open
-     -
+     - 65.3 ps at ss (blocks bench, commit 2c60822), an estimate from simulated sensitivities and device noise
+     - at most 15 ps rms at ss (stretch 12 ps)
+     - missed
+     - blocks, model
    * - spur
-     - not built
+     - −39.90, −36.53, −38.48 dBc (blocks bench, commit 9389539)
      - at most −35 dBc
-     - open
-     -
+     - met
+     - blocks, model
    * - cold_start
      - 17.84, 18.56, 17.84 µs
      - at most 20 µs
@@ -474,11 +474,11 @@ The table gives every row of the specification from the CI run, at tt, ss and ff
      - 0
      - met
      - logic
-   * - flow rows
-     - not built
+   * - flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast
+     - 0 violations; setup 0.440 and 2.178 ns, hold 0.190 and 0.124 ns at the slow and fast corners (flow bench, commit 93721d9)
      - 0 routing violations, setup and hold slack at least 0
-     - open
-     -
+     - met
+     - flow, routed logic
 
 At tt the model comparison is refused because edges 6 to 9, just before the step, reach 33.6 ps against ±30 ps. Every open row is listed in ``signoff/pending`` with its reason.
 
