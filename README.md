@@ -57,8 +57,8 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 | dtc_used_inl | 1.52, 3.40, 3.01 ps over codes 0 to 2g at 900 MHz | at most 5 ps | dtc |
 | dtc_used_inl_hot | 3.54 ps at tt, 3.59 ps at ff, both at 125 °C | at most 5 ps | dtc |
 | flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 violations; setup 0.440 and 2.178 ns, hold 0.190 and 0.124 ns at the slow and fast corners | 0, at least 0 | flow |
-| jitter | 65.3 ps at ss (model: an estimate from simulated sensitivities and device noise), so it is open | at most 15 ps | blocks, model |
-| spur | not built yet | | |
+| jitter | 65.3 ps at ss (model: an estimate from simulated sensitivities and device noise, blocks bench of commit 2c60822), so it is open | at most 15 ps | blocks, model |
+| spur | −39.90, −36.53, −38.48 dBc (model, blocks bench of commit 9389539) | at most −35 dBc | blocks, model |
 
 The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`.
 
