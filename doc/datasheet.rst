@@ -654,7 +654,7 @@ The ring has three current-starved stages, and every stage current is a mirror. 
 
 The mirrors between ivco, the V-to-I and the stages are sized for noise, because their noise moves every stage current alike and the loop removes little of it near its crossover. The ivco mirror is 4 by 8 µm a unit, long for flicker, and its gate load also filters the bias block's noise on ivco. The y mirror keeps its 2 by 0.5 µm units, since its gates sit in the tuning path, and every unit stands on 12 µm of res_high_po (0.09 V at ss), which cuts the diode's flicker and thermal noise by about 6 dB. Longer resistors lift y until the P pair runs out of headroom at low vctrl. The replica's NMOS mirror is 2 by 4 µm on 60 µm of resistor and its PMOS mirror 2 by 6 µm, and the s0 and q mirrors are 8 by 2 µm. The jitter estimate below gives what is left.
 
-.. list-table:: Oscillator bench, schematic, each ring on its own bias block, tracking path parked (``signoff sim signoff/clamod.toml oscillator --corner C``, crossings with ``--at``, at commit 48292ad)
+.. list-table:: Oscillator bench, schematic, each ring on its own bias block, tracking path parked (``signoff sim signoff/clamod.toml oscillator --corner C`` at commit 3beacff, the crossings with ``--at`` at commit 48292ad)
    :header-rows: 1
 
    * - Figure
@@ -665,135 +665,135 @@ The mirrors between ivco, the V-to-I and the stages are sized for noise, because
      - ff, 1.71 V, 125 °C
      - Limit
    * - lowest and highest frequency in the window (MHz)
-     - 432, 1608
-     - 394, 1327
-     - 524, 2069
+     - 430, 1600
+     - 390, 1318
+     - 522, 2062
      - 322, 1233
      - 637, 1891
      - at most 900, at least 1100
    * - margin below 900 and above 1100 MHz (%)
-     - 52.0, 46.2
-     - 56.2, 20.7
-     - 41.7, 88.1
+     - 52.2, 45.5
+     - 56.6, 19.8
+     - 42.0, 87.4
      - 64.2, 12.1
      - 29.2, 71.9
      - at least 2 (plan)
    * - least adjacent overlap (%)
      - 12.1
-     - 11.5
+     - 11.4
      - 13.4
      - 11.3
      - 12.2
      - at least 5
    * - first step, bank ratio
      - 10.3%, 2.89
-     - 8.6%, 2.68
+     - 8.7%, 2.69
      - 11.2%, 2.99
      - 11.5%, 3.00
      - 6.9%, 2.38
      - 10 to 12%, at least 2.4 (plan)
    * - bands in use
-     - 3 to 6
+     - 2 to 6
      - 1 to 4
      - 5 to 9
      - 0 to 2
      - 6 to 11
      -
    * - least reach from vhold, up and down, and the need (%)
-     - 11.6, 12.5, 8.3
-     - 10.6, 10.1, 7.9
+     - 11.3, 12.3, 8.5
+     - 10.6, 10.0, 7.9
      - 11.8, 15.3, 7.9
      - 12.2, 10.4, 9.4
      - 11.3, 11.0, 6.7
      -
    * - least reach margin (%)
-     - 3.28
-     - 2.58
-     - 3.91
+     - 2.75
+     - 2.50
+     - 3.87
      - 1.71
      - 4.51
      - at least 0 (plan)
    * - Kvco over the occupied range against vhold, least and greatest
-     - 0.918, 1.006
-     - 0.898, 1.125
-     - 0.937, 1.000
+     - 0.906, 1.038
+     - 0.871, 1.106
+     - 0.930, 1.000
      - 0.918, 1.139
      - 0.894, 1.040
      - 0.85 to 1.18 (plan)
    * - least Kvco in the window against vhold
-     - 0.901
-     - 0.871
+     - 0.892
+     - 0.843
      - 0.914
      - 0.906
      - 0.832
      - at least 0.6 (plan)
    * - Kvco/f at vhold over the bands in use (1/V)
-     - 0.277 to 0.292
-     - 0.232 to 0.253
-     - 0.305 to 0.323
+     - 0.271 to 0.295
+     - 0.241 to 0.260
+     - 0.308 to 0.324
      - 0.254 to 0.264
      - 0.255 to 0.272
      - 0.225 to 0.275 (plan)
    * - tracking reach at vhold ± 0.3 V, up and down (%)
-     - 36.8, 50.8
-     - 28.4, 45.7
-     - 44.5, 57.1
+     - 36.0, 47.9
+     - 28.7, 43.2
+     - 44.7, 55.9
      - 37.3, 33.8
      - 29.1, 53.8
      - at least 23 (plan)
    * - ring's move at vhold over −40 to 125 °C (%)
-     - 13.0 to 15.7
-     - 12.7 to 18.4
-     - 4.7 to 5.4
+     - 9.8 to 14.0
+     - 11.3 to 16.9
+     - 3.0 to 3.6
      - 9.6 to 14.9
      - 14.8 to 17.3
      -
    * - ring's move at vhold over 1.71 to 1.89 V (%)
-     - 4.8 to 7.5
-     - 3.9 to 7.4
-     - 4.6 to 7.3
+     - 4.4 to 8.2
+     - 3.4 to 7.1
+     - 4.7 to 7.4
      - 10.2 to 12.7
      - −7.0 to −2.5
      -
    * - tracking need and margin (%)
-     - 25.8, 11.1
-     - 27.0, 3.3
-     - 16.9, 27.5
+     - 24.0, 12.5
+     - 25.1, 5.3
+     - 15.3, 29.4
      - 31.2, 4.0
      - 27.6, 3.7
      - margin at least 2 (plan)
    * - smallest end-band reach from vhold (128-cycle counts)
-     - 11.4
+     - 11.3
      - 8.7
      - 16.5
      - 7.0
      - 14.0
      -
    * - lock band, vctrl (V) and Kvco (MHz/V) at 1005 MHz
-     - 4, 0.851, 283
-     - 2, 0.742, 262
-     - 7, 0.902, 303
+     - 4, 0.868, 285
+     - 2, 0.777, 277
+     - 7, 0.913, 303
      - 1, 0.886, 254
      - 8, 0.709, 281
      -
    * - vhold (V), ivco (µA), ring power at 1 GHz (mW)
      - 0.852, 10.2, 2.24
-     - 0.809, 8.59, 1.79
+     - 0.809, 8.56, 1.79
      - 0.895, 12.0, 2.83
      - 0.809, 9.55, 1.75
      - 0.810, 10.7, 2.47
      -
    * - bench CPU (min)
-     - 11.5
-     - 7.7
-     - 12.7
+     - 20.4
+     - 13.4
+     - 21.6
      - 7.9
      - 8.1
      - 30 (bench limit)
 
 The reach need is half the step to the neighbour, one 128-cycle count and 3% of drift. With the tracking path holding vctrl at vhold, the loop needs only half the step, one count and 1.5%, so the row is judged against more than acquisition needs. The tracking need is the ring's larger move over temperature plus its move over supply plus the search offset (half the larger step and one count). Kvco/f at vhold is above the plan's ±10% band at tt and ff, where the V-to-I's Gm runs higher against the centre current than at ss; it is listed as a miss. The bank's first step at ff, 1.71 V, 125 °C is 6.9% and the ratio 2.38, below the plan's 10 to 12% and 2.4, but the coverage rows that they stand for (margins, overlap, reach) are met there. The reach register's reset of 6 counts is the smallest end-band reach above (7.0 at ss, 1.71 V, −40 °C), rounded down.
 
-The tuning curves at tt, from the same run, are in ``doc/plots/tuning.png`` (``make plots`` draws them again). At tt, 1005 MHz lies in band 4 at 0.851 V, where Kvco is 283 MHz/V.
+The bench's CPU times at tt, ss and ff come from runs beside other simulations on the machine. The tuning curves at tt, from the same run, are in ``doc/plots/tuning.png`` (``make plots`` draws them again). At tt, 1005 MHz lies in band 4 at 0.868 V, where Kvco is 285 MHz/V.
 
 The crossing runs stand outside CI. A first bias with 0.375 of its ΔVgs/R current in ivco widened the ring's rise over temperature to 25.5 to 35.8% at the crossings and took the tracking margin to −10.6 and −16.9%, so ivco is a plain Vgs/R copy (see the design failures).
 
