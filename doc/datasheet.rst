@@ -793,7 +793,7 @@ The mirrors between ivco, the V-to-I and the stages are sized for noise, because
 
 The reach need is half the step to the neighbour, one 128-cycle count and 3% of drift. With the tracking path holding vctrl at vhold, the loop needs only half the step, one count and 1.5%, so the row is judged against more than acquisition needs. The tracking need is the ring's larger move over temperature plus its move over supply plus the search offset (half the larger step and one count). Kvco/f at vhold is above the plan's ±10% band at tt and ff, where the V-to-I's Gm runs higher against the centre current than at ss; it is listed as a miss. The bank's first step at ff, 1.71 V, 125 °C is 6.9% and the ratio 2.38, below the plan's 10 to 12% and 2.4, but the coverage rows that they stand for (margins, overlap, reach) are met there. The reach register's reset of 6 counts is the smallest end-band reach above (7.0 at ss, 1.71 V, −40 °C), rounded down.
 
-The bench's CPU times at tt, ss and ff come from runs beside other simulations on the machine. The tuning curves at tt, from the same run, are in ``doc/plots/tuning.png`` (``make plots`` draws them again). At tt, 1005 MHz lies in band 4 at 0.868 V, where Kvco is 285 MHz/V.
+The bench's CPU times at tt, ss and ff come from runs beside other simulations on the machine. After the noise sizing only the crossing at ff, 1.71 V, 125 °C was run again (commit 3beacff): every row held except Kvco/f at vhold, now 0.261 to 0.279 per volt against at most 0.275, with the least Kvco ratio at 0.876 and the tracking margin at 4.5%. The tuning curves at tt, from the same run, are in ``doc/plots/tuning.png`` (``make plots`` draws them again). At tt, 1005 MHz lies in band 4 at 0.868 V, where Kvco is 285 MHz/V.
 
 The crossing runs stand outside CI. A first bias with 0.375 of its ΔVgs/R current in ivco widened the ring's rise over temperature to 25.5 to 35.8% at the crossings and took the tracking margin to −10.6 and −16.9%, so ivco is a plain Vgs/R copy (see the design failures).
 
@@ -865,7 +865,7 @@ The path is about a thousand times slower than the main loop (a time constant of
      - 6e-6
      - within ±0.05 (plan)
 
-The first five rows come from the track bench, where each copy of the cell has its own bias block and vctrl reaches it through 20 kΩ onto the loop filter. Its load on vtrack is a pair of gates that stands in for the ring's tracking input, which is a single gate of a few tens of femtofarads against 10 pF. The other rows come from the blocks bench, which measures the ring against vtrack in three bands in use and the cell's rate, slew, park and flag in a deck of its own, and runs the edge model locked at −40 °C, warmed to 125 °C and given five time constants to settle, on the channels with the largest search offset of each sign.
+After the noise sizing of the ring's mirrors (commit 3beacff) the track bench gave the same figures except a park time of 228 ns at ff, and the blocks bench gave time constants of 92.9 µs at tt and 156.6 µs at ss, warm-up offsets of 74 mV at ss with 180 mV of room (203 mV at tt) and vctrl within 1.1 mV. The blocks rows at ff were not run again. The first five rows come from the track bench, where each copy of the cell has its own bias block and vctrl reaches it through 20 kΩ onto the loop filter. Its load on vtrack is a pair of gates that stands in for the ring's tracking input, which is a single gate of a few tens of femtofarads against 10 pF. The other rows come from the blocks bench, which measures the ring against vtrack in three bands in use and the cell's rate, slew, park and flag in a deck of its own, and runs the edge model locked at −40 °C, warmed to 125 °C and given five time constants to settle, on the channels with the largest search offset of each sign.
 
 .. figure:: schematics/track.png
    :width: 100%
