@@ -865,7 +865,7 @@ The path is about a thousand times slower than the main loop (a time constant of
      - 6e-6
      - within ±0.05 (plan)
 
-After the noise sizing of the ring's mirrors (commit 3beacff) the track bench gave the same figures except a park time of 228 ns at ff, and the blocks bench gave time constants of 92.9 µs at tt and 156.6 µs at ss, warm-up offsets of 74 mV at ss with 180 mV of room (203 mV at tt) and vctrl within 1.1 mV. The blocks rows at ff were not run again. The first five rows come from the track bench, where each copy of the cell has its own bias block and vctrl reaches it through 20 kΩ onto the loop filter. Its load on vtrack is a pair of gates that stands in for the ring's tracking input, which is a single gate of a few tens of femtofarads against 10 pF. The other rows come from the blocks bench, which measures the ring against vtrack in three bands in use and the cell's rate, slew, park and flag in a deck of its own, and runs the edge model locked at −40 °C, warmed to 125 °C and given five time constants to settle, on the channels with the largest search offset of each sign.
+After the noise sizing of the ring's mirrors the track bench (commit 81333c7) gave the same figures except a park time of 228 ns at ff, and the blocks bench (commit 3beacff) gave time constants of 92.9 µs at tt and 156.6 µs at ss, warm-up offsets of 74 mV at ss with 180 mV of room (203 mV at tt) and vctrl within 1.1 mV. The blocks rows at ff were not run again. The first five rows come from the track bench, where each copy of the cell has its own bias block and vctrl reaches it through 20 kΩ onto the loop filter. Its load on vtrack is a pair of gates that stands in for the ring's tracking input, which is a single gate of a few tens of femtofarads against 10 pF. The other rows come from the blocks bench, which measures the ring against vtrack in three bands in use and the cell's rate, slew, park and flag in a deck of its own, and runs the edge model locked at −40 °C, warmed to 125 °C and given five time constants to settle, on the channels with the largest search offset of each sign.
 
 .. figure:: schematics/track.png
    :width: 100%
