@@ -23,3 +23,5 @@ Attempt 3: the DTC started at rest
 ----------------------------------
 
 With the DTC's plates started at 0 V and its step taken over the codes the channel uses (commit 95ed21b, see the record on the settled loop), the ss run refused the comparison, because edge 7 before the step read −35.9 ps against ±30 ps. The four cycles before the step now carry the code's quantization dither of about one DTC step each way (21.4 ps at ss) around a static offset of about −15 ps, so at ss they can reach the refusal limit whatever the model does. The row stays pending at ss and ff; tt was refused for the same reason in a standalone run of commit c537fdd.
+
+The tt run of commit c32e9b4, with the DTC's series resistors and the DTC started at rest, kept edges 6 to 9 within 19.1 ps and met the row with 10.7%.
