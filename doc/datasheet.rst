@@ -430,9 +430,9 @@ The table gives every row of the specification from the CI run, at tt, ss and ff
      - missed
      - blocks, model
    * - spur
-     - −39.90, −36.53, −38.48 dBc (blocks bench, commit 9389539)
+     - −38.02, −34.51, −37.67 dBc (blocks bench in the clean-clone run of commit d956590; −39.90, −36.53, −38.48 dBc at commit 9389539, before the DTC's series resistors and the ring's noise sizing)
      - at most −35 dBc
-     - met
+     - missed at ss
      - blocks, model
    * - cold_start
      - 17.84, 18.56, 17.84 µs
@@ -1842,6 +1842,8 @@ At tt and ff the worst spurs do not come from the fraction. They come from the b
 We checked the sweep against the edge model with the LMS mirror on the same tables over the same cycles (``python3 -m clamod.spur TABLES --terms --edge 4`` reruns the variants and runs the edge model on the four worst channels). On the worst channel of each corner the two agree within 0.1 dB: −39.90 against −39.96 dBc at tt, −36.53 against −36.59 dBc at ss and −38.48 against −38.55 dBc at ff. On the other two channels at 781 kHz at ss they agree within 0.6 dB. ``tests/test_spur.py`` repeats the check on one channel of the nominal tables.
 
 The limit cycles are where the two models part. On the 33 channels whose fraction is a multiple of 1/8, the two differ by a median of 0.13 dB or less at each corner, but single channels differ by −9.2 to +12.6 dB (19.125 at tt reads −39.9 dBc in the sweep and −52.5 dBc in the edge model). The worst over those channels agrees within 0.8 dB at every corner: −39.90 against −39.96 dBc at tt, −39.81 against −39.03 dBc at ss and −38.48 against −38.55 dBc at ff. At N.F 20.5 on the nominal tables the LMS settled a quarter of a code apart in the two models, and the bleed's cycle came out 3.5 dB apart. Where a channel's pattern repeats every few cycles, the sweep's figure for that channel is therefore only a rough one, though its worst over such channels holds.
+
+With the DTC's series resistors and the ring's noise sizing, the clean-clone CI run of commit d956590 (stopped after the blocks bench, to list the miss) gave −38.02, −34.51 and −37.67 dBc at tt, ss and ff. At ss the worst channel moved to N.F = 20.75, with a tone 0.125 MHz from the carrier. That is a slow cycle of the LMS's gain and bleed in the noiseless model, not the fraction's tone: taking out the DTC's INL moves it to −36.45 dBc there, the pump mismatch to −42.10, the BB offset to −41.86 and the bleed steps to −46.07. The row is missed at ss by 0.5 dB and stays on the pending list.
 
 The plan's spur budget gave −40 dBc to the DTC's INL at 5 ps, −46 dBc to a residual gain error of 1% and −45 dBc to the pump mismatch. The sweep finds the INL term near −37 dBc at ss, in line with the 7.9 ps peak of the ss table over codes 0 to 2g at 900 MHz (−40 dBc scaled by 7.9/5 is −36 dBc). The gain error after the LMS is 0.05 to 0.21% at N.F 20.1 (the DTC gain row), far below the budget's 1%. Taking the mismatch out moves the worst channel at ss by 0.3 dB, and at tt and ff it changes the bleed's cycle rather than removing a tone of its own. The bleed's limit cycle, which the budget did not have, is the largest term at tt and ff.
 

@@ -58,7 +58,7 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 | dtc_used_inl_hot | 3.54 ps at tt, 3.59 ps at ff, both at 125 °C | at most 5 ps | dtc |
 | flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 violations; setup 0.440 and 2.178 ns, hold 0.190 and 0.124 ns at the slow and fast corners | 0, at least 0 | flow |
 | jitter | 34.2 ps at ss (model: an estimate from simulated sensitivities and device noise, blocks bench of commit 3beacff; 65.3 ps before the mirrors were sized for noise), so it is open | at most 15 ps | blocks, model |
-| spur | −39.90, −36.53, −38.48 dBc (model, blocks bench of commit 9389539) | at most −35 dBc | blocks, model |
+| spur | −38.02, −34.51, −37.67 dBc (model, blocks bench in the clean-clone run of commit d956590), so it is open at ss | at most −35 dBc | blocks, model |
 
 The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`.
 
