@@ -43,6 +43,7 @@ class LoopSetup:
     vco_kick: str = ""
     bistable: tuple = ()
     presets: tuple = ()
+    bias_hint: tuple = ()
     reference_delay: float = 0.0
 
     @property
@@ -395,6 +396,10 @@ def snapshot_deck(files, setup, run_time, title, raw, reference_fall=15e-9, save
 
     lines.append("\n.ic " + _kick("", setup.vco_kick, setup.vdd))
     lines.append(".ic " + dtc_rest(files, ("xdtc",)))
+    if setup.bias_hint:
+        lines.append("* the ring's bias as an earlier state run found it, since the operating point can")
+        lines.append("* also settle with the ring's mirrors starved and the ring stopped")
+        lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in setup.bias_hint))
     lines.append(".options method=trap")
     lines.append(f".tran 10p {run_time:.4e} {saved_from:.4e} {setup.max_step:.4e}")
     lines.append(".control")

@@ -507,3 +507,14 @@ def test_dtc_pairs_skip_a_pulse_that_the_slow_dtc_swallowed():
     both = presets.dtc_pairs(np.array([11.259e-9, 38.138e-9]), np.array([13.488e-9, 40.352e-9]),
                              np.array([17.14e-9, 44.02e-9]), 45e-9)
     assert [pair[0] for pair in both] == pytest.approx([11.259e-9, 38.138e-9])
+
+
+def test_state_deck_carries_the_bias_hint(tmp_path):
+    (tmp_path / "c").write_text(DTC_CELL)
+    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
+                               hierarchy={}, top=tmp_path / "t")
+    setup = loopdeck.LoopSetup(vctrl=0.85, vtrack=0.85)
+    assert "v(ivco)=" not in loopdeck.snapshot_deck(files, setup, 80e-9, "test", "s.raw")
+    setup.bias_hint = (("ivco", 0.4383), ("xvco.pb", 0.519))
+    deck = loopdeck.snapshot_deck(files, setup, 80e-9, "test", "s.raw")
+    assert ".ic v(ivco)=0.4383 v(xvco.pb)=0.5190" in deck
