@@ -18,4 +18,4 @@ What is left is the code's own quantization. At ss the DTC step is 21.4 ps, and 
 Attempt 3: the DTC with series resistors
 ----------------------------------------
 
-The DTC's switch groups now have poly resistors in series (commit 14b147f, for its linearity when hot), and its INL over the codes the channel uses fell to 1.52 ps at tt. The tt run of commit c32e9b4 (the ring before its noise sizing, DTC started at rest) gave ``loop_settled_frequency`` 3.7 ppm (−1.3 and +2.4 ppm over the two windows), ``loop_settled_phase`` 14.3 ps, the lock rows 17.2 ppm and 16.2 ps, a start error of 21.9 ps and ``model_agreement`` 10.7%, so every loop row at tt is met there. The DTC step at tt is 13.9 ps, against 21.4 ps at ss. The figures at ss and ff come from the clean-clone CI run that follows, which also carries the ring's noise sizing.
+The DTC's switch groups now have poly resistors in series (commit 14b147f, for its linearity when hot), and its INL over the codes the channel uses fell to 1.52 ps at tt. The tt run of commit c32e9b4 (the ring before its noise sizing, DTC started at rest) gave ``loop_settled_frequency`` 3.7 ppm (−1.3 and +2.4 ppm over the two windows), ``loop_settled_phase`` 14.3 ps, the lock rows 17.2 ppm and 16.2 ps, a start error of 21.9 ps and ``model_agreement`` 10.7%, so every loop row at tt is met there. The DTC step at tt is 13.9 ps, against 21.4 ps at ss. In the clean-clone CI run of commit c946a40, which also carries the ring's noise sizing (its mirrors longer and degenerated, for the jitter row), tt read 61.8 ppm (−37.1 and +24.7 ppm over the two windows) with the lock rows at 12.7 ppm and 19.5 ps, a settled phase of 14.3 ps and ``model_agreement`` 9.4%, and ss read 81.4 ppm, a start repeat of 6.16 ps and a settled phase of 14.9 ps, with the model comparison refused at edge 6 (−32.4 ps). The ff bench stopped at its second state run in that run (see the failure notes). So the tt figure of 3.7 ppm did not hold with the resized ring; whether the ring's slower tuning path (its stage current lags vctrl by 4.0° at 2.5 MHz at ss, against 1.9° before) or the dither alone moves the windows was not worked out. The row stays pending with three attempts.
