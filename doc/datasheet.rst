@@ -425,7 +425,7 @@ The table gives every row of the specification from the CI run, at tt, ss and ff
      - met
      - blocks, model
    * - jitter
-     - 34.2 ps at ss (blocks bench, commit 3beacff; 65.3 ps before the mirrors were sized for noise), an estimate from simulated sensitivities and device noise
+     - 65.3 ps at ss (blocks bench, commit 2c60822), an estimate from simulated sensitivities and device noise
      - at most 15 ps rms at ss (stretch 12 ps)
      - missed
      - blocks, model
@@ -530,7 +530,7 @@ Area
 
 Only the divider's two 2/3 cell types and the retiming flop are drawn. For the other blocks the table gives the summed device area of the schematic netlists (W·L of every MOSFET, MIM capacitor and resistor, counted per instance), which the blocks bench also sums for its ``device_area_um2`` figure. It is a floor for the layout, because it leaves out wiring, spacing and the wells.
 
-.. list-table:: Area (µm²) from the drawn cells and the schematic netlists at commit 9b6715a, the bias and oscillator rows at commit 3beacff
+.. list-table:: Area (µm²) from the drawn cells and the schematic netlists at commit 9b6715a
    :header-rows: 1
 
    * - Block
@@ -539,7 +539,7 @@ Only the divider's two 2/3 cell types and the retiming flop are drawn. For the o
      - Resistor
      - Drawn or synthesised
    * - bias
-     - 481
+     - 257
      - 1600
      - 181
      -
@@ -559,9 +559,9 @@ Only the divider's two 2/3 cell types and the retiming flop are drawn. For the o
      - 76
      -
    * - oscillator
-     - 404
+     - 214
      - 1228
-     - 363
+     - 308
      -
    * - tracking path
      - 444
@@ -599,9 +599,9 @@ Only the divider's two 2/3 cell types and the retiming flop are drawn. For the o
      -
      -
    * - all analog blocks
-     - 2233
+     - 1819
      - 19991
-     - 1565
+     - 1510
      - 1658
    * - logic, synthesised
      -
@@ -609,7 +609,7 @@ Only the divider's two 2/3 cell types and the retiming flop are drawn. For the o
      -
      - 54,297 of standard cells, 5591 cells (``make synth`` at commit 9b6715a, tt Liberty, not placed)
 
-The drawn areas come from ``signoff run signoff/frontend.toml`` (see "Divider layout"). The device sums were taken with ``clamod.fit.device_area`` over ``build/xschem`` and ``spice/``, the same count as the blocks bench's. That count takes an instance once whatever its mult, so repeated units are under-counted (the ring's ivco mirror, 102 units of 4 by 8 µm in four instances, counts as four units). The loop filter and the tracking path take 70% of the MIM.
+The drawn areas come from ``signoff run signoff/frontend.toml`` (see "Divider layout"). The device sums were taken with ``clamod.fit.device_area`` over ``build/xschem`` and ``spice/``, the same count as the blocks bench's. The loop filter and the tracking path take 70% of the MIM.
 
 DTC gain before and after trim
 ------------------------------
@@ -652,9 +652,7 @@ Oscillator
 
 The ring has three current-starved stages, and every stage current is a mirror. The centre share is a copy of ivco, the bias block's Vgs/R current. The tuning share comes from a V-to-I built from two degenerated pairs: the N pair takes the larger of vctrl and vref and the P pair the smaller, so the N side tunes above vref and the P side below it, and the hand-over sits at vref alone (0.40 of vdd, from the bias block's divider, through about 100 kΩ and 1.8 pF so that the pairs' kick stays off vhold). A replica V-to-I driven from vhold is subtracted, so the tuning share is Gm·(vctrl − vhold) and is zero at vhold at every temperature. The sum then passes the tracking scale, which multiplies the centre and tuning shares together by a factor set by vtrack (see the tracking path below), so Kvco/f does not depend on where the tracking path sits. A binary bank of MIM units sits on every ring node behind an NMOS switch, band 0 fastest. Only n2 drives the ring's two-inverter output buffer.
 
-The mirrors between ivco, the V-to-I and the stages are sized for noise, because their noise moves every stage current alike and the loop removes little of it near its crossover. The ivco mirror is 4 by 8 µm a unit, long for flicker, and its gate load also filters the bias block's noise on ivco. The y mirror keeps its 2 by 0.5 µm units, since its gates sit in the tuning path, and every unit stands on 12 µm of res_high_po (0.09 V at ss), which cuts the diode's flicker and thermal noise by about 6 dB. Longer resistors lift y until the P pair runs out of headroom at low vctrl. The replica's NMOS mirror is 2 by 4 µm on 60 µm of resistor and its PMOS mirror 2 by 6 µm, and the s0 and q mirrors are 8 by 2 µm. The jitter estimate below gives what is left.
-
-.. list-table:: Oscillator bench, schematic, each ring on its own bias block, tracking path parked (``signoff sim signoff/clamod.toml oscillator --corner C`` at commit 3beacff, the crossings with ``--at`` at commit 48292ad)
+.. list-table:: Oscillator bench, schematic, each ring on its own bias block, tracking path parked (``signoff sim signoff/clamod.toml oscillator --corner C``, crossings with ``--at``, at commit 48292ad)
    :header-rows: 1
 
    * - Figure
@@ -665,135 +663,135 @@ The mirrors between ivco, the V-to-I and the stages are sized for noise, because
      - ff, 1.71 V, 125 °C
      - Limit
    * - lowest and highest frequency in the window (MHz)
-     - 430, 1600
-     - 390, 1318
-     - 522, 2062
+     - 432, 1608
+     - 394, 1327
+     - 524, 2069
      - 322, 1233
      - 637, 1891
      - at most 900, at least 1100
    * - margin below 900 and above 1100 MHz (%)
-     - 52.2, 45.5
-     - 56.6, 19.8
-     - 42.0, 87.4
+     - 52.0, 46.2
+     - 56.2, 20.7
+     - 41.7, 88.1
      - 64.2, 12.1
      - 29.2, 71.9
      - at least 2 (plan)
    * - least adjacent overlap (%)
      - 12.1
-     - 11.4
+     - 11.5
      - 13.4
      - 11.3
      - 12.2
      - at least 5
    * - first step, bank ratio
      - 10.3%, 2.89
-     - 8.7%, 2.69
+     - 8.6%, 2.68
      - 11.2%, 2.99
      - 11.5%, 3.00
      - 6.9%, 2.38
      - 10 to 12%, at least 2.4 (plan)
    * - bands in use
-     - 2 to 6
+     - 3 to 6
      - 1 to 4
      - 5 to 9
      - 0 to 2
      - 6 to 11
      -
    * - least reach from vhold, up and down, and the need (%)
-     - 11.3, 12.3, 8.5
-     - 10.6, 10.0, 7.9
+     - 11.6, 12.5, 8.3
+     - 10.6, 10.1, 7.9
      - 11.8, 15.3, 7.9
      - 12.2, 10.4, 9.4
      - 11.3, 11.0, 6.7
      -
    * - least reach margin (%)
-     - 2.75
-     - 2.50
-     - 3.87
+     - 3.28
+     - 2.58
+     - 3.91
      - 1.71
      - 4.51
      - at least 0 (plan)
    * - Kvco over the occupied range against vhold, least and greatest
-     - 0.906, 1.038
-     - 0.871, 1.106
-     - 0.930, 1.000
+     - 0.918, 1.006
+     - 0.898, 1.125
+     - 0.937, 1.000
      - 0.918, 1.139
      - 0.894, 1.040
      - 0.85 to 1.18 (plan)
    * - least Kvco in the window against vhold
-     - 0.892
-     - 0.843
+     - 0.901
+     - 0.871
      - 0.914
      - 0.906
      - 0.832
      - at least 0.6 (plan)
    * - Kvco/f at vhold over the bands in use (1/V)
-     - 0.271 to 0.295
-     - 0.241 to 0.260
-     - 0.308 to 0.324
+     - 0.277 to 0.292
+     - 0.232 to 0.253
+     - 0.305 to 0.323
      - 0.254 to 0.264
      - 0.255 to 0.272
      - 0.225 to 0.275 (plan)
    * - tracking reach at vhold ± 0.3 V, up and down (%)
-     - 36.0, 47.9
-     - 28.7, 43.2
-     - 44.7, 55.9
+     - 36.8, 50.8
+     - 28.4, 45.7
+     - 44.5, 57.1
      - 37.3, 33.8
      - 29.1, 53.8
      - at least 23 (plan)
    * - ring's move at vhold over −40 to 125 °C (%)
-     - 9.8 to 14.0
-     - 11.3 to 16.9
-     - 3.0 to 3.6
+     - 13.0 to 15.7
+     - 12.7 to 18.4
+     - 4.7 to 5.4
      - 9.6 to 14.9
      - 14.8 to 17.3
      -
    * - ring's move at vhold over 1.71 to 1.89 V (%)
-     - 4.4 to 8.2
-     - 3.4 to 7.1
-     - 4.7 to 7.4
+     - 4.8 to 7.5
+     - 3.9 to 7.4
+     - 4.6 to 7.3
      - 10.2 to 12.7
      - −7.0 to −2.5
      -
    * - tracking need and margin (%)
-     - 24.0, 12.5
-     - 25.1, 5.3
-     - 15.3, 29.4
+     - 25.8, 11.1
+     - 27.0, 3.3
+     - 16.9, 27.5
      - 31.2, 4.0
      - 27.6, 3.7
      - margin at least 2 (plan)
    * - smallest end-band reach from vhold (128-cycle counts)
-     - 11.3
+     - 11.4
      - 8.7
      - 16.5
      - 7.0
      - 14.0
      -
    * - lock band, vctrl (V) and Kvco (MHz/V) at 1005 MHz
-     - 4, 0.868, 285
-     - 2, 0.777, 277
-     - 7, 0.913, 303
+     - 4, 0.851, 283
+     - 2, 0.742, 262
+     - 7, 0.902, 303
      - 1, 0.886, 254
      - 8, 0.709, 281
      -
    * - vhold (V), ivco (µA), ring power at 1 GHz (mW)
      - 0.852, 10.2, 2.24
-     - 0.809, 8.56, 1.79
+     - 0.809, 8.59, 1.79
      - 0.895, 12.0, 2.83
      - 0.809, 9.55, 1.75
      - 0.810, 10.7, 2.47
      -
    * - bench CPU (min)
-     - 20.4
-     - 13.4
-     - 21.6
+     - 11.5
+     - 7.7
+     - 12.7
      - 7.9
      - 8.1
      - 30 (bench limit)
 
 The reach need is half the step to the neighbour, one 128-cycle count and 3% of drift. With the tracking path holding vctrl at vhold, the loop needs only half the step, one count and 1.5%, so the row is judged against more than acquisition needs. The tracking need is the ring's larger move over temperature plus its move over supply plus the search offset (half the larger step and one count). Kvco/f at vhold is above the plan's ±10% band at tt and ff, where the V-to-I's Gm runs higher against the centre current than at ss; it is listed as a miss. The bank's first step at ff, 1.71 V, 125 °C is 6.9% and the ratio 2.38, below the plan's 10 to 12% and 2.4, but the coverage rows that they stand for (margins, overlap, reach) are met there. The reach register's reset of 6 counts is the smallest end-band reach above (7.0 at ss, 1.71 V, −40 °C), rounded down.
 
-The bench's CPU times at tt, ss and ff come from runs beside other simulations on the machine. After the noise sizing only the crossing at ff, 1.71 V, 125 °C was run again (commit 3beacff): every row held except Kvco/f at vhold, now 0.261 to 0.279 per volt against at most 0.275, with the least Kvco ratio at 0.876 and the tracking margin at 4.5%. The tuning curves at tt, from the same run, are in ``doc/plots/tuning.png`` (``make plots`` draws them again). At tt, 1005 MHz lies in band 4 at 0.868 V, where Kvco is 285 MHz/V.
+The tuning curves at tt, from the same run, are in ``doc/plots/tuning.png`` (``make plots`` draws them again). At tt, 1005 MHz lies in band 4 at 0.851 V, where Kvco is 283 MHz/V.
 
 The crossing runs stand outside CI. A first bias with 0.375 of its ΔVgs/R current in ivco widened the ring's rise over temperature to 25.5 to 35.8% at the crossings and took the tracking margin to −10.6 and −16.9%, so ivco is a plain Vgs/R copy (see the design failures).
 
@@ -865,7 +863,7 @@ The path is about a thousand times slower than the main loop (a time constant of
      - 6e-6
      - within ±0.05 (plan)
 
-After the noise sizing of the ring's mirrors the track bench (commit 81333c7) gave the same figures except a park time of 228 ns at ff, and the blocks bench (commit 3beacff) gave time constants of 92.9 µs at tt and 156.6 µs at ss, warm-up offsets of 74 mV at ss with 180 mV of room (203 mV at tt) and vctrl within 1.1 mV. The blocks rows at ff were not run again. The first five rows come from the track bench, where each copy of the cell has its own bias block and vctrl reaches it through 20 kΩ onto the loop filter. Its load on vtrack is a pair of gates that stands in for the ring's tracking input, which is a single gate of a few tens of femtofarads against 10 pF. The other rows come from the blocks bench, which measures the ring against vtrack in three bands in use and the cell's rate, slew, park and flag in a deck of its own, and runs the edge model locked at −40 °C, warmed to 125 °C and given five time constants to settle, on the channels with the largest search offset of each sign.
+The first five rows come from the track bench, where each copy of the cell has its own bias block and vctrl reaches it through 20 kΩ onto the loop filter. Its load on vtrack is a pair of gates that stands in for the ring's tracking input, which is a single gate of a few tens of femtofarads against 10 pF. The other rows come from the blocks bench, which measures the ring against vtrack in three bands in use and the cell's rate, slew, park and flag in a deck of its own, and runs the edge model locked at −40 °C, warmed to 125 °C and given five time constants to settle, on the channels with the largest search offset of each sign.
 
 .. figure:: schematics/track.png
    :width: 100%
@@ -1184,7 +1182,7 @@ The code register loads on the falling edge of the DTC's own output, after both 
 Phase detector, charge pump, filter and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture 50)", built from symmetric two-branch gates and inverted at its inputs so that it acts on rising edges. The pump steers always-on sources between vctrl and a dummy node held at vctrl by a unity buffer, with a replica branch that trims the down source to match. The bias current is the gate-source voltage of a long NMOS across a res_high_po resistor, held by a loop whose PMOS devices all have their drains a volt or less above ground, so a supply step moves them alike. A 1.15 pF MIM is the loop's dominant pole, and a start-up branch kicks it out of its zero-current state. Like a beta multiplier's, its current falls as the resistor rises, and the loop filter's resistor is of the same kind, so Icp·R moves less over the corners than either alone. A second core sets a ΔVgs/R current (two nfet_01v8 of 1:8 in weak inversion over res_high_po), of which 1 µA leaves as itrk for the tracking path, so that its transconductance holds over temperature. A divider gives vhold (0.47 of vdd) and vref (0.40 of vdd). The output mirror that copies the core current to icp_ref, iota and ivco (``MNO`` and its three copies) is 8 by 8 µm a device, because the ring multiplies ivco's noise into every stage current. With 4 by 2 µm it gave 30.6 ps of the jitter estimate's 65.3 ps together with the rest of the block, and with 8 by 8 µm and the ring's longer ivco mirror 9.6 ps.
+The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture 50)", built from symmetric two-branch gates and inverted at its inputs so that it acts on rising edges. The pump steers always-on sources between vctrl and a dummy node held at vctrl by a unity buffer, with a replica branch that trims the down source to match. The bias current is the gate-source voltage of a long NMOS across a res_high_po resistor, held by a loop whose PMOS devices all have their drains a volt or less above ground, so a supply step moves them alike. A 1.15 pF MIM is the loop's dominant pole, and a start-up branch kicks it out of its zero-current state. Like a beta multiplier's, its current falls as the resistor rises, and the loop filter's resistor is of the same kind, so Icp·R moves less over the corners than either alone. A second core sets a ΔVgs/R current (two nfet_01v8 of 1:8 in weak inversion over res_high_po), of which 1 µA leaves as itrk for the tracking path, so that its transconductance holds over temperature. A divider gives vhold (0.47 of vdd) and vref (0.40 of vdd).
 
 .. list-table:: Characterisation benches, schematic
    :header-rows: 1
@@ -1245,19 +1243,19 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 1.96
      - at most 5 (plan)
    * - icp_ref (µA)
-     - 10.26
-     - 8.61
-     - 12.05
+     - 10.23
+     - 8.62
+     - 11.99
      - 10 within 30%
    * - ivco and itrk (µA)
-     - 10.24, 1.00
-     - 8.60, 1.11
-     - 12.03, 0.97
+     - 10.17, 1.00
+     - 8.57, 1.11
+     - 11.93, 0.97
      -
    * - icp_ref change over 1.71 to 1.89 V (%)
-     - 0.23
-     - 0.18
-     - 0.29
+     - 0.61
+     - 0.48
+     - 0.73
      - at most 5
    * - vhold (V), vref over vdd
      - 0.852, 0.400
@@ -1265,14 +1263,14 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 0.894, 0.400
      - 0.85 within 0.05, 0.39 to 0.41
    * - bias start-up (ns)
-     - 337
-     - 569
-     - 250
+     - 318
+     - 513
+     - 234
      - at most 1000
    * - bias power (mW)
      - 0.166
      - 0.129
-     - 0.214
+     - 0.213
      - about 0.2
    * - bang-bang offset (ps)
      - 0.52
@@ -1290,7 +1288,7 @@ The PFD is the nine-NAND core of "Circuit-level Design of PFD: Part III (Lecture
      - 244
      - at most 300
 
-Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The bias rows come from ``signoff sim signoff/clamod.toml bias --corner C`` at commit 81333c7, and the bang-bang rows from earlier runs of their bench, which the PFD does not feed. The matched paths cost 156 MOSFETs, and the pump bench takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
+Each output of the PFD now leaves its NAND core through one buffer gate and then two matched paths, four two-input NANDs for the true signal and five for its complement. The true path is slowed by one gate's worth of small dummy loads spread over its four stages, so that upb and dnb cross within a few picoseconds of up and dn on both edges. Before this the complements came one gate late (58 to 85 ps), and the pump, which steers vctrl from upb on one side and from dn on the other, balanced with fb 48 to 84 ps early. The pump bench now drives the pump from ``pfd.spice``, with ref through its kit inverter and fb through two inverters, steps fb against ref by −40 to +40 ps and prints the offset at which the net charge a cycle is zero. The bias rows come from ``signoff sim signoff/clamod.toml bias --corner C`` at commit c63b1f6, and the bang-bang rows from earlier runs of their bench, which the PFD does not feed. The matched paths cost 156 MOSFETs, and the pump bench takes 6 to 7 minutes of CPU a corner. The old beta-multiplier core gave 10.24, 8.77 and 11.99 µA with 14.8, 12.6 and 16.3% over the supply range.
 
 The PFD bench (``benches/pfd.sp``) drives the PFD as the loop does. ref comes from a 1 kΩ source with 100 ps edges through the kit inverter (sky130_fd_sc_hd__inv_1). fb comes from the DTC cell at code 128, whose input is div_clk from a like source through sky130_fd_sc_hd__inv_2 (close to the retiming flop's output stage) with the logic's kit buffer on it. ref and fb both load the BB flop, fb also loads the logic's kit buffer, and the pump at icode 4 loads the outputs. A first run measures the two paths' delay difference (4.0 ns at tt and 5.5 ns at ss, mostly the DTC) and shifts the div_clk source by it, so that the edges meet at the PFD pins. The bench then steps fb against ref by 0, +5, −5, +50 and −50 ps, one reference period each. The PFD rows above come from ``signoff sim signoff/clamod.toml pfd --corner C`` at tt, ss and ff at commit 9ebe300, schematic, and took 136, 161 and 110 s of CPU.
 
@@ -1719,41 +1717,41 @@ With vctrl held at vhold over the pump, its bias block and the filter, ``.noise`
 
 Some noise is not in the estimate yet: the devices of the DTC, the reference's kit inverter, the divider and the retiming flop, and the tracking cell (vtrack is held by a source here). The bleed DAC is at word 0 and the gain error left after trim is not included.
 
-.. list-table:: Jitter at ss, N.F = 20.1, 10 kHz to 25 MHz (model: an estimate from simulated sensitivities and device noise, from the blocks bench's decks on the schematic and extracted blocks, ``signoff sim signoff/clamod.toml blocks --corner ss`` at commit 3beacff)
+.. list-table:: Jitter at ss, N.F = 20.1, 10 kHz to 25 MHz (model: an estimate from simulated sensitivities and device noise, from the blocks bench's decks on the schematic and extracted blocks, ``signoff sim signoff/clamod.toml blocks --corner ss`` at commit 2c60822)
    :header-rows: 1
 
    * - Source
      - Estimate (ps rms)
      - Plan's budget (ps rms)
    * - ring stages
-     - 3.08
+     - 3.13
      - 7 for the ring
    * - ring mirrors, V-to-I and replica
-     - 32.57
+     - 57.59
      -
-   * - bias block (of which the vref line 0.20)
-     - 9.57
+   * - bias block (of which the vref line 0.25)
+     - 30.55
      - 6 for pump, filter and bias
    * - charge pump
-     - 1.67
+     - 1.64
      -
    * - filter resistor
-     - 0.81
+     - 0.80
      -
    * - DTC quantization with error feedback
-     - 2.33
+     - 2.25
      - 5 for the DTC
    * - DTC INL against the trimmed line
-     - 1.46
+     - 1.42
      -
    * - reference, divider and retiming devices
      - not estimated
      - 3
    * - total
-     - 34.2
+     - 65.3
      - 11
 
-The estimate misses the row (at most 15 ps) and the stretch row (at most 12 ps), and ``clamod:spec:jitter`` stays in ``signoff/pending``. The ring's mirrors were sized for noise in the second attempt (see the oscillator section), which brought the figure down from 65.3 ps. What is left comes from about twenty devices in the ring's y, s0, pb, nb and tracking lines, each 0.1 to 0.4 µV/√Hz at vctrl at 1 MHz, and from the bias block's core, partly flicker and partly channel thermal noise. The record of both attempts is in ``doc/attempts/jitter.rst``. The vref line gives 0.20 ps, so the replica's direct vref input costs little.
+The estimate misses the row (at most 15 ps) and the stretch row (at most 12 ps) by a wide margin, and ``clamod:spec:jitter`` stays in ``signoff/pending``. Flicker noise of the ring's current mirrors and of the bias block's ivco output sets it, as the figure shows. The record is in ``doc/attempts/jitter.rst``. The vref line gives 0.25 ps, so the replica's direct vref input costs little.
 
 .. list-table:: Ring impulse sensitivity at ss, band 2, from the same run
    :header-rows: 1
@@ -1761,19 +1759,19 @@ The estimate misses the row (at most 15 ps) and the stretch row (at most 12 ps),
    * - Figure
      - Value
    * - period (ps)
-     - 994.0
+     - 994.1
    * - n1 capacitance (fF), qmax (fC)
      - 142.5, 243.7
    * - Γrms, Γdc, largest magnitude of Γ
-     - 2.734, −0.586, 4.407
+     - 2.698, −0.504, 4.642
    * - free-running phase noise at 1 MHz: ring stages, mirrors and V-to-I, bias block (dBc/Hz)
-     - −94.2, −73.6, −82.4
+     - −94.3, −68.4, −73.4
 
-Γ is well above 1 here because each node spends a large part of the period in transition (n1 takes about a quarter of a cycle to rise from mid-swing to within 0.1 V of vdd), and it changes sign twice a cycle, so Γdc is small beside Γrms. The kick runs took 194 s of CPU and the noise decks 3 s, and the whole blocks bench at ss took 13.5 minutes of CPU in that run.
+Γ is well above 1 here because each node spends a large part of the period in transition (n1 takes about a quarter of a cycle to rise from mid-swing to within 0.1 V of vdd), and it changes sign twice a cycle, so Γdc is small beside Γrms. The kick runs took 192 s of CPU and the noise decks 3 s, and the whole blocks bench at ss took 14.2 minutes of CPU in that run.
 
 .. figure:: plots/phase_noise.png
 
-   Phase noise by source at ss, N.F = 20.1 (model: an estimate from simulated sensitivities and device noise, blocks bench at commit 3beacff, ``make phase-noise``).
+   Phase noise by source at ss, N.F = 20.1 (model: an estimate from simulated sensitivities and device noise, blocks bench at commit 2c60822, ``make phase-noise``).
 
 Fractional spurs
 ~~~~~~~~~~~~~~~~

@@ -15,7 +15,7 @@ T {20 uA, twice MP3} 680 40 0 0 0.2 0.2 {}
 T {weak pull-down, a few uA} 740 290 0 0 0.2 0.2 {}
 T {output mirrors} 1420 -180 0 0 0.4 0.4 {}
 T {MPO matches MP3, with its drain also one Vgs above ground.
-MNO and its copies are 8/8, long for flicker on ivco and wide enough for ivco's compliance.
+MNO is wide for a low Vdsat and good output compliance.
 icp_ref and iota are 1:1 copies of MNO (10 uA).} 1420 380 0 0 0.2 0.2 {}
 T {ivco} 2040 40 0 0 0.4 0.4 {}
 T {ivco is a plain Vgs/R copy. Any share of the
@@ -316,19 +316,19 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1460 0 0 0 {name=l30 lab=pb}
 C {lab_pin.sym} 1500 -50 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1530 0 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 220 0 0 {name=MNO W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1480 220 0 0 {name=MNO W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MOCP W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MOCP W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 220 0 0 {name=MOOTA W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1880 220 0 0 {name=MOOTA W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=MOVCO W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=MOVCO W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

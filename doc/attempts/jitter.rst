@@ -89,3 +89,5 @@ The sizes cost some speed in the tuning path. In the noise deck at ss the phase 
 Every row of the oscillator, bias and track benches that was met at tt, ss and ff is still met (the oscillator at commit 3beacff, the bias and track benches at commit 81333c7, whose bias and track cells are the same), and the blocks bench at tt and ss meets its bandwidth (2.17 to 3.14 MHz), phase margin (72.1° at tt, 72.6° at ss), cold start (17.8 and 18.6 µs) and drift rows. The least Kvco ratio fell from 0.918, 0.898 and 0.937 to 0.906, 0.871 and 0.930 at tt, ss and ff, and ``kvco_spread_high``, already missed at tt and ff, moved from 0.292 and 0.323 to 0.295 and 0.324 per volt. The oscillator bench at ff, 1.71 V, 125 °C, a crossing outside CI, now misses ``kvco_spread_high`` (0.279 per volt against 0.275, 0.272 at commit 48292ad). It is listed in ``signoff/pending``.
 
 Pushing the same way further gains little. A scratch run on the 25 µm version that added longer s0 and q mirrors (8/3 and 8/4), wider tracking PMOS (48/1), a 2.5/0.75 y mirror on 30 µm resistors and 5/1 starvers gave 27.3 ps, with the tuning path at −8.6° at 2.5 MHz and y higher still. The rest of the gap needs a different current plan rather than larger devices. Each mirror's noise is large against its current because the s0 current (34 µA at ss) is the difference of larger ones (82 µA from ``MPS`` against 48 µA into ``MNYM``), and the V-to-I moves only 3.7 µA/V at y, which the y to s0 ratio of 4 then multiplies together with the y mirror's own noise. A V-to-I with more Gm and a smaller y to s0 ratio, or larger mirror currents, would lower the referred noise of every device at once.
+
+Outcome of attempt 2: reverted. In the clean-clone CI run of commit c946a40, which carried this sizing, the ff operating point settled with the ring's mirrors starved (ivco at 0.82 to 0.91 V against 0.42 to 0.44 V, s0 at 0.15 to 0.18 V against 0.83 to 0.85 V) in two places: the loop bench's second state run, whose ring then never started, and the output buffer bench, whose rows at ff gave no figure. A ring bias with a second stable point where the ring stops is a start-up hazard, and there was no time to give it a start-up path and rerun every bench, so the sizing was taken out and the committed ring and bias are those of attempt 1 again (65.3 ps). A next attempt has to show that the ring starts from every corner's operating point, for example with a start-up device on the ivco line like the bias block's own, before its noise figure counts.
