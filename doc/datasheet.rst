@@ -455,14 +455,14 @@ The table gives every row of the specification from the CI run, at tt, ss and ff
      -
      - blocks
    * - lock_frequency, lock_phase
-     - 15.7, 14.8, 23.8 ppm and 40.4, 39.8, 37.1 ps
+     - 15.7, 14.8, 23.8 ppm and 40.4, 39.8, 37.1 ps (CI run of 843d9ab); 17.2 ppm and 16.2 ps at tt with the DTC's series resistors (standalone run of c32e9b4); 12.7, 7.1 ppm and 19.5, 26.2 ps at tt and ss in the CI run of c946a40, whose ring carried the noise sizing that was then reverted, where the ff bench stopped at its second state run
      - at most 100 ppm, 100 ps
-     - inside the limits, not counted while ``loop_settled_frequency`` is missed
+     - inside the limits where measured, not counted while ``loop_settled_frequency`` is missed; ff not measured in the last CI run
      - loop (ff from the settling run)
    * - model_agreement
-     - refused at tt, 14.5% at ss, 22.5% at ff
+     - 10.7% at tt (c32e9b4), 9.4% at tt and refused at ss (edge 6 at −32.4 ps) in the CI run of c946a40, 22.5% at ff in the CI run of 843d9ab
      - at most 20%
-     - open
+     - open at ss and ff
      - loop and blocks, model
    * - power
      - 4.385 mW at tt
@@ -1751,7 +1751,7 @@ Some noise is not in the estimate yet: the devices of the DTC, the reference's k
      - 65.3
      - 11
 
-The estimate misses the row (at most 15 ps) and the stretch row (at most 12 ps) by a wide margin, and ``clamod:spec:jitter`` stays in ``signoff/pending``. Flicker noise of the ring's current mirrors and of the bias block's ivco output sets it, as the figure shows. The record is in ``doc/attempts/jitter.rst``. The vref line gives 0.25 ps, so the replica's direct vref input costs little.
+The estimate misses the row (at most 15 ps) and the stretch row (at most 12 ps) by a wide margin, and ``clamod:spec:jitter`` stays in ``signoff/pending``. Flicker noise of the ring's current mirrors and of the bias block's ivco output sets it, as the figure shows. The record is in ``doc/attempts/jitter.rst``. A second attempt sized and degenerated those mirrors and reached 34.2 ps, but it let the ff operating point settle with the ring stopped, so it was reverted. The vref line gives 0.25 ps, so the replica's direct vref input costs little.
 
 .. list-table:: Ring impulse sensitivity at ss, band 2, from the same run
    :header-rows: 1

@@ -40,10 +40,10 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 
 | Row | Figure at tt, ss, ff | Limit | Bench |
 |---|---|---|---|
-| lock_frequency | 15.7, 14.8, 23.8 ppm, inside the limit, but not counted as met while the runs miss the settled frequency row (29.7, 81.7, 27.6 ppm against 20) | at most 100 ppm | loop |
-| lock_phase | 40.4, 39.8, 37.1 ps, not counted yet for the same reason | at most 100 ps | loop |
+| lock_frequency | 17.2 ppm at tt with the DTC's series resistors (standalone run of c32e9b4); 12.7 and 7.1 ppm at tt and ss in the CI run of c946a40 (with a ring sizing since reverted; ff stopped at its second state run there); 15.7, 14.8, 23.8 ppm in the CI run of 843d9ab; not counted as met while the settled frequency row is missed (3.7 ppm at tt in c32e9b4, 61.8 and 81.4 ppm at tt and ss in c946a40, against 20) | at most 100 ppm | loop |
+| lock_phase | 16.2 ps at tt (c32e9b4); 19.5 and 26.2 ps at tt and ss (c946a40); 40.4, 39.8, 37.1 ps (843d9ab); not counted yet for the same reason | at most 100 ps | loop |
 | power | 4.39 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
-| model_agreement | refused at tt (edge 9 before the step at 33.6 ps against ±30), 14.5% at ss, 22.5% at ff, so it is open | at most 20% | loop, model |
+| model_agreement | 10.7% at tt (c32e9b4), 9.4% at tt and refused at ss (edge 6 at −32.4 ps against ±30) in c946a40, 22.5% at ff in 843d9ab, so it is open | at most 20% | loop, model |
 | bandwidth_low, bandwidth_high | 2.26 to 3.43 MHz | 1.5 to 4.5 MHz | blocks, model |
 | phase_margin | 72.1, 72.8, 69.9° | at least 55° | blocks, model |
 | cold_start | 17.8, 18.6, 17.8 µs | at most 20 µs | blocks, model |
@@ -57,7 +57,7 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 | dtc_used_inl | 1.52, 3.40, 3.01 ps over codes 0 to 2g at 900 MHz | at most 5 ps | dtc |
 | dtc_used_inl_hot | 3.54 ps at tt, 3.59 ps at ff, both at 125 °C | at most 5 ps | dtc |
 | flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 violations; setup 0.440 and 2.178 ns, hold 0.190 and 0.124 ns at the slow and fast corners | 0, at least 0 | flow |
-| jitter | 34.2 ps at ss (model: an estimate from simulated sensitivities and device noise, blocks bench of commit 3beacff; 65.3 ps before the mirrors were sized for noise), so it is open | at most 15 ps | blocks, model |
+| jitter | 65.3 ps at ss (model: an estimate from simulated sensitivities and device noise, blocks bench of commit 2c60822; 34.2 ps with the mirrors sized for noise, which was reverted), so it is open | at most 15 ps | blocks, model |
 | spur | −38.02, −34.51, −37.67 dBc (model, blocks bench in the clean-clone run of commit d956590), so it is open at ss | at most −35 dBc | blocks, model |
 
 The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`.
