@@ -425,14 +425,14 @@ The table gives every row of the specification from the CI run, at tt, ss and ff
      - met
      - blocks, model
    * - jitter
-     - 65.3 ps at ss (blocks bench, commit 2c60822), an estimate from simulated sensitivities and device noise
+     - 65.5 ps at ss (blocks bench on the circuits of c6e031b; 65.3 ps at commit 2c60822), an estimate from simulated sensitivities and device noise
      - at most 15 ps rms at ss (stretch 12 ps)
      - missed
      - blocks, model
    * - spur
-     - −38.02, −34.51, −37.67 dBc (blocks bench in the clean-clone run of commit d956590; −39.90, −36.53, −38.48 dBc at commit 9389539, before the DTC's series resistors and the ring's noise sizing)
+     - −38.16 dBc at ss on the committed circuits (blocks bench on the circuits of c6e031b); −38.02 and −37.67 dBc at tt and ff in the clean-clone run of c946a40, whose ss read −34.51 dBc with a ring sizing since reverted; −39.90, −36.53, −38.48 dBc at commit 9389539, before the DTC's series resistors
      - at most −35 dBc
-     - missed at ss
+     - met
      - blocks, model
    * - cold_start
      - 17.84, 18.56, 17.84 µs
@@ -1841,7 +1841,7 @@ We checked the sweep against the edge model with the LMS mirror on the same tabl
 
 The limit cycles are where the two models part. On the 33 channels whose fraction is a multiple of 1/8, the two differ by a median of 0.13 dB or less at each corner, but single channels differ by −9.2 to +12.6 dB (19.125 at tt reads −39.9 dBc in the sweep and −52.5 dBc in the edge model). The worst over those channels agrees within 0.8 dB at every corner: −39.90 against −39.96 dBc at tt, −39.81 against −39.03 dBc at ss and −38.48 against −38.55 dBc at ff. At N.F 20.5 on the nominal tables the LMS settled a quarter of a code apart in the two models, and the bleed's cycle came out 3.5 dB apart. Where a channel's pattern repeats every few cycles, the sweep's figure for that channel is therefore only a rough one, though its worst over such channels holds.
 
-With the DTC's series resistors and the ring's noise sizing, the clean-clone CI run of commit d956590 (stopped after the blocks bench, to list the miss) gave −38.02, −34.51 and −37.67 dBc at tt, ss and ff. At ss the worst channel moved to N.F = 20.75, with a tone 0.125 MHz from the carrier. That is a slow cycle of the LMS's gain and bleed in the noiseless model, not the fraction's tone: taking out the DTC's INL moves it to −36.45 dBc there, the pump mismatch to −42.10, the BB offset to −41.86 and the bleed steps to −46.07. The row is missed at ss by 0.5 dB and stays on the pending list.
+With the DTC's series resistors and the ring's noise sizing, the clean-clone CI run of commit d956590 (stopped after the blocks bench, to list the miss) gave −38.02, −34.51 and −37.67 dBc at tt, ss and ff. At ss the worst channel moved to N.F = 20.75, with a tone 0.125 MHz from the carrier. That is a slow cycle of the LMS's gain and bleed in the noiseless model, not the fraction's tone: taking out the DTC's INL moves it to −36.45 dBc there, the pump mismatch to −42.10, the BB offset to −41.86 and the bleed steps to −46.07. That ring sizing was reverted for a start-up hazard (see the oscillator's jitter attempts), and on the committed circuits the ss sweep reads −38.16 dBc, at N.F = 19.875 with a tone 0.049 MHz from the carrier.
 
 The plan's spur budget gave −40 dBc to the DTC's INL at 5 ps, −46 dBc to a residual gain error of 1% and −45 dBc to the pump mismatch. The sweep finds the INL term near −37 dBc at ss, in line with the 7.9 ps peak of the ss table over codes 0 to 2g at 900 MHz (−40 dBc scaled by 7.9/5 is −36 dBc). The gain error after the LMS is 0.05 to 0.21% at N.F 20.1 (the DTC gain row), far below the budget's 1%. Taking the mismatch out moves the worst channel at ss by 0.3 dB, and at tt and ff it changes the bleed's cycle rather than removing a tone of its own. The bleed's limit cycle, which the budget did not have, is the largest term at tt and ff.
 

@@ -187,7 +187,7 @@ Review of the changed plan
      - The DTC's INL of 12.3 ps at ss and 10.4 ps at tt and 125 °C gives about -32 to -34 dBc, over the -35 dBc spur row before the other terms.
      - high
      - Nominal INL at most 5 ps at every corner and at 125 °C over the codes used there, against the line that the LMS fits.
-     - The INL rows are met: own rows ``dtc_used_inl`` (1.52, 3.40 and 3.01 ps at tt, ss and ff) and ``dtc_used_inl_hot`` (3.54 and 3.59 ps at tt and ff at 125 °C; ss is already at 125 °C), dtc bench at commit fad51a7, and ``spur`` in the model at −39.90, −36.53 and −38.48 dBc (blocks bench, commit 9389539). With the ring's noise sizing the clean-clone run of commit d956590 read −34.51 dBc at ss, a slow cycle of the LMS's gain and bleed at N.F = 20.75, so ``spur`` is pending at ss.
+     - Met. Own rows ``dtc_used_inl`` (1.52, 3.40 and 3.01 ps at tt, ss and ff) and ``dtc_used_inl_hot`` (3.54 and 3.59 ps at tt and ff at 125 °C; ss is already at 125 °C), dtc bench at commit fad51a7, and ``spur`` in the model at −39.90, −36.53 and −38.48 dBc (blocks bench, commit 9389539). With a ring noise sizing since reverted, the clean-clone run of commit d956590 read −34.51 dBc at ss, a slow cycle of the LMS's gain and bleed at N.F = 20.75; on the committed circuits ss reads −38.16 dBc (blocks bench on the circuits of c6e031b).
    * - R23
      - The ring, the static latches, the TSPC nodes and the MASH state are not preset, so the divider's count at t = 0 is arbitrary.
      - medium

@@ -57,8 +57,8 @@ The divider's four 2/3 cells and the retiming flop are simulated from their extr
 | dtc_used_inl | 1.52, 3.40, 3.01 ps over codes 0 to 2g at 900 MHz | at most 5 ps | dtc |
 | dtc_used_inl_hot | 3.54 ps at tt, 3.59 ps at ff, both at 125 °C | at most 5 ps | dtc |
 | flow_routing, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | 0 violations; setup 0.440 and 2.178 ns, hold 0.190 and 0.124 ns at the slow and fast corners | 0, at least 0 | flow |
-| jitter | 65.3 ps at ss (model: an estimate from simulated sensitivities and device noise, blocks bench of commit 2c60822; 34.2 ps with the mirrors sized for noise, which was reverted), so it is open | at most 15 ps | blocks, model |
-| spur | −38.02, −34.51, −37.67 dBc (model, blocks bench in the clean-clone run of commit d956590), so it is open at ss | at most −35 dBc | blocks, model |
+| jitter | 65.5 ps at ss (model: an estimate from simulated sensitivities and device noise, blocks bench on the circuits of c6e031b; 34.2 ps with the mirrors sized for noise, which was reverted), so it is open | at most 15 ps | blocks, model |
+| spur | −38.16 dBc at ss on the committed circuits (model, blocks bench on the circuits of c6e031b); −38.02 and −37.67 dBc at tt and ff in the clean-clone run of c946a40, whose ss read −34.51 dBc with a ring sizing since reverted | at most −35 dBc | blocks, model |
 
 The plan's budgets that a bench measures are the project's own rows in `signoff/clamod.toml`.
 
