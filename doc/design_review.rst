@@ -198,6 +198,7 @@ Review of the changed plan
      - medium
      - band_fail only when the counted miss exceeds a reach register by more than one count, with the register's reset value the smallest end-band reach over corners and crossings.
      - Built. band_fail compares the counted miss of an end band with the REACH register plus one count; its reset of 3 counts is the smallest end-band reach of the oscillator bench over the corners and crossings (3.04 at ss, 1.71 V, −40 °C). The logic bench's band_fail cases at both channel ends pass.
+
 Review of the calibrating loop
 ------------------------------
 
