@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clamod import mash, model, waveform
+from clamod import loopdeck, mash, model, waveform
 from clamod.blocks import printed
 from clamod.netlist import ROOT, read_subcircuits
 from clamod.runs import BenchError, log
@@ -197,13 +197,7 @@ def isf_deck(decks, band, vctrl, vtrack, times, stop):
     lines.append("Ren enp en 1k")
     lines += _ring_with_bias(band, vctrl, vtrack)
     lines.append("\n* the ring's loads in the loop")
-    lines.append("xdivider vco_out 0 0 vdd 0 mod1 vdd 0 divider")
-    lines.append("xretime mod1 vco_out div_clk vdd 0 retime_ff")
-    lines.append("xmon vco_out mon_clk vdd 0 mon_div16")
-    lines.append("xoutbuf vco_out clk_out vdd 0 outbuf")
-    lines.append("Cload clk_out 0 100f")
-    lines.append("Cmon mon_clk 0 2f")
-    lines.append("xin_div_clk div_clk 0 0 vdd vdd div_clk_l sky130_fd_sc_hd__buf_1")
+    lines += loopdeck.ring_loads()
     lines.append(kick_source(f"xvco.{KICK_NODE}", times))
     lines.append("\n.options method=trap")
     lines.append(".control")

@@ -278,6 +278,18 @@ def loop_deck(setup, files, title):
     return "\n".join(lines) + "\n"
 
 
+def ring_loads():
+    """The ring's loads in the loop: the divider counting 20, the retiming flop, the monitor
+    divider, the output buffer into 100 fF and the logic's buffer on div_clk."""
+    return ["xdivider vco_out 0 0 vdd 0 mod1 vdd 0 divider",
+            "xretime mod1 vco_out div_clk vdd 0 retime_ff",
+            "xmon vco_out mon_clk vdd 0 mon_div16",
+            "xoutbuf vco_out clk_out vdd 0 outbuf",
+            "Cload clk_out 0 100f",
+            "Cmon mon_clk 0 2f",
+            "xin_div_clk div_clk 0 0 vdd vdd div_clk_l sky130_fd_sc_hd__buf_1"]
+
+
 # preset deck: oscillator with its real loads, and the DTC at both ends of its range
 
 def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, vco_kick="", high_code=255):
@@ -302,13 +314,7 @@ def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, v
         lines.append(f"xload_{pin} {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 "
                      "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0")
     lines.append("xvco vctrl vhold vref vtrack band0 band1 band2 band3 vdd ivco vco_out vdd 0 vco")
-    lines.append("xdivider vco_out 0 0 vdd 0 mod1 vdd 0 divider")
-    lines.append("xretime mod1 vco_out div_clk vdd 0 retime_ff")
-    lines.append("xmon vco_out mon_clk vdd 0 mon_div16")
-    lines.append("xoutbuf vco_out clk_out vdd 0 outbuf")
-    lines.append("Cload clk_out 0 100f")
-    lines.append("Cmon mon_clk 0 2f")
-    lines.append("xin_div_clk div_clk 0 0 vdd vdd div_clk_l sky130_fd_sc_hd__buf_1")
+    lines += ring_loads()
 
     lines.append(f"\n* DTC at codes 0 and {high_code}, each loaded by a kit buffer")
     if not 0 < high_code <= 255:
