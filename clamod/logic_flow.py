@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+from clamod.logic_bench import BenchError, tool
+
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 CONFIG = FLOW / "config.mk"
@@ -25,15 +27,8 @@ LIBERTY = {
 CELL_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
 
 
-class FlowError(RuntimeError):
+class FlowError(BenchError):
     """A step of the flow did not run or left no report, so it has no figure."""
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise FlowError(f"{name} is not installed")
-    return path
 
 
 def kit_path(*parts):
@@ -231,7 +226,7 @@ def main(argv=None):
         setup_slow, hold_slow = corner_slack(work, "slow", sdf)
         setup_fast, hold_fast = corner_slack(work, "fast")
         gls = None if arguments.no_gls else gate_level_cold_start(work, sdf)
-    except FlowError as error:
+    except BenchError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
