@@ -24,7 +24,7 @@ The mirrored ring (every stage current a mirror of a centre share and a tuning s
 
 The bias block first fed the ring 0.375 of its dVgs/R current mixed into the Vgs/R copy, the share that a study of an earlier ring at constant current had suggested. With the mirrored ring, whose narrow starvers already make it faster when hot, that widened the ring's rise at vhold from -40 to 125 C to 25.5 to 29.5% at ss, 1.71 V, -40 C and 32.8 to 35.8% at ff, 1.71 V, 125 C, and the tracking path's reach fell 10.6 and 16.9% short. ivco is again a plain Vgs/R copy, which leaves 9.6 to 17.3% over both crossings and at least 3.7% of tracking margin.
 
-The first jitter estimate at ss gave 65.3 ps against 15. The ring's mirrors had been sized for headroom and matching, not noise. The y mirror's diode was 2 by 0.5 µm a unit at 12 µA and fed s0 four times over, while the V-to-I moves only 3.7 µA/V at y, so its flicker and thermal noise alone came to 1.55 µV/√Hz at vctrl at 1 MHz. The bias block, led by its 4 by 2 µm ivco output mirror, gave 30.6 ps more. The y and replica mirrors are now degenerated with res_high_po, the ring's ivco mirror is 4 by 8 µm a unit, the s0 and q mirrors 8 by 2 µm and the bias block's output mirror 8 by 8 µm, all at the old ratios. The first degeneration, 25 µm of resistor a unit, lifted y by 0.18 V at ss, which left the P pair too little headroom at low vctrl and took Kvco's least ratio over the occupied range to 0.851 against 0.85, so the resistors are now 12 µm. The estimate fell to 34.2 ps, which still misses the row (``doc/attempts/jitter.rst``).
+The first jitter estimate at ss gave 65.3 ps against 15. The ring's mirrors had been sized for headroom and matching, not noise. The y mirror's diode was 2 by 0.5 µm a unit at 12 µA and fed s0 four times over, while the V-to-I moves only 3.7 µA/V at y, so its flicker and thermal noise alone came to 1.55 µV/√Hz at vctrl at 1 MHz. The bias block, led by its 4 by 2 µm ivco output mirror, gave 30.6 ps more. A second attempt degenerated the y and replica mirrors with res_high_po and made the ring's ivco mirror 4 by 8 µm a unit, the s0 and q mirrors 8 by 2 µm and the bias block's output mirror 8 by 8 µm, all at the old ratios. Its first degeneration, 25 µm of resistor a unit, lifted y by 0.18 V at ss, which left the P pair too little headroom at low vctrl and took Kvco's least ratio over the occupied range to 0.851 against 0.85, so the resistors went to 12 µm. The estimate fell to 34.2 ps, still missing the row, and the sizing was then reverted because it let the ff operating point settle with the ring stopped (the note on the ff state run below, and ``doc/attempts/jitter.rst``).
 
 Divider and retiming flop
 -------------------------
