@@ -213,3 +213,5 @@ In the clean-clone CI run of commit 4653e21 the tt loop ran at a third of its DT
 The clean-clone runs of commits 4653e21 and 843d9ab left the phase error dithering by 15 to 16 ps rms in the last 60 cycles, with a gain error of 2.2 to 3.3% against the needed delay. The DTC's switched plates float while their unit is off, and the state and preset decks started with div_clk high at the operating point, so the first fall drove every plate to about −0.6 V. The loop deck inherited −0.3 V from the state run. The plates creep back over microseconds, so the code-0 delay drifted by about 20 ps over six cycles in a scratch run at ss, a bit that turned on reset its plates to 0 V at once, and the preset step and the state run's delay came from plates that the running loop no longer had. Starting each DTC's loaded nodes and plates at 0 V, where they sit at rest, held the code-0 delay within 0.6 ps over seven cycles (2816.8 ps against a drifting 2884 to 2863 ps) in the same scratch run. The blocks bench already started its DTC deck that way.
 
 In the clean-clone run of commit c946a40 the ff loop bench stopped at its second state run, which gave no div_clk edge. Its operating point had settled with the ring's mirrors starved (ivco at 0.82 V against 0.44 V in the first state run, s0 at 0.18 V against 0.85 V, the stage current lines pb and nb nearly off), so the kick on the ring's first node did not start it. The first state run, whose vtrack differed by 0.3 mV, had found the working point. This came with the noise sizing of the ring's mirrors, whose longer devices and degeneration resistors changed where the operating point lands. The later state runs now start ivco, pb, nb and s0 where the first one found them. Whether the ring's bias has a second stable point that a real power-up could reach was not looked into; the bias bench's start-up row starts the bias block alone.
+
+After the revert, a standalone ff loop run stopped in its model comparison: the 20 ns preset run at band 7, vctrl 0.894 V and vtrack 0.889 V left the ring stopped with vco_out at vdd, while the runs at vtrack 0.894 V and vctrl 0.794 V started. So the committed ring's bias can also settle at a point where the kick on its first node does not start it. The fix belongs in the circuit, as a start-up path for the ring's current lines like the bias block's own, and it is not made yet (pending row ``ring_bias_second_point``).
