@@ -100,6 +100,7 @@ def loop_command(arguments):
     runs = PresetRuns(directory, files, vdd, setup.max_step, setup.vco_kick)
     setup.band, setup.vctrl, setup.vtrack, step = measure_presets(directory, files, setup, vdd, arguments.band,
                                                                   arguments.vctrl, arguments.dtc_lsb, runs)
+    setup.bias_hint = runs.bias_hint
     # the logic's reset icode of the band, as the chip has it at every corner
     setup.icode = arguments.icode if arguments.icode is not None else logic_mirror.ICODE_RESET[setup.band]
     vco_period = 1 / setup.target_hz

@@ -290,9 +290,20 @@ def ring_loads():
             "xin_div_clk div_clk 0 0 vdd vdd div_clk_l sky130_fd_sc_hd__buf_1"]
 
 
+# The ring's current lines. ngspice's operating point can leave them starved (x and q near 0 V)
+# with the ring stopped for the first 20 ns or more, so later runs start them where an earlier
+# run of the same bench found them running.
+BIAS_HINT_NODES = ("ivco", "xvco.x", "xvco.q", "xvco.s0", "xvco.pb", "xvco.nb")
+
+
+def bias_hint_ic(prefix, hint):
+    return ".ic " + " ".join(f"v({prefix}{node})={value:.4f}" for node, value in hint)
+
+
 # preset deck: oscillator with its real loads, and the DTC at both ends of its range
 
-def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, vco_kick="", high_code=255):
+def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, vco_kick="", high_code=255,
+                bias_hint=()):
     """One ngspice run that steps the band, vctrl and vtrack sources and writes a raw file for each step.
 
     band_runs is a list of (label, band, vctrl, vtrack). The divider counts 20 and the DTCs at
@@ -328,6 +339,8 @@ def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, v
 
     lines.append("\n.ic " + _kick("", vco_kick, vdd))
     lines.append(".ic " + dtc_rest(files, ("xdtc_low", "xdtc_high")))
+    if bias_hint:
+        lines.append(bias_hint_ic("", bias_hint))
     lines.append(".options method=trap")
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -337,7 +350,8 @@ def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, v
         lines.append(f"alter vvc dc={vctrl:.4f}")
         lines.append(f"alter vvt dc={vtrack:.4f}")
         lines.append(f"tran 10p {run_time:.4e} 0 {max_step:.4e}")
-        lines.append(f"write preset_{label}.raw v(vco_out) v(div_clk) v(fb_low) v(fb_high) v(vhold)")
+        lines.append(f"write preset_{label}.raw v(vco_out) v(div_clk) v(fb_low) v(fb_high) v(vhold) "
+                     + " ".join(f"v({node})" for node in BIAS_HINT_NODES))
         lines.append("destroy all")
     lines.append("quit")
     lines.append(".endc")
@@ -403,9 +417,7 @@ def snapshot_deck(files, setup, run_time, title, raw, reference_fall=15e-9, save
     lines.append("\n.ic " + _kick("", setup.vco_kick, setup.vdd))
     lines.append(".ic " + dtc_rest(files, ("xdtc",)))
     if setup.bias_hint:
-        lines.append("* the ring's bias as an earlier state run found it, since the operating point can")
-        lines.append("* also settle with the ring's mirrors starved and the ring stopped")
-        lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in setup.bias_hint))
+        lines.append(bias_hint_ic("", setup.bias_hint))
     lines.append(".options method=trap")
     lines.append(f".tran 10p {run_time:.4e} {saved_from:.4e} {setup.max_step:.4e}")
     lines.append(".control")

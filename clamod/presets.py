@@ -27,6 +27,7 @@ class PresetRuns:
         self.dtc_bases = []
         self.retime_delays = []
         self.vhold = None
+        self.bias_hint = ()
         self.seconds = 0.0
 
     def frequency(self, band, vctrl=None, with_dtc=False, vtrack=None, dtc_code=255):
@@ -42,7 +43,8 @@ class PresetRuns:
                                              f"clamod loop preset, band {band} at {vctrl:.3f} V, "
                                              f"vtrack {vtrack:.3f} V",
                                              run_time=run_time, max_step=self.max_step,
-                                             vco_kick=self.vco_kick, high_code=dtc_code))
+                                             vco_kick=self.vco_kick, high_code=dtc_code,
+                                             bias_hint=self.bias_hint))
         self.seconds += run_ngspice(deck, self.directory, f"preset_{label}")
         data = waveform.read_raw(self.directory / f"preset_{label}.raw")
         timebase = waveform.vector(data, "time")
@@ -54,6 +56,9 @@ class PresetRuns:
         if self.vhold is None:
             self.vhold = float(np.median(waveform.vector(data, "v(vhold)")))
         self.frequencies[key] = waveform.mean_frequency(edges("v(vco_out)"), 8e-9, timebase[-1])
+        if not self.bias_hint:
+            self.bias_hint = tuple((node, float(waveform.vector(data, f"v({node})")[-1]))
+                                   for node in loopdeck.BIAS_HINT_NODES)
         if with_dtc:
             low, high = edges("v(fb_low)"), edges("v(fb_high)")
             vco = edges("v(vco_out)")

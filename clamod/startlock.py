@@ -102,10 +102,6 @@ class Snapshot:
         return self.feedback[self.feedback < self.divided[0]]
 
 
-# The ring's current lines, carried from the first good state run into the later ones
-BIAS_HINT_NODES = ("ivco", "xvco.pb", "xvco.nb", "xvco.s0")
-
-
 def take_snapshot(directory, files, setup, label, edge_index, cycles_after=0):
     """Run the feedback path with its real loads and read every node just after a div_clk edge.
 
@@ -145,7 +141,7 @@ def take_snapshot(directory, files, setup, label, edge_index, cycles_after=0):
             presets[node] = float(np.interp(moment, timebase, data[name]))
     if not setup.bias_hint:
         setup.bias_hint = tuple((node, float(np.interp(moment, timebase, data[f"v({node})"])))
-                                for node in BIAS_HINT_NODES if f"v({node})" in data)
+                                for node in loopdeck.BIAS_HINT_NODES if f"v({node})" in data)
     state = Snapshot(presets, after - moment, feedback[feedback > moment] - moment, vco_period,
                      float(np.median(bases)), float(reference[0] - REFERENCE_FALL))
     log(f"state {label}: {len(presets)} nodes at {moment * 1e9:.3f} ns ({seconds:.0f} s of CPU), "

@@ -518,3 +518,13 @@ def test_state_deck_carries_the_bias_hint(tmp_path):
     setup.bias_hint = (("ivco", 0.4383), ("xvco.pb", 0.519))
     deck = loopdeck.snapshot_deck(files, setup, 80e-9, "test", "s.raw")
     assert ".ic v(ivco)=0.4383 v(xvco.pb)=0.5190" in deck
+
+
+def test_preset_deck_carries_the_bias_hint(tmp_path):
+    (tmp_path / "c").write_text(DTC_CELL)
+    files = loopdeck.DeckFiles(header=tmp_path / "h", cells=tmp_path / "c", kit_cells=tmp_path / "k",
+                               hierarchy={}, top=tmp_path / "t")
+    deck = loopdeck.preset_deck(files, 1.8, [("x", 8, 0.85, 0.85)], "test")
+    assert "v(ivco)=" not in deck and "v(xvco.x) v(xvco.q)" in deck
+    deck = loopdeck.preset_deck(files, 1.8, [("x", 8, 0.85, 0.85)], "test", bias_hint=(("ivco", 0.8),))
+    assert ".ic v(ivco)=0.8000" in deck
