@@ -291,13 +291,16 @@ def ring_loads():
 
 
 # The ring's current lines. ngspice's operating point can leave them starved (x and q near 0 V)
-# with the ring stopped for the first 20 ns or more, so later runs start them where an earlier
-# run of the same bench found them running.
+# with the ring stopped for the first 20 ns or more, so later runs guess them where an earlier
+# run of the same bench found them running. A guess (.nodeset), not a start value (.ic): the
+# operating point is then solved for the run's own band and vctrl from that guess, where a
+# start value from another band or vctrl would hold the lines off by tens of millivolts at
+# t = 0 and pull the ring's phase until they settle.
 BIAS_HINT_NODES = ("ivco", "xvco.x", "xvco.q", "xvco.s0", "xvco.pb", "xvco.nb")
 
 
-def bias_hint_ic(prefix, hint):
-    return ".ic " + " ".join(f"v({prefix}{node})={value:.4f}" for node, value in hint)
+def bias_hint_nodeset(prefix, hint):
+    return ".nodeset " + " ".join(f"v({prefix}{node})={value:.4f}" for node, value in hint)
 
 
 # preset deck: oscillator with its real loads, and the DTC at both ends of its range
@@ -340,7 +343,7 @@ def preset_deck(files, vdd, band_runs, title, run_time=45e-9, max_step=18e-12, v
     lines.append("\n.ic " + _kick("", vco_kick, vdd))
     lines.append(".ic " + dtc_rest(files, ("xdtc_low", "xdtc_high")))
     if bias_hint:
-        lines.append(bias_hint_ic("", bias_hint))
+        lines.append(bias_hint_nodeset("", bias_hint))
     lines.append(".options method=trap")
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -417,7 +420,7 @@ def snapshot_deck(files, setup, run_time, title, raw, reference_fall=15e-9, save
     lines.append("\n.ic " + _kick("", setup.vco_kick, setup.vdd))
     lines.append(".ic " + dtc_rest(files, ("xdtc",)))
     if setup.bias_hint:
-        lines.append(bias_hint_ic("", setup.bias_hint))
+        lines.append(bias_hint_nodeset("", setup.bias_hint))
     lines.append(".options method=trap")
     lines.append(f".tran 10p {run_time:.4e} {saved_from:.4e} {setup.max_step:.4e}")
     lines.append(".control")

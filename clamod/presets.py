@@ -37,7 +37,9 @@ class PresetRuns:
         if key in self.frequencies and not with_dtc:
             return self.frequencies[key]
         label = f"band{band}_{vctrl:.3f}_{vtrack:.3f}" + ("" if dtc_code == 255 else f"_code{dtc_code}")
-        run_time = 45e-9 if with_dtc else 20e-9
+        # with the DTCs: the second div_clk edge and its answers at code 255 must fall inside
+        # the run at the slowest preset (about 660 MHz at ss, 30 ns a count of 20, 8.3 ns of DTC)
+        run_time = 80e-9 if with_dtc else 20e-9
         deck = self.directory / f"preset_{label}.sp"
         deck.write_text(loopdeck.preset_deck(self.files, self.vdd, [(label, band, vctrl, vtrack)],
                                              f"clamod loop preset, band {band} at {vctrl:.3f} V, "
@@ -94,11 +96,15 @@ def _median_step(runs, code):
 
 
 def dtc_pairs(divided, low, high, stop):
-    """(div_clk edge, code-0 fb edge, code-255 fb edge) for each div_clk edge whose two DTCs both
-    answer it before the next one. A short power-up pulse that the slower DTC swallows would
-    otherwise be paired with the next pulse's edge."""
+    """(div_clk edge, code-0 fb edge, code-255 fb edge) for each div_clk edge after the first whose
+    two DTCs both answer it before the next one. A short power-up pulse that the slower DTC swallows
+    would otherwise be paired with the next pulse's edge. The first div_clk edge is not judged:
+    the DTCs start from rest, and at ss the code-97 DTC answered an edge 6.7 ns into the run
+    667 ps early, which read the step as 17.2 ps a code where the later edge gave 20.6."""
     pairs = []
     for index, edge in enumerate(divided):
+        if index == 0:
+            continue
         following = divided[index + 1] if index + 1 < len(divided) else stop
         after_low = low[(low > edge) & (low < following)]
         after_high = high[(high > edge) & (high < following)]

@@ -503,10 +503,23 @@ def test_dtc_pairs_skip_a_pulse_that_the_slow_dtc_swallowed():
     edge, low_edge, high_edge = pairs[0]
     assert edge == pytest.approx(22.009e-9)
     assert (high_edge - low_edge) / 255 == pytest.approx(14.36e-12, rel=0.01)
-    # both answered: one pair an edge, in order
-    both = presets.dtc_pairs(np.array([11.259e-9, 38.138e-9]), np.array([13.488e-9, 40.352e-9]),
-                             np.array([17.14e-9, 44.02e-9]), 45e-9)
+    # both answered: one pair an edge after the first, in order
+    both = presets.dtc_pairs(np.array([5.1e-9, 11.259e-9, 38.138e-9]),
+                             np.array([7.3e-9, 13.488e-9, 40.352e-9]),
+                             np.array([10.9e-9, 17.14e-9, 44.02e-9]), 45e-9)
     assert [pair[0] for pair in both] == pytest.approx([11.259e-9, 38.138e-9])
+
+
+def test_dtc_pairs_leave_out_the_first_edge_after_power_up():
+    # the code-97 preset run at ss (standalone loop run of the committed circuits): the first
+    # div_clk edge's answer came 667 ps early, the second gave 20.6 ps a code
+    divided = np.array([6.682e-9, 12.731e-9, 42.948e-9])
+    low, high = np.array([2.987e-9, 9.728e-9, 15.777e-9]), np.array([4.99e-9, 11.062e-9, 17.78e-9])
+    pairs = presets.dtc_pairs(divided, low, high, 45e-9)
+    assert len(pairs) == 1
+    edge, low_edge, high_edge = pairs[0]
+    assert edge == pytest.approx(12.731e-9)
+    assert (high_edge - low_edge) / 97 == pytest.approx(20.64e-12, rel=0.01)
 
 
 def test_state_deck_carries_the_bias_hint(tmp_path):
@@ -517,7 +530,7 @@ def test_state_deck_carries_the_bias_hint(tmp_path):
     assert "v(ivco)=" not in loopdeck.snapshot_deck(files, setup, 80e-9, "test", "s.raw")
     setup.bias_hint = (("ivco", 0.4383), ("xvco.pb", 0.519))
     deck = loopdeck.snapshot_deck(files, setup, 80e-9, "test", "s.raw")
-    assert ".ic v(ivco)=0.4383 v(xvco.pb)=0.5190" in deck
+    assert ".nodeset v(ivco)=0.4383 v(xvco.pb)=0.5190" in deck
 
 
 def test_preset_deck_carries_the_bias_hint(tmp_path):
@@ -527,4 +540,4 @@ def test_preset_deck_carries_the_bias_hint(tmp_path):
     deck = loopdeck.preset_deck(files, 1.8, [("x", 8, 0.85, 0.85)], "test")
     assert "v(ivco)=" not in deck and "v(xvco.x) v(xvco.q)" in deck
     deck = loopdeck.preset_deck(files, 1.8, [("x", 8, 0.85, 0.85)], "test", bias_hint=(("ivco", 0.8),))
-    assert ".ic v(ivco)=0.8000" in deck
+    assert ".nodeset v(ivco)=0.8000" in deck
