@@ -215,3 +215,5 @@ The clean-clone runs of commits 4653e21 and 843d9ab left the phase error ditheri
 In the clean-clone run of commit c946a40 the ff loop bench stopped at its second state run, which gave no div_clk edge. Its operating point had settled with the ring's mirrors starved (ivco at 0.82 V against 0.44 V in the first state run, s0 at 0.18 V against 0.85 V, the stage current lines pb and nb nearly off), so the kick on the ring's first node did not start it. The first state run, whose vtrack differed by 0.3 mV, had found the working point. This came with the noise sizing of the ring's mirrors, whose longer devices and degeneration resistors changed where the operating point lands. The later state runs now start ivco, pb, nb and s0 where the first one found them. Whether the ring's bias has a second stable point that a real power-up could reach was not looked into; the bias bench's start-up row starts the bias block alone.
 
 After the revert, a standalone ff loop run stopped in its model comparison: the 20 ns preset run at band 7, vctrl 0.894 V and vtrack 0.889 V left the ring stopped with vco_out at vdd, while the runs at vtrack 0.894 V and vctrl 0.794 V started. The bias block sat at its working point there, but ngspice's operating point had left the ring's current lines x and q near 0 V, and x was only creeping up (0.1 V after 20 ns). The same run's first state run read the ring 1.4% slow for the same reason. The preset and state runs now start ivco, x, q, s0, pb and nb where the bench's first preset run found them running, and a rerun of the ff bench read its first state run 587 ppm from the target. Whether a powered-up chip can sit in that state for long was not looked into (pending row ``ring_bias_second_point``).
+
+The clean-clone CI run of commit cb6fa04 missed ``lock_phase`` (197.4 ps) and ``loop_start_error`` (192.6 ps) at ss, and a standalone ss run of the same commit gave the same figures. From the third div_clk edge on, the fb edges came 68 to 441 ps away from the ones the deck had predicted for the reference to answer, with the errors following the DTC code. The bench had read the DTC step over the codes the channel uses as 17.2 ps a code where the full range gave 20.6: of the code-97 preset run's two edges, the first came 6.7 ns into the run, with the DTCs just out of rest, and its code-97 answer came 667 ps early; the second edge gave 20.6 ps a code. Earlier ss runs had seen only one edge there. The step now leaves out the first div_clk edge of a preset run, and those runs last 80 ns so that the second edge is answered at ss (``presets.dtc_pairs``, with a test on that run's edges). In the same change the ring's bias hint became a ``.nodeset`` guess instead of an ``.ic`` start value, since a start value taken at another band or vctrl holds the lines off by tens of millivolts at t = 0; the ff preset deck that had stopped its ring started at 0.45 ns with the guess (a scratch run), and without it gave no edge in 20 ns. The guess alone did not move the ss start error (178.9 ps in a standalone run).
