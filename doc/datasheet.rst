@@ -455,14 +455,14 @@ The table gives every row of the specification from the CI run, at tt, ss and ff
      -
      - blocks
    * - lock_frequency, lock_phase
-     - 15.7, 14.8, 23.8 ppm and 40.4, 39.8, 37.1 ps (CI run of 843d9ab); 17.2 ppm and 16.2 ps at tt with the DTC's series resistors (standalone run of c32e9b4); 12.7, 7.1 ppm and 19.5, 26.2 ps at tt and ss in the CI run of c946a40, whose ring carried the noise sizing that was then reverted, where the ff bench stopped at its second state run
+     - 16.3, 18.4, 13.2 ppm and 19.3, 28.6, 16.2 ps (clean-clone CI run of 8f76f5f)
      - at most 100 ppm, 100 ps
-     - inside the limits where measured, not counted while ``loop_settled_frequency`` is missed; ff not measured in the last CI run
+     - met at tt and ss, which settled (1.3 and 18.5 ppm between the last two ten-cycle windows); not counted at ff while ``loop_settled_frequency`` is missed there (71.9 ppm)
      - loop (ff from the settling run)
    * - model_agreement
-     - 10.7% at tt (c32e9b4), 9.4% at tt and refused at ss (edge 6 at −32.4 ps) in the CI run of c946a40, 22.5% at ff in the CI run of 843d9ab
+     - 10.2% at tt, refused at ss (the cycle before the step at −32.8 ps against ±30), 19.4% at ff (CI run of 8f76f5f)
      - at most 20%
-     - open at ss and ff
+     - open at ss
      - loop and blocks, model
    * - power
      - 4.385 mW at tt

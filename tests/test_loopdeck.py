@@ -511,7 +511,7 @@ def test_dtc_pairs_skip_a_pulse_that_the_slow_dtc_swallowed():
 
 
 def test_dtc_pairs_leave_out_the_first_edge_after_power_up():
-    # the code-97 preset run at ss (standalone loop run of the committed circuits): the first
+    # the code-97 preset run at ss (standalone loop run of commit cb6fa04): the first
     # div_clk edge's answer came 667 ps early, the second gave 20.6 ps a code
     divided = np.array([6.682e-9, 12.731e-9, 42.948e-9])
     low, high = np.array([2.987e-9, 9.728e-9, 15.777e-9]), np.array([4.99e-9, 11.062e-9, 17.78e-9])

@@ -36,14 +36,14 @@ Each block has its schematic, its bench and a section of `doc/datasheet.rst`. A 
 
 ## Results
 
-The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The loop rows below come from the clean-clone CI run of commit 843d9ab (`bash .ci/run` with an empty HOME, exit 0 after about 90 minutes: SIGNOFF OPEN clamod, 71 of 83 spec items with every miss on the pending list and 3 of 3 faults caught, SIGNOFF PASS frontend). The loop starts in lock; ff uses the two-run form, so its figures come from the settling run on stand-ins fitted at ff, beside ten cycles of the whole deck.
+The divider's four 2/3 cells and the retiming flop are simulated from their extracted layouts wherever they appear, and every other block from its schematic netlist. Rows marked "model" come from the edge-by-edge loop model fitted at each corner by the blocks bench; every other row comes from transistors. The loop rows below come from the clean-clone CI run of commit 8f76f5f (`bash .ci/run` with an empty HOME, exit 0 after 81 minutes: SIGNOFF OPEN clamod, 79 of 85 spec items with every miss on the pending list and 3 of 3 faults caught, SIGNOFF PASS frontend). The loop starts in lock; ff uses the two-run form, so its figures come from the settling run on stand-ins fitted at ff, beside ten cycles of the whole deck.
 
 | Row | Figure at tt, ss, ff | Limit | Bench |
 |---|---|---|---|
-| lock_frequency | 17.2 ppm at tt with the DTC's series resistors (standalone run of c32e9b4); 12.7 and 7.1 ppm at tt and ss in the CI run of c946a40 (with a ring sizing since reverted; ff stopped at its second state run there); 15.7, 14.8, 23.8 ppm in the CI run of 843d9ab; not counted as met while the settled frequency row is missed (3.7 ppm at tt in c32e9b4, 61.8 and 81.4 ppm at tt and ss in c946a40, against 20) | at most 100 ppm | loop |
-| lock_phase | 16.2 ps at tt (c32e9b4); 19.5 and 26.2 ps at tt and ss (c946a40); 40.4, 39.8, 37.1 ps (843d9ab); not counted yet for the same reason | at most 100 ps | loop |
+| lock_frequency | 16.3, 18.4, 13.2 ppm; met at tt and ss, where the run settled (last two ten-cycle windows 1.3 and 18.5 ppm apart against 20); not counted at ff, whose settling run moved 71.9 ppm | at most 100 ppm | loop |
+| lock_phase | 19.3, 28.6, 16.2 ps; met at tt and ss, not counted at ff for the same reason | at most 100 ps | loop |
 | power | 4.39 mW at tt (1005 MHz, outbuf into 100 fF) | at most 20 mW | loop |
-| model_agreement | 10.7% at tt (c32e9b4), 9.4% at tt and refused at ss (edge 6 at −32.4 ps against ±30) in c946a40, 22.5% at ff in 843d9ab, so it is open | at most 20% | loop, model |
+| model_agreement | 10.2% at tt, refused at ss (the cycle before the step at −32.8 ps against ±30), 19.4% at ff, so it is open | at most 20% | loop, model |
 | bandwidth_low, bandwidth_high | 2.26 to 3.43 MHz | 1.5 to 4.5 MHz | blocks, model |
 | phase_margin | 72.1, 72.8, 69.9° | at least 55° | blocks, model |
 | cold_start | 17.8, 18.6, 17.8 µs | at most 20 µs | blocks, model |
